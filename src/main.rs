@@ -1,0 +1,116 @@
+// -----------------------------------------------------------------------------
+// main.rs : abric command line
+// -----------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use abric::bench::{self, Figure};
+use abric::error::Result;
+use abric::section::case;
+
+#[derive(Parser)]
+#[command(name = "abric", version, about = "Loop models of shielded clock wires")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Run the release 1 stages on a case, or on the built-in default case
+    Run {
+        case: Option<PathBuf>,
+        /// output folder (default build/CASE)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Solve one case into zloop.csv and report.md
+    Solve {
+        case: PathBuf,
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// no progress lines
+        #[arg(long)]
+        quiet: bool,
+    },
+    /// Print a release 1 figure as name = value
+    Bench {
+        #[command(subcommand)]
+        bench: BenchCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum BenchCommand {
+    /// Loop L of two round wires against the long-wire formula, worst of the cases
+    TwoWire {
+        #[arg(required = true)]
+        cases: Vec<PathBuf>,
+    },
+    /// Loop R at 1 kHz against the filaments' parallel resistance
+    DcLimit { case: PathBuf },
+    /// Monotonic R and L over the sweep of a shielded case
+    Shielded {
+        case: PathBuf,
+        /// folder for zloop.csv (default $SIGNOFF_DIR, else build/CASE)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+}
+
+fn print(figures: &[Figure]) {
+    for figure in figures {
+        if figure.value.fract() == 0.0 && figure.value.abs() < 1e15 {
+            println!("{} = {}", figure.name, figure.value as i64);
+        } else {
+            println!("{} = {:.6e}", figure.name, figure.value);
+        }
+    }
+}
+
+fn execute(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Run { case: path, out } => {
+            let section = match &path {
+                Some(path) => case::read(path)?,
+                None => case::parse(abric::DEFAULT_CASE, Path::new(abric::DEFAULT_CASE_PATH))?,
+            };
+            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            abric::solve(section, &out, true)?;
+        }
+        Command::Solve { case: path, out, quiet } => {
+            let section = case::read(&path)?;
+            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            abric::solve(section, &out, !quiet)?;
+        }
+        Command::Bench { bench: which } => match which {
+            BenchCommand::TwoWire { cases } => {
+                let paths: Vec<&Path> = cases.iter().map(PathBuf::as_path).collect();
+                print(&bench::two_wire(&paths)?);
+            }
+            BenchCommand::DcLimit { case: path } => print(&bench::dc_limit(&path)?),
+            BenchCommand::Shielded { case: path, out } => {
+                let out = match (out, std::env::var_os("SIGNOFF_DIR")) {
+                    (Some(out), _) => out,
+                    (None, Some(folder)) => PathBuf::from(folder),
+                    (None, None) => abric::build_folder(&case::read(&path)?.name),
+                };
+                print(&bench::shielded(&path, &out, true)?);
+            }
+        },
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match execute(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("abric: error: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}

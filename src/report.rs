@@ -1,0 +1,184 @@
+// -----------------------------------------------------------------------------
+// report.rs : report.md of one solved case
+// -----------------------------------------------------------------------------
+
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::bench::{MONOTONIC_TOLERANCE, falls, rises};
+use crate::error::{Error, Result};
+use crate::field::partial::SOLVER_REFERENCE;
+use crate::field::sweep::{Point, Problem};
+use crate::section::{Role, Shape, skin_depth};
+
+/// Loop figures of one solved case.
+pub struct Summary {
+    pub signal_dc: f64,
+    pub loop_dc: f64,
+    pub infinite_inductance: f64,
+}
+
+impl Summary {
+    pub fn new(problem: &Problem) -> Result<Self> {
+        Ok(Summary {
+            signal_dc: problem.signal_dc_resistance(),
+            loop_dc: problem.dc_resistance()?,
+            infinite_inductance: problem.infinite_frequency_inductance()?,
+        })
+    }
+}
+
+fn marked(value: String, source: Option<&String>) -> (String, String) {
+    match source {
+        Some(text) if text.trim_start().to_lowercase().starts_with("assumed") => {
+            (format!("{value} (assumed)"), text.clone())
+        }
+        Some(text) => (value, text.clone()),
+        None => (value, "case file".into()),
+    }
+}
+
+pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String {
+    let section = &problem.section;
+    let mut out = String::new();
+    let first = points.first().expect("a sweep has points");
+    let last = points.last().expect("a sweep has points");
+    let signal = &section.conductors[problem.signals[0]];
+    let omega = 2.0 * std::f64::consts::PI * last.frequency;
+
+    let _ = writeln!(out, "# Loop impedance of case {}\n", section.name);
+    if !section.description.is_empty() {
+        let _ = writeln!(out, "{}\n", section.description.trim());
+    }
+    let _ = writeln!(
+        out,
+        "Written by abric {} from the case file {}. Values marked assumed were not read from a technology file.\n",
+        env!("CARGO_PKG_VERSION"),
+        section.path.display()
+    );
+
+    // cross-section
+    let _ = writeln!(out, "## 1 Cross-section\n");
+    let _ = writeln!(
+        out,
+        "The conductors are listed below, rectangles by their lower-left corner and round conductors by their centre.\n"
+    );
+    let _ = writeln!(
+        out,
+        "| conductor | role | x (um) | y (um) | width (um) | thickness (um) | conductivity (S/m) | R' DC (Ohm/mm) | filaments |"
+    );
+    let _ = writeln!(out, "|---|---|---:|---:|---:|---:|---:|---:|---:|");
+    for (index, conductor) in section.conductors.iter().enumerate() {
+        let role = if conductor.role == Role::Signal { "signal" } else { "return" };
+        let (x, y, width, thickness) = match conductor.shape {
+            Shape::Rectangle { x, y, width, thickness } => (x, y, width, format!("{:.4}", thickness * 1e6)),
+            Shape::Round { x, y, radius } => (x, y, 2.0 * radius, "round".to_string()),
+        };
+        let _ = writeln!(
+            out,
+            "| {} | {} | {:.4} | {:.4} | {:.4} | {} | {:.5e} | {:.4} | {} |",
+            conductor.name,
+            role,
+            x * 1e6,
+            y * 1e6,
+            width * 1e6,
+            thickness,
+            conductor.conductivity,
+            conductor.dc_resistance() * 1e-3,
+            problem.mesh.counts[index]
+        );
+    }
+
+    // sources
+    let _ = writeln!(out, "\n## 2 Value sources\n");
+    let _ = writeln!(out, "Each value of the case file is listed below with its source.\n");
+    let _ = writeln!(out, "| conductor | value | source |");
+    let _ = writeln!(out, "|---|---|---|");
+    for (key, text) in &section.sources {
+        let (value, source) = marked(key.clone(), Some(text));
+        let _ = writeln!(out, "| (case) | {value} | {source} |");
+    }
+    for conductor in &section.conductors {
+        let mut entries: Vec<(String, String)> = match conductor.shape {
+            Shape::Rectangle { x, y, width, thickness } => vec![
+                ("x_um".into(), format!("{:.4}", x * 1e6)),
+                ("y_um".into(), format!("{:.4}", y * 1e6)),
+                ("width_um".into(), format!("{:.4}", width * 1e6)),
+                ("thickness_um".into(), format!("{:.4}", thickness * 1e6)),
+            ],
+            Shape::Round { x, y, radius } => vec![
+                ("centre_um".into(), format!("[{:.4}, {:.4}]", x * 1e6, y * 1e6)),
+                ("radius_um".into(), format!("{:.4}", radius * 1e6)),
+            ],
+        };
+        entries.push(("conductivity_s_per_m".into(), format!("{:.5e}", conductor.conductivity)));
+        for (key, value) in entries {
+            let source = conductor
+                .sources
+                .get(&key)
+                .or_else(|| if key == "conductivity_s_per_m" { conductor.sources.get("sheet_resistance_ohm") } else { None });
+            let (shown, origin) = marked(format!("{key} = {value}"), source);
+            let _ = writeln!(out, "| {} | {} | {} |", conductor.name, shown, origin);
+        }
+    }
+
+    // settings
+    let mesh = &section.mesh;
+    let target = problem.mesh.targets[problem.signals[0]];
+    let _ = writeln!(out, "\n## 3 Solver settings\n");
+    let _ = writeln!(out, "The sweep and mesh were set as follows.\n");
+    let _ = writeln!(out, "| setting | value |");
+    let _ = writeln!(out, "|---|---|");
+    let _ = writeln!(
+        out,
+        "| frequencies | {} points, {:.4e} Hz to {:.4e} Hz, at least {} a decade |",
+        points.len(),
+        first.frequency,
+        last.frequency,
+        section.sweep.points_per_decade
+    );
+    let _ = writeln!(out, "| filaments | {} (limit {}) |", problem.mesh.filaments.len(), mesh.max_filaments);
+    let _ = writeln!(out, "| grading toward the edges | {} |", mesh.grading);
+    let _ = writeln!(out, "| squares across a round conductor | at least {} |", mesh.round_cells);
+    let _ = writeln!(out, "| edge filament wanted, signal | {:.2} nm (half the skin depth at the top frequency) |", target * 1e9);
+    let _ = writeln!(out, "| reference length D0 | {:.0} um (cancels in every loop quantity) |", SOLVER_REFERENCE * 1e6);
+
+    // results
+    let _ = writeln!(out, "\n## 4 Results\n");
+    let _ = writeln!(out, "The loop figures below are per unit length, with every return conductor commoned.\n");
+    let _ = writeln!(out, "| figure | value | unit |");
+    let _ = writeln!(out, "|---|---:|---|");
+    let rows: Vec<(String, String, &str)> = vec![
+        ("R_dc, signal conductor alone".into(), format!("{:.4}", summary.signal_dc * 1e-3), "Ohm/mm"),
+        ("R_dc, loop".into(), format!("{:.4}", summary.loop_dc * 1e-3), "Ohm/mm"),
+        ("return share of loop R_dc".into(), format!("{:.4}", 1.0 - summary.signal_dc / summary.loop_dc), ""),
+        (format!("R at {:.4e} Hz", last.frequency), format!("{:.4}", last.resistance * 1e-3), "Ohm/mm"),
+        (format!("L at {:.4e} Hz", first.frequency), format!("{:.5}", first.inductance * 1e6), "nH/mm"),
+        (format!("L at {:.4e} Hz", last.frequency), format!("{:.5}", last.inductance * 1e6), "nH/mm"),
+        ("L_inf".into(), format!("{:.5}", summary.infinite_inductance * 1e6), "nH/mm"),
+        (format!("wL/R at {:.4e} Hz", last.frequency), format!("{:.4}", omega * last.inductance / last.resistance), ""),
+        (
+            format!("skin depth of {} at {:.4e} Hz", signal.name, last.frequency),
+            format!("{:.2}", skin_depth(last.frequency, signal.conductivity) * 1e9),
+            "nm",
+        ),
+        (
+            format!("pairs where R falls by more than {MONOTONIC_TOLERANCE:e} relative"),
+            falls(&points.iter().map(|p| p.resistance).collect::<Vec<_>>()).to_string(),
+            "",
+        ),
+        (
+            format!("pairs where L rises by more than {MONOTONIC_TOLERANCE:e} relative"),
+            rises(&points.iter().map(|p| p.inductance).collect::<Vec<_>>()).to_string(),
+            "",
+        ),
+    ];
+    for (name, value, unit) in rows {
+        let _ = writeln!(out, "| {name} | {value} | {unit} |");
+    }
+    out
+}
+
+pub fn write(path: &Path, problem: &Problem, points: &[Point], summary: &Summary) -> Result<()> {
+    std::fs::write(path, render(problem, points, summary)).map_err(|cause| Error::io(path, cause))
+}

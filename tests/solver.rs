@@ -1,0 +1,100 @@
+// -----------------------------------------------------------------------------
+// solver.rs : loop impedance against hand calculations and symmetry
+// -----------------------------------------------------------------------------
+
+use std::path::Path;
+
+use abric::field::sweep::Problem;
+use abric::section::case;
+
+const FREQUENCIES: [f64; 3] = [1.0e6, 2.0e10, 2.0e11];
+
+struct Strip<'a> {
+    name: &'a str,
+    role: &'a str,
+    x: f64,
+    width: f64,
+    cells: usize,
+}
+
+fn case_text(strips: &[Strip]) -> String {
+    let mut text = String::from("name = \"order\"\n[mesh]\ngrading = 1.2\n");
+    for strip in strips {
+        text.push_str(&format!(
+            "[[conductor]]\nname = \"{}\"\nrole = \"{}\"\nx_um = {}\ny_um = 0.0\nwidth_um = {}\nthickness_um = 0.08\n\
+             conductivity_s_per_m = 3.5e7\ncells = [{}, 1]\n",
+            strip.name, strip.role, strip.x, strip.width, strip.cells
+        ));
+    }
+    text
+}
+
+fn solve(strips: &[Strip]) -> Vec<num_complex::Complex64> {
+    let section = case::parse(&case_text(strips), Path::new("order.toml")).unwrap();
+    let problem = Problem::new(section).unwrap();
+    FREQUENCIES.iter().map(|&f| problem.impedance(f).unwrap()).collect()
+}
+
+fn same(first: &[num_complex::Complex64], second: &[num_complex::Complex64]) -> bool {
+    first.iter().zip(second).all(|(a, b)| (a - b).norm() / a.norm() < 1e-10)
+}
+
+#[test]
+fn symmetric_shields_in_either_order() {
+    let spine = || Strip { name: "spine", role: "signal", x: -0.98, width: 1.96, cells: 20 };
+    let vss = || Strip { name: "vss", role: "return", x: -2.90, width: 0.92, cells: 10 };
+    let vdd = || Strip { name: "vdd", role: "return", x: 1.98, width: 0.92, cells: 10 };
+    let listed = solve(&[spine(), vss(), vdd()]);
+    assert!(same(&listed, &solve(&[spine(), vdd(), vss()])));
+    assert!(same(&listed, &solve(&[vdd(), spine(), vss()])));
+}
+
+#[test]
+fn unequal_shields_in_both_orders_and_mirrored() {
+    // narrow shield close on the left, wide shield far on the right
+    let spine = |x: f64| Strip { name: "spine", role: "signal", x, width: 1.96, cells: 20 };
+    let near = |x: f64| Strip { name: "near", role: "return", x, width: 0.44, cells: 8 };
+    let far = |x: f64| Strip { name: "far", role: "return", x, width: 0.92, cells: 10 };
+
+    let forward = solve(&[spine(-0.98), near(-1.62), far(2.98)]);
+    let backward = solve(&[spine(-0.98), far(2.98), near(-1.62)]);
+    assert!(same(&forward, &backward));
+
+    // mirror image about x = 0
+    let mirrored = solve(&[spine(-0.98), near(1.18), far(-3.90)]);
+    assert!(same(&forward, &mirrored));
+
+    // DC: 1 / (sigma t) (1 / 1.96 + 1 / (0.44 + 0.92)) per um of width
+    let sheet = 1.0 / (3.5e7 * 0.08e-6);
+    let expected = sheet * (1.0 / 1.96e-6 + 1.0 / (0.44e-6 + 0.92e-6));
+    assert!((forward[0].re / expected - 1.0).abs() < 1e-6, "{} {}", forward[0].re, expected);
+
+    // loop L lies between the cases with the near shield on both sides and the far one on both sides
+    let both_near = solve(&[spine(-0.98), near(-1.62), Strip { name: "near_right", ..near(1.18) }]);
+    let both_far = solve(&[spine(-0.98), Strip { name: "far_left", ..far(-3.90) }, far(2.98)]);
+    for k in 0..FREQUENCIES.len() {
+        assert!(both_near[k].im < forward[k].im && forward[k].im < both_far[k].im);
+    }
+}
+
+#[test]
+fn loop_resistance_at_low_frequency_is_the_exact_dc_value() {
+    let section = case::read(Path::new("tests/cases/shielded.toml")).unwrap();
+    let problem = Problem::new(section).unwrap();
+    let dc = problem.dc_resistance().unwrap();
+    let low = problem.impedance(1.0).unwrap().re;
+    assert!((low / dc - 1.0).abs() < 1e-9);
+    // 181.52 Ohm/mm signal plus two 386.72 Ohm/mm shields in parallel
+    assert!((dc * 1e-3 - (181.5235 + 386.7239 / 2.0)).abs() < 1e-3, "{}", dc * 1e-3);
+}
+
+#[test]
+fn inductance_falls_toward_the_infinite_frequency_limit() {
+    let section = case::read(Path::new("tests/cases/shielded.toml")).unwrap();
+    let problem = Problem::new(section).unwrap();
+    let infinite = problem.infinite_frequency_inductance().unwrap();
+    let at_top = problem.point(2.0e11).unwrap().inductance;
+    let far_above = problem.point(1.0e15).unwrap().inductance;
+    assert!(infinite < at_top);
+    assert!((far_above / infinite - 1.0).abs() < 1e-3, "{far_above} {infinite}");
+}
