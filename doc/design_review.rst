@@ -1,0 +1,117 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : design review findings and what covers them
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it, and again in a second review of the plan. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - DR-1
+     - On a minimum-width M9 spine wL/R is 0.035 at 200 GHz, so an abs(Z) gate passes with every Foster section dropped. On the wider case the in-band dispersion is only about 1 % in R and L.
+     - high
+     - Default case is the 1.96 um M9 spine with 0.92 um shields at 1.0 um. L_inf is solved exactly from L alone. R and L are judged apart, and the fit also on the rise of R and fall of L.
+     - report.md prints wL/R at 200 GHz (1.554 on the default case, run of the wire solver datasheet, section 5); unit test inductance_falls_toward_the_infinite_frequency_limit. The dropped-residue fault is not built yet (brief:fault_dropped_residue).
+   * - DR-2
+     - The RC ladder and SPEF carried loop R, up to 6.7 times the signal's own R, which pushed sink slews nine times past the kit's index.
+     - high
+     - RC view takes the signal conductor's own R with an ideal ground; return R share is reported.
+     - report.md prints the signal's own R_dc beside the loop R_dc and the return share. The SPEF check is not built yet (brief:spef).
+   * - DR-3
+     - An ICG row "same as CLK" is unchanged when rise and fall are swapped, so the planted patch is a no-op.
+     - high
+     - Arc table holds explicit edge pairs; the fault pairs CLK rise with GCLK fall.
+     - Not built yet (brief:fault_swapped_icg).
+   * - DR-4
+     - The long-clock-inverter fault moves DFFHQNx2 clock-to-QN by 4 ps, under 5 % at 35 of 49 grid points.
+     - high
+     - Liberty committed in lib/ and held to the rebuilt one at 1 % or 0.5 ps.
+     - Not built yet (brief:liberty, brief:fault_long_inverter); see R2-3.
+   * - DR-5
+     - OpenSTA's prima returned dmp_ceff_elmore's numbers with NLDM Liberty, with no warning.
+     - medium
+     - Gate calculator is arnoldi; prima is not used.
+     - Not built yet (brief:opensta).
+   * - DR-6
+     - Signoff's header loads the kit card ahead of the merged card, so the SS pass runs TT transistors.
+     - high
+     - Path bench is a command bench with no_corners; merged model names differ from the kit's; corner-order figure.
+     - Not built yet (brief:corner_order); see R2-1.
+   * - DR-7
+     - With ENA tied to 1, the ICG's rising CLK to GCLK arc is disabled and OpenSTA finds no path.
+     - high
+     - ENA, SE, SI and D come from input ports; "No paths found" is an error.
+     - Not built yet (brief:opensta).
+   * - DR-8
+     - A library of the clock cells alone cannot be mapped by Yosys.
+     - medium
+     - INVx1 and NAND2xp5 are characterised into the same library.
+     - Not built yet (brief:liberty_read).
+   * - DR-9
+     - M8 and M9 have only a SPACINGTABLE, so shields land one track away and loop L comes out 36 % low.
+     - medium
+     - Reader takes the PARALLELRUNLENGTH table; a shield closer than the rule is an error.
+     - Not built yet (brief:readers, brief:section_builder). The default case's 1.0 um spacing is typed in from the table until then.
+   * - DR-10
+     - At a 1 ps step a characterisation run took 3.0 to 5.5 s, breaking the budget.
+     - high
+     - Maximum step 10 ps under truncation-error control and .options klu.
+     - Not built yet (brief:liberty).
+   * - DR-11
+     - The 48-filament, 16-segment filament netlist took 257 s in the default sparse solver.
+     - high
+     - Every playback deck sets .options klu; 10 ps ramp; N bounded to 16.
+     - Not built yet (brief:playback_ac).
+   * - DR-12
+     - The budget left out signoff's re-runs and the faults' copies; CI came to about 98 minutes.
+     - high
+     - Benches run only inside signoff; each fault has its own budget line.
+     - .ci/run runs the benches only through signoff and prints each stage's time.
+   * - DR-13
+     - A flip-flop's DC operating point failed, and a RISE=1 measure caught QN rising during the supply ramp.
+     - medium
+     - Supply ramp from 0 with uic; measurements counted after the ramp.
+     - Not built yet (brief:paths, brief:liberty).
+   * - R2-1
+     - If the merged card's SS branch yields TT parameters, supply alone still orders the buffer delays SS > TT > FF, so paths.corner_order passes while every SS result comes from TT transistors. A probe on 2026-12-19 (three RVT inverters of 3 fins into 2 fF, 10 ps input edge, ngspice 45) gave 19.1, 16.0 and 14.1 ps with the TT card alone at the SS, TT and FF supplies and temperatures, and 22.9 ps with the SS card at 0.63 V and 100 C.
+     - high
+     - At SS and FF, one buffer delay is compared with a fresh ngspice run that loads the kit's own card at the same supply and temperature, within 1 %.
+     - Not built yet (brief:review2_corner_models).
+   * - R2-2
+     - Under SPEF x1000 every sink slew leaves the kit's index. If OpenSTA's slew decides eligibility, the arrival gate has no path left and passes as zero or fails as missing, not on a value.
+     - high
+     - Eligibility is decided from the RC ngspice slew and the ladder's own load, and the set of gated paths must equal a fixed expected list.
+     - Not built yet (brief:review2_gated_set).
+   * - R2-3
+     - The long-inverter fault's build characterises DFFHQNx2 alone, so rebuilt fails on seven missing cells whatever the patch does.
+     - high
+     - The fault's build characterises all eight cells, so only DFFHQNx2 values can differ from lib/.
+     - Not built yet (brief:review2_fault_build).
+   * - R2-4
+     - Timed paths through Abric's own Liberty have no limit, so a library 14 % off on a path could be committed with CI green.
+     - high
+     - acc_ rows hold OpenSTA with Abric's Liberty to 10 % of RC ngspice on the same paths at all three corners.
+     - Not built yet (brief:review2_own_liberty).
+   * - R2-5
+     - paths.bakoglu takes t_r at the sink pin, after the line has slowed the edge, so a 10 ps driven edge against 12.5 ps is reported as not inductive.
+     - medium
+     - t_r is taken at the spine's input, after the buffer, from the RC ngspice run, and one path's verdict is checked by hand calculation.
+     - Not built yet (brief:review2_bakoglu_edge).
+
+2 What held
+===========
+
+The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 4), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).

@@ -1,0 +1,98 @@
+# Abric wire solver
+
+## 1 Design
+
+The wire solver turns a 2-D cross-section of one clock wire and its parallel shields into the loop impedance R(f), L(f) per unit length. Each conductor is split into rectangular filaments, the partial inductance of every filament pair is computed from their exact geometric mean distance, and the filament impedance matrix is factored once per frequency. The return conductors are commoned by equal voltage drop and folded into the signal as reference lead, following the 2-D loop inductance paper (section III, equations 11 to 16).
+
+The per-unit-length partial inductance between filaments i and j is (mu0 / 2 pi) ln(D0 / g_ij), where g_ij is the geometric mean distance of the two rectangles. The closed form of the mean of ln r over both areas is used up to a centre distance of 20 times the largest filament edge. Beyond that a sixth-order moment series is used, because the closed form then loses digits to cancellation; the two agree within 1e-9 at the switch. The reference length D0 is 1 mm in the solver and cancels in every loop quantity. Filament resistance per unit length is 1 / (sigma A).
+
+At each frequency Z_f = R + j w L is factored by a complex LU (nalgebra) and solved for the conductor incidence columns A, giving the conductor admittance Y_c = A^T Z_f^-1 A. The returns are commoned into one conductor, and the loop impedance is Z_ss - Z_sg - Z_gs + Z_gg. The DC resistance is computed exactly from the filament conductances, and L_inf is folded from A^T L^-1 A, because at infinite frequency the filament currents are set by L alone. Frequencies are log-spaced from 1 MHz to 200 GHz and are solved in parallel on rayon.
+
+## 2 Case files
+
+A case is a TOML file in tests/cases/ that lists its conductors explicitly. Unknown keys are errors.
+
+| key | meaning | default |
+|---|---|---|
+| name | case name, also the output folder build/NAME | required |
+| sweep.f_min_hz, sweep.f_max_hz | band | 1e6, 200e9 |
+| sweep.points_per_decade | at least 8 | 16 |
+| mesh.max_filaments | filament count limit; going past it is an error | 1500 |
+| mesh.grading | ratio of adjacent filament widths toward the edges, 1 to 2 | 1.3 |
+| mesh.edge_cell_skin_depths | edge filament, in skin depths at f_max, at most 0.5 | 0.5 |
+| mesh.largest_cell_skin_depths | largest filament, in skin depths at f_max | 2.0 |
+| mesh.round_cells | least squares across a round conductor | 20 |
+| conductor.role | signal or return; one signal and at least one return | required |
+| conductor.x_um, y_um, width_um, thickness_um | rectangle by its lower-left corner | |
+| conductor.centre_um, radius_um | round conductor | |
+| conductor.conductivity_s_per_m or sheet_resistance_ohm | material | one is required |
+| conductor.cells | explicit mesh, [across, up] or [across the diameter] | automatic |
+| conductor.source, source | where each value came from; a source starting with "assumed" marks the value assumed in the report | "case file" |
+
+A round conductor is filled with square filaments whose centres lie inside its circle, resized so that their total area equals the circle's. An explicit mesh whose edge filament is wider than mesh.edge_cell_skin_depths allows is an error, as are zero or negative sizes, overlapping conductors, a case with no return conductor and a mesh past the filament limit.
+
+## 3 Commands and outputs
+
+The main job is `abric run`, which solves the built-in default case (tests/cases/shielded.toml) and writes build/shielded/. `abric solve CASE` does the same for any case. Progress lines go to standard error.
+
+| file | contents |
+|---|---|
+| zloop.csv | f_hz, r_ohm_per_m, l_h_per_m at every sweep frequency |
+| report.md | cross-section, the source of every value with assumed values marked, solver settings, R_dc of the signal alone and of the loop, R and L at the band edges, L_inf, wL/R and skin depth at the top frequency, and the monotonic counts |
+
+## 4 Release 1 figures
+
+The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the architecture's. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, at the commit that added this document.
+
+| figure | definition | limit | value |
+|---|---|---|---|
+| two_wire.l_error_pct | loop L of two round wires of 1 um radius at 1 MHz against (mu0 / pi)(ln(d / r) + 1/4), worst of d / r = 4, 10 and 40 | 1 % | 0.261 % (at d / r = 4) |
+| dc_limit.r_error_pct | loop R of the default case at 1 kHz against the parallel resistance of the signal filaments plus that of the return filaments | 0.1 % | 3.1e-13 % |
+| shielded.r_falls | adjacent frequency pairs where R falls by more than 1e-9 relative, default case, read back from zloop.csv | 0 | 0 |
+| shielded.l_rises | adjacent frequency pairs where L rises by more than 1e-9 relative | 0 | 0 |
+
+The two-wire formula is the uniform-current loop inductance of two round wires, derived from the partial self and mutual inductances of the 2-D loop inductance paper (section III, equations 1 to 4) with the self geometric mean distance of a disc, r exp(-1/4). Its error comes from filling each circle with about 316 squares. The planted fault flipped mutual changes the sign of Z_sg in the fold and drove two_wire.l_error_pct to 337 % in the same run.
+
+## 5 Default case
+
+The default case is an M9 spine of 1.96 um with a VSS and a VDD shield of 0.92 um at 1.0 um spacing, 80 nm thick. Until the LEF and RC readers exist, its rectangles are typed into the case file with their sources. Its conductivity, 3.5133e7 S/m, makes the DC resistance of a minimum-width M9 wire equal to the RCX rules' 8.89465 Ohm/um at the assumed thickness. The figures below are from report.md of `abric run` on 2026-12-19.
+
+| figure | value |
+|---|---|
+| R_dc, signal conductor alone | 181.52 Ohm/mm |
+| R_dc, loop | 374.89 Ohm/mm |
+| R at 200 GHz | 392.50 Ohm/mm |
+| L at 1 MHz | 0.49139 nH/mm |
+| L at 200 GHz | 0.48538 nH/mm |
+| L_inf | 0.42983 nH/mm |
+| wL/R at 200 GHz | 1.554 |
+| skin depth at 200 GHz | 189.9 nm |
+
+wL/R passes 1 inside the band, as design review finding DR-1 expects. In-band dispersion is small: R rises by 4.7 % and L falls by 1.2 % from 1 MHz to 200 GHz.
+
+## 6 Mesh convergence
+
+The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19 (commit e9360fc). The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
+
+| mesh | cells, spine and shield | filaments | R at 200 GHz (Ohm/mm) | rise of R (Ohm/mm) | L at 200 GHz (nH/mm) | fall of L (pH/mm) | L_inf (nH/mm) |
+|---|---|---:|---:|---:|---:|---:|---:|
+| automatic | rule | 25 | 391.9489 | 17.0635 | 0.48563 | 5.76 | 0.44231 |
+| coarse | [20, 2], [10, 2] | 80 | 392.2228 | 17.3374 | 0.48546 | 5.93 | 0.44031 |
+| medium | [40, 2], [20, 2] | 160 | 392.4323 | 17.5469 | 0.48539 | 6.00 | 0.43575 |
+| default | [60, 4], [30, 4] | 480 | 392.4986 | 17.6132 | 0.48538 | 6.01 | 0.42983 |
+| fine | [100, 4], [50, 4] | 800 | 392.5121 | 17.6267 | 0.48537 | 6.02 | 0.42903 |
+| reference | [160, 6], [80, 6] | 1920 | 392.5260 | 17.6406 | 0.48537 | 6.02 | 0.42741 |
+
+Against the reference, the default mesh's rise of R is 0.16 % low and its fall of L agrees to the 0.01 pH/mm printed. The automatic rule leaves the rise of R 3.3 % low and the fall of L 4 % low, so the default case sets its cells explicitly. Note that L_inf has not converged at 1,920 filaments (0.6 % below the default mesh's), because the current of a perfect conductor is singular at a strip's edges. A fit that subtracts L_inf must therefore use the same mesh as the zloop.csv it fits.
+
+## 7 Speed
+
+Solve time per frequency was measured by `cargo bench --bench solve_time` on 2026-12-19 (commit e9360fc) on an 8-core machine of this workplace, one frequency at a time on one thread, over five frequencies from 1 MHz to 200 GHz. The cross-section is the default one with explicit cells.
+
+| filaments | partial matrices (s) | solve per frequency, median of 5 (s) | slowest of 5 (s) |
+|---:|---:|---:|---:|
+| 200 | 0.003 | 0.007 | 0.008 |
+| 600 | 0.011 | 0.111 | 0.144 |
+| 1500 | 0.058 | 2.342 | 2.600 |
+
+The solve grows as the cube of the filament count, as an LU does. A sweep runs its frequencies in parallel: `abric solve tests/cases/shielded.toml` (480 filaments, 86 frequencies) took 0.95 s on all 8 cores and 2.6 to 3.1 s when held to two of them with taskset, in the same session.
