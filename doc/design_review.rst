@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it, and again in a second review of the plan. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+The plan went through a design review before design work, by reviewers who had no part in it, and later through a second review of the plan. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1

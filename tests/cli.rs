@@ -16,6 +16,7 @@ width_um = 1.96
 thickness_um = 0.08
 conductivity_s_per_m = 3.5e7
 cells = [12, 1]
+source = { thickness_um = "assumed, 2 x minimum width" }
 [[conductor]]
 name = "vss"
 role = "return"
@@ -56,7 +57,21 @@ fn good_case_solves() {
     let output = solve_text("good", GOOD);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(folder().join("good/zloop.csv").exists());
-    assert!(folder().join("good/report.md").exists());
+    let report = std::fs::read_to_string(folder().join("good/report.md")).unwrap();
+    assert!(report.contains("| spine | thickness_um = 0.0800 (assumed) | assumed, 2 x minimum width |"));
+    assert!(report.contains("| vss | thickness_um = 0.0800 | case file |"));
+}
+
+#[test]
+fn run_without_argument_solves_the_built_in_default() {
+    let place = folder().join("default_run");
+    std::fs::create_dir_all(&place).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("run").current_dir(&place).output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    assert!(stderr.contains("solve shielded: 86/86 frequencies"), "{stderr}");
+    let report = std::fs::read_to_string(place.join("build/shielded/report.md")).unwrap();
+    assert!(report.contains("| wL/R at 2.0000e11 Hz |"));
 }
 
 #[test]

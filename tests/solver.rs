@@ -98,3 +98,52 @@ fn inductance_falls_toward_the_infinite_frequency_limit() {
     assert!(infinite < at_top);
     assert!((far_above / infinite - 1.0).abs() < 1e-3, "{far_above} {infinite}");
 }
+
+/// J0 and J1 by their power series, for |z| up to about 10.
+fn bessel(z: num_complex::Complex64) -> (num_complex::Complex64, num_complex::Complex64) {
+    let quarter = z * z / 4.0;
+    let (mut j0, mut j1) = (num_complex::Complex64::new(0.0, 0.0), num_complex::Complex64::new(0.0, 0.0));
+    let mut term0 = num_complex::Complex64::new(1.0, 0.0);
+    let mut term1 = z / 2.0;
+    for k in 0..60 {
+        j0 += term0;
+        j1 += term1;
+        let k = k as f64;
+        term0 *= -quarter / ((k + 1.0) * (k + 1.0));
+        term1 *= -quarter / ((k + 1.0) * (k + 2.0));
+    }
+    (j0, j1)
+}
+
+#[test]
+fn round_wires_against_the_bessel_solution() {
+    // two wires of 1 um radius at d / r = 40, radius two skin depths: the loop is
+    // both wires' internal impedance k J0(ka) / (2 pi a sigma J1(ka)) plus the
+    // external jw (mu0 / pi) acosh(d / 2a); proximity adds about (a / d)^2
+    let (radius, distance, sigma) = (1.0e-6, 40.0e-6, 5.8e7);
+    let mu0 = abric::section::MU0;
+    let depth = radius / 2.0;
+    let frequency = 1.0 / (std::f64::consts::PI * mu0 * sigma * depth * depth);
+    let omega = 2.0 * std::f64::consts::PI * frequency;
+
+    let k = num_complex::Complex64::new(1.0, -1.0) / depth;
+    let (j0, j1) = bessel(k * radius);
+    let internal = k * j0 / (j1 * 2.0 * std::f64::consts::PI * radius * sigma);
+    let external = num_complex::Complex64::new(0.0, omega * mu0 / std::f64::consts::PI * (distance / (2.0 * radius)).acosh());
+    let expected = internal * 2.0 + external;
+
+    let text = format!(
+        "name = \"bessel\"\n[sweep]\nf_min_hz = 1e6\nf_max_hz = {frequency}\n[mesh]\nround_cells = 30\n\
+         [[conductor]]\nname = \"a\"\nrole = \"signal\"\ncentre_um = [0.0, 0.0]\nradius_um = 1.0\nconductivity_s_per_m = 5.8e7\n\
+         [[conductor]]\nname = \"b\"\nrole = \"return\"\ncentre_um = [40.0, 0.0]\nradius_um = 1.0\nconductivity_s_per_m = 5.8e7\n"
+    );
+    let problem = Problem::new(case::parse(&text, Path::new("bessel.toml")).unwrap()).unwrap();
+    let solved = problem.impedance(frequency).unwrap();
+
+    // R at two skin depths is about 1.26 times R_dc, so a factor of 2 or a lost skin effect fails
+    let dc = 2.0 / (std::f64::consts::PI * radius * radius * sigma);
+    assert!(expected.re / dc > 1.2, "{}", expected.re / dc);
+    // run of 2026-12-19: R 0.07 % high, X 0.17 % low, from the squares' staircase edge
+    assert!((solved.re / expected.re - 1.0).abs() < 0.005, "R {} against {}", solved.re, expected.re);
+    assert!((solved.im / expected.im - 1.0).abs() < 0.003, "X {} against {}", solved.im, expected.im);
+}

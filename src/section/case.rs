@@ -284,6 +284,36 @@ pub fn overlap(first: &Shape, second: &Shape) -> bool {
 mod tests {
     use super::*;
 
+    const CONDUCTORS: &str = "[[conductor]]\nname = \"a\"\nrole = \"signal\"\ncentre_um = [0.0, 0.0]\nradius_um = 1.0\n\
+        conductivity_s_per_m = 5.8e7\n[[conductor]]\nname = \"b\"\nrole = \"return\"\ncentre_um = [4.0, 0.0]\n\
+        radius_um = 1.0\nconductivity_s_per_m = 5.8e7\n";
+
+    fn with(table: &str, line: &str) -> Result<Section> {
+        parse(&format!("name = \"limits\"\n[{table}]\n{line}\n{CONDUCTORS}"), Path::new("limits.toml"))
+    }
+
+    #[test]
+    fn settings_at_and_just_past_their_limits() {
+        assert!(with("mesh", "grading = 2.0").is_ok());
+        assert!(with("mesh", "grading = 2.001").is_err());
+        assert!(with("mesh", "grading = 0.999").is_err());
+        assert!(with("mesh", "edge_cell_skin_depths = 0.5").is_ok());
+        assert!(with("mesh", "edge_cell_skin_depths = 0.501").is_err());
+        assert!(with("mesh", "max_filaments = 0").is_err());
+        assert!(with("sweep", "points_per_decade = 8").is_ok());
+        assert!(with("sweep", "points_per_decade = 7").is_err());
+        assert!(with("sweep", "f_min_hz = 1e6\nf_max_hz = 1e6").is_err());
+    }
+
+    #[test]
+    fn round_conductors_that_touch_are_accepted() {
+        assert!(with("mesh", "").is_ok());
+        let touching = CONDUCTORS.replace("centre_um = [4.0, 0.0]", "centre_um = [2.0, 0.0]");
+        assert!(parse(&format!("name = \"t\"\n{touching}"), Path::new("touch.toml")).is_ok());
+        let overlapping = CONDUCTORS.replace("centre_um = [4.0, 0.0]", "centre_um = [1.999, 0.0]");
+        assert!(parse(&format!("name = \"o\"\n{overlapping}"), Path::new("overlap.toml")).is_err());
+    }
+
     fn rectangle(x: f64, width: f64) -> Shape {
         Shape::Rectangle { x, y: 0.0, width, thickness: 1.0 }
     }

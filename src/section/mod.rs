@@ -107,3 +107,14 @@ impl Section {
 pub fn skin_depth(frequency: f64, conductivity: f64) -> f64 {
     (1.0 / (std::f64::consts::PI * frequency * MU0 * conductivity)).sqrt()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn skin_depth_of_copper_at_one_gigahertz() {
+        // sqrt(1 / (pi 1e9 4e-7 pi 5.8e7)) = 2.0898 um
+        assert!((skin_depth(1.0e9, 5.8e7) * 1e6 - 2.0898).abs() < 1e-4);
+    }
+}

@@ -13,7 +13,7 @@ M9 clock spine of 25 tracks (1.96 um) with one VSS and one VDD shield of 12 trac
 [source]
 spacing = "SPACINGTABLE PARALLELRUNLENGTH of M9 in the ASAP7 technology LEF: 1.0 um for a width over 0.99975 um at a run length over 1.79975 um (typed in)"
 
-# Mesh from the convergence study of the mesh convergence report, section 2:
+# Mesh from the convergence study of the wire solver datasheet, section 6:
 # 60 x 4 and 30 x 4 cells graded at 1.1 put the loop R at 200 GHz within
 # 0.01 % of a 1,920-filament run, where the automatic rule of half a skin depth
 # at the edge left it 0.15 % low.

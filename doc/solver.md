@@ -42,7 +42,7 @@ The main job is `abric run`, which solves the built-in default case (tests/cases
 
 ## 4 Release 1 figures
 
-The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the architecture's. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, at the commit that added this document.
+The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the architecture's. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, with the solver of commit e9360fc.
 
 | figure | definition | limit | value |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The two-wire formula is the uniform-current loop inductance of two round wires, 
 
 ## 5 Default case
 
-The default case is an M9 spine of 1.96 um with a VSS and a VDD shield of 0.92 um at 1.0 um spacing, 80 nm thick. Until the LEF and RC readers exist, its rectangles are typed into the case file with their sources. Its conductivity, 3.5133e7 S/m, makes the DC resistance of a minimum-width M9 wire equal to the RCX rules' 8.89465 Ohm/um at the assumed thickness. The figures below are from report.md of `abric run` on 2026-12-19.
+The default case is an M9 spine of 1.96 um with a VSS and a VDD shield of 0.92 um at 1.0 um spacing, 80 nm thick. Until the LEF and RC readers exist, its rectangles are typed into the case file with their sources. Its conductivity, 3.5133e7 S/m, makes the DC resistance of a minimum-width M9 wire equal to the RCX rules' 8.89465 Ohm/um at the assumed thickness. The figures below are from report.md of `abric run` on 2026-12-19, with the solver of commit e9360fc.
 
 | figure | value |
 |---|---|
@@ -72,7 +72,7 @@ wL/R passes 1 inside the band, as design review finding DR-1 expects. In-band di
 
 ## 6 Mesh convergence
 
-The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19 (commit e9360fc). The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
+The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19, with the solver of commit e9360fc. The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
 
 | mesh | cells, spine and shield | filaments | R at 200 GHz (Ohm/mm) | rise of R (Ohm/mm) | L at 200 GHz (nH/mm) | fall of L (pH/mm) | L_inf (nH/mm) |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -87,7 +87,7 @@ Against the reference, the default mesh's rise of R is 0.16 % low and its fall o
 
 ## 7 Speed
 
-Solve time per frequency was measured by `cargo bench --bench solve_time` on 2026-12-19 (commit e9360fc) on an 8-core machine of this workplace, one frequency at a time on one thread, over five frequencies from 1 MHz to 200 GHz. The cross-section is the default one with explicit cells.
+Solve time per frequency was measured by `cargo bench --bench solve_time` on 2026-12-19, with the solver of commit e9360fc, on an 8-core machine of this workplace, one frequency at a time on one thread, over five frequencies from 1 MHz to 200 GHz. The cross-section is the default one with explicit cells.
 
 | filaments | partial matrices (s) | solve per frequency, median of 5 (s) | slowest of 5 (s) |
 |---:|---:|---:|---:|
