@@ -104,6 +104,14 @@ fn no_return_conductor() {
 }
 
 #[test]
+fn two_signal_conductors() {
+    let text = GOOD.replacen("role = \"return\"", "role = \"signal\"", 1)
+        + "[[conductor]]\nname = \"vdd\"\nrole = \"return\"\nx_um = 1.98\ny_um = 0.0\nwidth_um = 0.92\n\
+           thickness_um = 0.08\nconductivity_s_per_m = 3.5e7\ncells = [8, 1]\n";
+    fails_with(&solve_text("two_signals", &text), "coupled lines are not built yet");
+}
+
+#[test]
 fn filament_limit_exceeded() {
     // 12 + 8 filaments against a limit of 19
     let text = GOOD.replacen("name = \"bad_input\"", "name = \"bad_input\"\n[mesh]\nmax_filaments = 19", 1);

@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 
 use std::io::Write;
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 use nalgebra::DMatrix;
 use num_complex::Complex64;
@@ -136,17 +136,19 @@ pub fn frequencies(sweep: &Sweep) -> Vec<f64> {
 pub fn sweep(problem: &Problem, progress: bool) -> Result<Vec<Point>> {
     let frequencies = frequencies(&problem.section.sweep);
     let total = frequencies.len();
-    let done = AtomicUsize::new(0);
+    let done = Mutex::new(0usize);
     let step = (total / 10).max(1);
 
     let points: Result<Vec<Point>> = frequencies
         .par_iter()
         .map(|&frequency| {
             let point = problem.point(frequency);
-            let count = done.fetch_add(1, Ordering::Relaxed) + 1;
-            if progress && (count % step == 0 || count == total) {
-                eprintln!("solve {}: {count}/{total} frequencies", problem.section.name);
-                let _ = std::io::stderr().flush();
+            if let Ok(mut count) = done.lock() {
+                *count += 1;
+                if progress && (*count % step == 0 || *count == total) {
+                    eprintln!("solve {}: {}/{total} frequencies", problem.section.name, *count);
+                    let _ = std::io::stderr().flush();
+                }
             }
             point
         })

@@ -58,8 +58,8 @@ pub fn mesh(section: &Section) -> Result<Mesh> {
                         cells_for(thickness, section.mesh.grading, spread, target, limit),
                     ),
                 };
-                if across.saturating_mul(up) > limit {
-                    return Err(over_limit(section, across.saturating_mul(up) + before, limit));
+                if across.saturating_mul(up).saturating_add(before) > limit {
+                    return Err(over_limit(section, across.saturating_mul(up).saturating_add(before), limit));
                 }
                 let xs = graded(width, across, section.mesh.grading, spread);
                 let ys = graded(thickness, up, section.mesh.grading, spread);
@@ -89,8 +89,10 @@ pub fn mesh(section: &Section) -> Result<Mesh> {
                     Some([across]) => *across,
                     _ => section.mesh.round_cells.max((2.0 * radius / target).ceil() as usize),
                 };
-                if across.saturating_mul(across) > limit.saturating_mul(2) {
-                    return Err(over_limit(section, across.saturating_mul(across) + before, limit));
+                // a circle holds about pi / 4 of the squares across it
+                let estimate = (std::f64::consts::FRAC_PI_4 * (across as f64).powi(2)) as usize;
+                if estimate > limit.saturating_mul(2) {
+                    return Err(over_limit(section, estimate + before, limit));
                 }
                 let pitch = 2.0 * radius / across as f64;
                 if pitch > target * (1.0 + 1e-9) {
@@ -122,7 +124,7 @@ fn coarse(section: &Section, name: &str, edge: f64, target: f64) -> Error {
 
 fn over_limit(section: &Section, needed: usize, limit: usize) -> Error {
     Error::Mesh(format!(
-        "case {} needs at least {} filaments, over the limit of {} (mesh.max_filaments); \
+        "case {} needs about {} filaments, over the limit of {} (mesh.max_filaments); \
          raise the limit or set coarser cells, nothing is coarsened silently",
         section.name, needed, limit
     ))
@@ -214,6 +216,26 @@ mod tests {
         let sizes = graded(1.0, 40, 1.3, 3.0);
         let largest = sizes.iter().cloned().fold(0.0, f64::max);
         assert!((largest / sizes[0] - 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn round_conductors_past_the_limit() {
+        let text = |cells: usize, limit: usize| {
+            format!(
+                "name = \"round\"\n[mesh]\nround_cells = {cells}\nmax_filaments = {limit}\n\
+                 [[conductor]]\nname = \"a\"\nrole = \"signal\"\ncentre_um = [0.0, 0.0]\nradius_um = 1.0\nconductivity_s_per_m = 5.8e7\n\
+                 [[conductor]]\nname = \"b\"\nrole = \"return\"\ncentre_um = [4.0, 0.0]\nradius_um = 1.0\nconductivity_s_per_m = 5.8e7\n"
+            )
+        };
+        let path = std::path::Path::new("round.toml");
+        let section = crate::section::case::parse(&text(20, 1500), path).unwrap();
+        let count = mesh(&section).unwrap().filaments.len();
+        let at_limit = crate::section::case::parse(&text(20, count), path).unwrap();
+        assert_eq!(mesh(&at_limit).unwrap().filaments.len(), count);
+        let past = crate::section::case::parse(&text(20, count - 1), path).unwrap();
+        assert!(matches!(mesh(&past), Err(Error::Mesh(_))));
+        let far_past = crate::section::case::parse(&text(400, 1500), path).unwrap();
+        assert!(matches!(mesh(&far_past), Err(Error::Mesh(_))));
     }
 
     #[test]
