@@ -40,12 +40,20 @@ pub fn rises(values: &[f64]) -> usize {
     values.windows(2).filter(|pair| (pair[1] - pair[0]) / pair[0].abs() > MONOTONIC_TOLERANCE).count()
 }
 
-/// The figure of largest value; the first one on a tie.
+/// The figure of largest value; the first one on a tie, and a value that is not a number beats all.
 pub fn worst(figures: &[Figure]) -> Option<&Figure> {
     figures.iter().fold(None, |best: Option<&Figure>, figure| match best {
-        Some(kept) if kept.value >= figure.value => Some(kept),
+        Some(kept) if kept.value.is_nan() || kept.value >= figure.value => Some(kept),
         _ => Some(figure),
     })
+}
+
+/// Every figure must be a number before it is printed for signoff.
+pub fn checked(figures: Vec<Figure>) -> Result<Vec<Figure>> {
+    match figures.iter().find(|figure| !figure.value.is_finite()) {
+        Some(figure) => Err(Error::Bench(format!("{} is {}, not a number", figure.name, figure.value))),
+        None => Ok(figures),
+    }
 }
 
 /// Loop inductance of two round wires, uniform current: (mu0 / pi)(ln(d / r) + 1/4), H/m.
@@ -89,7 +97,7 @@ pub fn two_wire(cases: &[&Path]) -> Result<Vec<Figure>> {
     let mut figures = errors.clone();
     let largest = worst(&errors).expect("at least one case").value;
     figures.push(Figure::new("l_error_pct", largest));
-    Ok(figures)
+    checked(figures)
 }
 
 /// Solver R at 1 kHz against signal and return filaments in parallel, computed apart.
@@ -107,7 +115,7 @@ pub fn dc_limit(path: &Path) -> Result<Vec<Figure>> {
     };
     let expected = parallel(Role::Signal) + parallel(Role::Return);
     let solved = problem.point(DC_LIMIT_FREQUENCY)?.resistance;
-    Ok(vec![
+    checked(vec![
         Figure::new("r_error_pct", 100.0 * (solved - expected).abs() / expected),
         Figure::new("r_ohm_per_mm", solved * 1e-3),
     ])
@@ -124,7 +132,7 @@ pub fn shielded(path: &Path, out: &Path, progress: bool) -> Result<Vec<Figure>> 
     let read = zloop::read(&file)?;
     let resistance: Vec<f64> = read.iter().map(|p| p.resistance).collect();
     let inductance: Vec<f64> = read.iter().map(|p| p.inductance).collect();
-    Ok(vec![
+    checked(vec![
         Figure::new("r_falls", falls(&resistance) as f64),
         Figure::new("l_rises", rises(&inductance) as f64),
         Figure::new("points", read.len() as f64),
@@ -164,6 +172,17 @@ mod tests {
         assert_eq!(worst(&[small.clone(), large.clone()]).unwrap().name, "b");
         assert_eq!(worst(&[large.clone(), small.clone()]).unwrap().name, "b");
         assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn a_value_that_is_not_a_number_is_never_dropped() {
+        let small = Figure::new("a", 0.2);
+        let undecided = Figure::new("b", f64::NAN);
+        assert_eq!(worst(&[small.clone(), undecided.clone()]).unwrap().name, "b");
+        assert_eq!(worst(&[undecided.clone(), small.clone()]).unwrap().name, "b");
+        assert!(checked(vec![small.clone(), undecided]).is_err());
+        assert!(checked(vec![small, Figure::new("c", f64::INFINITY)]).is_err());
+        assert!(checked(vec![Figure::new("d", 0.0)]).is_ok());
     }
 
     #[test]

@@ -109,11 +109,18 @@ impl Problem {
 
     pub fn point(&self, frequency: f64) -> Result<Point> {
         let z = self.impedance(frequency)?;
-        Ok(Point {
+        let point = Point {
             frequency,
             resistance: z.re,
             inductance: z.im / (2.0 * std::f64::consts::PI * frequency),
-        })
+        };
+        if !(point.resistance.is_finite() && point.inductance.is_finite()) {
+            return Err(Error::Solve(format!(
+                "loop R or L is not a number at {frequency} Hz (R {}, L {})",
+                point.resistance, point.inductance
+            )));
+        }
+        Ok(point)
     }
 }
 
