@@ -13,6 +13,7 @@ pub enum Error {
     Solve(String),
     Parse { path: PathBuf, line: usize, message: String },
     Bench(String),
+    Tech(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -42,6 +43,7 @@ impl fmt::Display for Error {
                 write!(out, "{}:{}: {}", path.display(), line, message)
             }
             Error::Bench(message) => write!(out, "bench: {message}"),
+            Error::Tech(message) => write!(out, "technology: {message}"),
         }
     }
 }

@@ -7,6 +7,7 @@ pub mod error;
 pub mod field;
 pub mod report;
 pub mod section;
+pub mod tech;
 
 use std::path::{Path, PathBuf};
 
@@ -21,6 +22,20 @@ pub const DEFAULT_CASE_PATH: &str = "tests/cases/shielded.toml";
 pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(Problem, Vec<Point>)> {
     if progress {
         eprintln!("section {}: {} conductors", section.name, section.conductors.len());
+        if let Some(technology) = &section.technology {
+            for gap in &technology.gaps {
+                eprintln!(
+                    "section {}: {} to {} at {:.3} um on {} of {} (rule {:.3} um)",
+                    section.name,
+                    gap.inner,
+                    gap.outer,
+                    gap.spacing * 1e6,
+                    technology.layer,
+                    technology.kit,
+                    gap.rule * 1e6
+                );
+            }
+        }
     }
     let problem = Problem::new(section)?;
     if progress {

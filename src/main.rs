@@ -9,7 +9,8 @@ use clap::{Parser, Subcommand};
 
 use abric::bench::{self, Figure};
 use abric::error::Result;
-use abric::section::case;
+use abric::report;
+use abric::section::{case, mesh};
 
 #[derive(Parser)]
 #[command(name = "abric", version, about = "Loop models of shielded clock wires")]
@@ -27,6 +28,8 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// Print the resolved cross-section of a case and the source of every value
+    Section { case: PathBuf },
     /// Solve one case into zloop.csv and report.md
     Solve {
         case: PathBuf,
@@ -74,12 +77,19 @@ fn print(figures: &[Figure]) {
 fn execute(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Run { case: path, out } => {
+            eprintln!("section: reading {}", path.as_deref().unwrap_or(Path::new("the built-in default case")).display());
             let section = match &path {
                 Some(path) => case::read(path)?,
                 None => case::parse(abric::DEFAULT_CASE, Path::new(abric::DEFAULT_CASE_PATH))?,
             };
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             abric::solve(section, &out, true)?;
+        }
+        Command::Section { case: path } => {
+            let section = case::read(&path)?;
+            let counts = mesh::mesh(&section)?.counts;
+            println!("# Cross-section of case {}\n", section.name);
+            print!("{}", report::cross_section(&section, &counts, 1).0);
         }
         Command::Solve { case: path, out, quiet } => {
             let section = case::read(&path)?;

@@ -9,7 +9,10 @@ use crate::bench::{MONOTONIC_TOLERANCE, falls, rises};
 use crate::error::{Error, Result};
 use crate::field::partial::SOLVER_REFERENCE;
 use crate::field::sweep::{Point, Problem};
-use crate::section::{Role, Shape, skin_depth};
+use crate::section::{Role, Section, Shape, skin_depth};
+
+/// The built-in default case, whose report carries the DR-1 verdict.
+pub const DEFAULT_CASE_NAME: &str = "shielded";
 
 /// Loop figures of one solved case.
 pub struct Summary {
@@ -38,27 +41,14 @@ fn marked(value: String, source: Option<&String>) -> (String, String) {
     }
 }
 
-pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String {
-    let section = &problem.section;
+/// Cross-section, technology values and value sources, numbered from `first`.
+pub fn cross_section(section: &Section, counts: &[usize], first: usize) -> (String, usize) {
     let mut out = String::new();
-    let first = points.first().expect("a sweep has points");
-    let last = points.last().expect("a sweep has points");
-    let signal = &section.conductors[problem.signals[0]];
-    let omega = 2.0 * std::f64::consts::PI * last.frequency;
+    let mut number = first;
 
-    let _ = writeln!(out, "# Loop impedance of case {}\n", section.name);
-    if !section.description.is_empty() {
-        let _ = writeln!(out, "{}\n", section.description.trim());
-    }
-    let _ = writeln!(
-        out,
-        "Written by abric {} from the case file {}. Values marked assumed were not read from a technology file.\n",
-        env!("CARGO_PKG_VERSION"),
-        section.path.display()
-    );
-
-    // cross-section
-    let _ = writeln!(out, "## 1 Cross-section\n");
+    // conductors
+    let _ = writeln!(out, "## {number} Cross-section\n");
+    number += 1;
     let _ = writeln!(
         out,
         "The conductors are listed below, rectangles by their lower-left corner and round conductors by their centre.\n"
@@ -85,13 +75,31 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
             thickness,
             conductor.conductivity,
             conductor.dc_resistance() * 1e-3,
-            problem.mesh.counts[index]
+            counts[index]
         );
     }
 
+    // platform values
+    if let Some(technology) = &section.technology {
+        let _ = writeln!(out, "\n## {number} Technology values\n");
+        number += 1;
+        let _ = writeln!(
+            out,
+            "Each value below was read from the {} platform, derived from what was read, or assumed, as its source says.\n",
+            technology.kit
+        );
+        let _ = writeln!(out, "| quantity | value | source |");
+        let _ = writeln!(out, "|---|---|---|");
+        for value in &technology.values {
+            let shown = if value.assumed { format!("{} (assumed)", value.value) } else { value.value.clone() };
+            let _ = writeln!(out, "| {} | {} | {} |", value.quantity, shown, value.source);
+        }
+    }
+
     // sources
-    let _ = writeln!(out, "\n## 2 Value sources\n");
-    let _ = writeln!(out, "Each value of the case file is listed below with its source.\n");
+    let _ = writeln!(out, "\n## {number} Value sources\n");
+    number += 1;
+    let _ = writeln!(out, "Each value of the cross-section is listed below with its source.\n");
     let _ = writeln!(out, "| conductor | value | source |");
     let _ = writeln!(out, "|---|---|---|");
     for (key, text) in &section.sources {
@@ -121,11 +129,47 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
             let _ = writeln!(out, "| {} | {} | {} |", conductor.name, shown, origin);
         }
     }
+    (out, number)
+}
+
+/// Design review finding DR-1 expects wL/R above 1 at 200 GHz on the default case.
+pub fn wide_band_verdict(quality: f64) -> String {
+    if quality > 1.0 {
+        format!("wL/R at 200 GHz is {quality:.4}, above 1 as design review finding DR-1 expects of the default case.")
+    } else {
+        format!(
+            "wL/R at 200 GHz is {quality:.4}, not above 1 as design review finding DR-1 expects of the default case. \
+             This is a miss, and signoff/pending must list it."
+        )
+    }
+}
+
+pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String {
+    let section = &problem.section;
+    let mut out = String::new();
+    let first = points.first().expect("a sweep has points");
+    let last = points.last().expect("a sweep has points");
+    let signal = &section.conductors[problem.signals[0]];
+    let omega = 2.0 * std::f64::consts::PI * last.frequency;
+    let quality = omega * last.inductance / last.resistance;
+
+    let _ = writeln!(out, "# Loop impedance of case {}\n", section.name);
+    if !section.description.is_empty() {
+        let _ = writeln!(out, "{}\n", section.description.trim());
+    }
+    let _ = writeln!(
+        out,
+        "Written by abric {} from the case file {}. Values marked assumed were not read from a technology file.\n",
+        env!("CARGO_PKG_VERSION"),
+        section.path.display()
+    );
+    let (text, number) = cross_section(section, &problem.mesh.counts, 1);
+    out.push_str(&text);
 
     // settings
     let mesh = &section.mesh;
     let target = problem.mesh.targets[problem.signals[0]];
-    let _ = writeln!(out, "\n## 3 Solver settings\n");
+    let _ = writeln!(out, "\n## {number} Solver settings\n");
     let _ = writeln!(out, "The sweep and mesh were set as follows.\n");
     let _ = writeln!(out, "| setting | value |");
     let _ = writeln!(out, "|---|---|");
@@ -144,7 +188,7 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     let _ = writeln!(out, "| reference length D0 | {:.0} um (cancels in every loop quantity) |", SOLVER_REFERENCE * 1e6);
 
     // results
-    let _ = writeln!(out, "\n## 4 Results\n");
+    let _ = writeln!(out, "\n## {} Results\n", number + 1);
     let _ = writeln!(out, "The loop figures below are per unit length, with every return conductor commoned.\n");
     let _ = writeln!(out, "| figure | value | unit |");
     let _ = writeln!(out, "|---|---:|---|");
@@ -156,7 +200,7 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
         (format!("L at {:.4e} Hz", first.frequency), format!("{:.5}", first.inductance * 1e6), "nH/mm"),
         (format!("L at {:.4e} Hz", last.frequency), format!("{:.5}", last.inductance * 1e6), "nH/mm"),
         ("L_inf".into(), format!("{:.5}", summary.infinite_inductance * 1e6), "nH/mm"),
-        (format!("wL/R at {:.4e} Hz", last.frequency), format!("{:.4}", omega * last.inductance / last.resistance), ""),
+        (format!("wL/R at {:.4e} Hz", last.frequency), format!("{quality:.4}"), ""),
         (
             format!("skin depth of {} at {:.4e} Hz", signal.name, last.frequency),
             format!("{:.2}", skin_depth(last.frequency, signal.conductivity) * 1e9),
@@ -176,9 +220,49 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     for (name, value, unit) in rows {
         let _ = writeln!(out, "| {name} | {value} | {unit} |");
     }
+    if let Some(technology) = &section.technology {
+        let _ = writeln!(out, "| C', signal conductor | {:.6} | fF/um |", technology.capacitance * 1e9);
+    }
+
+    // design review DR-1
+    if section.name == DEFAULT_CASE_NAME && (last.frequency / 200.0e9 - 1.0).abs() < 1e-9 {
+        let _ = writeln!(out, "\n{}", wide_band_verdict(quality));
+    }
+
+    // per length
+    if let Some(technology) = &section.technology {
+        let _ = writeln!(out, "\n## {} Lengths\n", number + 2);
+        let _ = writeln!(out, "The case's lengths give the totals below, from the per-unit-length figures above.\n");
+        let _ = writeln!(out, "| length (um) | R_dc, signal alone (Ohm) | R_dc, loop (Ohm) | L at {:.4e} Hz (pH) | C (fF) |", first.frequency);
+        let _ = writeln!(out, "|---:|---:|---:|---:|---:|");
+        for &length in &technology.lengths {
+            let _ = writeln!(
+                out,
+                "| {:.1} | {:.3} | {:.3} | {:.3} | {:.3} |",
+                length * 1e6,
+                summary.signal_dc * length,
+                summary.loop_dc * length,
+                first.inductance * length * 1e12,
+                technology.capacitance * length * 1e15
+            );
+        }
+    }
     out
 }
 
 pub fn write(path: &Path, problem: &Problem, points: &[Point], summary: &Summary) -> Result<()> {
     std::fs::write(path, render(problem, points, summary)).map_err(|cause| Error::io(path, cause))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn wide_band_verdict_either_side_of_one() {
+        assert!(wide_band_verdict(1.0001).contains("above 1 as"));
+        assert!(wide_band_verdict(1.0).contains("not above 1"));
+        assert!(wide_band_verdict(0.9999).contains("This is a miss"));
+        assert!(wide_band_verdict(f64::NAN).contains("not above 1"));
+    }
 }

@@ -28,6 +28,24 @@ conductivity_s_per_m = 3.5e7
 cells = [8, 1]
 "#;
 
+const SECTION: &str = r#"
+name = "built"
+[section]
+kit = "asap7"
+layer = "M9"
+lengths_um = [1000.0]
+[section.signal]
+tracks = 25
+[[section.shield]]
+name = "vss"
+side = "left"
+tracks = 12
+[[section.shield]]
+name = "vdd"
+side = "right"
+tracks = 12
+"#;
+
 fn folder() -> PathBuf {
     let path = std::env::temp_dir().join(format!("abric-cli-{}", std::process::id()));
     std::fs::create_dir_all(&path).unwrap();
@@ -52,6 +70,94 @@ fn fails_with(output: &Output, words: &str) {
     assert!(output.stdout.is_empty());
 }
 
+fn section_text(label: &str, text: &str, flow_home: Option<&std::path::Path>) -> Output {
+    let case = folder().join(format!("{label}.toml"));
+    std::fs::write(&case, text).unwrap();
+    let mut command = Command::new(env!("CARGO_BIN_EXE_abric"));
+    command.arg("section").arg(&case);
+    match flow_home {
+        Some(home) => command.env("FLOW_HOME", home),
+        None => command.env_remove("FLOW_HOME"),
+    };
+    command.output().unwrap()
+}
+
+/// A copy of the asap7 technology files in a folder of its own, with `edit` applied to the LEF.
+fn platform_copy(label: &str, edit: impl Fn(&str) -> String) -> PathBuf {
+    let home = PathBuf::from(std::env::var_os("FLOW_HOME").expect("FLOW_HOME names the OpenROAD flow"));
+    let source = home.join("platforms/asap7");
+    let copy = folder().join(label);
+    let target = copy.join("platforms/asap7");
+    std::fs::create_dir_all(target.join("lef")).unwrap();
+    for file in ["setRC.tcl", "rcx_patterns.rules"] {
+        std::fs::copy(source.join(file), target.join(file)).unwrap();
+    }
+    let lef = std::fs::read_to_string(source.join("lef/asap7_tech_1x_201209.lef")).unwrap();
+    std::fs::write(target.join("lef/asap7_tech_1x_201209.lef"), edit(&lef)).unwrap();
+    copy
+}
+
+fn flow_home() -> PathBuf {
+    PathBuf::from(std::env::var_os("FLOW_HOME").expect("FLOW_HOME names the OpenROAD flow"))
+}
+
+#[test]
+fn section_prints_the_resolved_cross_section() {
+    let output = section_text("section", SECTION, Some(&flow_home()));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("| spine | signal | -0.9800 | 0.0000 | 1.9600 | 0.0800 |"), "{stdout}");
+    assert!(stdout.contains("| vdd | return | 1.9800 |"), "{stdout}");
+    assert!(stdout.contains("| spacing, spine to vss | 1 um (rule 1 um) |"), "{stdout}");
+    assert!(stdout.contains("| thickness | 0.08 um (assumed) |"), "{stdout}");
+}
+
+#[test]
+fn flow_home_unset() {
+    fails_with(&section_text("no_flow_home", SECTION, None), "FLOW_HOME is not set");
+}
+
+#[test]
+fn garbled_lef_line() {
+    let home = platform_copy("garbled_lef", |lef| {
+        let mut lines: Vec<&str> = lef.lines().collect();
+        assert_eq!(lines[604].trim(), "WIDTH 0.04 ;", "line 605 of the LEF is M9's WIDTH");
+        lines[604] = " WIDTH 0.0x4 ;";
+        lines.join("\n")
+    });
+    fails_with(&section_text("garbled_lef", SECTION, Some(&home)), "asap7_tech_1x_201209.lef:605: LAYER M9: WIDTH needs one length");
+}
+
+#[test]
+fn lef_copy_that_is_unchanged_reads() {
+    let home = platform_copy("same_lef", |lef| lef.to_string());
+    assert!(section_text("same_lef", SECTION, Some(&home)).status.success());
+}
+
+#[test]
+fn layer_that_does_not_exist() {
+    let text = SECTION.replacen("layer = \"M9\"", "layer = \"M42\"", 1);
+    fails_with(&section_text("no_layer", &text, Some(&flow_home())), "layer M42 is not in");
+}
+
+#[test]
+fn zero_tracks() {
+    let text = SECTION.replacen("tracks = 25", "tracks = 0", 1);
+    fails_with(&section_text("zero_tracks", &text, Some(&flow_home())), "spine: tracks is 0");
+}
+
+#[test]
+fn kit_that_is_not_on_this_machine() {
+    let text = SECTION.replacen("kit = \"asap7\"", "kit = \"nokit\"", 1);
+    fails_with(&section_text("nokit", &text, Some(&flow_home())), "kit nokit is not on this machine");
+}
+
+#[test]
+fn shield_closer_than_the_rule() {
+    let text = SECTION.replacen("side = \"right\"", "side = \"right\"\nspacing_um = 0.04", 1);
+    fails_with(&section_text("close_shield", &text, Some(&flow_home())), "shield vdd is 0.04 um from spine, closer than the 1 um");
+}
+
 #[test]
 fn good_case_solves() {
     let output = solve_text("good", GOOD);
@@ -69,9 +175,12 @@ fn run_without_argument_solves_the_built_in_default() {
     let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("run").current_dir(&place).output().unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{stderr}");
+    assert!(stderr.contains("section shielded: spine to vdd at 1.000 um on M9 of asap7 (rule 1.000 um)"), "{stderr}");
     assert!(stderr.contains("solve shielded: 86/86 frequencies"), "{stderr}");
     let report = std::fs::read_to_string(place.join("build/shielded/report.md")).unwrap();
     assert!(report.contains("| wL/R at 2.0000e11 Hz |"));
+    assert!(report.contains("above 1 as design review finding DR-1 expects"), "{report}");
+    assert!(report.contains("| C', signal conductor |"), "{report}");
 }
 
 #[test]

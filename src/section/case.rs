@@ -7,8 +7,10 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use super::build::{self, SectionFile};
 use super::{Conductor, MeshSettings, Role, Section, Shape, Sweep};
 use crate::error::{Error, Result};
+use crate::tech;
 
 pub const DEFAULT_MAX_FILAMENTS: usize = 1500;
 pub const DEFAULT_GRADING: f64 = 1.3;
@@ -34,6 +36,8 @@ struct CaseFile {
     mesh: Option<MeshFile>,
     #[serde(default)]
     source: BTreeMap<String, String>,
+    #[serde(default)]
+    section: Option<SectionFile>,
     #[serde(default)]
     conductor: Vec<ConductorFile>,
 }
@@ -142,10 +146,25 @@ pub fn parse(text: &str, path: &Path) -> Result<Section> {
         return Err(fail("mesh.round_cells must be at least 1".into()));
     }
 
-    // conductors
+    // conductors, from the platform or listed
+    let mut technology = None;
     let mut conductors = Vec::with_capacity(file.conductor.len());
-    for entry in file.conductor {
-        conductors.push(conductor(entry).map_err(|message| fail(message))?);
+    match (file.section, file.conductor.is_empty()) {
+        (Some(_), false) => return Err(fail("give a [section] or [[conductor]] entries, not both".into())),
+        (Some(plan), true) => {
+            let platform = tech::load(&plan.kit).map_err(|error| match error {
+                Error::Tech(message) => fail(message),
+                other => other,
+            })?;
+            let built = build::build(&plan, &platform, path)?;
+            conductors = built.conductors;
+            technology = Some(built.technology);
+        }
+        (None, _) => {
+            for entry in file.conductor {
+                conductors.push(conductor(entry).map_err(|message| fail(message))?);
+            }
+        }
     }
     if conductors.iter().filter(|c| c.role == Role::Signal).count() == 0 {
         return Err(fail("no signal conductor".into()));
@@ -175,6 +194,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Section> {
         sweep,
         mesh,
         sources: file.source,
+        technology,
     })
 }
 
@@ -303,6 +323,13 @@ mod tests {
         assert!(with("sweep", "points_per_decade = 8").is_ok());
         assert!(with("sweep", "points_per_decade = 7").is_err());
         assert!(with("sweep", "f_min_hz = 1e6\nf_max_hz = 1e6").is_err());
+    }
+
+    #[test]
+    fn a_section_and_conductors_together_fail() {
+        let text = format!("name = \"both\"\n{CONDUCTORS}[section]\nkit = \"asap7\"\nlayer = \"M9\"\nlengths_um = [1.0]\n[section.signal]\ntracks = 1\n");
+        let error = parse(&text, Path::new("both.toml")).expect_err("both forms must fail").to_string();
+        assert!(error.contains("not both"), "{error}");
     }
 
     #[test]

@@ -2,6 +2,7 @@
 // section : cross-section of conductors, read from a case file
 // -----------------------------------------------------------------------------
 
+pub mod build;
 pub mod case;
 pub mod mesh;
 
@@ -87,6 +88,8 @@ pub struct Section {
     pub mesh: MeshSettings,
     /// where case-wide values came from, by key
     pub sources: BTreeMap<String, String>,
+    /// platform values of a case built on a LEF track grid
+    pub technology: Option<build::Technology>,
 }
 
 impl Section {

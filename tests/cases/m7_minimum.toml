@@ -1,0 +1,30 @@
+# -----------------------------------------------------------------------------
+# m7_minimum.toml : minimum-width M7 clock wire, the RC-dominated contrast
+# -----------------------------------------------------------------------------
+
+name = "m7_minimum"
+description = """
+Minimum-width M7 clock wire (one track, 0.032 um) with a one-track VSS and VDD
+shield at the least legal spacing, at lengths of 25, 50 and 100 um."""
+
+[section]
+kit = "asap7"
+layer = "M7"
+lengths_um = [25.0, 50.0, 100.0]
+
+[section.signal]
+name = "spine"
+tracks = 1
+cells = [4, 8]
+
+[[section.shield]]
+name = "vss"
+side = "left"
+tracks = 1
+cells = [4, 8]
+
+[[section.shield]]
+name = "vdd"
+side = "right"
+tracks = 1
+cells = [4, 8]
