@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan went through a design review before design work, by reviewers who had no part in it, and later through a second review of the plan. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan and a review of the sweep and gating changes. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +24,12 @@ The plan went through a design review before design work, by reviewers who had n
      - On a minimum-width M9 spine wL/R is 0.035 at 200 GHz, so an abs(Z) gate passes with every Foster section dropped. On the wider case the in-band dispersion is only about 1 % in R and L.
      - high
      - Default case is the 1.96 um M9 spine with 0.92 um shields at 1.0 um. L_inf is solved exactly from L alone. R and L are judged apart, and the fit also on the rise of R and fall of L.
-     - report.md prints wL/R at 200 GHz (1.554 on the default case, run of the wire solver datasheet, section 5); unit test inductance_falls_toward_the_infinite_frequency_limit. The dropped-residue fault is not built yet (brief:fault_dropped_residue).
+     - report.md prints wL/R at 200 GHz with the DR-1 verdict (1.554 on the default case built from the LEF, run of the wire solver datasheet, section 6); unit tests wide_band_verdict_either_side_of_one and inductance_falls_toward_the_infinite_frequency_limit. The dropped-residue fault is not built yet (brief:fault_dropped_residue).
    * - DR-2
      - The RC ladder and SPEF carried loop R, up to 6.7 times the signal's own R, which pushed sink slews nine times past the kit's index.
      - high
      - RC view takes the signal conductor's own R with an ideal ground; return R share is reported.
-     - report.md prints the signal's own R_dc beside the loop R_dc and the return share. The SPEF check is not built yet (brief:spef).
+     - Unit test default_spine_resistance_by_hand holds the default spine's own R' to the M9 RESOVER value of the RCX rules scaled by width (181.5235 Ohm/mm), and m7_capacitance_by_hand holds M7's R' and C' to setRC.tcl. report.md prints the signal's own R_dc beside the loop R_dc and the return share. The SPEF check that total R equals R' x l is not built yet (brief:spef).
    * - DR-3
      - An ICG row "same as CLK" is unchanged when rise and fall are swapped, so the planted patch is a no-op.
      - high
@@ -64,7 +64,7 @@ The plan went through a design review before design work, by reviewers who had n
      - M8 and M9 have only a SPACINGTABLE, so shields land one track away and loop L comes out 36 % low.
      - medium
      - Reader takes the PARALLELRUNLENGTH table; a shield closer than the rule is an error.
-     - Not built yet (brief:readers, brief:section_builder). The default case's 1.0 um spacing is typed in from the table until then.
+     - Unit test default_spine_at_the_spacing_rule (a 1.96 um M9 spine with a shield at 0.04 um fails, at 1.0 um passes, and the automatic placement gives 1.0 um), test shield_closer_than_the_rule through the abric binary, and the SPACINGTABLE lookups just under and just over each row and column edge (spacing_table_just_under_and_over_each_edge, real_m9_table_just_under_and_over_its_widest_row).
    * - DR-10
      - At a 1 ps step a characterisation run took 3.0 to 5.5 s, breaking the budget.
      - high
@@ -111,7 +111,28 @@ The plan went through a design review before design work, by reviewers who had n
      - t_r is taken at the spine's input, after the buffer, from the RC ngspice run, and one path's verdict is checked by hand calculation.
      - Not built yet (brief:review2_bakoglu_edge).
 
+   * - R3-1
+     - BUFx24's load index starts at 23.04 fF, and the M7 contrast ladders hold 3.7 to 14.7 fF, so no M7 path can be gated.
+     - high
+     - Each case names its driver so that the ladder plus the largest sink pin lies inside its load index, BUFx4_ASAP7_75t_R for M7 and BUFx24_ASAP7_75t_R for M9.
+     - Not built yet (brief:review3_case_drivers). The M7 case now exists and holds 3.7 to 14.7 fF at its three lengths (wire solver datasheet, section 6).
+   * - R3-2
+     - A cell left out of the own Liberty at one corner leaves its path with no arc, so acc_paths_own cannot run and fails CI.
+     - high
+     - lib/left_out.toml lists left-out cells and corners with their errors, and acc_paths_own covers only paths whose cells are all in the library.
+     - Not built yet (brief:review3_left_out).
+   * - R3-3
+     - The admittance poles -1 / lambda_k move with the reference length D0, and a D0 smaller than the cross-section gives a negative eigenvalue.
+     - medium
+     - The admittance poles are not printed, D0 is set from the case's extent, and a non-positive eigenvalue is an error.
+     - Not built yet (brief:review3_reference_length). The solver still factors each frequency with a fixed D0 of 1 mm.
+   * - R3-4
+     - The corner-card check ran only the RVT buffer, and the FF card's pmos_lvt block is laid out differently.
+     - medium
+     - INVx1 in three flavours at three corners against fresh kit-card runs, and a unit test of every merged-card parameter.
+     - Not built yet (brief:review3_corner_card).
+
 2 What held
 ===========
 
-The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 4), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).
+The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 5), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).

@@ -12,7 +12,7 @@ kit = "asap7"
 layer = "M9"
 lengths_um = [250.0, 500.0, 1000.0, 2000.0]
 
-# Mesh from the convergence study of the wire solver datasheet, section 6:
+# Mesh from the convergence study of the wire solver datasheet, section 7:
 # 60 x 4 and 30 x 4 cells graded at 1.1 put the loop R at 200 GHz within
 # 0.01 % of a 1,920-filament run, where the automatic rule of half a skin depth
 # at the edge left it 0.15 % low.

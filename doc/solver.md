@@ -8,9 +8,65 @@ The per-unit-length partial inductance between filaments i and j is (mu0 / 2 pi)
 
 At each frequency Z_f = R + j w L is factored by a complex LU (nalgebra) and solved for the conductor incidence columns A, giving the conductor admittance Y_c = A^T Z_f^-1 A. The returns are commoned into one conductor, and the loop impedance is Z_ss - Z_sg - Z_gs + Z_gg. The DC resistance is computed exactly from the filament conductances, and L_inf is folded from A^T L^-1 A, because at infinite frequency the filament currents are set by L alone. Frequencies are log-spaced from 1 MHz to 200 GHz and are solved in parallel on rayon.
 
-## 2 Case files
+## 2 Technology inputs
 
-A case is a TOML file in tests/cases/ that lists its conductors explicitly. Unknown keys are errors.
+The cross-section of a case is built from the technology files of the platform under $FLOW_HOME/platforms/KIT, and readers exist for the asap7 kit only. Each reader is a nom parser that fails on any line it cannot read, naming the file and the line. The files and what is taken from them are listed below.
+
+| file | statements read | used for |
+|---|---|---|
+| lef/asap7_tech_1x_201209.lef | LAYER blocks (TYPE, DIRECTION, PITCH, WIDTH, SPACING with and without RANGE, SPACINGTABLE PARALLELRUNLENGTH, MAXWIDTH, LEF58_WIDTHTABLE) | track grid, widths and the spacing rule |
+| setRC.tcl | set_layer_rc and set_wire_rc | R' and C' of M1 to M7 at minimum width |
+| rcx_patterns.rules | RESOVER, OVER, UNDER, DIAGUNDER and OVER UNDER tables | R' of M8 and M9 (RESOVER 0), C' of M8 and M9 (OVER the layer below) |
+
+The other LEF statements are checked for form and not used. SPACING rules with an end-of-line, notch, same-net, cut or area condition govern line ends and notches, not two parallel wires, so they are read and not applied. A SPACINGTABLE of another kind than PARALLELRUNLENGTH is an error, because it cannot be applied.
+
+A wire of N tracks is (N - 1) x pitch + minimum width wide and lies on the tracks across its routing direction, which are set by the x pitch of a VERTICAL layer and the y pitch of a HORIZONTAL one. The spine is centred on the origin with the layer's bottom at y = 0. Shields are placed outward from it in the order listed. Each takes the least gap on the track grid that meets the rule for the wider of its two neighbours at the longest of the case's lengths, or a given spacing_um that must lie on the grid and meet the rule. The rule is the largest of the plain SPACING, any SPACING RANGE that either width falls in, and the SPACINGTABLE entry. A row or column of the table applies when the width or run length is greater than its edge, as LEF defines it, and the first row and column always apply. Geometry is kept in integer picometres until the solver takes it in metres, so the grid and the rule are compared exactly.
+
+The values that are derived or assumed are given below. report.md and `abric section` print each one with its source, and the assumed ones are marked.
+
+| quantity | rule | status |
+|---|---|---|
+| R' at minimum width | setRC.tcl where it has the layer, else the isolated-wire row of the RCX RESOVER 0 table at the minimum width | read |
+| thickness t | 2 x minimum width | assumed |
+| conductivity | 1 / (R' x w_min x t), so a minimum-width wire has the platform's DC resistance | derived |
+| R' of a wider wire | R' x w_min / w | derived |
+| C' at minimum width | setRC.tcl where it has the layer, else the RCX table of the layer over the one below at the gap to each neighbour | read |
+| C' of a wider wire | C' at minimum width plus eps0 x eps_r x (w - w_min) / h | assumed |
+| eps_r | 3.0 | assumed |
+| h, dielectric height to the layer below | t | assumed |
+
+OpenROAD takes set_layer_rc values in the units of the first Liberty it reads, per micron, which are kOhm/um and fF/um on ASAP7. RCX values are per nanometre of length (Ohm/nm and fF/nm). A unit test holds the setRC.tcl R' of M6 and M7 within 1 % of the RCX RESOVER value (they are 0.2 % apart), so a unit off by a factor of 1000 fails. In the RCX capacitance table each side of the wire takes its coupling and half the fringe at its own gap, interpolated linearly in spacing, and past the last row the last row holds. Note that on the default spine the assumed area term is 0.638 of the 0.697 fF/um, so C' of a wide spine rests on the assumed eps_r and h. The RC and RLC views of release 3 use the same C', so the assumption does not enter the comparison of OpenSTA with ngspice, but it does set Z0 and the time of flight in the Bakoglu verdict.
+
+## 3 Case files
+
+A case is a TOML file in tests/cases/. It either builds its cross-section from the platform in a [section] table or lists its conductors in [[conductor]] entries, never both. Unknown keys are errors. The keys of a built cross-section are given below.
+
+| key | meaning | default |
+|---|---|---|
+| section.kit | kit under $FLOW_HOME/platforms | required |
+| section.layer | routing layer of the spine and shields | required |
+| section.lengths_um | lengths to model, the longest of which sets the run length of the spacing rule | required |
+| section.signal.name | name of the signal conductor | spine |
+| section.signal.tracks | width in tracks, at least 1 | required |
+| section.signal.cells | explicit mesh, [across, up] | automatic |
+| section.shield.name | name of a shield | required |
+| section.shield.side | left or right, with the shields of one side listed from the spine outward | required |
+| section.shield.tracks | width in tracks, at least 1 | required |
+| section.shield.spacing_um | gap to the conductor next inward, on the track grid | least legal gap |
+| section.shield.cells | explicit mesh, [across, up] | automatic |
+
+A listed conductor takes the keys below. This is how the two-round-wire cases are written.
+
+| key | meaning | default |
+|---|---|---|
+| conductor.role | signal or return; one signal and at least one return | required |
+| conductor.x_um, y_um, width_um, thickness_um | rectangle by its lower-left corner | |
+| conductor.centre_um, radius_um | round conductor | |
+| conductor.conductivity_s_per_m or sheet_resistance_ohm | material | one is required |
+| conductor.cells | explicit mesh, [across, up] or [across the diameter] | automatic |
+| conductor.source, source | where each value came from; a source starting with "assumed" marks the value assumed in the report | "case file" |
+
+The keys below apply to both forms.
 
 | key | meaning | default |
 |---|---|---|
@@ -22,27 +78,21 @@ A case is a TOML file in tests/cases/ that lists its conductors explicitly. Unkn
 | mesh.edge_cell_skin_depths | edge filament, in skin depths at f_max, at most 0.5 | 0.5 |
 | mesh.largest_cell_skin_depths | largest filament, in skin depths at f_max | 2.0 |
 | mesh.round_cells | least squares across a round conductor | 20 |
-| conductor.role | signal or return; one signal and at least one return | required |
-| conductor.x_um, y_um, width_um, thickness_um | rectangle by its lower-left corner | |
-| conductor.centre_um, radius_um | round conductor | |
-| conductor.conductivity_s_per_m or sheet_resistance_ohm | material | one is required |
-| conductor.cells | explicit mesh, [across, up] or [across the diameter] | automatic |
-| conductor.source, source | where each value came from; a source starting with "assumed" marks the value assumed in the report | "case file" |
 
 A round conductor is filled with square filaments whose centres lie inside its circle, resized so that their total area equals the circle's. An explicit mesh whose edge filament is wider than mesh.edge_cell_skin_depths allows is an error, as are zero or negative sizes, overlapping conductors, a case with no return conductor and a mesh past the filament limit.
 
-## 3 Commands and outputs
+## 4 Commands and outputs
 
-The main job is `abric run`, which solves the built-in default case (tests/cases/shielded.toml) and writes build/shielded/. `abric solve CASE` does the same for any case. Progress lines go to standard error.
+The main job is `abric run`, which reads the platform, builds and solves the built-in default case (tests/cases/shielded.toml) and writes build/shielded/. `abric solve CASE` does the same for any case, and `abric section CASE` prints the resolved cross-section with the source of every value and solves nothing. Progress lines go to standard error.
 
 | file | contents |
 |---|---|
 | zloop.csv | f_hz, r_ohm_per_m, l_h_per_m at every sweep frequency |
-| report.md | cross-section, the source of every value with assumed values marked, solver settings, R_dc of the signal alone and of the loop, R and L at the band edges, L_inf, wL/R and skin depth at the top frequency, and the monotonic counts |
+| report.md | cross-section, technology values with their sources and the assumed ones marked, the source of every conductor value, solver settings, R_dc of the signal alone and of the loop, R and L at the band edges, L_inf, wL/R and skin depth at the top frequency, C' of the signal, the monotonic counts, the DR-1 verdict of the default case, and the totals at each of the case's lengths |
 
-## 4 Release 1 figures
+## 5 Release 1 figures
 
-The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the architecture's. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, with the solver of commit e9360fc.
+The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the specification's, held in the locked part of the signoff configuration. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, with the solver of commit e9360fc.
 
 | figure | definition | limit | value |
 |---|---|---|---|
@@ -53,26 +103,30 @@ The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-l
 
 The two-wire formula is the uniform-current loop inductance of two round wires, derived from the partial self and mutual inductances of the 2-D loop inductance paper (section III, equations 1 to 4) with the self geometric mean distance of a disc, r exp(-1/4). Its error comes from filling each circle with about 316 squares. The planted fault flipped mutual changes the sign of Z_sg in the fold and drove two_wire.l_error_pct to 337 % in the same run.
 
-## 5 Default case
+## 6 Cases
 
-The default case is an M9 spine of 1.96 um with a VSS and a VDD shield of 0.92 um at 1.0 um spacing, 80 nm thick. Until the LEF and RC readers exist, its rectangles are typed into the case file with their sources. Its conductivity, 3.5133e7 S/m, makes the DC resistance of a minimum-width M9 wire equal to the RCX rules' 8.89465 Ohm/um at the assumed thickness. The figures below are from report.md of `abric run` on 2026-12-19, with the solver of commit e9360fc.
+Three cases are built from the platform. The default case is the M9 spine of design review finding DR-1, the M7 case is the minimum-width RC-dominated contrast, and the M8 case is a narrower spine one layer down. Each is placed at the least legal gap on its track grid, which on M8 is 0.52 um because the 0.5 um rule falls between tracks. The figures below are from report.md of `abric solve` on each case on 2026-12-19, with the code of commit 89ffb57.
+
+| case | layer | spine | shields | gap (rule) | R_dc, signal (Ohm/mm) | R_dc, loop (Ohm/mm) | L at 1 MHz (nH/mm) | L_inf (nH/mm) | wL/R at 200 GHz | C' (fF/um) |
+|---|---|---|---|---|---:|---:|---:|---:|---:|---:|
+| shielded | M9 | 25 tracks, 1.96 um | 12 tracks, 0.92 um | 1.0 um (1.0 um) | 181.52 | 374.89 | 0.49139 | 0.42983 | 1.554 | 0.6966, assumed |
+| m8_shielded | M8 | 12 tracks, 0.92 um | 6 tracks, 0.44 um | 0.52 um (0.5 um) | 367.24 | 751.18 | 0.48766 | 0.42148 | 0.803 | 0.3503, assumed |
+| m7_minimum | M7 | 1 track, 0.032 um | 1 track, 0.032 um | 0.032 um (0.032 um) | 12531.1 | 18796.7 | 0.27929 | 0.21570 | 0.019 | 0.1470 |
+
+The default case's further figures are given below, from the same run.
 
 | figure | value |
 |---|---|
-| R_dc, signal conductor alone | 181.52 Ohm/mm |
-| R_dc, loop | 374.89 Ohm/mm |
 | R at 200 GHz | 392.50 Ohm/mm |
-| L at 1 MHz | 0.49139 nH/mm |
 | L at 200 GHz | 0.48538 nH/mm |
-| L_inf | 0.42983 nH/mm |
-| wL/R at 200 GHz | 1.554 |
 | skin depth at 200 GHz | 189.9 nm |
+| C at 0.25, 0.5, 1 and 2 mm | 174, 348, 697 and 1393 fF |
 
-wL/R passes 1 inside the band, as design review finding DR-1 expects. In-band dispersion is small: R rises by 4.7 % and L falls by 1.2 % from 1 MHz to 200 GHz.
+Its conductivity, 3.5133e7 S/m, makes the DC resistance of a minimum-width M9 wire equal to the RCX rules' 8.89465 Ohm/um at the assumed thickness. wL/R passes 1 inside the band, as design review finding DR-1 expects. In-band dispersion is small, with R rising by 4.7 % and L falling by 1.2 % from 1 MHz to 200 GHz. The M7 case holds 3.7 to 14.7 fF at its three lengths, and its wL/R stays far below 1 at every frequency of the band.
 
-## 6 Mesh convergence
+## 7 Mesh convergence
 
-The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19, with the solver of commit e9360fc. The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
+The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19, first with the solver of commit e9360fc on typed-in rectangles and again with commit 89ffb57 on the case built from the LEF, which gave the same figures to every printed digit. The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
 
 | mesh | cells, spine and shield | filaments | R at 200 GHz (Ohm/mm) | rise of R (Ohm/mm) | L at 200 GHz (nH/mm) | fall of L (pH/mm) | L_inf (nH/mm) |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -85,7 +139,7 @@ The default case was solved on the meshes below by doc/mesh_convergence.sh on 20
 
 Against the reference, the default mesh's rise of R is 0.16 % low and its fall of L agrees to the 0.01 pH/mm printed. The automatic rule leaves the rise of R 3.3 % low and the fall of L 4 % low, so the default case sets its cells explicitly. Note that L_inf has not converged at 1,920 filaments (0.6 % below the default mesh's), because the current of a perfect conductor is singular at a strip's edges. A fit that subtracts L_inf must therefore use the same mesh as the zloop.csv it fits.
 
-## 7 Speed
+## 8 Speed
 
 Solve time per frequency was measured by `cargo bench --bench solve_time` on 2026-12-19, with the solver of commit e9360fc, on an 8-core machine of this workplace, one frequency at a time on one thread, over five frequencies from 1 MHz to 200 GHz. The cross-section is the default one with explicit cells.
 
