@@ -132,7 +132,62 @@ The plan went through a design review before design work, by reviewers who had n
      - INVx1 in three flavours at three corners against fresh kit-card runs, and a unit test of every merged-card parameter.
      - Not built yet (brief:review3_corner_card).
 
-2 What held
+2 Review of the technology readers and builder
+==============================================
+
+The LEF, setRC.tcl and RCX readers and the cross-section builder were reviewed by a reviewer who had no part in them, working cases through a copy of the project with the real platform files and edited copies. Each finding below was shown with a failing case, and each is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - T-1
+     - With the ';' after M7's LEF58_EOLKEEPOUT property left out, the property swallowed the SPACINGTABLE and a 0.288 um M7 spine with shields at 0.032 um was built against the 0.072 um rule. Without the ';' after M1's SPACING, the rule was dropped.
+     - high
+     - A word that opens a later line and begins a statement ends the reader with "no ';'" at the statement's line, and PROPERTY takes names and values in pairs.
+     - Unit test a_missing_semicolon_never_swallows_the_next_statement.
+   * - T-2
+     - SPACING -0.032, AREA with words for its value, a SAMENET rule with a stray word and a SPACINGTABLE whose spacings fall along a row were all accepted.
+     - medium
+     - Lengths must not be negative, statements read for form must have LEF's form, and table spacings must not fall as the width or run length rises.
+     - Unit test values_that_lef_does_not_allow.
+   * - T-3
+     - An M1 case took setRC.tcl's M1 capacitance, 1e-10 fF/um, which the file's comment calls a fix-up, and printed it as read.
+     - medium
+     - A setRC.tcl value is refused unless it lies within a factor of 4 of the RCX rules' value for the layer.
+     - Unit tests set_rc_placeholder_is_refused and set_rc_agreement_just_inside_and_past_the_factor.
+   * - T-4
+     - The M8 case's C' came from the RCX table with no metal above, 39 % below the table with M9 above, and the report did not mark the choice.
+     - low
+     - The RCX context is printed as assumed with no metal above.
+     - Unit test rcx_capacitance_context_is_marked_assumed.
+   * - T-5
+     - A LEF58_WIDTHTABLE property whose first statement is WRONGDIRECTION gave an empty table, so every width passed.
+     - low
+     - Each WIDTHTABLE statement is read, and only the wrong-direction ones are skipped.
+     - Unit test width_table_skips_only_wrong_direction_statements.
+   * - T-6
+     - A rule given twice was cited at the line of the other one.
+     - low
+     - Each SPACING and SPACING RANGE rule keeps its own line.
+     - Unit test each_rule_cites_its_own_line.
+   * - T-7
+     - A spine of 2e14 tracks overflowed the width, which panicked in a debug build and came out negative in a release build.
+     - low
+     - Widths are computed with checked arithmetic and bounded to 1 mm.
+     - Unit test bad_plans_fail_clearly.
+   * - T-8
+     - A spacing_um of 0 or -0.04 was reported as off the track grid, and a length finer than 1 pm as not positive.
+     - low
+     - Each gets its own message.
+     - Unit test bad_plans_fail_clearly.
+
+3 What held
 ===========
 
 The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 5), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).

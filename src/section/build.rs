@@ -21,6 +21,12 @@ pub const RELATIVE_PERMITTIVITY: f64 = 3.0;
 
 pub const VACUUM_PERMITTIVITY: f64 = 8.8541878128e-12;
 
+/// Widest wire the builder places (pm); it keeps track arithmetic far from overflow.
+pub const LARGEST_WIDTH: i64 = 1_000_000_000;
+
+/// A setRC.tcl value is taken only within this factor of the RCX rules' value for the layer.
+pub const SET_RC_AGREEMENT: f64 = 4.0;
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct SectionFile {
@@ -121,6 +127,19 @@ fn check_cells(name: &str, cells: &Option<Vec<usize>>) -> std::result::Result<()
     }
 }
 
+/// A setRC.tcl value far from the RCX rules' is a placeholder or a unit error, and is refused.
+fn agrees(quantity: &str, layer: &str, set_rc: f64, rules: f64) -> std::result::Result<(), String> {
+    let ratio = set_rc / rules;
+    if ratio.is_finite() && (1.0 / SET_RC_AGREEMENT..=SET_RC_AGREEMENT).contains(&ratio) {
+        Ok(())
+    } else {
+        Err(format!(
+            "{quantity} of {layer} in setRC.tcl is {set_rc:.4e}, {ratio:.3e} times the RCX rules' {rules:.4e} (SI units), \
+             outside a factor of {SET_RC_AGREEMENT}; it is refused as a placeholder or a unit error"
+        ))
+    }
+}
+
 /// Places the spine and its shields on the layer's tracks and reads every value they need.
 pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Built> {
     let fail = |message: String| Error::case(path, message);
@@ -150,9 +169,12 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
     }
     let mut lengths = Vec::new();
     for &length in &file.lengths_um {
+        if !(length > 0.0 && length <= 1.0e6) {
+            return Err(fail(format!("section.lengths_um holds {length}, a length above 0 and at most 1 m (in um) is needed")));
+        }
         match picometres(length) {
-            Some(value) if value > 0 => lengths.push(value),
-            _ => return Err(fail(format!("section.lengths_um holds {length}, a positive length in um is needed"))),
+            Some(value) => lengths.push(value),
+            None => return Err(fail(format!("section.lengths_um holds {length} um, which is finer than 1 pm"))),
         }
     }
     let run = *lengths.iter().max().expect("at least one length");
@@ -162,7 +184,12 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
         if tracks == 0 {
             return Err(fail(format!("{name}: tracks is 0, a wire needs at least 1")));
         }
-        let width = (tracks as i64 - 1) * pitch + minimum;
+        let width = i64::try_from(tracks - 1)
+            .ok()
+            .and_then(|steps| steps.checked_mul(pitch))
+            .and_then(|span| span.checked_add(minimum))
+            .filter(|width| *width <= LARGEST_WIDTH)
+            .ok_or_else(|| fail(format!("{name}: {tracks} tracks of {} make a wire wider than 1 mm", layer.name)))?;
         if let Some(largest) = layer.max_width.filter(|largest| width > *largest) {
             return Err(fail(format!(
                 "{name}: {tracks} tracks of {} make a {} um wire, wider than MAXWIDTH {} um ({})",
@@ -232,8 +259,11 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
             };
             let steps = match shield.spacing_um {
                 None => ((rule.spacing + minimum) as f64 / pitch as f64).ceil().max(1.0) as i64,
+                Some(spacing) if !(spacing > 0.0 && spacing <= 1.0e6) => {
+                    return Err(fail(format!("shield {}: spacing_um is {spacing}, it must be above 0 and at most 1 m", shield.name)));
+                }
                 Some(spacing) => {
-                    let Some(gap) = picometres(spacing).filter(|gap| (gap + minimum) % pitch == 0 && *gap > 0) else {
+                    let Some(gap) = picometres(spacing).filter(|gap| (gap + minimum) % pitch == 0) else {
                         return Err(fail(format!(
                             "shield {}: spacing {spacing} um is off the {} track grid, where a gap is k x {} - {} um",
                             shield.name,
@@ -294,13 +324,19 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
 
     // resistance at minimum width
     let minimum_um = microns(minimum);
+    let rules_resistance = platform.rcx.resistance(metal, minimum_um);
     let (layer_resistance, resistance_source) = match platform.set_rc.layer(&layer.name).and_then(|setting| setting.resistance.map(|r| (r, setting.line))) {
-        Some((value, line)) => (
-            value * platform.files.set_rc_resistance,
-            format!("$FLOW_HOME/platforms/{kit}/{}:{line}, set_layer_rc -layer {} -resistance {value} {}", platform.files.set_rc, layer.name, platform.files.set_rc_resistance_unit),
-        ),
+        Some((value, line)) => {
+            let resistance = value * platform.files.set_rc_resistance;
+            let rules = rules_resistance.as_ref().map_err(|error| fail(format!("R' of setRC.tcl cannot be checked against the RCX rules: {error}")))?.0 * 1.0e9;
+            agrees("R'", &layer.name, resistance, rules).map_err(fail)?;
+            (
+                resistance,
+                format!("$FLOW_HOME/platforms/{kit}/{}:{line}, set_layer_rc -layer {} -resistance {value} {}", platform.files.set_rc, layer.name, platform.files.set_rc_resistance_unit),
+            )
+        }
         None => {
-            let (value, line) = platform.rcx.resistance(metal, minimum_um)?;
+            let (value, line) = rules_resistance?;
             (
                 value * 1.0e9,
                 format!("$FLOW_HOME/platforms/{kit}/{}:{line}, Metal {metal} RESOVER 0 at width {} um, {value} Ohm/nm", platform.files.rcx, format_microns(minimum)),
@@ -322,24 +358,37 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
         };
         Some(microns(gap))
     };
-    let (minimum_capacitance, capacitance_source) = match platform.set_rc.layer(&layer.name).and_then(|setting| setting.capacitance.map(|c| (c, setting.line))) {
-        Some((value, line)) => (
-            value * platform.files.set_rc_capacitance,
+    let spacings = [gap_on(Side::Left), gap_on(Side::Right)];
+    let set_rc_capacitance = platform.set_rc.layer(&layer.name).and_then(|setting| setting.capacitance.map(|c| (c, setting.line)));
+    let from_rules = set_rc_capacitance.is_none();
+    let (minimum_capacitance, capacitance_source) = match set_rc_capacitance {
+        Some((value, line)) => {
+            let capacitance = value * platform.files.set_rc_capacitance;
+            // setRC.tcl holds a routed average, so it is held to the densest row of the table
+            let densest = platform
+                .rcx
+                .table(metal, Context::Over(metal - 1), minimum_um)
+                .and_then(|table| table.rows.first().map(|row| row[0]))
+                .ok_or_else(|| fail(format!("C' of setRC.tcl cannot be checked: the RCX rules have no Metal {metal} OVER {} table", metal - 1)))?;
+            let rules = platform.rcx.capacitance(metal, Context::Over(metal - 1), minimum_um, [Some(densest); 2])?.total * 1.0e-6;
+            agrees("C'", &layer.name, capacitance, rules).map_err(fail)?;
+            (
+            capacitance,
             format!(
                 "$FLOW_HOME/platforms/{kit}/{}:{line}, set_layer_rc -layer {} -capacitance {value} {}, the layer's routed average",
                 platform.files.set_rc,
                 layer.name,
                 platform.files.set_rc_capacitance_unit
             ),
-        ),
+            )
+        }
         None => {
-            let spacings = [gap_on(Side::Left), gap_on(Side::Right)];
             let found = platform.rcx.capacitance(metal, Context::Over(metal - 1), minimum_um, spacings)?;
             let describe = |spacing: Option<f64>| spacing.map_or("none".to_string(), |value| format!("{value} um"));
             (
                 found.total * 1.0e-6,
                 format!(
-                    "$FLOW_HOME/platforms/{kit}/{}:{}, Metal {metal} OVER {} at width {} um with neighbours at {} (left) and {} (right): coupling {:.4e} and fringe {:.4e} fF/nm",
+                    "assumed with no metal above, from $FLOW_HOME/platforms/{kit}/{}:{}, Metal {metal} OVER {} at width {} um with neighbours at {} (left) and {} (right): coupling {:.4e} and fringe {:.4e} fF/nm",
                     platform.files.rcx,
                     found.line,
                     metal - 1,
@@ -437,7 +486,7 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
             quantity: format!("C' of {} at minimum width", layer.name),
             value: format!("{:.6} fF/um", minimum_capacitance * 1.0e9),
             source: capacitance_source,
-            assumed: false,
+            assumed: from_rules,
         },
     ]);
     if extra > 0 {
@@ -470,7 +519,7 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
             quantity: format!("C' of {}", spine.name),
             value: format!("{:.6} fF/um", capacitance * 1.0e9),
             source: "the layer's C' at minimum width".into(),
-            assumed: false,
+            assumed: from_rules,
         });
     }
 
@@ -656,6 +705,37 @@ mod tests {
     }
 
     #[test]
+    fn set_rc_placeholder_is_refused() {
+        // setRC.tcl gives M1 a capacitance of 1e-10 fF/um, which its own comment calls a fix-up
+        let shields = [Shield { name: "vss", side: "left", tracks: 1, spacing: None }];
+        fails(&plan("M1", 1, &shields), "refused as a placeholder or a unit error");
+    }
+
+    #[test]
+    fn set_rc_agreement_just_inside_and_past_the_factor() {
+        assert!(agrees("C'", "M7", 3.99, 1.0).is_ok());
+        assert!(agrees("C'", "M7", 4.01, 1.0).is_err());
+        assert!(agrees("C'", "M7", 1.0, 3.99).is_ok());
+        assert!(agrees("C'", "M7", 1.0, 4.01).is_err());
+        assert!(agrees("C'", "M7", f64::NAN, 1.0).is_err());
+        assert!(agrees("C'", "M7", 1.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn rcx_capacitance_context_is_marked_assumed() {
+        // no metal above the M8 spine is the builder's choice, so its C' at minimum width is marked
+        let shields = [
+            Shield { name: "vss", side: "left", tracks: 6, spacing: None },
+            Shield { name: "vdd", side: "right", tracks: 6, spacing: None },
+        ];
+        let built = built(&plan("M8", 12, &shields)).unwrap();
+        let value = built.technology.values.iter().find(|value| value.quantity == "C' of M8 at minimum width").unwrap();
+        assert!(value.assumed && value.source.starts_with("assumed with no metal above"), "{value:?}");
+        // Metal 8 OVER 7, last row (gaps 0.52 um): fringe 5.81052e-5 fF/nm
+        assert!((value.value.trim_end_matches(" fF/um").parse::<f64>().unwrap() - 0.0581052).abs() < 1e-6, "{value:?}");
+    }
+
+    #[test]
     fn bad_plans_fail_clearly() {
         let one = |side: &'static str| [Shield { name: "vss", side, tracks: 1, spacing: None }];
         fails(&plan("M42", 1, &one("left")), "layer M42 is not in");
@@ -670,7 +750,13 @@ mod tests {
         fails(&no_lengths, "at least one length");
         let mut negative = plan("M9", 1, &one("left"));
         negative.lengths_um = vec![-5.0];
-        fails(&negative, "a positive length");
+        fails(&negative, "a length above 0");
+        fails(&plan("M9", 200_000_000_000_000, &one("left")), "wider than 1 mm");
+        fails(&plan("M9", 1, &[Shield { name: "vss", side: "left", tracks: 1, spacing: Some(0.0) }]), "must be above 0");
+        fails(&plan("M9", 1, &[Shield { name: "vss", side: "left", tracks: 1, spacing: Some(-0.04) }]), "must be above 0");
+        let mut fine = plan("M9", 1, &one("left"));
+        fine.lengths_um = vec![250.0000005];
+        fails(&fine, "finer than 1 pm");
         let mut coarse = plan("M9", 1, &one("left"));
         coarse.signal.cells = Some(vec![4]);
         fails(&coarse, "cells must hold 2 counts");

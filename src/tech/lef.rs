@@ -64,9 +64,10 @@ pub struct Layer {
     /// (x, y)
     pub pitch: Option<(i64, i64)>,
     pub width: Option<i64>,
-    pub spacing: Option<i64>,
-    /// (spacing, least width, greatest width)
-    pub range_spacing: Vec<(i64, i64, i64)>,
+    /// (spacing, line), the largest plain SPACING
+    pub spacing: Option<(i64, usize)>,
+    /// (spacing, least width, greatest width, line)
+    pub range_spacing: Vec<(i64, i64, i64, usize)>,
     pub spacing_table: Option<SpacingTable>,
     pub max_width: Option<i64>,
     /// LEF58_WIDTHTABLE: the only legal widths, where given
@@ -93,10 +94,10 @@ impl Layer {
     pub fn required_spacing(&self, first: i64, second: i64, run_length: i64) -> Option<Spacing> {
         let wider = first.max(second);
         let mut rules: Vec<Spacing> = Vec::new();
-        if let Some(spacing) = self.spacing {
-            rules.push(Spacing { spacing, rule: format!("SPACING {}", format_microns(spacing)), line: self.line_of("SPACING") });
+        if let Some((spacing, line)) = self.spacing {
+            rules.push(Spacing { spacing, rule: format!("SPACING {}", format_microns(spacing)), line });
         }
-        for &(spacing, least, greatest) in &self.range_spacing {
+        for &(spacing, least, greatest, line) in &self.range_spacing {
             if [first, second].iter().any(|width| (least..=greatest).contains(width)) {
                 rules.push(Spacing {
                     spacing,
@@ -106,7 +107,7 @@ impl Layer {
                         format_microns(least),
                         format_microns(greatest)
                     ),
-                    line: self.line_of("SPACING RANGE"),
+                    line,
                 });
             }
         }
@@ -290,6 +291,23 @@ const SPACING_NOT_PARALLEL: &[&str] = &[
     "LAYER",
 ];
 
+// statements whose table rows open lines with WIDTH
+const CONTINUED_BY_WIDTH: &[&str] = &["SPACINGTABLE", "ACCURRENTDENSITY", "DCCURRENTDENSITY"];
+
+const LAYER_READ: &[&str] = &["TYPE", "DIRECTION", "WIDTH", "MAXWIDTH", "PITCH", "SPACING", "SPACINGTABLE", "PROPERTY"];
+
+const VIA_STATEMENTS: &[&str] = &["LAYER", "RECT", "POLYGON", "ENCLOSURE", "RESISTANCE", "VIARULE", "CUTSIZE", "LAYERS", "CUTSPACING", "ORIGIN", "ROWCOL", "PATTERN", "FOREIGN"];
+
+fn begins_statement(word: &str) -> bool {
+    word == "END"
+        || LAYER_READ.contains(&word)
+        || LAYER_OTHER.contains(&word)
+        || VIA_STATEMENTS.contains(&word)
+        || TOP_STATEMENTS.contains(&word)
+        || NAMED_BLOCKS.contains(&word)
+        || FIXED_BLOCKS.contains(&word)
+}
+
 struct Reader<'a, 'b> {
     tokens: Vec<Token<'a>>,
     at: usize,
@@ -316,6 +334,7 @@ impl<'a> Reader<'a, '_> {
     }
 
     /// Tokens up to the next ';', which is consumed; `block` names the END that must not be crossed.
+    /// A word that opens a later line and begins a statement means the ';' was left out.
     fn statement(&mut self, first: Token<'a>, block: Option<&str>) -> Result<Vec<Token<'a>>> {
         let mut words = vec![first];
         loop {
@@ -324,6 +343,14 @@ impl<'a> Reader<'a, '_> {
             };
             if token.kind == Kind::Semicolon {
                 return Ok(words);
+            }
+            let opens_line = words.last().is_some_and(|before| before.line < token.line);
+            let continues = token.text == "WIDTH" && CONTINUED_BY_WIDTH.contains(&first.text);
+            if opens_line && token.kind == Kind::Word && begins_statement(token.text) && !continues {
+                return Err(self.fail(
+                    first.line,
+                    format!("{} has no ';' before {} on line {}", first.text, token.text, token.line),
+                ));
             }
             if let Some(name) = block
                 && token.text == "END"
@@ -417,7 +444,9 @@ impl<'a> Reader<'a, '_> {
         let fail = |message: String| Error::parse(self.path, line, format!("LAYER {}: {message}", layer.name));
         let one_length = || -> Result<i64> {
             match arguments {
-                [value] => length(value).ok_or_else(|| fail(format!("{keyword} needs one length in microns, got '{}'", value.text))),
+                [value] => length(value)
+                    .filter(|value| *value >= 0)
+                    .ok_or_else(|| fail(format!("{keyword} needs one length of at least 0 in microns, got '{}'", value.text))),
                 _ => Err(fail(format!("{keyword} needs one length in microns, got {} values", arguments.len()))),
             }
         };
@@ -449,43 +478,58 @@ impl<'a> Reader<'a, '_> {
             "PITCH" => {
                 let values: Option<Vec<i64>> = arguments.iter().map(length).collect();
                 layer.pitch = match values.as_deref() {
-                    Some([both]) => Some((*both, *both)),
-                    Some([x, y]) => Some((*x, *y)),
-                    _ => return Err(fail("PITCH needs one or two lengths in microns".into())),
+                    Some([both]) if *both > 0 => Some((*both, *both)),
+                    Some([x, y]) if *x > 0 && *y > 0 => Some((*x, *y)),
+                    _ => return Err(fail("PITCH needs one or two positive lengths in microns".into())),
                 };
             }
             "SPACING" => {
-                let Some(spacing) = arguments.first().and_then(length) else {
-                    return Err(fail("SPACING needs a length in microns first".into()));
+                let Some(spacing) = arguments.first().and_then(length).filter(|spacing| *spacing >= 0) else {
+                    return Err(fail("SPACING needs a length of at least 0 in microns first".into()));
                 };
                 match arguments.get(1).map(|token| token.text) {
-                    None => layer.spacing = Some(layer.spacing.map_or(spacing, |earlier| earlier.max(spacing))),
+                    None => {
+                        if layer.spacing.is_none_or(|(earlier, _)| spacing > earlier) {
+                            layer.spacing = Some((spacing, line));
+                        }
+                    }
                     Some("RANGE") => {
                         let bounds: Option<Vec<i64>> = arguments[2..].iter().map(length).collect();
                         let Some([least, greatest]) = bounds.as_deref() else {
                             return Err(fail("SPACING RANGE needs a least and a greatest width".into()));
                         };
-                        layer.range_spacing.push((spacing, *least, *greatest));
-                        layer.lines.entry("SPACING RANGE".into()).or_insert(line);
-                        return Ok(());
+                        if !(0 <= *least && least <= greatest) {
+                            return Err(fail("SPACING RANGE needs 0 <= least width <= greatest width".into()));
+                        }
+                        layer.range_spacing.push((spacing, *least, *greatest, line));
                     }
-                    Some(condition) if SPACING_NOT_PARALLEL.contains(&condition) => return Ok(()),
+                    Some(condition) if SPACING_NOT_PARALLEL.contains(&condition) => {
+                        plain(&arguments[2..]).map_err(fail)?;
+                    }
                     Some(other) => return Err(fail(format!("SPACING condition {other} is not read"))),
-                }
-            }
-            "SPACINGTABLE" => layer.spacing_table = Some(spacing_table(arguments).map_err(fail)?),
-            "PROPERTY" => {
-                if let [name, text] = arguments {
-                    if name.text == "LEF58_WIDTHTABLE" {
-                        layer.width_table = width_table(text.text).map_err(fail)?;
-                        layer.lines.insert("LEF58_WIDTHTABLE".into(), line);
-                    }
-                } else if arguments.len() < 2 {
-                    return Err(fail("PROPERTY needs a name and a value".into()));
                 }
                 return Ok(());
             }
-            other if LAYER_OTHER.contains(&other) || other.starts_with("ANTENNA") => return Ok(()),
+            "SPACINGTABLE" => layer.spacing_table = Some(spacing_table(arguments).map_err(fail)?),
+            "PROPERTY" => {
+                if arguments.is_empty() || arguments.len() % 2 != 0 {
+                    return Err(fail(format!("PROPERTY needs names and values in pairs, got {} words", arguments.len())));
+                }
+                for pair in arguments.chunks(2) {
+                    if pair[0].kind != Kind::Word {
+                        return Err(fail(format!("PROPERTY name '{}' is not a word", pair[0].text)));
+                    }
+                    if pair[0].text == "LEF58_WIDTHTABLE" {
+                        layer.width_table = width_table(pair[1].text).map_err(fail)?;
+                        layer.lines.insert("LEF58_WIDTHTABLE".into(), line);
+                    }
+                }
+                return Ok(());
+            }
+            other if LAYER_OTHER.contains(&other) || other.starts_with("ANTENNA") => {
+                shape(other, arguments).map_err(fail)?;
+                return Ok(());
+            }
             other => return Err(fail(format!("unknown LAYER statement {other}"))),
         }
         layer.lines.insert(keyword.to_string(), line);
@@ -503,6 +547,38 @@ fn length(token: &Token) -> Option<i64> {
         return None;
     }
     number(token.text).and_then(picometres)
+}
+
+/// Arguments that are numbers or upper-case keywords, as LEF writes them.
+fn plain(arguments: &[Token]) -> std::result::Result<(), String> {
+    for token in arguments {
+        let keyword = token.kind == Kind::Word
+            && token.text.chars().all(|c| c.is_ascii_uppercase() || c.is_ascii_digit() || c == '_');
+        if !(keyword || (token.kind == Kind::Word && number(token.text).is_some())) {
+            return Err(format!("'{}' is neither a number nor a LEF keyword", token.text));
+        }
+    }
+    Ok(())
+}
+
+/// Statements that are read for form only.
+fn shape(keyword: &str, arguments: &[Token]) -> std::result::Result<(), String> {
+    let numbers = arguments.iter().filter(|token| token.kind == Kind::Word && number(token.text).is_some()).count();
+    let all_numbers = numbers == arguments.len();
+    let fits = match keyword {
+        "AREA" | "MINIMUMDENSITY" | "MAXIMUMDENSITY" | "DENSITYCHECKSTEP" | "THICKNESS" | "HEIGHT" | "SHRINKAGE"
+        | "CAPMULTIPLIER" | "EDGECAPACITANCE" | "WIREEXTENSION" | "MINWIDTH" | "DIAGWIDTH" | "DIAGSPACING"
+        | "DIAGMINEDGELENGTH" | "FILLACTIVESPACING" => all_numbers && arguments.len() == 1,
+        "DENSITYCHECKWINDOW" => all_numbers && arguments.len() == 2,
+        "OFFSET" | "DIAGPITCH" => all_numbers && (1..=2).contains(&arguments.len()),
+        "MINSIZE" => all_numbers && !arguments.is_empty() && arguments.len() % 2 == 0,
+        "MINSTEP" | "MINIMUMCUT" => arguments.first().is_some_and(|first| number(first.text).is_some()),
+        _ => !arguments.is_empty(),
+    };
+    if !fits {
+        return Err(format!("{keyword} does not have the form LEF gives it ({} values)", arguments.len()));
+    }
+    plain(arguments)
 }
 
 fn spacing_table(arguments: &[Token]) -> std::result::Result<SpacingTable, String> {
@@ -548,23 +624,42 @@ fn spacing_table(arguments: &[Token]) -> std::result::Result<SpacingTable, Strin
     if !rising(&lengths) || !rising(&rows.iter().map(|(width, _)| *width).collect::<Vec<_>>()) {
         return Err("SPACINGTABLE run lengths and widths must rise".into());
     }
+    if lengths[0] < 0 || rows[0].0 < 0 || rows.iter().any(|(_, spacings)| spacings.iter().any(|spacing| *spacing < 0)) {
+        return Err("SPACINGTABLE holds a negative value".into());
+    }
+    let along = rows.iter().all(|(_, spacings)| spacings.windows(2).all(|pair| pair[1] >= pair[0]));
+    let down = rows.windows(2).all(|pair| pair[0].1.iter().zip(&pair[1].1).all(|(narrower, wider)| wider >= narrower));
+    if !(along && down) {
+        return Err("SPACINGTABLE spacings must not fall as the run length or the width rises".into());
+    }
     Ok(SpacingTable { lengths, rows })
 }
 
+/// Widths of every WIDTHTABLE statement in the property, less the wrong-direction ones.
 fn width_table(text: &str) -> std::result::Result<Vec<i64>, String> {
-    let words: Vec<&str> = text.split_whitespace().collect();
     let mut widths = Vec::new();
-    match words.first() {
-        Some(&"WIDTHTABLE") => {}
-        _ => return Err(format!("LEF58_WIDTHTABLE \"{}\" does not start with WIDTHTABLE", text.trim())),
+    let statements: Vec<&str> = text.split(';').filter(|statement| !statement.trim().is_empty()).collect();
+    if statements.is_empty() {
+        return Err("LEF58_WIDTHTABLE is empty".into());
     }
-    for word in &words[1..] {
-        match *word {
-            ";" => break,
-            "WRONGDIRECTION" | "ORTHOGONAL" => return Ok(Vec::new()),
-            other => widths.push(
-                number(other).and_then(picometres).ok_or_else(|| format!("LEF58_WIDTHTABLE: '{other}' is not a width"))?,
-            ),
+    for statement in statements {
+        let words: Vec<&str> = statement.split_whitespace().collect();
+        if words.first() != Some(&"WIDTHTABLE") {
+            return Err(format!("LEF58_WIDTHTABLE statement \"{}\" does not start with WIDTHTABLE", statement.trim()));
+        }
+        if words.contains(&"WRONGDIRECTION") {
+            continue;
+        }
+        for word in &words[1..] {
+            match *word {
+                "ORTHOGONAL" => {}
+                other => widths.push(
+                    number(other)
+                        .and_then(picometres)
+                        .filter(|width| *width > 0)
+                        .ok_or_else(|| format!("LEF58_WIDTHTABLE: '{other}' is not a width"))?,
+                ),
+            }
         }
     }
     Ok(widths)
@@ -623,7 +718,7 @@ mod tests {
         assert_eq!(lef.routing_names(), vec!["M7", "M8"]);
         assert_eq!(lef.routing_number("M8"), Some(2));
         let m7 = lef.layer("M7").unwrap();
-        assert_eq!((m7.width, m7.spacing, m7.track_pitch()), (Some(32_000), Some(32_000), Some(64_000)));
+        assert_eq!((m7.width, m7.spacing, m7.track_pitch()), (Some(32_000), Some((32_000, 13)), Some(64_000)));
         assert_eq!(m7.width_table, vec![32_000, 160_000, 288_000]);
         let m8 = lef.layer("M8").unwrap();
         assert_eq!(m8.direction, Some(Direction::Horizontal));
@@ -693,7 +788,7 @@ mod tests {
     #[test]
     fn garbled_lines_fail_with_their_line() {
         fails_at(&SAMPLE.replace("WIDTH 0.04 ;", "WIDTH 0.0x4 ;"), 27, "WIDTH needs one length");
-        fails_at(&SAMPLE.replace("MAXWIDTH 2.0 ;", "MAXWIDTH 2.0"), 33, "MAXWIDTH has no ';' before END M8");
+        fails_at(&SAMPLE.replace("MAXWIDTH 2.0 ;", "MAXWIDTH 2.0"), 33, "MAXWIDTH has no ';' before END on line 34");
         fails_at(&SAMPLE.replace("MAXWIDTH 2.0 ;", "MAXWIDHT 2.0 ;"), 33, "unknown LAYER statement MAXWIDHT");
         fails_at(&SAMPLE.replace("LAYER M8\n", "LAYR M8\n"), 23, "unknown LEF statement LAYR");
         fails_at(&SAMPLE.replace("END M7", "END M6"), 17, "END M6 does not close LAYER M7");
@@ -704,6 +799,51 @@ mod tests {
         fails_at(&SAMPLE.replace("  TYPE ROUTING ; # again", "  TYPE CUT ;"), 16, "TYPE is given twice");
         fails_at(&SAMPLE.replace(" SPACING 0.046 ;", " SPACING 0.046 FOO ;"), 20, "SPACING condition FOO");
         fails_at(&SAMPLE.replace("PARALLELRUNLENGTH", "TWOWIDTHS"), 28, "SPACINGTABLE TWOWIDTHS is not read");
+    }
+
+    #[test]
+    fn a_missing_semicolon_never_swallows_the_next_statement() {
+        // a property string, a spacing and an area each left open before the next statement
+        fails_at(&SAMPLE.replace("0.288 ; \" ;", "0.288 ; \""), 14, "PROPERTY has no ';' before TYPE on line 16");
+        fails_at(&SAMPLE.replace(" SPACING 0.032 ;", " SPACING 0.032"), 13, "SPACING has no ';' before PROPERTY on line 14");
+        let area = SAMPLE.replace(" WIDTH 0.04 ;\n", " WIDTH 0.04 ;\n AREA 0.00752\n");
+        fails_at(&area, 28, "AREA has no ';' before SPACINGTABLE on line 29");
+        // a SPACINGTABLE left open runs into the next statement's words
+        fails_at(&SAMPLE.replace("0.04 0.04 1.0 ;", "0.04 0.04 1.0"), 28, "SPACINGTABLE has no ';' before MAXWIDTH on line 33");
+    }
+
+    #[test]
+    fn values_that_lef_does_not_allow() {
+        fails_at(&SAMPLE.replace(" SPACING 0.032 ;", " SPACING -0.032 ;"), 13, "at least 0");
+        fails_at(&SAMPLE.replace("MAXWIDTH 2.0 ;", "AREA banana split ;"), 33, "AREA does not have the form");
+        fails_at(&SAMPLE.replace(" SPACING 0.046 ;", " SPACING 0.1 SAMENET banana ;"), 20, "'banana' is neither");
+        fails_at(&SAMPLE.replace("WIDTH 0.49975 0.04 0.04 0.04 0.5", "WIDTH 0.49975 0.1 0.05 0.05 0.5"), 28, "must not fall");
+        fails_at(&SAMPLE.replace("WIDTH 0.99975 0.04 0.04 0.04 1.0", "WIDTH 0.99975 0.04 0.04 0.04 0.4"), 28, "must not fall");
+        fails_at(&SAMPLE.replace(" PITCH 0.064 ;", " PITCH 0.0 ;"), 11, "positive lengths");
+        fails_at(&SAMPLE.replace("PROPERTY LEF58_WIDTHTABLE", "PROPERTY LEF58_WIDTHTABLE LEF58_OTHER"), 14, "in pairs");
+    }
+
+    #[test]
+    fn width_table_skips_only_wrong_direction_statements() {
+        let text = SAMPLE.replace(
+            "\" WIDTHTABLE 0.032 0.16 0.288 ; \"",
+            "\"WIDTHTABLE 0.04 WRONGDIRECTION ; WIDTHTABLE 0.032 0.16 ;\"",
+        );
+        let lef = parse(&text, Path::new("table.lef")).unwrap();
+        assert_eq!(lef.layer("M7").unwrap().width_table, vec![32_000, 160_000]);
+    }
+
+    #[test]
+    fn each_rule_cites_its_own_line() {
+        let text = SAMPLE.replace(" SPACING 0.032 ;\n", " SPACING 0.05 ;\n SPACING 0.032 ;\n SPACING 0.06 RANGE 0.1 0.2 ;\n SPACING 0.09 RANGE 0.15 0.2 ;\n");
+        let lef = parse(&text, Path::new("lines.lef")).unwrap();
+        let m7 = lef.layer("M7").unwrap();
+        let plain = m7.required_spacing(32_000, 32_000, 1).unwrap();
+        assert_eq!((plain.spacing, plain.line), (50_000, 13));
+        let range = m7.required_spacing(32_000, 160_000, 1).unwrap();
+        assert_eq!((range.spacing, range.line), (90_000, 16));
+        let first_range = m7.required_spacing(120_000, 32_000, 1).unwrap();
+        assert_eq!((first_range.spacing, first_range.line), (60_000, 15));
     }
 
     #[test]

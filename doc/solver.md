@@ -18,7 +18,7 @@ The cross-section of a case is built from the technology files of the platform u
 | setRC.tcl | set_layer_rc and set_wire_rc | R' and C' of M1 to M7 at minimum width |
 | rcx_patterns.rules | RESOVER, OVER, UNDER, DIAGUNDER and OVER UNDER tables | R' of M8 and M9 (RESOVER 0), C' of M8 and M9 (OVER the layer below) |
 
-The other LEF statements are checked for form and not used. SPACING rules with an end-of-line, notch, same-net, cut or area condition govern line ends and notches, not two parallel wires, so they are read and not applied. A SPACINGTABLE of another kind than PARALLELRUNLENGTH is an error, because it cannot be applied.
+The other LEF statements are checked for form and not used. A statement must end with its ';', and a word that opens a later line and begins a statement is an error, so a left-out ';' can never swallow the next rule. SPACING rules with an end-of-line, notch, same-net, cut or area condition govern line ends and notches, not two parallel wires, so they are read and not applied. A SPACINGTABLE of another kind than PARALLELRUNLENGTH is an error, because it cannot be applied, as is one whose spacings fall as the width or run length rises.
 
 A wire of N tracks is (N - 1) x pitch + minimum width wide and lies on the tracks across its routing direction, which are set by the x pitch of a VERTICAL layer and the y pitch of a HORIZONTAL one. The spine is centred on the origin with the layer's bottom at y = 0. Shields are placed outward from it in the order listed. Each takes the least gap on the track grid that meets the rule for the wider of its two neighbours at the longest of the case's lengths, or a given spacing_um that must lie on the grid and meet the rule. The rule is the largest of the plain SPACING, any SPACING RANGE that either width falls in, and the SPACINGTABLE entry. A row or column of the table applies when the width or run length is greater than its edge, as LEF defines it, and the first row and column always apply. Geometry is kept in integer picometres until the solver takes it in metres, so the grid and the rule are compared exactly.
 
@@ -30,12 +30,13 @@ The values that are derived or assumed are given below. report.md and `abric sec
 | thickness t | 2 x minimum width | assumed |
 | conductivity | 1 / (R' x w_min x t), so a minimum-width wire has the platform's DC resistance | derived |
 | R' of a wider wire | R' x w_min / w | derived |
-| C' at minimum width | setRC.tcl where it has the layer, else the RCX table of the layer over the one below at the gap to each neighbour | read |
+| C' at minimum width, M1 to M7 | setRC.tcl | read |
+| C' at minimum width, M8 and M9 | the RCX table of the layer over the one below, at the gap to each neighbour, with no metal above | read, context assumed |
 | C' of a wider wire | C' at minimum width plus eps0 x eps_r x (w - w_min) / h | assumed |
 | eps_r | 3.0 | assumed |
 | h, dielectric height to the layer below | t | assumed |
 
-OpenROAD takes set_layer_rc values in the units of the first Liberty it reads, per micron, which are kOhm/um and fF/um on ASAP7. RCX values are per nanometre of length (Ohm/nm and fF/nm). A unit test holds the setRC.tcl R' of M6 and M7 within 1 % of the RCX RESOVER value (they are 0.2 % apart), so a unit off by a factor of 1000 fails. In the RCX capacitance table each side of the wire takes its coupling and half the fringe at its own gap, interpolated linearly in spacing, and past the last row the last row holds. Note that on the default spine the assumed area term is 0.638 of the 0.697 fF/um, so C' of a wide spine rests on the assumed eps_r and h. The RC and RLC views of release 3 use the same C', so the assumption does not enter the comparison of OpenSTA with ngspice, but it does set Z0 and the time of flight in the Bakoglu verdict.
+OpenROAD takes set_layer_rc values in the units of the first Liberty it reads, per micron, which are kOhm/um and fF/um on ASAP7. A setRC.tcl value is taken only within a factor of 4 of the RCX rules' value for the same layer, held to the densest row of the capacitance table because setRC.tcl gives a routed average. The M1 capacitance of setRC.tcl (1e-10 fF/um, a fix-up that the file's own comment names) is therefore refused, and an M1 case fails. RCX values are per nanometre of length (Ohm/nm and fF/nm). A unit test holds the setRC.tcl R' of M6 and M7 within 1 % of the RCX RESOVER value (they are 0.2 % apart), so a unit off by a factor of 1000 fails. In the RCX capacitance table each side of the wire takes its coupling and half the fringe at its own gap, interpolated linearly in spacing, and past the last row the last row holds. Note that on the default spine the assumed area term is 0.638 of the 0.697 fF/um, so C' of a wide spine rests on the assumed eps_r and h. The RC and RLC views of release 3 use the same C', so the assumption does not enter the comparison of OpenSTA with ngspice, but it does set Z0 and the time of flight in the Bakoglu verdict.
 
 ## 3 Case files
 
