@@ -93,12 +93,12 @@ The main job is `abric run`, which reads the platform, builds and solves the bui
 
 ## 5 Release 1 figures
 
-The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the specification's, held in the locked part of the signoff configuration. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, with the solver of commit e9360fc.
+The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-limit` and `shielded`), and their limits are the specification's, held in the locked part of the signoff configuration. The values below were printed by `signoff run signoff/abric.toml -v` on 2026-12-19, with the code of commit 95c1c97, in which the default case is built from the LEF.
 
 | figure | definition | limit | value |
 |---|---|---|---|
 | two_wire.l_error_pct | loop L of two round wires of 1 um radius at 1 MHz against (mu0 / pi)(ln(d / r) + 1/4), worst of d / r = 4, 10 and 40 | 1 % | 0.261 % (at d / r = 4) |
-| dc_limit.r_error_pct | loop R of the default case at 1 kHz against the parallel resistance of the signal filaments plus that of the return filaments | 0.1 % | 3.1e-13 % |
+| dc_limit.r_error_pct | loop R of the default case at 1 kHz against the parallel resistance of the signal filaments plus that of the return filaments | 0.1 % | 3.7e-13 % |
 | shielded.r_falls | adjacent frequency pairs where R falls by more than 1e-9 relative, default case, read back from zloop.csv | 0 | 0 |
 | shielded.l_rises | adjacent frequency pairs where L rises by more than 1e-9 relative | 0 | 0 |
 
