@@ -258,7 +258,7 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
                 return Err(fail(format!("layer {} has no SPACING or SPACINGTABLE rule", layer.name)));
             };
             let steps = match shield.spacing_um {
-                None => ((rule.spacing + minimum) as f64 / pitch as f64).ceil().max(1.0) as i64,
+                None => ((rule.spacing + minimum + pitch - 1) / pitch).max(1),
                 Some(spacing) if !(spacing > 0.0 && spacing <= 1.0e6) => {
                     return Err(fail(format!("shield {}: spacing_um is {spacing}, it must be above 0 and at most 1 m", shield.name)));
                 }
