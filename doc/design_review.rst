@@ -135,7 +135,7 @@ The plan went through a design review before design work, by reviewers who had n
 2 Review of the technology readers and builder
 ==============================================
 
-The LEF, setRC.tcl and RCX readers and the cross-section builder were reviewed by a reviewer who had no part in them, working cases through a copy of the project with the real platform files and edited copies. Each finding below was shown with a failing case, and each is fixed.
+An independent review of the LEF, setRC.tcl and RCX readers and the cross-section builder, with no part in writing them, worked cases through a copy of the project with the real platform files and edited copies. Each finding below was shown with a failing case, and each is fixed.
 
 .. list-table::
    :header-rows: 1
