@@ -84,8 +84,7 @@ fn section_text(label: &str, text: &str, flow_home: Option<&std::path::Path>) ->
 
 /// A copy of the asap7 technology files in a folder of its own, with `edit` applied to the LEF.
 fn platform_copy(label: &str, edit: impl Fn(&str) -> String) -> PathBuf {
-    let home = PathBuf::from(std::env::var_os("FLOW_HOME").expect("FLOW_HOME names the OpenROAD flow"));
-    let source = home.join("platforms/asap7");
+    let source = flow_home().join("platforms/asap7");
     let copy = folder().join(label);
     let target = copy.join("platforms/asap7");
     std::fs::create_dir_all(target.join("lef")).unwrap();

@@ -58,9 +58,9 @@ pub fn picometres(microns: f64) -> Option<i64> {
     }
 }
 
-/// Microns with no trailing zeros beyond the nanometre.
+/// Microns to the picometre, with no trailing zeros.
 pub fn format_microns(picometres: i64) -> String {
-    let text = format!("{:.5}", microns(picometres));
+    let text = format!("{:.6}", microns(picometres));
     let text = text.trim_end_matches('0');
     let text = text.strip_suffix('.').unwrap_or(text);
     text.to_string()
@@ -129,6 +129,7 @@ mod tests {
         assert_eq!(format_microns(999_750), "0.99975");
         assert_eq!(format_microns(1_000_000), "1");
         assert_eq!(format_microns(40_000), "0.04");
+        assert_eq!(format_microns(399_755), "0.399755");
     }
 
     #[test]
