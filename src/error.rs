@@ -16,6 +16,7 @@ pub enum Error {
     Tech(String),
     Fit(String),
     Spice(String),
+    Ladder(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -48,6 +49,7 @@ impl fmt::Display for Error {
             Error::Tech(message) => write!(out, "technology: {message}"),
             Error::Fit(message) => write!(out, "fit: {message}"),
             Error::Spice(message) => write!(out, "spice: {message}"),
+            Error::Ladder(message) => write!(out, "ladder: {message}"),
         }
     }
 }

@@ -41,7 +41,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
         }
     }
     // models of an earlier solve must not outlive it
-    remove(out, &["foster.json", "fit.md", "ac_playback.sp"])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK])?;
 
     let problem = Problem::new(section)?;
     if progress {
@@ -66,7 +66,7 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     let report = out.join("fit.md");
 
     // an older model must not outlive a failed fit
-    remove(out, &["foster.json", "fit.md"])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK])?;
 
     let source = out.join("zloop.csv");
     let zloop = field::zloop::read(&source)?;
@@ -97,27 +97,8 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     Ok(fitted)
 }
 
-/// AC playback deck of a fitted case, from `out`/zloop.csv and `out`/foster.json, one segment of `segment` m.
-pub fn playback(section: section::Section, out: &Path, segment: Option<f64>) -> Result<PathBuf> {
-    let name = section.name.clone();
-    let path = out.join("ac_playback.sp");
-    remove(out, &["ac_playback.sp"])?;
-
-    let longest = section.technology.as_ref().and_then(|t| t.lengths.iter().copied().reduce(f64::max));
-    let length = match (segment, longest) {
-        (Some(length), _) => length,
-        (None, Some(longest)) => longest / net::MAX_SEGMENTS as f64,
-        (None, None) => {
-            return Err(Error::Case {
-                path: section.path.clone(),
-                message: "the case names no lengths, so the playback segment must be given".into(),
-            });
-        }
-    };
-    if !(length.is_finite() && length > 0.0) {
-        return Err(Error::Case { path: section.path.clone(), message: format!("segment length {length} m is not positive") });
-    }
-
+/// zloop.csv and foster.json of `out`, checked to belong to case `name` and to each other.
+fn fitted(name: &str, out: &Path) -> Result<(field::zloop::Zloop, fit::foster::FosterFile)> {
     let zloop = field::zloop::read(&out.join("zloop.csv"))?;
     let foster = fit::foster::read(&out.join("foster.json"))?;
     if foster.case != name {
@@ -130,11 +111,167 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>) -> 
             out.display()
         )));
     }
+    Ok((zloop, foster))
+}
+
+/// Both ladders of a fitted case as text, with what set them.
+pub struct Ladders {
+    pub segments: net::ladder::Segments,
+    pub rlc: String,
+    pub rc: String,
+    /// Ohm/m, exact DC loop resistance
+    pub loop_resistance: f64,
+    pub lengths: Vec<f64>,
+}
+
+/// The ladders of `out`/foster.json and `out`/zloop.csv, at the case's longest length and t_r.
+pub fn ladder_texts(section: &section::Section, out: &Path) -> Result<Ladders> {
+    let Some(technology) = &section.technology else {
+        return Err(Error::Case {
+            path: section.path.clone(),
+            message: "the case has no [section] on a kit, so it has no C', lengths or t_r, and no ladder can be written".into(),
+        });
+    };
+    let (zloop, foster) = fitted(&section.name, out)?;
+    let longest = technology.lengths.iter().copied().fold(f64::NAN, f64::max);
+    let first = zloop.points.first().ok_or_else(|| Error::Fit("zloop.csv has no points".into()))?;
+    let segments = net::ladder::Segments::new(longest, first.inductance, technology.capacitance, technology.transition)?;
+    let sources = format!("{} and {}", out.join("foster.json").display(), out.join("zloop.csv").display());
+    let rlc = net::ladder::rlc(&section.name, &sources, &foster.network, &segments, longest)?;
+    let rc = net::ladder::rc(
+        &section.name,
+        &format!("the signal's R' and C' of case file {}", section.path.display()),
+        technology.signal_resistance,
+        &segments,
+        longest,
+    )?;
+    Ok(Ladders { segments, rlc, rc, loop_resistance: zloop.r_dc, lengths: technology.lengths.clone() })
+}
+
+/// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
+pub fn ladders(section: &section::Section, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
+    let name = &section.name;
+    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, STEP_DECK])?;
+    let report = out.join("report.md");
+    let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
+    let text = report::without_ladders(&text);
+    std::fs::write(&report, &text).map_err(|cause| Error::io(&report, cause))?;
+
+    let ladders = ladder_texts(section, out)?;
+    for (file, text) in [(LADDER_RLC, &ladders.rlc), (LADDER_RC, &ladders.rc)] {
+        let path = out.join(file);
+        std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
+    }
+    if progress {
+        eprintln!(
+            "ladders {name}: {} segments (raw {:.3}), wrote {} and {}",
+            ladders.segments.count,
+            ladders.segments.raw,
+            out.join(LADDER_RLC).display(),
+            out.join(LADDER_RC).display()
+        );
+    }
+
+    let capacitance = ladders.segments.capacitance;
+    let delays = spice::delay::measure(out, name, &ladders.lengths, ladders.loop_resistance, capacitance)?;
+    let text = report::with_ladders(&text, &ladders.segments, &delays);
+    std::fs::write(&report, text).map_err(|cause| Error::io(&report, cause))?;
+    if progress {
+        for delay in &delays {
+            eprintln!(
+                "ladders {name}: {:.1} um, far-end delay {:.3} ps RLC and {:.3} ps RC",
+                delay.length * 1e6,
+                delay.rlc * 1e12,
+                delay.rc * 1e12
+            );
+        }
+        eprintln!("wrote {} and the ladder section of {}", out.join(spice::delay::DECK).display(), report.display());
+    }
+    Ok(delays)
+}
+
+pub const LADDER_RLC: &str = "spine_rlc.sp";
+pub const LADDER_RC: &str = "spine_rc.sp";
+pub const AC_DECK: &str = "ac_playback.sp";
+pub const STEP_DECK: &str = "step_playback.sp";
+
+/// Length of the step playback (m).
+pub const STEP_LENGTH: f64 = 1e-3;
+
+/// Playback decks of a fitted case with its ladders: the AC deck, one segment of `segment` m,
+/// and the step deck of the written RLC ladder at `step_length` m.
+pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, step_length: f64) -> Result<Vec<PathBuf>> {
+    let name = section.name.clone();
+    remove(out, &[AC_DECK, STEP_DECK])?;
+
+    let longest = section.technology.as_ref().and_then(|t| t.lengths.iter().copied().reduce(f64::max));
+    let length = match (segment, longest) {
+        (Some(length), _) => length,
+        (None, Some(longest)) => longest / net::MAX_SEGMENTS as f64,
+        (None, None) => {
+            return Err(Error::Case {
+                path: section.path.clone(),
+                message: "the case names no lengths, so the playback segment must be given".into(),
+            });
+        }
+    };
+    for (what, value) in [("segment length", length), ("step playback length", step_length)] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(Error::Case { path: section.path.clone(), message: format!("{what} {value} m is not positive") });
+        }
+    }
+
+    let (zloop, foster) = fitted(&name, out)?;
+    let ladders = match section.technology {
+        Some(_) => Some(ladder_texts(&section, out)?),
+        None => None,
+    };
     let problem = Problem::new(section)?;
-    let deck = spice::playback::ac_deck(&name, &problem, &foster.network, &zloop.points, length)?;
-    std::fs::write(&path, deck).map_err(|cause| Error::io(&path, cause))?;
-    eprintln!("playback {name}: {} filaments, segment {:.3} um, wrote {}", problem.mesh.filaments.len(), length * 1e6, path.display());
-    Ok(path)
+    let ac = spice::playback::ac_deck(&name, &problem, &foster.network, &zloop.points, length)?;
+
+    // the step deck plays back the ladder that abric run wrote, so it must be this fit's
+    let step = match &ladders {
+        Some(ladders) => {
+            let written = out.join(LADDER_RLC);
+            let text = std::fs::read_to_string(&written).map_err(|cause| Error::io(&written, cause))?;
+            if text != ladders.rlc {
+                return Err(Error::Ladder(format!(
+                    "{} was not written from this case's foster.json and zloop.csv; run abric ladders again",
+                    written.display()
+                )));
+            }
+            let segments = &ladders.segments;
+            Some(spice::playback::step_deck(
+                &name,
+                &problem,
+                &ladders.rlc,
+                segments.count,
+                segments.capacitance,
+                ladders.loop_resistance,
+                step_length,
+            )?)
+        }
+        None => None,
+    };
+
+    let mut paths = Vec::new();
+    for (file, deck) in [(AC_DECK, Some(ac)), (STEP_DECK, step)] {
+        let Some(deck) = deck else { continue };
+        let path = out.join(file);
+        std::fs::write(&path, deck).map_err(|cause| Error::io(&path, cause))?;
+        paths.push(path);
+    }
+    eprintln!("playback {name}: {} filaments, AC segment {:.3} um, wrote {}", problem.mesh.filaments.len(), length * 1e6, paths[0].display());
+    match &ladders {
+        Some(ladders) => eprintln!(
+            "playback {name}: step of {:.3} um in {} segments, wrote {}",
+            step_length * 1e6,
+            ladders.segments.count,
+            out.join(STEP_DECK).display()
+        ),
+        None => eprintln!("playback {name}: the case is not on a kit, so it has no ladder and no step deck is written"),
+    }
+    Ok(paths)
 }
 
 /// Removes the named outputs of `out` that exist.

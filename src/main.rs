@@ -21,7 +21,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Solve and fit a case, or the built-in default case
+    /// Solve and fit a case, or the built-in default case, and write its ladders
     Run {
         case: Option<PathBuf>,
         /// output folder (default build/CASE)
@@ -46,15 +46,25 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
-    /// Write the AC playback deck of a fitted case: build/CASE/ac_playback.sp
-    Playback {
+    /// Write the ladders of a fitted case, spine_rlc.sp and spine_rc.sp, and their delays in report.md
+    Ladders {
         case: PathBuf,
-        /// folder of zloop.csv, foster.json and the deck (default build/CASE)
+        /// folder of zloop.csv, foster.json, report.md and the ladders (default build/CASE)
         #[arg(long)]
         out: Option<PathBuf>,
-        /// segment length (default: the case's longest length over 16 segments)
+    },
+    /// Write the playback decks of a case with ladders: ac_playback.sp and step_playback.sp
+    Playback {
+        case: PathBuf,
+        /// folder of zloop.csv, foster.json, spine_rlc.sp and the decks (default build/CASE)
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// AC deck's segment length (default: the case's longest length over 16 segments)
         #[arg(long)]
         segment_um: Option<f64>,
+        /// step deck's spine length
+        #[arg(long, default_value_t = abric::STEP_LENGTH * 1e6)]
+        step_um: f64,
     },
     /// Print a release 1 figure as name = value
     Bench {
@@ -101,8 +111,13 @@ fn execute(cli: Cli) -> Result<()> {
             };
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             let name = section.name.clone();
-            abric::solve(section, &out, true)?;
+            let (problem, _) = abric::solve(section, &out, true)?;
             abric::fit(&name, &out, true)?;
+            if problem.section.technology.is_some() {
+                abric::ladders(&problem.section, &out, true)?;
+            } else {
+                eprintln!("ladders {name}: the case is not on a kit, so it has no C' and no ladder is written");
+            }
         }
         Command::Section { case: path } => {
             let section = case::read(&path)?;
@@ -120,10 +135,15 @@ fn execute(cli: Cli) -> Result<()> {
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             abric::fit(&section.name, &out, true)?;
         }
-        Command::Playback { case: path, out, segment_um } => {
+        Command::Ladders { case: path, out } => {
             let section = case::read(&path)?;
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
-            abric::playback(section, &out, segment_um.map(|um| um * 1e-6))?;
+            abric::ladders(&section, &out, true)?;
+        }
+        Command::Playback { case: path, out, segment_um, step_um } => {
+            let section = case::read(&path)?;
+            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            abric::playback(section, &out, segment_um.map(|um| um * 1e-6), step_um * 1e-6)?;
         }
         Command::Bench { bench: which } => match which {
             BenchCommand::TwoWire { cases } => {

@@ -9,7 +9,11 @@ use crate::bench::{MONOTONIC_TOLERANCE, falls, rises};
 use crate::error::{Error, Result};
 use crate::field::partial::SOLVER_REFERENCE;
 use crate::field::sweep::{Point, Problem};
+use crate::net::MAX_SEGMENTS;
+use crate::net::ladder::{MIN_SEGMENTS, Segments};
 use crate::section::{Role, Section, Shape, skin_depth};
+use crate::spice::delay::Delay;
+use crate::spice::{DRIVER_OHM, LOAD, RAMP};
 
 /// The built-in default case, whose report carries the DR-1 verdict.
 pub const DEFAULT_CASE_NAME: &str = "shielded";
@@ -250,6 +254,66 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     out
 }
 
+/// Heading word of the ladder section that `abric ladders` adds.
+const LADDER_HEADING: &str = "Ladders";
+
+fn is_ladder_heading(line: &str) -> bool {
+    line.strip_prefix("## ")
+        .and_then(|rest| rest.split_once(' '))
+        .is_some_and(|(number, title)| number.parse::<usize>().is_ok() && title == LADDER_HEADING)
+}
+
+/// report.md without its ladder section, which runs to the end of the file.
+pub fn without_ladders(text: &str) -> String {
+    let mut kept = String::new();
+    for line in text.lines() {
+        if is_ladder_heading(line) {
+            break;
+        }
+        kept.push_str(line);
+        kept.push('\n');
+    }
+    kept.trim_end().to_string() + "\n"
+}
+
+/// report.md with a fresh ladder section at its end: N and the far-end delays at each length.
+pub fn with_ladders(text: &str, segments: &Segments, delays: &[Delay]) -> String {
+    let mut out = without_ladders(text);
+    let number = out.lines().filter(|line| line.starts_with("## ")).count() + 1;
+    let _ = writeln!(out, "\n## {number} {LADDER_HEADING}\n");
+    let _ = writeln!(
+        out,
+        "The ladders spine_rlc.sp and spine_rc.sp hold {} pi segments each, from ceil(10 x l x sqrt(L_dc C') / t_r) = ceil({:.4}) \
+         bounded to {MIN_SEGMENTS} to {MAX_SEGMENTS}, with l = {:.1} um, L_dc = {:.5} nH/mm, C' = {:.6} fF/um and t_r = {:.3} ps. \
+         Both were run in ngspice by ladder_delay.sp at each length of the case, through alterparam len on the one netlist, \
+         driven by a {:.0} ps ramp through {:.0} Ohm with {:.0} fF at the far end. \
+         Delay is from the source's 50 % point to the far end's.\n",
+        segments.count,
+        segments.raw,
+        segments.length * 1e6,
+        segments.inductance * 1e6,
+        segments.capacitance * 1e9,
+        segments.transition * 1e12,
+        RAMP * 1e12,
+        DRIVER_OHM,
+        LOAD * 1e15
+    );
+    let _ = writeln!(out, "| length (um) | segments | RLC delay (ps) | RC delay (ps) | RLC minus RC (ps) |");
+    let _ = writeln!(out, "|---:|---:|---:|---:|---:|");
+    for delay in delays {
+        let _ = writeln!(
+            out,
+            "| {:.1} | {} | {:.3} | {:.3} | {:.3} |",
+            delay.length * 1e6,
+            segments.count,
+            delay.rlc * 1e12,
+            delay.rc * 1e12,
+            (delay.rlc - delay.rc) * 1e12
+        );
+    }
+    out
+}
+
 pub fn write(path: &Path, problem: &Problem, points: &[Point], summary: &Summary) -> Result<()> {
     std::fs::write(path, render(problem, points, summary)).map_err(|cause| Error::io(path, cause))
 }
@@ -257,6 +321,21 @@ pub fn write(path: &Path, problem: &Problem, points: &[Point], summary: &Summary
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn ladder_section_is_replaced_not_repeated() {
+        let segments = Segments::new(2e-3, 4.9e-7, 7e-10, 10e-12).unwrap();
+        let delays = [Delay { length: 1e-3, rlc: 90e-12, rc: 80e-12 }];
+        let report = "# Loop impedance\n\n## 1 Cross-section\n\ntext\n\n## 2 Lengths\n\n| a |\n";
+        let once = with_ladders(report, &segments, &delays);
+        assert!(once.contains("\n## 3 Ladders\n"), "{once}");
+        assert!(once.contains("| 1000.0 | 16 | 90.000 | 80.000 | 10.000 |"), "{once}");
+        let twice = with_ladders(&once, &segments, &delays);
+        assert_eq!(once, twice);
+        assert_eq!(without_ladders(&once), report);
+        assert!(!is_ladder_heading("## 3 Ladders of another case"));
+        assert!(!is_ladder_heading("### 3 Ladders"));
+    }
 
     #[test]
     fn wide_band_verdict_either_side_of_one() {

@@ -13,6 +13,7 @@ name = "built"
 kit = "asap7"
 layer = "M9"
 lengths_um = [1000.0]
+transition_ps = 10.0
 [section.signal]
 tracks = 25
 [[section.shield]]
@@ -299,4 +300,71 @@ fn fit_then_playback_writes_the_deck() {
     assert!(abric(&["playback", "--segment-um", "100"], &out, &case).status.success());
     assert!(abric(&["solve", "--quiet"], &out, &case).status.success());
     assert!(!out.join("foster.json").exists() && !out.join("fit.md").exists() && !out.join("ac_playback.sp").exists());
+}
+
+#[test]
+fn run_writes_both_ladders_and_their_delays() {
+    let case = folder().join("ladders.toml");
+    std::fs::write(&case, SECTION).unwrap();
+    let out = folder().join("ladders");
+    let output = abric(&["run"], &out, &case);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for file in ["spine_rlc.sp", "spine_rc.sp", "ladder_delay.sp"] {
+        assert!(out.join(file).exists(), "{file}");
+    }
+    let report = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert!(report.contains(" Ladders\n"), "{report}");
+    assert!(report.contains("| 1000.0 | 16 |"), "{report}");
+    let rlc = std::fs::read_to_string(out.join("spine_rlc.sp")).unwrap();
+    assert!(rlc.starts_with("* spine_rlc.sp : RLC ladder of case built\n"));
+
+    // ladders again: the report keeps one ladder section
+    assert!(abric(&["ladders"], &out, &case).status.success());
+    let again = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert_eq!(again.matches(" Ladders\n").count(), 1);
+
+    // bad foster.json: each a clear error, and no ladder is left
+    let foster = std::fs::read_to_string(out.join("foster.json")).unwrap();
+    // the network's L_inf comes after the stamp's
+    let at = foster.rfind("\"l_inf_h_per_m\": ").unwrap() + "\"l_inf_h_per_m\": ".len();
+    let negative = format!("{}-{}", &foster[..at], &foster[at..]);
+    assert_ne!(negative, foster);
+    for (label, text, words) in [
+        ("missing", None, "foster.json"),
+        ("garbled", Some("{\"generator\": ".to_string()), "foster.json"),
+        ("negative", Some(negative), "l_inf_h_per_m"),
+    ] {
+        match text {
+            Some(text) => std::fs::write(out.join("foster.json"), text).unwrap(),
+            None => std::fs::remove_file(out.join("foster.json")).unwrap(),
+        }
+        fails_with(&abric(&["ladders"], &out, &case), words);
+        for file in ["spine_rlc.sp", "spine_rc.sp"] {
+            assert!(!out.join(file).exists(), "{label}: {file} was left");
+        }
+        assert!(!std::fs::read_to_string(out.join("report.md")).unwrap().contains(" Ladders\n"), "{label}");
+        std::fs::write(out.join("foster.json"), &foster).unwrap();
+        assert!(abric(&["ladders"], &out, &case).status.success(), "{label}: good file again");
+    }
+
+    // a length of zero never reaches the ladders
+    let zero = SECTION.replace("lengths_um = [1000.0]", "lengths_um = [0.0]");
+    let zero_case = folder().join("ladders_zero.toml");
+    std::fs::write(&zero_case, zero).unwrap();
+    for file in ["spine_rlc.sp", "spine_rc.sp"] {
+        std::fs::remove_file(out.join(file)).unwrap();
+    }
+    fails_with(&abric(&["ladders"], &out, &zero_case), "lengths_um");
+    assert!(!out.join("spine_rlc.sp").exists() && !out.join("spine_rc.sp").exists());
+}
+
+#[test]
+fn ladders_of_a_case_not_on_a_kit_fail() {
+    let case = folder().join("ladders_strips.toml");
+    std::fs::write(&case, GOOD).unwrap();
+    let out = folder().join("ladders_strips");
+    assert!(abric(&["solve", "--quiet"], &out, &case).status.success());
+    assert!(abric(&["fit"], &out, &case).status.success());
+    fails_with(&abric(&["ladders"], &out, &case), "no ladder can be written");
+    assert!(!out.join("spine_rlc.sp").exists());
 }

@@ -165,3 +165,68 @@ fn ngspice_errors_and_missing_decks_fail() {
     assert!(spice::run(&broken).is_err());
     assert!(spice::run(&folder.join("none.sp")).is_err());
 }
+
+/// The default cross-section at 48 filaments, solved, fitted and laddered in a folder of its own.
+fn laddered(label: &str) -> (abric::section::Section, PathBuf, Vec<spice::delay::Delay>) {
+    let out = folder(label);
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/shielded_playback.toml");
+    let section = case::read(&path).unwrap();
+    abric::solve(section.clone(), &out, false).unwrap();
+    abric::fit(&section.name, &out, false).unwrap();
+    let delays = abric::ladders(&section, &out, false).unwrap();
+    (section, out, delays)
+}
+
+#[test]
+fn step_deck_figures_against_a_second_computation() {
+    // 250 um, where 5 % of the delay is under 2 ps, so the 2 ps bound is the one taken
+    let (section, out, delays) = laddered("step");
+    let length = 250e-6;
+    let paths = abric::playback(section, &out, None, length).unwrap();
+    let deck = std::fs::read_to_string(&paths[1]).unwrap();
+    assert!(deck.contains("xladder ladder_in ladder_far spine_rlc len=2.50000000000e-4"));
+    assert_eq!(deck.lines().filter(|line| line.starts_with("xf")).count(), 16);
+    let log = spice::run(&paths[1]).unwrap();
+    assert!(log.contains("Using KLU as Direct Linear Solver"));
+
+    let value = |name: &str| spice::figure(&log, name).unwrap();
+    let (delay_ladder, delay_filament) = (value("delay_ladder_ps"), value("delay_filament_ps"));
+    let (slew_ladder, slew_filament) = (value("slew_ladder_ps"), value("slew_filament_ps"));
+    assert!(0.05 * delay_filament < 2.0, "the 2 ps bound must apply: {delay_filament} ps");
+    let expected_delay = (delay_ladder - delay_filament).abs() / 2.0;
+    let expected_slew = (slew_ladder - slew_filament).abs() / (0.05 * slew_filament).max(2.0);
+    assert!((value("delay_bound_ratio") - expected_delay).abs() < 1e-6);
+    assert!((value("slew_bound_ratio") - expected_slew).abs() < 1e-6);
+
+    // the ladder's delay, by instance parameter here and by alterparam in the delay deck
+    let from_report = delays.iter().find(|d| (d.length - length).abs() < 1e-12).unwrap();
+    assert!((from_report.rlc * 1e12 - delay_ladder).abs() < 0.01, "delay deck {} ps, step deck {delay_ladder} ps", from_report.rlc * 1e12);
+
+    // a far end held at the return never triggers the filament netlist's measurements
+    let held = deck.replace("cfilament f16 r16", "rhold f16 r16 1m\ncfilament f16 r16");
+    assert_ne!(held, deck);
+    let path = out.join("held.sp");
+    std::fs::write(&path, held).unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg("held.sp").current_dir(&out).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(text.contains("a measurement did not trigger, so no figure is printed"), "{text}");
+    for name in ["delay_bound_ratio", "slew_bound_ratio"] {
+        assert!(spice::figure(&text, name).is_err(), "{name} printed by a deck whose measurement failed");
+    }
+}
+
+#[test]
+fn step_deck_refuses_a_ladder_of_another_fit() {
+    let (section, out, _) = laddered("stale");
+    let path = out.join("spine_rlc.sp");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replacen("rdc1 near", "rdc1  near", 1)).unwrap();
+    let error = abric::playback(section.clone(), &out, None, 1e-3).expect_err("stale ladder").to_string();
+    assert!(error.contains("was not written from this case's foster.json"), "{error}");
+    assert!(!out.join("ac_playback.sp").exists() && !out.join("step_playback.sp").exists());
+    std::fs::remove_file(&path).unwrap();
+    assert!(abric::playback(section.clone(), &out, None, 1e-3).is_err());
+    std::fs::write(&path, text).unwrap();
+    assert!(abric::playback(section.clone(), &out, None, 0.0).is_err());
+    assert_eq!(abric::playback(section, &out, None, 1e-3).unwrap().len(), 2);
+}

@@ -1,9 +1,10 @@
 // -----------------------------------------------------------------------------
-// net : SPICE netlists of one segment of the spine
+// net : SPICE netlists of the spine
 // -----------------------------------------------------------------------------
 
 pub mod filament;
 pub mod foster;
+pub mod ladder;
 
 /// Largest segment count of a ladder.
 pub const MAX_SEGMENTS: usize = 16;

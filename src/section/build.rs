@@ -24,6 +24,9 @@ pub const VACUUM_PERMITTIVITY: f64 = 8.8541878128e-12;
 /// Widest wire the builder places (pm); it keeps track arithmetic far from overflow.
 pub const LARGEST_WIDTH: i64 = 1_000_000_000;
 
+/// Slowest transition a case may give for the spine's input (ps).
+pub const MAX_TRANSITION_PS: f64 = 1000.0;
+
 /// A setRC.tcl value is taken only within this factor of the RCX rules' value for the layer.
 pub const SET_RC_AGREEMENT: f64 = 4.0;
 
@@ -33,6 +36,8 @@ pub struct SectionFile {
     pub kit: String,
     pub layer: String,
     pub lengths_um: Vec<f64>,
+    /// 10-90 % transition expected at the spine's input, which sets the ladders' segment count
+    pub transition_ps: f64,
     pub signal: SignalFile,
     #[serde(default)]
     pub shield: Vec<ShieldFile>,
@@ -93,6 +98,8 @@ pub struct Technology {
     pub signal_resistance: f64,
     /// F/m of the signal conductor
     pub capacitance: f64,
+    /// s, 10-90 % at the spine's input
+    pub transition: f64,
     pub gaps: Vec<Gap>,
     pub values: Vec<Value>,
 }
@@ -178,6 +185,12 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
         }
     }
     let run = *lengths.iter().max().expect("at least one length");
+    if !(file.transition_ps > 0.0 && file.transition_ps <= MAX_TRANSITION_PS) {
+        return Err(fail(format!(
+            "section.transition_ps is {}, a 10-90 % transition above 0 and at most {MAX_TRANSITION_PS} ps is needed",
+            file.transition_ps
+        )));
+    }
 
     // widths
     let width_of = |name: &str, tracks: usize| -> Result<i64> {
@@ -460,6 +473,12 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
             source: "longest of the case's lengths".into(),
             assumed: false,
         },
+        Value {
+            quantity: "transition at the spine's input, 10-90 %".into(),
+            value: format!("{} ps", file.transition_ps),
+            source: "case file, section.transition_ps".into(),
+            assumed: false,
+        },
     ];
     table.extend(values);
     table.extend([
@@ -531,6 +550,7 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
             lengths: lengths.iter().map(|length| metres(*length)).collect(),
             signal_resistance,
             capacitance,
+            transition: file.transition_ps * 1e-12,
             gaps,
             values: table,
         },
@@ -558,6 +578,7 @@ mod tests {
             kit: "asap7".into(),
             layer: layer.into(),
             lengths_um: vec![250.0, 2000.0],
+            transition_ps: 10.0,
             signal: SignalFile { name: "spine".into(), tracks, cells: None },
             shield: shields
                 .iter()
@@ -757,6 +778,15 @@ mod tests {
         let mut fine = plan("M9", 1, &one("left"));
         fine.lengths_um = vec![250.0000005];
         fails(&fine, "finer than 1 pm");
+        for (transition, good) in [(0.0, false), (-1.0, false), (f64::NAN, false), (1e-3, true), (1000.0, true), (1000.001, false)] {
+            let mut file = plan("M9", 1, &one("left"));
+            file.transition_ps = transition;
+            if good {
+                assert!(built(&file).is_ok(), "transition {transition} ps");
+            } else {
+                fails(&file, "section.transition_ps");
+            }
+        }
         let mut coarse = plan("M9", 1, &one("left"));
         coarse.signal.cells = Some(vec![4]);
         fails(&coarse, "cells must hold 2 counts");

@@ -327,7 +327,7 @@ mod tests {
 
     #[test]
     fn a_section_and_conductors_together_fail() {
-        let text = format!("name = \"both\"\n{CONDUCTORS}[section]\nkit = \"asap7\"\nlayer = \"M9\"\nlengths_um = [1.0]\n[section.signal]\ntracks = 1\n");
+        let text = format!("name = \"both\"\n{CONDUCTORS}[section]\nkit = \"asap7\"\nlayer = \"M9\"\nlengths_um = [1.0]\ntransition_ps = 10.0\n[section.signal]\ntracks = 1\n");
         let error = parse(&text, Path::new("both.toml")).expect_err("both forms must fail").to_string();
         assert!(error.contains("not both"), "{error}");
     }

@@ -2,12 +2,27 @@
 // spice : deck templates and ngspice runs
 // -----------------------------------------------------------------------------
 
+pub mod delay;
 pub mod playback;
 
 use std::path::Path;
 use std::process::Command;
 
 use crate::error::{Error, Result};
+
+// step drive of the delay and playback decks
+pub const RAMP: f64 = 10e-12;
+pub const RAMP_START: f64 = 10e-12;
+pub const DRIVER_OHM: f64 = 25.0;
+pub const LOAD: f64 = 5e-15;
+/// Time steps of a step transient.
+pub const TRANSIENT_STEPS: f64 = 5000.0;
+
+/// Stop time of a step transient: the ramp, then 6 Elmore delays of a lumped bound on the line.
+pub fn stop_time(resistance: f64, capacitance: f64) -> f64 {
+    let elmore = (DRIVER_OHM + resistance) * (capacitance + LOAD);
+    RAMP_START + RAMP + 6.0 * elmore
+}
 
 /// Replaces every @KEY@ of a template; a key not in the template or a field left over is an error.
 pub fn fill(name: &str, template: &str, values: &[(&str, String)]) -> Result<String> {

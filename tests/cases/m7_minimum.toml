@@ -11,6 +11,9 @@ shield at the least legal spacing, at lengths of 25, 50 and 100 um."""
 kit = "asap7"
 layer = "M7"
 lengths_um = [25.0, 50.0, 100.0]
+# 10-90 % transition at the spine's input, set to 10 ps until the path bench
+# measures the clock buffer's own output; it sets the ladders' segment count.
+transition_ps = 10.0
 
 [section.signal]
 name = "spine"

@@ -11,6 +11,9 @@ M8 clock spine of 12 tracks (0.92 um) with one VSS and one VDD shield of 6 track
 kit = "asap7"
 layer = "M8"
 lengths_um = [500.0, 1000.0]
+# 10-90 % transition at the spine's input, set to 10 ps until the path bench
+# measures the clock buffer's own output; it sets the ladders' segment count.
+transition_ps = 10.0
 
 [section.signal]
 name = "spine"

@@ -11,6 +11,9 @@ M9 clock spine of 25 tracks (1.96 um) with one VSS and one VDD shield of 12 trac
 kit = "asap7"
 layer = "M9"
 lengths_um = [250.0, 500.0, 1000.0, 2000.0]
+# 10-90 % transition at the spine's input, set to 10 ps until the path bench
+# measures the clock buffer's own output; it sets the ladders' segment count.
+transition_ps = 10.0
 
 # Mesh from the convergence study of the wire solver datasheet, section 7:
 # 60 x 4 and 30 x 4 cells graded at 1.1 put the loop R at 200 GHz within

@@ -11,6 +11,9 @@ meshed coarsely enough that its full filament netlist stays small in ngspice."""
 kit = "asap7"
 layer = "M9"
 lengths_um = [250.0, 500.0, 1000.0, 2000.0]
+# 10-90 % transition at the spine's input, set to 10 ps until the path bench
+# measures the clock buffer's own output; it sets the ladders' segment count.
+transition_ps = 10.0
 
 # 12 x 2 and 6 x 2 cells at the largest grading give 48 filaments, whose edge
 # cells still meet half a skin depth at 200 GHz.

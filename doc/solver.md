@@ -47,6 +47,7 @@ A case is a TOML file in tests/cases/. It either builds its cross-section from t
 | section.kit | kit under $FLOW_HOME/platforms | required |
 | section.layer | routing layer of the spine and shields | required |
 | section.lengths_um | lengths to model, the longest of which sets the run length of the spacing rule | required |
+| section.transition_ps | 10-90 % transition expected at the spine's input, above 0 and at most 1000 ps, which sets the ladders' segment count | required |
 | section.signal.name | name of the signal conductor | spine |
 | section.signal.tracks | width in tracks, at least 1 | required |
 | section.signal.cells | explicit mesh, [across, up] | automatic |
