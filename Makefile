@@ -7,7 +7,7 @@
 build:
 	cargo build --release --locked
 
-# solve and fit of the built-in default case
+# solve, fit and ladders of the built-in default case
 run: build
 	target/release/abric run
 

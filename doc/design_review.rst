@@ -24,7 +24,7 @@ The plan went through a design review before design work, by reviewers who had n
      - On a minimum-width M9 spine wL/R is 0.035 at 200 GHz, so an abs(Z) gate passes with every Foster section dropped. On the wider case the in-band dispersion is only about 1 % in R and L.
      - high
      - Default case is the 1.96 um M9 spine with 0.92 um shields at 1.0 um. L_inf is solved exactly from L alone. R and L are judged apart, and the fit also on the rise of R and fall of L.
-     - report.md prints wL/R at 200 GHz with the DR-1 verdict (1.554 on the default case built from the LEF, run of the wire solver datasheet, section 6); unit tests wide_band_verdict_either_side_of_one and inductance_falls_toward_the_infinite_frequency_limit. The fit chooses its order on the dispersion (unit test order_threshold_just_met_and_just_missed), spec rows acc_ac_r_rise and acc_ac_l_fall judge it at 10 %, and the fault dropped_residue drove acc_ac.l_fall_error_pct to 92.5 % in CI on commit d34f86a (compact model datasheet, section 5).
+     - report.md prints wL/R at 200 GHz with the DR-1 verdict (1.554 on the default case built from the LEF, run of the wire solver datasheet, section 6); unit tests wide_band_verdict_either_side_of_one and inductance_falls_toward_the_infinite_frequency_limit. The fit chooses its order on the dispersion (unit test order_threshold_just_met_and_just_missed), spec rows acc_ac_r_rise and acc_ac_l_fall judge it at 10 %, and the fault dropped_residue drove acc_ac.l_fall_error_pct to 92.5 % in CI on commit d34f86a (compact model datasheet, section 7).
    * - DR-2
      - The RC ladder and SPEF carried loop R, up to 6.7 times the signal's own R, which pushed sink slews nine times past the kit's index.
      - high
@@ -74,7 +74,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The 48-filament, 16-segment filament netlist took 257 s in the default sparse solver.
      - high
      - Every playback deck sets .options klu; 10 ps ramp; N bounded to 16.
-     - decks/ac_playback.sp sets .options klu, and test ac_deck_figures_against_a_second_computation finds "Using KLU as Direct Linear Solver" in the ngspice log of each playback deck that it runs, on a two-strip case. The 10 ps ramp and the 16-segment bound belong to the step playback, not built yet (brief:playback_step).
+     - decks/ac_playback.sp and decks/step_playback.sp set .options klu. Test ac_deck_figures_against_a_second_computation finds "Using KLU as Direct Linear Solver" in the ngspice log of each AC deck that it runs on a two-strip case, and step_deck_figures_against_a_second_computation finds it in the log of the step deck of the playback case, 16 segments of 48 filaments, driven by the 10 ps ramp. The segment count is bounded to 16 (unit test segment_count_on_both_sides_of_each_bound).
    * - DR-12
      - The budget left out signoff's re-runs and the faults' copies; CI came to about 98 minutes.
      - high

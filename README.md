@@ -1,14 +1,14 @@
 # Abric
 
-Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, and will write SPEF and ngspice ladders and report path by path where OpenSTA's RC answer and a transistor-level ngspice run of ASAP7 clock paths part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml), and every crate it names is served by crates.io.
+Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders of the spine, and will write SPEF and report path by path where OpenSTA's RC answer and a transistor-level ngspice run of ASAP7 clock paths part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml), and every crate it names is served by crates.io.
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Of release 2, the Foster fit and its AC playback in ngspice against the full filament netlist are built, and are given in the compact model datasheet in doc/. The ladders, the step playback, SPEF and the moments are not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Of release 2, the Foster fit, the RLC and RC ladders, and the AC and step playback in ngspice against the full filament netlist are built, and are given in the compact model datasheet in doc/. SPEF and the moments are not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
-The main job builds the built-in default case from the platform, an M9 spine between a VSS and a VDD shield, solves and fits it, and writes zloop.csv, report.md, foster.json and fit.md to build/shielded/.
+The main job builds the built-in default case from the platform, an M9 spine between a VSS and a VDD shield, solves and fits it, writes its ladders, and writes zloop.csv, report.md, foster.json, fit.md, spine_rlc.sp and spine_rc.sp to build/shielded/. report.md ends with the far-end delays of both ladders from an ngspice run.
 
     make run
 
@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric playback CASE` writes the AC playback deck of a fitted case, and `abric bench NAME` prints a release 1 figure as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric playback CASE` writes the AC and step playback decks of a case with ladders, and `abric bench NAME` prints a release 1 figure as `name = value` for signoff.
 
 ## Tools
 
@@ -47,8 +47,8 @@ The folders follow the stages of the architecture.
 | src/section/ | case files, the cross-section builder and meshing |
 | src/field/ | geometric mean distance, partial inductance, loop folding, sweep, zloop.csv |
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
-| src/net/ | netlists of one segment, full filament and Foster |
-| src/spice/ | deck templates filled in, ngspice runs |
+| src/net/ | netlists of one segment, full filament and Foster, and the RLC and RC ladders |
+| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders |
 | src/bench.rs | release 1 figures for signoff |
 | decks/ | SPICE deck templates |
 | tests/cases/ | case files written by the project |
