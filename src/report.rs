@@ -7,7 +7,6 @@ use std::path::Path;
 
 use crate::bench::{MONOTONIC_TOLERANCE, falls, rises};
 use crate::error::{Error, Result};
-use crate::field::partial::SOLVER_REFERENCE;
 use crate::field::sweep::{Point, Problem};
 use crate::section::{Role, Section, Shape, skin_depth};
 
@@ -185,7 +184,11 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     let _ = writeln!(out, "| grading toward the edges | {} |", mesh.grading);
     let _ = writeln!(out, "| squares across a round conductor | at least {} |", mesh.round_cells);
     let _ = writeln!(out, "| edge filament wanted, signal | {:.2} nm (half the skin depth at the top frequency) |", target * 1e9);
-    let _ = writeln!(out, "| reference length D0 | {:.0} um (cancels in every loop quantity) |", SOLVER_REFERENCE * 1e6);
+    let _ = writeln!(
+        out,
+        "| reference length D0 | {:.0} um (10 times the extent of the filaments and at least 1 mm, cancels in every loop quantity) |",
+        problem.reference * 1e6
+    );
 
     // results
     let _ = writeln!(out, "\n## {} Results\n", number + 1);

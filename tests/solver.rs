@@ -1,11 +1,11 @@
 // -----------------------------------------------------------------------------
-// solver.rs : loop impedance against hand calculations and symmetry
+// solver.rs : loop impedance against hand calculations, symmetry and LU
 // -----------------------------------------------------------------------------
 
 use std::path::Path;
 
-use abric::field::sweep::Problem;
-use abric::section::case;
+use abric::field::sweep::{self, Problem};
+use abric::section::{Section, case};
 
 const FREQUENCIES: [f64; 3] = [1.0e6, 2.0e10, 2.0e11];
 
@@ -146,4 +146,108 @@ fn round_wires_against_the_bessel_solution() {
     // run of 2026-12-19: R 0.07 % high, X 0.17 % low, from the squares' staircase edge
     assert!((solved.re / expected.re - 1.0).abs() < 0.005, "R {} against {}", solved.re, expected.re);
     assert!((solved.im / expected.im - 1.0).abs() < 0.003, "X {} against {}", solved.im, expected.im);
+}
+
+/// The default case from the LEF at 96 filaments: spine [24, 2], shields [12, 2].
+fn coarse_default() -> Section {
+    let text = std::fs::read_to_string("tests/cases/shielded.toml")
+        .unwrap()
+        .replace("cells = [60, 4]", "cells = [24, 2]")
+        .replace("cells = [30, 4]", "cells = [12, 2]");
+    case::parse(&text, Path::new("tests/cases/shielded.toml")).unwrap()
+}
+
+fn relative(value: f64, reference: f64) -> f64 {
+    (value / reference - 1.0).abs()
+}
+
+/// Every sweep point against one LU at its frequency, R and L within `tolerance` relative.
+fn sweep_matches_lu(problem: &Problem, tolerance: f64) {
+    let points = sweep::sweep(problem, false).unwrap();
+    assert_eq!(points.len(), sweep::frequencies(&problem.section.sweep).len());
+    for point in &points {
+        let lu = problem.point_by_lu(point.frequency).unwrap();
+        assert!(relative(point.resistance, lu.resistance) < tolerance, "R at {} Hz: {point:?} against {lu:?}", point.frequency);
+        assert!(relative(point.inductance, lu.inductance) < tolerance, "L at {} Hz: {point:?} against {lu:?}", point.frequency);
+    }
+}
+
+#[test]
+fn sweep_matches_the_lu_at_every_frequency() {
+    let problem = Problem::new(coarse_default()).unwrap();
+    assert_eq!(problem.mesh.filaments.len(), 96);
+    sweep_matches_lu(&problem, 1e-9);
+}
+
+#[test]
+fn infinite_frequency_inductance_matches_the_lu_fold() {
+    let problem = Problem::new(coarse_default()).unwrap();
+    let modes = problem.infinite_frequency_inductance().unwrap();
+    let lu = problem.infinite_frequency_inductance_by_lu().unwrap();
+    assert!(relative(modes, lu) < 1e-9, "{modes} against {lu}");
+}
+
+#[test]
+fn reference_below_the_cross_section_is_an_error_naming_the_case() {
+    let problem = Problem::with_reference(coarse_default(), 1.0e-9).unwrap();
+    let message = sweep::sweep(&problem, false).unwrap_err().to_string();
+    assert!(message.contains("case shielded: eigenvalue -"), "{message}");
+    assert!(message.contains("not positive"), "{message}");
+    assert!(problem.infinite_frequency_inductance().is_err());
+}
+
+#[test]
+fn shield_one_metre_away_matches_the_lu() {
+    let text = case_text(&[
+        Strip { name: "spine", role: "signal", x: -0.98, width: 1.96, cells: 20 },
+        Strip { name: "far", role: "return", x: 1.0e6, width: 0.92, cells: 10 },
+    ]);
+    let problem = Problem::new(case::parse(&text, Path::new("far.toml")).unwrap()).unwrap();
+    assert!(problem.reference > 10.0, "D0 {} m", problem.reference);
+    sweep_matches_lu(&problem, 1e-9);
+    let modes = problem.infinite_frequency_inductance().unwrap();
+    let lu = problem.infinite_frequency_inductance_by_lu().unwrap();
+    assert!(relative(modes, lu) < 1e-9, "{modes} against {lu}");
+}
+
+#[test]
+fn resistive_filament_is_an_error_or_matches_the_lu() {
+    // a return of one filament beside the spine and a good shield, from 1e-6 S/m up
+    let (mut errors, mut solved) = (0, 0);
+    for conductivity in [1e-6, 1e-4, 1e-2, 1.0, 1e2, 1e4] {
+        let mut text = case_text(&[
+            Strip { name: "spine", role: "signal", x: -0.98, width: 1.96, cells: 20 },
+            Strip { name: "vdd", role: "return", x: 1.98, width: 0.92, cells: 10 },
+        ]);
+        text.push_str(&format!(
+            "[[conductor]]\nname = \"resistive\"\nrole = \"return\"\nx_um = -2.0\ny_um = 0.0\nwidth_um = 0.08\n\
+             thickness_um = 0.08\nconductivity_s_per_m = {conductivity:e}\ncells = [1, 1]\n"
+        ));
+        let section = case::parse(&text, Path::new("resistive.toml")).unwrap();
+        let out = std::env::temp_dir().join(format!("abric-solver-{}-resistive-{conductivity:e}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&out);
+
+        match abric::solve(section, &out, false) {
+            Ok((problem, points)) => {
+                solved += 1;
+                for point in &points {
+                    let lu = problem.point_by_lu(point.frequency).unwrap();
+                    assert!(relative(point.resistance, lu.resistance) < 1e-9, "{conductivity:e} S/m: {point:?} against {lu:?}");
+                    assert!(relative(point.inductance, lu.inductance) < 1e-9, "{conductivity:e} S/m: {point:?} against {lu:?}");
+                }
+                let modes = problem.infinite_frequency_inductance().unwrap();
+                let lu = problem.infinite_frequency_inductance_by_lu().unwrap();
+                assert!(relative(modes, lu) < 1e-9, "{conductivity:e} S/m: L_inf {modes} against {lu}");
+            }
+            Err(error) => {
+                errors += 1;
+                let message = error.to_string();
+                assert!(message.contains("case order: eigenvalue"), "{message}");
+                assert!(!message.contains("NaN"), "{message}");
+                assert!(!out.join("zloop.csv").exists());
+            }
+        }
+        let _ = std::fs::remove_dir_all(&out);
+    }
+    assert!(errors > 0 && solved > 0, "{errors} errors, {solved} solved");
 }
