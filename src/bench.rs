@@ -4,6 +4,8 @@
 
 use std::path::Path;
 
+use rayon::prelude::*;
+
 use crate::error::{Error, Result};
 use crate::field::sweep::{self, Problem};
 use crate::field::zloop;
@@ -61,38 +63,39 @@ pub fn two_wire_inductance(distance: f64, radius: f64) -> f64 {
     MU0 / std::f64::consts::PI * ((distance / radius).ln() + 0.25)
 }
 
+/// Loop L error of one two-wire case at 1 MHz, in percent.
+fn two_wire_case(path: &Path) -> Result<Figure> {
+    let section = case::read(path)?;
+    let [first, second] = section.conductors.as_slice() else {
+        return Err(Error::Bench(format!("{}: two_wire needs exactly two conductors", path.display())));
+    };
+    let (Shape::Round { x: x1, y: y1, radius: r1 }, Shape::Round { x: x2, y: y2, radius: r2 }) = (first.shape, second.shape)
+    else {
+        return Err(Error::Bench(format!("{}: two_wire needs two round conductors", path.display())));
+    };
+    if (r1 / r2 - 1.0).abs() > 1e-12 {
+        return Err(Error::Bench(format!("{}: two_wire needs equal radii", path.display())));
+    }
+    let distance = (x2 - x1).hypot(y2 - y1);
+    let ratio = distance / r1;
+
+    let problem = Problem::new(section)?;
+    let solved = problem.point(TWO_WIRE_FREQUENCY)?.inductance;
+    let formula = two_wire_inductance(distance, r1);
+    let label = if (ratio - ratio.round()).abs() < 1e-9 {
+        format!("{}", ratio.round())
+    } else {
+        format!("{ratio:.2}").replace('.', "p")
+    };
+    Ok(Figure::new(format!("l_error_pct_d{label}"), 100.0 * (solved - formula).abs() / formula))
+}
+
 /// Solver loop L at 1 MHz against the two-wire formula, each case and the worst.
 pub fn two_wire(cases: &[&Path]) -> Result<Vec<Figure>> {
     if cases.is_empty() {
         return Err(Error::Bench("two_wire needs at least one case file".into()));
     }
-    let mut errors = Vec::new();
-    for path in cases {
-        let section = case::read(path)?;
-        let [first, second] = section.conductors.as_slice() else {
-            return Err(Error::Bench(format!("{}: two_wire needs exactly two conductors", path.display())));
-        };
-        let (Shape::Round { x: x1, y: y1, radius: r1 }, Shape::Round { x: x2, y: y2, radius: r2 }) =
-            (first.shape, second.shape)
-        else {
-            return Err(Error::Bench(format!("{}: two_wire needs two round conductors", path.display())));
-        };
-        if (r1 / r2 - 1.0).abs() > 1e-12 {
-            return Err(Error::Bench(format!("{}: two_wire needs equal radii", path.display())));
-        }
-        let distance = (x2 - x1).hypot(y2 - y1);
-        let ratio = distance / r1;
-
-        let problem = Problem::new(section)?;
-        let solved = problem.point(TWO_WIRE_FREQUENCY)?.inductance;
-        let formula = two_wire_inductance(distance, r1);
-        let label = if (ratio - ratio.round()).abs() < 1e-9 {
-            format!("{}", ratio.round())
-        } else {
-            format!("{ratio:.2}").replace('.', "p")
-        };
-        errors.push(Figure::new(format!("l_error_pct_d{label}"), 100.0 * (solved - formula).abs() / formula));
-    }
+    let errors = cases.par_iter().map(|path| two_wire_case(path)).collect::<Result<Vec<Figure>>>()?;
 
     let mut figures = errors.clone();
     let largest = worst(&errors).expect("at least one case").value;
