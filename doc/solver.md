@@ -2,11 +2,13 @@
 
 ## 1 Design
 
-The wire solver turns a 2-D cross-section of one clock wire and its parallel shields into the loop impedance R(f), L(f) per unit length. Each conductor is split into rectangular filaments, the partial inductance of every filament pair is computed from their exact geometric mean distance, and the filament impedance matrix is factored once per frequency. The return conductors are commoned by equal voltage drop and folded into the signal as reference lead, following the 2-D loop inductance paper (section III, equations 11 to 16).
+The wire solver turns a 2-D cross-section of one clock wire and its parallel shields into the loop impedance R(f), L(f) per unit length. Each conductor is split into rectangular filaments, the partial inductance of every filament pair is computed from their exact geometric mean distance, and one symmetric eigendecomposition per case gives the filament currents at every frequency. The return conductors are commoned by equal voltage drop and folded into the signal as reference lead, following the 2-D loop inductance paper (section III, equations 11 to 16).
 
-The per-unit-length partial inductance between filaments i and j is (mu0 / 2 pi) ln(D0 / g_ij), where g_ij is the geometric mean distance of the two rectangles. The closed form of the mean of ln r over both areas is used up to a centre distance of 20 times the largest filament edge. Beyond that a sixth-order moment series is used, because the closed form then loses digits to cancellation; the two agree within 1e-9 at the switch. The reference length D0 is 1 mm in the solver and cancels in every loop quantity. Filament resistance per unit length is 1 / (sigma A).
+The per-unit-length partial inductance between filaments i and j is (mu0 / 2 pi) ln(D0 / g_ij), where g_ij is the geometric mean distance of the two rectangles. The closed form of the mean of ln r over both areas is used up to a centre distance of 20 times the largest filament edge. Beyond that a sixth-order moment series is used, because the closed form then loses digits to cancellation; the two agree within 1e-9 at the switch. The reference length D0 is 10 times the diagonal of the box around all filaments of the case, and at least 1 mm. A D0 well past the cross-section keeps L positive definite, and no loop quantity depends on it. Every case in tests/cases has an extent under 100 um and so keeps D0 at 1 mm. Filament resistance per unit length is 1 / (sigma A).
 
-At each frequency Z_f = R + j w L is factored by a complex LU (nalgebra) and solved for the conductor incidence columns A, giving the conductor admittance Y_c = A^T Z_f^-1 A. The returns are commoned into one conductor, and the loop impedance is Z_ss - Z_sg - Z_gs + Z_gg. The DC resistance is computed exactly from the filament conductances, and L_inf is folded from A^T L^-1 A, because at infinite frequency the filament currents are set by L alone. Frequencies are log-spaced from 1 MHz to 200 GHz and are solved in parallel on rayon.
+With R the diagonal matrix of filament resistances, M = R^-1/2 L R^-1/2 is decomposed once per case as Q diag(lambda_k) Q^T by the symmetric eigendecomposition of nalgebra, with at most 30 QR sweeps per filament. With A the filament-to-conductor incidence and B = Q^T R^-1/2 A, the conductor admittance at each frequency is Y_c = A^T (R + j w L)^-1 A = B^T diag(1 / (1 + j w lambda_k)) B, which costs a few operations per filament and conductor. The returns are commoned into one conductor, and the loop impedance is Z_ss - Z_sg - Z_gs + Z_gg. The DC resistance is computed exactly from the filament conductances, and L_inf is folded from A^T L^-1 A = B^T diag(1 / lambda_k) B, because at infinite frequency the filament currents are set by L alone. Frequencies are log-spaced from 1 MHz to 200 GHz and are solved in order on one thread. The two_wire bench solves its cases in parallel on rayon.
+
+An eigenvalue that is not positive means that L is not positive definite, as a D0 below the size of the cross-section makes it, and the solve then fails with the case and the eigenvalue named. An eigenvalue under 1e-8 of the largest fails too, because the decomposition gives each eigenvalue only to about the machine epsilon times the largest and L_inf takes its inverse. Only filament resistances many decades apart give such a spread. A decomposition that does not converge is also an error, and no zloop.csv is written after any of these errors. The complex LU of R + j w L at each frequency is kept as a second computation, and the tests hold the sweep to it within 1e-9 at every frequency.
 
 ## 2 Technology inputs
 
@@ -89,7 +91,7 @@ The main job is `abric run`, which reads the platform, builds and solves the bui
 | file | contents |
 |---|---|
 | zloop.csv | two lines that give the exact DC loop resistance and L_inf (`# r_dc_ohm_per_m = VALUE`, `# l_inf_h_per_m = VALUE`), then f_hz, r_ohm_per_m, l_h_per_m at every sweep frequency |
-| report.md | cross-section, technology values with their sources and the assumed ones marked, the source of every conductor value, solver settings, R_dc of the signal alone and of the loop, R and L at the band edges, L_inf, wL/R and skin depth at the top frequency, C' of the signal, the monotonic counts, the DR-1 verdict of the default case, and the totals at each of the case's lengths |
+| report.md | cross-section, technology values with their sources and the assumed ones marked, the source of every conductor value, solver settings including the case's D0, R_dc of the signal alone and of the loop, R and L at the band edges, L_inf, wL/R and skin depth at the top frequency, C' of the signal, the monotonic counts, the DR-1 verdict of the default case, and the totals at each of the case's lengths |
 
 ## 5 Release 1 figures
 
@@ -98,11 +100,13 @@ The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-l
 | figure | definition | limit | value |
 |---|---|---|---|
 | two_wire.l_error_pct | loop L of two round wires of 1 um radius at 1 MHz against (mu0 / pi)(ln(d / r) + 1/4), worst of d / r = 4, 10 and 40 | 1 % | 0.261 % (at d / r = 4) |
-| dc_limit.r_error_pct | loop R of the default case at 1 kHz against the parallel resistance of the signal filaments plus that of the return filaments | 0.1 % | 3.7e-13 % |
+| dc_limit.r_error_pct | loop R of the default case at 1 kHz against the parallel resistance of the signal filaments plus that of the return filaments | 0.1 % | 2.2e-13 %, see below |
 | shielded.r_falls | adjacent frequency pairs where R falls by more than 1e-9 relative, default case, read back from zloop.csv | 0 | 0 |
 | shielded.l_rises | adjacent frequency pairs where L rises by more than 1e-9 relative | 0 | 0 |
 
 The two-wire formula is the uniform-current loop inductance of two round wires, derived from the partial self and mutual inductances of the 2-D loop inductance paper (section III, equations 1 to 4) with the self geometric mean distance of a disc, r exp(-1/4). Its error comes from filling each circle with about 316 squares. The planted fault flipped mutual changes the sign of Z_sg in the fold and drove two_wire.l_error_pct to 337 % in the same run.
+
+The three benches were run again on 2026-12-19 by `target/release/abric bench two-wire tests/cases/two_wire_d4.toml tests/cases/two_wire_d10.toml tests/cases/two_wire_d40.toml`, `target/release/abric bench dc-limit tests/cases/shielded.toml` and `target/release/abric bench shielded tests/cases/shielded.toml`, once with the code of commit dcc5449 and once with the code of commit 8557fce, in which the sweep uses the eigendecomposition. The two_wire and shielded figures were the same to every printed digit. dc_limit.r_error_pct was 3.726429e-13 % with the per-frequency LU and 2.173750e-13 % with the eigendecomposition, both at round-off, and the table gives the second value. The signoff run itself was not repeated, and the flipped mutual fault was not run again.
 
 ## 6 Cases
 
@@ -125,9 +129,11 @@ The default case's further figures are given below, from the same run.
 
 Its conductivity, 3.5133e7 S/m, makes the DC resistance of a minimum-width M9 wire equal to the RCX rules' 8.89465 Ohm/um at the assumed thickness. wL/R passes 1 inside the band, as design review finding DR-1 expects. In-band dispersion is small, with R rising by 4.7 % and L falling by 1.2 % from 1 MHz to 200 GHz. The M7 case holds 3.7 to 14.7 fF at its three lengths, and its wL/R stays far below 1 at every frequency of the band.
 
+On 2026-12-19, `abric solve` printed the same report.md figures for each of the three cases with the code of commit 8557fce, in which the sweep uses the eigendecomposition, as with the code of commit dcc5449 before it. Only the wording of the D0 row changed, and D0 stayed 1 mm.
+
 ## 7 Mesh convergence
 
-The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19, first with the solver of commit e9360fc on typed-in rectangles and again with commit 89ffb57 on the case built from the LEF, which gave the same figures to every printed digit. The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
+The default case was solved on the meshes below by doc/mesh_convergence.sh on 2026-12-19, first with the solver of commit e9360fc on typed-in rectangles and again with commit 89ffb57 on the case built from the LEF, which gave the same figures to every printed digit. The script gave the same table again on 2026-12-19 with the code of commit 8557fce, in which the sweep uses the eigendecomposition, and with the code of commit dcc5449 before it. The automatic mesh uses the rule of half a skin depth at the edge with a grading of 1.3; the others are explicit cells [across, up] of the spine and of each shield, graded at 1.1.
 
 | mesh | cells, spine and shield | filaments | R at 200 GHz (Ohm/mm) | rise of R (Ohm/mm) | L at 200 GHz (nH/mm) | fall of L (pH/mm) | L_inf (nH/mm) |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -142,12 +148,14 @@ Against the reference, the default mesh's rise of R is 0.16 % low and its fall o
 
 ## 8 Speed
 
-Solve time per frequency was measured by `cargo bench --bench solve_time` on 2026-12-19, with the solver of commit e9360fc, on an 8-core machine of this workplace, one frequency at a time on one thread, over five frequencies from 1 MHz to 200 GHz. The cross-section is the default one with explicit cells.
+Sweep time was measured by `taskset -c 7 cargo bench --bench solve_time` on 2026-12-19, with the code of commit 8557fce, on an 8-core machine of this workplace. The bench runs inside a rayon pool of one thread, and taskset held it to one core. The cross-section is the default one with explicit cells, swept at the default 86 frequencies from 1 MHz to 200 GHz. The whole sweep counts the eigendecomposition once. One complex LU of the filament impedance, the median of three frequencies, is given for comparison.
 
-| filaments | partial matrices (s) | solve per frequency, median of 5 (s) | slowest of 5 (s) |
-|---:|---:|---:|---:|
-| 200 | 0.003 | 0.007 | 0.008 |
-| 600 | 0.011 | 0.111 | 0.144 |
-| 1500 | 0.058 | 2.342 | 2.600 |
+| filaments | partial matrices (s) | decomposition (s) | sweep with decomposition (s) | frequencies | sweep / decomposition | one LU, median of 3 (s) |
+|---:|---:|---:|---:|---:|---:|---:|
+| 200 | 0.006 | 0.014 | 0.014 | 86 | 1.030 | 0.007 |
+| 600 | 0.047 | 0.314 | 0.315 | 86 | 1.003 | 0.162 |
+| 1500 | 0.190 | 3.681 | 3.683 | 86 | 1.000 | 2.643 |
 
-The solve grows as the cube of the filament count, as an LU does. A sweep runs its frequencies in parallel: `abric solve tests/cases/shielded.toml` (480 filaments, 86 frequencies) took 0.95 s on all 8 cores and 2.6 to 3.1 s when held to two of them with taskset, in the same session.
+The 86 frequencies add at most 3 % to the decomposition at every size, well inside the design's target of 2 times. The decomposition grows roughly as the cube of the filament count and costs 1.4 to 2 LUs, where the per-frequency LU of earlier commits needed 86 of them.
+
+The default case (480 filaments) was solved on one thread by `RAYON_NUM_THREADS=1 taskset -c 7 target/release/abric solve tests/cases/shielded.toml` in the same session. Its progress lines gave 0.149 s for the decomposition and 0.001 s for the 86 frequencies after it, so the whole sweep took 1.01 times its decomposition. The command with `--quiet` took 0.15 s in all, where the code of commit dcc5449 took 5.4 s on one thread and 1.1 s on all 8 cores.
