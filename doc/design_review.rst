@@ -125,7 +125,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The admittance poles -1 / lambda_k move with the reference length D0, and a D0 smaller than the cross-section gives a negative eigenvalue.
      - medium
      - The admittance poles are not printed, D0 is set from the case's extent, and a non-positive eigenvalue is an error.
-     - Not built yet (brief:review3_reference_length). The solver still factors each frequency with a fixed D0 of 1 mm.
+     - The sweep takes one eigendecomposition per case with D0 from the case's extent (wire solver datasheet, section 1), and prints no admittance pole. Tests shield_one_metre_away_matches_the_lu (D0 = 10 m), reference_below_the_cross_section_is_an_error_naming_the_case, reference_is_ten_extents_above_one_millimetre and sweep_matches_the_lu_at_every_frequency (about 100 filaments of the default cross-section, 1e-9).
    * - R3-4
      - The corner-card check ran only the RVT buffer, and the FF card's pmos_lvt block is laid out differently.
      - medium

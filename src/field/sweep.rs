@@ -109,28 +109,7 @@ impl Problem {
         })?;
         let eigenvalues: Vec<f64> = eigen.eigenvalues.iter().copied().collect();
 
-        // eigenvalues
-        if let Some(value) = eigenvalues.iter().find(|value| !value.is_finite()) {
-            return Err(Error::Solve(format!("case {name}: an eigenvalue of R^-1/2 L R^-1/2 is {value}, not a number")));
-        }
-        let smallest = eigenvalues.iter().copied().fold(f64::INFINITY, f64::min);
-        let largest = eigenvalues.iter().copied().fold(0.0, f64::max);
-        if smallest <= 0.0 {
-            let failing = eigenvalues.iter().filter(|&&value| value <= 0.0).count();
-            return Err(Error::Solve(format!(
-                "case {name}: eigenvalue {smallest:.4e} s of R^-1/2 L R^-1/2 is not positive ({failing} of {count}), \
-                 so the partial inductance with D0 = {:.3} um is not positive definite",
-                self.reference * 1e6
-            )));
-        }
-        // An eigenvalue under this share of the largest fails, because the decomposition gives each eigenvalue
-        // only to about eps times the largest and L_inf takes its inverse.
-        if smallest < LEAST_EIGENVALUE_RATIO * largest {
-            return Err(Error::Solve(format!(
-                "case {name}: eigenvalue {smallest:.4e} s of R^-1/2 L R^-1/2 is below {LEAST_EIGENVALUE_RATIO:e} of the largest, \
-                 {largest:.4e} s, so the decomposition does not resolve it; the filament resistances span too wide a range"
-            )));
-        }
+        check_eigenvalues(name, &eigenvalues, self.reference)?;
 
         // B = Q^T R^-1/2 A
         let owners = self.owners();
@@ -249,6 +228,33 @@ impl Modes {
     }
 }
 
+/// Every eigenvalue finite, positive and at least LEAST_EIGENVALUE_RATIO of the largest.
+fn check_eigenvalues(name: &str, eigenvalues: &[f64], reference: f64) -> Result<()> {
+    let count = eigenvalues.len();
+    if let Some(value) = eigenvalues.iter().find(|value| !value.is_finite()) {
+        return Err(Error::Solve(format!("case {name}: an eigenvalue of R^-1/2 L R^-1/2 is {value}, not a number")));
+    }
+    let smallest = eigenvalues.iter().copied().fold(f64::INFINITY, f64::min);
+    let largest = eigenvalues.iter().copied().fold(0.0, f64::max);
+    if smallest <= 0.0 {
+        let failing = eigenvalues.iter().filter(|&&value| value <= 0.0).count();
+        return Err(Error::Solve(format!(
+            "case {name}: eigenvalue {smallest:.4e} s of R^-1/2 L R^-1/2 is not positive ({failing} of {count}), \
+             so the partial inductance with D0 = {:.3} um is not positive definite",
+            reference * 1e6
+        )));
+    }
+    // An eigenvalue under this share of the largest fails, because the decomposition gives each eigenvalue
+    // only to about eps times the largest and L_inf takes its inverse.
+    if smallest < LEAST_EIGENVALUE_RATIO * largest {
+        return Err(Error::Solve(format!(
+            "case {name}: eigenvalue {smallest:.4e} s of R^-1/2 L R^-1/2 is below {LEAST_EIGENVALUE_RATIO:e} of the largest, \
+             {largest:.4e} s, so the decomposition does not resolve it; the filament resistances span too wide a range"
+        )));
+    }
+    Ok(())
+}
+
 fn finite(case: &str, what: &str, value: f64) -> Result<f64> {
     if value.is_finite() {
         Ok(value)
@@ -309,6 +315,18 @@ pub fn sweep(problem: &Problem, progress: bool) -> Result<Vec<Point>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn eigenvalues_just_inside_and_past_each_limit() {
+        let check = |values: &[f64]| check_eigenvalues("t", values, 1e-3);
+        assert!(check(&[1.0001e-8, 1.0, 0.5]).is_ok());
+        assert!(check(&[1.0, 0.9999e-8, 0.5]).unwrap_err().to_string().contains("below 1e-8 of the largest"));
+        assert!(check(&[0.9999e-8, 1.0]).is_err());
+        assert!(check(&[1.0, 0.0]).unwrap_err().to_string().contains("not positive"));
+        assert!(check(&[-1e-20, 1.0]).unwrap_err().to_string().contains("not positive"));
+        assert!(check(&[1.0, f64::NAN]).unwrap_err().to_string().contains("not a number"));
+        assert!(check(&[f64::INFINITY, 1.0]).is_err());
+    }
 
     #[test]
     fn frequencies_span_the_band_densely_enough() {
