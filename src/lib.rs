@@ -41,7 +41,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
         }
     }
     // models of an earlier solve must not outlive it
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG])?;
 
     let problem = Problem::new(section)?;
     if progress {
@@ -66,7 +66,8 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     let report = out.join("fit.md");
 
     // an older model must not outlive a failed fit
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG])?;
+    strip_ladder_section(out)?;
 
     let source = out.join("zloop.csv");
     let zloop = field::zloop::read(&source)?;
@@ -97,11 +98,15 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     Ok(fitted)
 }
 
-/// zloop.csv and foster.json of `out`, checked to belong to case `name` and to each other.
-fn fitted(name: &str, out: &Path) -> Result<(field::zloop::Zloop, fit::foster::FosterFile)> {
+/// Relative agreement of zloop.csv's R_dc and L_inf with the case file solved again.
+pub const SAME_SECTION: f64 = 1e-9;
+
+/// zloop.csv and foster.json of `out`, checked to belong to the case of `problem` and to each other.
+fn fitted(problem: &Problem, out: &Path) -> Result<(field::zloop::Zloop, fit::foster::FosterFile)> {
+    let name = &problem.section.name;
     let zloop = field::zloop::read(&out.join("zloop.csv"))?;
     let foster = fit::foster::read(&out.join("foster.json"))?;
-    if foster.case != name {
+    if foster.case != *name {
         return Err(Error::Fit(format!("{} holds case {}, not {name}", out.join("foster.json").display(), foster.case)));
     }
     if foster.zloop != fit::foster::Stamp::of(&zloop) {
@@ -110,6 +115,19 @@ fn fitted(name: &str, out: &Path) -> Result<(field::zloop::Zloop, fit::foster::F
             out.join("foster.json").display(),
             out.display()
         )));
+    }
+
+    // a case file edited since the solve must not lend its C' and R' to an older fit
+    for (what, written, solved) in [
+        ("R_dc", zloop.r_dc, problem.dc_resistance()?),
+        ("L_inf", zloop.l_inf, problem.infinite_frequency_inductance()?),
+    ] {
+        if !((written - solved).abs() <= SAME_SECTION * solved.abs()) {
+            return Err(Error::Fit(format!(
+                "{} gives {what} = {written:.9e}, but case {name} as its file now stands gives {solved:.9e}; run abric run again",
+                out.join("zloop.csv").display()
+            )));
+        }
     }
     Ok((zloop, foster))
 }
@@ -125,14 +143,15 @@ pub struct Ladders {
 }
 
 /// The ladders of `out`/foster.json and `out`/zloop.csv, at the case's longest length and t_r.
-pub fn ladder_texts(section: &section::Section, out: &Path) -> Result<Ladders> {
+pub fn ladder_texts(problem: &Problem, out: &Path) -> Result<Ladders> {
+    let section = &problem.section;
     let Some(technology) = &section.technology else {
         return Err(Error::Case {
             path: section.path.clone(),
             message: "the case has no [section] on a kit, so it has no C', lengths or t_r, and no ladder can be written".into(),
         });
     };
-    let (zloop, foster) = fitted(&section.name, out)?;
+    let (zloop, foster) = fitted(problem, out)?;
     let longest = technology.lengths.iter().copied().fold(f64::NAN, f64::max);
     let first = zloop.points.first().ok_or_else(|| Error::Fit("zloop.csv has no points".into()))?;
     let segments = net::ladder::Segments::new(longest, first.inductance, technology.capacitance, technology.transition)?;
@@ -151,13 +170,15 @@ pub fn ladder_texts(section: &section::Section, out: &Path) -> Result<Ladders> {
 /// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
 pub fn ladders(section: &section::Section, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
     let name = &section.name;
-    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, STEP_DECK])?;
+    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK])?;
     let report = out.join("report.md");
-    let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
-    let text = report::without_ladders(&text);
-    std::fs::write(&report, &text).map_err(|cause| Error::io(&report, cause))?;
+    if !report.exists() {
+        return Err(Error::Ladder(format!("{} is missing; run abric run first", report.display())));
+    }
+    let text = strip_ladder_section(out)?;
 
-    let ladders = ladder_texts(section, out)?;
+    let problem = Problem::new(section.clone())?;
+    let ladders = ladder_texts(&problem, out)?;
     for (file, text) in [(LADDER_RLC, &ladders.rlc), (LADDER_RC, &ladders.rc)] {
         let path = out.join(file);
         std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
@@ -221,20 +242,25 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, ste
         }
     }
 
-    let (zloop, foster) = fitted(&name, out)?;
-    let ladders = match section.technology {
-        Some(_) => Some(ladder_texts(&section, out)?),
+    let problem = Problem::new(section)?;
+    let (zloop, foster) = fitted(&problem, out)?;
+    let ladders = match problem.section.technology {
+        Some(_) => Some(ladder_texts(&problem, out)?),
         None => None,
     };
-    let problem = Problem::new(section)?;
     let ac = spice::playback::ac_deck(&name, &problem, &foster.network, &zloop.points, length)?;
 
     // the step deck plays back the ladder that abric run wrote, so it must be this fit's
     let step = match &ladders {
         Some(ladders) => {
             let written = out.join(LADDER_RLC);
+            if !written.exists() {
+                return Err(Error::Ladder(format!("{} is missing; run abric ladders first", written.display())));
+            }
             let text = std::fs::read_to_string(&written).map_err(|cause| Error::io(&written, cause))?;
-            if text != ladders.rlc {
+
+            // the header names the folder as it was spelled, so only the netlist is compared
+            if netlist(&text) != netlist(&ladders.rlc) {
                 return Err(Error::Ladder(format!(
                     "{} was not written from this case's foster.json and zloop.csv; run abric ladders again",
                     written.display()
@@ -272,6 +298,23 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, ste
         None => eprintln!("playback {name}: the case is not on a kit, so it has no ladder and no step deck is written"),
     }
     Ok(paths)
+}
+
+/// Drops the ladder section of `out`/report.md, if the report exists, and gives what is left.
+fn strip_ladder_section(out: &Path) -> Result<String> {
+    let report = out.join("report.md");
+    if !report.exists() {
+        return Ok(String::new());
+    }
+    let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
+    let text = report::without_ladders(&text);
+    std::fs::write(&report, &text).map_err(|cause| Error::io(&report, cause))?;
+    Ok(text)
+}
+
+/// A subcircuit's text from its .subckt line on.
+fn netlist(text: &str) -> &str {
+    text.find(".subckt").map_or(text, |start| &text[start..])
 }
 
 /// Removes the named outputs of `out` that exist.

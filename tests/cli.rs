@@ -323,6 +323,19 @@ fn run_writes_both_ladders_and_their_delays() {
     let again = std::fs::read_to_string(out.join("report.md")).unwrap();
     assert_eq!(again.matches(" Ladders\n").count(), 1);
 
+    // playback of a case on a kit needs its ladders
+    std::fs::rename(out.join("spine_rlc.sp"), out.join("moved.sp")).unwrap();
+    fails_with(&abric(&["playback"], &out, &case), "run abric ladders first");
+    std::fs::rename(out.join("moved.sp"), out.join("spine_rlc.sp")).unwrap();
+
+    // a case file edited since the solve, under the same name, is refused
+    let narrower = folder().join("ladders_narrower.toml");
+    std::fs::write(&narrower, SECTION.replace("tracks = 25", "tracks = 5")).unwrap();
+    fails_with(&abric(&["ladders"], &out, &narrower), "as its file now stands");
+    assert!(!out.join("spine_rlc.sp").exists() && !out.join("spine_rc.sp").exists());
+    fails_with(&abric(&["playback"], &out, &narrower), "as its file now stands");
+    assert!(abric(&["ladders"], &out, &case).status.success());
+
     // bad foster.json: each a clear error, and no ladder is left
     let foster = std::fs::read_to_string(out.join("foster.json")).unwrap();
     // the network's L_inf comes after the stamp's
@@ -356,6 +369,22 @@ fn run_writes_both_ladders_and_their_delays() {
     }
     fails_with(&abric(&["ladders"], &out, &zero_case), "lengths_um");
     assert!(!out.join("spine_rlc.sp").exists() && !out.join("spine_rc.sp").exists());
+}
+
+#[test]
+fn fit_removes_the_ladders_and_their_report_section() {
+    let case = folder().join("refit.toml");
+    std::fs::write(&case, SECTION.replace("name = \"built\"", "name = \"refit\"")).unwrap();
+    let out = folder().join("refit");
+    assert!(abric(&["run"], &out, &case).status.success());
+    assert!(out.join("ladder_delay.log").exists());
+    assert!(std::fs::read_to_string(out.join("report.md")).unwrap().contains(" Ladders\n"));
+    assert!(abric(&["fit"], &out, &case).status.success());
+    for file in ["spine_rlc.sp", "spine_rc.sp", "ladder_delay.sp", "ladder_delay.log"] {
+        assert!(!out.join(file).exists(), "{file}");
+    }
+    let report = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert!(!report.contains(" Ladders\n") && report.contains(" Lengths\n"), "{report}");
 }
 
 #[test]

@@ -78,7 +78,16 @@ fn totals_of_written_ladders_are_per_unit_length_times_length() {
         assert!(close(total(&rlc, "linf", len), L_INF * len, 1e-9), "RLC L_inf at {len}");
         assert!(close(total(&rlc, "ca", len) + total(&rlc, "cb", len), C_SIGNAL * len, 1e-9), "RLC shunt C at {len}");
         assert!(close(total(&rlc, "rs", len), (6.092893e4 + 3.0e3) * len, 1e-9), "RLC section R at {len}");
+        assert!(close(total(&rlc, "ls", len), 2.488078e-8 * len, 1e-9), "RLC section L at {len}");
+
+        // the RC section's C of a segment is C x length over the segment's length
+        let segment = len / 16.0;
+        for line in rlc.lines().filter(|line| line.starts_with("cs")) {
+            let c = value(line.split_whitespace().nth(3).unwrap(), len);
+            assert!(close(c * segment, 2.0e-21, 1e-9), "{line} at {len}");
+        }
     }
+    assert_eq!(rlc.lines().filter(|line| line.starts_with("cs")).count(), 16);
     assert_eq!(rc.lines().filter(|line| line.starts_with('r')).count(), 16);
     assert_eq!(rlc.lines().filter(|line| line.starts_with("rdc")).count(), 16);
     assert!(rlc.contains(".subckt spine_rlc near far params: len=2.00000000000e-3"));
@@ -159,4 +168,49 @@ fn a_delay_that_does_not_trigger_is_an_error() {
     assert!(spice::delay::measure(&empty, "empty", &[1e-3], R_LOOP, C_SIGNAL).is_err());
     assert!(spice::delay::deck("none", &[], R_LOOP, C_SIGNAL).is_err());
     assert!(spice::delay::deck("zero", &[0.0], R_LOOP, C_SIGNAL).is_err());
+}
+
+/// The figure block of decks/step_playback.sp on given delays and slews (s).
+fn figures(delays: (f64, f64), slews: (f64, f64)) -> String {
+    let template = spice::playback::STEP_TEMPLATE;
+    let start = template.find("* figures against").unwrap();
+    let end = template.find(".endc").unwrap();
+    let deck = format!(
+        "* figure block\n.control\nlet delay_ladder = {:e}\nlet delay_filament = {:e}\nlet slew_ladder = {:e}\nlet slew_filament = {:e}\n{}.endc\n.end\n",
+        delays.0,
+        delays.1,
+        slews.0,
+        slews.1,
+        &template[start..end]
+    );
+    let label = format!("figures-{:e}-{:e}-{:e}-{:e}", delays.0, delays.1, slews.0, slews.1);
+    let path = folder(&label).join("figures.sp");
+    std::fs::write(&path, deck).unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg("figures.sp").current_dir(path.parent().unwrap()).output().unwrap();
+    String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr)
+}
+
+#[test]
+fn step_figures_in_both_orders_and_on_both_bounds() {
+    // 5 % of the filament netlist's value, with the ladder slower and then faster
+    let log = figures((110e-12, 100e-12), (90e-12, 100e-12));
+    assert!((spice::figure(&log, "delay_bound_ratio").unwrap() - 2.0).abs() < 1e-6, "{log}");
+    assert!((spice::figure(&log, "slew_bound_ratio").unwrap() - 2.0).abs() < 1e-6, "{log}");
+    let log = figures((100e-12, 110e-12), (100e-12, 90e-12));
+    assert!((spice::figure(&log, "delay_bound_ratio").unwrap() - 10.0 / 5.5).abs() < 1e-6, "{log}");
+    assert!((spice::figure(&log, "slew_bound_ratio").unwrap() - 10.0 / 4.5).abs() < 1e-6, "{log}");
+    assert!((spice::figure(&log, "delay_ladder_ps").unwrap() - 100.0).abs() < 1e-6, "{log}");
+    assert!((spice::figure(&log, "slew_filament_ps").unwrap() - 90.0).abs() < 1e-6, "{log}");
+
+    // 2 ps where 5 % is less, just either side of 40 ps
+    let log = figures((41e-12, 40.2e-12), (39e-12, 39.8e-12));
+    assert!((spice::figure(&log, "delay_bound_ratio").unwrap() - 0.8 / 2.01).abs() < 1e-6, "{log}");
+    assert!((spice::figure(&log, "slew_bound_ratio").unwrap() - 0.8 / 2.0).abs() < 1e-6, "{log}");
+
+    // a measurement left at -1 prints nothing
+    let log = figures((-1.0, 100e-12), (90e-12, 100e-12));
+    assert!(log.contains("a measurement did not trigger"), "{log}");
+    assert!(spice::figure(&log, "delay_bound_ratio").is_err() && spice::figure(&log, "slew_bound_ratio").is_err());
+    let log = figures((100e-12, 100e-12), (90e-12, -1.0));
+    assert!(spice::figure(&log, "slew_bound_ratio").is_err(), "{log}");
 }

@@ -220,6 +220,11 @@ fn step_deck_refuses_a_ladder_of_another_fit() {
     let (section, out, _) = laddered("stale");
     let path = out.join("spine_rlc.sp");
     let text = std::fs::read_to_string(&path).unwrap();
+
+    // the same folder spelled another way changes the header only
+    let spelled = out.join("..").join(out.file_name().unwrap());
+    assert_eq!(abric::playback(section.clone(), &spelled, None, 1e-3).unwrap().len(), 2);
+
     std::fs::write(&path, text.replacen("rdc1 near", "rdc1  near", 1)).unwrap();
     let error = abric::playback(section.clone(), &out, None, 1e-3).expect_err("stale ladder").to_string();
     assert!(error.contains("was not written from this case's foster.json"), "{error}");

@@ -11,6 +11,7 @@ use crate::net::number;
 
 pub const TEMPLATE: &str = include_str!("../../decks/ladder_delay.sp");
 pub const DECK: &str = "ladder_delay.sp";
+pub const LOG: &str = "ladder_delay.log";
 
 /// Far-end 50 % delay of both ladders at one length.
 #[derive(Debug, Clone, Copy, PartialEq)]

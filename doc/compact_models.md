@@ -119,14 +119,15 @@ These conditions stop the ladders with an error, and no ladder is left behind.
 |---|---|
 | the case is not on a kit | it has no C', lengths or t_r |
 | foster.json missing, garbled, with an element that is not positive, of another case, or fitted to another zloop.csv | the file and the fault |
+| zloop.csv whose R_dc or L_inf differs by more than 1e-9 from the case file solved again, because the file was edited since the solve | both values, and `abric run` to be run again |
 | section.transition_ps missing, not above 0 or above 1000 ps | the case file's key |
 | a length, L_dc, C' or t_r that is not positive | the value |
 
-The ladders are written before ngspice runs. A failed ngspice run, or a delay that does not trigger, stops `abric run` with an error, leaves report.md without its ladder section, and leaves the ladders in place, because they do not depend on the run.
+A fit removes the ladders, their delay deck and log, and the ladder section of report.md, so no ladder outlives the fit it came from. The ladders are written before ngspice runs. A failed ngspice run, or a delay that does not trigger, stops `abric run` with an error, leaves report.md without its ladder section, and leaves the ladders in place, because they do not depend on the run.
 
 ## 6 Step playback
 
-The step deck is the second signoff deck bench, acc_step. `abric playback CASE` fills decks/step_playback.sp with the RLC ladder exactly as `abric run` wrote it, and refuses a spine_rlc.sp that differs from what this case's foster.json and zloop.csv give. The ladder is set to the step length (1 mm by default, `--step-um`) by its instance parameter. The filament netlist of section 3 is chained over the same N segments, each l / N long with D0 = l / N, and each segment's C' l / 2N is placed between the signal node and the commoned return's node at both of its ends. The return's near end is the ground of the source. Both models are driven by the same ramp through 25 Ohm as the delay deck, with 5 fF across each far end, in one transient of 5,000 steps with .options klu.
+The step deck is the second signoff deck bench, acc_step. `abric playback CASE` fills decks/step_playback.sp with the RLC ladder exactly as `abric run` wrote it, and refuses a missing spine_rlc.sp or one whose netlist, from its .subckt line on, differs from what this case's foster.json and zloop.csv give. The ladder is set to the step length (1 mm by default, `--step-um`) by its instance parameter. The filament netlist of section 3 is chained over the same N segments, each l / N long with D0 = l / N, and each segment's C' l / 2N is placed between the signal node and the commoned return's node at both of its ends. The return's near end is the ground of the source. Both models are driven by the same ramp through 25 Ohm as the delay deck, with 5 fF across each far end, in one transient of 5,000 steps with .options klu.
 
 | figure | definition | limit |
 |---|---|---|
@@ -136,7 +137,7 @@ The step deck is the second signoff deck bench, acc_step. `abric playback CASE` 
 
 The far end of the filament netlist is the voltage from its signal node to its return node. Each measurement starts from -1, so a measurement that does not trigger leaves -1, the deck prints no figure, and signoff fails both rows. Note that ngspice keeps a measurement made in a control block to seven significant digits, so a difference of delays is resolved to about 1e-4 ps at 100 ps.
 
-The step rows judge the ladder's R, C and segmenting against the filament netlist. On the default cross-section at 1 mm the line is resistive (R l = 375 Ohm against 2 Z0 of about 53 Ohm), so they see little of the inductance. In a probe on the deck of commit 0fee482, every inductor of the RLC ladder set to 1e-18 H/m moved the delay by 0.09 ps (ratio 0.016) and the slew by 2.0 ps (ratio 0.23), both well inside the limits. The inductive part of the model is judged by the AC rows of section 4.
+Both models take the same C' and the same N, so the step rows judge the ladder's series branch (R_dc, L_inf and the Foster sections) against the filament netlist, and not C' or the segment count. On the default cross-section at 1 mm the line is resistive (R l = 375 Ohm against 2 Z0 of about 53 Ohm), so they see little of the inductance. In a probe on the deck of commit 0fee482, every inductor of the RLC ladder set to 1e-18 H/m moved the delay by 0.09 ps (ratio 0.016) and the slew by 2.0 ps (ratio 0.23), both well inside the limits. The inductive part of the model is judged by the AC rows of section 4.
 
 ## 7 Release 2 figures
 
