@@ -232,7 +232,59 @@ An independent review of the Foster fit, the netlist writers, the AC playback de
      - The figure reader refuses a value that is not finite.
      - Unit test figures_are_read_or_refused.
 
-4 What held
+4 Review of the ladders and step playback
+=========================================
+
+An independent review of the ladders, the delay deck, the step playback deck and their tests, with no part in writing them, worked cases through a copy of the project. It counted the written elements, reran the committed cases and the step deck, and repeated the probe that removes every inductor of the ladder. Each finding below was shown with a failing case, and each is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - L-1
+     - A case file edited to a 5-track spine under the same name, after the solve, gave an RC ladder of the new R' beside an RLC ladder of the old loop R, whose loop R then lay below the signal's own. The step deck was written from the same mix.
+     - medium
+     - The ladders and the playback solve the case file again for R_dc and L_inf and refuse a zloop.csv that differs by more than 1e-9.
+     - Test run_writes_both_ladders_and_their_delays through the abric binary.
+   * - L-2
+     - After abric fit, report.md kept the Ladders section and ladder_delay.log of ladders that the fit had removed.
+     - medium
+     - A fit removes the ladder section of report.md and the delay log with the ladders.
+     - Test fit_removes_the_ladders_and_their_report_section.
+   * - L-3
+     - abric playback with the output folder spelled ./build/CASE refused the ladder that abric run had just written, because the header names the folder.
+     - low
+     - Only the netlist, from its .subckt line on, is compared.
+     - Test step_deck_refuses_a_ladder_of_another_fit plays back the same folder spelled another way.
+   * - L-4
+     - The deck's 5 % bound doubled, or an RC section's C written without its factor N, passed every test. The step test ran at 250 um, where the 2 ps bound applies, and the hand test used one segment.
+     - medium
+     - The deck's figure block is run on given delays and slews on both bounds and in both orders, and the totals test checks each RC section's C and the sections' L at 16 segments.
+     - Tests step_figures_in_both_orders_and_on_both_bounds and totals_of_written_ladders_are_per_unit_length_times_length.
+   * - L-5
+     - The datasheet said that the step rows judge C' and the segment count, but both models take the same C' and N. With t_r of 1000 ps the count fell to 4 and both ratios still printed 0.
+     - low
+     - The compact model datasheet, section 6, says that the step rows judge the series branch only.
+     - The datasheet text.
+   * - L-6
+     - The compact model datasheet gave no acc_step figures from a signoff run.
+     - low
+     - Section 7 gives them from the CI run named there.
+     - The datasheet text.
+   * - L-7
+     - abric playback of a case on a kit before abric ladders failed with a bare "No such file or directory".
+     - low
+     - The message names the missing ladder and abric ladders.
+     - Test run_writes_both_ladders_and_their_delays.
+
+5 What held
 ===========
 
 The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 5), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).
+
+The review of the ladders reran every committed case and got the segment counts and far-end delays of the compact model datasheet, section 5, to every printed digit. Its own run of the step deck gave the same delays and slews as section 7, and its probe with every inductor of the ladder removed gave the 0.09 ps and 2.0 ps of section 6. It found each segment's C/2 at both ends, every element an expression of len, and a measurement that does not trigger leaving no figure.

@@ -127,7 +127,7 @@ A fit removes the ladders, their delay deck and log, and the ladder section of r
 
 ## 6 Step playback
 
-The step deck is the second signoff deck bench, acc_step. `abric playback CASE` fills decks/step_playback.sp with the RLC ladder exactly as `abric run` wrote it, and refuses a missing spine_rlc.sp or one whose netlist, from its .subckt line on, differs from what this case's foster.json and zloop.csv give. The ladder is set to the step length (1 mm by default, `--step-um`) by its instance parameter. The filament netlist of section 3 is chained over the same N segments, each l / N long with D0 = l / N, and each segment's C' l / 2N is placed between the signal node and the commoned return's node at both of its ends. The return's near end is the ground of the source. Both models are driven by the same ramp through 25 Ohm as the delay deck, with 5 fF across each far end, in one transient of 5,000 steps with .options klu.
+The step deck is the second signoff deck bench, acc_step. `abric playback CASE` fills decks/step_playback.sp with the RLC ladder exactly as `abric run` wrote it, and refuses a missing spine_rlc.sp or one whose netlist, from its .subckt line on, differs from what this case's foster.json and zloop.csv give. The ladder is set to the step length (1 mm by default, `--step-um`) by its instance parameter. The filament netlist of section 3 is chained over the same N segments, each l / N long with D0 = l / N, and each segment's C' l / 2N is placed between the signal node and the commoned return's node at both of its ends. The return's near end is the ground of the source. Both models are driven by the same ramp through 25 Ohm as the delay deck, with 5 fF across each far end, in one transient of 5,000 steps with .options klu. The deck ran in 17 to 19 s of one core in the runs of this section on commit 0fee482, about twice the 9 s of the budget in the Abric architecture (section 11), and the whole of make test in the CI run of section 7 took 222 s on two cores.
 
 | figure | definition | limit |
 |---|---|---|
@@ -141,7 +141,7 @@ Both models take the same C' and the same N, so the step rows judge the ladder's
 
 ## 7 Release 2 figures
 
-The values below were printed by `signoff run signoff/abric.toml` in .ci/run on a clean clone of commit d34f86a on 2026-12-19, held to two cores, and read from its report.json. The same run on commits 51e3429 and 22a0358 gave the same values to every printed digit. The rows hold on the playback case at corner tt.
+The values below were printed by `signoff run signoff/abric.toml` in .ci/run on a clean clone of commit 8e5c4bb on 2026-12-19, held to two cores, and read from its report.json and the step deck's log in signoff's run folder. The AC values are the same to every printed digit as in the same run on commits d34f86a, 51e3429 and 22a0358. The rows hold on the playback case at corner tt, the step rows at 1 mm in 16 segments.
 
 | figure | limit | value |
 |---|---|---|
@@ -149,6 +149,15 @@ The values below were printed by `signoff run signoff/abric.toml` in .ci/run on 
 | acc_ac.l_error_max_pct | 5 % | 0.00073 % |
 | acc_ac.r_rise_error_pct | 10 % | 0.0408 % |
 | acc_ac.l_fall_error_pct | 10 % | 0.0839 % |
+| acc_step.delay_bound_ratio | 1 | 0 |
+| acc_step.slew_bound_ratio | 1 | 1.19e-5 |
+
+The step deck printed the raw values below in the same run. The two delays agree to all seven digits that a measurement keeps, so the delay ratio is printed as exactly 0.
+
+| model | far-end delay (ps) | far-end slew, 20-80 % (ps) |
+|---|---:|---:|
+| RLC ladder | 113.6016 | 168.3492 |
+| filament netlist | 113.6016 | 168.3491 |
 
 In the same run the planted fault dropped residue, which zeroes the residue of the section that gives most of the in-band fall of L, drove acc_ac.l_fall_error_pct to 92.5 %, so signoff's faults check caught it on the value. In the review entered in section 3 of the design review table, the same fault left acc_ac.l_error_max_pct at 5.06 %, just past its 5 % limit, which shows why design review finding DR-1 asked for the dispersion rows.
 

@@ -107,7 +107,7 @@ The release 1 benches are signoff command benches (`abric bench two-wire`, `dc-l
 
 The two-wire formula is the uniform-current loop inductance of two round wires, derived from the partial self and mutual inductances of the 2-D loop inductance paper (section III, equations 1 to 4) with the self geometric mean distance of a disc, r exp(-1/4). Its error comes from filling each circle with about 316 squares. The planted fault flipped mutual changes the sign of Z_sg in the fold and drove two_wire.l_error_pct to 337 % in the same run.
 
-The three benches were run again on 2026-12-19 by `target/release/abric bench two-wire tests/cases/two_wire_d4.toml tests/cases/two_wire_d10.toml tests/cases/two_wire_d40.toml`, `target/release/abric bench dc-limit tests/cases/shielded.toml` and `target/release/abric bench shielded tests/cases/shielded.toml`, once with the code of commit dcc5449 and once with the code of commit 8557fce, in which the sweep uses the eigendecomposition. The two_wire and shielded figures were the same to every printed digit. dc_limit.r_error_pct was 3.726429e-13 % with the per-frequency LU and 2.173750e-13 % with the eigendecomposition, both at round-off, and the table gives the second value. The signoff run itself was not repeated, and the flipped mutual fault was not run again.
+The three benches were run again on 2026-12-19 by `target/release/abric bench two-wire tests/cases/two_wire_d4.toml tests/cases/two_wire_d10.toml tests/cases/two_wire_d40.toml`, `target/release/abric bench dc-limit tests/cases/shielded.toml` and `target/release/abric bench shielded tests/cases/shielded.toml`, once with the code of commit dcc5449 and once with the code of commit 8557fce, in which the sweep uses the eigendecomposition. The two_wire and shielded figures were the same to every printed digit. dc_limit.r_error_pct was 3.726429e-13 % with the per-frequency LU and 2.173750e-13 % with the eigendecomposition, both at round-off, and the table gives the second value. `signoff run signoff/abric.toml` in .ci/run on a clean clone of commit 8e5c4bb, held to two cores, gave the same three figures and drove two_wire.l_error_pct to 337.18 % under the flipped mutual fault.
 
 ## 6 Cases
 
