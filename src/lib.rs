@@ -168,8 +168,8 @@ pub fn ladder_texts(problem: &Problem, out: &Path) -> Result<Ladders> {
 }
 
 /// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
-pub fn ladders(section: &section::Section, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
-    let name = &section.name;
+pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
+    let name = &problem.section.name;
     remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK])?;
     let report = out.join("report.md");
     if !report.exists() {
@@ -177,8 +177,7 @@ pub fn ladders(section: &section::Section, out: &Path, progress: bool) -> Result
     }
     let text = strip_ladder_section(out)?;
 
-    let problem = Problem::new(section.clone())?;
-    let ladders = ladder_texts(&problem, out)?;
+    let ladders = ladder_texts(problem, out)?;
     for (file, text) in [(LADDER_RLC, &ladders.rlc), (LADDER_RC, &ladders.rc)] {
         let path = out.join(file);
         std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;

@@ -114,7 +114,7 @@ fn execute(cli: Cli) -> Result<()> {
             let (problem, _) = abric::solve(section, &out, true)?;
             abric::fit(&name, &out, true)?;
             if problem.section.technology.is_some() {
-                abric::ladders(&problem.section, &out, true)?;
+                abric::ladders(&problem, &out, true)?;
             } else {
                 eprintln!("ladders {name}: the case is not on a kit, so it has no C' and no ladder is written");
             }
@@ -138,7 +138,7 @@ fn execute(cli: Cli) -> Result<()> {
         Command::Ladders { case: path, out } => {
             let section = case::read(&path)?;
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
-            abric::ladders(&section, &out, true)?;
+            abric::ladders(&abric::field::sweep::Problem::new(section)?, &out, true)?;
         }
         Command::Playback { case: path, out, segment_um, step_um } => {
             let section = case::read(&path)?;

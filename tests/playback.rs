@@ -173,7 +173,7 @@ fn laddered(label: &str) -> (abric::section::Section, PathBuf, Vec<spice::delay:
     let section = case::read(&path).unwrap();
     abric::solve(section.clone(), &out, false).unwrap();
     abric::fit(&section.name, &out, false).unwrap();
-    let delays = abric::ladders(&section, &out, false).unwrap();
+    let delays = abric::ladders(&Problem::new(section.clone()).unwrap(), &out, false).unwrap();
     (section, out, delays)
 }
 
