@@ -100,7 +100,8 @@ impl Network {
         z
     }
 
-    fn check(&self) -> std::result::Result<(), String> {
+    /// Every value positive and finite.
+    pub fn check(&self) -> std::result::Result<(), String> {
         for (name, value) in [("r_dc_ohm_per_m", self.r_dc_ohm_per_m), ("l_inf_h_per_m", self.l_inf_h_per_m)] {
             if !(value.is_finite() && value > 0.0) {
                 return Err(format!("{name} is {value}, a positive number is needed"));

@@ -9,29 +9,47 @@ use crate::fit::foster::{Network, Section};
 
 pub const SUBCIRCUIT: &str = "abric_foster_segment";
 
+/// How a segment's element is written from a per-unit-length value.
+pub struct Scale<'a> {
+    /// R' or L' times the segment length
+    pub times: &'a dyn Fn(f64) -> String,
+    /// C x length over the segment length
+    pub over: &'a dyn Fn(f64) -> String,
+}
+
+/// Series branch from `near` to `far`: R_dc, L_inf and each section, element names tagged
+/// with `tag` and inner nodes named `inner`0, `inner`1 and onward.
+pub fn branch(out: &mut String, network: &Network, tag: &str, near: &str, far: &str, inner: &str, scale: &Scale) {
+    let count = network.sections.len();
+    let node = |k: usize| if k > count { far.to_string() } else { format!("{inner}{k}") };
+    let separator = if tag.is_empty() { "" } else { "_" };
+
+    let _ = writeln!(out, "rdc{tag} {near} {} {}", node(0), (scale.times)(network.r_dc_ohm_per_m));
+    let _ = writeln!(out, "linf{tag} {} {} {}", node(0), node(1), (scale.times)(network.l_inf_h_per_m));
+    for (k, section) in network.sections.iter().enumerate() {
+        let label = k + 1;
+        let (from, to) = (node(label), node(label + 1));
+        let name = format!("{tag}{separator}{label}");
+        match *section {
+            Section::Rl { resistance_ohm_per_m: r, inductance_h_per_m: l } => {
+                let _ = writeln!(out, "rs{name} {from} {to} {}", (scale.times)(r));
+                let _ = writeln!(out, "ls{name} {from} {to} {}", (scale.times)(l));
+            }
+            Section::Rc { resistance_ohm_per_m: r, capacitance_f_m: c } => {
+                let _ = writeln!(out, "rs{name} {from} {to} {}", (scale.times)(r));
+                let _ = writeln!(out, "cs{name} {from} {to} {}", (scale.over)(c));
+            }
+        }
+    }
+}
+
 /// Subcircuit (near far): R_dc, L_inf and each section in series, scaled to `length` (m).
 pub fn subcircuit(network: &Network, length: f64) -> String {
     let mut out = String::new();
     let _ = writeln!(out, ".subckt {SUBCIRCUIT} near far");
-    let count = network.sections.len();
-    let node = |k: usize| if k > count { "far".to_string() } else { format!("n{k}") };
-
-    let _ = writeln!(out, "rdc near n0 {}", number(network.r_dc_ohm_per_m * length));
-    let _ = writeln!(out, "linf n0 {} {}", node(1), number(network.l_inf_h_per_m * length));
-    for (k, section) in network.sections.iter().enumerate() {
-        let label = k + 1;
-        let (from, to) = (node(label), node(label + 1));
-        match *section {
-            Section::Rl { resistance_ohm_per_m: r, inductance_h_per_m: l } => {
-                let _ = writeln!(out, "rs{label} {from} {to} {}", number(r * length));
-                let _ = writeln!(out, "ls{label} {from} {to} {}", number(l * length));
-            }
-            Section::Rc { resistance_ohm_per_m: r, capacitance_f_m: c } => {
-                let _ = writeln!(out, "rs{label} {from} {to} {}", number(r * length));
-                let _ = writeln!(out, "cs{label} {from} {to} {}", number(c / length));
-            }
-        }
-    }
+    let times = |value: f64| number(value * length);
+    let over = |value: f64| number(value / length);
+    branch(&mut out, network, "", "near", "far", "n", &Scale { times: &times, over: &over });
     let _ = writeln!(out, ".ends {SUBCIRCUIT}");
     out
 }

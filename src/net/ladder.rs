@@ -6,7 +6,8 @@ use std::fmt::Write;
 
 use super::{MAX_SEGMENTS, number};
 use crate::error::{Error, Result};
-use crate::fit::foster::{Network, Section};
+use super::foster::{Scale, branch};
+use crate::fit::foster::Network;
 
 pub const MIN_SEGMENTS: usize = 4;
 pub const RLC_SUBCIRCUIT: &str = "spine_rlc";
@@ -97,47 +98,25 @@ fn header(out: &mut String, name: &str, case: &str, sources: &str, branch: &str,
 /// `length` (m) is the default of the parameter len.
 pub fn rlc(case: &str, sources: &str, network: &Network, segments: &Segments, length: f64) -> Result<String> {
     positive("the ladder length", length)?;
-    positive("R_dc", network.r_dc_ohm_per_m)?;
-    positive("L_inf", network.l_inf_h_per_m)?;
-    for section in &network.sections {
-        let (a, b) = match *section {
-            Section::Rl { resistance_ohm_per_m: r, inductance_h_per_m: l } => (r, l),
-            Section::Rc { resistance_ohm_per_m: r, capacitance_f_m: c } => (r, c),
-        };
-        positive("a Foster section's R", a)?;
-        positive("a Foster section's L or C", b)?;
-    }
+    network.check().map_err(|message| Error::Ladder(format!("Foster network: {message}")))?;
     positive("C'", segments.capacitance)?;
     let count = segments.count;
     let sections = network.sections.len();
+    let times = |value: f64| scaled(value, count);
+    let over = |value: f64| format!("{{{}*{count}/len}}", number(value));
+    let scale = Scale { times: &times, over: &over };
 
     let mut out = String::new();
-    let branch = format!("loop R_dc, L_inf and {sections} Foster section{}", if sections == 1 { "" } else { "s" });
-    header(&mut out, RLC_SUBCIRCUIT, case, sources, &branch, segments, length);
+    let description = format!("loop R_dc, L_inf and {sections} Foster section{}", if sections == 1 { "" } else { "s" });
+    header(&mut out, RLC_SUBCIRCUIT, case, sources, &description, segments, length);
     let _ = writeln!(out, ".subckt {RLC_SUBCIRCUIT} near far params: len={}", number(length));
     for k in 1..=count {
         let (from, to) = (node(k - 1, count), node(k, count));
-        let inner = |j: usize| if j > sections { to.clone() } else { format!("m{k}_{j}") };
 
         // segment k
         let _ = writeln!(out, "* segment {k}");
         let _ = writeln!(out, "ca{k} {from} 0 {}", half(segments.capacitance, count));
-        let _ = writeln!(out, "rdc{k} {from} m{k}_0 {}", scaled(network.r_dc_ohm_per_m, count));
-        let _ = writeln!(out, "linf{k} m{k}_0 {} {}", inner(1), scaled(network.l_inf_h_per_m, count));
-        for (index, section) in network.sections.iter().enumerate() {
-            let j = index + 1;
-            let (a, b) = (inner(j), inner(j + 1));
-            match *section {
-                Section::Rl { resistance_ohm_per_m: r, inductance_h_per_m: l } => {
-                    let _ = writeln!(out, "rs{k}_{j} {a} {b} {}", scaled(r, count));
-                    let _ = writeln!(out, "ls{k}_{j} {a} {b} {}", scaled(l, count));
-                }
-                Section::Rc { resistance_ohm_per_m: r, capacitance_f_m: c } => {
-                    let _ = writeln!(out, "rs{k}_{j} {a} {b} {}", scaled(r, count));
-                    let _ = writeln!(out, "cs{k}_{j} {a} {b} {{{}*{count}/len}}", number(c));
-                }
-            }
-        }
+        branch(&mut out, network, &k.to_string(), &from, &to, &format!("m{k}_"), &scale);
         let _ = writeln!(out, "cb{k} {to} 0 {}", half(segments.capacitance, count));
     }
     let _ = writeln!(out, ".ends {RLC_SUBCIRCUIT}");
@@ -176,6 +155,7 @@ fn node(k: usize, count: usize) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::fit::foster::Section;
 
     #[test]
     fn segment_count_on_both_sides_of_each_bound() {
