@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod lef;
+pub mod liberty;
 pub mod rcx;
 pub mod setrc;
 
