@@ -7,11 +7,11 @@
 build:
 	cargo build --release --locked
 
-# solve, fit and ladders of the built-in default case
+# solve, fit, ladders and SPEF of the built-in default case
 run: build
 	target/release/abric run
 
-# models of the CI sample, written afresh for signoff
+# models of the CI sample, written afresh for signoff; abric run has OpenSTA read every SPEF it writes
 models: build
 	target/release/abric run
 	target/release/abric run tests/cases/shielded_playback.toml

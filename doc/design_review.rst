@@ -29,7 +29,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The RC ladder and SPEF carried loop R, up to 6.7 times the signal's own R, which pushed sink slews nine times past the kit's index.
      - high
      - RC view takes the signal conductor's own R with an ideal ground; return R share is reported.
-     - Unit test default_spine_resistance_by_hand holds the default spine's own R' to the M9 RESOVER value of the RCX rules scaled by width (181.5235 Ohm/mm), and m7_capacitance_by_hand holds M7's R' and C' to setRC.tcl. report.md prints the signal's own R_dc beside the loop R_dc and the return share. The SPEF check that total R equals R' x l is not built yet (brief:spef).
+     - Unit test default_spine_resistance_by_hand holds the default spine's own R' to the M9 RESOVER value of the RCX rules scaled by width (181.5235 Ohm/mm), and m7_capacitance_by_hand holds M7's R' and C' to setRC.tcl. report.md prints the signal's own R_dc beside the loop R_dc and the return share. The SPEF writer refuses a ladder whose total R or C differs from R' x l or C' x l by more than 1e-9 (unit test ladder_off_its_totals_is_refused, which feeds it the loop R of this finding, and totals_by_hand, 250 um of the default spine against 45.380875 Ohm and 174.15495 fF by hand). The SPEF read back by a nom reader equals the written RC ladder resistor by resistor and node by node (spef_of_a_short_ladder_is_the_spice_ladder), and OpenSTA reports the SPEF's capacitance back on every run of abric run.
    * - DR-3
      - An ICG row "same as CLK" is unchanged when rise and fall are swapped, so the planted patch is a no-op.
      - high
@@ -44,7 +44,7 @@ The plan went through a design review before design work, by reviewers who had n
      - OpenSTA's prima returned dmp_ceff_elmore's numbers with NLDM Liberty, with no warning.
      - medium
      - Gate calculator is arnoldi; prima is not used.
-     - Not built yet (brief:opensta).
+     - The SPEF stage runs arnoldi first and dmp_ceff_elmore beside it, and never prima. Test opensta_wire_delay_near_the_elmore_delay fails if the two give the same rising wire delay within 1e-3 ps on the 1 mm spine. The path gate that uses the calculator is not built yet (brief:opensta).
    * - DR-6
      - Signoff's header loads the kit card ahead of the merged card, so the SS pass runs TT transistors.
      - high

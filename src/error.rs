@@ -17,6 +17,8 @@ pub enum Error {
     Fit(String),
     Spice(String),
     Ladder(String),
+    Spef(String),
+    Sta(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -50,6 +52,8 @@ impl fmt::Display for Error {
             Error::Fit(message) => write!(out, "fit: {message}"),
             Error::Spice(message) => write!(out, "spice: {message}"),
             Error::Ladder(message) => write!(out, "ladder: {message}"),
+            Error::Spef(message) => write!(out, "spef: {message}"),
+            Error::Sta(message) => write!(out, "opensta: {message}"),
         }
     }
 }

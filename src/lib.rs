@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod bench;
+pub mod delays;
 pub mod error;
 pub mod field;
 pub mod fit;
@@ -10,6 +11,7 @@ pub mod net;
 pub mod report;
 pub mod section;
 pub mod spice;
+pub mod sta;
 pub mod tech;
 
 use std::path::{Path, PathBuf};
@@ -42,6 +44,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
     }
     // models of an earlier solve must not outlive it
     remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG])?;
+    delays::remove_outputs(out)?;
 
     let problem = Problem::new(section)?;
     if progress {
@@ -67,6 +70,7 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
 
     // an older model must not outlive a failed fit
     remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG])?;
+    delays::remove_outputs(out)?;
     strip_ladder_section(out)?;
 
     let source = out.join("zloop.csv");
@@ -171,6 +175,7 @@ pub fn ladder_texts(problem: &Problem, out: &Path) -> Result<Ladders> {
 pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
     let name = &problem.section.name;
     remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK])?;
+    delays::remove_outputs(out)?;
     let report = out.join("report.md");
     if !report.exists() {
         return Err(Error::Ladder(format!("{} is missing; run abric run first", report.display())));
@@ -252,19 +257,7 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, ste
     // the step deck plays back the ladder that abric run wrote, so it must be this fit's
     let step = match &ladders {
         Some(ladders) => {
-            let written = out.join(LADDER_RLC);
-            if !written.exists() {
-                return Err(Error::Ladder(format!("{} is missing; run abric ladders first", written.display())));
-            }
-            let text = std::fs::read_to_string(&written).map_err(|cause| Error::io(&written, cause))?;
-
-            // the header names the folder as it was spelled, so only the netlist is compared
-            if netlist(&text) != netlist(&ladders.rlc) {
-                return Err(Error::Ladder(format!(
-                    "{} was not written from this case's foster.json and zloop.csv; run abric ladders again",
-                    written.display()
-                )));
-            }
+            written_as(out, LADDER_RLC, &ladders.rlc)?;
             let segments = &ladders.segments;
             Some(spice::playback::step_deck(
                 &name,
@@ -309,6 +302,24 @@ fn strip_ladder_section(out: &Path) -> Result<String> {
     let text = report::without_ladders(&text);
     std::fs::write(&report, &text).map_err(|cause| Error::io(&report, cause))?;
     Ok(text)
+}
+
+/// `out`/`file` must exist and hold `expected` from its .subckt line on.
+///
+/// The header names the folder as it was spelled, so only the netlist is compared.
+fn written_as(out: &Path, file: &str, expected: &str) -> Result<()> {
+    let written = out.join(file);
+    if !written.exists() {
+        return Err(Error::Ladder(format!("{} is missing; run abric ladders first", written.display())));
+    }
+    let text = std::fs::read_to_string(&written).map_err(|cause| Error::io(&written, cause))?;
+    if netlist(&text) != netlist(expected) {
+        return Err(Error::Ladder(format!(
+            "{} was not written from this case's foster.json and zloop.csv; run abric ladders again",
+            written.display()
+        )));
+    }
+    Ok(())
 }
 
 /// A subcircuit's text from its .subckt line on.

@@ -21,7 +21,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Solve and fit a case, or the built-in default case, and write its ladders
+    /// Solve and fit a case, or the built-in default case, and write its ladders and SPEF
     Run {
         case: Option<PathBuf>,
         /// output folder (default build/CASE)
@@ -50,6 +50,13 @@ enum Command {
     Ladders {
         case: PathBuf,
         /// folder of zloop.csv, foster.json, report.md and the ladders (default build/CASE)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Write the SPEF of each length of a case with ladders, read each in OpenSTA, and run the moments deck
+    Spef {
+        case: PathBuf,
+        /// folder of the ladders, report.md and the outputs (default build/CASE)
         #[arg(long)]
         out: Option<PathBuf>,
     },
@@ -115,6 +122,7 @@ fn execute(cli: Cli) -> Result<()> {
             abric::fit(&name, &out, true)?;
             if problem.section.technology.is_some() {
                 abric::ladders(&problem, &out, true)?;
+                abric::delays::run(&problem, &out, true)?;
             } else {
                 eprintln!("ladders {name}: the case is not on a kit, so it has no C' and no ladder is written");
             }
@@ -139,6 +147,11 @@ fn execute(cli: Cli) -> Result<()> {
             let section = case::read(&path)?;
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             abric::ladders(&abric::field::sweep::Problem::new(section)?, &out, true)?;
+        }
+        Command::Spef { case: path, out } => {
+            let section = case::read(&path)?;
+            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            abric::delays::run(&abric::field::sweep::Problem::new(section)?, &out, true)?;
         }
         Command::Playback { case: path, out, segment_um, step_um } => {
             let section = case::read(&path)?;

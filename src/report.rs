@@ -6,6 +6,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::bench::{MONOTONIC_TOLERANCE, falls, rises};
+use crate::delays::{Delays, NETLIST, STA_CORNER};
 use crate::error::{Error, Result};
 use crate::field::sweep::{Point, Problem};
 use crate::net::MAX_SEGMENTS;
@@ -13,6 +14,8 @@ use crate::net::ladder::{MIN_SEGMENTS, Segments};
 use crate::section::{Role, Section, Shape, skin_depth};
 use crate::spice::delay::Delay;
 use crate::spice::{DRIVER_OHM, LOAD, RAMP};
+use crate::sta::netlist::{DRIVER_CELL, SINK_CELL, SPINE_NET};
+use crate::sta::read_spef::CALCULATORS;
 
 /// The built-in default case, whose report carries the DR-1 verdict.
 pub const DEFAULT_CASE_NAME: &str = "shielded";
@@ -257,26 +260,37 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     out
 }
 
-/// Heading word of the ladder section that `abric ladders` adds.
+/// Heading words of the sections that `abric ladders` and `abric spef` add, in that order.
 const LADDER_HEADING: &str = "Ladders";
+const DELAYS_HEADING: &str = "SPEF, moments and OpenSTA";
 
-fn is_ladder_heading(line: &str) -> bool {
+fn is_heading(line: &str, heading: &str) -> bool {
     line.strip_prefix("## ")
         .and_then(|rest| rest.split_once(' '))
-        .is_some_and(|(number, title)| number.parse::<usize>().is_ok() && title == LADDER_HEADING)
+        .is_some_and(|(number, title)| number.parse::<usize>().is_ok() && title == heading)
 }
 
-/// report.md without its ladder section, which runs to the end of the file.
-pub fn without_ladders(text: &str) -> String {
+/// report.md without the section of `heading`, which runs to the end of the file.
+fn without(text: &str, heading: &str) -> String {
     let mut kept = String::new();
     for line in text.lines() {
-        if is_ladder_heading(line) {
+        if is_heading(line, heading) {
             break;
         }
         kept.push_str(line);
         kept.push('\n');
     }
     kept.trim_end().to_string() + "\n"
+}
+
+/// report.md without its ladder section and the SPEF section after it.
+pub fn without_ladders(text: &str) -> String {
+    without(text, LADDER_HEADING)
+}
+
+/// report.md without its SPEF section.
+pub fn without_delays(text: &str) -> String {
+    without(text, DELAYS_HEADING)
 }
 
 /// report.md with a fresh ladder section at its end: N and the far-end delays at each length.
@@ -317,6 +331,86 @@ pub fn with_ladders(text: &str, segments: &Segments, delays: &[Delay]) -> String
     out
 }
 
+/// report.md with a fresh SPEF section at its end: the SPEF files, moments, ngspice and OpenSTA at each length.
+pub fn with_delays(text: &str, segments: usize, delays: &Delays) -> String {
+    let mut out = without_delays(text);
+    let number = out.lines().filter(|line| line.starts_with("## ")).count() + 1;
+    let files: Vec<String> = delays
+        .libraries
+        .iter()
+        .map(|path| path.file_name().map_or_else(|| path.display().to_string(), |name| name.to_string_lossy().to_string()))
+        .collect();
+    let _ = writeln!(out, "\n## {number} {DELAYS_HEADING}\n");
+    let _ = writeln!(
+        out,
+        "Each length has its RC ladder in spine_LEN.spef (IEEE 1481) on net {SPINE_NET} of {NETLIST}, in which {DRIVER_CELL} \
+         drives the net into the CLK pin of {SINK_CELL}. The SPEF holds the {segments} segments of spine_rc.sp, the signal \
+         conductor's own R and its C to ground, in the units of the kit's Liberty ({} ps, {} fF, {} kOhm), and its totals \
+         equal R' x l and C' x l. OpenSTA read each file with the kit's {STA_CORNER} Liberty ({}), gave no warning or error, \
+         and reported the SPEF's capacitance of the net back.\n",
+        delays.units.time / 1e-12,
+        delays.units.capacitance / 1e-15,
+        delays.units.resistance / 1e3,
+        files.join(" and ")
+    );
+    let _ = writeln!(
+        out,
+        "Elmore and D2M delays of the RC ladder, with the {DRIVER_OHM:.0} Ohm driver and {:.0} fF load of the delay deck, \
+         are compared below with ngspice's 50 % delay of the same ladder under the same {:.0} ps ramp, from moments.sp. \
+         An error is (model - ngspice) / ngspice. The last column is OpenSTA's wire delay of the rising edge under {}, \
+         from {} to {}.\n",
+        LOAD * 1e15,
+        RAMP * 1e12,
+        CALCULATORS[0],
+        delays.driver_pin,
+        delays.load_pin
+    );
+    let _ = writeln!(out, "| length (um) | Elmore (ps) | D2M (ps) | ngspice (ps) | Elmore error (%) | D2M error (%) | OpenSTA (ps) |");
+    let _ = writeln!(out, "|---:|---:|---:|---:|---:|---:|---:|");
+    for length in &delays.lengths {
+        let row = &length.row;
+        let _ = writeln!(
+            out,
+            "| {:.1} | {:.3} | {:.3} | {:.3} | {:+.2} | {:+.2} | {:.3} |",
+            row.length * 1e6,
+            row.elmore * 1e12,
+            row.d2m * 1e12,
+            row.ngspice * 1e12,
+            row.elmore_error(),
+            row.d2m_error(),
+            length.reading.delays[0].rise * 1e12
+        );
+    }
+    let _ = writeln!(
+        out,
+        "\nOpenSTA's wire delays of the net under both calculators, with a {:.0} ps transition at the clock port, are given \
+         below beside the Elmore and D2M delays of the ladder alone into the CLK pin's {:.4} fF from the kit's Liberty. \
+         OpenSTA's figures include the shaping of the buffer's output ramp, so they are not equal to the moments.\n",
+        RAMP * 1e12,
+        delays.pin_capacitance * 1e15
+    );
+    let mut heading = String::from("| length (um) | Elmore, pin to pin (ps) | D2M, pin to pin (ps) |");
+    for calculator in CALCULATORS {
+        let _ = write!(heading, " {calculator} rise (ps) | {calculator} fall (ps) |");
+    }
+    let _ = writeln!(out, "{heading} wire C read by OpenSTA (fF) |");
+    let _ = writeln!(out, "|---:|---:|---:|{}---:|", "---:|".repeat(2 * CALCULATORS.len()));
+    for length in &delays.lengths {
+        let _ = write!(
+            out,
+            "| {:.1} | {:.3} | {:.3} |",
+            length.row.length * 1e6,
+            length.pin_to_pin.elmore * 1e12,
+            length.pin_to_pin.d2m() * 1e12
+        );
+        for delay in &length.reading.delays {
+            let _ = write!(out, " {:.3} | {:.3} |", delay.rise * 1e12, delay.fall * 1e12);
+        }
+        let _ = writeln!(out, " {:.3} |", length.reading.wire_capacitance * 1e15);
+    }
+    out
+}
+
 pub fn write(path: &Path, problem: &Problem, points: &[Point], summary: &Summary) -> Result<()> {
     std::fs::write(path, render(problem, points, summary)).map_err(|cause| Error::io(path, cause))
 }
@@ -336,8 +430,8 @@ mod tests {
         let twice = with_ladders(&once, &segments, &delays);
         assert_eq!(once, twice);
         assert_eq!(without_ladders(&once), report);
-        assert!(!is_ladder_heading("## 3 Ladders of another case"));
-        assert!(!is_ladder_heading("### 3 Ladders"));
+        assert!(!is_heading("## 3 Ladders of another case", LADDER_HEADING));
+        assert!(!is_heading("### 3 Ladders", LADDER_HEADING));
     }
 
     #[test]

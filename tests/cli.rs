@@ -318,10 +318,37 @@ fn run_writes_both_ladders_and_their_delays() {
     let rlc = std::fs::read_to_string(out.join("spine_rlc.sp")).unwrap();
     assert!(rlc.starts_with("* spine_rlc.sp : RLC ladder of case built\n"));
 
-    // ladders again: the report keeps one ladder section
+    // SPEF, netlist, OpenSTA and moments of the one length
+    for file in ["spine_1000um.spef", "clock_path.v", "read_spef_1000um.tcl", "read_spef_1000um.log", "moments.sp", "moments.log"] {
+        assert!(out.join(file).exists(), "{file}");
+    }
+    assert!(report.contains(" SPEF, moments and OpenSTA\n"), "{report}");
+    assert!(report.find(" Ladders\n").unwrap() < report.find(" SPEF, moments and OpenSTA\n").unwrap());
+    let deck = std::fs::read_to_string(out.join("moments.sp")).unwrap();
+    assert!(deck.contains("print length_1000um_elmore_error_pct length_1000um_d2m_error_pct"), "{deck}");
+
+    // ladders again: the report keeps one ladder section, and the SPEF stage's outputs go with the old ladders
     assert!(abric(&["ladders"], &out, &case).status.success());
     let again = std::fs::read_to_string(out.join("report.md")).unwrap();
     assert_eq!(again.matches(" Ladders\n").count(), 1);
+    assert!(!again.contains(" SPEF, moments and OpenSTA\n"));
+    assert!(!out.join("spine_1000um.spef").exists() && !out.join("moments.sp").exists());
+    assert!(abric(&["spef"], &out, &case).status.success());
+    assert!(abric(&["spef"], &out, &case).status.success());
+    let again = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert_eq!(again.matches(" SPEF, moments and OpenSTA\n").count(), 1);
+    assert_eq!(again.matches(" Ladders\n").count(), 1);
+
+    // the SPEF stage needs the RC ladder as this fit writes it, and leaves no SPEF without it
+    std::fs::rename(out.join("spine_rc.sp"), out.join("moved.sp")).unwrap();
+    fails_with(&abric(&["spef"], &out, &case), "run abric ladders first");
+    assert!(!out.join("spine_1000um.spef").exists() && !out.join("moments.sp").exists());
+    let edited = std::fs::read_to_string(out.join("moved.sp")).unwrap().replacen("r1 near s1 {", "r1 near s1 {2*", 1);
+    std::fs::write(out.join("spine_rc.sp"), edited).unwrap();
+    fails_with(&abric(&["spef"], &out, &case), "run abric ladders again");
+    assert!(!out.join("spine_1000um.spef").exists());
+    std::fs::rename(out.join("moved.sp"), out.join("spine_rc.sp")).unwrap();
+    assert!(abric(&["spef"], &out, &case).status.success());
 
     // playback of a case on a kit needs its ladders
     std::fs::rename(out.join("spine_rlc.sp"), out.join("moved.sp")).unwrap();
@@ -369,6 +396,8 @@ fn run_writes_both_ladders_and_their_delays() {
     }
     fails_with(&abric(&["ladders"], &out, &zero_case), "lengths_um");
     assert!(!out.join("spine_rlc.sp").exists() && !out.join("spine_rc.sp").exists());
+    fails_with(&abric(&["spef"], &out, &zero_case), "lengths_um");
+    assert!(!out.join("spine_1000um.spef").exists());
 }
 
 #[test]
@@ -379,8 +408,12 @@ fn fit_removes_the_ladders_and_their_report_section() {
     assert!(abric(&["run"], &out, &case).status.success());
     assert!(out.join("ladder_delay.log").exists());
     assert!(std::fs::read_to_string(out.join("report.md")).unwrap().contains(" Ladders\n"));
+    assert!(out.join("spine_1000um.spef").exists() && out.join("moments.log").exists());
     assert!(abric(&["fit"], &out, &case).status.success());
-    for file in ["spine_rlc.sp", "spine_rc.sp", "ladder_delay.sp", "ladder_delay.log"] {
+    for file in ["spine_rlc.sp", "spine_rc.sp", "ladder_delay.sp", "ladder_delay.log", "spine_1000um.spef", "clock_path.v"] {
+        assert!(!out.join(file).exists(), "{file}");
+    }
+    for file in ["read_spef_1000um.tcl", "read_spef_1000um.log", "moments.sp", "moments.log"] {
         assert!(!out.join(file).exists(), "{file}");
     }
     let report = std::fs::read_to_string(out.join("report.md")).unwrap();
@@ -396,4 +429,38 @@ fn ladders_of_a_case_not_on_a_kit_fail() {
     assert!(abric(&["fit"], &out, &case).status.success());
     fails_with(&abric(&["ladders"], &out, &case), "no ladder can be written");
     assert!(!out.join("spine_rlc.sp").exists());
+}
+
+#[test]
+fn spef_that_opensta_refuses_is_not_left() {
+    // a platform copy whose INVBUF Liberty holds no cell, so OpenSTA cannot link the clock buffer
+    use std::io::Write;
+    let copy = platform_copy("empty_invbuf", |lef| lef.to_string());
+    let nldm = copy.join("platforms/asap7/lib/NLDM");
+    std::fs::create_dir_all(&nldm).unwrap();
+    let seq = "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib";
+    std::fs::copy(flow_home().join("platforms/asap7/lib/NLDM").join(seq), nldm.join(seq)).unwrap();
+    let empty = "library (empty) {\n  time_unit : \"1ps\";\n  voltage_unit : \"1V\";\n  capacitive_load_unit (1,ff);\n  \
+                 pulling_resistance_unit : \"1kohm\";\n  current_unit : \"1mA\";\n}\n";
+    let file = std::fs::File::create(nldm.join("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz")).unwrap();
+    let mut encoder = flate2::write::GzEncoder::new(file, flate2::Compression::default());
+    encoder.write_all(empty.as_bytes()).unwrap();
+    encoder.finish().unwrap();
+
+    let case = folder().join("empty_invbuf.toml");
+    std::fs::write(&case, SECTION.replace("name = \"built\"", "name = \"empty_invbuf\"")).unwrap();
+    let out = folder().join("empty_invbuf");
+    let output = Command::new(env!("CARGO_BIN_EXE_abric"))
+        .args(["run", "--out"])
+        .arg(&out)
+        .arg(&case)
+        .env("FLOW_HOME", &copy)
+        .output()
+        .unwrap();
+    fails_with(&output, "opensta");
+    assert!(out.join("spine_rc.sp").exists(), "the ladders do not depend on OpenSTA");
+    assert!(!out.join("spine_1000um.spef").exists(), "a SPEF that failed its check was left");
+    assert!(out.join("read_spef_1000um.log").exists(), "the log that tells why is kept");
+    let report = std::fs::read_to_string(out.join("report.md")).unwrap();
+    assert!(report.contains(" Ladders\n") && !report.contains(" SPEF, moments and OpenSTA\n"), "{report}");
 }

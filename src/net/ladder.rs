@@ -143,6 +143,52 @@ pub fn rc(case: &str, sources: &str, resistance: f64, segments: &Segments, lengt
     Ok(out)
 }
 
+/// The RC ladder at one length as element values: the series resistor k joins node k to
+/// node k + 1, and node 0 is the near end.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RcLadder {
+    /// m
+    pub length: f64,
+    /// Ohm, N of them
+    pub resistors: Vec<f64>,
+    /// F to ground at each of the N + 1 nodes, both half segments summed
+    pub capacitors: Vec<f64>,
+}
+
+impl RcLadder {
+    /// N equal pi segments of R' and C' (Ohm/m, F/m) over `length` (m), as `rc` writes them.
+    pub fn new(resistance: f64, capacitance: f64, count: usize, length: f64) -> Result<RcLadder> {
+        positive("the ladder length", length)?;
+        positive("R' of the signal conductor", resistance)?;
+        positive("C'", capacitance)?;
+        if count == 0 {
+            return Err(Error::Ladder("a ladder of no segments".into()));
+        }
+        let segment = length / count as f64;
+        let half = capacitance * segment / 2.0;
+        let mut capacitors = vec![0.0; count + 1];
+        for k in 0..count {
+            capacitors[k] += half;
+            capacitors[k + 1] += half;
+        }
+        Ok(RcLadder { length, resistors: vec![resistance * segment; count], capacitors })
+    }
+
+    pub fn count(&self) -> usize {
+        self.resistors.len()
+    }
+
+    /// Ohm
+    pub fn total_resistance(&self) -> f64 {
+        self.resistors.iter().sum()
+    }
+
+    /// F
+    pub fn total_capacitance(&self) -> f64 {
+        self.capacitors.iter().sum()
+    }
+}
+
 /// near, s1 .. s(N-1), far
 fn node(k: usize, count: usize) -> String {
     match k {

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod delay;
+pub mod moments;
 pub mod playback;
 
 use std::path::Path;

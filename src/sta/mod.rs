@@ -1,0 +1,86 @@
+// -----------------------------------------------------------------------------
+// sta : OpenSTA runs and their reports
+// -----------------------------------------------------------------------------
+
+pub mod netlist;
+pub mod read_spef;
+
+use std::path::Path;
+use std::process::Command;
+
+use crate::error::{Error, Result};
+
+/// A Tcl word in braces, so that a path keeps its spaces and brackets.
+pub fn braced(text: &str) -> Result<String> {
+    if text.contains(['{', '}', '\\', '\n']) {
+        return Err(Error::Sta(format!("\"{text}\" cannot be passed to Tcl in braces")));
+    }
+    Ok(format!("{{{text}}}"))
+}
+
+/// The first line of an OpenSTA log that is a warning or an error.
+pub fn complaint(log: &str) -> Option<&str> {
+    log.lines().find(|line| {
+        let lower = line.trim_start().to_lowercase();
+        lower.starts_with("warning")
+            || lower.starts_with("error")
+            || lower.contains("[warning")
+            || lower.contains("[error")
+            || lower.contains(" warning:")
+            || lower.contains(" error:")
+    })
+}
+
+/// One OpenSTA process in batch mode on `script`, in the script's folder.
+///
+/// The log goes beside the script as SCRIPT.log. A failed run, or any line of the log that
+/// is a warning or an error, is an error.
+pub fn run(script: &Path) -> Result<String> {
+    let folder = script.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let name = script.file_name().ok_or_else(|| Error::Sta(format!("{} is not a file", script.display())))?;
+    let log = script.with_extension("log");
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(name)
+        .current_dir(folder)
+        .output()
+        .map_err(|cause| Error::Sta(format!("cannot start sta: {cause}")))?;
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(&log, &text).map_err(|cause| Error::io(&log, cause))?;
+    if let Some(line) = complaint(&text) {
+        return Err(Error::Sta(format!("{}: {line}", script.display())));
+    }
+    if !output.status.success() {
+        return Err(Error::Sta(format!("sta failed on {} ({}), see {}", script.display(), output.status, log.display())));
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn warnings_and_errors_are_found() {
+        for line in [
+            "Warning 1650: spine_250um.spef line 26, net spine_renamed not found.",
+            "Warning 1643: garbled.spef line 13, unknown units KOHMS.",
+            "Error: 1670 garbled2.spef line 13, syntax error",
+            "Error: read_spef.tcl, 12 invalid command name \"foo\"",
+            "  warning: something",
+            "[WARNING STA-1212] from openroad",
+        ] {
+            let log = format!("abric: units\n time 1ps\n{line}\nabric: end\n");
+            assert_eq!(complaint(&log), Some(line), "{line}");
+        }
+        let clean = "abric: annotation\nFound 3 unannotated drivers.\nFound 0 partially unannotated drivers.\n";
+        assert_eq!(complaint(clean), None);
+    }
+
+    #[test]
+    fn braces_keep_a_path_whole() {
+        assert_eq!(braced("/tmp/a b/spine.spef").unwrap(), "{/tmp/a b/spine.spef}");
+        assert_eq!(braced("x[1]").unwrap(), "{x[1]}");
+        assert!(braced("a}b").is_err());
+    }
+}

@@ -1,14 +1,14 @@
 # Abric
 
-Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders of the spine, and will write SPEF and report path by path where OpenSTA's RC answer and a transistor-level ngspice run of ASAP7 clock paths part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml), and every crate it names is served by crates.io.
+Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders and SPEF of the spine, and will report path by path where OpenSTA's RC answer and a transistor-level ngspice run of ASAP7 clock paths part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml, flate2), and every crate it names is served by the crates registry.
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Of release 2, the Foster fit, the RLC and RC ladders, and the AC and step playback in ngspice against the full filament netlist are built, and are given in the compact model datasheet in doc/. SPEF and the moments are not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
-The main job builds the built-in default case from the platform, an M9 spine between a VSS and a VDD shield, solves and fits it, writes its ladders, and writes zloop.csv, report.md, foster.json, fit.md, spine_rlc.sp and spine_rc.sp to build/shielded/. report.md ends with the far-end delays of both ladders from an ngspice run.
+The main job builds the built-in default case from the platform, an M9 spine between a VSS and a VDD shield, solves and fits it, writes its ladders and the SPEF of each length, and writes zloop.csv, report.md, foster.json, fit.md, spine_rlc.sp, spine_rc.sp, spine_LEN.spef, clock_path.v and moments.sp to build/shielded/. OpenSTA reads every SPEF with the kit's TT Liberty, and a warning or an error stops the run. report.md ends with the far-end delays of both ladders, and with the Elmore, D2M, ngspice and OpenSTA delays of the RC ladder at each length.
 
     make run
 
@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric playback CASE` writes the AC and step playback decks of a case with ladders, and `abric bench NAME` prints a release 1 figure as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, and `abric bench NAME` prints a release 1 figure as `name = value` for signoff.
 
 ## Tools
 
@@ -26,7 +26,7 @@ The following tools must be on the machine. CI installs the Debian packages it n
 |---|---|
 | Rust and cargo | build; CI sets RUSTUP_HOME=/root/.rustup and keeps CARGO_HOME in build/ |
 | ngspice 45 with OSDI (bsimcmg.osdi) | playback and path simulation (releases 2 and 3) |
-| OpenSTA (sta) | timing of the clock paths (release 3) |
+| OpenSTA (sta) | reading every written SPEF (release 2) and timing of the clock paths (release 3) |
 | Yosys | mapping a counter with the written Liberty (release 3) |
 | OpenROAD flow scripts, asap7 platform | the technology LEF, setRC.tcl and the RCX rules, read from $FLOW_HOME/platforms/asap7 |
 | signoff | the project's sign-off command, configured in signoff/abric.toml |
@@ -43,14 +43,17 @@ The folders follow the stages of the architecture.
 
 | path | contents |
 |---|---|
-| src/tech/ | readers of the technology LEF, setRC.tcl and the RCX rules |
+| src/tech/ | readers of the technology LEF, setRC.tcl, the RCX rules and the kit's NLDM Liberty |
 | src/section/ | case files, the cross-section builder and meshing |
 | src/field/ | geometric mean distance, partial inductance, loop folding, sweep, zloop.csv |
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
-| src/net/ | netlists of one segment, full filament and Foster, and the RLC and RC ladders |
-| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders |
+| src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders, SPEF, Elmore and D2M |
+| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck |
+| src/sta/ | gate-level netlists, OpenSTA runs and the reading of their logs |
+| src/delays.rs | the SPEF stage: SPEF, OpenSTA and moments of each length |
 | src/bench.rs | release 1 figures for signoff |
 | decks/ | SPICE deck templates |
+| sta/ | OpenSTA Tcl templates |
 | tests/cases/ | case files written by the project |
 | tests/*.rs | integration tests, among them ngspice runs of the written netlists |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
