@@ -24,7 +24,7 @@ The plan went through a design review before design work, by reviewers who had n
      - On a minimum-width M9 spine wL/R is 0.035 at 200 GHz, so an abs(Z) gate passes with every Foster section dropped. On the wider case the in-band dispersion is only about 1 % in R and L.
      - high
      - Default case is the 1.96 um M9 spine with 0.92 um shields at 1.0 um. L_inf is solved exactly from L alone. R and L are judged apart, and the fit also on the rise of R and fall of L.
-     - report.md prints wL/R at 200 GHz with the DR-1 verdict (1.554 on the default case built from the LEF, run of the wire solver datasheet, section 6); unit tests wide_band_verdict_either_side_of_one and inductance_falls_toward_the_infinite_frequency_limit. The fit chooses its order on the dispersion (unit test order_threshold_just_met_and_just_missed), spec rows acc_ac_r_rise and acc_ac_l_fall judge it at 10 %, and the fault dropped_residue drove acc_ac.l_fall_error_pct to 92.5 % in CI on commit d34f86a (compact model datasheet, section 7).
+     - report.md prints wL/R at 200 GHz with the DR-1 verdict (1.554 on the default case built from the LEF, run of the wire solver datasheet, section 6); unit tests wide_band_verdict_either_side_of_one and inductance_falls_toward_the_infinite_frequency_limit. The fit chooses its order on the dispersion (unit test order_threshold_just_met_and_just_missed), spec rows acc_ac_r_rise and acc_ac_l_fall judge it at 10 %, and the fault dropped_residue drove acc_ac.l_fall_error_pct to 92.5 % in CI on commit d34f86a (compact model datasheet, section 8).
    * - DR-2
      - The RC ladder and SPEF carried loop R, up to 6.7 times the signal's own R, which pushed sink slews nine times past the kit's index.
      - high
@@ -287,4 +287,4 @@ An independent review of the ladders, the delay deck, the step playback deck and
 
 The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 5), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).
 
-The review of the ladders reran every committed case and got the segment counts and far-end delays of the compact model datasheet, section 5, to every printed digit. Its own run of the step deck gave the same delays and slews as section 7, and its probe with every inductor of the ladder removed gave the 0.09 ps and 2.0 ps of section 6. It found each segment's C/2 at both ends, every element an expression of len, and a measurement that does not trigger leaving no figure.
+The review of the ladders reran every committed case and got the segment counts and far-end delays of the compact model datasheet, section 5, to every printed digit. Its own run of the step deck gave the same delays and slews as section 8, and its probe with every inductor of the ladder removed gave the 0.09 ps and 2.0 ps of section 6. It found each segment's C/2 at both ends, every element an expression of len, and a measurement that does not trigger leaving no figure.

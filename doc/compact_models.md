@@ -49,6 +49,10 @@ Each stage reads and writes files under build/CASE/.
 | ladder_delay.sp | abric ladders, abric run | decks/ladder_delay.sp filled in for the case's lengths; its far-end delays go into report.md |
 | ac_playback.sp | abric playback | decks/ac_playback.sp filled in with both netlists of one segment and the unseen frequencies |
 | step_playback.sp | abric playback | decks/step_playback.sp filled in with the written RLC ladder and the filament netlist chained over the same segments |
+| spine_LEN.spef | abric spef, abric run | the RC ladder at one length on net spine of clock_path.v (section 7) |
+| clock_path.v | abric spef, abric run | the clock buffer driving the spine into the flip-flop's CLK pin |
+| read_spef_LEN.tcl, read_spef_LEN.log | abric spef, abric run | sta/read_spef.tcl filled in for one SPEF, and OpenSTA's log of it |
+| moments.sp | abric spef, abric run | decks/moments.sp filled in with the RC ladder, the case's lengths and their Elmore and D2M delays |
 
 A section of foster.json is one of the two kinds below, per unit length. The capacitance of an RC section is stored as C times length, so that a segment of length l takes R = R' l and C = value / l and keeps RC = 1 / p.
 
@@ -127,7 +131,7 @@ A fit removes the ladders, their delay deck and log, and the ladder section of r
 
 ## 6 Step playback
 
-The step deck is the second signoff deck bench, acc_step. `abric playback CASE` fills decks/step_playback.sp with the RLC ladder exactly as `abric run` wrote it, and refuses a missing spine_rlc.sp or one whose netlist, from its .subckt line on, differs from what this case's foster.json and zloop.csv give. The ladder is set to the step length (1 mm by default, `--step-um`) by its instance parameter. The filament netlist of section 3 is chained over the same N segments, each l / N long with D0 = l / N, and each segment's C' l / 2N is placed between the signal node and the commoned return's node at both of its ends. The return's near end is the ground of the source. Both models are driven by the same ramp through 25 Ohm as the delay deck, with 5 fF across each far end, in one transient of 5,000 steps with .options klu. The deck ran in 17 to 19 s of one core in the runs of this section on commit 0fee482, about twice the 9 s of the budget in the Abric architecture (section 11), and the whole of make test in the CI run of section 7 took 222 s on two cores.
+The step deck is the second signoff deck bench, acc_step. `abric playback CASE` fills decks/step_playback.sp with the RLC ladder exactly as `abric run` wrote it, and refuses a missing spine_rlc.sp or one whose netlist, from its .subckt line on, differs from what this case's foster.json and zloop.csv give. The ladder is set to the step length (1 mm by default, `--step-um`) by its instance parameter. The filament netlist of section 3 is chained over the same N segments, each l / N long with D0 = l / N, and each segment's C' l / 2N is placed between the signal node and the commoned return's node at both of its ends. The return's near end is the ground of the source. Both models are driven by the same ramp through 25 Ohm as the delay deck, with 5 fF across each far end, in one transient of 5,000 steps with .options klu. The deck ran in 17 to 19 s of one core in the runs of this section on commit 0fee482, about twice the 9 s of the budget in the Abric architecture (section 11), and the whole of make test in the CI run of section 8 took 222 s on two cores.
 
 | figure | definition | limit |
 |---|---|---|
@@ -139,7 +143,51 @@ The far end of the filament netlist is the voltage from its signal node to its r
 
 Both models take the same C' and the same N, so the step rows judge the ladder's series branch (R_dc, L_inf and the Foster sections) against the filament netlist, and not C' or the segment count. On the default cross-section at 1 mm the line is resistive (R l = 375 Ohm against 2 Z0 of about 53 Ohm), so they see little of the inductance. In a probe on the deck of commit 0fee482, every inductor of the RLC ladder set to 1e-18 H/m moved the delay by 0.09 ps (ratio 0.016) and the slew by 2.0 ps (ratio 0.23), both well inside the limits. The inductive part of the model is judged by the AC rows of section 4.
 
-## 7 Release 2 figures
+## 7 SPEF and moments
+
+`abric run` writes the SPEF of every length of a case on a kit after the ladders, and `abric spef CASE` writes it again. Each length has its own file, build/CASE/spine_LEN.spef (IEEE 1481, LEN as in 250um), with one *D_NET for the net spine of the generated netlist clock_path.v. In that netlist BUFx24_ASAP7_75t_R drives the spine into the CLK pin of DFFHQNx2_ASAP7_75t_R, and D comes from a port. The net holds the RC ladder of section 5 at that length, with the same N segments, the signal conductor's own resistance R' l / N in each, and the capacitance to ground summed at each node (C' l / 2N at the two ends, C' l / N between). Node 0 is the buffer's Y pin and node N the CLK pin. Values are written with ten significant digits in the units of the kit's Liberty, which abric reads from its time_unit, capacitive_load_unit and pulling_resistance_unit (1 ps, 1 fF and 1 kOhm on ASAP7). The writer refuses a ladder whose total R or C differs from R' l or C' l by more than 1e-9, as design review finding DR-2 requires.
+
+OpenSTA reads every SPEF that the run writes. abric fills sta/read_spef.tcl for each file. The script reads the kit's NLDM Liberty of the two cells' flavour at TT (asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz and asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib), links the netlist and reads the SPEF. It then sets a 10 ps transition on the clock port and reports the units, the parasitic annotation, the net, and the net's wire delay from Y to CLK under arnoldi and under dmp_ceff_elmore. prima is not run (design review finding DR-5). The stage stops with an error on any of the conditions below, and leaves no SPEF behind, but keeps the script and its log.
+
+| condition | error |
+|---|---|
+| sta is missing or exits with an error | the command and its status |
+| a line of OpenSTA's log is a warning or an error | the line, for example "net spine_renamed not found" for a net that the netlist lacks, "pin sink:CK not found" for a pin, or "unknown units KOHMS" for a garbled *R_UNIT line |
+| OpenSTA's time, capacitance or resistance unit differs from the one that abric read from the Liberty | the unit |
+| the net's driver has no parasitics, or a driver is partly annotated | the driver |
+| the wire capacitance that OpenSTA reports for the net differs from the SPEF's total by more than 1e-6 of it | both values |
+| a section of the log is missing or given twice, a line does not have its section's form, or a wire delay is not positive | the line |
+| the RC ladder is missing, or its netlist differs from what the case's file and fit give | spine_rc.sp, and `abric ladders` to be run again |
+
+The Elmore delay (the first moment m1) and D2M (ln 2 x m1^2 / sqrt(m2)) are computed in abric on the RC ladder of each length, in two set-ups. With the 25 Ohm driver and 5 fF load of the delay deck, they are compared with ngspice's 50 % delay of the same ladder under the same 10 ps ramp. With no driver resistance and the CLK pin's capacitance from the kit's Liberty (0.474859 fF) as the load, they are set beside OpenSTA's wire delay of the net. decks/moments.sp, filled into build/CASE/moments.sp, embeds the RC ladder as it was written, runs it at every length through alterparam with the delay deck's drive and time step, and prints five figures a length.
+
+| figure | definition |
+|---|---|
+| moments.length_LEN_elmore_error_pct | (Elmore - ngspice) / ngspice, far-end 50 % delay from the source's 50 % point |
+| moments.length_LEN_d2m_error_pct | (D2M - ngspice) / ngspice |
+| moments.length_LEN_elmore_ps, d2m_ps, ngspice_ps | the three delays |
+
+The deck is the signoff deck bench moments. Its error figures are reported and not gated, so each is a stretch row of signoff/abric.toml, and two goals with no bound record the worst absolute Elmore and D2M errors over the lengths. A measurement that does not trigger, or a delay that is not positive, prints no figure of its length, and abric refuses a deck whose printed Elmore or D2M differs from what it wrote in. The default case gave the values below from `abric run` with the code of commit 476356d.
+
+| length (um) | Elmore (ps) | D2M (ps) | ngspice (ps) | Elmore error | D2M error | OpenSTA, arnoldi, rise (ps) |
+|---:|---:|---:|---:|---:|---:|---:|
+| 250 | 8.657 | 6.404 | 6.926 | +25.00 % | -7.54 % | 3.942 |
+| 500 | 25.093 | 18.819 | 18.981 | +32.20 % | -0.85 % | 15.680 |
+| 1000 | 81.675 | 61.720 | 61.669 | +32.44 % | +0.08 % | 65.230 |
+| 2000 | 289.677 | 219.575 | 219.160 | +32.18 % | +0.19 % | 272.397 |
+
+Elmore bounds the 50 % delay of an RC ladder's step response from above, and here runs 25 to 32 % above ngspice. D2M lies within 1 % of ngspice from 500 um up and 7.5 % below it at 250 um, where the 10 ps ramp is longer than the delay itself. No run here separates the ramp's share of that error.
+
+OpenSTA's wire delays of the same net are given below beside the pin-to-pin moments, from the same run. The two calculators agree with each other and with the Elmore delay within 1.5 % up to 500 um. At 1 mm arnoldi reads 3.0 % above Elmore and dmp_ceff_elmore 4.2 % below it, and at 2 mm the two read 7.6 % above and 11.2 % below. OpenSTA's figures include the shaping of the buffer's output ramp, which the moments do not, so neither calculator is judged here. The OpenSTA side of release 3 judges them against ngspice on whole paths.
+
+| length (um) | Elmore, pin to pin (ps) | D2M, pin to pin (ps) | arnoldi rise (ps) | arnoldi fall (ps) | dmp_ceff_elmore rise (ps) | dmp_ceff_elmore fall (ps) | wire C read by OpenSTA (fF) |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 250 | 3.973 | 3.016 | 3.942 | 3.936 | 3.953 | 3.949 | 174.155 |
+| 500 | 15.850 | 12.030 | 15.680 | 15.608 | 15.632 | 15.580 | 348.310 |
+| 1000 | 63.313 | 48.055 | 65.230 | 64.884 | 60.644 | 59.888 | 696.620 |
+| 2000 | 253.078 | 192.088 | 272.397 | 268.124 | 224.626 | 222.301 | 1393.240 |
+
+## 8 Release 2 figures
 
 The values below were printed by `signoff run signoff/abric.toml` in .ci/run on a clean clone of commit 8e5c4bb on 2026-12-19, held to two cores, and read from its report.json and the step deck's log in signoff's run folder. The AC values are the same to every printed digit as in the same run on commits d34f86a, 51e3429 and 22a0358. The rows hold on the playback case at corner tt, the step rows at 1 mm in 16 segments.
 
@@ -161,7 +209,7 @@ The step deck printed the raw values below in the same run. The two delays agree
 
 In the same run the planted fault dropped residue, which zeroes the residue of the section that gives most of the in-band fall of L, drove acc_ac.l_fall_error_pct to 92.5 %, so signoff's faults check caught it on the value. In the review entered in section 3 of the design review table, the same fault left acc_ac.l_error_max_pct at 5.06 %, just past its 5 % limit, which shows why design review finding DR-1 asked for the dispersion rows.
 
-## 8 Fits of the default cross-section
+## 9 Fits of the default cross-section
 
 Both fits below are from `abric run` with the code of commit c051dae. The full fit report of the default case is doc/fit_shielded.md.
 
@@ -172,7 +220,7 @@ Both fits below are from `abric run` with the code of commit c051dae. The full f
 
 Both poles lie above the band, so the in-band dispersion is the low-frequency side of two sections, as the FastHenry run of the Abric architecture (section 4.1) led it to expect, with the bulk of the fall of L above 300 GHz. No root was removed and no section was transformed in either fit. The two cases differ in L_inf (429.83 and 439.51 pH/mm), which is why a fit is played back only against the mesh it was fitted on.
 
-## 9 Tests against second computations
+## 10 Tests against second computations
 
 Each kind of figure that signoff does not simulate again is compared with a second computation in a test.
 
@@ -188,5 +236,12 @@ Each kind of figure that signoff does not simulate again is compared with a seco
 | input impedance of a pi segment | ngspice AC of a one-segment RLC ladder (R_dc, L_inf, one RL and one RC section), 100 um, far end open, 50 GHz, against a hand calculation of (Z_series + Z_C/2) parallel Z_C/2 | 1e-6 | one_pi_segment_against_a_hand_calculation |
 | far-end delay under alterparam | the RC ladder written for 0.5 mm, against the one written for 2 mm after alterparam len and reset, and against decks/ladder_delay.sp on both | 0.1 ps | one_netlist_serves_every_length_under_alterparam |
 | the step deck's ratios | the ratios computed again from the deck's printed delays and slews at 250 um, where the 2 ps bound applies, and the ladder's delay against the delay deck's at the same length | 1e-6, 0.01 ps | step_deck_figures_against_a_second_computation |
+| SPEF totals | 250 um of the default spine, 45.380875 Ohm and 174.15495 fF by hand, and the loop R of DR-2 in place of the signal's own; a ladder 2e-9 off either total fails and 5e-10 off passes | 1e-9 | totals_by_hand, ladder_off_its_totals_is_refused |
+| SPEF elements | the SPEF of a 4-segment, 250 um ladder read back by a nom reader in the test, against every element of the written RC ladder at len = 250 um, resistor by resistor and node by node | 1e-9 | spef_of_a_short_ladder_is_the_spice_ladder |
+| Elmore delay and m2 | a two-segment ladder with 25 Ohm and 5 fF by hand (6.125 ps, 32.515625e-24 s^2, D2M 4.560281 ps); a lumped RC gives D2M = ln 2 RC; 16 pi segments give RC / 2 and 5 (RC)^2 / 24 of a distributed line | 1e-12, 1e-6, 1e-3 | two_segments_with_driver_and_load_by_hand, one_lumped_pole_gives_ln2_tau, distributed_line_tends_to_rc_over_two |
+| Elmore delay of the moments deck | 25 Ohm x 179.15495 fF + 45.380875 Ohm x (174.15495 / 2 + 5) fF at 250 um, by hand | 1e-9 | elmore_of_the_deck_by_hand |
+| ngspice delay of the moments deck | the RC delay of decks/ladder_delay.sp at the four lengths, a second simulation of the same ladder and drive; Elmore above and D2M below Elmore at every length | 1e-6 | moments_deck_against_the_delay_deck |
+| OpenSTA's wire delay | the Elmore delay of the same 1 mm ladder into the CLK pin, by hand as R C / 2 + R C_pin, against dmp_ceff_elmore; the SPEF with R or with C doubled falls outside the bound | 30 % | opensta_wire_delay_near_the_elmore_delay |
+| OpenSTA's wire capacitance | the SPEF's total, on every run; values 1e-6 inside and just past the bound, and 1000 times the total | 1e-6 | capacitance_just_inside_and_just_past_the_tolerance, opensta_passes_the_written_spef_and_fails_damaged_ones |
 | the segment count | raw values 2.5, 4.1, 15.9 and 16.1 give 4, 5, 16 and 16, and the rule at one point by hand | exact | segment_count_on_both_sides_of_each_bound, segment_count_from_the_rule |
 | the weighting | the first pass of step 1 at order 1 and the residue fit of one pole, against the normal equations with the reactance rows, on data that one pole cannot match, where weighting on inductance differs by over 1 % | 1e-9 | first_step_is_weighted_on_inductive_reactance, residues_are_weighted_on_inductive_reactance |
