@@ -350,6 +350,18 @@ fn run_writes_both_ladders_and_their_delays() {
     std::fs::rename(out.join("moved.sp"), out.join("spine_rc.sp")).unwrap();
     assert!(abric(&["spef"], &out, &case).status.success());
 
+    // no OpenSTA on the path: a clear error and no SPEF
+    let output = Command::new(env!("CARGO_BIN_EXE_abric"))
+        .args(["spef", "--out"])
+        .arg(&out)
+        .arg(&case)
+        .env("PATH", folder().join("no_tools"))
+        .output()
+        .unwrap();
+    fails_with(&output, "cannot start sta");
+    assert!(!out.join("spine_1000um.spef").exists());
+    assert!(abric(&["spef"], &out, &case).status.success());
+
     // playback of a case on a kit needs its ladders
     std::fs::rename(out.join("spine_rlc.sp"), out.join("moved.sp")).unwrap();
     fails_with(&abric(&["playback"], &out, &case), "run abric ladders first");

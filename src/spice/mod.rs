@@ -7,7 +7,7 @@ pub mod moments;
 pub mod playback;
 
 use std::path::Path;
-use std::process::Command;
+use std::process::{Command, ExitStatus};
 
 use crate::error::{Error, Result};
 
@@ -48,24 +48,38 @@ pub fn fill(name: &str, template: &str, values: &[(&str, String)]) -> Result<Str
     Ok(text)
 }
 
+/// The folder that holds `script`, "." for a bare name.
+pub fn folder_of(script: &Path) -> &Path {
+    script.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."))
+}
+
+/// One process of `program` with `arguments` and the script's name, in the script's folder.
+///
+/// Its output goes beside the script as SCRIPT.log; `wrap` makes an error of the tool's stage.
+pub fn batch(program: &str, arguments: &[&str], script: &Path, wrap: fn(String) -> Error) -> Result<(ExitStatus, String)> {
+    let name = script.file_name().ok_or_else(|| wrap(format!("{} is not a file", script.display())))?;
+    let log = script.with_extension("log");
+    let output = Command::new(program)
+        .args(arguments)
+        .arg(name)
+        .current_dir(folder_of(script))
+        .output()
+        .map_err(|cause| wrap(format!("cannot start {program}: {cause}")))?;
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(&log, &text).map_err(|cause| Error::io(&log, cause))?;
+    Ok((output.status, text))
+}
+
 /// One ngspice process in batch mode on `deck`, in the deck's folder, with one thread.
 ///
 /// The log goes beside the deck as DECK.log; a failed run or an error line in the log is an error.
 pub fn run(deck: &Path) -> Result<String> {
-    let folder = deck.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
-    let name = deck.file_name().ok_or_else(|| Error::Spice(format!("{} is not a file", deck.display())))?;
-    let log = deck.with_extension("log");
+    let folder = folder_of(deck);
     std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n").map_err(|cause| Error::io(folder, cause))?;
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(name)
-        .current_dir(folder)
-        .output()
-        .map_err(|cause| Error::Spice(format!("cannot start ngspice: {cause}")))?;
-    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(&log, &text).map_err(|cause| Error::io(&log, cause))?;
-    if !output.status.success() {
-        return Err(Error::Spice(format!("ngspice failed on {} ({}), see {}", deck.display(), output.status, log.display())));
+    let (status, text) = batch("ngspice", &["-b"], deck, Error::Spice)?;
+    if !status.success() {
+        let log = deck.with_extension("log");
+        return Err(Error::Spice(format!("ngspice failed on {} ({status}), see {}", deck.display(), log.display())));
     }
     let failed = |line: &&str| {
         let lower = line.trim_start().to_lowercase();

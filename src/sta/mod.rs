@@ -6,9 +6,9 @@ pub mod netlist;
 pub mod read_spef;
 
 use std::path::Path;
-use std::process::Command;
 
 use crate::error::{Error, Result};
+use crate::spice::batch;
 
 /// A Tcl word in braces, so that a path keeps its spaces and brackets.
 pub fn braced(text: &str) -> Result<String> {
@@ -36,22 +36,13 @@ pub fn complaint(log: &str) -> Option<&str> {
 /// The log goes beside the script as SCRIPT.log. A failed run, or any line of the log that
 /// is a warning or an error, is an error.
 pub fn run(script: &Path) -> Result<String> {
-    let folder = script.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
-    let name = script.file_name().ok_or_else(|| Error::Sta(format!("{} is not a file", script.display())))?;
-    let log = script.with_extension("log");
-    let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(name)
-        .current_dir(folder)
-        .output()
-        .map_err(|cause| Error::Sta(format!("cannot start sta: {cause}")))?;
-    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(&log, &text).map_err(|cause| Error::io(&log, cause))?;
+    let (status, text) = batch("sta", &["-no_init", "-no_splash", "-exit"], script, Error::Sta)?;
     if let Some(line) = complaint(&text) {
         return Err(Error::Sta(format!("{}: {line}", script.display())));
     }
-    if !output.status.success() {
-        return Err(Error::Sta(format!("sta failed on {} ({}), see {}", script.display(), output.status, log.display())));
+    if !status.success() {
+        let log = script.with_extension("log");
+        return Err(Error::Sta(format!("sta failed on {} ({status}), see {}", script.display(), log.display())));
     }
     Ok(text)
 }
