@@ -31,13 +31,10 @@ pub struct Length {
     pub reading: Reading,
 }
 
-/// What the SPEF stage read of the kit.
+/// What the SPEF stage found.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Delays {
-    pub libraries: Vec<PathBuf>,
-    pub units: Units,
-    /// F, the load pin's capacitance in the kit's Liberty
-    pub pin_capacitance: f64,
+    pub kit: Kit,
     pub driver_pin: String,
     pub load_pin: String,
     pub lengths: Vec<Length>,
@@ -56,40 +53,67 @@ pub fn script_name(length: f64) -> String {
 /// Removes every output of this stage from `out`.
 pub fn remove_outputs(out: &Path) -> Result<()> {
     remove(out, &[NETLIST, spice::moments::DECK, spice::moments::LOG])?;
-    remove_spef(out)?;
-    let Ok(entries) = std::fs::read_dir(out) else { return Ok(()) };
-    for entry in entries.flatten() {
-        let name = entry.file_name().to_string_lossy().to_string();
-        if name.starts_with("read_spef_") && (name.ends_with(".tcl") || name.ends_with(".log")) {
-            std::fs::remove_file(entry.path()).map_err(|cause| Error::io(&entry.path(), cause))?;
-        }
-    }
-    Ok(())
+    remove_where(out, |name| {
+        is_spef(name) || (name.starts_with("read_spef_") && (name.ends_with(".tcl") || name.ends_with(".log")))
+    })
 }
 
-/// The kit's NLDM Liberty of the design's cells at `corner`, one file a family and flavour.
-pub fn kit_libraries(design: &Design, corner: &str) -> Result<Vec<PathBuf>> {
+/// What OpenSTA and the moments take from the kit's Liberty.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Kit {
+    /// one file a family and flavour of the design's cells
+    pub libraries: Vec<PathBuf>,
+    /// the same in every file
+    pub units: Units,
+    /// F, the capacitance of the net's load pin
+    pub pin_capacitance: f64,
+}
+
+/// The kit's NLDM Liberty of the design's cells at `corner`, and the load pin of `net`.
+pub fn kit(design: &Design, net: &str, corner: &str) -> Result<Kit> {
     let folder = crate::tech::flow_home()?.join("platforms/asap7/lib/NLDM");
-    let mut files: Vec<PathBuf> = Vec::new();
+    let mut libraries: Vec<PathBuf> = Vec::new();
     for instance in &design.instances {
         let file = liberty::kit_file(&folder, liberty::family(&instance.cell)?, liberty::flavour(&instance.cell)?, corner)?;
-        if !files.contains(&file) {
-            files.push(file);
+        if !libraries.contains(&file) {
+            libraries.push(file);
         }
     }
-    Ok(files)
+
+    let (_, load) = design.ends(net)?;
+    let mut units: Option<Units> = None;
+    let mut pin_capacitance = None;
+    for path in &libraries {
+        let library = liberty::read(path)?;
+        match units {
+            None => units = Some(library.units),
+            Some(first) if first != library.units => {
+                return Err(Error::Spef(format!("{} is not in the units of {}", path.display(), libraries[0].display())));
+            }
+            Some(_) => {}
+        }
+        if library.cell(&load.instance.cell).is_ok() {
+            pin_capacitance = Some(library.pin_capacitance(&load.instance.cell, &load.connection.pin)?);
+        }
+    }
+    let units = units.ok_or_else(|| Error::Spef(format!("design {} has no cell", design.name)))?;
+    let pin_capacitance = pin_capacitance.ok_or_else(|| Error::Spef(format!("no kit Liberty holds {}", load.instance.cell)))?;
+    Ok(Kit { libraries, units, pin_capacitance })
 }
 
-/// Removes the SPEF files of `out` and keeps the scripts and logs that tell why.
-fn remove_spef(out: &Path) -> Result<()> {
+/// Removes the files of `out` whose names are `stale`.
+fn remove_where(out: &Path, stale: impl Fn(&str) -> bool) -> Result<()> {
     let Ok(entries) = std::fs::read_dir(out) else { return Ok(()) };
     for entry in entries.flatten() {
-        let name = entry.file_name().to_string_lossy().to_string();
-        if name.starts_with("spine_") && name.ends_with(".spef") {
+        if stale(&entry.file_name().to_string_lossy()) {
             std::fs::remove_file(entry.path()).map_err(|cause| Error::io(&entry.path(), cause))?;
         }
     }
     Ok(())
+}
+
+fn is_spef(name: &str) -> bool {
+    name.starts_with("spine_") && name.ends_with(".spef")
 }
 
 /// Release 2 SPEF stage of a laddered case: per length a SPEF read by OpenSTA, Elmore and D2M
@@ -99,8 +123,9 @@ fn remove_spef(out: &Path) -> Result<()> {
 pub fn run(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
     remove_outputs(out)?;
     let result = stage(problem, out, progress);
+    // the scripts and logs stay, because they tell why
     if result.is_err() {
-        remove_spef(out)?;
+        remove_where(out, is_spef)?;
     }
     result
 }
@@ -124,24 +149,7 @@ fn stage(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
     // kit Liberty: units and the load pin
     let design = netlist::clock_path();
     let (driver, load) = design.ends(netlist::SPINE_NET)?;
-    let libraries = kit_libraries(&design, STA_CORNER)?;
-    let mut units: Option<Units> = None;
-    let mut pin_capacitance = None;
-    for path in &libraries {
-        let library = liberty::read(path)?;
-        match &units {
-            None => units = Some(library.units.clone()),
-            Some(first) if *first != library.units => {
-                return Err(Error::Spef(format!("{} is not in the units of {}", path.display(), libraries[0].display())));
-            }
-            Some(_) => {}
-        }
-        if library.cell(&load.instance.cell).is_ok() {
-            pin_capacitance = Some(library.pin_capacitance(&load.instance.cell, &load.connection.pin)?);
-        }
-    }
-    let units = units.expect("at least one library");
-    let pin_capacitance = pin_capacitance.ok_or_else(|| Error::Spef(format!("no kit Liberty holds {}", load.instance.cell)))?;
+    let kit = kit(&design, netlist::SPINE_NET, STA_CORNER)?;
 
     // netlist of the clock path
     let generator = format!("abric {}", env!("CARGO_PKG_VERSION"));
@@ -161,14 +169,14 @@ fn stage(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
         };
         let file = spef_name(length);
         let path = out.join(&file);
-        let text = spef::write(&design, &[net], &units, &format!("{generator} spef"), &date)?;
+        let text = spef::write(&design, &[net], &kit.units, &format!("{generator} spef"), &date)?;
         std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
 
         let job = read_spef::Job {
             design: &design,
             net: netlist::SPINE_NET,
-            libraries: &libraries,
-            units: &units,
+            libraries: &kit.libraries,
+            units: &kit.units,
             netlist: NETLIST,
             spef: &file,
             transition: RAMP,
@@ -187,7 +195,7 @@ fn stage(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
             );
         }
         let deck = moments::far_end(&ladder, DRIVER_OHM, LOAD)?;
-        let pin_to_pin = moments::far_end(&ladder, 0.0, pin_capacitance)?;
+        let pin_to_pin = moments::far_end(&ladder, 0.0, kit.pin_capacitance)?;
         found.push((length, path, deck, pin_to_pin, reading));
     }
 
@@ -212,14 +220,7 @@ fn stage(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
         }
     }
 
-    let delays = Delays {
-        libraries,
-        units,
-        pin_capacitance,
-        driver_pin: driver.path(),
-        load_pin: load.path(),
-        lengths,
-    };
+    let delays = Delays { kit, driver_pin: driver.path(), load_pin: load.path(), lengths };
     let text = report::with_delays(&text, count, &delays);
     std::fs::write(&report_path, text).map_err(|cause| Error::io(&report_path, cause))?;
     if progress {

@@ -336,6 +336,7 @@ pub fn with_delays(text: &str, segments: usize, delays: &Delays) -> String {
     let mut out = without_delays(text);
     let number = out.lines().filter(|line| line.starts_with("## ")).count() + 1;
     let files: Vec<String> = delays
+        .kit
         .libraries
         .iter()
         .map(|path| path.file_name().map_or_else(|| path.display().to_string(), |name| name.to_string_lossy().to_string()))
@@ -348,9 +349,9 @@ pub fn with_delays(text: &str, segments: usize, delays: &Delays) -> String {
          conductor's own R and its C to ground, in the units of the kit's Liberty ({} ps, {} fF, {} kOhm), and its totals \
          equal R' x l and C' x l. OpenSTA read each file with the kit's {STA_CORNER} Liberty ({}), gave no warning or error, \
          and reported the SPEF's capacitance of the net back.\n",
-        delays.units.time / 1e-12,
-        delays.units.capacitance / 1e-15,
-        delays.units.resistance / 1e3,
+        delays.kit.units.time / 1e-12,
+        delays.kit.units.capacitance / 1e-15,
+        delays.kit.units.resistance / 1e3,
         files.join(" and ")
     );
     let _ = writeln!(
@@ -387,7 +388,7 @@ pub fn with_delays(text: &str, segments: usize, delays: &Delays) -> String {
          below beside the Elmore and D2M delays of the ladder alone into the CLK pin's {:.4} fF from the kit's Liberty. \
          OpenSTA's figures include the shaping of the buffer's output ramp, so they are not equal to the moments.\n",
         RAMP * 1e12,
-        delays.pin_capacitance * 1e15
+        delays.kit.pin_capacitance * 1e15
     );
     let mut heading = String::from("| length (um) | Elmore, pin to pin (ps) | D2M, pin to pin (ps) |");
     for calculator in CALCULATORS {

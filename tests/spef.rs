@@ -13,14 +13,14 @@ use nom::combinator::{all_consuming, map_res, recognize};
 use nom::number::complete::double;
 use nom::sequence::preceded;
 
-use abric::delays::{NETLIST, STA_CORNER, kit_libraries};
+use abric::delays::{NETLIST, STA_CORNER, kit as kit_of};
 use abric::net::ladder::{self, RcLadder, Segments};
 use abric::net::moments;
 use abric::net::spef;
 use abric::spice::RAMP;
 use abric::sta::netlist::{self, CLOCK_PORT, SPINE_NET};
 use abric::sta::read_spef::{self, Job, Reading};
-use abric::tech::liberty::{self, Units};
+use abric::tech::liberty::Units;
 
 // signal R' and C' of the default case
 const R_SIGNAL: f64 = 1.815235e5;
@@ -235,17 +235,8 @@ fn spef_of_a_short_ladder_is_the_spice_ladder() {
 // -----------------------------------------------------------------------------
 
 fn kit() -> (Vec<PathBuf>, Units, f64) {
-    let design = netlist::clock_path();
-    let libraries = kit_libraries(&design, STA_CORNER).expect("the kit's Liberty under $FLOW_HOME");
-    let first = liberty::read(&libraries[0]).unwrap();
-    let mut pin = None;
-    for path in &libraries {
-        let library = liberty::read(path).unwrap();
-        if let Ok(capacitance) = library.pin_capacitance(netlist::SINK_CELL, "CLK") {
-            pin = Some(capacitance);
-        }
-    }
-    (libraries, first.units, pin.expect("the sink's CLK pin"))
+    let found = kit_of(&netlist::clock_path(), SPINE_NET, STA_CORNER).expect("the kit's Liberty under $FLOW_HOME");
+    (found.libraries, found.units, found.pin_capacitance)
 }
 
 /// Writes the netlist and `text` as spine.spef in `folder` and has OpenSTA read them.
