@@ -167,7 +167,7 @@ The Elmore delay (the first moment m1) and D2M (ln 2 x m1^2 / sqrt(m2)) are comp
 | moments.length_LEN_d2m_error_pct | (D2M - ngspice) / ngspice |
 | moments.length_LEN_elmore_ps, d2m_ps, ngspice_ps | the three delays |
 
-The deck is the signoff deck bench moments. Its error figures are reported and not gated, so each is a stretch row of signoff/abric.toml, and two goals with no bound record the worst absolute Elmore and D2M errors over the lengths. A measurement that does not trigger, or a delay that is not positive, prints no figure of its length, and abric refuses a deck whose printed Elmore or D2M differs from what it wrote in. The default case gave the values below from `abric run` with the code of commit 476356d.
+The deck is the signoff deck bench moments. Its error figures are reported and not gated, so each is a stretch row of signoff/abric.toml, and two goals with no bound record the worst absolute Elmore and D2M errors over the lengths. A measurement that does not trigger, or a delay that is not positive, prints no figure of its length, and abric refuses a deck whose printed Elmore or D2M differs from what it wrote in. The default case gave the values below from `abric run` with the code of commit 476356d. In .ci/run on a clean clone of commit c7c622f on 2026-12-20, held to two cores, signoff's run of the deck printed the same three delays and the same eight error figures to the digits shown (report.json and the deck's log in signoff's run folder), and the two goals recorded a worst Elmore error of 32.44 % and a worst D2M error of 7.54 %.
 
 | length (um) | Elmore (ps) | D2M (ps) | ngspice (ps) | Elmore error | D2M error | OpenSTA, arnoldi, rise (ps) |
 |---:|---:|---:|---:|---:|---:|---:|
@@ -189,7 +189,7 @@ OpenSTA's wire delays of the same net are given below beside the pin-to-pin mome
 
 ## 8 Release 2 figures
 
-The values below were printed by `signoff run signoff/abric.toml` in .ci/run on a clean clone of commit 8e5c4bb on 2026-12-19, held to two cores, and read from its report.json and the step deck's log in signoff's run folder. The AC values are the same to every printed digit as in the same run on commits d34f86a, 51e3429 and 22a0358. The rows hold on the playback case at corner tt, the step rows at 1 mm in 16 segments.
+The values below were printed by `signoff run signoff/abric.toml` in .ci/run on a clean clone of commit 8e5c4bb on 2026-12-19, held to two cores, and read from its report.json and the step deck's log in signoff's run folder. The AC values are the same to every printed digit as in the same run on commits d34f86a, 51e3429 and 22a0358, and every value of the table is the same to the digits shown in the run on commit c7c622f of section 7. The rows hold on the playback case at corner tt, the step rows at 1 mm in 16 segments.
 
 | figure | limit | value |
 |---|---|---|
