@@ -5,7 +5,7 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use super::{DRIVER_OHM, LOAD, RAMP, RAMP_START, TRANSIENT_STEPS, fill, figure, run, stop_time};
+use super::{DRIVER_OHM, LOAD, RAMP, RAMP_START, fill, figure, length_run, run};
 use crate::error::{Error, Result};
 use crate::net::number;
 
@@ -31,17 +31,8 @@ pub fn deck(case: &str, lengths: &[f64], resistance: f64, capacitance: f64) -> R
     }
     let mut runs = String::new();
     for (index, &length) in lengths.iter().enumerate() {
-        if !(length.is_finite() && length > 0.0) {
-            return Err(Error::Spice(format!("case {case}: length {length} m is not positive")));
-        }
         let k = index + 1;
-        let stop = stop_time(resistance * length, capacitance * length);
-        let step = stop / TRANSIENT_STEPS;
-        let _ = writeln!(runs, "* {:.3} um", length * 1e6);
-        let _ = writeln!(runs, "alterparam spine_rlc len={}", number(length));
-        let _ = writeln!(runs, "alterparam spine_rc len={}", number(length));
-        let _ = writeln!(runs, "reset");
-        let _ = writeln!(runs, "tran {} {} 0 {}", number(step), number(stop), number(step));
+        length_run(&mut runs, case, &["spine_rlc", "spine_rc"], length, resistance, capacitance)?;
         let _ = writeln!(runs, "meas tran rlc_delay_{k} trig v(source) val=0.5 rise=1 targ v(rlc_far) val=0.5 rise=1");
         let _ = writeln!(runs, "meas tran rc_delay_{k} trig v(source) val=0.5 rise=1 targ v(rc_far) val=0.5 rise=1");
         let _ = writeln!(runs, "print rlc_delay_{k} rc_delay_{k}\n");

@@ -6,10 +6,12 @@ pub mod delay;
 pub mod moments;
 pub mod playback;
 
+use std::fmt::Write;
 use std::path::Path;
 use std::process::{Command, ExitStatus};
 
 use crate::error::{Error, Result};
+use crate::net::number;
 
 // step drive of the delay and playback decks
 pub const RAMP: f64 = 10e-12;
@@ -23,6 +25,23 @@ pub const TRANSIENT_STEPS: f64 = 5000.0;
 pub fn stop_time(resistance: f64, capacitance: f64) -> f64 {
     let elmore = (DRIVER_OHM + resistance) * (capacitance + LOAD);
     RAMP_START + RAMP + 6.0 * elmore
+}
+
+/// The control lines that set every subcircuit in `subcircuits` to `length` (m) and run the step
+/// transient, with the stop time of `resistance` (Ohm/m) and `capacitance` (F/m) at that length.
+pub fn length_run(out: &mut String, case: &str, subcircuits: &[&str], length: f64, resistance: f64, capacitance: f64) -> Result<()> {
+    if !(length.is_finite() && length > 0.0) {
+        return Err(Error::Spice(format!("case {case}: length {length} m is not positive")));
+    }
+    let stop = stop_time(resistance * length, capacitance * length);
+    let step = stop / TRANSIENT_STEPS;
+    let _ = writeln!(out, "* {:.3} um", length * 1e6);
+    for subcircuit in subcircuits {
+        let _ = writeln!(out, "alterparam {subcircuit} len={}", number(length));
+    }
+    let _ = writeln!(out, "reset");
+    let _ = writeln!(out, "tran {} {} 0 {}", number(step), number(stop), number(step));
+    Ok(())
 }
 
 /// Replaces every @KEY@ of a template; a key not in the template or a field left over is an error.

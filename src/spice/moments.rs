@@ -5,7 +5,7 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use super::{DRIVER_OHM, LOAD, RAMP, RAMP_START, TRANSIENT_STEPS, fill, figure, run, stop_time};
+use super::{DRIVER_OHM, LOAD, RAMP, RAMP_START, fill, figure, length_run, run};
 use crate::error::{Error, Result};
 use crate::net::moments::Moments;
 use crate::net::{length_tag, number};
@@ -54,17 +54,10 @@ pub fn deck(case: &str, ladder: &str, lengths: &[(f64, Moments)], resistance: f6
     }
     let mut runs = String::new();
     for (index, (length, moments)) in lengths.iter().enumerate() {
-        if !(length.is_finite() && *length > 0.0) {
-            return Err(Error::Spice(format!("case {case}: length {length} m is not positive")));
-        }
+        // the delay deck's drive and time step, so its RC delay is this one
         let k = index + 1;
-        let stop = stop_time(resistance * length, capacitance * length);
-        let step = stop / TRANSIENT_STEPS;
+        length_run(&mut runs, case, &["spine_rc"], *length, resistance, capacitance)?;
         let [elmore_error, d2m_error, elmore, d2m, ngspice] = names(*length);
-        let _ = writeln!(runs, "* {:.3} um", length * 1e6);
-        let _ = writeln!(runs, "alterparam spine_rc len={}", number(*length));
-        let _ = writeln!(runs, "reset");
-        let _ = writeln!(runs, "tran {} {} 0 {}", number(step), number(stop), number(step));
         let _ = writeln!(runs, "meas tran delay_{k} trig v(source) val=0.5 rise=1 targ v(far) val=0.5 rise=1");
         let _ = writeln!(runs, "if delay_{k} > 0");
         let _ = writeln!(runs, "  let {ngspice} = 1e12 * delay_{k}");

@@ -15,7 +15,7 @@ use super::netlist::Design;
 use super::{braced, run};
 use crate::error::{Error, Result};
 use crate::spice::fill;
-use crate::tech::liberty::Units;
+use crate::tech::liberty::{self, Units};
 
 pub const TEMPLATE: &str = include_str!("../../sta/read_spef.tcl");
 
@@ -137,28 +137,6 @@ fn sections(log: &str) -> Vec<(&str, Vec<&str>)> {
     found
 }
 
-/// A quantity with its unit, as report_units prints it ("1ps", "1fF", "1kohm").
-fn quantity(text: &str, unit: &str) -> Option<f64> {
-    let lower = text.to_lowercase();
-    let body = lower.strip_suffix(unit)?;
-    let split = body.find(|c: char| !(c.is_ascii_digit() || c == '.'))?;
-    let (number, prefix) = body.split_at(split);
-    let scale = match prefix {
-        "f" => 1e-15,
-        "p" => 1e-12,
-        "n" => 1e-9,
-        "u" => 1e-6,
-        "m" => 1e-3,
-        "k" => 1e3,
-        _ => return None,
-    };
-    number.parse::<f64>().ok().map(|value| value * scale)
-}
-
-fn quantity_or_plain(text: &str, unit: &str) -> Option<f64> {
-    quantity(text, unit).or_else(|| text.to_lowercase().strip_suffix(unit)?.parse::<f64>().ok())
-}
-
 /// "174.154953-174.154968" or "174.154953", as OpenSTA prints a value that may differ by edge.
 fn range(text: &str) -> Option<(f64, f64)> {
     let parsed: nom::IResult<&str, _> = all_consuming((double, opt(preceded(char('-'), double)))).parse(text);
@@ -211,7 +189,7 @@ pub fn parse(log: &str, units: &Units, net: &str, driver: &str, load: &str) -> s
             "voltage" | "current" | "power" | "distance" => continue,
             _ => return Err(format!("unparsed unit line \"{line}\"")),
         };
-        let read = quantity_or_plain(value.trim(), unit).ok_or_else(|| format!("unparsed unit line \"{line}\""))?;
+        let read = liberty::quantity(value, unit).ok_or_else(|| format!("unparsed unit line \"{line}\""))?;
         if (read / expected - 1.0).abs() > 1e-9 {
             return Err(format!("OpenSTA's {quantity_name} unit is {value}, not the Liberty's {expected:e}"));
         }
@@ -439,10 +417,11 @@ abric: end
 
     #[test]
     fn quantities_of_report_units() {
-        assert_eq!(quantity_or_plain("1ps", "s"), Some(1e-12));
-        assert_eq!(quantity_or_plain("1fF", "f"), Some(1e-15));
-        assert_eq!(quantity_or_plain("1kohm", "ohm"), Some(1e3));
-        assert_eq!(quantity_or_plain("1ohm", "ohm"), Some(1.0));
-        assert_eq!(quantity_or_plain("1xs", "s"), None);
+        assert_eq!(liberty::quantity("1ps", "s"), Some(1e-12));
+        assert_eq!(liberty::quantity("1fF", "f"), Some(1e-15));
+        assert_eq!(liberty::quantity("1kohm", "ohm"), Some(1e3));
+        assert_eq!(liberty::quantity("1ohm", "ohm"), Some(1.0));
+        assert_eq!(liberty::quantity("1xs", "s"), None);
+        assert_eq!(liberty::quantity("0ps", "s"), None);
     }
 }

@@ -457,14 +457,17 @@ fn unit_attribute<'g>(library: &'g Group, path: &Path, name: &str) -> Result<&'g
         .ok_or_else(|| Error::parse(path, library.line, format!("{} has no {name}", library.label())))
 }
 
+/// A positive quantity such as "1ps" or "1kohm" in SI units, with `base` its unit less any prefix.
+pub fn quantity(text: &str, base: &str) -> Option<f64> {
+    let parsed: IResult<&str, f64> = double.parse(text.trim());
+    parsed.ok().and_then(|(unit, number)| scale(number, unit, base))
+}
+
 /// `time_unit : "1ps";` and the like.
 fn simple_unit(library: &Group, path: &Path, name: &str, base: &str) -> Result<f64> {
     let attribute = unit_attribute(library, path, name)?;
     let value = match attribute.values.as_slice() {
-        [text] => {
-            let parsed: IResult<&str, f64> = double.parse(text.trim());
-            parsed.ok().and_then(|(unit, number)| scale(number, unit, base))
-        }
+        [text] => quantity(text, base),
         _ => None,
     };
     value.ok_or_else(|| {
