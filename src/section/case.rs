@@ -11,6 +11,7 @@ use super::build::{self, SectionFile};
 use super::{Conductor, MeshSettings, Role, Section, Shape, Sweep};
 use crate::error::{Error, Result};
 use crate::tech;
+use crate::tech::liberty;
 
 pub const DEFAULT_MAX_FILAMENTS: usize = 1500;
 pub const DEFAULT_GRADING: f64 = 1.3;
@@ -40,6 +41,14 @@ struct CaseFile {
     section: Option<SectionFile>,
     #[serde(default)]
     conductor: Vec<ConductorFile>,
+    #[serde(default)]
+    paths: Option<PathsFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PathsFile {
+    driver: String,
 }
 
 #[derive(Deserialize)]
@@ -186,6 +195,19 @@ pub fn parse(text: &str, path: &Path) -> Result<Section> {
         }
     }
 
+    // clock driver
+    let driver = match (file.paths, &technology) {
+        (Some(_), None) => return Err(fail("a [paths] driver needs a [section] on a kit".into())),
+        (Some(paths), Some(_)) => {
+            liberty::flavour(&paths.driver).map_err(|error| match error {
+                Error::Tech(message) => fail(format!("paths.driver: {message}")),
+                other => other,
+            })?;
+            Some(paths.driver)
+        }
+        (None, _) => None,
+    };
+
     Ok(Section {
         name: file.name,
         description: file.description,
@@ -195,6 +217,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Section> {
         mesh,
         sources: file.source,
         technology,
+        driver,
     })
 }
 
@@ -339,6 +362,40 @@ mod tests {
         assert!(parse(&format!("name = \"t\"\n{touching}"), Path::new("touch.toml")).is_ok());
         let overlapping = CONDUCTORS.replace("centre_um = [4.0, 0.0]", "centre_um = [1.999, 0.0]");
         assert!(parse(&format!("name = \"o\"\n{overlapping}"), Path::new("overlap.toml")).is_err());
+    }
+
+    const ON_KIT: &str = "name = \"driven\"\n[section]\nkit = \"asap7\"\nlayer = \"M9\"\nlengths_um = [250.0]\n\
+        transition_ps = 10.0\n[section.signal]\ntracks = 1\n[[section.shield]]\nname = \"vss\"\nside = \"left\"\ntracks = 1\n";
+
+    fn driven(paths: &str) -> Result<Section> {
+        parse(&format!("{ON_KIT}[paths]\n{paths}\n"), Path::new("driven.toml"))
+    }
+
+    #[test]
+    fn a_driver_is_read_with_its_flavour() {
+        assert_eq!(parse(ON_KIT, Path::new("driven.toml")).unwrap().driver, None);
+        for driver in ["BUFx24_ASAP7_75t_R", "BUFx4_ASAP7_75t_L", "BUFx4_ASAP7_75t_SL"] {
+            let section = driven(&format!("driver = \"{driver}\"")).unwrap();
+            assert_eq!(section.driver.as_deref(), Some(driver));
+        }
+    }
+
+    #[test]
+    fn a_driver_with_no_flavour_fails() {
+        for driver in ["BUFx24_ASAP7_75t", "BUFx24_ASAP7_75t_SRAM", "BUFx24_ASAP7_75t_r", ""] {
+            let error = driven(&format!("driver = \"{driver}\"")).expect_err(driver).to_string();
+            assert!(error.contains(&format!("paths.driver: cell {driver} does not end in _R, _L or _SL")), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_paths_fail() {
+        assert!(driven("").is_err());
+        assert!(driven("driver = 24").is_err());
+        assert!(driven("driver = \"BUFx24_ASAP7_75t_R\"\nsink = \"DFFHQNx2_ASAP7_75t_R\"").is_err());
+        let typed = format!("name = \"typed\"\n{CONDUCTORS}[paths]\ndriver = \"BUFx24_ASAP7_75t_R\"\n");
+        let error = parse(&typed, Path::new("typed.toml")).expect_err("a driver with no kit").to_string();
+        assert!(error.contains("a [paths] driver needs a [section] on a kit"), "{error}");
     }
 
     fn rectangle(x: f64, width: f64) -> Shape {

@@ -90,6 +90,8 @@ pub struct Section {
     pub sources: BTreeMap<String, String>,
     /// platform values of a case built on a LEF track grid
     pub technology: Option<build::Technology>,
+    /// clock driver cell of the path bench, from [paths]; only a case on a kit has one
+    pub driver: Option<String>,
 }
 
 impl Section {

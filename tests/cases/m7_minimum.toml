@@ -31,3 +31,9 @@ name = "vdd"
 side = "right"
 tracks = 1
 cells = [4, 8]
+
+# clock driver of the path bench
+# BUFx4 drives it, because these ladders hold 3.7 to 14.7 fF, below BUFx24's
+# smallest load index point.
+[paths]
+driver = "BUFx4_ASAP7_75t_R"

@@ -34,3 +34,7 @@ cells = [16, 4]
 
 [mesh]
 grading = 1.1
+
+# clock driver of the path bench
+[paths]
+driver = "BUFx24_ASAP7_75t_R"

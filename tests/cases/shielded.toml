@@ -39,3 +39,7 @@ cells = [30, 4]
 [mesh]
 max_filaments = 1500
 grading = 1.1
+
+# clock driver of the path bench
+[paths]
+driver = "BUFx24_ASAP7_75t_R"

@@ -37,3 +37,7 @@ cells = [6, 2]
 [mesh]
 max_filaments = 48
 grading = 2.0
+
+# clock driver of the path bench
+[paths]
+driver = "BUFx24_ASAP7_75t_R"
