@@ -49,6 +49,18 @@ pub struct Attribute {
     pub line: usize,
 }
 
+/// An NLDM timing table in SI units: a row per input transition (s) of index_1, a column
+/// per output load (F) of index_2, and values in s.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// The tables of a timing arc that `Library::table` reads, all of them times.
+pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
 #[derive(Debug, Clone)]
 pub struct Library {
     pub path: PathBuf,
@@ -87,14 +99,18 @@ impl Library {
         }
     }
 
-    /// The pin's `capacitance` attribute, in F.
-    pub fn pin_capacitance(&self, cell: &str, pin: &str) -> Result<f64> {
+    /// A pin of a cell, also one inside a bus or bundle.
+    fn pin(&self, cell: &str, pin: &str) -> Result<&Group> {
         let group = self.cell(cell)?;
         let buses = group.groups_of("bus").chain(group.groups_of("bundle"));
         let mut pins = group.groups_of("pin").chain(buses.flat_map(|bus| bus.groups_of("pin")));
-        let Some(found) = pins.find(|found| found.arguments.iter().any(|name| name == pin)) else {
-            return Err(Error::Tech(format!("cell {cell} in {} has no pin {pin}", self.path.display())));
-        };
+        pins.find(|found| found.arguments.iter().any(|name| name == pin))
+            .ok_or_else(|| Error::Tech(format!("cell {cell} in {} has no pin {pin}", self.path.display())))
+    }
+
+    /// The pin's `capacitance` attribute, in F.
+    pub fn pin_capacitance(&self, cell: &str, pin: &str) -> Result<f64> {
+        let found = self.pin(cell, pin)?;
         let Some(attribute) = found.attribute("capacitance") else {
             return Err(Error::parse(&self.path, found.line, format!("pin {pin} of cell {cell} has no capacitance")));
         };
@@ -111,6 +127,133 @@ impl Library {
         };
         Ok(value * self.units.capacitance)
     }
+
+    /// The `kind` table of the arc from `related_pin` to `pin` of `cell`, in s and F.
+    pub fn table(&self, cell: &str, pin: &str, related_pin: &str, kind: &str) -> Result<Table> {
+        if !TABLE_KINDS.contains(&kind) {
+            return Err(Error::Tech(format!("table {kind} is not one of {}", TABLE_KINDS.join(", "))));
+        }
+        let found = self.pin(cell, pin)?;
+        let arcs: Vec<&Group> = found.groups_of("timing").filter(|timing| relates(timing, related_pin)).collect();
+        let mut tables = arcs.iter().flat_map(|timing| timing.groups_of(kind));
+        match (tables.next(), tables.next()) {
+            (Some(table), None) => self.read_table(table, cell, pin),
+            (Some(first), Some(second)) => Err(Error::parse(
+                &self.path,
+                second.line,
+                format!("pin {pin} of cell {cell} has a second {kind} from {related_pin} (first at line {})", first.line),
+            )),
+            (None, _) => match arcs.first() {
+                Some(arc) => Err(Error::parse(
+                    &self.path,
+                    arc.line,
+                    format!("the arc from {related_pin} to pin {pin} of cell {cell} has no {kind}"),
+                )),
+                None => Err(Error::Tech(format!(
+                    "cell {cell} in {} has no timing arc from {related_pin} to {pin}",
+                    self.path.display()
+                ))),
+            },
+        }
+    }
+
+    /// The least and greatest load (F) of the timing tables of an output pin, whose
+    /// load points must all be the same.
+    pub fn load_index(&self, cell: &str, pin: &str) -> Result<(f64, f64)> {
+        let found = self.pin(cell, pin)?;
+        let mut first: Option<(Vec<f64>, usize)> = None;
+        for timing in found.groups_of("timing") {
+            for group in timing.groups.iter().filter(|group| TABLE_KINDS.contains(&group.kind.as_str())) {
+                let table = self.read_table(group, cell, pin)?;
+                match &first {
+                    None => first = Some((table.index_2, group.line)),
+                    Some((loads, line)) if *loads != table.index_2 => {
+                        return Err(Error::parse(
+                            &self.path,
+                            group.line,
+                            format!("{} of pin {pin} of cell {cell} has other load points than the table of line {line}", group.label()),
+                        ));
+                    }
+                    Some(_) => {}
+                }
+            }
+        }
+        match first {
+            Some((loads, _)) => Ok((loads[0], loads[loads.len() - 1])),
+            None => Err(Error::Tech(format!("pin {pin} of cell {cell} in {} has no timing table", self.path.display()))),
+        }
+    }
+
+    fn read_table(&self, group: &Group, cell: &str, pin: &str) -> Result<Table> {
+        let fail = |line: usize, message: String| {
+            Error::parse(&self.path, line, format!("{} of pin {pin} of cell {cell}: {message}", group.label()))
+        };
+
+        // The template says which index is the load, so a table laid out the other
+        // way round is refused rather than read transposed.
+        let template = group.arguments.first().and_then(|name| {
+            self.root.groups_of("lu_table_template").find(|template| template.arguments.first() == Some(name))
+        });
+        let Some(template) = template else {
+            return Err(fail(group.line, "its template is no lu_table_template of the library".into()));
+        };
+        let variables = ["variable_1", "variable_2"]
+            .map(|name| template.attribute(name).and_then(|attribute| attribute.values.first()).map(String::as_str));
+        if variables != [Some("input_net_transition"), Some("total_output_net_capacitance")] {
+            return Err(fail(
+                group.line,
+                format!("{} does not take input_net_transition and then total_output_net_capacitance", template.label()),
+            ));
+        }
+
+        // indices
+        let index = |name: &str, unit: f64| -> Result<Vec<f64>> {
+            let Some(attribute) = group.attribute(name) else {
+                return Err(fail(group.line, format!("no {name}")));
+            };
+            let Some(points) = numbers(&attribute.values).filter(|points| !points.is_empty()) else {
+                return Err(fail(attribute.line, format!("{name} is not a list of numbers: {:?}", attribute.values)));
+            };
+            if points.windows(2).any(|pair| pair[1] <= pair[0]) {
+                return Err(fail(attribute.line, format!("{name} does not rise from point to point: {:?}", attribute.values)));
+            }
+            Ok(points.iter().map(|point| point * unit).collect())
+        };
+        let index_1 = index("index_1", self.units.time)?;
+        let index_2 = index("index_2", self.units.capacitance)?;
+
+        // values, a row per point of index_1
+        let Some(attribute) = group.attribute("values") else {
+            return Err(fail(group.line, "no values".into()));
+        };
+        if attribute.values.len() != index_1.len() {
+            return Err(fail(
+                attribute.line,
+                format!("{} rows of values for {} points of index_1", attribute.values.len(), index_1.len()),
+            ));
+        }
+        let mut values = Vec::with_capacity(index_1.len());
+        for (row, text) in attribute.values.iter().enumerate() {
+            let Some(found) = numbers(std::slice::from_ref(text)) else {
+                return Err(fail(attribute.line, format!("row {} of values is not a list of numbers: {text:?}", row + 1)));
+            };
+            if found.len() != index_2.len() {
+                return Err(fail(
+                    attribute.line,
+                    format!("row {} of values holds {} numbers for {} points of index_2", row + 1, found.len(), index_2.len()),
+                ));
+            }
+            values.push(found.iter().map(|value| value * self.units.time).collect());
+        }
+        Ok(Table { index_1, index_2, values })
+    }
+}
+
+/// True when a timing group's related_pin names `pin`.
+fn relates(timing: &Group, pin: &str) -> bool {
+    timing
+        .attribute("related_pin")
+        .is_some_and(|attribute| attribute.values.iter().any(|names| names.split_whitespace().any(|name| name == pin)))
 }
 
 // tokens
@@ -210,6 +353,11 @@ fn unquote(text: &str) -> Cow<'_, str> {
 fn number(text: &str) -> Option<f64> {
     let parsed: IResult<&str, f64> = all_consuming(double).parse(text.trim());
     parsed.ok().map(|(_, value)| value).filter(|value| value.is_finite())
+}
+
+/// Comma-separated numbers of one or more strings, such as `index_1 ("5, 10, 20")`.
+fn numbers(texts: &[String]) -> Option<Vec<f64>> {
+    texts.iter().flat_map(|text| text.split(',')).map(number).collect()
 }
 
 // groups and attributes
@@ -857,6 +1005,166 @@ library (sample) {
         assert!(error.contains("cell FOOx1_ASAP7_75t_R"), "{error}");
     }
 
+    const TABLES: &str = r#"library (tables) {
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1,ff);
+  lu_table_template (delay_2x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  cell (BUFx2_ASAP7_75t_R) {
+    pin (A) { direction : input; capacitance : 0.5; }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x3) {
+          index_1 ("5, 10");
+          index_2 ("1, 2, 4");
+          values ("10, 12, 16", \
+                  "11, 13, 17");
+        }
+        fall_transition (delay_2x3) {
+          index_1 ("5, 10");
+          index_2 ("1, 2, 4");
+          values ("4, 6, 10", \
+                  "5, 7, 11");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_2x2) {
+          index_1 ("5, 10");
+          index_2 ("1, 99");
+          values ("1, 1", "1, 1");
+        }
+      }
+    }
+  }
+}
+"#;
+
+    fn tables(text: &str) -> Library {
+        parse(text, Path::new("tables.lib")).unwrap()
+    }
+
+    fn all_close(found: &[f64], expected: &[f64]) -> bool {
+        found.len() == expected.len() && found.iter().zip(expected).all(|(found, expected)| close(*found, *expected))
+    }
+
+    #[test]
+    fn a_table_in_seconds_and_farads() {
+        let table = tables(TABLES).table("BUFx2_ASAP7_75t_R", "Y", "A", "cell_rise").unwrap();
+        assert!(all_close(&table.index_1, &[5.0e-12, 10.0e-12]), "{table:?}");
+        assert!(all_close(&table.index_2, &[1.0e-15, 2.0e-15, 4.0e-15]), "{table:?}");
+        assert_eq!(table.values.len(), 2);
+        assert!(all_close(&table.values[0], &[10.0e-12, 12.0e-12, 16.0e-12]), "{table:?}");
+        assert!(all_close(&table.values[1], &[11.0e-12, 13.0e-12, 17.0e-12]), "{table:?}");
+        let table = tables(TABLES).table("BUFx2_ASAP7_75t_R", "Y", "A", "fall_transition").unwrap();
+        assert!(all_close(&table.values[1], &[5.0e-12, 7.0e-12, 11.0e-12]), "{table:?}");
+
+        // other units scale each part by its own unit
+        let text = TABLES.replace("(1,ff)", "(10,ff)").replace("\"1ps\"", "\"1ns\"");
+        let table = tables(&text).table("BUFx2_ASAP7_75t_R", "Y", "A", "cell_rise").unwrap();
+        assert!(close(table.index_1[1], 10.0e-9) && close(table.index_2[2], 40.0e-15) && close(table.values[0][0], 10.0e-9), "{table:?}");
+    }
+
+    #[test]
+    fn load_index_of_the_timing_tables() {
+        let (least, greatest) = tables(TABLES).load_index("BUFx2_ASAP7_75t_R", "Y").unwrap();
+        assert!(close(least, 1.0e-15) && close(greatest, 4.0e-15), "{least} {greatest}");
+    }
+
+    fn table_fails(text: &str, line: usize, words: &str) {
+        match tables(text).table("BUFx2_ASAP7_75t_R", "Y", "A", "cell_rise") {
+            Err(Error::Parse { line: found, message, .. }) => {
+                assert_eq!(found, line, "{message}");
+                assert!(message.contains(words), "expected \"{words}\" in: {message}");
+            }
+            other => panic!("expected a parse error, got {other:?}"),
+        }
+    }
+
+    #[test]
+    fn garbled_tables_fail_with_their_line() {
+        let rows = "values (\"10, 12, 16\", \\\n                  \"11, 13, 17\");";
+        table_fails(&TABLES.replace(rows, "values (\"10, 12, 16\");"), 19, "1 rows of values for 2 points of index_1");
+        table_fails(&TABLES.replace(rows, "values (\"10, 12, 16\", \"1, 2, 3\", \"4, 5, 6\");"), 19, "3 rows of values for 2");
+        table_fails(&TABLES.replace("\"11, 13, 17\"", "\"11, 13\""), 19, "row 2 of values holds 2 numbers for 3 points of index_2");
+        table_fails(&TABLES.replace("\"11, 13, 17\"", "\"11, 13, 17, 19\""), 19, "row 2 of values holds 4 numbers");
+        table_fails(&TABLES.replace("\"10, 12, 16\"", "\"10, 1x, 16\""), 19, "row 1 of values is not a list of numbers");
+        table_fails(&TABLES.replace("\"10, 12, 16\"", "\"10, 12, 16,\""), 19, "row 1 of values is not a list of numbers");
+        table_fails(&TABLES.replacen(rows, "", 1), 16, "cell_rise (delay_2x3) of pin Y of cell BUFx2_ASAP7_75t_R: no values");
+        table_fails(&TABLES.replacen("index_1 (\"5, 10\");", "", 1), 16, "no index_1");
+        table_fails(&TABLES.replacen("index_2 (\"1, 2, 4\");", "", 1), 16, "no index_2");
+        table_fails(&TABLES.replacen("\"1, 2, 4\"", "\"1, 2, four\"", 1), 18, "index_2 is not a list of numbers");
+        table_fails(&TABLES.replacen("index_1 (\"5, 10\")", "index_1 ()", 1), 17, "index_1 is not a list of numbers");
+    }
+
+    #[test]
+    fn an_index_must_rise() {
+        table_fails(&TABLES.replacen("\"1, 2, 4\"", "\"1, 4, 2\"", 1), 18, "index_2 does not rise");
+        table_fails(&TABLES.replacen("\"1, 2, 4\"", "\"4, 2, 1\"", 1), 18, "index_2 does not rise");
+        table_fails(&TABLES.replacen("\"1, 2, 4\"", "\"1, 2, 2\"", 1), 18, "index_2 does not rise");
+        table_fails(&TABLES.replacen("\"5, 10\"", "\"10, 5\"", 1), 17, "index_1 does not rise");
+        let just_rising = TABLES.replacen("\"1, 2, 4\"", "\"1, 2, 2.000001\"", 1);
+        assert!(tables(&just_rising).table("BUFx2_ASAP7_75t_R", "Y", "A", "cell_rise").is_ok());
+    }
+
+    #[test]
+    fn a_template_with_other_variables_fails() {
+        let swapped = TABLES
+            .replace("variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance")
+            .replace("variable_2 : total_output_net_capacitance", "variable_2 : input_net_transition");
+        table_fails(&swapped, 16, "lu_table_template (delay_2x3) does not take input_net_transition and then");
+        table_fails(&TABLES.replace("    variable_2 : total_output_net_capacitance;\n", ""), 15, "does not take");
+        table_fails(&TABLES.replace("lu_table_template (delay_2x3)", "lu_table_template (delay_3x3)"), 16, "its template is no lu_table_template");
+        table_fails(&TABLES.replace("cell_rise (delay_2x3)", "cell_rise ()"), 16, "its template is no lu_table_template");
+    }
+
+    #[test]
+    fn missing_pins_arcs_and_tables_are_named() {
+        let library = tables(TABLES);
+        let error = library.table("BUFx2_ASAP7_75t_R", "Z", "A", "cell_rise").unwrap_err().to_string();
+        assert!(error.contains("cell BUFx2_ASAP7_75t_R in tables.lib has no pin Z"), "{error}");
+        let error = library.table("BUFx2_ASAP7_75t_R", "Y", "B", "cell_rise").unwrap_err().to_string();
+        assert!(error.contains("cell BUFx2_ASAP7_75t_R in tables.lib has no timing arc from B to Y"), "{error}");
+        let error = library.table("BUFx2_ASAP7_75t_R", "Y", "A", "cell_fall").unwrap_err().to_string();
+        assert!(error.contains("tables.lib:14: the arc from A to pin Y of cell BUFx2_ASAP7_75t_R has no cell_fall"), "{error}");
+        let error = library.table("BUFx2_ASAP7_75t_R", "Y", "A", "rise_power").unwrap_err().to_string();
+        assert!(error.contains("table rise_power is not one of cell_rise, cell_fall, rise_transition, fall_transition"), "{error}");
+        let error = library.table("BUFx4_ASAP7_75t_R", "Y", "A", "cell_rise").unwrap_err().to_string();
+        assert!(error.contains("cell BUFx4_ASAP7_75t_R is not in tables.lib"), "{error}");
+        let error = library.load_index("BUFx2_ASAP7_75t_R", "A").unwrap_err().to_string();
+        assert!(error.contains("pin A of cell BUFx2_ASAP7_75t_R in tables.lib has no timing table"), "{error}");
+
+        // a second arc from the same pin with the same table
+        let timing = "      timing () {\n        related_pin : \"A\";\n        cell_rise (delay_2x3) {";
+        let twice = TABLES.replacen(timing, &format!("      timing () {{\n        related_pin : \"A B\";\n      }}\n{timing}"), 1);
+        assert!(tables(&twice).table("BUFx2_ASAP7_75t_R", "Y", "A", "cell_rise").is_ok());
+        let twice = TABLES.replacen("      internal_power () {", &format!("{timing}\n          index_1 (\"5\");\n        }}\n      }}\n      internal_power () {{"), 1);
+        table_fails(&twice, 31, "pin Y of cell BUFx2_ASAP7_75t_R has a second cell_rise from A (first at line 16)");
+    }
+
+    #[test]
+    fn tables_with_other_load_points_fail() {
+        let index = "index_2 (\"1, 2, 4\");";
+        let at = TABLES.rfind(index).unwrap();
+        let first_wider = TABLES.replacen(index, "index_2 (\"1, 2, 8\");", 1);
+        let second_wider = format!("{}index_2 (\"1, 2, 8\");{}", &TABLES[..at], &TABLES[at + index.len()..]);
+        for text in [first_wider, second_wider] {
+            match tables(&text).load_index("BUFx2_ASAP7_75t_R", "Y") {
+                Err(Error::Parse { line, message, .. }) => {
+                    assert_eq!(line, 22, "{message}");
+                    assert!(message.contains("fall_transition (delay_2x3) of pin Y of cell BUFx2_ASAP7_75t_R has other load points than the table of line 16"), "{message}");
+                }
+                other => panic!("expected other load points to fail, got {other:?}"),
+            }
+        }
+    }
+
     fn scratch(label: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("abric-liberty-{}-{label}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
@@ -933,6 +1241,24 @@ library (sample) {
 
         let error = kit_file(&folder, "SEQ", "RVT", "XX").unwrap_err().to_string();
         assert!(error.contains(&format!("no file asap7sc7p5t_SEQ_RVT_XX_nldm_*.lib or .lib.gz in {}", folder.display())), "{error}");
+    }
+
+    #[test]
+    fn kit_buffer_tables_and_load_index() {
+        let library = read(&kit_file(&nldm(), "INVBUF", "RVT", "TT").unwrap()).unwrap();
+        let mut indices = Vec::new();
+        for cell in ["BUFx4_ASAP7_75t_R", "BUFx24_ASAP7_75t_R"] {
+            let (least, greatest) = library.load_index(cell, "Y").unwrap();
+            assert!(0.0 < least && least < greatest && greatest < 1.0e-11, "{cell}: {least} {greatest}");
+            for kind in TABLE_KINDS {
+                let table = library.table(cell, "Y", "A", kind).unwrap();
+                assert_eq!((table.index_2[0], table.index_2[table.index_2.len() - 1]), (least, greatest), "{cell} {kind}");
+                assert!(table.index_1.iter().all(|transition| *transition > 0.0 && *transition < 1.0e-9), "{cell} {kind}");
+                assert!(table.values.iter().flatten().all(|value| *value > 0.0 && *value < 1.0e-9), "{cell} {kind}");
+            }
+            indices.push((least, greatest));
+        }
+        assert!(indices[0].0 < indices[1].0 && indices[0].1 < indices[1].1, "{indices:?}");
     }
 
     #[test]
