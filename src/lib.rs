@@ -8,6 +8,7 @@ pub mod error;
 pub mod field;
 pub mod fit;
 pub mod net;
+pub mod paths;
 pub mod report;
 pub mod section;
 pub mod spice;
