@@ -5,6 +5,7 @@
 pub mod delay;
 pub mod moments;
 pub mod playback;
+pub mod prepare;
 
 use std::fmt::Write;
 use std::path::Path;
