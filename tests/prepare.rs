@@ -37,7 +37,7 @@ fn kit_devices(text: &str, cell: &str) -> usize {
 }
 
 #[test]
-fn buffer_keeps_every_device() {
+fn prepared_buffer_keeps_every_device() {
     let (path, text) = kit_text(BUFFER);
     assert!(path.ends_with("asap7/netlist/asap7sc7p5t_28_R.sp"), "{}", path.display());
     let prepared = prepare::prepare(&text, &path, BUFFER).unwrap();
@@ -64,7 +64,7 @@ fn buffer_keeps_every_device() {
 }
 
 #[test]
-fn buffer_values_kept_exactly() {
+fn prepared_buffer_keeps_values_exactly() {
     let (path, text) = kit_text(BUFFER);
     let prepared = prepare::prepare(&text, &path, BUFFER).unwrap();
     for line in [
@@ -80,7 +80,7 @@ fn buffer_values_kept_exactly() {
 }
 
 #[test]
-fn made_up_cell_refused() {
+fn prepare_refuses_a_made_up_cell() {
     let (path, text) = kit_text(BUFFER);
     let error = prepare::prepare(&text, &path, "BUFx99_ASAP7_75t_R").unwrap_err().to_string();
     assert!(error.contains("cell BUFx99_ASAP7_75t_R is not defined in") && error.contains("asap7sc7p5t_28_R.sp"), "{error}");
@@ -91,7 +91,7 @@ fn made_up_cell_refused() {
 }
 
 #[test]
-fn garbled_subcircuit_refused() {
+fn prepare_refuses_a_garbled_subckt() {
     let (path, text) = kit_text(BUFFER);
     let header = format!(".subckt {BUFFER} VSS VDD A Y\n");
     let garbled = text.replacen(&header, &format!(".subckt {BUFFER}\n"), 1);
@@ -106,7 +106,7 @@ fn garbled_subcircuit_refused() {
 }
 
 #[test]
-fn missing_child_refused() {
+fn prepare_refuses_a_missing_child() {
     let (path, text) = kit_text(BUFFER);
     let text = text.replacen(".subckt PM_BUFx24_ASAP7_75t_R%Y ", ".subckt PM_BUFx24_ASAP7_75t_R%Z ", 1);
     let error = prepare::prepare(&text, &path, BUFFER).unwrap_err().to_string();
@@ -115,7 +115,7 @@ fn missing_child_refused() {
 }
 
 #[test]
-fn bad_flavour_refused() {
+fn prepare_refuses_a_bad_flavour() {
     for cell in ["INVx1_ASAP7_75t_Q", "INVx1_ASAP7_75t_SRAM"] {
         let error = prepare::kit_netlist(cell).unwrap_err().to_string();
         assert!(error.contains(&format!("cell {cell} does not end in _R, _L or _SL")), "{error}");
@@ -124,7 +124,7 @@ fn bad_flavour_refused() {
 }
 
 #[test]
-fn every_flavour_found() {
+fn prepare_finds_every_flavour() {
     for (cell, file) in [(INVERTER, "R"), ("INVx1_ASAP7_75t_L", "L"), ("INVx1_ASAP7_75t_SL", "SL")] {
         let path = prepare::kit_netlist(cell).unwrap();
         assert_eq!(path, pdk_root().join(format!("asap7/netlist/asap7sc7p5t_28_{file}.sp")));
@@ -159,7 +159,7 @@ fn simulate(deck: &Path) -> String {
 }
 
 #[test]
-fn inverter_inverts_in_ngspice() {
+fn prepared_inverter_inverts_in_ngspice() {
     let out = folder("smoke");
     let written = prepare::write(&out, &[INVERTER], Models::Kit).unwrap();
     spiceinit(&out);
