@@ -2,6 +2,7 @@
 // spice : deck templates and ngspice runs
 // -----------------------------------------------------------------------------
 
+pub mod card;
 pub mod delay;
 pub mod moments;
 pub mod playback;
