@@ -2,9 +2,11 @@
 // spice : deck templates and ngspice runs
 // -----------------------------------------------------------------------------
 
+pub mod card;
 pub mod delay;
 pub mod moments;
 pub mod playback;
+pub mod prepare;
 
 use std::fmt::Write;
 use std::path::Path;
