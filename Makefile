@@ -11,10 +11,12 @@ build:
 run: build
 	target/release/abric run
 
-# models of the CI sample, written afresh for signoff; abric run has OpenSTA read every SPEF it writes
+# models of the CI sample, written afresh for signoff; abric run has OpenSTA read every SPEF it writes,
+# and the M7 case's ladders feed the path bench beside the default case's
 models: build
 	target/release/abric run
 	target/release/abric run tests/cases/shielded_playback.toml
+	target/release/abric run tests/cases/m7_minimum.toml
 	target/release/abric playback tests/cases/shielded_playback.toml
 
 # unit tests, then signoff on what was just built

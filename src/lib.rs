@@ -308,7 +308,7 @@ fn strip_ladder_section(out: &Path) -> Result<String> {
 /// `out`/`file` must exist and hold `expected` from its .subckt line on.
 ///
 /// The header names the folder as it was spelled, so only the netlist is compared.
-fn written_as(out: &Path, file: &str, expected: &str) -> Result<()> {
+pub(crate) fn written_as(out: &Path, file: &str, expected: &str) -> Result<()> {
     let written = out.join(file);
     if !written.exists() {
         return Err(Error::Ladder(format!("{} is missing; run abric ladders first", written.display())));

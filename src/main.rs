@@ -9,6 +9,7 @@ use clap::{Parser, Subcommand};
 
 use abric::bench::{self, Figure};
 use abric::error::Result;
+use abric::paths;
 use abric::report;
 use abric::section::{case, mesh};
 
@@ -73,7 +74,18 @@ enum Command {
         #[arg(long, default_value_t = abric::STEP_LENGTH * 1e6)]
         step_um: f64,
     },
-    /// Print a release 1 figure as name = value
+    /// Run the path bench of a case with ladders at every corner, length and wire model, and write build/CASE/paths.md
+    Paths {
+        /// case file (default: the built-in default case's file)
+        case: Option<PathBuf>,
+        /// leave out lengths above this one
+        #[arg(long)]
+        max_length_um: Option<f64>,
+        /// one ngspice process a corner, length and wire model instead of one session
+        #[arg(long)]
+        process_per_point: bool,
+    },
+    /// Print a bench's figures as name = value
     Bench {
         #[command(subcommand)]
         bench: BenchCommand,
@@ -89,6 +101,14 @@ enum BenchCommand {
     },
     /// Loop R at 1 kHz against the filaments' parallel resistance
     DcLimit { case: PathBuf },
+    /// Path bench of cases with ladders, the cases side by side: corner order and corner card error
+    Paths {
+        #[arg(required = true)]
+        cases: Vec<PathBuf>,
+        /// leave out lengths above this one
+        #[arg(long)]
+        max_length_um: Option<f64>,
+    },
     /// Monotonic R and L over the sweep of a shielded case
     Shielded {
         case: PathBuf,
@@ -106,6 +126,30 @@ fn print(figures: &[Figure]) {
             println!("{} = {:.6e}", figure.name, figure.value);
         }
     }
+}
+
+/// The path bench on every case, the cases side by side, each paths.md beside its session.
+fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>) -> Result<Vec<Figure>> {
+    use rayon::prelude::*;
+    let mut drivers = Vec::new();
+    for path in cases {
+        drivers.extend(case::read(path)?.driver);
+    }
+    let cells = paths::prepare_cells(&drivers)?;
+    let runs = paths::runs_folder();
+    let results: Vec<Result<paths::CaseResult>> = cases
+        .par_iter()
+        .map(|path| paths::run_case(path, max_length_um.map(|um| um * 1e-6), &cells, &runs, paths::Mode::Session, true))
+        .collect();
+    let results = results.into_iter().collect::<Result<Vec<_>>>()?;
+    for result in &results {
+        let command = format!("abric bench paths, case {}", result.case_path.display());
+        let text = paths::markdown::write(result, &command, &abric::net::spef::now())?;
+        let report = runs.join(&result.case).join(paths::REPORT);
+        std::fs::write(&report, text).map_err(|cause| abric::error::Error::io(&report, cause))?;
+        eprintln!("wrote {}", report.display());
+    }
+    bench::checked(paths::figures(&results)?)
 }
 
 fn execute(cli: Cli) -> Result<()> {
@@ -158,7 +202,31 @@ fn execute(cli: Cli) -> Result<()> {
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             abric::playback(section, &out, segment_um.map(|um| um * 1e-6), step_um * 1e-6)?;
         }
+        Command::Paths { case: path, max_length_um, process_per_point } => {
+            let path = path.unwrap_or_else(|| PathBuf::from(abric::DEFAULT_CASE_PATH));
+            let section = case::read(&path)?;
+            let driver = section.driver.clone().into_iter().collect::<Vec<_>>();
+            let cells = paths::prepare_cells(&driver)?;
+            let mode = if process_per_point { paths::Mode::ProcessPerPoint } else { paths::Mode::Session };
+            let result = paths::run_case(&path, max_length_um.map(|um| um * 1e-6), &cells, &paths::runs_folder(), mode, true)?;
+            if mode == paths::Mode::ProcessPerPoint {
+                // a timing run: the report stays the session's
+                eprintln!(
+                    "paths {}: {} points in {:.0} s, one process each; no report written",
+                    result.case,
+                    result.points.len(),
+                    result.seconds
+                );
+                return Ok(());
+            }
+            let command = format!("abric paths {}", path.display());
+            let text = paths::markdown::write(&result, &command, &abric::net::spef::now())?;
+            let report = abric::build_folder(&result.case).join(paths::REPORT);
+            std::fs::write(&report, text).map_err(|cause| abric::error::Error::io(&report, cause))?;
+            eprintln!("wrote {}", report.display());
+        }
         Command::Bench { bench: which } => match which {
+            BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),
             BenchCommand::TwoWire { cases } => {
                 let paths: Vec<&Path> = cases.iter().map(PathBuf::as_path).collect();
                 print(&bench::two_wire(&paths)?);

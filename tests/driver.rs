@@ -6,7 +6,7 @@ use std::io::Read;
 use std::path::{Path, PathBuf};
 
 use abric::paths::driver::{
-    self, CORNER, DRIVER_PIN, LoadIndex, SINKS, drive_resistance, ladder_in_load_index, ladder_in_load_index_from, largest,
+    self, CORNER, DRIVER_PIN, LoadIndex, drive_resistance, ladder_in_load_index, ladder_in_load_index_from, largest,
 };
 use abric::section::{Section, case};
 use abric::tech::liberty::{self, Table};
@@ -70,7 +70,7 @@ fn every_case_with_a_driver_lies_in_its_load_index() {
 fn the_largest_sink_pin_is_taken() {
     let pins = driver::sink_pins(&nldm(), CORNER).unwrap();
     let names: Vec<&str> = pins.iter().map(|(cell, _)| *cell).collect();
-    assert_eq!(names, SINKS.map(|(cell, _)| cell));
+    assert_eq!(names, abric::paths::arcs::SINKS.map(|sink| sink.cell));
     assert!(pins.iter().all(|(_, capacitance)| *capacitance > 0.0 && *capacitance < 1.0e-14), "{pins:?}");
     let found = ladder_in_load_index(&m7_at(50.0e-6)).unwrap();
     assert_eq!(Some((found.sink, found.pin)), largest(&pins));
@@ -223,7 +223,12 @@ fn drive_resistance_by_hand() {
 #[test]
 fn drive_resistance_that_is_not_positive_fails() {
     let loads = [1.0e-15, 2.0e-15, 4.0e-15];
-    for row in [[4.0e-12, 6.0e-12, 6.0e-12], [4.0e-12, 10.0e-12, 6.0e-12], [4.0e-12, 6.0e-12, f64::NAN], [4.0e-12, 6.0e-12, f64::INFINITY]] {
+    for row in [
+        [4.0e-12, 6.0e-12, 6.0e-12],
+        [4.0e-12, 10.0e-12, 6.0e-12],
+        [4.0e-12, 6.0e-12, f64::NAN],
+        [4.0e-12, 6.0e-12, f64::INFINITY],
+    ] {
         let error = drive_resistance(&transition(&loads, &[&row])).unwrap_err().to_string();
         assert!(error.contains("not a positive number"), "{row:?}: {error}");
     }

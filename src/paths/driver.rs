@@ -4,18 +4,11 @@
 
 use std::path::{Path, PathBuf};
 
+use super::arcs::{SINKS, Sink};
+use super::window::Line;
 use crate::error::{Error, Result};
 use crate::section::Section;
 use crate::tech::liberty::{self, Library, Table};
-
-/// Sink cells of the clock paths and their clock pins.
-pub const SINKS: [(&str, &str); 5] = [
-    ("ICGx2_ASAP7_75t_R", "CLK"),
-    ("DFFHQNx2_ASAP7_75t_R", "CLK"),
-    ("DHLx1_ASAP7_75t_L", "CLK"),
-    ("SDFHx1_ASAP7_75t_SL", "CLK"),
-    ("DFFLQNx3_ASAP7_75t_R", "CLK"),
-];
 
 /// Kit corner of the load index and the sink pins.
 pub const CORNER: &str = "TT";
@@ -56,7 +49,7 @@ pub fn largest<'a>(pins: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
 pub fn sink_pins(folder: &Path, corner: &str) -> Result<Vec<(&'static str, f64)>> {
     let mut libraries: Vec<(PathBuf, Library)> = Vec::new();
     let mut pins = Vec::with_capacity(SINKS.len());
-    for (cell, pin) in SINKS {
+    for Sink { cell, clock_pin: pin, .. } in SINKS {
         let path = liberty::kit_file(folder, liberty::family(cell)?, liberty::flavour(cell)?, corner)?;
         let at = match libraries.iter().position(|(kept, _)| *kept == path) {
             Some(at) => at,
@@ -118,17 +111,11 @@ pub fn ladder_in_load_index_from(section: &Section, folder: &Path) -> Result<Loa
 /// Output resistance (Ohm) of a driver from a transition table: the slope against load
 /// between its last two load points, at its first input transition, over 2.2.
 pub fn drive_resistance(table: &Table) -> Result<f64> {
-    let points = table.index_2.len();
-    let Some(row) = table.values.first().filter(|row| points >= 2 && row.len() == points) else {
-        return Err(Error::Tech(format!(
-            "a transition table of {points} load points and {} rows gives no slope against load",
-            table.values.len()
-        )));
-    };
-    let slope = (row[points - 1] - row[points - 2]) / (table.index_2[points - 1] - table.index_2[points - 2]);
-    let resistance = slope / RC_EDGE;
+    let resistance = Line::through_last_loads(table)?.slope / RC_EDGE;
     if !(resistance.is_finite() && resistance > 0.0) {
-        return Err(Error::Tech(format!("the transition table gives a drive resistance of {resistance} Ohm, not a positive number")));
+        return Err(Error::Tech(format!(
+            "the transition table gives a drive resistance of {resistance} Ohm, not a positive number"
+        )));
     }
     Ok(resistance)
 }

@@ -1,5 +1,534 @@
 // -----------------------------------------------------------------------------
-// paths : clock paths from driver to sink
+// paths : path bench over corners, lengths and wire models
 // -----------------------------------------------------------------------------
 
+pub mod arcs;
+pub mod deck;
 pub mod driver;
+pub mod findings;
+pub mod log;
+pub mod markdown;
+pub mod window;
+
+use std::collections::HashMap;
+use std::fs::File;
+use std::io::{Read, Seek, SeekFrom};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::{Duration, Instant};
+
+use rayon::prelude::*;
+
+use crate::bench::Figure;
+use crate::error::{Error, Result};
+use crate::field::sweep::Problem;
+use crate::net::length_tag;
+use crate::section::case;
+use crate::spice::{card, prepare};
+use crate::tech::liberty::{self, Library};
+use arcs::{Arc, Edge};
+use deck::{Card, Corner, Measure, Point, Quantity, Setup, Subject, Wire};
+use window::{Drive, Line};
+
+/// Integration method and maximum step of every path and cell run, chosen by the
+/// step test of tests/paths_step.rs over the three corners.
+pub const METHOD: &str = "gear";
+pub const STEP: f64 = 5e-12;
+
+/// The specification's part of the signoff configuration, which holds the kit corners.
+pub const LIMITS: &str = "signoff/abric.limits.toml";
+
+pub const DECK: &str = "paths.sp";
+pub const REPORT: &str = "paths.md";
+
+/// build/cells, the prepared netlists and the merged card
+pub fn cells_folder() -> PathBuf {
+    Path::new("build").join("cells")
+}
+
+/// build/runs/paths
+pub fn runs_folder() -> PathBuf {
+    Path::new("build").join("runs").join("paths")
+}
+
+/// What one case's session measured, arc by arc.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub point: usize,
+    pub arc: Arc,
+    /// s
+    pub arrival: f64,
+    pub clock_to_q: f64,
+    pub transition: f64,
+    pub sink_slew: f64,
+    pub spine_transition: f64,
+    pub driver_delay: f64,
+}
+
+/// One inverter delay of the corner check, in the session and in a fresh kit-card process.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InverterRow {
+    pub corner: String,
+    pub cell: &'static str,
+    pub input_edge: Edge,
+    /// s, every point of the corner in the session
+    pub session: Vec<f64>,
+    /// s
+    pub kit: f64,
+}
+
+/// The wire of one case, per metre.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WireValues {
+    /// Ohm/m
+    pub signal_resistance: f64,
+    pub loop_resistance: f64,
+    /// F/m
+    pub capacitance: f64,
+    /// H/m, loop L at the bottom of the sweep
+    pub inductance: f64,
+    pub segments: usize,
+}
+
+/// Everything the bench found on one case.
+#[derive(Debug, Clone)]
+pub struct CaseResult {
+    pub case: String,
+    pub case_path: PathBuf,
+    pub driver: String,
+    pub deck: PathBuf,
+    pub points: Vec<Point>,
+    pub rows: Vec<Row>,
+    pub inverters: Vec<InverterRow>,
+    pub wire: WireValues,
+    /// F, the largest sink clock pin at TT
+    pub pin: f64,
+    pub seconds: f64,
+}
+
+/// Prepares the cells and the merged card that every session of the bench loads, in build/cells.
+pub fn prepare_cells(drivers: &[String]) -> Result<PathBuf> {
+    let folder = cells_folder();
+    let mut cells: Vec<&str> = drivers.iter().map(String::as_str).collect();
+    cells.extend(arcs::SINKS.iter().map(|sink| sink.cell));
+    cells.extend(arcs::INVERTERS);
+    cells.sort();
+    cells.dedup();
+    prepare::write(&folder, &cells, prepare::Models::Merged)?;
+    card::write(&folder)?;
+    Ok(folder)
+}
+
+/// The corners of the limits file, with the merged card's index of each.
+pub fn corners(limits: &Path) -> Result<Vec<Corner>> {
+    let mut found = Vec::new();
+    for corner in card::corners(limits)? {
+        let index = corner.number()?;
+        found.push(Corner { name: corner.name, process: corner.process, index, vdd: corner.vdd, temp: corner.temp });
+    }
+    Ok(found)
+}
+
+/// The kit's NLDM folder.
+fn nldm() -> Result<PathBuf> {
+    driver::nldm_folder("asap7")
+}
+
+/// The kit Liberty that holds `cell` at `corner` (tt, ss, ff).
+fn kit_library(cell: &str, corner: &str) -> Result<Library> {
+    let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &corner.to_uppercase())?;
+    liberty::read(&file)
+}
+
+/// What sets the windows of `driver` at `corner` on a wire of `resistance` (Ohm/m) and
+/// `capacitance` (F/m): the driver's delay and transition lines and the largest sink pin.
+pub fn drive(driver: &str, corner: &str, resistance: f64, capacitance: f64) -> Result<Drive> {
+    let library = kit_library(driver, corner)?;
+    let line = |kind: &str| -> Result<Line> {
+        Line::through_last_loads(&library.table(driver, arcs::DRIVER_OUTPUT, arcs::DRIVER_INPUT, kind)?)
+    };
+    Ok(Drive {
+        delay: [line("cell_rise")?, line("cell_fall")?],
+        transition: [line("rise_transition")?, line("fall_transition")?],
+        resistance,
+        capacitance,
+        pin: largest_pin(corner)?,
+    })
+}
+
+/// The largest clock pin of the sinks at `corner`, in F.
+fn largest_pin(corner: &str) -> Result<f64> {
+    let pins = driver::sink_pins(&nldm()?, &corner.to_uppercase())?;
+    driver::largest(&pins).map(|(_, pin)| pin).ok_or_else(|| Error::Spice("the path bench has no sinks".into()))
+}
+
+/// Runs the bench on one case at its lengths up to `longest` (m), in `runs`/CASE.
+/// How the points of a case are run.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Mode {
+    /// one ngspice session loops over every point, so the models load once
+    Session,
+    /// one ngspice process a point, for timing the session against
+    ProcessPerPoint,
+}
+
+pub fn run_case(
+    case_path: &Path,
+    longest: Option<f64>,
+    cells: &Path,
+    runs: &Path,
+    mode: Mode,
+    progress: bool,
+) -> Result<CaseResult> {
+    let started = Instant::now();
+    let section = case::read(case_path)?;
+    let name = section.name.clone();
+    let driver = section
+        .driver
+        .clone()
+        .ok_or_else(|| Error::case(case_path, "the case names no clock driver ([paths] driver), so it has no path bench"))?;
+    let out = crate::build_folder(&name);
+
+    // ladders as abric run wrote them
+    let problem = Problem::new(section)?;
+    let ladders = crate::ladder_texts(&problem, &out)?;
+    crate::written_as(&out, crate::LADDER_RC, &ladders.rc)?;
+    crate::written_as(&out, crate::LADDER_RLC, &ladders.rlc)?;
+    let technology = problem.section.technology.as_ref().expect("ladder_texts needs a technology");
+    let wire = WireValues {
+        signal_resistance: technology.signal_resistance,
+        loop_resistance: ladders.loop_resistance,
+        capacitance: technology.capacitance,
+        inductance: ladders.segments.inductance,
+        segments: ladders.segments.count,
+    };
+    let lengths: Vec<f64> =
+        ladders.lengths.iter().copied().filter(|length| longest.is_none_or(|limit| *length <= limit * (1.0 + 1e-9))).collect();
+    if lengths.is_empty() {
+        return Err(Error::case(case_path, "no length of the case is at or below the longest asked for"));
+    }
+
+    // points, each with its window
+    let corners = corners(Path::new(LIMITS))?;
+    let mut points = Vec::new();
+    for corner in &corners {
+        let rc = drive(&driver, &corner.name, wire.signal_resistance, wire.capacitance)?;
+        let rlc = Drive { resistance: wire.loop_resistance, ..rc };
+        for &length in &lengths {
+            for wire_model in Wire::BOTH {
+                let drive = match wire_model {
+                    Wire::Rc => &rc,
+                    Wire::Rlc => &rlc,
+                };
+                let window = window::window(drive, length)?;
+                points.push(Point { corner: corner.clone(), length, wire: wire_model, window });
+            }
+        }
+    }
+
+    // the session
+    let folder = runs.join(&name);
+    std::fs::create_dir_all(&folder).map_err(|cause| Error::io(&folder, cause))?;
+    let absolute = |path: &Path| std::fs::canonicalize(path).map_err(|cause| Error::io(path, cause));
+    let setup = Setup {
+        case: name.clone(),
+        generator: format!("abric {} paths", env!("CARGO_PKG_VERSION")),
+        card: Card::Merged(absolute(&cells.join(card::MERGED))?),
+        cells: absolute(cells)?,
+        driver: Some(driver.clone()),
+        ladders: Some((absolute(&out.join(crate::LADDER_RC))?, absolute(&out.join(crate::LADDER_RLC))?)),
+        sinks: arcs::SINKS.iter().collect(),
+        inverters: arcs::INVERTERS.to_vec(),
+        transition: deck::TRANSITION,
+        load: deck::LOAD,
+        method: METHOD.into(),
+        step: STEP,
+    };
+    let (rows, session_inverters) = match mode {
+        Mode::Session => {
+            if progress {
+                eprintln!(
+                    "paths {name}: one ngspice session of {} points ({} corners, {} lengths, RC and RLC), {}",
+                    points.len(),
+                    corners.len(),
+                    lengths.len(),
+                    folder.join(DECK).display()
+                );
+            }
+            let readings = session(&setup, &points, &folder.join(DECK), progress.then_some(name.as_str()))?;
+            collect(&setup, &points, &readings)?
+        }
+        Mode::ProcessPerPoint => {
+            let mut rows = Vec::new();
+            let mut inverters = Vec::new();
+            for (index, point) in points.iter().enumerate() {
+                if progress {
+                    eprintln!("paths {name}: process {} of {}, {}", index + 1, points.len(), point.tag());
+                }
+                let alone = folder.join(point.tag());
+                std::fs::create_dir_all(&alone).map_err(|cause| Error::io(&alone, cause))?;
+                let single = std::slice::from_ref(point);
+                let readings = session(&setup, single, &alone.join(DECK), None)?;
+                let (found, found_inverters) = collect(&setup, single, &readings)?;
+                rows.extend(found.into_iter().map(|row| Row { point: index, ..row }));
+                inverters.extend(found_inverters.into_iter().map(|(_, cell, edge, value)| (index, cell, edge, value)));
+            }
+            (rows, inverters)
+        }
+    };
+
+    // checks on the clock edges
+    let least = |length: f64| findings::least_transition(length, wire.inductance, wire.capacitance, wire.segments);
+    for row in &rows {
+        let point = &points[row.point];
+        let what = format!("case {name}, {}, {}", point.label(), row.arc.sink);
+        window::check(&point.window, row.sink_slew, row.spine_transition, row.arrival, &what)?;
+        findings::check_transition(row.spine_transition, least(point.length), &what)?;
+    }
+
+    // fresh kit-card inverters, one process a corner
+    let fresh: Vec<Result<Vec<(String, &'static str, Edge, f64)>>> = corners
+        .par_iter()
+        .map(|corner| {
+            let first = points.iter().find(|point| point.corner.name == corner.name).expect("every corner has points");
+            kit_inverters(corner, first, &folder.join(format!("kit_{}", corner.name)))
+        })
+        .collect();
+    let mut inverters = Vec::new();
+    for corner_result in fresh {
+        for (corner, cell, edge, kit) in corner_result? {
+            let session = session_inverters
+                .iter()
+                .filter(|(point, found_cell, found_edge, _)| {
+                    points[*point].corner.name == corner && *found_cell == cell && *found_edge == edge
+                })
+                .map(|(_, _, _, value)| *value)
+                .collect();
+            inverters.push(InverterRow { corner, cell, input_edge: edge, session, kit });
+        }
+    }
+
+    let pin = largest_pin("tt")?;
+    let seconds = started.elapsed().as_secs_f64();
+    if progress {
+        eprintln!("paths {name}: done in {seconds:.0} s");
+    }
+    Ok(CaseResult {
+        case: name,
+        case_path: case_path.to_path_buf(),
+        driver,
+        deck: folder.join(DECK),
+        points,
+        rows,
+        inverters,
+        wire,
+        pin,
+        seconds,
+    })
+}
+
+/// The three merged-card inverters run alone with the kit's own card of `corner`.
+fn kit_inverters(corner: &Corner, like: &Point, folder: &Path) -> Result<Vec<(String, &'static str, Edge, f64)>> {
+    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
+    prepare::write(folder, &arcs::INVERTERS, prepare::Models::Kit)?;
+    let card_file = card::kit_card(&corner.process)?;
+    let absolute = std::fs::canonicalize(folder).map_err(|cause| Error::io(folder, cause))?;
+    let setup = Setup {
+        case: format!("corner check {}", corner.name),
+        generator: format!("abric {} paths", env!("CARGO_PKG_VERSION")),
+        card: Card::Kit(card_file),
+        cells: absolute,
+        driver: None,
+        ladders: None,
+        sinks: Vec::new(),
+        inverters: arcs::INVERTERS.to_vec(),
+        transition: deck::TRANSITION,
+        load: deck::LOAD,
+        method: METHOD.into(),
+        step: STEP,
+    };
+    let points = [like.clone()];
+    let readings = session(&setup, &points, &folder.join("inverters.sp"), None)?;
+    let (_, found) = collect(&setup, &points, &readings)?;
+    Ok(found.into_iter().map(|(_, cell, edge, value)| (corner.name.clone(), cell, edge, value)).collect())
+}
+
+/// Writes and runs one deck in its own folder, with one thread, and reads its log.
+pub fn session(setup: &Setup, points: &[Point], deck_path: &Path, progress: Option<&str>) -> Result<Vec<log::Reading>> {
+    let (text, measures) = deck::deck(setup, points)?;
+    std::fs::write(deck_path, &text).map_err(|cause| Error::io(deck_path, cause))?;
+    let folder = crate::spice::folder_of(deck_path);
+    spiceinit(folder)?;
+    let log_text = run_logged(deck_path, points.len(), progress)?;
+    log::read(&log_text, points, &measures)
+        .map_err(|error| Error::Spice(format!("{} ({})", error_text(error), deck_path.with_extension("log").display())))
+}
+
+fn error_text(error: Error) -> String {
+    match error {
+        Error::Spice(text) => text,
+        other => other.to_string(),
+    }
+}
+
+/// .spiceinit with one thread and the kit's OSDI model.
+pub fn spiceinit(folder: &Path) -> Result<()> {
+    let osdi = prepare::pdk_root()?.join("asap7/models/osdi/bsimcmg.osdi");
+    if !osdi.exists() {
+        return Err(Error::Spice(format!("the kit's OSDI model {} is missing", osdi.display())));
+    }
+    let text = format!("set num_threads=1\nosdi {}\n", osdi.display());
+    std::fs::write(folder.join(".spiceinit"), text).map_err(|cause| Error::io(folder, cause))
+}
+
+/// One ngspice process on `deck`, stdout and stderr in order into DECK.log, with a progress
+/// line at each point when `progress` names the case.
+fn run_logged(deck: &Path, total: usize, progress: Option<&str>) -> Result<String> {
+    let log = deck.with_extension("log");
+    let name = deck.file_name().ok_or_else(|| Error::Spice(format!("{} is not a file", deck.display())))?;
+    let file = File::create(&log).map_err(|cause| Error::io(&log, cause))?;
+    let copy = file.try_clone().map_err(|cause| Error::io(&log, cause))?;
+    let mut child = Command::new("ngspice")
+        .arg("-b")
+        .arg(name)
+        .current_dir(crate::spice::folder_of(deck))
+        .stdout(Stdio::from(file))
+        .stderr(Stdio::from(copy))
+        .spawn()
+        .map_err(|cause| Error::Spice(format!("cannot start ngspice: {cause}")))?;
+
+    let mut reader = File::open(&log).map_err(|cause| Error::io(&log, cause))?;
+    let mut seen = String::new();
+    let mut done = 0;
+    let status = loop {
+        let finished = child.try_wait().map_err(|cause| Error::Spice(format!("ngspice on {}: {cause}", deck.display())))?;
+        if let Some(case) = progress {
+            let mut fresh = String::new();
+            reader.seek(SeekFrom::Start(seen.len() as u64)).map_err(|cause| Error::io(&log, cause))?;
+            reader.read_to_string(&mut fresh).map_err(|cause| Error::io(&log, cause))?;
+            seen.push_str(&fresh);
+            for line in fresh.lines() {
+                if let Some(tag) = line.trim().strip_prefix("abric point ") {
+                    done += 1;
+                    eprintln!("paths {case}: point {done} of {total}, {tag}");
+                }
+            }
+        }
+        match finished {
+            Some(status) => break status,
+            None => std::thread::sleep(Duration::from_millis(500)),
+        }
+    };
+    let bytes = std::fs::read(&log).map_err(|cause| Error::io(&log, cause))?;
+    let text = String::from_utf8_lossy(&bytes).into_owned();
+    if !status.success() {
+        // the log's own complaint names the point where there is one
+        let reason = log::read(&text, &[], &[]).err().map(error_text).unwrap_or_default();
+        return Err(Error::Spice(format!("ngspice failed on {} ({status}) {reason}, see {}", deck.display(), log.display())));
+    }
+    Ok(text)
+}
+
+/// Rows of the arcs and the inverter delays (point, cell, input edge, s) from a session's readings.
+#[allow(clippy::type_complexity)]
+pub fn collect(
+    setup: &Setup,
+    points: &[Point],
+    readings: &[log::Reading],
+) -> Result<(Vec<Row>, Vec<(usize, &'static str, Edge, f64)>)> {
+    let (_, measures) = deck::deck(setup, points)?;
+    let mut values: HashMap<(usize, String, Edge, Edge, Quantity), f64> = HashMap::new();
+    let mut inverters = Vec::new();
+    for (measure, reading) in measures.iter().zip(readings) {
+        match measure.subject {
+            Subject::Arc(arc) => {
+                values.insert(
+                    (measure.point, arc.sink.to_string(), arc.clock_edge, arc.output_edge, measure.quantity),
+                    reading.value,
+                );
+            }
+            Subject::Inverter(cell, edge) => inverters.push((measure.point, cell, edge, reading.value)),
+        }
+    }
+    let mut rows = Vec::new();
+    for (index, _) in points.iter().enumerate() {
+        for sink in &setup.sinks {
+            for arc in arcs::ARCS.iter().filter(|arc| arc.sink == sink.cell) {
+                let get = |quantity| {
+                    values
+                        .get(&(index, arc.sink.to_string(), arc.clock_edge, arc.output_edge, quantity))
+                        .copied()
+                        .unwrap_or(f64::NAN)
+                };
+                rows.push(Row {
+                    point: index,
+                    arc: *arc,
+                    arrival: get(Quantity::Arrival),
+                    clock_to_q: get(Quantity::ClockToQ),
+                    transition: get(Quantity::Transition),
+                    sink_slew: get(Quantity::SinkSlew),
+                    spine_transition: get(Quantity::SpineTransition),
+                    driver_delay: get(Quantity::DriverDelay),
+                });
+            }
+        }
+    }
+    Ok((rows, inverters))
+}
+
+/// paths.corner_order and paths.corner_card_error_pct over every case.
+pub fn figures(results: &[CaseResult]) -> Result<Vec<Figure>> {
+    let mut triples = Vec::new();
+    let mut pairs = Vec::new();
+    for result in results {
+        triples.extend(driver_triples(result)?);
+        for row in &result.inverters {
+            if row.session.is_empty() {
+                return Err(Error::Spice(format!(
+                    "case {}: no session delay of {} at corner {}",
+                    result.case, row.cell, row.corner
+                )));
+            }
+            pairs.extend(row.session.iter().map(|value| (*value, row.kit)));
+        }
+    }
+    Ok(vec![
+        Figure { name: "corner_order".into(), value: findings::corner_order(&triples)? },
+        Figure { name: "corner_card_error_pct".into(), value: findings::corner_card_error(&pairs)? },
+    ])
+}
+
+/// Driver delays (ss, tt, ff) of every length, wire model and arc of a case.
+pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
+    let mut triples = Vec::new();
+    for row in result.rows.iter().filter(|row| result.points[row.point].corner.name == "tt") {
+        let point = &result.points[row.point];
+        let at = |corner: &str| {
+            result
+                .rows
+                .iter()
+                .find(|other| {
+                    let other_point = &result.points[other.point];
+                    other.arc == row.arc
+                        && other_point.corner.name == corner
+                        && other_point.wire == point.wire
+                        && other_point.length == point.length
+                })
+                .map(|other| other.driver_delay)
+                .ok_or_else(|| {
+                    Error::Spice(format!(
+                        "case {}: no {corner} run at {} for the corner order",
+                        result.case,
+                        length_tag(point.length)
+                    ))
+                })
+        };
+        triples.push((at("ss")?, row.driver_delay, at("ff")?));
+    }
+    Ok(triples)
+}
+
+/// Measurements of one setup, for tests that run a deck of their own.
+pub fn measures(setup: &Setup, points: &[Point]) -> Result<Vec<Measure>> {
+    Ok(deck::deck(setup, points)?.1)
+}

@@ -1,0 +1,226 @@
+// -----------------------------------------------------------------------------
+// paths.rs : path bench against fresh runs and finer steps
+// -----------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use abric::fit::foster::{Network, Section};
+use abric::net::ladder::{self, Segments};
+use abric::paths::arcs;
+use abric::paths::deck::{self, Card, Corner, Point, Setup, Window, Wire};
+use abric::paths::{self, METHOD, Row, STEP, window};
+use abric::spice::{card, prepare};
+use abric::tech::liberty;
+
+// per-unit-length values of the default case and its two-section fit
+const R_LOOP: f64 = 3.748854259e5;
+const L_INF: f64 = 4.298255658e-7;
+const R_SIGNAL: f64 = 1.815234694e5;
+const C_SIGNAL: f64 = 6.966198225e-10;
+const L_DC: f64 = 4.913935701e-7;
+const SECTIONS: [(f64, f64); 2] = [(6.722508909e4, 2.755638468e-8), (5.177339451e5, 3.400464435e-8)];
+
+const DRIVER: &str = "BUFx24_ASAP7_75t_R";
+const SINK: &str = "DFFHQNx2_ASAP7_75t_R";
+
+fn folder(label: &str) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("abric-paths-{}-{label}", std::process::id()));
+    std::fs::create_dir_all(&path).unwrap();
+    std::fs::canonicalize(&path).unwrap()
+}
+
+/// Both ladders of the default case, written as abric run writes them.
+fn ladders(out: &Path) -> (PathBuf, PathBuf) {
+    let segments =
+        Segments { length: 2e-3, inductance: L_DC, capacitance: C_SIGNAL, transition: 10e-12, raw: 37.0035, count: 16 };
+    let network = Network {
+        r_dc_ohm_per_m: R_LOOP,
+        l_inf_h_per_m: L_INF,
+        sections: SECTIONS.iter().map(|&(r, l)| Section::Rl { resistance_ohm_per_m: r, inductance_h_per_m: l }).collect(),
+    };
+    let rc = out.join("spine_rc.sp");
+    let rlc = out.join("spine_rlc.sp");
+    std::fs::write(&rc, ladder::rc("shielded", "test", R_SIGNAL, &segments, 2e-3).unwrap()).unwrap();
+    std::fs::write(&rlc, ladder::rlc("shielded", "test", &network, &segments, 2e-3).unwrap()).unwrap();
+    (rc, rlc)
+}
+
+fn corner(name: &str) -> Corner {
+    paths::corners(Path::new(paths::LIMITS)).unwrap().into_iter().find(|corner| corner.name == name).unwrap()
+}
+
+fn point(corner: &Corner, length: f64, wire: Wire) -> Point {
+    let resistance = if wire == Wire::Rc { R_SIGNAL } else { R_LOOP };
+    let drive = paths::drive(DRIVER, &corner.name, resistance, C_SIGNAL).unwrap();
+    Point { corner: corner.clone(), length, wire, window: window::window(&drive, length).unwrap() }
+}
+
+fn setup(label: &str, card: Card, cells: &Path, ladders: (PathBuf, PathBuf), sinks: &[&str], method: &str, step: f64) -> Setup {
+    Setup {
+        case: label.into(),
+        generator: "tests/paths.rs".into(),
+        card,
+        cells: cells.to_path_buf(),
+        driver: Some(DRIVER.into()),
+        ladders: Some(ladders),
+        sinks: sinks.iter().map(|cell| arcs::sink(cell).unwrap()).collect(),
+        inverters: Vec::new(),
+        transition: deck::TRANSITION,
+        load: deck::LOAD,
+        method: method.into(),
+        step,
+    }
+}
+
+/// The rows of one session run in `out`.
+fn rows(setup: &Setup, points: &[Point], out: &Path) -> Vec<Row> {
+    let readings = paths::session(setup, points, &out.join("paths.sp"), None).unwrap();
+    paths::collect(setup, points, &readings).unwrap().0
+}
+
+fn merged_cells(out: &Path, cells: &[&str]) -> Card {
+    prepare::write(out, cells, prepare::Models::Merged).unwrap();
+    Card::Merged(card::write(out).unwrap())
+}
+
+// a second simulation: the DFFHQNx2 path at SS and 0.5 mm from the session, which loops over
+// tt and ss with the merged card, against that path alone with the kit's SS card
+#[test]
+fn session_path_against_a_fresh_kit_card_run() {
+    let merged = folder("session");
+    let mut cells: Vec<&str> = vec![DRIVER];
+    cells.extend(arcs::SINKS.iter().map(|sink| sink.cell));
+    let card = merged_cells(&merged, &cells);
+    let sinks: Vec<&str> = arcs::SINKS.iter().map(|sink| sink.cell).collect();
+    let session = setup("session", card, &merged, ladders(&merged), &sinks, METHOD, STEP);
+    let slow = point(&corner("ss"), 500e-6, Wire::Rc);
+    let points = [Point { corner: corner("tt"), ..slow.clone() }, slow.clone()];
+    let in_session = rows(&session, &points, &merged);
+
+    let fresh = folder("fresh");
+    prepare::write(&fresh, &[DRIVER, SINK], prepare::Models::Kit).unwrap();
+    let alone = setup("fresh", Card::Kit(card::kit_card("ss").unwrap()), &fresh, ladders(&fresh), &[SINK], METHOD, STEP);
+    let by_itself = rows(&alone, std::slice::from_ref(&slow), &fresh);
+
+    assert_eq!(by_itself.len(), 2);
+    for row in &by_itself {
+        let twin = in_session.iter().find(|other| other.point == 1 && other.arc == row.arc).unwrap();
+        for (what, session_value, fresh_value) in
+            [("arrival", twin.arrival, row.arrival), ("clock-to-Q", twin.clock_to_q, row.clock_to_q)]
+        {
+            let difference = (session_value - fresh_value).abs();
+            assert!(
+                difference <= 0.1e-12,
+                "{what} of {:?}: {session_value:e} s in the session, {fresh_value:e} s alone",
+                row.arc
+            );
+        }
+    }
+}
+
+/// Largest difference (s) of arrival and clock-to-Q between two runs of the same points.
+fn largest_difference(candidate: &[Row], reference: &[Row]) -> f64 {
+    assert_eq!(candidate.len(), reference.len());
+    let mut worst: f64 = 0.0;
+    for (first, second) in candidate.iter().zip(reference) {
+        assert_eq!((first.point, first.arc), (second.point, second.arc));
+        for (a, b) in [(first.arrival, second.arrival), (first.clock_to_q, second.clock_to_q)] {
+            let difference = (a - b).abs();
+            assert!(difference.is_finite());
+            worst = worst.max(difference);
+        }
+    }
+    worst
+}
+
+/// Bound on the chosen step against a 1 ps step.
+const STEP_BOUND: f64 = 0.25e-12;
+const REFERENCE_STEP: f64 = 1e-12;
+
+// the chosen method and step against a 1 ps step, on the DFFHQNx2 path at the shortest and
+// longest length of the default case, RC and RLC, one corner a test
+fn step_on_paths(name: &str) {
+    let out = folder(&format!("step-{name}"));
+    let card = merged_cells(&out, &[DRIVER, SINK]);
+    let corner = corner(name);
+    let points: Vec<Point> =
+        [250e-6, 2e-3].iter().flat_map(|&length| Wire::BOTH.map(|wire| point(&corner, length, wire))).collect();
+    let candidate_folder = out.join("candidate");
+    let reference_folder = out.join("reference");
+    std::fs::create_dir_all(&candidate_folder).unwrap();
+    std::fs::create_dir_all(&reference_folder).unwrap();
+    let candidate = setup("candidate", card.clone(), &out, ladders(&out), &[SINK], METHOD, STEP);
+    let reference = setup("reference", card, &out, ladders(&out), &[SINK], "gear", REFERENCE_STEP);
+    let worst = largest_difference(&rows(&candidate, &points, &candidate_folder), &rows(&reference, &points, &reference_folder));
+    eprintln!("step test, {name} paths: {METHOD} {:.0} ps within {:.4} ps of gear 1 ps", STEP * 1e12, worst * 1e12);
+    assert!(worst <= STEP_BOUND, "{METHOD} {STEP:e} s is {worst:e} s from a 1 ps step at corner {name}");
+}
+
+#[test]
+fn step_on_paths_tt() {
+    step_on_paths("tt");
+}
+
+#[test]
+fn step_on_paths_ss() {
+    step_on_paths("ss");
+}
+
+#[test]
+fn step_on_paths_ff() {
+    step_on_paths("ff");
+}
+
+// the same at the four extreme points of DFFHQNx2's clock-to-QN table, the clock ramp
+// straight into the pin, every corner in one session
+#[test]
+fn step_on_table_extremes() {
+    let out = folder("step-table");
+    let card = merged_cells(&out, &[SINK]);
+    let folder_of_kit = paths::driver::nldm_folder("asap7").unwrap();
+    let file = liberty::kit_file(&folder_of_kit, "SEQ", "RVT", "TT").unwrap();
+    let table = liberty::read(&file).unwrap().table(SINK, "QN", "CLK", "cell_rise").unwrap();
+    let transitions = [table.index_1[0], *table.index_1.last().unwrap()];
+    let loads = [table.index_2[0], *table.index_2.last().unwrap()];
+
+    let mut worst: f64 = 0.0;
+    for (index, (&transition, &load)) in transitions.iter().flat_map(|t| loads.iter().map(move |l| (t, l))).enumerate() {
+        let window = Window { half: (1.5 * transition + 400e-12).max(deck::HALF_MIN), arrival: 0.0 };
+        let points: Vec<Point> = card::CORNERS
+            .iter()
+            .map(|(name, _)| Point { corner: corner(name), length: 250e-6, wire: Wire::Rc, window })
+            .collect();
+        let make = |method: &str, step: f64| Setup {
+            case: format!("table point {index}"),
+            generator: "tests/paths.rs".into(),
+            card: card.clone(),
+            cells: out.clone(),
+            driver: None,
+            ladders: None,
+            sinks: vec![arcs::sink(SINK).unwrap()],
+            inverters: Vec::new(),
+            transition,
+            load,
+            method: method.into(),
+            step,
+        };
+        let candidate_folder = out.join(format!("candidate_{index}"));
+        let reference_folder = out.join(format!("reference_{index}"));
+        std::fs::create_dir_all(&candidate_folder).unwrap();
+        std::fs::create_dir_all(&reference_folder).unwrap();
+        let candidate = rows(&make(METHOD, STEP), &points, &candidate_folder);
+        let reference = rows(&make("gear", REFERENCE_STEP), &points, &reference_folder);
+        assert!(candidate.iter().all(|row| row.clock_to_q > 0.0 && row.arrival.is_nan()));
+        let difference =
+            candidate.iter().zip(&reference).map(|(a, b)| (a.clock_to_q - b.clock_to_q).abs()).fold(0.0f64, f64::max);
+        eprintln!(
+            "step test, {SINK} at {:.0} ps and {:.2} fF: {METHOD} {:.0} ps within {:.4} ps of gear 1 ps",
+            transition * 1e12,
+            load * 1e15,
+            STEP * 1e12,
+            difference * 1e12
+        );
+        worst = worst.max(difference);
+    }
+    assert!(worst <= STEP_BOUND, "{METHOD} {STEP:e} s is {worst:e} s from a 1 ps step at a table extreme");
+}
