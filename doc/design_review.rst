@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan and a review of the sweep and gating changes. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, and a review of the release 3 plan (R4 rows). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Signoff's header loads the kit card ahead of the merged card, so the SS pass runs TT transistors.
      - high
      - Path bench is a command bench with no_corners; merged model names differ from the kit's; corner-order figure.
-     - Not built yet (brief:corner_order); see R2-1.
+     - The path bench is signoff's command bench paths with no_corners. It never loads signoff's header, and runs tt, ss and ff itself in one ngspice session a case, by alterparam corner on the merged card, whose model names carry the prefix abric_ (tests/card.rs, merged_card_gives_every_kit_value_back and merged_card_runs_as_the_kit_cards). Spec row paths_corner_order (min 1) holds the clock buffer's delay to SS > TT > FF at every length, wire model and arc, with unit test corner_order_on_unequal_delays_in_both_orders; see R2-1.
    * - DR-7
      - With ENA tied to 1, the ICG's rising CLK to GCLK arc is disabled and OpenSTA finds no path.
      - high
@@ -84,12 +84,12 @@ The plan went through a design review before design work, by reviewers who had n
      - A flip-flop's DC operating point failed, and a RISE=1 measure caught QN rising during the supply ramp.
      - medium
      - Supply ramp from 0 with uic; measurements counted after the ramp.
-     - Not built yet (brief:paths, brief:liberty).
+     - decks/paths.sp ramps the supply from 0 in 100 ps and runs every transient with uic. A measurement that would start inside the ramp is refused when the deck is written (unit test measurement_inside_the_supply_ramp_is_refused), and a crossing read from the log before its start, or a measurement that did not trigger, fails the bench (missing_or_early_measurement_fails). The Liberty part is not built yet (brief:liberty).
    * - R2-1
      - If the merged card's SS branch yields TT parameters, supply alone still orders the buffer delays SS > TT > FF, so paths.corner_order passes while every SS result comes from TT transistors. A probe on 2026-12-19 (three RVT inverters of 3 fins into 2 fF, 10 ps input edge, ngspice 45) gave 19.1, 16.0 and 14.1 ps with the TT card alone at the SS, TT and FF supplies and temperatures, and 22.9 ps with the SS card at 0.63 V and 100 C.
      - high
      - At SS and FF, one buffer delay is compared with a fresh ngspice run that loads the kit's own card at the same supply and temperature, within 1 %.
-     - Not built yet (brief:review2_corner_models).
+     - The path bench runs INVx1_ASAP7_75t_R, _L and _SL inside the looping session with the merged card, and each corner again in a fresh ngspice process with the kit's own card at the same supply and temperature. Spec row paths_corner_card holds the worst difference to 1 %; see R3-4 for the run.
    * - R2-2
      - Under SPEF x1000 every sink slew leaves the kit's index. If OpenSTA's slew decides eligibility, the arrival gate has no path left and passes as zero or fails as missing, not on a value.
      - high
@@ -109,13 +109,13 @@ The plan went through a design review before design work, by reviewers who had n
      - paths.bakoglu takes t_r at the sink pin, after the line has slowed the edge, so a 10 ps driven edge against 12.5 ps is reported as not inductive.
      - medium
      - t_r is taken at the spine's input, after the buffer, from the RC ngspice run, and one path's verdict is checked by hand calculation.
-     - Not built yet (brief:review2_bakoglu_edge).
+     - The verdict in paths.md takes t_r at the driver's output, the spine's input, from the RC run (src/paths/markdown.rs). Unit test bakoglu_of_one_path_by_hand checks the DFFHQNx2 path of the default case at TT and 250 um against a hand calculation, and bakoglu_by_hand checks each bound just inside and just past.
 
    * - R3-1
      - BUFx24's load index starts at 23.04 fF, and the M7 contrast ladders hold 3.7 to 14.7 fF, so no M7 path can be gated.
      - high
      - Each case names its driver so that the ladder plus the largest sink pin lies inside its load index, BUFx4_ASAP7_75t_R for M7 and BUFx24_ASAP7_75t_R for M9.
-     - Not built yet (brief:review3_case_drivers). The M7 case now exists and holds 3.7 to 14.7 fF at its three lengths (wire solver datasheet, section 6).
+     - Each case file names its driver in [paths]. tests/driver.rs: every_case_with_a_driver_lies_in_its_load_index (the default, playback, M8 and M7 cases at every length, with the largest sink clock pin), a_length_just_past_the_greatest_load_fails and a_length_just_below_the_least_load_fails on BUFx4's index, and the_m7_case_under_bufx24_fails_below_its_least_load.
    * - R3-2
      - A cell left out of the own Liberty at one corner leaves its path with no arc, so acc_paths_own cannot run and fails CI.
      - high
@@ -130,7 +130,37 @@ The plan went through a design review before design work, by reviewers who had n
      - The corner-card check ran only the RVT buffer, and the FF card's pmos_lvt block is laid out differently.
      - medium
      - INVx1 in three flavours at three corners against fresh kit-card runs, and a unit test of every merged-card parameter.
-     - Not built yet (brief:review3_corner_card).
+     - Spec row paths_corner_card over the three flavours, three corners and both edges (path bench datasheet, section 5), and test merged_card_gives_every_kit_value_back, which evaluates the merged card at each corner against every parameter of every model of the kit's card, the FF card's extra qmtcencv entry included.
+   * - R4-1
+     - With trapezoidal integration and a 10 ps maximum step, 27 of 28 DFFHQNx2 points at FF and paths at FF, SS and TT stopped with "Timestep too small", and a one-point test at TT cannot see it.
+     - high
+     - Method and maximum step are set by a test over the three corners at the shortest and longest path length and at the table's extreme points; an aborted run is an error naming corner and point.
+     - Tests step_on_paths_tt, step_on_paths_ss, step_on_paths_ff and step_on_table_extremes hold gear with a 3 ps maximum step to a 1 ps step within 0.25 ps (path bench datasheet, section 4). Gear with a 5 ps step, the review's choice, missed that bound by 0.71 ps at DFFHQNx2's fastest table corner. Unit test aborted_run_names_its_point.
+   * - R4-2
+     - The budget held delay runs only, and setup and hold by plain bisection would take 3.7 hours.
+     - high
+     - 3 x 3 constraint grid with several data offsets a transient; a fixed CI sample; path bench in CI without 2 mm.
+     - Not built yet (brief:liberty). The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
+   * - R4-3
+     - alterparam, option temp, then reset ran every corner at 27 C.
+     - medium
+     - alterparam, reset, then option temp; the bench reads every TEMP line and stops when one differs from its corner.
+     - decks/paths.sp gives option temp after each reset. Unit tests wrong_temperature_stops_the_bench and analysis_count_is_one_a_point; the merged-card inverters of paths_corner_card run inside the looping session.
+   * - R4-4
+     - report_checks prints no line for the ICG's CLK pin.
+     - medium
+     - -fields {input_pins slew}; a missing sink-pin line is an error.
+     - Not built yet (brief:opensta).
+   * - R4-5
+     - Asked by pins and source edge, OpenSTA returns only the worse flip-flop edge, and a swapped row can measure a negative delay that a maximum drops.
+     - medium
+     - -endpoint_path_count 2; pairing by output edge; errors divide by abs(ngspice) and a delay that is not positive fails.
+     - Not built yet (brief:opensta, brief:fault_swapped_icg).
+   * - R4-6
+     - The t_r check compared with the case file's 10 ps, so a 10 to 23 ps edge passed with too few segments.
+     - medium
+     - Each measured t_r is compared with 10 x l x sqrt(L_dc C') / N of the written ladder at that length.
+     - The path bench checks every t_r at the spine's input and stops naming the case and length (src/paths/mod.rs); unit test transition_check_just_under_and_over (23.13 ps at 2 mm and 16 segments, 0.1 % either side).
 
 2 Review of the technology readers and builder
 ==============================================

@@ -8,7 +8,9 @@ use abric::fit::foster::{Network, Section};
 use abric::net::ladder::{self, Segments};
 use abric::paths::arcs;
 use abric::paths::deck::{self, Card, Corner, Point, Setup, Window, Wire};
-use abric::paths::{self, METHOD, Row, STEP, window};
+use abric::field::sweep::Problem;
+use abric::paths::{self, METHOD, Row, STEP, findings, window};
+use abric::section::case;
 use abric::spice::{card, prepare};
 use abric::tech::liberty;
 
@@ -103,12 +105,14 @@ fn session_path_against_a_fresh_kit_card_run() {
     let by_itself = rows(&alone, std::slice::from_ref(&slow), &fresh);
 
     assert_eq!(by_itself.len(), 2);
+    let mut worst: f64 = 0.0;
     for row in &by_itself {
         let twin = in_session.iter().find(|other| other.point == 1 && other.arc == row.arc).unwrap();
         for (what, session_value, fresh_value) in
             [("arrival", twin.arrival, row.arrival), ("clock-to-Q", twin.clock_to_q, row.clock_to_q)]
         {
             let difference = (session_value - fresh_value).abs();
+            worst = worst.max(difference);
             assert!(
                 difference <= 0.1e-12,
                 "{what} of {:?}: {session_value:e} s in the session, {fresh_value:e} s alone",
@@ -116,6 +120,20 @@ fn session_path_against_a_fresh_kit_card_run() {
             );
         }
     }
+    eprintln!("second simulation, DFFHQNx2 path at ss and 500 um: the session within {:.4} ps of the fresh kit-card run", worst * 1e12);
+}
+
+// hand calculation: spine and shields are one metal of one thickness, so their DC resistances
+// go as 1 / width, and the two 0.92 um shields in parallel return through 1.84 um against the
+// spine's 1.96 um: return share = (1.96 / 1.84) / (1 + 1.96 / 1.84) = 0.515789
+#[test]
+fn return_share_of_the_default_case_by_hand() {
+    let section = case::read(Path::new("tests/cases/shielded.toml")).unwrap();
+    let signal = section.technology.as_ref().unwrap().signal_resistance;
+    let problem = Problem::new(section).unwrap();
+    let share = findings::return_share(problem.dc_resistance().unwrap(), signal).unwrap();
+    let ratio = 1.96 / (2.0 * 0.92);
+    assert!((share - ratio / (1.0 + ratio)).abs() < 1e-6, "{share}");
 }
 
 /// Largest difference (s) of arrival and clock-to-Q between two runs of the same points.

@@ -31,9 +31,9 @@ use deck::{Card, Corner, Measure, Point, Quantity, Setup, Subject, Wire};
 use window::{Drive, Line};
 
 /// Integration method and maximum step of every path and cell run, chosen by the
-/// step test of tests/paths_step.rs over the three corners.
-pub const METHOD: &str = "gear";
-pub const STEP: f64 = 5e-12;
+/// step tests of tests/paths.rs over the three corners and the DFFHQNx2 table extremes.
+pub const METHOD: &str = "trap";
+pub const STEP: f64 = 3e-12;
 
 /// The specification's part of the signoff configuration, which holds the kit corners.
 pub const LIMITS: &str = "signoff/abric.limits.toml";
