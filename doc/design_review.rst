@@ -135,7 +135,7 @@ The plan went through a design review before design work, by reviewers who had n
      - With trapezoidal integration and a 10 ps maximum step, 27 of 28 DFFHQNx2 points at FF and paths at FF, SS and TT stopped with "Timestep too small", and a one-point test at TT cannot see it.
      - high
      - Method and maximum step are set by a test over the three corners at the shortest and longest path length and at the table's extreme points; an aborted run is an error naming corner and point.
-     - Tests step_on_paths_tt, step_on_paths_ss, step_on_paths_ff and step_on_table_extremes hold gear with a 3 ps maximum step to a 1 ps step within 0.25 ps (path bench datasheet, section 4). Gear with a 5 ps step, the review's choice, missed that bound by 0.71 ps at DFFHQNx2's fastest table corner. Unit test aborted_run_names_its_point.
+     - Tests step_on_paths_tt, step_on_paths_ss, step_on_paths_ff and step_on_table_extremes hold trapezoidal integration with a 3 ps maximum step to gear with a 1 ps step within 0.25 ps, worst 0.080 ps (path bench datasheet, section 4). Gear with a 5 ps step, the review's choice, missed that bound by 0.71 ps at DFFHQNx2's fastest table corner, and gear with 3 ps by 0.29 ps on the FF path at 250 um. Unit test aborted_run_names_its_point; the bench stops on any "Timestep too small" and names the corner and point.
    * - R4-2
      - The budget held delay runs only, and setup and hold by plain bisection would take 3.7 hours.
      - high

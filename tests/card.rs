@@ -106,11 +106,8 @@ fn merged_card_gives_every_kit_value_back() {
     }
 }
 
-// -----------------------------------------------------------------------------
-
 fn spiceinit(out: &Path) {
-    let osdi = pdk_root().join("asap7/models/osdi/bsimcmg.osdi");
-    std::fs::write(out.join(".spiceinit"), format!("set num_threads=1\nosdi {}\n", osdi.display())).unwrap();
+    abric::paths::spiceinit(out).unwrap();
 }
 
 fn simulate(deck: &Path) -> String {

@@ -141,12 +141,9 @@ fn prepare_finds_every_flavour() {
     assert!(lvt.contains(" abric_nmos_lvt ") && lvt.contains(" abric_pmos_lvt "));
 }
 
-// -----------------------------------------------------------------------------
-
 /// The run folder's .spiceinit loads the kit's OSDI BSIM-CMG.
 fn spiceinit(out: &Path) {
-    let osdi = pdk_root().join("asap7/models/osdi/bsimcmg.osdi");
-    std::fs::write(out.join(".spiceinit"), format!("set num_threads=1\nosdi {}\n", osdi.display())).unwrap();
+    abric::paths::spiceinit(out).unwrap();
 }
 
 /// One ngspice run of the deck; the log must hold no error line.

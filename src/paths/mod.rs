@@ -498,32 +498,31 @@ pub fn figures(results: &[CaseResult]) -> Result<Vec<Figure>> {
     ])
 }
 
-/// Driver delays (ss, tt, ff) of every length, wire model and arc of a case.
+/// Driver delays (ss, tt, ff) of every length, wire model and arc of a case, by the corners' process.
 pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
     let mut triples = Vec::new();
-    for row in result.rows.iter().filter(|row| result.points[row.point].corner.name == "tt") {
+    for row in result.rows.iter().filter(|row| result.points[row.point].corner.process == "tt") {
         let point = &result.points[row.point];
-        let at = |corner: &str| {
+        let at = |process: &str| {
             result
                 .rows
                 .iter()
                 .find(|other| {
                     let other_point = &result.points[other.point];
                     other.arc == row.arc
-                        && other_point.corner.name == corner
+                        && other_point.corner.process == process
                         && other_point.wire == point.wire
                         && other_point.length == point.length
                 })
                 .map(|other| other.driver_delay)
                 .ok_or_else(|| {
-                    Error::Spice(format!(
-                        "case {}: no {corner} run at {} for the corner order",
-                        result.case,
-                        length_tag(point.length)
-                    ))
+                    Error::Spice(format!("case {}: no {process} run at {} for the corner order", result.case, length_tag(point.length)))
                 })
         };
         triples.push((at("ss")?, row.driver_delay, at("ff")?));
+    }
+    if triples.is_empty() {
+        return Err(Error::Spice(format!("case {}: no tt run for the corner order", result.case)));
     }
     Ok(triples)
 }
@@ -531,4 +530,59 @@ pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
 /// Measurements of one setup, for tests that run a deck of their own.
 pub fn measures(setup: &Setup, points: &[Point]) -> Result<Vec<Measure>> {
     Ok(deck::deck(setup, points)?.1)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use deck::Window;
+
+    fn result(delays: [(&str, f64); 3]) -> CaseResult {
+        let window = Window { half: 500e-12, arrival: 100e-12 };
+        let mut points = Vec::new();
+        let mut rows = Vec::new();
+        for (index, (process, delay)) in delays.iter().enumerate() {
+            let corner = Corner { name: format!("corner_{process}"), process: process.to_string(), index: 0, vdd: 0.7, temp: 25.0 };
+            points.push(Point { corner, length: 250e-6, wire: Wire::Rc, window });
+            rows.push(Row {
+                point: index,
+                arc: arcs::ARCS[0],
+                arrival: 60e-12,
+                clock_to_q: 30e-12,
+                transition: 20e-12,
+                sink_slew: 100e-12,
+                spine_transition: 100e-12,
+                driver_delay: *delay,
+            });
+        }
+        CaseResult {
+            case: "test".into(),
+            case_path: PathBuf::from("test.toml"),
+            driver: "BUFx24_ASAP7_75t_R".into(),
+            deck: PathBuf::from("paths.sp"),
+            points,
+            rows,
+            inverters: Vec::new(),
+            wire: WireValues { signal_resistance: 1.0, loop_resistance: 2.0, capacitance: 1e-10, inductance: 5e-7, segments: 16 },
+            pin: 1e-15,
+            seconds: 0.0,
+        }
+    }
+
+    #[test]
+    fn driver_delays_are_taken_by_process_in_any_order() {
+        let ordered = [("tt", 20e-12), ("ss", 30e-12), ("ff", 10e-12)];
+        assert_eq!(driver_triples(&result(ordered)).unwrap(), vec![(30e-12, 20e-12, 10e-12)]);
+        let shuffled = [("ff", 10e-12), ("tt", 20e-12), ("ss", 30e-12)];
+        assert_eq!(driver_triples(&result(shuffled)).unwrap(), vec![(30e-12, 20e-12, 10e-12)]);
+
+        // SS faster than FF gives 0
+        let swapped = [("tt", 20e-12), ("ss", 10e-12), ("ff", 30e-12)];
+        assert_eq!(findings::corner_order(&driver_triples(&result(swapped)).unwrap()).unwrap(), 0.0);
+
+        // a corner missing fails
+        let mut missing = result(ordered);
+        missing.rows.truncate(2);
+        assert!(driver_triples(&missing).is_err());
+    }
 }

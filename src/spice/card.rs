@@ -82,8 +82,6 @@ pub fn kit_card(process: &str) -> Result<PathBuf> {
     Ok(path)
 }
 
-// -----------------------------------------------------------------------------
-
 /// Parameters of `name = value` pairs, names lower-cased.
 fn pairs(text: &str) -> std::result::Result<Vec<(String, f64)>, String> {
     let spaced = text.replace('=', " = ");
@@ -369,8 +367,6 @@ pub fn write(folder: &Path) -> Result<PathBuf> {
     std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
     Ok(path)
 }
-
-// -----------------------------------------------------------------------------
 
 #[derive(Deserialize)]
 struct LimitsFile {

@@ -1,10 +1,10 @@
 # Abric
 
-Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders and SPEF of the spine, and will report path by path where OpenSTA's RC answer and a transistor-level ngspice run of ASAP7 clock paths part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml, flate2), and every crate it names is served by the crates registry.
+Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders and SPEF of the spine, runs ASAP7 clock paths through it at transistor level in ngspice, and will report path by path where OpenSTA's RC answer and that run part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml, flate2), and every crate it names is served by the crates registry.
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. Its design, integration step and results are given in the path bench datasheet in doc/. The OpenSTA side, the 10 % gates and the clock-cell Liberty are not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, and `abric bench NAME` prints a release 1 figure as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model and writes build/CASE/paths.md (about half an hour on one core for the default case), and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 
@@ -31,7 +31,7 @@ The following tools must be on the machine. CI installs the Debian packages it n
 | OpenROAD flow scripts, asap7 platform | the technology LEF, setRC.tcl and the RCX rules, read from $FLOW_HOME/platforms/asap7 |
 | signoff | the project's sign-off command, configured in signoff/abric.toml |
 
-The ASAP7 platform is read from $FLOW_HOME/platforms/asap7 and the kit from $PDK_ROOT/asap7. FLOW_HOME must be set, and a case fails with a clear error when it is not.
+The ASAP7 platform is read from $FLOW_HOME/platforms/asap7, and the kit's cell netlists, model cards and OSDI model from $PDK_ROOT/asap7. FLOW_HOME and PDK_ROOT must be set, and a stage that needs one fails with a clear error when it is not. CI takes /opt/orfs/flow and /opt/pdk when they are not set.
 
 ## Sign-off
 
@@ -48,7 +48,8 @@ The folders follow the stages of the architecture.
 | src/field/ | geometric mean distance, partial inductance, loop folding, sweep, zloop.csv |
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
 | src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders, SPEF, Elmore and D2M |
-| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck |
+| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck, kit netlist preparation and the merged corner card |
+| src/paths/ | arc table, path deck, windows, session log, corner checks, Bakoglu verdict, paths.md |
 | src/sta/ | gate-level netlists, OpenSTA runs and the reading of their logs |
 | src/delays.rs | the SPEF stage: SPEF, OpenSTA and moments of each length |
 | src/bench.rs | release 1 figures for signoff |
@@ -58,5 +59,5 @@ The folders follow the stages of the architecture.
 | tests/*.rs | integration tests, among them ngspice runs of the written netlists |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
 | signoff/ | abric.toml, the locked abric.limits.toml that it includes, and pending |
-| doc/ | wire solver and compact model datasheets, fit report of the default case, design review table |
+| doc/ | wire solver, compact model and path bench datasheets, fit report of the default case, design review table |
 | benches/ | solve time against filament count |
