@@ -140,7 +140,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The budget held delay runs only, and setup and hold by plain bisection would take 3.7 hours.
      - high
      - 3 x 3 constraint grid with several data offsets a transient; a fixed CI sample; path bench in CI without 2 mm.
-     - Not built yet (brief:liberty). The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
+     - Not built yet (brief:liberty). The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 6).
    * - R4-3
      - alterparam, option temp, then reset ran every corner at 27 C.
      - medium

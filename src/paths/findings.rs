@@ -168,11 +168,11 @@ mod tests {
 
     #[test]
     fn bakoglu_of_one_path_by_hand() {
-        // DFFHQNx2 path of the default case at TT and 250 um, t_r 106.87 ps at the spine's input
+        // DFFHQNx2 path of the default case at TT and 250 um, t_r 106.71 ps at the spine's input
         // in the RC run of abric paths. By hand: t_f = 250 um x sqrt(4.913936e-7 x 6.966198e-10)
         // = 4.6254 ps, so 2.5 t_f = 11.56 ps; R l = 3.748854e5 x 250e-6 = 93.72 Ohm against
         // 2 Z0 = 2 sqrt(4.913936e-7 / 6.966198e-10) = 53.12 Ohm. Neither holds, so the path is RC.
-        let line = Bakoglu::new(250e-6, 4.913936e-7, 6.966198e-10, 3.748854e5, 106.87e-12);
+        let line = Bakoglu::new(250e-6, 4.913936e-7, 6.966198e-10, 3.748854e5, 106.71e-12);
         assert!((line.flight - 4.6254e-12).abs() < 0.0005e-12, "{:e}", line.flight);
         assert!((line.resistance - 93.72).abs() < 0.005);
         assert!((2.0 * line.impedance - 53.12).abs() < 0.005, "{}", line.impedance);

@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model and writes build/CASE/paths.md (about half an hour on one core for the default case), and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model and writes build/CASE/paths.md (1,382 s on one core for the default case, path bench datasheet, section 5), and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 

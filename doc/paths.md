@@ -92,4 +92,82 @@ Gear with a 5 ps step, which the design review took from its probes, misses the 
 | table, 320 ps and 1.44 fF | 0.044 ps |
 | table, 320 ps and 92.16 fF | 0.021 ps |
 
-@RESULTS@
+## 5 Results of the default case
+
+The tables below come from one run of `abric paths` on the default case, on the tree of commit a538fe2: 24 points (three corners, four lengths, RC and RLC) in one ngspice session, 1,382 s on one core. build/shielded/paths.md holds every arc at every point. Times are in ps.
+
+The clock path into DFFHQNx2_ASAP7_75t_R (rising clock) is given first. The clock arrival at the other sinks lies within 1.7 ps of it at the same clock edge and point.
+
+| corner | length | arrival RC | arrival RLC | RLC - RC | sink slew RC | sink slew RLC | t_r RC |
+|---|---|---|---|---|---|---|---|
+| tt | 250 um | 67.04 | 69.67 | 2.63 | 106.99 | 111.80 | 106.71 |
+| tt | 500 um | 110.79 | 121.70 | 10.91 | 218.47 | 240.47 | 215.44 |
+| tt | 1000 um | 213.07 | 258.90 | 45.83 | 475.91 | 575.49 | 447.12 |
+| tt | 2000 um | 482.47 | 674.04 | 191.57 | 1138.63 | 1579.59 | 951.67 |
+| ss | 250 um | 94.40 | 96.86 | 2.45 | 150.05 | 154.57 | 149.85 |
+| ss | 500 um | 155.51 | 165.54 | 10.04 | 300.79 | 321.00 | 299.09 |
+| ss | 1000 um | 291.07 | 333.23 | 42.16 | 634.08 | 725.15 | 614.84 |
+| ss | 2000 um | 621.83 | 802.08 | 180.25 | 1435.88 | 1848.86 | 1286.87 |
+| ff | 250 um | 52.47 | 55.27 | 2.80 | 86.10 | 91.16 | 85.73 |
+| ff | 500 um | 88.03 | 99.70 | 11.67 | 178.93 | 202.32 | 174.66 |
+| ff | 1000 um | 175.09 | 223.34 | 48.24 | 401.15 | 506.11 | 366.17 |
+| ff | 2000 um | 417.07 | 614.22 | 197.15 | 1000.79 | 1455.81 | 790.06 |
+
+On this path the RC and RLC arrivals part by 2.4 to 2.8 ps at 0.25 mm and by 180 to 197 ps at 2 mm. Bakoglu's criterion finds no inductive regime at any length, because the smallest t_r at the spine's input (79.4 ps at 0.25 mm and 735.6 ps at 2 mm, both on a falling edge at FF) is more than 15 times the time of flight (4.63 ps at 0.25 mm, 37.0 ps at 2 mm), and the loop's R l exceeds 2 Z0 (53.1 Ohm) from 0.25 mm on. The difference is therefore put down to the return resistance, which is 51.58 % of the loop's DC resistance, rather than to the inductance. At 1 and 2 mm the sink slews lie past the kit's 320 ps index at every corner, and at 0.5 mm the SS RLC sink slew (321.0 ps) does too.
+
+Clock-to-Q at TT is listed below for every arc, with RLC minus RC. The slower sink edge of the RLC spine lengthens clock-to-Q of every arc at every length but the SL-flavour SDFHx1 at 2 mm, which comes out faster.
+
+| arc | 0.25 mm RC | RLC - RC | 0.5 mm RC | RLC - RC | 1 mm RC | RLC - RC | 2 mm RC | RLC - RC |
+|---|---|---|---|---|---|---|---|---|
+| ICGx2_ASAP7_75t_R CLK rise, GCLK rise | 34.84 | 0.46 | 43.11 | 1.29 | 54.77 | 3.18 | 70.27 | 5.85 |
+| ICGx2_ASAP7_75t_R CLK fall, GCLK fall | 35.95 | 0.67 | 46.45 | 1.97 | 63.07 | 5.74 | 91.89 | 15.96 |
+| DFFHQNx2_ASAP7_75t_R CLK rise, QN rise | 84.71 | 0.68 | 97.63 | 2.03 | 117.35 | 5.64 | 147.91 | 13.59 |
+| DFFHQNx2_ASAP7_75t_R CLK rise, QN fall | 89.82 | 0.69 | 103.01 | 2.08 | 123.36 | 5.91 | 156.14 | 15.36 |
+| DHLx1_ASAP7_75t_L CLK rise, Q rise | 50.68 | 0.32 | 56.52 | 0.81 | 63.62 | 1.61 | 69.99 | 0.74 |
+| DHLx1_ASAP7_75t_L CLK rise, Q fall | 48.68 | 0.35 | 55.30 | 0.96 | 63.77 | 2.00 | 72.11 | 1.36 |
+| SDFHx1_ASAP7_75t_SL CLK rise, QN rise | 51.20 | 0.23 | 55.14 | 0.52 | 58.81 | 0.52 | 57.99 | -3.42 |
+| SDFHx1_ASAP7_75t_SL CLK rise, QN fall | 49.76 | 0.24 | 53.91 | 0.57 | 58.25 | 0.79 | 59.64 | -1.95 |
+| DFFLQNx3_ASAP7_75t_R CLK fall, QN rise | 95.04 | 1.00 | 110.83 | 2.94 | 135.52 | 8.22 | 176.30 | 21.33 |
+| DFFLQNx3_ASAP7_75t_R CLK fall, QN fall | 102.62 | 0.95 | 117.85 | 2.80 | 141.24 | 7.64 | 178.47 | 18.64 |
+
+The clock buffer's delay (source to spine input, RC spine, the ICG path's rising edge) is ordered SS > TT > FF at every length, and paths.corner_order is 1 over every length, wire model and arc.
+
+| length | tt | ss | ff |
+|---|---|---|---|
+| 250 um | 63.24 | 90.74 | 48.60 |
+| 500 um | 94.52 | 139.59 | 71.45 |
+| 1000 um | 144.69 | 224.78 | 104.71 |
+| 2000 um | 192.01 | 342.80 | 123.49 |
+
+The merged-card inverters in the session agreed with the fresh kit-card runs within 0.035 % in this run (ff, INVx1_ASAP7_75t_R, falling input). The CI bench's figure paths.corner_card_error_pct was 0.029 % in the signoff run of commit d04fc51.
+
+## 6 Run time
+
+The path bench's cost is the transient itself. Every point runs at least one time step each 3 ps over its window. In a probe of an early form of the default case's deck at 0.25 mm (five BUFx24 drivers, five sinks and both ladders of each path, 6,127 equations), ngspice's rusage gave about three Newton iterations a time point and 5.4 ms of matrix load an iteration, most of it in the BSIM-CMG device evaluations. The windows grow with the sink slew, so the long lengths dominate.
+
+| run | points | time |
+|---|---|---|
+| `abric paths`, default case, every length | 24 | 1,382 s on one core (section 5) |
+| signoff's bench, default case at 0.25 and 0.5 mm | 12 | 357 s |
+| signoff's bench, M7 case at 25, 50 and 100 um | 18 | 234 s, beside the default case on a second core |
+
+The two bench lines come from the signoff run of commit d04fc51. CI runs the default case at 0.25 and 0.5 mm only. The 1 mm and 2 mm points, whose sink slews lie past the kit's index, run in `abric paths`, because the 1 mm points alone would add about 6 minutes on one core to every CI run and to each of the two path faults of the next step (their windows are 24 % of the full run's simulated time, 327 s of its 1,382 s).
+
+One session was timed against the same work run as one ngspice process a corner, length and wire model (`abric paths --process-per-point`), on the M7 case at 25 um (six points and the corner check), three alternating pairs of whole processes pinned to one core. The session took a median of 54.4 s of user time and the separate processes 52.1 s, a median ratio of 1.04 (0.85 to 1.27) in user time and 1.01 (0.80 to 1.38) in wall time. Loading the netlist and the models costs well under a second against tens of seconds of transient, so the session saves no measurable time at this size, and its worth is that every corner runs the same loaded circuit.
+
+## 7 Tests
+
+Each kind of figure is compared once with a second simulation or a hand calculation. The tests are in tests/paths.rs, tests/prepare.rs, tests/card.rs, tests/driver.rs and the unit tests of src/paths/.
+
+| test | compares | result |
+|---|---|---|
+| session_path_against_a_fresh_kit_card_run | DFFHQNx2 path at SS and 0.5 mm, RC: the five-path session looping tt then ss on the merged card, against that path alone with the kit's SS card | within 0.0031 ps, bound 0.1 ps |
+| step_on_paths_tt, _ss, _ff and step_on_table_extremes | trapezoidal integration with a 3 ps step against gear with 1 ps | section 4 |
+| merged_card_gives_every_kit_value_back | the merged card evaluated at each corner against every parameter of every model of the kit's card | equal to the bit |
+| merged_card_runs_as_the_kit_cards | one INVx1 deck on the merged card, switched by alterparam corner, against the kit's three cards | equal to every printed digit |
+| prepared_buffer_keeps_every_device | the prepared BUFx24_ASAP7_75t_R against the kit's subcircuit | 56 devices, no W and no $ |
+| return_share_of_the_default_case_by_hand | return share against (1.96 / 1.84) / (1 + 1.96 / 1.84), one metal and thickness | 0.515789, within 1e-6 |
+| bakoglu_of_one_path_by_hand | the DFFHQNx2 path at TT and 250 um: t_f 4.6254 ps, R l 93.72 Ohm, 2 Z0 53.12 Ohm | RC |
+| every_case_with_a_driver_lies_in_its_load_index and the cases just past each end | ladder plus largest sink pin against the driver's load index | inside at every length; 1e-6 past either end fails |
+
+The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders.
