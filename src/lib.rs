@@ -44,7 +44,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
         }
     }
     // models of an earlier solve must not outlive it
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
     delays::remove_outputs(out)?;
 
     let problem = Problem::new(section)?;
@@ -70,7 +70,7 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     let report = out.join("fit.md");
 
     // an older model must not outlive a failed fit
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
     delays::remove_outputs(out)?;
     strip_ladder_section(out)?;
 
@@ -175,7 +175,7 @@ pub fn ladder_texts(problem: &Problem, out: &Path) -> Result<Ladders> {
 /// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
 pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
     let name = &problem.section.name;
-    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK])?;
+    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK, paths::REPORT])?;
     delays::remove_outputs(out)?;
     let report = out.join("report.md");
     if !report.exists() {
@@ -329,7 +329,7 @@ fn netlist(text: &str) -> &str {
 }
 
 /// Removes the named outputs of `out` that exist.
-fn remove(out: &Path, names: &[&str]) -> Result<()> {
+pub(crate) fn remove(out: &Path, names: &[&str]) -> Result<()> {
     for name in names {
         let path = out.join(name);
         if path.exists() {

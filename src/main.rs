@@ -131,10 +131,7 @@ fn print(figures: &[Figure]) {
 /// The path bench on every case, the cases side by side, each paths.md beside its session.
 fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>) -> Result<Vec<Figure>> {
     use rayon::prelude::*;
-    let mut drivers = Vec::new();
-    for path in cases {
-        drivers.extend(case::read(path)?.driver);
-    }
+    let drivers = cases.iter().map(|path| paths::driver_of(path)).collect::<Result<Vec<_>>>()?;
     let cells = paths::prepare_cells(&drivers)?;
     let runs = paths::runs_folder();
     let results: Vec<Result<paths::CaseResult>> = cases
@@ -204,9 +201,8 @@ fn execute(cli: Cli) -> Result<()> {
         }
         Command::Paths { case: path, max_length_um, process_per_point } => {
             let path = path.unwrap_or_else(|| PathBuf::from(abric::DEFAULT_CASE_PATH));
-            let section = case::read(&path)?;
-            let driver = section.driver.clone().into_iter().collect::<Vec<_>>();
-            let cells = paths::prepare_cells(&driver)?;
+            let driver = paths::driver_of(&path)?;
+            let cells = paths::prepare_cells(&[driver])?;
             let mode = if process_per_point { paths::Mode::ProcessPerPoint } else { paths::Mode::Session };
             let result = paths::run_case(&path, max_length_um.map(|um| um * 1e-6), &cells, &paths::runs_folder(), mode, true)?;
             if mode == paths::Mode::ProcessPerPoint {

@@ -476,3 +476,26 @@ fn spef_that_opensta_refuses_is_not_left() {
     let report = std::fs::read_to_string(out.join("report.md")).unwrap();
     assert!(report.contains(" Ladders\n") && !report.contains(" SPEF, moments and OpenSTA\n"), "{report}");
 }
+
+#[test]
+fn paths_of_a_case_without_a_driver_fails() {
+    let place = folder().join("paths_no_driver");
+    std::fs::create_dir_all(&place).unwrap();
+    let case = std::fs::canonicalize("tests/cases/two_strips.toml").unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("paths").arg(&case).current_dir(&place).output().unwrap();
+    fails_with(&output, "names no clock driver");
+    assert!(!place.join("build").exists());
+}
+
+#[test]
+fn paths_without_ladders_fails() {
+    let place = folder().join("paths_no_ladders");
+    std::fs::create_dir_all(&place).unwrap();
+    let case = std::fs::canonicalize("tests/cases/m7_minimum.toml").unwrap();
+    let limits = std::fs::canonicalize("signoff/abric.limits.toml").unwrap();
+    std::fs::create_dir_all(place.join("signoff")).unwrap();
+    std::fs::copy(limits, place.join("signoff/abric.limits.toml")).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("paths").arg(&case).current_dir(&place).output().unwrap();
+    fails_with(&output, "zloop.csv");
+    assert!(!place.join("build/m7_minimum/paths.md").exists());
+}

@@ -27,7 +27,7 @@ use crate::section::case;
 use crate::spice::{card, prepare};
 use crate::tech::liberty::{self, Library};
 use arcs::{Arc, Edge};
-use deck::{Card, Corner, Measure, Point, Quantity, Setup, Subject, Wire};
+use deck::{Card, Corner, Point, Quantity, Setup, Subject, Wire};
 use window::{Drive, Line};
 
 /// Integration method and maximum step of every path and cell run, chosen by the
@@ -104,6 +104,13 @@ pub struct CaseResult {
     /// F, the largest sink clock pin at TT
     pub pin: f64,
     pub seconds: f64,
+}
+
+/// The clock driver that a case file names; a case without one has no path bench.
+pub fn driver_of(case_path: &Path) -> Result<String> {
+    case::read(case_path)?
+        .driver
+        .ok_or_else(|| Error::case(case_path, "the case names no clock driver ([paths] driver), so it has no path bench"))
 }
 
 /// Prepares the cells and the merged card that every session of the bench loads, in build/cells.
@@ -183,11 +190,13 @@ pub fn run_case(
     let started = Instant::now();
     let section = case::read(case_path)?;
     let name = section.name.clone();
-    let driver = section
-        .driver
-        .clone()
-        .ok_or_else(|| Error::case(case_path, "the case names no clock driver ([paths] driver), so it has no path bench"))?;
+    let driver = driver_of(case_path)?;
     let out = crate::build_folder(&name);
+    let folder = runs.join(&name);
+
+    // a report must not outlive a failed run
+    crate::remove(&out, &[REPORT])?;
+    crate::remove(&folder, &[REPORT])?;
 
     // ladders as abric run wrote them
     let problem = Problem::new(section)?;
@@ -227,7 +236,6 @@ pub fn run_case(
     }
 
     // the session
-    let folder = runs.join(&name);
     std::fs::create_dir_all(&folder).map_err(|cause| Error::io(&folder, cause))?;
     let absolute = |path: &Path| std::fs::canonicalize(path).map_err(|cause| Error::io(path, cause));
     let setup = Setup {
@@ -527,10 +535,6 @@ pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
     Ok(triples)
 }
 
-/// Measurements of one setup, for tests that run a deck of their own.
-pub fn measures(setup: &Setup, points: &[Point]) -> Result<Vec<Measure>> {
-    Ok(deck::deck(setup, points)?.1)
-}
 
 #[cfg(test)]
 mod tests {

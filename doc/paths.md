@@ -45,9 +45,9 @@ The quantities below are measured for every arc, corner, length and wire model. 
 
 The supply ramps from 0 to its corner's value in 100 ps, and every transient runs with uic, because a flip-flop's DC operating point fails at TT and SS. A measurement that would start inside the ramp is refused when the deck is written. The clock source is an ideal ramp of 20 ps (10-90 %), whose first rising edge is at 400 ps.
 
-Clock edges are counted from 0. The data pin rises 50 ps after the supply ramp, so edge 0 captures 1 and sets a known state, and it toggles half a half period ahead of edges 1 and 2 at the sink pin. An inverting output therefore rises at edge 1 and falls at edge 2, and a non-inverting one the other way round. The ICG follows the clock and is measured at edge 1. A transient lasts 6.25 half periods from the first edge, so the last capture (the falling-edge flip-flop at 5 half periods) has 1.25 half periods to settle. A stop time on a source breakpoint left ngspice a step of 1e-23 s and "Timestep too small", which the quarter avoids.
+Clock edges are counted from 0. The data pin rises 50 ps after the supply ramp, so edge 0 captures 1 and sets a known state, and it toggles a quarter of the clock period ahead of edges 1 and 2 at the sink pin, placed by the expected arrival. An inverting output therefore rises at edge 1 and falls at edge 2, and a non-inverting one the other way round. The ICG follows the clock and is measured at edge 1. A transient lasts 6.25 half periods from the first edge, so the last capture (the falling-edge flip-flop at 5 half periods) has 1.25 half periods to settle. A stop time on a source breakpoint left ngspice a step of 1e-23 s and "Timestep too small", which the quarter avoids.
 
-Each corner, length and wire model has its own half period and expected arrival, from the driver's kit Liberty of that corner. The line through the last two load points of the first row of cell_rise, cell_fall, rise_transition and fall_transition gives the driver's delay and transition at the spine's load (C' l plus the largest sink pin), and the wire adds its Elmore constant R' l (C' l / 2 + C_pin), with the signal's R' for RC and the loop's R' for RLC.
+Each corner, length and wire model has its own half period and expected arrival, from the driver's kit Liberty of that corner. The line through the last two load points of the first row of cell_rise, cell_fall, rise_transition and fall_transition gives the driver's delay and transition at the spine's load (C' l plus the largest sink pin), and the wire adds its Elmore constant R' l (C' l / 2 + C_pin), with the signal's R' for RC and the loop's R' for RLC. The window follows from them by the rules below.
 
 | value | rule |
 |---|---|
@@ -55,7 +55,7 @@ Each corner, length and wire model has its own half period and expected arrival,
 | expected arrival | driver delay at the load + ln 2 x wire constant, the slower edge |
 | half period | 1.5 x expected sink slew + 150 ps, at least 300 ps |
 
-After the run every sink slew and every t_r must fit the half period (1.5 times either at most one half period), and every measured arrival must lie within a quarter of a half period of the expected one, so that no data edge comes near a clock edge. Either failure stops the bench. Every t_r at the spine's input must also be at least the smallest transition that the written ladder supports, 10 l sqrt(L_dc C') / N (23.1 ps at 2 mm and 16 segments on the default case), or the bench stops naming the case and length.
+After the run, 1.5 times every sink slew and every t_r may not exceed the half period, and every measured arrival must lie within a quarter of a half period of the expected one, so that no data edge comes near a clock edge. Either failure stops the bench. Every t_r at the spine's input must also be at least the smallest transition that the written ladder supports, 10 l sqrt(L_dc C') / N (23.1 ps at 2 mm and 16 segments on the default case), or the bench stops naming the case and length.
 
 ## 4 Netlists, models and integration
 
