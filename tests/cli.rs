@@ -104,7 +104,10 @@ fn garbled_lef_line() {
         lines[604] = " WIDTH 0.0x4 ;";
         lines.join("\n")
     });
-    fails_with(&section_text("garbled_lef", SECTION, Some(&home)), "asap7_tech_1x_201209.lef:605: LAYER M9: WIDTH needs one length");
+    fails_with(
+        &section_text("garbled_lef", SECTION, Some(&home)),
+        "asap7_tech_1x_201209.lef:605: LAYER M9: WIDTH needs one length",
+    );
 }
 
 #[test]
@@ -134,7 +137,10 @@ fn kit_that_is_not_on_this_machine() {
 #[test]
 fn shield_closer_than_the_rule() {
     let text = SECTION.replacen("side = \"right\"", "side = \"right\"\nspacing_um = 0.04", 1);
-    fails_with(&section_text("close_shield", &text, Some(&flow_home())), "shield vdd is 0.04 um from spine, closer than the 1 um");
+    fails_with(
+        &section_text("close_shield", &text, Some(&flow_home())),
+        "shield vdd is 0.04 um from spine, closer than the 1 um",
+    );
 }
 
 #[test]
@@ -222,10 +228,8 @@ fn unknown_key() {
 
 #[test]
 fn bench_prints_name_equals_value() {
-    let output = Command::new(env!("CARGO_BIN_EXE_abric"))
-        .args(["bench", "two-wire", "tests/cases/two_wire_d10.toml"])
-        .output()
-        .unwrap();
+    let output =
+        Command::new(env!("CARGO_BIN_EXE_abric")).args(["bench", "two-wire", "tests/cases/two_wire_d10.toml"]).output().unwrap();
     assert!(output.status.success());
     let stdout = String::from_utf8_lossy(&output.stdout);
     let line = stdout.lines().find(|l| l.starts_with("l_error_pct = ")).expect("l_error_pct line");
@@ -319,7 +323,8 @@ fn run_writes_both_ladders_and_their_delays() {
     assert!(rlc.starts_with("* spine_rlc.sp : RLC ladder of case built\n"));
 
     // SPEF, netlist, OpenSTA and moments of the one length
-    for file in ["spine_1000um.spef", "clock_path.v", "read_spef_1000um.tcl", "read_spef_1000um.log", "moments.sp", "moments.log"] {
+    for file in ["spine_1000um.spef", "clock_path.v", "read_spef_1000um.tcl", "read_spef_1000um.log", "moments.sp", "moments.log"]
+    {
         assert!(out.join(file).exists(), "{file}");
     }
     assert!(report.contains(" SPEF, moments and OpenSTA\n"), "{report}");

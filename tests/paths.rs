@@ -4,11 +4,11 @@
 
 use std::path::{Path, PathBuf};
 
+use abric::field::sweep::Problem;
 use abric::fit::foster::{Network, Section};
 use abric::net::ladder::{self, Segments};
 use abric::paths::arcs;
 use abric::paths::deck::{self, Card, Corner, Point, Setup, Window, Wire};
-use abric::field::sweep::Problem;
 use abric::paths::{self, METHOD, Row, STEP, findings, window};
 use abric::section::case;
 use abric::spice::{card, prepare};
@@ -120,7 +120,10 @@ fn session_path_against_a_fresh_kit_card_run() {
             );
         }
     }
-    eprintln!("second simulation, DFFHQNx2 path at ss and 500 um: the session within {:.4} ps of the fresh kit-card run", worst * 1e12);
+    eprintln!(
+        "second simulation, DFFHQNx2 path at ss and 500 um: the session within {:.4} ps of the fresh kit-card run",
+        worst * 1e12
+    );
 }
 
 // hand calculation: spine and shields are one metal of one thickness, so their DC resistances

@@ -552,4 +552,81 @@ mod tests {
         assert!((source_edge(&window, Edge::Fall, 1) - (START + 1500e-12)).abs() < 1e-18);
         assert!((window.stop() - (START + 3125e-12)).abs() < 1e-18);
     }
+
+    fn fake_cells() -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join(format!("abric-deck-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        for (cell, ports) in [
+            ("BUFx24_ASAP7_75t_R", "VSS VDD A Y"),
+            ("DFFHQNx2_ASAP7_75t_R", "VSS VDD CLK D QN"),
+            ("INVx1_ASAP7_75t_R", "VSS VDD A Y"),
+        ] {
+            std::fs::write(folder.join(format!("{cell}.sp")), format!(".subckt {cell} {ports}\n.ends\n")).unwrap();
+        }
+        folder
+    }
+
+    fn setup(cells: std::path::PathBuf) -> Setup {
+        Setup {
+            case: "test".into(),
+            generator: "test".into(),
+            card: Card::Merged(cells.join("corners.pm")),
+            cells: cells.clone(),
+            driver: Some("BUFx24_ASAP7_75t_R".into()),
+            ladders: Some((cells.join("spine_rc.sp"), cells.join("spine_rlc.sp"))),
+            sinks: vec![arcs::sink("DFFHQNx2_ASAP7_75t_R").unwrap()],
+            inverters: vec!["INVx1_ASAP7_75t_R"],
+            transition: TRANSITION,
+            load: LOAD,
+            method: "trap".into(),
+            step: 3e-12,
+        }
+    }
+
+    #[test]
+    fn deck_sets_temperature_after_the_reset_and_measures_every_arc() {
+        let setup = setup(fake_cells());
+        let corner = Corner { name: "ss".into(), process: "ss".into(), index: 1, vdd: 0.63, temp: 100.0 };
+        let point = Point { corner, length: 500e-6, wire: Wire::Rlc, window: Window { half: 600e-12, arrival: 150e-12 } };
+        let (text, measures) = deck(&setup, &[point]).unwrap();
+
+        // alterparam, reset, then option temp, then the transient
+        let control: Vec<&str> = text.lines().skip_while(|line| !line.starts_with("echo abric point")).collect();
+        let at = |start: &str| control.iter().position(|line| line.starts_with(start)).unwrap();
+        assert!(at("alterparam corner=1") < at("reset"));
+        assert!(at("alterparam wire=1") < at("reset"));
+        assert!(at("reset") < at("option temp=1.00000000000e2"));
+        assert!(at("option temp") < at("tran "));
+        assert!(text.contains("method=trap"));
+
+        // six quantities a flip-flop arc, one an inverter edge, every one in the deck
+        assert_eq!(measures.len(), 2 * 6 + 2);
+        for measure in &measures {
+            assert!(text.contains(&measure.line), "{}", measure.name);
+            assert!(measure.from >= SUPPLY_RAMP);
+        }
+        assert!(text.contains("xsink_dffhqn 0 vdd pin_dffhqn d_dffhqn out_dffhqn DFFHQNx2_ASAP7_75t_R"));
+        assert!(text.contains("{wire==1 ? 1m : 1T}"));
+    }
+
+    #[test]
+    fn deck_refuses_bad_setups() {
+        let cells = fake_cells();
+        let point = Point {
+            corner: Corner { name: "tt".into(), process: "tt".into(), index: 0, vdd: 0.7, temp: 25.0 },
+            length: 250e-6,
+            wire: Wire::Rc,
+            window: Window { half: 300e-12, arrival: 60e-12 },
+        };
+        assert!(deck(&setup(cells.clone()), &[]).is_err());
+        let mut no_spine = setup(cells.clone());
+        no_spine.ladders = None;
+        assert!(deck(&no_spine, std::slice::from_ref(&point)).is_err());
+        let mut zero_step = setup(cells.clone());
+        zero_step.step = 0.0;
+        assert!(deck(&zero_step, std::slice::from_ref(&point)).is_err());
+        let mut unknown = setup(cells);
+        unknown.driver = Some("BUFx99_ASAP7_75t_R".into());
+        assert!(deck(&unknown, std::slice::from_ref(&point)).is_err());
+    }
 }

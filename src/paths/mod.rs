@@ -524,7 +524,11 @@ pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
                 })
                 .map(|other| other.driver_delay)
                 .ok_or_else(|| {
-                    Error::Spice(format!("case {}: no {process} run at {} for the corner order", result.case, length_tag(point.length)))
+                    Error::Spice(format!(
+                        "case {}: no {process} run at {} for the corner order",
+                        result.case,
+                        length_tag(point.length)
+                    ))
                 })
         };
         triples.push((at("ss")?, row.driver_delay, at("ff")?));
@@ -534,7 +538,6 @@ pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
     }
     Ok(triples)
 }
-
 
 #[cfg(test)]
 mod tests {
@@ -546,7 +549,8 @@ mod tests {
         let mut points = Vec::new();
         let mut rows = Vec::new();
         for (index, (process, delay)) in delays.iter().enumerate() {
-            let corner = Corner { name: format!("corner_{process}"), process: process.to_string(), index: 0, vdd: 0.7, temp: 25.0 };
+            let corner =
+                Corner { name: format!("corner_{process}"), process: process.to_string(), index: 0, vdd: 0.7, temp: 25.0 };
             points.push(Point { corner, length: 250e-6, wire: Wire::Rc, window });
             rows.push(Row {
                 point: index,

@@ -92,7 +92,7 @@ Gear with a 5 ps step, which the design review took from its probes, misses the 
 | table, 320 ps and 1.44 fF | 0.044 ps |
 | table, 320 ps and 92.16 fF | 0.021 ps |
 
-## 5 Results of the default case
+## 5 Results
 
 The tables below come from one run of `abric paths` on the default case, on the tree of commit a538fe2: 24 points (three corners, four lengths, RC and RLC) in one ngspice session, 1,382 s on one core. build/shielded/paths.md holds every arc at every point. Times are in ps.
 
@@ -140,6 +140,20 @@ The clock buffer's delay (source to spine input, RC spine, the ICG path's rising
 | 2000 um | 192.01 | 342.80 | 123.49 |
 
 The merged-card inverters in the session agreed with the fresh kit-card runs within 0.035 % in this run (ff, INVx1_ASAP7_75t_R, falling input). The CI bench's figure paths.corner_card_error_pct was 0.029 % in the signoff run of commit d04fc51.
+
+The M7 case, driven by BUFx4_ASAP7_75t_R, is the RC-dominated contrast. Its DFFHQNx2 path is given below from the same signoff run (build/runs/paths/m7_minimum/paths.md). The loop's R l is 5 to 22 times 2 Z0 (87.2 Ohm), and on this path RLC minus RC stays under 3.2 ps of arrival.
+
+| corner | length | arrival RC | arrival RLC | RLC - RC | clock-to-Q RC | clock-to-Q RLC | sink slew RC | t_r RC |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25 um | 31.42 | 31.65 | 0.22 | 66.71 | 66.83 | 17.67 | 17.41 |
+| tt | 50 um | 37.14 | 37.89 | 0.75 | 69.57 | 69.98 | 27.47 | 26.57 |
+| tt | 100 um | 49.33 | 52.24 | 2.91 | 75.24 | 76.56 | 51.46 | 46.09 |
+| ss | 25 um | 43.52 | 43.74 | 0.22 | 101.29 | 101.42 | 27.05 | 27.03 |
+| ss | 50 um | 51.99 | 52.72 | 0.74 | 106.02 | 106.44 | 41.86 | 41.11 |
+| ss | 100 um | 69.10 | 71.88 | 2.78 | 114.97 | 116.30 | 75.46 | 71.75 |
+| ff | 25 um | 24.24 | 24.48 | 0.24 | 46.81 | 46.92 | 13.11 | 12.96 |
+| ff | 50 um | 28.51 | 29.31 | 0.80 | 48.65 | 49.02 | 20.32 | 19.29 |
+| ff | 100 um | 38.26 | 41.35 | 3.10 | 52.40 | 53.53 | 40.16 | 33.28 |
 
 ## 6 Run time
 
