@@ -5,11 +5,9 @@
 use std::io::Read;
 use std::path::{Path, PathBuf};
 
-use abric::paths::driver::{
-    self, CORNER, DRIVER_PIN, LoadIndex, drive_resistance, ladder_in_load_index, ladder_in_load_index_from, largest,
-};
+use abric::paths::driver::{self, CORNER, DRIVER_PIN, LoadIndex, ladder_in_load_index, ladder_in_load_index_from, largest};
 use abric::section::{Section, case};
-use abric::tech::liberty::{self, Table};
+use abric::tech::liberty;
 
 const M7: &str = "tests/cases/m7_minimum.toml";
 
@@ -196,55 +194,4 @@ fn garbled_driver_liberty_fails() {
     let error = ladder_in_load_index_from(&section, &folder).unwrap_err().to_string();
     assert!(error.contains("of pin Y of cell BUFx4_ASAP7_75t_R: row 1 of values holds"), "{error}");
     std::fs::remove_dir_all(&folder).unwrap();
-}
-
-fn transition(index_2: &[f64], rows: &[&[f64]]) -> Table {
-    Table {
-        index_1: (1..=rows.len()).map(|point| point as f64 * 5.0e-12).collect(),
-        index_2: index_2.to_vec(),
-        values: rows.iter().map(|row| row.to_vec()).collect(),
-    }
-}
-
-#[test]
-fn drive_resistance_by_hand() {
-    // (10 - 6) ps over (4 - 2) fF is 2000 Ohm, over 2.2 is 909.09 Ohm; the second row is not used
-    let table = transition(&[1.0e-15, 2.0e-15, 4.0e-15], &[&[4.0e-12, 6.0e-12, 10.0e-12], &[5.0e-12, 9.0e-12, 30.0e-12]]);
-    let resistance = drive_resistance(&table).unwrap();
-    assert!((resistance - 2000.0 / 2.2).abs() < 1.0e-9, "{resistance}");
-
-    // the last two points only
-    let table = transition(&[1.0e-15, 2.0e-15, 4.0e-15], &[&[1.0e-12, 6.0e-12, 10.0e-12]]);
-    assert!((drive_resistance(&table).unwrap() - 2000.0 / 2.2).abs() < 1.0e-9);
-    let table = transition(&[2.0e-15, 4.0e-15], &[&[6.0e-12, 10.0e-12]]);
-    assert!((drive_resistance(&table).unwrap() - 2000.0 / 2.2).abs() < 1.0e-9);
-}
-
-#[test]
-fn drive_resistance_that_is_not_positive_fails() {
-    let loads = [1.0e-15, 2.0e-15, 4.0e-15];
-    for row in [
-        [4.0e-12, 6.0e-12, 6.0e-12],
-        [4.0e-12, 10.0e-12, 6.0e-12],
-        [4.0e-12, 6.0e-12, f64::NAN],
-        [4.0e-12, 6.0e-12, f64::INFINITY],
-    ] {
-        let error = drive_resistance(&transition(&loads, &[&row])).unwrap_err().to_string();
-        assert!(error.contains("not a positive number"), "{row:?}: {error}");
-    }
-    let error = drive_resistance(&transition(&[1.0e-15], &[&[4.0e-12]])).unwrap_err().to_string();
-    assert!(error.contains("1 load points and 1 rows gives no slope"), "{error}");
-    assert!(drive_resistance(&transition(&loads, &[])).is_err());
-    assert!(drive_resistance(&transition(&loads, &[&[4.0e-12, 6.0e-12]])).is_err());
-    assert!(drive_resistance(&transition(&[1.0e-15, 1.0e-15], &[&[4.0e-12, 6.0e-12]])).is_err());
-}
-
-#[test]
-fn drive_resistance_of_bufx24() {
-    let buffer = liberty::read(&liberty::kit_file(&nldm(), "INVBUF", "RVT", CORNER).unwrap()).unwrap();
-    for kind in ["rise_transition", "fall_transition"] {
-        let table = buffer.table("BUFx24_ASAP7_75t_R", DRIVER_PIN, "A", kind).unwrap();
-        let resistance = drive_resistance(&table).unwrap();
-        assert!((50.0..=2000.0).contains(&resistance), "{kind}: {resistance} Ohm");
-    }
 }

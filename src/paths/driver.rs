@@ -5,19 +5,15 @@
 use std::path::{Path, PathBuf};
 
 use super::arcs::{SINKS, Sink};
-use super::window::Line;
 use crate::error::{Error, Result};
 use crate::section::Section;
-use crate::tech::liberty::{self, Library, Table};
+use crate::tech::liberty::{self, Library};
 
 /// Kit corner of the load index and the sink pins.
 pub const CORNER: &str = "TT";
 
 /// Output pin of the driver cell.
 pub const DRIVER_PIN: &str = "Y";
-
-/// 10-90 % edge of an RC step, in units of RC.
-pub const RC_EDGE: f64 = 2.2;
 
 /// What the load index check found for a case.
 #[derive(Debug, Clone, PartialEq)]
@@ -106,16 +102,4 @@ pub fn ladder_in_load_index_from(section: &Section, folder: &Path) -> Result<Loa
         loads.push((length, load));
     }
     Ok(LoadIndex { driver: driver.clone(), least, greatest, sink, pin, loads })
-}
-
-/// Output resistance (Ohm) of a driver from a transition table: the slope against load
-/// between its last two load points, at its first input transition, over 2.2.
-pub fn drive_resistance(table: &Table) -> Result<f64> {
-    let resistance = Line::through_last_loads(table)?.slope / RC_EDGE;
-    if !(resistance.is_finite() && resistance > 0.0) {
-        return Err(Error::Tech(format!(
-            "the transition table gives a drive resistance of {resistance} Ohm, not a positive number"
-        )));
-    }
-    Ok(resistance)
 }
