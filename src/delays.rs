@@ -71,7 +71,7 @@ pub struct Kit {
 
 /// The kit's NLDM Liberty of the design's cells at `corner`, and the load pin of `net`.
 pub fn kit(design: &Design, net: &str, corner: &str) -> Result<Kit> {
-    let folder = crate::tech::flow_home()?.join("platforms/asap7/lib/NLDM");
+    let folder = liberty::nldm_folder("asap7")?;
     let mut libraries: Vec<PathBuf> = Vec::new();
     for instance in &design.instances {
         let file = liberty::kit_file(&folder, liberty::family(&instance.cell)?, liberty::flavour(&instance.cell)?, corner)?;

@@ -141,10 +141,7 @@ fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>) -> Result<Vec<Figu
     let results = results.into_iter().collect::<Result<Vec<_>>>()?;
     for result in &results {
         let command = format!("abric bench paths, case {}", result.case_path.display());
-        let text = paths::markdown::write(result, &command, &abric::net::spef::now())?;
-        let report = runs.join(&result.case).join(paths::REPORT);
-        std::fs::write(&report, text).map_err(|cause| abric::error::Error::io(&report, cause))?;
-        eprintln!("wrote {}", report.display());
+        paths::markdown::write_file(result, &command, &runs.join(&result.case))?;
     }
     bench::checked(paths::figures(&results)?)
 }
@@ -216,10 +213,7 @@ fn execute(cli: Cli) -> Result<()> {
                 return Ok(());
             }
             let command = format!("abric paths {}", path.display());
-            let text = paths::markdown::write(&result, &command, &abric::net::spef::now())?;
-            let report = abric::build_folder(&result.case).join(paths::REPORT);
-            std::fs::write(&report, text).map_err(|cause| abric::error::Error::io(&report, cause))?;
-            eprintln!("wrote {}", report.display());
+            paths::markdown::write_file(&result, &command, &abric::build_folder(&result.case))?;
         }
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),

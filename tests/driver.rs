@@ -12,7 +12,7 @@ use abric::tech::liberty;
 const M7: &str = "tests/cases/m7_minimum.toml";
 
 fn nldm() -> PathBuf {
-    driver::nldm_folder("asap7").unwrap()
+    liberty::nldm_folder("asap7").unwrap()
 }
 
 fn m7_with(driver: &str) -> Section {

@@ -53,7 +53,7 @@ fn corner(name: &str) -> Corner {
 
 fn point(corner: &Corner, length: f64, wire: Wire) -> Point {
     let resistance = if wire == Wire::Rc { R_SIGNAL } else { R_LOOP };
-    let drive = paths::drive(DRIVER, &corner.name, resistance, C_SIGNAL).unwrap();
+    let drive = paths::drive(DRIVER, &corner.process, resistance, C_SIGNAL).unwrap();
     Point { corner: corner.clone(), length, wire, window: window::window(&drive, length).unwrap() }
 }
 
@@ -198,7 +198,7 @@ fn step_on_paths_ff() {
 fn step_on_table_extremes() {
     let out = folder("step-table");
     let card = merged_cells(&out, &[SINK]);
-    let folder_of_kit = paths::driver::nldm_folder("asap7").unwrap();
+    let folder_of_kit = liberty::nldm_folder("asap7").unwrap();
     let file = liberty::kit_file(&folder_of_kit, "SEQ", "RVT", "TT").unwrap();
     let table = liberty::read(&file).unwrap().table(SINK, "QN", "CLK", "cell_rise").unwrap();
     let transitions = [table.index_1[0], *table.index_1.last().unwrap()];

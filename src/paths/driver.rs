@@ -31,11 +31,6 @@ pub struct LoadIndex {
     pub loads: Vec<(f64, f64)>,
 }
 
-/// $FLOW_HOME/platforms/KIT/lib/NLDM
-pub fn nldm_folder(kit: &str) -> Result<PathBuf> {
-    Ok(crate::tech::flow_home()?.join("platforms").join(kit).join("lib/NLDM"))
-}
-
 /// The largest of named capacitances; the first of equal ones.
 pub fn largest<'a>(pins: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
     pins.iter().copied().reduce(|kept, next| if next.1 > kept.1 { next } else { kept })
@@ -66,7 +61,7 @@ pub fn ladder_in_load_index(section: &Section) -> Result<LoadIndex> {
     let Some(technology) = &section.technology else {
         return Err(Error::case(&section.path, "the case has no [section] on a kit, so it has no C' and no driver"));
     };
-    ladder_in_load_index_from(section, &nldm_folder(&technology.kit)?)
+    ladder_in_load_index_from(section, &liberty::nldm_folder(&technology.kit)?)
 }
 
 /// The same, with the kit's NLDM files read from `folder`.

@@ -52,6 +52,15 @@ pub fn bakoglu(result: &CaseResult, row: &Row, length: f64) -> Bakoglu {
     Bakoglu::new(length, wire.inductance, wire.capacitance, wire.loop_resistance, row.spine_transition)
 }
 
+/// Writes `folder`/paths.md of one case, dated now.
+pub fn write_file(result: &CaseResult, command: &str, folder: &std::path::Path) -> Result<()> {
+    let text = write(result, command, &crate::net::spef::now())?;
+    let report = folder.join(super::REPORT);
+    std::fs::write(&report, text).map_err(|cause| crate::error::Error::io(&report, cause))?;
+    eprintln!("wrote {}", report.display());
+    Ok(())
+}
+
 /// paths.md of one case.
 pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
     let mut text = String::new();

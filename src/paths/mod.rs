@@ -27,7 +27,7 @@ use crate::section::case;
 use crate::spice::{card, prepare};
 use crate::tech::liberty::{self, Library};
 use arcs::{Arc, Edge};
-use deck::{Card, Corner, Point, Quantity, Setup, Subject, Wire};
+use deck::{Card, Corner, Measure, Point, Quantity, Setup, Subject, Wire};
 use window::{Drive, Line};
 
 /// Integration method and maximum step of every path and cell run, chosen by the
@@ -138,19 +138,19 @@ pub fn corners(limits: &Path) -> Result<Vec<Corner>> {
 
 /// The kit's NLDM folder.
 fn nldm() -> Result<PathBuf> {
-    driver::nldm_folder("asap7")
+    liberty::nldm_folder("asap7")
 }
 
-/// The kit Liberty that holds `cell` at `corner` (tt, ss, ff).
-fn kit_library(cell: &str, corner: &str) -> Result<Library> {
-    let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &corner.to_uppercase())?;
+/// The kit Liberty that holds `cell` at kit corner `process` (tt, ss, ff).
+fn kit_library(cell: &str, process: &str) -> Result<Library> {
+    let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &process.to_uppercase())?;
     liberty::read(&file)
 }
 
-/// What sets the windows of `driver` at `corner` on a wire of `resistance` (Ohm/m) and
+/// What sets the windows of `driver` at the kit corner `process` (tt, ss, ff) on a wire of `resistance` (Ohm/m) and
 /// `capacitance` (F/m): the driver's delay and transition lines and the largest sink pin.
-pub fn drive(driver: &str, corner: &str, resistance: f64, capacitance: f64) -> Result<Drive> {
-    let library = kit_library(driver, corner)?;
+pub fn drive(driver: &str, process: &str, resistance: f64, capacitance: f64) -> Result<Drive> {
+    let library = kit_library(driver, process)?;
     let line = |kind: &str| -> Result<Line> {
         Line::through_last_loads(&library.table(driver, arcs::DRIVER_OUTPUT, arcs::DRIVER_INPUT, kind)?)
     };
@@ -159,17 +159,16 @@ pub fn drive(driver: &str, corner: &str, resistance: f64, capacitance: f64) -> R
         transition: [line("rise_transition")?, line("fall_transition")?],
         resistance,
         capacitance,
-        pin: largest_pin(corner)?,
+        pin: largest_pin(process)?,
     })
 }
 
-/// The largest clock pin of the sinks at `corner`, in F.
-fn largest_pin(corner: &str) -> Result<f64> {
-    let pins = driver::sink_pins(&nldm()?, &corner.to_uppercase())?;
+/// The largest clock pin of the sinks at kit corner `process`, in F.
+fn largest_pin(process: &str) -> Result<f64> {
+    let pins = driver::sink_pins(&nldm()?, &process.to_uppercase())?;
     driver::largest(&pins).map(|(_, pin)| pin).ok_or_else(|| Error::Spice("the path bench has no sinks".into()))
 }
 
-/// Runs the bench on one case at its lengths up to `longest` (m), in `runs`/CASE.
 /// How the points of a case are run.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Mode {
@@ -179,6 +178,7 @@ pub enum Mode {
     ProcessPerPoint,
 }
 
+/// Runs the bench on one case at its lengths up to `longest` (m), in `runs`/CASE.
 pub fn run_case(
     case_path: &Path,
     longest: Option<f64>,
@@ -220,9 +220,13 @@ pub fn run_case(
     // points, each with its window
     let corners = corners(Path::new(LIMITS))?;
     let mut points = Vec::new();
+    let mut typical_pin = None;
     for corner in &corners {
-        let rc = drive(&driver, &corner.name, wire.signal_resistance, wire.capacitance)?;
+        let rc = drive(&driver, &corner.process, wire.signal_resistance, wire.capacitance)?;
         let rlc = Drive { resistance: wire.loop_resistance, ..rc };
+        if corner.process == "tt" {
+            typical_pin = Some(rc.pin);
+        }
         for &length in &lengths {
             for wire_model in Wire::BOTH {
                 let drive = match wire_model {
@@ -316,7 +320,7 @@ pub fn run_case(
         }
     }
 
-    let pin = largest_pin("tt")?;
+    let pin = typical_pin.ok_or_else(|| Error::Spice(format!("case {name}: the limits name no tt corner")))?;
     let seconds = started.elapsed().as_secs_f64();
     if progress {
         eprintln!("paths {name}: done in {seconds:.0} s");
@@ -362,14 +366,31 @@ fn kit_inverters(corner: &Corner, like: &Point, folder: &Path) -> Result<Vec<(St
 }
 
 /// Writes and runs one deck in its own folder, with one thread, and reads its log.
-pub fn session(setup: &Setup, points: &[Point], deck_path: &Path, progress: Option<&str>) -> Result<Vec<log::Reading>> {
+pub fn session(
+    setup: &Setup,
+    points: &[Point],
+    deck_path: &Path,
+    progress: Option<&str>,
+) -> Result<Vec<(Measure, log::Reading)>> {
     let (text, measures) = deck::deck(setup, points)?;
     std::fs::write(deck_path, &text).map_err(|cause| Error::io(deck_path, cause))?;
     let folder = crate::spice::folder_of(deck_path);
     spiceinit(folder)?;
-    let log_text = run_logged(deck_path, points.len(), progress)?;
-    log::read(&log_text, points, &measures)
-        .map_err(|error| Error::Spice(format!("{} ({})", error_text(error), deck_path.with_extension("log").display())))
+    let (status, log_text) = run_logged(deck_path, points.len(), progress)?;
+    let log_path = deck_path.with_extension("log");
+    let readings = log::read(&log_text, points, &measures);
+
+    // the log's own complaint names the point where there is one
+    if !status.success() {
+        let reason = readings.err().map(error_text).unwrap_or_default();
+        return Err(Error::Spice(format!(
+            "ngspice failed on {} ({status}) {reason}, see {}",
+            deck_path.display(),
+            log_path.display()
+        )));
+    }
+    let readings = readings.map_err(|error| Error::Spice(format!("{} ({})", error_text(error), log_path.display())))?;
+    Ok(measures.into_iter().zip(readings).collect())
 }
 
 fn error_text(error: Error) -> String {
@@ -391,7 +412,7 @@ pub fn spiceinit(folder: &Path) -> Result<()> {
 
 /// One ngspice process on `deck`, stdout and stderr in order into DECK.log, with a progress
 /// line at each point when `progress` names the case.
-fn run_logged(deck: &Path, total: usize, progress: Option<&str>) -> Result<String> {
+fn run_logged(deck: &Path, total: usize, progress: Option<&str>) -> Result<(std::process::ExitStatus, String)> {
     let log = deck.with_extension("log");
     let name = deck.file_name().ok_or_else(|| Error::Spice(format!("{} is not a file", deck.display())))?;
     let file = File::create(&log).map_err(|cause| Error::io(&log, cause))?;
@@ -428,13 +449,7 @@ fn run_logged(deck: &Path, total: usize, progress: Option<&str>) -> Result<Strin
         }
     };
     let bytes = std::fs::read(&log).map_err(|cause| Error::io(&log, cause))?;
-    let text = String::from_utf8_lossy(&bytes).into_owned();
-    if !status.success() {
-        // the log's own complaint names the point where there is one
-        let reason = log::read(&text, &[], &[]).err().map(error_text).unwrap_or_default();
-        return Err(Error::Spice(format!("ngspice failed on {} ({status}) {reason}, see {}", deck.display(), log.display())));
-    }
-    Ok(text)
+    Ok((status, String::from_utf8_lossy(&bytes).into_owned()))
 }
 
 /// Rows of the arcs and the inverter delays (point, cell, input edge, s) from a session's readings.
@@ -442,12 +457,11 @@ fn run_logged(deck: &Path, total: usize, progress: Option<&str>) -> Result<Strin
 pub fn collect(
     setup: &Setup,
     points: &[Point],
-    readings: &[log::Reading],
+    readings: &[(Measure, log::Reading)],
 ) -> Result<(Vec<Row>, Vec<(usize, &'static str, Edge, f64)>)> {
-    let (_, measures) = deck::deck(setup, points)?;
     let mut values: HashMap<(usize, String, Edge, Edge, Quantity), f64> = HashMap::new();
     let mut inverters = Vec::new();
-    for (measure, reading) in measures.iter().zip(readings) {
+    for (measure, reading) in readings {
         match measure.subject {
             Subject::Arc(arc) => {
                 values.insert(

@@ -683,6 +683,11 @@ pub fn parse(text: &str, path: &Path) -> Result<Library> {
     Ok(Library { path: path.to_path_buf(), name, units, root })
 }
 
+/// $FLOW_HOME/platforms/KIT/lib/NLDM, the kit's NLDM Liberty.
+pub fn nldm_folder(kit: &str) -> Result<PathBuf> {
+    Ok(crate::tech::flow_home()?.join("platforms").join(kit).join("lib/NLDM"))
+}
+
 /// Threshold flavour of an ASAP7 cell from its name suffix: _R is RVT, _L is LVT, _SL is SLVT.
 pub fn flavour(cell: &str) -> Result<&'static str> {
     match cell.rsplit_once('_').map(|(_, suffix)| suffix) {
