@@ -34,7 +34,7 @@ The plan went through a design review before design work, by reviewers who had n
      - An ICG row "same as CLK" is unchanged when rise and fall are swapped, so the planted patch is a no-op.
      - high
      - Arc table holds explicit edge pairs; the fault pairs CLK rise with GCLK fall.
-     - Not built yet (brief:fault_swapped_icg).
+     - Fault swapped_icg (tests/faults/swapped_icg.patch) swaps the ICG rows of the arc table and must fail spec acc_paths_launch on its value in signoff's faults check (@SWAPPED@). Test swapped_icg_rows_give_a_finite_launch_error_past_the_limit applies the swap to a copy of the arc table and runs ngspice and OpenSTA on the ICG path at TT and 250 um: launch errors -76.1 % and -75.7 %, clock arrival within 1.7 %. Test a_swapped_row_is_answered_by_the_single_path holds OpenSTA's answer to a swapped row to the path of the other edge, never a missing one.
    * - DR-4
      - The long-clock-inverter fault moves DFFHQNx2 clock-to-QN by 4 ps, under 5 % at 35 of 49 grid points.
      - high
@@ -44,7 +44,7 @@ The plan went through a design review before design work, by reviewers who had n
      - OpenSTA's prima returned dmp_ceff_elmore's numbers with NLDM Liberty, with no warning.
      - medium
      - Gate calculator is arnoldi; prima is not used.
-     - The SPEF stage runs arnoldi first and dmp_ceff_elmore beside it, and never prima. Test opensta_wire_delay_near_the_elmore_delay fails if the two give the same rising wire delay within 1e-3 ps on the 1 mm spine. The path gate that uses the calculator is not built yet (brief:opensta).
+     - The SPEF stage and the path bench run arnoldi first and dmp_ceff_elmore beside it, and never prima. Test opensta_wire_delay_near_the_elmore_delay fails if the two give the same rising wire delay within 1e-3 ps on the 1 mm spine, and test calculators_part_on_the_spine_and_the_icg_rises fails if they give the same clock arrival within 1e-4 ps at any sink of the five paths on the 1 mm spine at TT (they part by at least 4.23 ps). The acc_paths rows take arnoldi, and paths.md gives dmp_ceff_elmore's launch beside it.
    * - DR-6
      - Signoff's header loads the kit card ahead of the merged card, so the SS pass runs TT transistors.
      - high
@@ -54,7 +54,7 @@ The plan went through a design review before design work, by reviewers who had n
      - With ENA tied to 1, the ICG's rising CLK to GCLK arc is disabled and OpenSTA finds no path.
      - high
      - ENA, SE, SI and D come from input ports; "No paths found" is an error.
-     - Not built yet (brief:opensta).
+     - The path bench's netlist takes every side pin from an input port (src/paths/opensta.rs). Test calculators_part_on_the_spine_and_the_icg_rises finds the ICG's rising CLK to GCLK path in a live OpenSTA run, and captured_report_answers_every_arc in a captured log (tests/fixtures/opensta/). Unit test no_paths_found_fails and test captured_report_garbled_or_empty_fails stop on "No paths found.".
    * - DR-8
      - A library of the clock cells alone cannot be mapped by Yosys.
      - medium
@@ -94,7 +94,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Under SPEF x1000 every sink slew leaves the kit's index. If OpenSTA's slew decides eligibility, the arrival gate has no path left and passes as zero or fails as missing, not on a value.
      - high
      - Eligibility is decided from the RC ngspice slew and the ladder's own load, and the set of gated paths must equal a fixed expected list.
-     - Not built yet (brief:review2_gated_set).
+     - A path is gated when its RC ngspice sink slews and the ladder's C' l plus the sink pin lie inside the kit's index (path bench datasheet, section 5), with unit test gate_just_inside_and_just_outside_each_index. Spec row acc_paths_gated_set (max 0) holds the gated set to the lists in the case files, with unit tests listed_paths_against_one_more_and_one_fewer and gated_set_mismatch_counts_both_ways. Under fault spef_x1000 the gated set stays the list, and acc_paths_arrival fails on its value (@X1000@).
    * - R2-3
      - The long-inverter fault's build characterises DFFHQNx2 alone, so rebuilt fails on seven missing cells whatever the patch does.
      - high
@@ -130,7 +130,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The corner-card check ran only the RVT buffer, and the FF card's pmos_lvt block is laid out differently.
      - medium
      - INVx1 in three flavours at three corners against fresh kit-card runs, and a unit test of every merged-card parameter.
-     - Spec row paths_corner_card over the three flavours, three corners and both edges (path bench datasheet, section 5), and test merged_card_gives_every_kit_value_back, which evaluates the merged card at each corner against every parameter of every model of the kit's card, the FF card's extra qmtcencv entry included.
+     - Spec row paths_corner_card over the three flavours, three corners and both edges (path bench datasheet, section 6), and test merged_card_gives_every_kit_value_back, which evaluates the merged card at each corner against every parameter of every model of the kit's card, the FF card's extra qmtcencv entry included.
    * - R4-1
      - With trapezoidal integration and a 10 ps maximum step, 27 of 28 DFFHQNx2 points at FF and paths at FF, SS and TT stopped with "Timestep too small", and a one-point test at TT cannot see it.
      - high
@@ -140,7 +140,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The budget held delay runs only, and setup and hold by plain bisection would take 3.7 hours.
      - high
      - 3 x 3 constraint grid with several data offsets a transient; a fixed CI sample; path bench in CI without 2 mm.
-     - Not built yet (brief:liberty). The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 6).
+     - Not built yet (brief:liberty). The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
    * - R4-3
      - alterparam, option temp, then reset ran every corner at 27 C.
      - medium
@@ -150,12 +150,12 @@ The plan went through a design review before design work, by reviewers who had n
      - report_checks prints no line for the ICG's CLK pin.
      - medium
      - -fields {input_pins slew}; a missing sink-pin line is an error.
-     - Not built yet (brief:opensta).
+     - sta/paths.tcl asks with -fields {input_pins slew}. Test captured_report_without_the_icg_clock_line_fails removes the sink_icg/CLK lines from a captured log and fails naming the pin.
    * - R4-5
      - Asked by pins and source edge, OpenSTA returns only the worse flip-flop edge, and a swapped row can measure a negative delay that a maximum drops.
      - medium
      - -endpoint_path_count 2; pairing by output edge; errors divide by abs(ngspice) and a delay that is not positive fails.
-     - Not built yet (brief:opensta, brief:fault_swapped_icg).
+     - sta/paths.tcl asks with -endpoint_path_count 2, and test captured_report_answers_every_arc pairs DFFHQNx2's two rows with OpenSTA's two output edges. A delay that is not positive in either tool leaves its figure with no value, so signoff fails the row (unit tests a_negative_ngspice_delay_fails_its_row, a_missing_error_is_never_dropped in three orders, and gated_figures_are_absolute_worsts_and_a_bad_row_leaves_no_value). See DR-3 for the swapped row.
    * - R4-6
      - The t_r check compared with the case file's 10 ps, so a 10 to 23 ps edge passed with too few segments.
      - medium

@@ -142,8 +142,13 @@ fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>) -> Result<Vec<Figu
     for result in &results {
         let command = format!("abric bench paths, case {}", result.case_path.display());
         paths::markdown::write_file(result, &command, &runs.join(&result.case))?;
+        paths::markdown::write_case(result)?;
     }
-    bench::checked(paths::figures(&results)?)
+    let (figures, notes) = paths::figures(&results)?;
+    for note in notes {
+        eprintln!("paths: {note}");
+    }
+    bench::checked(figures)
 }
 
 fn execute(cli: Cli) -> Result<()> {
@@ -214,6 +219,7 @@ fn execute(cli: Cli) -> Result<()> {
             }
             let command = format!("abric paths {}", path.display());
             paths::markdown::write_file(&result, &command, &abric::build_folder(&result.case))?;
+            paths::markdown::write_case(&result)?;
         }
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),

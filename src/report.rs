@@ -263,6 +263,7 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
 /// Heading words of the sections that `abric ladders` and `abric spef` add, in that order.
 const LADDER_HEADING: &str = "Ladders";
 const DELAYS_HEADING: &str = "SPEF, moments and OpenSTA";
+const PATHS_HEADING: &str = "Clock paths";
 
 fn is_heading(line: &str, heading: &str) -> bool {
     line.strip_prefix("## ")
@@ -281,6 +282,20 @@ fn without(text: &str, heading: &str) -> String {
         kept.push('\n');
     }
     kept.trim_end().to_string() + "\n"
+}
+
+/// report.md without its clock path section.
+pub fn without_paths(text: &str) -> String {
+    without(text, PATHS_HEADING)
+}
+
+/// report.md with a fresh clock path section at its end, whose body `section` makes from the section's number.
+pub fn with_paths(text: &str, section: impl Fn(usize) -> Result<String>) -> Result<String> {
+    let mut out = without(text, PATHS_HEADING);
+    let number = out.lines().filter(|line| line.starts_with("## ")).count() + 1;
+    let _ = writeln!(out, "\n## {number} {PATHS_HEADING}\n");
+    out.push_str(&section(number)?);
+    Ok(out)
 }
 
 /// report.md without its ladder section and the SPEF section after it.

@@ -504,3 +504,43 @@ fn paths_without_ladders_fails() {
     fails_with(&output, "zloop.csv");
     assert!(!place.join("build/m7_minimum/paths.md").exists());
 }
+
+/// A copy of the M7 case and the limits in a fresh folder, with the case's text edited.
+fn m7_copy(label: &str, edit: impl Fn(&str) -> String) -> (PathBuf, PathBuf) {
+    let place = folder().join(label);
+    std::fs::create_dir_all(place.join("signoff")).unwrap();
+    std::fs::copy("signoff/abric.limits.toml", place.join("signoff/abric.limits.toml")).unwrap();
+    let text = std::fs::read_to_string("tests/cases/m7_minimum.toml").unwrap();
+    let case = place.join("m7_minimum.toml");
+    std::fs::write(&case, edit(&text)).unwrap();
+    (place, case)
+}
+
+#[test]
+fn paths_of_a_case_without_a_gated_list_fails() {
+    let (place, case) = m7_copy("paths_no_list", |text| text[..text.find("gated = [").unwrap()].to_string());
+    let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("paths").arg(&case).current_dir(&place).output().unwrap();
+    fails_with(&output, "lists no gated paths");
+    assert!(!place.join("build/runs").exists());
+}
+
+#[test]
+fn paths_with_a_garbled_gated_path_fails() {
+    for (label, from, to, words) in [
+        ("paths_list_fields", "\"tt 25um ICGx2_ASAP7_75t_R\"", "\"tt 25um\"", "is not \"CORNER LENGTH SINK\""),
+        (
+            "paths_list_length",
+            "\"tt 25um ICGx2_ASAP7_75t_R\"",
+            "\"tt 30um ICGx2_ASAP7_75t_R\"",
+            "length 30um is not one of the case's",
+        ),
+        ("paths_list_corner", "\"tt 25um ICGx2_ASAP7_75t_R\"", "\"hot 25um ICGx2_ASAP7_75t_R\"", "corner hot is not one of"),
+        ("paths_list_sink", "\"tt 25um ICGx2_ASAP7_75t_R\"", "\"tt 25um BUFx4_ASAP7_75t_R\"", "is not a sink of the path bench"),
+        ("paths_list_type", "\"tt 25um ICGx2_ASAP7_75t_R\"", "25", "m7_minimum.toml"),
+    ] {
+        let (place, case) = m7_copy(label, |text| text.replacen(from, to, 1));
+        let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("paths").arg(&case).current_dir(&place).output().unwrap();
+        fails_with(&output, words);
+        assert!(!place.join("build/runs").exists(), "{label}");
+    }
+}

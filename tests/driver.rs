@@ -130,8 +130,9 @@ fn a_driver_missing_from_the_kit_fails() {
 
 #[test]
 fn a_case_without_a_driver_fails_when_asked() {
-    let text = std::fs::read_to_string(M7).unwrap().replace("[paths]\ndriver = \"BUFx4_ASAP7_75t_R\"\n", "");
-    let section = case::parse(&text, Path::new(M7)).unwrap();
+    let whole = std::fs::read_to_string(M7).unwrap();
+    let text = &whole[..whole.find("[paths]").unwrap()];
+    let section = case::parse(text, Path::new(M7)).unwrap();
     assert_eq!(section.driver, None);
     check_fails(&section, &["case tests/cases/m7_minimum.toml: the case names no clock driver in [paths]"]);
 

@@ -7,11 +7,13 @@ use std::path::{Path, PathBuf};
 use abric::field::sweep::Problem;
 use abric::fit::foster::{Network, Section};
 use abric::net::ladder::{self, Segments};
-use abric::paths::arcs;
+use abric::paths::arcs::{self, Arc};
+use abric::paths::compare::{Delays, Errors};
 use abric::paths::deck::{self, Card, Corner, Point, Setup, Window, Wire};
-use abric::paths::{self, METHOD, Row, STEP, findings, window};
+use abric::paths::{self, METHOD, Row, STEP, WireValues, findings, window};
 use abric::section::case;
 use abric::spice::{card, prepare};
+use abric::sta::read_spef::CALCULATORS;
 use abric::tech::liberty;
 
 // per-unit-length values of the default case and its two-section fit
@@ -24,6 +26,8 @@ const SECTIONS: [(f64, f64); 2] = [(6.722508909e4, 2.755638468e-8), (5.177339451
 
 const DRIVER: &str = "BUFx24_ASAP7_75t_R";
 const SINK: &str = "DFFHQNx2_ASAP7_75t_R";
+const ICG: &str = "ICGx2_ASAP7_75t_R";
+const SEGMENTS: usize = 16;
 
 fn folder(label: &str) -> PathBuf {
     let path = std::env::temp_dir().join(format!("abric-paths-{}-{label}", std::process::id()));
@@ -66,6 +70,7 @@ fn setup(label: &str, card: Card, cells: &Path, ladders: (PathBuf, PathBuf), sin
         driver: Some(DRIVER.into()),
         ladders: Some(ladders),
         sinks: sinks.iter().map(|cell| arcs::sink(cell).unwrap()).collect(),
+        arcs: arcs::ARCS.to_vec(),
         inverters: Vec::new(),
         transition: deck::TRANSITION,
         load: deck::LOAD,
@@ -219,6 +224,7 @@ fn step_on_table_extremes() {
             driver: None,
             ladders: None,
             sinks: vec![arcs::sink(SINK).unwrap()],
+            arcs: arcs::ARCS.to_vec(),
             inverters: Vec::new(),
             transition,
             load,
@@ -244,4 +250,47 @@ fn step_on_table_extremes() {
         worst = worst.max(difference);
     }
     assert!(worst <= STEP_BOUND, "{METHOD} {STEP:e} s is {worst:e} s from a 1 ps step at a table extreme");
+}
+
+// the ICG rows swapped in a copy of the arc table: ngspice measures the GCLK edge that follows
+// the other clock edge, and OpenSTA, asked by the source edge, answers with its single path
+#[test]
+fn swapped_icg_rows_give_a_finite_launch_error_past_the_limit() {
+    let out = folder("swapped");
+    let card = merged_cells(&out, &[DRIVER, ICG]);
+    let swapped: Vec<Arc> =
+        arcs::ARCS.iter().filter(|arc| arc.sink == ICG).map(|arc| Arc { output_edge: arc.output_edge.other(), ..*arc }).collect();
+    let mut session = setup("swapped", card, &out, ladders(&out), &[ICG], METHOD, STEP);
+    session.arcs = swapped.clone();
+    let typical = corner("tt");
+    let rc = point(&typical, 250e-6, Wire::Rc);
+    let measured = rows(&session, std::slice::from_ref(&rc), &out);
+
+    let wire = WireValues {
+        signal_resistance: R_SIGNAL,
+        loop_resistance: R_LOOP,
+        capacitance: C_SIGNAL,
+        inductance: L_DC,
+        segments: SEGMENTS,
+    };
+    let timed = paths::opensta_runs(&out.join("sta"), &swapped, DRIVER, &wire, &[typical], &[250e-6], &[rc], None).unwrap();
+
+    assert_eq!(measured.len(), 2);
+    for row in &measured {
+        let opensta = timed.iter().find(|found| found.arc == row.arc && found.calculator == CALCULATORS[0]).unwrap();
+        assert_ne!(opensta.timing.output_edge, row.arc.output_edge, "OpenSTA answers with its own edge");
+        let errors = Errors::new(
+            &Delays { arrival: opensta.timing.arrival, launch: opensta.timing.launch },
+            &Delays { arrival: row.arrival, launch: row.arrival + row.clock_to_q },
+        );
+        let launch = errors.launch.expect("both launches are positive");
+        eprintln!(
+            "swapped ICG row {} to {}: arrival error {:+.2} %, launch error {launch:+.2} %",
+            row.arc.clock_edge,
+            row.arc.output_edge,
+            errors.arrival.unwrap()
+        );
+        assert!(launch.is_finite() && launch.abs() > 10.0, "{launch}");
+        assert!(errors.arrival.unwrap().abs() < 10.0, "the clock arrival does not depend on the output edge");
+    }
 }

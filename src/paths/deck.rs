@@ -128,6 +128,8 @@ pub struct Setup {
     pub driver: Option<String>,
     pub ladders: Option<(PathBuf, PathBuf)>,
     pub sinks: Vec<&'static Sink>,
+    /// rows of the arc table that the sinks measure
+    pub arcs: Vec<Arc>,
     pub inverters: Vec<&'static str>,
     /// s, 10-90 % of the ideal clock ramp, and F on every output
     pub transition: f64,
@@ -364,7 +366,7 @@ pub fn deck(setup: &Setup, points: &[Point]) -> Result<(String, Vec<Measure>)> {
         let _ = writeln!(paths, "{}", instance(&format!("sink_{}", sink.label), sink.cell, &sink_ports, &connect)?);
         let _ = writeln!(paths, "cload_{} {} 0 {}", sink.label, output(sink), number(setup.load));
         if sink.sides.iter().any(|(_, side)| *side == Side::Data) {
-            let _ = writeln!(paths, "{}", data_source(sink, setup.transition)?);
+            let _ = writeln!(paths, "{}", data_source(sink, &setup.arcs, setup.transition)?);
         }
         paths.push('\n');
     }
@@ -440,8 +442,8 @@ pub fn deck(setup: &Setup, points: &[Point]) -> Result<(String, Vec<Measure>)> {
 
 /// The data pin's source: 1 for clock edge 0, then a toggle half a half period ahead of
 /// edges 1 and 2 at the sink pin, placed by the window's expected arrival.
-fn data_source(sink: &Sink, transition: f64) -> Result<String> {
-    let capture = arcs::ARCS
+fn data_source(sink: &Sink, table: &[Arc], transition: f64) -> Result<String> {
+    let capture = table
         .iter()
         .find(|arc| arc.sink == sink.cell)
         .map(|arc| arc.clock_edge)
@@ -471,7 +473,7 @@ fn point_measures(setup: &Setup, index: usize, point: &Point) -> Result<Vec<Meas
     let short = |edge: Edge| &edge.word()[..1];
 
     for sink in &setup.sinks {
-        for arc in arcs::ARCS.iter().filter(|arc| arc.sink == sink.cell) {
+        for arc in setup.arcs.iter().filter(|arc| arc.sink == sink.cell) {
             let cycle = arcs::cycle(arc)?;
             let from = source_edge(&point.window, arc.clock_edge, cycle);
             let name = |quantity: Quantity| {
@@ -575,6 +577,7 @@ mod tests {
             driver: Some("BUFx24_ASAP7_75t_R".into()),
             ladders: Some((cells.join("spine_rc.sp"), cells.join("spine_rlc.sp"))),
             sinks: vec![arcs::sink("DFFHQNx2_ASAP7_75t_R").unwrap()],
+            arcs: arcs::ARCS.to_vec(),
             inverters: vec!["INVx1_ASAP7_75t_R"],
             transition: TRANSITION,
             load: LOAD,

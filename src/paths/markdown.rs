@@ -4,12 +4,18 @@
 
 use std::fmt::Write;
 
+use std::path::{Path, PathBuf};
+
 use super::arcs::{self, Arc};
+use super::compare::{self, Compared, Errors, Pick, Worst};
 use super::deck::{self, Wire};
 use super::findings::{self, Bakoglu};
+use super::histogram::{self, Histogram, Series};
+use super::opensta;
 use super::{CaseResult, METHOD, Row, STEP};
-use crate::error::Result;
+use crate::error::{Error, Result};
 use crate::net::length_tag;
+use crate::sta::read_spef::CALCULATORS;
 
 fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
@@ -204,8 +210,12 @@ pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
         text.push('\n');
     }
 
+    // OpenSTA
+    let _ = writeln!(text, "## 4 OpenSTA against ngspice\n");
+    text.push_str(&opensta_section(result, "4")?);
+
     // Bakoglu's numbers
-    let _ = writeln!(text, "## 4 Bakoglu's criterion\n");
+    let _ = writeln!(text, "## 5 Bakoglu's criterion\n");
     let _ = writeln!(
         text,
         "The line's own numbers at each length are given below, with the smallest t_r measured at the spine's input over every path and corner of the RC runs.\n"
@@ -232,4 +242,212 @@ pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
         );
     }
     Ok(text)
+}
+
+fn percent(value: Option<f64>) -> String {
+    value.map_or_else(|| "none".to_string(), |value| format!("{value:+.2} %"))
+}
+
+/// The two error histograms of a case: OpenSTA against RC ngspice over the gated paths, and RLC
+/// against RC ngspice over every path.
+pub fn histograms(result: &CaseResult) -> [Histogram; 2] {
+    let series = |rows: &[&Compared], pick: fn(&Compared) -> Errors| {
+        let values = |of: fn(&Errors) -> Option<f64>| rows.iter().filter_map(|row| of(&pick(row))).collect();
+        vec![
+            Series { name: "arrival".into(), values: values(|errors| errors.arrival) },
+            Series { name: "launch".into(), values: values(|errors| errors.launch) },
+        ]
+    };
+    let gated: Vec<&Compared> = result.compared.iter().filter(|row| row.gated).collect();
+    let every: Vec<&Compared> = result.compared.iter().collect();
+    [
+        Histogram {
+            title: format!("{}: OpenSTA ({}) against RC ngspice, gated paths", result.case, CALCULATORS[0]),
+            quantity: "error (%)".into(),
+            series: series(&gated, Compared::errors),
+        },
+        Histogram {
+            title: format!("{}: RLC against RC ngspice, every path", result.case),
+            quantity: "RLC - RC (%)".into(),
+            series: series(&every, Compared::rlc_errors),
+        },
+    ]
+}
+
+/// SVG files of the two histograms, in a case's build folder.
+pub const HISTOGRAM_FILES: [&str; 2] = ["paths_opensta_error.svg", "paths_rlc_error.svg"];
+
+fn histogram_files(folder: &Path) -> [PathBuf; 2] {
+    HISTOGRAM_FILES.map(|name| folder.join(name))
+}
+
+/// The OpenSTA part of a case's report, its subsections numbered under `number`.
+pub fn opensta_section(result: &CaseResult, number: &str) -> Result<String> {
+    let mut text = String::new();
+    let corners = corner_names(result);
+    let _ = writeln!(
+        text,
+        "OpenSTA reads the kit's NLDM Liberty of each corner, the netlist {} of the five paths, with every side pin from an input port, \
+         and one SPEF a length that holds the RC ladder on each spine ({}). The clock ramp's transition and the {:.2} fF loads are those of ngspice. \
+         Each path is asked for by its source edge and output port. The gate's calculator is {}, and {} is given beside it. \
+         Every error is (tool - RC ngspice) / abs(RC ngspice).\n",
+        opensta::NETLIST,
+        opensta::FOLDER,
+        deck::LOAD * 1e15,
+        CALCULATORS[0],
+        CALCULATORS[1]
+    );
+
+    // gate
+    let _ = writeln!(text, "### {number}.1 Gated paths\n");
+    let _ = writeln!(
+        text,
+        "A path is gated when the RC ngspice sink slews of its arcs lie inside the sink's clock slew index and the ladder's capacitance plus the sink pin lies inside the driver's load index, both from the kit's Liberty of the corner. \
+         The case file lists the paths that must be gated.\n"
+    );
+    let _ = writeln!(text, "| path | gated | on the list | reason |\n|---|---|---|---|");
+    for (path, reason) in &result.gating {
+        let listed = if result.listed.contains(path) { "yes" } else { "no" };
+        let gated = if reason.is_none() { "yes" } else { "no" };
+        let _ = writeln!(text, "| {path} | {gated} | {listed} | {} |", reason.as_deref().unwrap_or(""));
+    }
+    let gated: Vec<&Compared> = result.compared.iter().filter(|row| row.gated).collect();
+    text.push('\n');
+    let _ = writeln!(
+        text,
+        "The worst errors over the gated arcs of this case are listed below, with their sign. The figures that signoff judges are their absolute values over every case.\n"
+    );
+    let _ = writeln!(text, "| figure | worst | where |\n|---|---|---|");
+    let figures: [(&str, Pick); 3] = [
+        ("arrival", |errors| errors.arrival),
+        ("arrival plus clock-to-Q", |errors| errors.launch),
+        ("clock-to-Q, the kit's tables", |errors| errors.clock_to_q),
+    ];
+    for (name, pick) in figures {
+        let (value, place) = match compare::worst(gated.iter().map(|row| (row.label(), pick(&row.errors())))) {
+            Worst::Value(value, place) => (format!("{value:+.2} %"), place),
+            Worst::Undecided(place) => ("none, a delay is not positive".to_string(), place),
+            Worst::Empty => ("none, no path is gated".to_string(), String::new()),
+        };
+        let _ = writeln!(text, "| {name} | {value} | {place} |");
+    }
+    text.push('\n');
+
+    // per path
+    let _ = writeln!(text, "### {number}.2 Paths\n");
+    let _ = writeln!(
+        text,
+        "Each table below holds one sink's arcs at every corner and length, in ps. Error is OpenSTA against RC ngspice, RLC is RLC against RC ngspice, \
+         and launch is clock arrival plus clock-to-Q at the output pin.\n"
+    );
+    for (index, sink) in arcs::SINKS.iter().enumerate() {
+        let _ = writeln!(text, "#### {number}.2.{} {}\n", index + 1, sink.cell);
+        let _ = writeln!(
+            text,
+            "| corner | length | edges | gated | arrival OpenSTA | arrival RC | arrival RLC | error | RLC | launch OpenSTA | launch {} | launch RC | launch RLC | error | RLC | RLC - RC | Bakoglu |",
+            CALCULATORS[1]
+        );
+        let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+        for row in result.compared.iter().filter(|row| row.arc.sink == sink.cell) {
+            let errors = row.errors();
+            let rlc = row.rlc_errors();
+            let verdict = result
+                .rows
+                .iter()
+                .find(|found| {
+                    let point = &result.points[found.point];
+                    found.arc == row.arc
+                        && point.corner.name == row.path.corner
+                        && point.length == row.length
+                        && point.wire == Wire::Rc
+                })
+                .map_or_else(|| "none".to_string(), |found| bakoglu(result, found, row.length).verdict());
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {verdict} |",
+                row.path.corner,
+                row.path.length,
+                row.arc.clock_edge,
+                row.arc.output_edge,
+                if row.gated { "yes" } else { "no" },
+                ps(row.opensta.arrival),
+                ps(row.rc.arrival),
+                ps(row.rlc.arrival),
+                percent(errors.arrival),
+                percent(rlc.arrival),
+                ps(row.opensta.launch),
+                ps(row.beside.launch),
+                ps(row.rc.launch),
+                ps(row.rlc.launch),
+                percent(errors.launch),
+                percent(rlc.launch),
+                ps(row.rlc.launch - row.rc.launch)
+            );
+        }
+        text.push('\n');
+    }
+
+    // clock-to-Q of the kit's tables
+    let _ = writeln!(text, "### {number}.3 Clock-to-Q of the kit's tables\n");
+    let _ = writeln!(
+        text,
+        "OpenSTA's clock-to-Q with the kit's Liberty against RC ngspice measures the kit's tables. The error of greatest magnitude over the gated arcs and lengths is given per sink and corner, with its sign.\n"
+    );
+    let _ = write!(text, "| sink |");
+    for corner in &corners {
+        let _ = write!(text, " {corner} |");
+    }
+    let _ = writeln!(text, "\n|---|{}", "---|".repeat(corners.len()));
+    for sink in &arcs::SINKS {
+        let _ = write!(text, "| {} |", sink.cell);
+        for corner in &corners {
+            let rows = gated.iter().filter(|row| row.arc.sink == sink.cell && &row.path.corner == corner);
+            let cell = match compare::worst(rows.map(|row| (row.label(), row.errors().clock_to_q))) {
+                Worst::Value(value, _) => format!("{value:+.2} %"),
+                Worst::Undecided(_) => "none".to_string(),
+                Worst::Empty => "not gated".to_string(),
+            };
+            let _ = write!(text, " {cell} |");
+        }
+        text.push('\n');
+    }
+    text.push('\n');
+
+    // histograms
+    let _ = writeln!(text, "### {number}.4 Error histograms\n");
+    let files = histogram_files(&crate::build_folder(&result.case));
+    for (histogram, file) in histograms(result).iter().zip(&files) {
+        if histogram.series.iter().all(|series| series.values.is_empty()) {
+            let _ = writeln!(text, "{} has no value.\n", histogram.title);
+            continue;
+        }
+        text.push_str(&histogram::text(histogram)?);
+        let _ = writeln!(text, "\nThe same histogram is drawn in {}.\n", file.display());
+    }
+    Ok(text)
+}
+
+/// The clock path section of build/CASE/report.md and the two histograms beside it.
+pub fn write_case(result: &CaseResult) -> Result<()> {
+    let folder = crate::build_folder(&result.case);
+    let report = folder.join("report.md");
+    if !report.exists() {
+        return Err(Error::Spice(format!("{} is missing; run abric run first", report.display())));
+    }
+    let files = histogram_files(&folder);
+    crate::remove(&folder, &HISTOGRAM_FILES)?;
+    for (histogram, file) in histograms(result).iter().zip(&files) {
+        if histogram.series.iter().any(|series| !series.values.is_empty()) {
+            histogram::svg(histogram, file)?;
+        }
+    }
+    let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
+    let text = crate::report::with_paths(&text, |number| opensta_section(result, &number.to_string()))?;
+    std::fs::write(&report, text).map_err(|cause| Error::io(&report, cause))?;
+    eprintln!(
+        "wrote the clock path section of {} and {}",
+        report.display(),
+        files.iter().map(|file| file.display().to_string()).collect::<Vec<_>>().join(", ")
+    );
+    Ok(())
 }

@@ -3,11 +3,14 @@
 // -----------------------------------------------------------------------------
 
 pub mod arcs;
+pub mod compare;
 pub mod deck;
 pub mod driver;
 pub mod findings;
+pub mod histogram;
 pub mod log;
 pub mod markdown;
+pub mod opensta;
 pub mod window;
 
 use std::collections::HashMap;
@@ -22,11 +25,14 @@ use rayon::prelude::*;
 use crate::bench::Figure;
 use crate::error::{Error, Result};
 use crate::field::sweep::Problem;
+use crate::net::ladder::RcLadder;
 use crate::net::length_tag;
 use crate::section::case;
 use crate::spice::{card, prepare};
-use crate::tech::liberty::{self, Library};
+use crate::sta::read_spef::CALCULATORS;
+use crate::tech::liberty::{self, Library, Units};
 use arcs::{Arc, Edge};
+use compare::{Compared, Delays, Index, PathName, Worst};
 use deck::{Card, Corner, Measure, Point, Quantity, Setup, Subject, Wire};
 use window::{Drive, Line};
 
@@ -103,6 +109,12 @@ pub struct CaseResult {
     pub wire: WireValues,
     /// F, the largest sink clock pin at TT
     pub pin: f64,
+    /// OpenSTA beside RC and RLC ngspice, arc by arc
+    pub compared: Vec<Compared>,
+    /// every path that ran, with the reason where it is not gated
+    pub gating: Vec<(PathName, Option<String>)>,
+    /// the case file's gated paths
+    pub listed: Vec<PathName>,
     pub seconds: f64,
 }
 
@@ -191,12 +203,31 @@ pub fn run_case(
     let section = case::read(case_path)?;
     let name = section.name.clone();
     let driver = driver_of(case_path)?;
+
+    // the gated list, read before any run
+    let listed_text = section.gated.clone().ok_or_else(|| {
+        Error::case(case_path, "the case lists no gated paths ([paths] gated), which the path bench holds the gate to")
+    })?;
+    let corners = corners(Path::new(LIMITS))?;
+    let corner_names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
+    let case_lengths = section.technology.as_ref().map(|technology| technology.lengths.clone()).unwrap_or_default();
+    let listed = listed_text
+        .iter()
+        .map(|text| PathName::parse(text, &corner_names, &case_lengths))
+        .collect::<std::result::Result<Vec<_>, String>>()
+        .map_err(|message| Error::case(case_path, message))?;
     let out = crate::build_folder(&name);
     let folder = runs.join(&name);
 
     // a report must not outlive a failed run
     crate::remove(&out, &[REPORT])?;
+    crate::remove(&out, &markdown::HISTOGRAM_FILES)?;
     crate::remove(&folder, &[REPORT])?;
+    let report = out.join("report.md");
+    if report.exists() {
+        let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
+        std::fs::write(&report, crate::report::without_paths(&text)).map_err(|cause| Error::io(&report, cause))?;
+    }
 
     // ladders as abric run wrote them
     let problem = Problem::new(section)?;
@@ -218,7 +249,6 @@ pub fn run_case(
     }
 
     // points, each with its window
-    let corners = corners(Path::new(LIMITS))?;
     let mut points = Vec::new();
     let mut typical_pin = None;
     for corner in &corners {
@@ -250,6 +280,7 @@ pub fn run_case(
         driver: Some(driver.clone()),
         ladders: Some((absolute(&out.join(crate::LADDER_RC))?, absolute(&out.join(crate::LADDER_RLC))?)),
         sinks: arcs::SINKS.iter().collect(),
+        arcs: arcs::ARCS.to_vec(),
         inverters: arcs::INVERTERS.to_vec(),
         transition: deck::TRANSITION,
         load: deck::LOAD,
@@ -321,6 +352,19 @@ pub fn run_case(
     }
 
     let pin = typical_pin.ok_or_else(|| Error::Spice(format!("case {name}: the limits name no tt corner")))?;
+
+    // OpenSTA on the same paths, and the gate
+    let timed = opensta_runs(
+        &folder.join(opensta::FOLDER),
+        &setup.arcs,
+        &driver,
+        &wire,
+        &corners,
+        &lengths,
+        &points,
+        progress.then_some(&name),
+    )?;
+    let (compared, gating) = compare_rows(&driver, &wire, &points, &rows, &timed)?;
     let seconds = started.elapsed().as_secs_f64();
     if progress {
         eprintln!("paths {name}: done in {seconds:.0} s");
@@ -335,8 +379,173 @@ pub fn run_case(
         inverters,
         wire,
         pin,
+        compared,
+        gating,
+        listed,
         seconds,
     })
+}
+
+/// One OpenSTA run a corner and length on the rows `arcs`, each in `folder` beside the netlist and that length's SPEF.
+#[allow(clippy::too_many_arguments)]
+pub fn opensta_runs(
+    folder: &Path,
+    arcs: &[Arc],
+    driver: &str,
+    wire: &WireValues,
+    corners: &[Corner],
+    lengths: &[f64],
+    points: &[Point],
+    progress: Option<&str>,
+) -> Result<Vec<opensta::Timed>> {
+    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
+    let design = opensta::design(driver)?;
+    let generator = format!("abric {} paths", env!("CARGO_PKG_VERSION"));
+    let netlist = folder.join(opensta::NETLIST);
+    std::fs::write(&netlist, design.verilog(&generator)?).map_err(|cause| Error::io(&netlist, cause))?;
+
+    // kit Liberty of each corner, all in one set of units
+    let net = opensta::spine(&arcs::SINKS[0]);
+    let mut kits = Vec::new();
+    for corner in corners {
+        kits.push(crate::delays::kit(&design, &net, &corner.process.to_uppercase())?);
+    }
+    let units: Units = kits.first().map(|kit| kit.units).ok_or_else(|| Error::Sta("the limits name no corner".into()))?;
+    if let Some(kit) = kits.iter().find(|kit| kit.units != units) {
+        return Err(Error::Sta(format!("{} is not in the units of the other corners' Liberty", kit.libraries[0].display())));
+    }
+
+    // one SPEF a length, the five spines alike
+    let date = crate::net::spef::now();
+    for &length in lengths {
+        let ladder = RcLadder::new(wire.signal_resistance, wire.capacitance, wire.segments, length)?;
+        let text = opensta::spef_text(&design, &ladder, wire.signal_resistance, wire.capacitance, &units, &date)?;
+        let path = folder.join(opensta::spef_name(length));
+        std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
+    }
+
+    // one run a corner and length, the clock period that of the RC window
+    let mut jobs = Vec::new();
+    for (corner, kit) in corners.iter().zip(&kits) {
+        for &length in lengths {
+            let point = points
+                .iter()
+                .find(|point| point.corner.name == corner.name && point.length == length && point.wire == Wire::Rc)
+                .ok_or_else(|| Error::Sta(format!("no RC point at {} {}", corner.name, length_tag(length))))?;
+            jobs.push(opensta::Job {
+                arcs,
+                corner: &corner.name,
+                length,
+                libraries: &kit.libraries,
+                units: &kit.units,
+                period: 2.0 * point.window.half,
+                transition: deck::TRANSITION,
+                load: deck::LOAD,
+            });
+        }
+    }
+    if let Some(case) = progress {
+        eprintln!("paths {case}: {} OpenSTA runs (corners and lengths) in {}", jobs.len(), folder.display());
+    }
+    let found: Vec<Result<Vec<opensta::Timed>>> = jobs.par_iter().map(|job| opensta::time(folder, job)).collect();
+    let mut timed = Vec::new();
+    for result in found {
+        timed.extend(result?);
+    }
+    Ok(timed)
+}
+
+/// The kit's index that gates the paths at one corner: the sink's clock slews and the driver's loads.
+struct Gate {
+    slews: Vec<(&'static str, Index, f64)>,
+    loads: Index,
+}
+
+fn gate_of(driver: &str, process: &str, libraries: &mut HashMap<PathBuf, Library>) -> Result<Gate> {
+    let mut library = |cell: &str| -> Result<Library> {
+        let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &process.to_uppercase())?;
+        if !libraries.contains_key(&file) {
+            libraries.insert(file.clone(), liberty::read(&file)?);
+        }
+        Ok(libraries[&file].clone())
+    };
+    let mut slews = Vec::new();
+    for sink in &arcs::SINKS {
+        let kit = library(sink.cell)?;
+        let table = kit.table(sink.cell, sink.output_pin, sink.clock_pin, "cell_rise")?;
+        let index = Index::of(&table.index_1)
+            .ok_or_else(|| Error::Tech(format!("{} {} has an empty slew index", sink.cell, sink.output_pin)))?;
+        slews.push((sink.cell, index, kit.pin_capacitance(sink.cell, sink.clock_pin)?));
+    }
+    let (least, greatest) = library(driver)?.load_index(driver, arcs::DRIVER_OUTPUT)?;
+    Ok(Gate { slews, loads: Index { least, greatest } })
+}
+
+/// OpenSTA beside RC and RLC ngspice on every arc, and each path's gate.
+#[allow(clippy::type_complexity)]
+fn compare_rows(
+    driver: &str,
+    wire: &WireValues,
+    points: &[Point],
+    rows: &[Row],
+    timed: &[opensta::Timed],
+) -> Result<(Vec<Compared>, Vec<(PathName, Option<String>)>)> {
+    let mut libraries = HashMap::new();
+    let mut gates: HashMap<String, Gate> = HashMap::new();
+    let mut compared = Vec::new();
+    let mut gating = Vec::new();
+    for (index, point) in points.iter().enumerate().filter(|(_, point)| point.wire == Wire::Rc) {
+        let corner = &point.corner;
+        if !gates.contains_key(&corner.process) {
+            gates.insert(corner.process.clone(), gate_of(driver, &corner.process, &mut libraries)?);
+        }
+        let gate = &gates[&corner.process];
+        let rlc_index = points
+            .iter()
+            .position(|other| other.corner.name == corner.name && other.length == point.length && other.wire == Wire::Rlc)
+            .ok_or_else(|| Error::Spice(format!("no RLC point beside {}", point.label())))?;
+
+        for (cell, slew_index, pin) in &gate.slews {
+            let path = PathName::new(&corner.name, point.length, cell);
+            let arc_rows: Vec<&Row> = rows.iter().filter(|row| row.point == index && row.arc.sink == *cell).collect();
+            let slews: Vec<f64> = arc_rows.iter().map(|row| row.sink_slew).collect();
+            let load = wire.capacitance * point.length + pin;
+            let reason = compare::gate(&slews, load, *slew_index, gate.loads);
+            let gated = reason.is_none();
+            gating.push((path.clone(), reason));
+
+            for rc in arc_rows {
+                let rlc = rows
+                    .iter()
+                    .find(|row| row.point == rlc_index && row.arc == rc.arc)
+                    .ok_or_else(|| Error::Spice(format!("no RLC run of {} beside {}", rc.arc.sink, point.label())))?;
+                let find = |calculator: &str| -> Result<Delays> {
+                    timed
+                        .iter()
+                        .find(|found| {
+                            found.corner == corner.name
+                                && found.length == point.length
+                                && found.arc == rc.arc
+                                && found.calculator == calculator
+                        })
+                        .map(|found| Delays { arrival: found.timing.arrival, launch: found.timing.launch })
+                        .ok_or_else(|| Error::Sta(format!("no OpenSTA {calculator} timing of {path}")))
+                };
+                let ngspice = |row: &Row| Delays { arrival: row.arrival, launch: row.arrival + row.clock_to_q };
+                compared.push(Compared {
+                    path: path.clone(),
+                    arc: rc.arc,
+                    length: point.length,
+                    rc: ngspice(rc),
+                    rlc: ngspice(rlc),
+                    opensta: find(CALCULATORS[0])?,
+                    beside: find(CALCULATORS[1])?,
+                    gated,
+                });
+            }
+        }
+    }
+    Ok((compared, gating))
 }
 
 /// The three merged-card inverters run alone with the kit's own card of `corner`.
@@ -353,6 +562,7 @@ fn kit_inverters(corner: &Corner, like: &Point, folder: &Path) -> Result<Vec<(St
         driver: None,
         ladders: None,
         sinks: Vec::new(),
+        arcs: Vec::new(),
         inverters: arcs::INVERTERS.to_vec(),
         transition: deck::TRANSITION,
         load: deck::LOAD,
@@ -475,7 +685,7 @@ pub fn collect(
     let mut rows = Vec::new();
     for (index, _) in points.iter().enumerate() {
         for sink in &setup.sinks {
-            for arc in arcs::ARCS.iter().filter(|arc| arc.sink == sink.cell) {
+            for arc in setup.arcs.iter().filter(|arc| arc.sink == sink.cell) {
                 let get = |quantity| {
                     values
                         .get(&(index, arc.sink.to_string(), arc.clock_edge, arc.output_edge, quantity))
@@ -498,8 +708,8 @@ pub fn collect(
     Ok((rows, inverters))
 }
 
-/// paths.corner_order and paths.corner_card_error_pct over every case.
-pub fn figures(results: &[CaseResult]) -> Result<Vec<Figure>> {
+/// The bench's figures over every case, and for a figure that has no value the reason.
+pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
     let mut triples = Vec::new();
     let mut pairs = Vec::new();
     for result in results {
@@ -514,10 +724,45 @@ pub fn figures(results: &[CaseResult]) -> Result<Vec<Figure>> {
             pairs.extend(row.session.iter().map(|value| (*value, row.kit)));
         }
     }
-    Ok(vec![
+    let mut figures = vec![
         Figure { name: "corner_order".into(), value: findings::corner_order(&triples)? },
         Figure { name: "corner_card_error_pct".into(), value: findings::corner_card_error(&pairs)? },
-    ])
+    ];
+    let mut notes = Vec::new();
+
+    // OpenSTA against RC ngspice over the gated paths
+    let gated = || results.iter().flat_map(|result| result.compared.iter().filter(|row| row.gated).map(move |row| (result, row)));
+    let label = |result: &CaseResult, row: &Compared| format!("case {}, {}", result.case, row.label());
+    let errors: [(&str, compare::Pick); 3] = [
+        ("arrival_error_max_pct", |errors| errors.arrival),
+        ("launch_error_max_pct", |errors| errors.launch),
+        ("cq_kit_error_pct", |errors| errors.clock_to_q),
+    ];
+    for (name, pick) in errors {
+        match compare::worst(gated().map(|(result, row)| (label(result, row), pick(&row.errors())))) {
+            Worst::Value(value, _) => figures.push(Figure { name: name.into(), value: value.abs() }),
+            Worst::Undecided(path) => notes.push(format!("{name} has no value: {path} has a delay that is not positive")),
+            Worst::Empty => notes.push(format!("{name} has no value: no path is gated")),
+        }
+    }
+
+    // the gated set against the case files' lists
+    let mut mismatch = 0;
+    for result in results {
+        let gated: Vec<PathName> =
+            result.gating.iter().filter(|(_, reason)| reason.is_none()).map(|(path, _)| path.clone()).collect();
+        let ran: Vec<PathName> = result.gating.iter().map(|(path, _)| path.clone()).collect();
+        let (extra, missing) = compare::mismatch(&gated, &result.listed, &ran);
+        for path in &extra {
+            notes.push(format!("case {}: {path} is gated and not on the case's list", result.case));
+        }
+        for path in &missing {
+            notes.push(format!("case {}: {path} is on the case's list and not gated", result.case));
+        }
+        mismatch += extra.len() + missing.len();
+    }
+    figures.push(Figure { name: "gated_set_mismatch".into(), value: mismatch as f64 });
+    Ok((figures, notes))
 }
 
 /// Driver delays (ss, tt, ff) of every length, wire model and arc of a case, by the corners' process.
@@ -587,8 +832,90 @@ mod tests {
             inverters: Vec::new(),
             wire: WireValues { signal_resistance: 1.0, loop_resistance: 2.0, capacitance: 1e-10, inductance: 5e-7, segments: 16 },
             pin: 1e-15,
+            compared: Vec::new(),
+            gating: Vec::new(),
+            listed: Vec::new(),
             seconds: 0.0,
         }
+    }
+
+    fn compared(sink: &str, opensta: f64, gated: bool) -> Compared {
+        let arc = *arcs::ARCS.iter().find(|arc| arc.sink == sink).unwrap();
+        let rc = Delays { arrival: 100e-12, launch: 150e-12 };
+        Compared {
+            path: PathName::new("tt", 250e-6, sink),
+            arc,
+            length: 250e-6,
+            rc,
+            rlc: rc,
+            opensta: Delays { arrival: opensta, launch: opensta + 50e-12 },
+            beside: rc,
+            gated,
+        }
+    }
+
+    fn figure(figures: &[Figure], name: &str) -> Option<f64> {
+        figures.iter().find(|figure| figure.name == name).map(|figure| figure.value)
+    }
+
+    #[test]
+    fn gated_figures_are_absolute_worsts_and_a_bad_row_leaves_no_value() {
+        let mut case = result([("tt", 20e-12), ("ss", 30e-12), ("ff", 10e-12)]);
+        case.inverters = vec![InverterRow {
+            corner: "tt".into(),
+            cell: arcs::INVERTERS[0],
+            input_edge: Edge::Rise,
+            session: vec![10e-12],
+            kit: 10e-12,
+        }];
+        case.compared = vec![
+            compared("ICGx2_ASAP7_75t_R", 92e-12, true),
+            compared("DFFHQNx2_ASAP7_75t_R", 105e-12, true),
+            compared("DHLx1_ASAP7_75t_L", 300e-12, false),
+        ];
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert!((figure(&found, "arrival_error_max_pct").unwrap() - 8.0).abs() < 1e-9, "{found:?}");
+        assert!(notes.is_empty(), "{notes:?}");
+
+        // a gated row with a delay that is not positive
+        case.compared.push(compared("SDFHx1_ASAP7_75t_SL", -1e-12, true));
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert_eq!(figure(&found, "arrival_error_max_pct"), None);
+        assert!(
+            notes.iter().any(|note| note.contains("arrival_error_max_pct has no value") && note.contains("SDFHx1")),
+            "{notes:?}"
+        );
+
+        // nothing gated
+        case.compared.iter_mut().for_each(|row| row.gated = false);
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert_eq!(figure(&found, "launch_error_max_pct"), None);
+        assert!(notes.iter().any(|note| note.contains("no path is gated")));
+    }
+
+    #[test]
+    fn gated_set_mismatch_counts_both_ways() {
+        let mut case = result([("tt", 20e-12), ("ss", 30e-12), ("ff", 10e-12)]);
+        case.inverters = vec![InverterRow {
+            corner: "tt".into(),
+            cell: arcs::INVERTERS[0],
+            input_edge: Edge::Rise,
+            session: vec![10e-12],
+            kit: 10e-12,
+        }];
+        let path = |sink: &str| PathName::new("tt", 250e-6, sink);
+        case.gating = vec![
+            (path("ICGx2_ASAP7_75t_R"), None),
+            (path("DFFHQNx2_ASAP7_75t_R"), None),
+            (path("DHLx1_ASAP7_75t_L"), Some("slew".into())),
+        ];
+        case.listed = vec![path("ICGx2_ASAP7_75t_R"), path("DHLx1_ASAP7_75t_L")];
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert_eq!(figure(&found, "gated_set_mismatch"), Some(2.0));
+        assert_eq!(notes.iter().filter(|note| note.contains("DFFHQNx2") || note.contains("DHLx1")).count(), 2, "{notes:?}");
+        case.listed.push(path("DFFHQNx2_ASAP7_75t_R"));
+        case.listed.retain(|listed| listed.sink != "DHLx1_ASAP7_75t_L");
+        assert_eq!(figure(&super::figures(std::slice::from_ref(&case)).unwrap().0, "gated_set_mismatch"), Some(0.0));
     }
 
     #[test]

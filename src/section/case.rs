@@ -49,6 +49,8 @@ struct CaseFile {
 #[serde(deny_unknown_fields)]
 struct PathsFile {
     driver: String,
+    #[serde(default)]
+    gated: Option<Vec<String>>,
 }
 
 #[derive(Deserialize)]
@@ -195,17 +197,17 @@ pub fn parse(text: &str, path: &Path) -> Result<Section> {
         }
     }
 
-    // clock driver
-    let driver = match (file.paths, &technology) {
+    // clock driver and gated paths
+    let (driver, gated) = match (file.paths, &technology) {
         (Some(_), None) => return Err(fail("a [paths] driver needs a [section] on a kit".into())),
         (Some(paths), Some(_)) => {
             liberty::flavour(&paths.driver).map_err(|error| match error {
                 Error::Tech(message) => fail(format!("paths.driver: {message}")),
                 other => other,
             })?;
-            Some(paths.driver)
+            (Some(paths.driver), paths.gated)
         }
-        (None, _) => None,
+        (None, _) => (None, None),
     };
 
     Ok(Section {
@@ -218,6 +220,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Section> {
         sources: file.source,
         technology,
         driver,
+        gated,
     })
 }
 
@@ -386,6 +389,17 @@ mod tests {
             let error = driven(&format!("driver = \"{driver}\"")).expect_err(driver).to_string();
             assert!(error.contains(&format!("paths.driver: cell {driver} does not end in _R, _L or _SL")), "{error}");
         }
+    }
+
+    #[test]
+    fn a_gated_list_is_read_as_written() {
+        let driver = "driver = \"BUFx24_ASAP7_75t_R\"";
+        assert_eq!(driven(driver).unwrap().gated, None);
+        let section = driven(&format!("{driver}\ngated = [\"tt 250um ICGx2_ASAP7_75t_R\", \"ss 500um DHLx1_ASAP7_75t_L\"]")).unwrap();
+        assert_eq!(section.gated.unwrap(), ["tt 250um ICGx2_ASAP7_75t_R", "ss 500um DHLx1_ASAP7_75t_L"]);
+        assert_eq!(driven(&format!("{driver}\ngated = []")).unwrap().gated, Some(Vec::new()));
+        assert!(driven(&format!("{driver}\ngated = \"tt 250um ICGx2_ASAP7_75t_R\"")).is_err());
+        assert!(driven(&format!("{driver}\ngated = [250]")).is_err());
     }
 
     #[test]

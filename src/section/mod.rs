@@ -92,6 +92,8 @@ pub struct Section {
     pub technology: Option<build::Technology>,
     /// clock driver cell of the path bench, from [paths]; only a case on a kit has one
     pub driver: Option<String>,
+    /// paths of the path bench that the gate must hold, as "CORNER LENGTH SINK", from [paths]
+    pub gated: Option<Vec<String>>,
 }
 
 impl Section {

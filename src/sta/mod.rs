@@ -2,6 +2,7 @@
 // sta : OpenSTA runs and their reports
 // -----------------------------------------------------------------------------
 
+pub mod checks;
 pub mod netlist;
 pub mod read_spef;
 

@@ -37,3 +37,52 @@ cells = [4, 8]
 # smallest load index point.
 [paths]
 driver = "BUFx4_ASAP7_75t_R"
+# paths whose RC ngspice sink slews lie inside the kit's clock slew index (5 to
+# 320 ps) and whose load lies inside the driver's load index: every path
+gated = [
+    "tt 25um ICGx2_ASAP7_75t_R",
+    "tt 25um DFFHQNx2_ASAP7_75t_R",
+    "tt 25um DHLx1_ASAP7_75t_L",
+    "tt 25um SDFHx1_ASAP7_75t_SL",
+    "tt 25um DFFLQNx3_ASAP7_75t_R",
+    "tt 50um ICGx2_ASAP7_75t_R",
+    "tt 50um DFFHQNx2_ASAP7_75t_R",
+    "tt 50um DHLx1_ASAP7_75t_L",
+    "tt 50um SDFHx1_ASAP7_75t_SL",
+    "tt 50um DFFLQNx3_ASAP7_75t_R",
+    "tt 100um ICGx2_ASAP7_75t_R",
+    "tt 100um DFFHQNx2_ASAP7_75t_R",
+    "tt 100um DHLx1_ASAP7_75t_L",
+    "tt 100um SDFHx1_ASAP7_75t_SL",
+    "tt 100um DFFLQNx3_ASAP7_75t_R",
+    "ss 25um ICGx2_ASAP7_75t_R",
+    "ss 25um DFFHQNx2_ASAP7_75t_R",
+    "ss 25um DHLx1_ASAP7_75t_L",
+    "ss 25um SDFHx1_ASAP7_75t_SL",
+    "ss 25um DFFLQNx3_ASAP7_75t_R",
+    "ss 50um ICGx2_ASAP7_75t_R",
+    "ss 50um DFFHQNx2_ASAP7_75t_R",
+    "ss 50um DHLx1_ASAP7_75t_L",
+    "ss 50um SDFHx1_ASAP7_75t_SL",
+    "ss 50um DFFLQNx3_ASAP7_75t_R",
+    "ss 100um ICGx2_ASAP7_75t_R",
+    "ss 100um DFFHQNx2_ASAP7_75t_R",
+    "ss 100um DHLx1_ASAP7_75t_L",
+    "ss 100um SDFHx1_ASAP7_75t_SL",
+    "ss 100um DFFLQNx3_ASAP7_75t_R",
+    "ff 25um ICGx2_ASAP7_75t_R",
+    "ff 25um DFFHQNx2_ASAP7_75t_R",
+    "ff 25um DHLx1_ASAP7_75t_L",
+    "ff 25um SDFHx1_ASAP7_75t_SL",
+    "ff 25um DFFLQNx3_ASAP7_75t_R",
+    "ff 50um ICGx2_ASAP7_75t_R",
+    "ff 50um DFFHQNx2_ASAP7_75t_R",
+    "ff 50um DHLx1_ASAP7_75t_L",
+    "ff 50um SDFHx1_ASAP7_75t_SL",
+    "ff 50um DFFLQNx3_ASAP7_75t_R",
+    "ff 100um ICGx2_ASAP7_75t_R",
+    "ff 100um DFFHQNx2_ASAP7_75t_R",
+    "ff 100um DHLx1_ASAP7_75t_L",
+    "ff 100um SDFHx1_ASAP7_75t_SL",
+    "ff 100um DFFLQNx3_ASAP7_75t_R",
+]

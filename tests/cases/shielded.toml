@@ -43,3 +43,38 @@ grading = 1.1
 # clock driver of the path bench
 [paths]
 driver = "BUFx24_ASAP7_75t_R"
+# paths whose RC ngspice sink slews lie inside the kit's clock slew index (5 to
+# 320 ps) and whose load lies inside the driver's load index; at 1 and 2 mm the
+# sink slews pass 320 ps at every corner
+gated = [
+    "tt 250um ICGx2_ASAP7_75t_R",
+    "tt 250um DFFHQNx2_ASAP7_75t_R",
+    "tt 250um DHLx1_ASAP7_75t_L",
+    "tt 250um SDFHx1_ASAP7_75t_SL",
+    "tt 250um DFFLQNx3_ASAP7_75t_R",
+    "tt 500um ICGx2_ASAP7_75t_R",
+    "tt 500um DFFHQNx2_ASAP7_75t_R",
+    "tt 500um DHLx1_ASAP7_75t_L",
+    "tt 500um SDFHx1_ASAP7_75t_SL",
+    "tt 500um DFFLQNx3_ASAP7_75t_R",
+    "ss 250um ICGx2_ASAP7_75t_R",
+    "ss 250um DFFHQNx2_ASAP7_75t_R",
+    "ss 250um DHLx1_ASAP7_75t_L",
+    "ss 250um SDFHx1_ASAP7_75t_SL",
+    "ss 250um DFFLQNx3_ASAP7_75t_R",
+    "ss 500um ICGx2_ASAP7_75t_R",
+    "ss 500um DFFHQNx2_ASAP7_75t_R",
+    "ss 500um DHLx1_ASAP7_75t_L",
+    "ss 500um SDFHx1_ASAP7_75t_SL",
+    "ss 500um DFFLQNx3_ASAP7_75t_R",
+    "ff 250um ICGx2_ASAP7_75t_R",
+    "ff 250um DFFHQNx2_ASAP7_75t_R",
+    "ff 250um DHLx1_ASAP7_75t_L",
+    "ff 250um SDFHx1_ASAP7_75t_SL",
+    "ff 250um DFFLQNx3_ASAP7_75t_R",
+    "ff 500um ICGx2_ASAP7_75t_R",
+    "ff 500um DFFHQNx2_ASAP7_75t_R",
+    "ff 500um DHLx1_ASAP7_75t_L",
+    "ff 500um SDFHx1_ASAP7_75t_SL",
+    "ff 500um DFFLQNx3_ASAP7_75t_R",
+]

@@ -1,0 +1,356 @@
+// -----------------------------------------------------------------------------
+// checks.rs : report_checks paths of OpenSTA, read line by line
+// -----------------------------------------------------------------------------
+
+use nom::Parser;
+use nom::branch::alt;
+use nom::bytes::complete::{tag, take_till1, take_while1};
+use nom::character::complete::{char, one_of, space0, space1};
+use nom::combinator::{all_consuming, rest};
+use nom::number::complete::double;
+use nom::sequence::delimited;
+
+use crate::paths::arcs::Edge;
+use crate::tech::liberty::{self, Units};
+
+/// One pin line of a path, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Step {
+    pub slew: f64,
+    pub delay: f64,
+    pub time: f64,
+    pub edge: Edge,
+    /// instance/pin, or a port name
+    pub pin: String,
+    /// cell name, or "in" and "out" on a port
+    pub cell: String,
+}
+
+/// One path of report_checks.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Path {
+    pub startpoint: String,
+    pub endpoint: String,
+    pub steps: Vec<Step>,
+    /// the "data arrival time" line
+    pub arrival: f64,
+}
+
+impl Path {
+    /// The line of `pin`; a path that passes it twice or never is an error.
+    pub fn step(&self, pin: &str) -> Result<&Step, String> {
+        let mut found = self.steps.iter().filter(|step| step.pin == pin);
+        match (found.next(), found.next()) {
+            (Some(step), None) => Ok(step),
+            (None, _) => Err(format!("the path from {} to {} has no line for pin {pin}", self.startpoint, self.endpoint)),
+            _ => Err(format!("the path from {} to {} passes pin {pin} twice", self.startpoint, self.endpoint)),
+        }
+    }
+}
+
+/// The paths that one report_checks call returned, under its "abric: path NAME" marker.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Request {
+    pub calculator: String,
+    pub name: String,
+    pub paths: Vec<Path>,
+}
+
+/// A whole log of paths.tcl.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Report {
+    pub requests: Vec<Request>,
+}
+
+impl Report {
+    /// The paths of request `name` under `calculator`, of which there must be at least one.
+    pub fn paths(&self, calculator: &str, name: &str) -> Result<&[Path], String> {
+        let mut found = self.requests.iter().filter(|request| request.calculator == calculator && request.name == name);
+        match (found.next(), found.next()) {
+            (Some(request), None) => Ok(&request.paths),
+            (None, _) => Err(format!("the report has no path {name} under {calculator}")),
+            _ => Err(format!("the report has path {name} twice under {calculator}")),
+        }
+    }
+}
+
+// line shapes
+#[derive(Debug, Clone, PartialEq)]
+enum Line {
+    Blank,
+    Marker(String),
+    Unit(String, String),
+    Startpoint(String),
+    Endpoint(String),
+    Group,
+    Type,
+    Heading,
+    Rule,
+    Step(Step),
+    Arrival(f64),
+    Unconstrained,
+    NoPaths,
+}
+
+type Parsed<'a, T> = nom::IResult<&'a str, T>;
+
+fn word(text: &str) -> Parsed<'_, &str> {
+    take_while1(|c: char| !c.is_whitespace())(text)
+}
+
+fn edge(text: &str) -> Parsed<'_, Edge> {
+    one_of("^v").map(|mark| if mark == '^' { Edge::Rise } else { Edge::Fall }).parse(text)
+}
+
+fn step(text: &str) -> Parsed<'_, Line> {
+    let cell = delimited(char('('), take_till1(|c| c == ')'), char(')'));
+    all_consuming((space0, double, space1, double, space1, double, space1, edge, space1, word, space1, cell, space0))
+        .map(|(_, slew, _, delay, _, time, _, edge, _, pin, _, cell, _)| {
+            Line::Step(Step { slew, delay, time, edge, pin: pin.to_string(), cell: cell.to_string() })
+        })
+        .parse(text)
+}
+
+fn line(text: &str) -> Option<Line> {
+    let trimmed = text.trim();
+    if trimmed.is_empty() {
+        return Some(Line::Blank);
+    }
+    let labelled = |label: &'static str| {
+        move |input| -> Parsed<'_, String> {
+            all_consuming((tag(label), space0, rest)).map(|(_, _, value): (_, _, &str)| value.trim().to_string()).parse(input)
+        }
+    };
+    let fixed = |text: &'static str, shape: Line| {
+        move |input| -> Parsed<'_, Line> { all_consuming(tag(text)).map(|_| shape.clone()).parse(input) }
+    };
+    let unit = all_consuming((word, space1, word))
+        .map(|(quantity, _, value): (&str, _, &str)| Line::Unit(quantity.into(), value.into()));
+    let arrival = all_consuming((double, space1, tag("data arrival time"))).map(|(time, _, _)| Line::Arrival(time));
+    let heading = all_consuming((tag("Slew"), space1, tag("Delay"), space1, tag("Time"), space1, tag("Description")))
+        .map(|_| Line::Heading);
+    let rule = all_consuming(take_while1(|c| c == '-')).map(|_| Line::Rule);
+    let parsed: Parsed<'_, Line> = alt((
+        labelled("abric:").map(Line::Marker),
+        labelled("Startpoint:").map(Line::Startpoint),
+        labelled("Endpoint:").map(Line::Endpoint),
+        fixed("Path Group: unconstrained", Line::Group),
+        fixed("Path Type: max", Line::Type),
+        fixed("(Path is unconstrained)", Line::Unconstrained),
+        fixed("No paths found.", Line::NoPaths),
+        heading,
+        rule,
+        arrival,
+        step,
+        unit,
+    ))
+    .parse(trimmed);
+    parsed.ok().map(|(_, shape)| shape)
+}
+
+/// The paths of a paths.tcl log, whose units must be those of `units`.
+///
+/// Every line must be of a known shape, every path whole, and every request must return a path.
+pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
+    let mut requests: Vec<Request> = Vec::new();
+    let mut calculator: Option<String> = None;
+    let mut in_units = false;
+    let mut units_seen = 0;
+    let mut ended = false;
+    let mut open: Option<Path> = None;
+
+    let close = |open: &mut Option<Path>, requests: &mut Vec<Request>| -> Result<(), String> {
+        if let Some(path) = open.take() {
+            if path.steps.is_empty() || path.arrival.is_nan() {
+                return Err(format!("the path from {} to {} is not whole", path.startpoint, path.endpoint));
+            }
+            requests.last_mut().ok_or("a path before any request")?.paths.push(path);
+        }
+        Ok(())
+    };
+
+    for (number, text) in log.lines().enumerate() {
+        let at = |message: String| format!("line {}: {message}", number + 1);
+        if ended {
+            return Err(at(format!("unparsed line after the end: \"{text}\"")));
+        }
+        let shape = line(text).ok_or_else(|| at(format!("unparsed line \"{text}\"")))?;
+        if in_units {
+            if let Line::Unit(quantity, value) = &shape {
+                let (expected, base) = match quantity.as_str() {
+                    "time" => (units.time, "s"),
+                    "capacitance" => (units.capacitance, "f"),
+                    "resistance" => (units.resistance, "ohm"),
+                    "voltage" | "current" | "power" | "distance" => continue,
+                    _ => return Err(at(format!("unparsed unit line \"{text}\""))),
+                };
+                let read = liberty::quantity(value, base).ok_or_else(|| at(format!("unparsed unit line \"{text}\"")))?;
+                if (read / expected - 1.0).abs() > 1e-9 {
+                    return Err(at(format!("OpenSTA's {quantity} unit is {value}, not the Liberty's {expected:e}")));
+                }
+                units_seen += 1;
+                continue;
+            }
+            in_units = false;
+        }
+        match shape {
+            Line::Blank | Line::Group | Line::Type | Line::Heading | Line::Rule | Line::Unconstrained => {}
+            Line::Marker(marker) => {
+                close(&mut open, &mut requests)?;
+                if let Some(last) = requests.last()
+                    && last.paths.is_empty()
+                {
+                    return Err(at(format!("path {} under {} has no path", last.name, last.calculator)));
+                }
+                if marker == "units" {
+                    in_units = true;
+                } else if marker == "end" {
+                    ended = true;
+                } else if let Some(name) = marker.strip_prefix("calculator ") {
+                    calculator = Some(name.trim().to_string());
+                } else if let Some(name) = marker.strip_prefix("path ") {
+                    let calculator = calculator.clone().ok_or_else(|| at(format!("path {name} before any calculator")))?;
+                    requests.push(Request { calculator, name: name.trim().to_string(), paths: Vec::new() });
+                } else {
+                    return Err(at(format!("unknown marker \"abric: {marker}\"")));
+                }
+            }
+            Line::Unit(..) => return Err(at(format!("unparsed line \"{text}\""))),
+            Line::Startpoint(startpoint) => {
+                close(&mut open, &mut requests)?;
+                if requests.is_empty() {
+                    return Err(at("a path before any request".into()));
+                }
+                open = Some(Path { startpoint, endpoint: String::new(), steps: Vec::new(), arrival: f64::NAN });
+            }
+            Line::Endpoint(endpoint) => match &mut open {
+                Some(path) if path.endpoint.is_empty() => path.endpoint = endpoint,
+                _ => return Err(at(format!("unexpected endpoint line \"{text}\""))),
+            },
+            Line::Step(step) => match &mut open {
+                Some(path) if !path.endpoint.is_empty() && path.arrival.is_nan() => path.steps.push(step),
+                _ => return Err(at(format!("a pin line outside a path, \"{text}\""))),
+            },
+            Line::Arrival(time) => match &mut open {
+                Some(path) if !path.steps.is_empty() && path.arrival.is_nan() => path.arrival = time,
+                _ => return Err(at(format!("an arrival line outside a path, \"{text}\""))),
+            },
+            Line::NoPaths => {
+                let name = requests.last().map_or("before any request".to_string(), |request| request.name.clone());
+                return Err(at(format!("OpenSTA found no paths for path {name}")));
+            }
+        }
+    }
+    if !ended {
+        return Err("the log ends before \"abric: end\"".into());
+    }
+    if units_seen != 3 {
+        return Err("report_units did not give the time, capacitance and resistance units".into());
+    }
+    if requests.is_empty() {
+        return Err("the log holds no path".into());
+    }
+    Ok(Report { requests })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const KIT: Units = Units { time: 1e-12, capacitance: 1e-15, resistance: 1e3, voltage: 1.0 };
+
+    const LOG: &str = "abric: units
+ time 1ps
+ capacitance 1fF
+ resistance 1kohm
+ voltage 1v
+ current 1mA
+ power 1pW
+ distance 1um
+abric: calculator arnoldi
+abric: path icg rise
+Startpoint: clock (clock source 'clock')
+Endpoint: gclk_icg (output port)
+Path Group: unconstrained
+Path Type: max
+
+     Slew     Delay      Time   Description
+----------------------------------------------------------------------
+  20.0000    0.0000    0.0000 ^ clock (in)
+  20.0000    0.0000    0.0000 ^ driver_icg/A (BUFx24_ASAP7_75t_R)
+ 105.1341   62.4188   62.4188 ^ driver_icg/Y (BUFx24_ASAP7_75t_R)
+ 105.4349    4.0163   66.4351 ^ sink_icg/CLK (ICGx2_ASAP7_75t_R)
+  18.0393   32.8433   99.2784 ^ sink_icg/GCLK (ICGx2_ASAP7_75t_R)
+  18.0393    0.0000   99.2784 ^ gclk_icg (out)
+                      99.2784   data arrival time
+----------------------------------------------------------------------
+(Path is unconstrained)
+
+
+abric: end
+";
+
+    #[test]
+    fn one_path_read_whole() {
+        let report = parse(LOG, &KIT).unwrap();
+        let paths = report.paths("arnoldi", "icg rise").unwrap();
+        assert_eq!(paths.len(), 1);
+        let path = &paths[0];
+        assert_eq!(
+            (path.startpoint.as_str(), path.endpoint.as_str()),
+            ("clock (clock source 'clock')", "gclk_icg (output port)")
+        );
+        assert_eq!(path.steps.len(), 6);
+        let pin = path.step("sink_icg/CLK").unwrap();
+        assert_eq!((pin.slew, pin.delay, pin.time, pin.edge), (105.4349, 4.0163, 66.4351, Edge::Rise));
+        assert_eq!(pin.cell, "ICGx2_ASAP7_75t_R");
+        assert_eq!(path.steps[0].cell, "in");
+        assert_eq!(path.arrival, 99.2784);
+        assert!(path.step("sink_icg/ENA").is_err());
+        assert!(report.paths("arnoldi", "icg fall").is_err());
+        assert!(report.paths("dmp_ceff_elmore", "icg rise").is_err());
+    }
+
+    #[test]
+    fn a_garbled_line_fails() {
+        let garbled = LOG.replace(" 105.4349    4.0163   66.4351 ^ sink_icg/CLK", " 105.4349    4.0l63   66.4351 ^ sink_icg/CLK");
+        let error = parse(&garbled, &KIT).unwrap_err();
+        assert!(error.contains("line 21") && error.contains("unparsed line"), "{error}");
+        let stray = LOG.replace("(Path is unconstrained)", "(Path is unconstrained)\nSlack: 12.0");
+        assert!(parse(&stray, &KIT).unwrap_err().contains("unparsed line \"Slack: 12.0\""));
+    }
+
+    #[test]
+    fn no_paths_found_fails() {
+        let start = LOG.find("Startpoint").unwrap();
+        let end = LOG.find("abric: end").unwrap();
+        let empty = format!("{}No paths found.\n{}", &LOG[..start], &LOG[end..]);
+        let error = parse(&empty, &KIT).unwrap_err();
+        assert!(error.contains("no paths for path icg rise"), "{error}");
+    }
+
+    #[test]
+    fn a_request_with_no_path_fails() {
+        let start = LOG.find("Startpoint").unwrap();
+        let end = LOG.find("abric: end").unwrap();
+        let empty = format!("{}{}", &LOG[..start], &LOG[end..]);
+        assert!(parse(&empty, &KIT).unwrap_err().contains("has no path"));
+    }
+
+    #[test]
+    fn a_cut_log_fails() {
+        let cut = &LOG[..LOG.find("abric: end").unwrap()];
+        assert!(parse(cut, &KIT).unwrap_err().contains("ends before"));
+        let half_path = &LOG[..LOG.find("                      99.2784").unwrap()];
+        assert!(parse(&format!("{half_path}abric: end\n"), &KIT).unwrap_err().contains("not whole"));
+        assert!(parse("", &KIT).is_err());
+    }
+
+    #[test]
+    fn other_units_fail() {
+        let nanoseconds = LOG.replace(" time 1ps", " time 1ns");
+        assert!(parse(&nanoseconds, &KIT).unwrap_err().contains("time unit is 1ns"));
+        let missing = LOG.replace(" capacitance 1fF\n", "");
+        assert!(parse(&missing, &KIT).unwrap_err().contains("report_units"));
+    }
+}

@@ -1,10 +1,10 @@
 # Abric
 
-Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders and SPEF of the spine, runs ASAP7 clock paths through it at transistor level in ngspice, and will report path by path where OpenSTA's RC answer and that run part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml, flate2), and every crate it names is served by the crates registry.
+Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. It solves a 2-D filament model of a shielded clock wire into its loop resistance and inductance R(f), L(f), fits them to a compact Foster network, writes ngspice ladders and SPEF of the spine, runs ASAP7 clock paths through it at transistor level in ngspice, and reports path by path where OpenSTA's RC answer and that run part ways. It is one Rust crate (nalgebra, num-complex, rayon, clap, nom, serde, serde_json, toml, flate2, plotters), and every crate it names is served by the crates registry.
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. Its design, integration step and results are given in the path bench datasheet in doc/. The OpenSTA side, the 10 % gates and the clock-cell Liberty are not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. The clock-cell Liberty is not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model and writes build/CASE/paths.md (1,382 s on one core for the default case, path bench datasheet, section 5), and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 
@@ -49,13 +49,14 @@ The folders follow the stages of the architecture.
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
 | src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders, SPEF, Elmore and D2M |
 | src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck, kit netlist preparation and the merged corner card |
-| src/paths/ | arc table, path deck, windows, session log, corner checks, Bakoglu verdict, paths.md |
-| src/sta/ | gate-level netlists, OpenSTA runs and the reading of their logs |
+| src/paths/ | arc table, path deck, windows, session log, corner checks, OpenSTA runs, gate and comparison, histograms, Bakoglu verdict, paths.md |
+| src/sta/ | gate-level netlists, OpenSTA runs and the reading of their logs and path reports |
 | src/delays.rs | the SPEF stage: SPEF, OpenSTA and moments of each length |
 | src/bench.rs | release 1 figures for signoff |
 | decks/ | SPICE deck templates |
 | sta/ | OpenSTA Tcl templates |
 | tests/cases/ | case files written by the project |
+| tests/fixtures/ | inputs from elsewhere, such as captured OpenSTA logs |
 | tests/*.rs | integration tests, among them ngspice runs of the written netlists |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
 | signoff/ | abric.toml, the locked abric.limits.toml that it includes, and pending |

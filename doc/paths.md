@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The path bench runs the clock paths of a case at transistor level in ngspice, with the spine as abric run wrote it, so that the RC and RLC views of the spine can be set side by side and, in the next step, against OpenSTA. Each path is an ideal clock ramp, the case's clock buffer, the spine and one sink, with 2.88 fF on the sink's output. The five paths sit side by side in one circuit, driven from one source, and one ngspice session a case runs every corner, length and wire model.
+The path bench runs the clock paths of a case at transistor level in ngspice, with the spine as abric run wrote it, so that the RC and RLC views of the spine can be set side by side and against OpenSTA, which times the same paths with the kit's Liberty and the written SPEF. Each path is an ideal clock ramp, the case's clock buffer, the spine and one sink, with 2.88 fF on the sink's output. The five paths sit side by side in one circuit, driven from one source, and one ngspice session a case runs every corner, length and wire model.
 
 | loop | mechanism |
 |---|---|
@@ -13,11 +13,11 @@ The path bench runs the clock paths of a case at transistor level in ngspice, wi
 
 The models and the netlist load once a session. The session's log is read line by line: a point starts at its `echo abric point` line, every `Doing analysis at TEMP` line must give its corner's temperature, exactly one analysis runs a point, and "Timestep too small" or "simulation(s) aborted" stops the bench with an error naming the corner, length and wire model. A measurement that does not trigger, or whose crossings lie before its start, fails the bench, and no figure is defaulted.
 
-`abric paths [CASE]` runs every length of the case and writes build/CASE/paths.md. `abric bench paths CASE...` runs the cases side by side, one session each, and prints the two corner figures for signoff. The session runs in build/runs/paths/CASE/, with a .spiceinit that sets one thread and loads the kit's OSDI model.
+`abric paths [CASE]` runs every length of the case and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and two error histograms as SVG beside it. `abric bench paths CASE...` runs the cases side by side, one session each, writes the same with paths.md in build/runs/paths/CASE/, and prints the figures of section 5 for signoff's bench acc_paths. The session runs in build/runs/paths/CASE/, with a .spiceinit that sets one thread and loads the kit's OSDI model, and the OpenSTA runs in build/runs/paths/CASE/sta/.
 
 ## 2 Paths
 
-The arc table below is the only place in the code that says which clock edge is followed by which output edge (src/paths/arcs.rs). OpenSTA is asked for each path by its pins and source edge in the next step, so the output edge of a row chooses only which ngspice crossing is measured.
+The arc table below is the only place in the code that says which clock edge is followed by which output edge (src/paths/arcs.rs). OpenSTA is asked for each path by its source edge and output port (section 5), so the output edge of a row chooses only which ngspice crossing is measured.
 
 | sink | clock pin | clock edge | output | output edges | side inputs |
 |---|---|---|---|---|---|
@@ -92,7 +92,37 @@ Gear with a 5 ps step, which the design review took from its probes, misses the 
 | table, 320 ps and 1.44 fF | 0.044 ps |
 | table, 320 ps and 92.16 fF | 0.021 ps |
 
-## 5 Results
+## 5 OpenSTA
+
+OpenSTA 3.1.0 times the same five paths at each corner and length, one process each, from sta/paths.tcl. It reads the kit's NLDM Liberty of that corner (INVBUF of the driver's flavour and SEQ of RVT, LVT and SLVT), a generated Verilog netlist of the five paths (paths.v) and one SPEF a length (paths_LEN.spef), written by the SPEF writer with the RC ladder of abric run on each of the five spine nets. In the netlist each path has its own driver on the clock port, and every side pin (ENA, SE, SI, D) comes from an input port, because a constant ENA disables the ICG's rising CLK to GCLK arc in the kit's Liberty. The script then sets the clock and the drive as ngspice has them.
+
+| setting | value |
+|---|---|
+| clock | create_clock on the clock port, period 2 half periods of the RC window, set_propagated_clock |
+| input transition | 20 ps on every input, the ngspice ramp's 10-90 % |
+| load | 2.88 fF on every output |
+| gate calculator | arnoldi |
+| reported beside it | dmp_ceff_elmore |
+| request | report_checks -rise_from or -fall_from the clock, -to the output port, -unconstrained -format full_clock_expanded -fields {input_pins slew} -endpoint_path_count 2 -digits 4 |
+
+Each sink is asked for once for each clock edge of its rows in the arc table. Without input_pins OpenSTA prints no line for the ICG's CLK pin, and without the path count it returns only the worse output edge of a flip-flop. The log is read by a nom parser (src/sta/checks.rs), for which every line must be of a known shape: an unparsed line, "No paths found.", a request with no path, a cut log, units unlike the Liberty's and a missing sink-pin line are errors. OpenSTA's warnings and errors stop the bench as in abric run.
+
+A row of the arc table is paired with OpenSTA's path of the same output edge where OpenSTA returned both edges, and otherwise with its first path, whatever edge the row names. A swapped row therefore gives a wrong value and never a missing path. Clock arrival runs from the clock port to the sink's clock pin, and launch from the clock port to the sink's output pin, both at 50 %, so launch is clock arrival plus clock-to-Q as in ngspice.
+
+A path (a sink at one corner and length) is gated when the RC ngspice sink slews of its arcs lie inside the slew index of the sink's CLK to output table and the driver's load lies inside the driver's load index, both read from the kit's Liberty of that corner. The load is the ladder's own capacitance C' l plus the sink's clock pin, the load that the driver's table sees. Neither OpenSTA nor the SPEF takes part, so that a gross SPEF error cannot push paths out of the gate. Each case file lists the paths that must be gated ([paths] gated, as "CORNER LENGTH SINK"), and a listed path at a length that did not run is not counted. A path that is not gated is listed in paths.md with its reason.
+
+Every error is (OpenSTA - RC ngspice) / abs(RC ngspice). A delay that is not positive in either tool leaves its figure with no value, and the bench names the path. Signoff then fails the row, because a missing figure never passes. The figures below are the worst over both cases, the three corners, the lengths that ran, the gated paths and both edges.
+
+| figure | definition | limit |
+|---|---|---|
+| acc_paths.arrival_error_max_pct | abs error of clock arrival at the sink pin | 10 % |
+| acc_paths.launch_error_max_pct | abs error of clock arrival plus clock-to-Q at the output pin | 10 % |
+| acc_paths.gated_set_mismatch | gated paths not on the case files' lists, plus listed paths not gated | 0 |
+| acc_paths.cq_kit_error_pct | abs error of clock-to-Q alone, which measures the kit's tables | recorded by a goal |
+
+The bench is signoff's bench acc_paths, which also prints the corner figures corner_order and corner_card_error_pct of section 6, because one ngspice session gives all of them and a second bench would run it again. Two planted faults guard the gate. spef_x1000 writes the SPEF's capacitance 1000 times too large after the writer's check of the ladder's totals, and must fail acc_paths_arrival. swapped_icg pairs the ICG's CLK rise with GCLK fall in the arc table, and must fail acc_paths_launch. Both build with cargo alone and run the bench afresh in signoff's copy.
+
+## 6 Results
 
 The tables below come from one run of `abric paths` on the default case, on the tree of commit a538fe2: 24 points (three corners, four lengths, RC and RLC) in one ngspice session, 1,382 s on one core. build/shielded/paths.md holds every arc at every point. Times are in ps.
 
@@ -155,13 +185,13 @@ The M7 case, driven by BUFx4_ASAP7_75t_R, is the RC-dominated contrast. Its DFFH
 | ff | 50 um | 28.51 | 29.31 | 0.80 | 48.65 | 49.02 | 20.32 | 19.29 |
 | ff | 100 um | 38.26 | 41.35 | 3.10 | 52.40 | 53.53 | 40.16 | 33.28 |
 
-## 6 Run time
+## 7 Run time
 
 The path bench's cost is the transient itself. Every point runs at least one time step each 3 ps over its window. In a probe of an early form of the default case's deck at 0.25 mm (five BUFx24 drivers, five sinks and both ladders of each path, 6,127 equations), ngspice's rusage gave about three Newton iterations a time point and 5.4 ms of matrix load an iteration, most of it in the BSIM-CMG device evaluations. The windows grow with the sink slew, so the long lengths dominate.
 
 | run | points | time |
 |---|---|---|
-| `abric paths`, default case, every length | 24 | 1,382 s on one core (section 5) |
+| `abric paths`, default case, every length | 24 | 1,382 s on one core (section 6) |
 | signoff's bench, default case at 0.25 and 0.5 mm | 12 | 357 s |
 | signoff's bench, M7 case at 25, 50 and 100 um | 18 | 234 s, beside the default case on a second core |
 
@@ -169,9 +199,9 @@ The two bench lines come from the signoff run of commit d04fc51. CI runs the def
 
 One session was timed against the same work run as one ngspice process a corner, length and wire model (`abric paths --process-per-point`), on the M7 case at 25 um (six points and the corner check), three alternating pairs of whole processes pinned to one core. The session took a median of 54.4 s of user time and the separate processes 52.1 s, a median ratio of 1.04 (0.85 to 1.27) in user time and 1.01 (0.80 to 1.38) in wall time. Loading the netlist and the models costs well under a second against tens of seconds of transient, so the session saves no measurable time at this size, and its worth is that every corner runs the same loaded circuit.
 
-## 7 Tests
+## 8 Tests
 
-Each kind of figure is compared once with a second simulation or a hand calculation. The tests are in tests/paths.rs, tests/prepare.rs, tests/card.rs, tests/driver.rs and the unit tests of src/paths/.
+Each kind of figure is compared once with a second simulation or a hand calculation. The tests are in tests/paths.rs, tests/opensta.rs, tests/prepare.rs, tests/card.rs, tests/driver.rs and the unit tests of src/paths/ and src/sta/.
 
 | test | compares | result |
 |---|---|---|
@@ -183,5 +213,9 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 | return_share_of_the_default_case_by_hand | return share against (1.96 / 1.84) / (1 + 1.96 / 1.84), one metal and thickness | 0.515789, within 1e-6 |
 | bakoglu_of_one_path_by_hand | the DFFHQNx2 path at TT and 250 um: t_f 4.6254 ps, R l 93.72 Ohm, 2 Z0 53.12 Ohm | RC |
 | every_case_with_a_driver_lies_in_its_load_index and the cases just past each end | ladder plus largest sink pin against the driver's load index | inside at every length; 1e-6 past either end fails |
+| three_errors_of_one_path_by_hand | the DFFHQNx2 path, CLK rise to QN fall, TT, 250 um: OpenSTA's printed 66.0475 ps and 150.7534 ps against RC ngspice's 67.04 ps and 89.82 ps | -1.48046 %, -3.89303 % and -5.69372 %, within 0.001 % |
+| swapped_icg_rows_give_a_finite_launch_error_past_the_limit | the ICG rows swapped in a copy of the arc table, ngspice and OpenSTA at TT and 250 um | launch errors -76.1 % and -75.7 %, arrival within 1.7 % |
+| calculators_part_on_the_spine_and_the_icg_rises | arnoldi against dmp_ceff_elmore on the five paths of the 1 mm spine at TT, and the ICG's rising path | apart by at least 4.23 ps; the rising path is reported |
+| captured_report_answers_every_arc, _without_the_icg_clock_line_fails, _garbled_or_empty_fails, a_swapped_row_is_answered_by_the_single_path | the parser and the pairing on OpenSTA's log of the default case at TT and 250 um (tests/fixtures/opensta/) | every row paired, DFFHQNx2 by edge; a missing CLK line, a garbled line and "No paths found." fail |
 
-The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders.
+The gate has unit tests just inside and just outside the slew index and the load index, against a list with one path more and one fewer, and the worst error taken from unequal values in both orders, with a missing error never dropped. A case with no gated list or a garbled entry fails before any run (CLI tests). The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders.
