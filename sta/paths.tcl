@@ -17,6 +17,8 @@ set_propagated_clock [all_clocks]
 set_input_transition @TRANSITION@ [all_inputs]
 set_load @LOAD@ [all_outputs]
 
+puts "abric: annotation"
+report_parasitic_annotation -report_unannotated
 puts "abric: units"
 report_units
 

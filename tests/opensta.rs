@@ -75,6 +75,13 @@ fn captured_report_garbled_or_empty_fails() {
 }
 
 #[test]
+fn captured_report_with_a_bare_spine_fails() {
+    let bare = CAPTURE.replace("Found 14 unannotated drivers.\n", "Found 15 unannotated drivers.\n driver_sdfh/Y\n");
+    let error = read(&bare).unwrap_err();
+    assert!(error.contains("spine_sdfh has no parasitics"), "{error}");
+}
+
+#[test]
 fn a_swapped_row_is_answered_by_the_single_path() {
     let report = checks::parse(CAPTURE, &KIT).unwrap();
     let swapped: Vec<Arc> = arcs::ARCS[..2].iter().map(|arc| Arc { output_edge: arc.output_edge.other(), ..*arc }).collect();

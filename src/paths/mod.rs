@@ -854,20 +854,27 @@ mod tests {
         }
     }
 
+    /// A case whose corner figures pass, with one inverter of the corner check.
+    fn ordered_case() -> CaseResult {
+        let mut case = result([("tt", 20e-12), ("ss", 30e-12), ("ff", 10e-12)]);
+        let inverter = InverterRow {
+            corner: "tt".into(),
+            cell: arcs::INVERTERS[0],
+            input_edge: Edge::Rise,
+            session: vec![10e-12],
+            kit: 10e-12,
+        };
+        case.inverters = vec![inverter];
+        case
+    }
+
     fn figure(figures: &[Figure], name: &str) -> Option<f64> {
         figures.iter().find(|figure| figure.name == name).map(|figure| figure.value)
     }
 
     #[test]
     fn gated_figures_are_absolute_worsts_and_a_bad_row_leaves_no_value() {
-        let mut case = result([("tt", 20e-12), ("ss", 30e-12), ("ff", 10e-12)]);
-        case.inverters = vec![InverterRow {
-            corner: "tt".into(),
-            cell: arcs::INVERTERS[0],
-            input_edge: Edge::Rise,
-            session: vec![10e-12],
-            kit: 10e-12,
-        }];
+        let mut case = ordered_case();
         case.compared = vec![
             compared("ICGx2_ASAP7_75t_R", 92e-12, true),
             compared("DFFHQNx2_ASAP7_75t_R", 105e-12, true),
@@ -895,14 +902,7 @@ mod tests {
 
     #[test]
     fn gated_set_mismatch_counts_both_ways() {
-        let mut case = result([("tt", 20e-12), ("ss", 30e-12), ("ff", 10e-12)]);
-        case.inverters = vec![InverterRow {
-            corner: "tt".into(),
-            cell: arcs::INVERTERS[0],
-            input_edge: Edge::Rise,
-            session: vec![10e-12],
-            kit: 10e-12,
-        }];
+        let mut case = ordered_case();
         let path = |sink: &str| PathName::new("tt", 250e-6, sink);
         case.gating = vec![
             (path("ICGx2_ASAP7_75t_R"), None),

@@ -233,6 +233,12 @@ pub struct Timed {
 
 /// Every arc of the table from a parsed report of one corner and length.
 pub fn timed(report: &Report, arcs: &[Arc], corner: &str, length: f64, units: &Units) -> std::result::Result<Vec<Timed>, String> {
+    for sink in &arcs::SINKS {
+        let driver = format!("{}/{}", driver_instance(sink), arcs::DRIVER_OUTPUT);
+        if report.unannotated.contains(&driver) {
+            return Err(format!("the spine {} has no parasitics: OpenSTA lists its driver {driver} as unannotated", spine(sink)));
+        }
+    }
     let mut found = Vec::new();
     for calculator in CALCULATORS {
         for arc in arcs {

@@ -11,7 +11,7 @@ use nom::number::complete::double;
 use nom::sequence::delimited;
 
 use crate::paths::arcs::Edge;
-use crate::tech::liberty::{self, Units};
+use crate::tech::liberty::Units;
 
 /// One pin line of a path, in library units.
 #[derive(Debug, Clone, PartialEq)]
@@ -59,6 +59,8 @@ pub struct Request {
 /// A whole log of paths.tcl.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Report {
+    /// drivers that report_parasitic_annotation names as unannotated
+    pub unannotated: Vec<String>,
     pub requests: Vec<Request>,
 }
 
@@ -156,6 +158,7 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
     let mut calculator: Option<String> = None;
     let mut in_units = false;
     let mut units_seen = 0;
+    let mut annotation: Option<Annotation> = None;
     let mut ended = false;
     let mut open: Option<Path> = None;
 
@@ -174,21 +177,19 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
         if ended {
             return Err(at(format!("unparsed line after the end: \"{text}\"")));
         }
+        if let Some(reading) = annotation.as_mut()
+            && !reading.closed
+            && !text.trim_start().starts_with("abric:")
+        {
+            reading.read(text).map_err(at)?;
+            continue;
+        }
         let shape = line(text).ok_or_else(|| at(format!("unparsed line \"{text}\"")))?;
         if in_units {
-            if let Line::Unit(quantity, value) = &shape {
-                let (expected, base) = match quantity.as_str() {
-                    "time" => (units.time, "s"),
-                    "capacitance" => (units.capacitance, "f"),
-                    "resistance" => (units.resistance, "ohm"),
-                    "voltage" | "current" | "power" | "distance" => continue,
-                    _ => return Err(at(format!("unparsed unit line \"{text}\""))),
-                };
-                let read = liberty::quantity(value, base).ok_or_else(|| at(format!("unparsed unit line \"{text}\"")))?;
-                if (read / expected - 1.0).abs() > 1e-9 {
-                    return Err(at(format!("OpenSTA's {quantity} unit is {value}, not the Liberty's {expected:e}")));
+            if let Line::Unit(..) = &shape {
+                if super::unit_line(text, units).map_err(at)? {
+                    units_seen += 1;
                 }
-                units_seen += 1;
                 continue;
             }
             in_units = false;
@@ -202,8 +203,18 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
                 {
                     return Err(at(format!("path {} under {} has no path", last.name, last.calculator)));
                 }
+                if let Some(reading) = annotation.as_mut()
+                    && !reading.closed
+                {
+                    reading.close().map_err(at)?;
+                }
                 if marker == "units" {
                     in_units = true;
+                } else if marker == "annotation" {
+                    if annotation.is_some() {
+                        return Err(at("a second annotation report".into()));
+                    }
+                    annotation = Some(Annotation::default());
                 } else if marker == "end" {
                     ended = true;
                 } else if let Some(name) = marker.strip_prefix("calculator ") {
@@ -250,7 +261,54 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
     if requests.is_empty() {
         return Err("the log holds no path".into());
     }
-    Ok(Report { requests })
+    let annotation = annotation.ok_or("the log has no report_parasitic_annotation")?;
+    Ok(Report { unannotated: annotation.unannotated, requests })
+}
+
+/// report_parasitic_annotation -report_unannotated, as it is read.
+#[derive(Debug, Default)]
+struct Annotation {
+    expected: Option<usize>,
+    unannotated: Vec<String>,
+    partial: Option<usize>,
+    closed: bool,
+}
+
+impl Annotation {
+    fn read(&mut self, text: &str) -> Result<(), String> {
+        let trimmed = text.trim();
+        let count = |kind: &str| -> Option<usize> {
+            trimmed.strip_prefix("Found ")?.strip_suffix(&format!(" {kind} drivers."))?.parse().ok()
+        };
+        if let Some(found) = count("unannotated") {
+            match self.expected {
+                None => self.expected = Some(found),
+                Some(_) => return Err(format!("a second count of unannotated drivers, \"{text}\"")),
+            }
+        } else if let Some(found) = count("partially unannotated") {
+            if self.expected.is_none() || self.partial.is_some() {
+                return Err(format!("unexpected line \"{text}\""));
+            }
+            if found != 0 {
+                return Err(format!("OpenSTA finds {found} partially unannotated drivers"));
+            }
+            self.partial = Some(found);
+        } else if self.expected.is_some() && self.partial.is_none() && !trimmed.is_empty() && !trimmed.contains(' ') {
+            self.unannotated.push(trimmed.to_string());
+        } else {
+            return Err(format!("unparsed annotation line \"{text}\""));
+        }
+        Ok(())
+    }
+
+    fn close(&mut self) -> Result<(), String> {
+        self.closed = true;
+        match (self.expected, self.partial) {
+            (Some(count), Some(_)) if count == self.unannotated.len() => Ok(()),
+            (Some(count), Some(_)) => Err(format!("{count} unannotated drivers, but {} named", self.unannotated.len())),
+            _ => Err("report_parasitic_annotation is not whole".into()),
+        }
+    }
 }
 
 #[cfg(test)]
@@ -259,7 +317,12 @@ mod tests {
 
     const KIT: Units = Units { time: 1e-12, capacitance: 1e-15, resistance: 1e3, voltage: 1.0 };
 
-    const LOG: &str = "abric: units
+    const LOG: &str = "abric: annotation
+Found 2 unannotated drivers.
+ clock
+ sink_icg/GCLK
+Found 0 partially unannotated drivers.
+abric: units
  time 1ps
  capacitance 1fF
  resistance 1kohm
@@ -315,7 +378,7 @@ abric: end
     fn a_garbled_line_fails() {
         let garbled = LOG.replace(" 105.4349    4.0163   66.4351 ^ sink_icg/CLK", " 105.4349    4.0l63   66.4351 ^ sink_icg/CLK");
         let error = parse(&garbled, &KIT).unwrap_err();
-        assert!(error.contains("line 21") && error.contains("unparsed line"), "{error}");
+        assert!(error.contains("line 26") && error.contains("unparsed line"), "{error}");
         let stray = LOG.replace("(Path is unconstrained)", "(Path is unconstrained)\nSlack: 12.0");
         assert!(parse(&stray, &KIT).unwrap_err().contains("unparsed line \"Slack: 12.0\""));
     }
@@ -344,6 +407,21 @@ abric: end
         let half_path = &LOG[..LOG.find("                      99.2784").unwrap()];
         assert!(parse(&format!("{half_path}abric: end\n"), &KIT).unwrap_err().contains("not whole"));
         assert!(parse("", &KIT).is_err());
+    }
+
+    #[test]
+    fn the_annotation_is_read_whole() {
+        assert_eq!(parse(LOG, &KIT).unwrap().unannotated, ["clock", "sink_icg/GCLK"]);
+        let miscounted = LOG.replace("Found 2 unannotated", "Found 3 unannotated");
+        assert!(parse(&miscounted, &KIT).unwrap_err().contains("3 unannotated drivers, but 2 named"));
+        let partial = LOG.replace("Found 0 partially", "Found 1 partially");
+        assert!(parse(&partial, &KIT).unwrap_err().contains("1 partially unannotated"));
+        let cut = LOG.replace("Found 0 partially unannotated drivers.\n", "");
+        assert!(parse(&cut, &KIT).unwrap_err().contains("not whole"));
+        let garbled = LOG.replace(" sink_icg/GCLK\n", " sink_icg GCLK\n");
+        assert!(parse(&garbled, &KIT).unwrap_err().contains("unparsed annotation line"));
+        let missing = &LOG[LOG.find("abric: units").unwrap()..];
+        assert!(parse(missing, &KIT).unwrap_err().contains("no report_parasitic_annotation"));
     }
 
     #[test]

@@ -10,6 +10,7 @@ use std::path::Path;
 
 use crate::error::{Error, Result};
 use crate::spice::batch;
+use crate::tech::liberty::{self, Units};
 
 /// A Tcl word in braces, so that a path keeps its spaces and brackets.
 pub fn braced(text: &str) -> Result<String> {
@@ -30,6 +31,25 @@ pub fn complaint(log: &str) -> Option<&str> {
             || lower.contains(" warning:")
             || lower.contains(" error:")
     })
+}
+
+/// One line of report_units, such as " time 1ps", against the Liberty's units: true for the
+/// time, capacitance and resistance units, which must agree, false for the others.
+pub fn unit_line(line: &str, units: &Units) -> std::result::Result<bool, String> {
+    let unparsed = || format!("unparsed unit line \"{line}\"");
+    let (quantity, value) = line.trim().split_once(' ').ok_or_else(unparsed)?;
+    let (expected, base) = match quantity {
+        "time" => (units.time, "s"),
+        "capacitance" => (units.capacitance, "f"),
+        "resistance" => (units.resistance, "ohm"),
+        "voltage" | "current" | "power" | "distance" => return Ok(false),
+        _ => return Err(unparsed()),
+    };
+    let read = liberty::quantity(value.trim(), base).ok_or_else(unparsed)?;
+    if (read / expected - 1.0).abs() > 1e-9 {
+        return Err(format!("OpenSTA's {quantity} unit is {}, not the Liberty's {expected:e}", value.trim()));
+    }
+    Ok(true)
 }
 
 /// One OpenSTA process in batch mode on `script`, in the script's folder.

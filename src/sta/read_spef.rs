@@ -12,10 +12,10 @@ use nom::sequence::preceded;
 use nom::number::complete::double;
 
 use super::netlist::Design;
-use super::{braced, run};
+use super::{braced, run, unit_line};
 use crate::error::{Error, Result};
 use crate::spice::fill;
-use crate::tech::liberty::{self, Units};
+use crate::tech::liberty::Units;
 
 pub const TEMPLATE: &str = include_str!("../../sta/read_spef.tcl");
 
@@ -179,21 +179,9 @@ pub fn parse(log: &str, units: &Units, net: &str, driver: &str, load: &str) -> s
     // units
     let mut seen = 0;
     for line in section("units")? {
-        let Some((quantity_name, value)) = line.trim().split_once(' ') else {
-            return Err(format!("unparsed unit line \"{line}\""));
-        };
-        let (expected, unit) = match quantity_name {
-            "time" => (units.time, "s"),
-            "capacitance" => (units.capacitance, "f"),
-            "resistance" => (units.resistance, "ohm"),
-            "voltage" | "current" | "power" | "distance" => continue,
-            _ => return Err(format!("unparsed unit line \"{line}\"")),
-        };
-        let read = liberty::quantity(value, unit).ok_or_else(|| format!("unparsed unit line \"{line}\""))?;
-        if (read / expected - 1.0).abs() > 1e-9 {
-            return Err(format!("OpenSTA's {quantity_name} unit is {value}, not the Liberty's {expected:e}"));
+        if unit_line(line, units)? {
+            seen += 1;
         }
-        seen += 1;
     }
     if seen != 3 {
         return Err("report_units did not give the time, capacitance and resistance units".into());
@@ -282,6 +270,7 @@ pub fn parse(log: &str, units: &Units, net: &str, driver: &str, load: &str) -> s
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::liberty;
 
     const KIT: Units = Units { time: 1e-12, capacitance: 1e-15, resistance: 1e3, voltage: 1.0 };
 
