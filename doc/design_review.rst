@@ -34,7 +34,7 @@ The plan went through a design review before design work, by reviewers who had n
      - An ICG row "same as CLK" is unchanged when rise and fall are swapped, so the planted patch is a no-op.
      - high
      - Arc table holds explicit edge pairs; the fault pairs CLK rise with GCLK fall.
-     - Fault swapped_icg (tests/faults/swapped_icg.patch) swaps the ICG rows of the arc table and must fail spec acc_paths_launch on its value in signoff's faults check (@SWAPPED@). Test swapped_icg_rows_give_a_finite_launch_error_past_the_limit applies the swap to a copy of the arc table and runs ngspice and OpenSTA on the ICG path at TT and 250 um: launch errors -76.1 % and -75.7 %, clock arrival within 1.7 %. Test a_swapped_row_is_answered_by_the_single_path holds OpenSTA's answer to a swapped row to the path of the other edge, never a missing one.
+     - Fault swapped_icg (tests/faults/swapped_icg.patch) swaps the ICG rows of the arc table and must fail spec acc_paths_launch on its value in signoff's faults check (87.72 % in the clean-clone CI run of commit 243a51f). Test swapped_icg_rows_give_a_finite_launch_error_past_the_limit applies the swap to a copy of the arc table and runs ngspice and OpenSTA on the ICG path at TT and 250 um: launch errors -76.1 % and -75.7 %, clock arrival within 1.7 %. Test a_swapped_row_is_answered_by_the_single_path holds OpenSTA's answer to a swapped row to the path of the other edge, never a missing one.
    * - DR-4
      - The long-clock-inverter fault moves DFFHQNx2 clock-to-QN by 4 ps, under 5 % at 35 of 49 grid points.
      - high
@@ -94,7 +94,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Under SPEF x1000 every sink slew leaves the kit's index. If OpenSTA's slew decides eligibility, the arrival gate has no path left and passes as zero or fails as missing, not on a value.
      - high
      - Eligibility is decided from the RC ngspice slew and the ladder's own load, and the set of gated paths must equal a fixed expected list.
-     - A path is gated when its RC ngspice sink slews and the ladder's C' l plus the sink pin lie inside the kit's index (path bench datasheet, section 5), with unit test gate_just_inside_and_just_outside_each_index. Spec row acc_paths_gated_set (max 0) holds the gated set to the lists in the case files, with unit tests listed_paths_against_one_more_and_one_fewer and gated_set_mismatch_counts_both_ways. Under fault spef_x1000 the gated set stays the list, and acc_paths_arrival fails on its value (@X1000@).
+     - A path is gated when its RC ngspice sink slews and the ladder's C' l plus the sink pin lie inside the kit's index (path bench datasheet, section 5), with unit test gate_just_inside_and_just_outside_each_index. Spec row acc_paths_gated_set (max 0) holds the gated set to the lists in the case files, with unit tests listed_paths_against_one_more_and_one_fewer and gated_set_mismatch_counts_both_ways. Under fault spef_x1000 the gated set stays the list, and acc_paths_arrival fails on its value (70,174.84 % in the clean-clone CI run of commit 243a51f).
    * - R2-3
      - The long-inverter fault's build characterises DFFHQNx2 alone, so rebuilt fails on seven missing cells whatever the patch does.
      - high

@@ -74,7 +74,7 @@ enum Command {
         #[arg(long, default_value_t = abric::STEP_LENGTH * 1e6)]
         step_um: f64,
     },
-    /// Run the path bench of a case with ladders at every corner, length and wire model, and write build/CASE/paths.md
+    /// Run the path bench of a case with ladders at every corner, length and wire model, time it in OpenSTA, write build/CASE/paths.md and print its figures
     Paths {
         /// case file (default: the built-in default case's file)
         case: Option<PathBuf>,
@@ -220,6 +220,11 @@ fn execute(cli: Cli) -> Result<()> {
             let command = format!("abric paths {}", path.display());
             paths::markdown::write_file(&result, &command, &abric::build_folder(&result.case))?;
             paths::markdown::write_case(&result)?;
+            let (figures, notes) = paths::figures(std::slice::from_ref(&result))?;
+            for note in notes {
+                eprintln!("paths: {note}");
+            }
+            print(&figures);
         }
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),

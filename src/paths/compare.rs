@@ -103,10 +103,16 @@ pub fn gate(sink_slews: &[f64], load: f64, slew_index: Index, load_index: Index)
     if sink_slews.is_empty() || sink_slews.iter().any(|slew| !slew.is_finite()) {
         reasons.push("no RC ngspice sink slew".to_string());
     }
-    for slew in sink_slews.iter().filter(|slew| slew.is_finite() && !slew_index.holds(**slew)) {
+    let outside: Vec<String> = sink_slews
+        .iter()
+        .filter(|slew| slew.is_finite() && !slew_index.holds(**slew))
+        .map(|slew| format!("{:.2}", slew * 1e12))
+        .collect();
+    if !outside.is_empty() {
         reasons.push(format!(
-            "RC ngspice sink slew {:.2} ps outside the slew index {:.2} to {:.2} ps",
-            slew * 1e12,
+            "RC ngspice sink {} {} ps outside the slew index {:.2} to {:.2} ps",
+            if outside.len() == 1 { "slew" } else { "slews" },
+            outside.join(" and "),
             slew_index.least * 1e12,
             slew_index.greatest * 1e12
         ));
@@ -257,6 +263,8 @@ mod tests {
         let over = gate(&[100e-12, 320e-12 * outside], 200e-15, slew, load).unwrap();
         assert!(over.contains("sink slew 320.00 ps outside"), "{over}");
         assert!(gate(&[5e-12 / outside], 200e-15, slew, load).is_some());
+        let both = gate(&[477.24e-12, 424.26e-12], 200e-15, slew, load).unwrap();
+        assert_eq!(both, "RC ngspice sink slews 477.24 and 424.26 ps outside the slew index 5.00 to 320.00 ps");
         assert_eq!(gate(&[100e-12], 1474.56e-15 * inside, slew, load), None);
         assert_eq!(gate(&[100e-12], 23.04e-15 / inside, slew, load), None);
         assert!(gate(&[100e-12], 1474.56e-15 * outside, slew, load).unwrap().contains("driver load"));

@@ -288,11 +288,11 @@ pub fn opensta_section(result: &CaseResult, number: &str) -> Result<String> {
     let _ = writeln!(
         text,
         "OpenSTA reads the kit's NLDM Liberty of each corner, the netlist {} of the five paths, with every side pin from an input port, \
-         and one SPEF a length that holds the RC ladder on each spine ({}). The clock ramp's transition and the {:.2} fF loads are those of ngspice. \
+         and one SPEF a length that holds the RC ladder on each spine, in {}. The clock ramp's transition and the {:.2} fF loads are those of ngspice. \
          Each path is asked for by its source edge and output port. The gate's calculator is {}, and {} is given beside it. \
          Every error is (tool - RC ngspice) / abs(RC ngspice).\n",
         opensta::NETLIST,
-        opensta::FOLDER,
+        result.deck.with_file_name(opensta::FOLDER).display(),
         deck::LOAD * 1e15,
         CALCULATORS[0],
         CALCULATORS[1]

@@ -105,20 +105,20 @@ OpenSTA 3.1.0 times the same five paths at each corner and length, one process e
 | reported beside it | dmp_ceff_elmore |
 | request | report_checks -rise_from or -fall_from the clock, -to the output port, -unconstrained -format full_clock_expanded -fields {input_pins slew} -endpoint_path_count 2 -digits 4 |
 
-Each sink is asked for once for each clock edge of its rows in the arc table. Without input_pins OpenSTA prints no line for the ICG's CLK pin, and without the path count it returns only the worse output edge of a flip-flop. The log is read by a nom parser (src/sta/checks.rs), for which every line must be of a known shape: an unparsed line, "No paths found.", a request with no path, a cut log, units unlike the Liberty's and a missing sink-pin line are errors. OpenSTA's warnings and errors stop the bench as in abric run.
+Each sink is asked for once for each clock edge of its rows in the arc table. Without input_pins OpenSTA prints no line for the ICG's CLK pin, and without the path count it returns only the worse output edge of a flip-flop. The script also reports the parasitic annotation, and a spine whose driver OpenSTA lists as unannotated is an error. The log is read by a nom parser (src/sta/checks.rs), for which every line must be of a known shape: an unparsed line, "No paths found.", a request with no path, a cut log, units unlike the Liberty's and a missing sink-pin line are errors. OpenSTA's warnings and errors stop the bench as in abric run.
 
 A row of the arc table is paired with OpenSTA's path of the same output edge where OpenSTA returned both edges, and otherwise with its first path, whatever edge the row names. A swapped row therefore gives a wrong value and never a missing path. Clock arrival runs from the clock port to the sink's clock pin, and launch from the clock port to the sink's output pin, both at 50 %, so launch is clock arrival plus clock-to-Q as in ngspice.
 
 A path (a sink at one corner and length) is gated when the RC ngspice sink slews of its arcs lie inside the slew index of the sink's CLK to output table and the driver's load lies inside the driver's load index, both read from the kit's Liberty of that corner. The load is the ladder's own capacitance C' l plus the sink's clock pin, the load that the driver's table sees. Neither OpenSTA nor the SPEF takes part, so that a gross SPEF error cannot push paths out of the gate. Each case file lists the paths that must be gated ([paths] gated, as "CORNER LENGTH SINK"), and a listed path at a length that did not run is not counted. A path that is not gated is listed in paths.md with its reason.
 
-Every error is (OpenSTA - RC ngspice) / abs(RC ngspice). A delay that is not positive in either tool leaves its figure with no value, and the bench names the path. Signoff then fails the row, because a missing figure never passes. The figures below are the worst over both cases, the three corners, the lengths that ran, the gated paths and both edges.
+Every error is (OpenSTA - RC ngspice) / abs(RC ngspice). A delay that is not positive in either tool leaves its figure with no value, and the bench names the path. Signoff then fails the row, because a missing figure never passes. The figures below are the worst over the bench's cases (in CI the default and M7 cases), the three corners, the lengths that ran, the gated paths and both edges.
 
 | figure | definition | limit |
 |---|---|---|
 | acc_paths.arrival_error_max_pct | abs error of clock arrival at the sink pin | 10 % |
 | acc_paths.launch_error_max_pct | abs error of clock arrival plus clock-to-Q at the output pin | 10 % |
 | acc_paths.gated_set_mismatch | gated paths not on the case files' lists, plus listed paths not gated | 0 |
-| acc_paths.cq_kit_error_pct | abs error of clock-to-Q alone, which measures the kit's tables | recorded by a goal |
+| acc_paths.cq_kit_error_pct | abs error of clock-to-Q alone, which measures the kit's tables | none; the stretch row paths_cq_kit and a goal without bounds print it |
 
 The bench is signoff's bench acc_paths, which also prints the corner figures corner_order and corner_card_error_pct of section 6, because one ngspice session gives all of them and a second bench would run it again. Two planted faults guard the gate. spef_x1000 writes the SPEF's capacitance 1000 times too large after the writer's check of the ladder's totals, and must fail acc_paths_arrival. swapped_icg pairs the ICG's CLK rise with GCLK fall in the arc table, and must fail acc_paths_launch. Both build with cargo alone and run the bench afresh in signoff's copy.
 
@@ -160,7 +160,7 @@ Clock-to-Q at TT is listed below for every arc, with RLC minus RC. The slower si
 | DFFLQNx3_ASAP7_75t_R CLK fall, QN rise | 95.04 | 1.00 | 110.83 | 2.94 | 135.52 | 8.22 | 176.30 | 21.33 |
 | DFFLQNx3_ASAP7_75t_R CLK fall, QN fall | 102.62 | 0.95 | 117.85 | 2.80 | 141.24 | 7.64 | 178.47 | 18.64 |
 
-The clock buffer's delay (source to spine input, RC spine, the ICG path's rising edge) is ordered SS > TT > FF at every length, and paths.corner_order is 1 over every length, wire model and arc.
+The clock buffer's delay (source to spine input, RC spine, the ICG path's rising edge) is ordered SS > TT > FF at every length, and corner_order is 1 over every length, wire model and arc.
 
 | length | tt | ss | ff |
 |---|---|---|---|
@@ -169,7 +169,7 @@ The clock buffer's delay (source to spine input, RC spine, the ICG path's rising
 | 1000 um | 144.69 | 224.78 | 104.71 |
 | 2000 um | 192.01 | 342.80 | 123.49 |
 
-The merged-card inverters in the session agreed with the fresh kit-card runs within 0.035 % in this run (ff, INVx1_ASAP7_75t_R, falling input). The CI bench's figure paths.corner_card_error_pct was 0.029 % in the signoff run of commit d04fc51.
+The merged-card inverters in the session agreed with the fresh kit-card runs within 0.035 % in this run (ff, INVx1_ASAP7_75t_R, falling input). The CI bench's figure corner_card_error_pct was 0.029 % in the signoff run of commit d04fc51 and again in the CI run of commit 243a51f.
 
 The M7 case, driven by BUFx4_ASAP7_75t_R, is the RC-dominated contrast. Its DFFHQNx2 path is given below from the same signoff run (build/runs/paths/m7_minimum/paths.md). The loop's R l is 5 to 22 times 2 Z0 (87.2 Ohm), and on this path RLC minus RC stays under 3.2 ps of arrival.
 
@@ -185,17 +185,114 @@ The M7 case, driven by BUFx4_ASAP7_75t_R, is the RC-dominated contrast. Its DFFH
 | ff | 50 um | 28.51 | 29.31 | 0.80 | 48.65 | 49.02 | 20.32 | 19.29 |
 | ff | 100 um | 38.26 | 41.35 | 3.10 | 52.40 | 53.53 | 40.16 | 33.28 |
 
+OpenSTA's side comes from signoff's bench acc_paths in the clean-clone CI run of commit 243a51f, the default case at 0.25 and 0.5 mm and the M7 case at 25, 50 and 100 um, at the three corners (build/runs/paths/CASE/paths.md). Every path of both cases was gated, as the case files list, so acc_paths.gated_set_mismatch was 0. The worst errors over both cases are given below.
+
+| figure | value | where |
+|---|---|---|
+| acc_paths.arrival_error_max_pct | 4.52 % | default case, DFFLQNx3_ASAP7_75t_R, SS, 250 um, CLK fall |
+| acc_paths.launch_error_max_pct | 6.64 % | M7 case, DFFHQNx2_ASAP7_75t_R, SS, 25 um, CLK rise to QN fall |
+| acc_paths.cq_kit_error_pct | 9.49 % | default case, SDFHx1_ASAP7_75t_SL, SS, 500 um, CLK rise to QN fall |
+
+OpenSTA with the kit's Liberty comes out faster than RC ngspice on nearly every arc, and most at SS. The driver's table and the arnoldi wire delay give up to 4.5 % of the clock arrival, and the sinks' tables add up to 9.5 % on clock-to-Q alone, which the kit's tables carry (architecture section 5.4). The tables below give the error of greatest magnitude per sink and corner, with its sign, over the gated arcs and lengths of each case. Clock-to-Q is the kit's tables against ngspice and is not gated.
+
+| sink | corner | arrival | launch | clock-to-Q |
+|---|---|---|---|---|
+| ICGx2_ASAP7_75t_R | tt | -2.42 % | -3.96 % | -8.19 % |
+| ICGx2_ASAP7_75t_R | ss | -4.40 % | -5.10 % | -8.14 % |
+| ICGx2_ASAP7_75t_R | ff | -1.93 % | -3.26 % | -7.45 % |
+| DFFHQNx2_ASAP7_75t_R | tt | -2.37 % | -4.35 % | -6.49 % |
+| DFFHQNx2_ASAP7_75t_R | ss | -3.83 % | -5.65 % | -7.20 % |
+| DFFHQNx2_ASAP7_75t_R | ff | -1.96 % | -3.47 % | -5.40 % |
+| DHLx1_ASAP7_75t_L | tt | -2.38 % | -4.37 % | -8.36 % |
+| DHLx1_ASAP7_75t_L | ss | -3.83 % | -5.68 % | -9.08 % |
+| DHLx1_ASAP7_75t_L | ff | -1.98 % | -3.57 % | -7.20 % |
+| SDFHx1_ASAP7_75t_SL | tt | -2.39 % | -4.13 % | -7.70 % |
+| SDFHx1_ASAP7_75t_SL | ss | -3.84 % | -5.75 % | -9.49 % |
+| SDFHx1_ASAP7_75t_SL | ff | -1.98 % | -3.19 % | -5.88 % |
+| DFFLQNx3_ASAP7_75t_R | tt | -2.51 % | -3.39 % | -4.40 % |
+| DFFLQNx3_ASAP7_75t_R | ss | -4.52 % | -5.73 % | -6.43 % |
+| DFFLQNx3_ASAP7_75t_R | ff | -1.88 % | -1.95 % | -2.72 % |
+
+The M7 case, driven by BUFx4_ASAP7_75t_R, is given below in the same form.
+
+| sink | corner | arrival | launch | clock-to-Q |
+|---|---|---|---|---|
+| ICGx2_ASAP7_75t_R | tt | -0.61 % | -1.72 % | +4.16 % |
+| ICGx2_ASAP7_75t_R | ss | -3.29 % | -3.67 % | -4.70 % |
+| ICGx2_ASAP7_75t_R | ff | +2.22 % | +2.98 % | +4.46 % |
+| DFFHQNx2_ASAP7_75t_R | tt | -1.79 % | -4.34 % | -5.87 % |
+| DFFHQNx2_ASAP7_75t_R | ss | -4.10 % | -6.64 % | -7.81 % |
+| DFFHQNx2_ASAP7_75t_R | ff | -0.43 % | -2.82 % | -4.44 % |
+| DHLx1_ASAP7_75t_L | tt | -1.85 % | -3.01 % | -4.53 % |
+| DHLx1_ASAP7_75t_L | ss | -4.16 % | -5.05 % | -6.15 % |
+| DHLx1_ASAP7_75t_L | ff | -0.53 % | -1.79 % | -3.67 % |
+| SDFHx1_ASAP7_75t_SL | tt | -1.94 % | -3.10 % | -4.45 % |
+| SDFHx1_ASAP7_75t_SL | ss | -4.24 % | -5.07 % | -6.05 % |
+| SDFHx1_ASAP7_75t_SL | ff | -0.63 % | -1.82 % | -3.46 % |
+| DFFLQNx3_ASAP7_75t_R | tt | -1.83 % | -4.28 % | -5.58 % |
+| DFFLQNx3_ASAP7_75t_R | ss | -4.44 % | -6.46 % | -7.49 % |
+| DFFLQNx3_ASAP7_75t_R | ff | +1.02 % | -2.57 % | -4.22 % |
+
+The histograms below count the gated arcs' errors in the same run, one value an arc, corner and length (the SVG files in build/CASE/ draw them). OpenSTA against RC ngspice falls between -6 % and +1 % on the default case and between -7 % and +3 % on the M7 case.
+
+| error bin | default, arrival | default, launch | M7, arrival | M7, launch |
+|---|---|---|---|---|
+| -7 to -6 % | 0 | 0 | 0 | 4 |
+| -6 to -5 % | 0 | 12 | 0 | 8 |
+| -5 to -4 % | 6 | 10 | 16 | 14 |
+| -4 to -3 % | 14 | 18 | 11 | 12 |
+| -3 to -2 % | 10 | 10 | 2 | 17 |
+| -2 to -1 % | 20 | 7 | 19 | 22 |
+| -1 to 0 % | 10 | 2 | 22 | 5 |
+| 0 to 1 % | 0 | 1 | 14 | 4 |
+| 1 to 2 % | 0 | 0 | 4 | 2 |
+| 2 to 3 % | 0 | 0 | 2 | 2 |
+
+RLC against RC ngspice, over every path, is counted below in the bins that each case's report chose (2 % on the default case, 1 % on the M7 case). The RLC spine is slower everywhere, by up to 13.82 % of the clock arrival on the default case (FF, 0.5 mm) and 9.17 % on the M7 case (FF, 100 um).
+
+| default case bin | arrival | launch |
+|---|---|---|
+| 0 to 2 % | 0 | 8 |
+| 2 to 4 % | 20 | 22 |
+| 4 to 6 % | 10 | 10 |
+| 6 to 8 % | 10 | 9 |
+| 8 to 10 % | 7 | 9 |
+| 10 to 12 % | 3 | 2 |
+| 12 to 14 % | 10 | 0 |
+
+| M7 case bin | arrival | launch |
+|---|---|---|
+| 0 to 1 % | 26 | 36 |
+| 1 to 2 % | 16 | 20 |
+| 2 to 3 % | 16 | 10 |
+| 3 to 4 % | 4 | 12 |
+| 4 to 5 % | 8 | 5 |
+| 5 to 6 % | 8 | 4 |
+| 6 to 7 % | 2 | 1 |
+| 7 to 8 % | 2 | 1 |
+| 8 to 9 % | 7 | 1 |
+| 9 to 10 % | 1 | 0 |
+
+In the same CI run, signoff's faults check applied the two path faults to copies of the project and ran the bench again in each. Both failed their rows on values, with the gated set unchanged.
+
+| fault | row | value | limit |
+|---|---|---|---|
+| spef_x1000 | acc_paths_arrival | 70,174.84 % | 10 % |
+| swapped_icg | acc_paths_launch | 87.72 % | 10 % |
+
+`abric paths` on the default case, on the tree of commit 243a51f, ran every length (24 points, 1,485 s on one core, of which the 12 OpenSTA runs are a few seconds). The 0.25 and 0.5 mm paths gave the values of the CI bench to every printed digit. At 1 and 2 mm no path is gated, because every RC ngspice sink slew lies past the kit's 320 ps index (376.95 ps on the DFFLQNx3 path at FF and 1 mm, the least of them), and the gated set equals the case file's list at all four lengths. OpenSTA, reading its tables past their last index point there, stays within -4.47 % of RC ngspice on clock arrival at 1 mm and -5.54 % at 2 mm, and within -5.59 % and -4.90 % on launch. These values are reported and not gated.
+
 ## 7 Run time
 
 The path bench's cost is the transient itself. Every point runs at least one time step each 3 ps over its window. In a probe of an early form of the default case's deck at 0.25 mm (five BUFx24 drivers, five sinks and both ladders of each path, 6,127 equations), ngspice's rusage gave about three Newton iterations a time point and 5.4 ms of matrix load an iteration, most of it in the BSIM-CMG device evaluations. The windows grow with the sink slew, so the long lengths dominate.
 
 | run | points | time |
 |---|---|---|
-| `abric paths`, default case, every length | 24 | 1,382 s on one core (section 6) |
+| `abric paths`, default case, every length | 24 | 1,382 s on one core, commit a538fe2 (section 6); 1,485 s with OpenSTA, commit 243a51f, beside a CI run on two other cores |
 | signoff's bench, default case at 0.25 and 0.5 mm | 12 | 357 s |
 | signoff's bench, M7 case at 25, 50 and 100 um | 18 | 234 s, beside the default case on a second core |
 
-The two bench lines come from the signoff run of commit d04fc51. CI runs the default case at 0.25 and 0.5 mm only. The 1 mm and 2 mm points, whose sink slews lie past the kit's index, run in `abric paths`, because the 1 mm points alone would add about 6 minutes on one core to every CI run and to each of the two path faults of the next step (their windows are 24 % of the full run's simulated time, 327 s of its 1,382 s).
+The two bench lines come from the signoff run of commit d04fc51. In the CI run of commit 243a51f, with OpenSTA added, the same cases took 356 s and 263 s side by side on two cores. One OpenSTA run of the five paths (four Liberty files, two calculators, six requests each) took 0.44 to 0.56 s of wall time in three runs of the SS, 0.5 mm script, so the bench's 15 OpenSTA runs add well under 10 s to the ngspice sessions. CI runs the default case at 0.25 and 0.5 mm only. The 1 mm and 2 mm points, whose sink slews lie past the kit's index, run in `abric paths`, because the 1 mm points alone would add about 6 minutes on one core to every CI run and to each of the two path faults of the next step (their windows are 24 % of the full run's simulated time, 327 s of its 1,382 s).
 
 One session was timed against the same work run as one ngspice process a corner, length and wire model (`abric paths --process-per-point`), on the M7 case at 25 um (six points and the corner check), three alternating pairs of whole processes pinned to one core. The session took a median of 54.4 s of user time and the separate processes 52.1 s, a median ratio of 1.04 (0.85 to 1.27) in user time and 1.01 (0.80 to 1.38) in wall time. Loading the netlist and the models costs well under a second against tens of seconds of transient, so the session saves no measurable time at this size, and its worth is that every corner runs the same loaded circuit.
 
@@ -216,6 +313,6 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 | three_errors_of_one_path_by_hand | the DFFHQNx2 path, CLK rise to QN fall, TT, 250 um: OpenSTA's printed 66.0475 ps and 150.7534 ps against RC ngspice's 67.04 ps and 89.82 ps | -1.48046 %, -3.89303 % and -5.69372 %, within 0.001 % |
 | swapped_icg_rows_give_a_finite_launch_error_past_the_limit | the ICG rows swapped in a copy of the arc table, ngspice and OpenSTA at TT and 250 um | launch errors -76.1 % and -75.7 %, arrival within 1.7 % |
 | calculators_part_on_the_spine_and_the_icg_rises | arnoldi against dmp_ceff_elmore on the five paths of the 1 mm spine at TT, and the ICG's rising path | apart by at least 4.23 ps; the rising path is reported |
-| captured_report_answers_every_arc, _without_the_icg_clock_line_fails, _garbled_or_empty_fails, a_swapped_row_is_answered_by_the_single_path | the parser and the pairing on OpenSTA's log of the default case at TT and 250 um (tests/fixtures/opensta/) | every row paired, DFFHQNx2 by edge; a missing CLK line, a garbled line and "No paths found." fail |
+| captured_report_answers_every_arc, _without_the_icg_clock_line_fails, _garbled_or_empty_fails, _with_a_bare_spine_fails, a_swapped_row_is_answered_by_the_single_path | the parser and the pairing on OpenSTA's log of the default case at TT and 250 um (tests/fixtures/opensta/) | every row paired, DFFHQNx2 by edge; a missing CLK line, a garbled line, "No paths found." and an unannotated spine driver fail |
 
 The gate has unit tests just inside and just outside the slew index and the load index, against a list with one path more and one fewer, and the worst error taken from unequal values in both orders, with a missing error never dropped. A case with no gated list or a garbled entry fails before any run (CLI tests). The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders.
