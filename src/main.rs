@@ -144,7 +144,12 @@ fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>) -> Result<Vec<Figu
         paths::markdown::write_file(result, &command, &runs.join(&result.case))?;
         paths::markdown::write_case(result)?;
     }
-    let (figures, notes) = paths::figures(&results)?;
+    path_figures(&results)
+}
+
+/// The path bench's figures, with the reason of each that has no value on stderr.
+fn path_figures(results: &[paths::CaseResult]) -> Result<Vec<Figure>> {
+    let (figures, notes) = paths::figures(results)?;
     for note in notes {
         eprintln!("paths: {note}");
     }
@@ -220,11 +225,7 @@ fn execute(cli: Cli) -> Result<()> {
             let command = format!("abric paths {}", path.display());
             paths::markdown::write_file(&result, &command, &abric::build_folder(&result.case))?;
             paths::markdown::write_case(&result)?;
-            let (figures, notes) = paths::figures(std::slice::from_ref(&result))?;
-            for note in notes {
-                eprintln!("paths: {note}");
-            }
-            print(&figures);
+            print(&path_figures(std::slice::from_ref(&result))?);
         }
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),

@@ -174,6 +174,13 @@ pub struct Errors {
 /// One of the three errors of a row.
 pub type Pick = fn(&Errors) -> Option<f64>;
 
+/// The bench's figures on OpenSTA against RC ngspice: name, words for the reports, and the error each takes.
+pub const FIGURES: [(&str, &str, Pick); 3] = [
+    ("arrival_error_max_pct", "arrival", |errors| errors.arrival),
+    ("launch_error_max_pct", "arrival plus clock-to-Q", |errors| errors.launch),
+    ("cq_kit_error_pct", "clock-to-Q, the kit's tables", |errors| errors.clock_to_q),
+];
+
 impl Errors {
     pub fn new(tool: &Delays, reference: &Delays) -> Errors {
         Errors {

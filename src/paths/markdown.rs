@@ -7,7 +7,7 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 use super::arcs::{self, Arc};
-use super::compare::{self, Compared, Errors, Pick, Worst};
+use super::compare::{self, Compared, Errors, Worst};
 use super::deck::{self, Wire};
 use super::findings::{self, Bakoglu};
 use super::histogram::{self, Histogram, Series};
@@ -318,12 +318,7 @@ pub fn opensta_section(result: &CaseResult, number: &str) -> Result<String> {
         "The worst errors over the gated arcs of this case are listed below, with their sign. The figures that signoff judges are their absolute values over every case.\n"
     );
     let _ = writeln!(text, "| figure | worst | where |\n|---|---|---|");
-    let figures: [(&str, Pick); 3] = [
-        ("arrival", |errors| errors.arrival),
-        ("arrival plus clock-to-Q", |errors| errors.launch),
-        ("clock-to-Q, the kit's tables", |errors| errors.clock_to_q),
-    ];
-    for (name, pick) in figures {
+    for (_, name, pick) in compare::FIGURES {
         let (value, place) = match compare::worst(gated.iter().map(|row| (row.label(), pick(&row.errors())))) {
             Worst::Value(value, place) => (format!("{value:+.2} %"), place),
             Worst::Undecided(place) => ("none, a delay is not positive".to_string(), place),

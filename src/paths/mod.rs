@@ -27,7 +27,7 @@ use crate::error::{Error, Result};
 use crate::field::sweep::Problem;
 use crate::net::ladder::RcLadder;
 use crate::net::length_tag;
-use crate::section::case;
+use crate::section::{Section, case};
 use crate::spice::{card, prepare};
 use crate::sta::read_spef::CALCULATORS;
 use crate::tech::liberty::{self, Library, Units};
@@ -120,9 +120,14 @@ pub struct CaseResult {
 
 /// The clock driver that a case file names; a case without one has no path bench.
 pub fn driver_of(case_path: &Path) -> Result<String> {
-    case::read(case_path)?
+    driver_in(&case::read(case_path)?)
+}
+
+fn driver_in(section: &Section) -> Result<String> {
+    section
         .driver
-        .ok_or_else(|| Error::case(case_path, "the case names no clock driver ([paths] driver), so it has no path bench"))
+        .clone()
+        .ok_or_else(|| Error::case(&section.path, "the case names no clock driver ([paths] driver), so it has no path bench"))
 }
 
 /// Prepares the cells and the merged card that every session of the bench loads, in build/cells.
@@ -202,7 +207,7 @@ pub fn run_case(
     let started = Instant::now();
     let section = case::read(case_path)?;
     let name = section.name.clone();
-    let driver = driver_of(case_path)?;
+    let driver = driver_in(&section)?;
 
     // the gated list, read before any run
     let listed_text = section.gated.clone().ok_or_else(|| {
@@ -461,23 +466,26 @@ struct Gate {
     loads: Index,
 }
 
+/// The kit Liberty that holds `cell` at kit corner `process`, read once into `libraries`.
+fn cached<'a>(libraries: &'a mut HashMap<PathBuf, Library>, cell: &str, process: &str) -> Result<&'a Library> {
+    let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &process.to_uppercase())?;
+    if !libraries.contains_key(&file) {
+        let library = liberty::read(&file)?;
+        libraries.insert(file.clone(), library);
+    }
+    Ok(&libraries[&file])
+}
+
 fn gate_of(driver: &str, process: &str, libraries: &mut HashMap<PathBuf, Library>) -> Result<Gate> {
-    let mut library = |cell: &str| -> Result<Library> {
-        let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &process.to_uppercase())?;
-        if !libraries.contains_key(&file) {
-            libraries.insert(file.clone(), liberty::read(&file)?);
-        }
-        Ok(libraries[&file].clone())
-    };
     let mut slews = Vec::new();
     for sink in &arcs::SINKS {
-        let kit = library(sink.cell)?;
+        let kit = cached(libraries, sink.cell, process)?;
         let table = kit.table(sink.cell, sink.output_pin, sink.clock_pin, "cell_rise")?;
         let index = Index::of(&table.index_1)
             .ok_or_else(|| Error::Tech(format!("{} {} has an empty slew index", sink.cell, sink.output_pin)))?;
         slews.push((sink.cell, index, kit.pin_capacitance(sink.cell, sink.clock_pin)?));
     }
-    let (least, greatest) = library(driver)?.load_index(driver, arcs::DRIVER_OUTPUT)?;
+    let (least, greatest) = cached(libraries, driver, process)?.load_index(driver, arcs::DRIVER_OUTPUT)?;
     Ok(Gate { slews, loads: Index { least, greatest } })
 }
 
@@ -733,15 +741,12 @@ pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
     // OpenSTA against RC ngspice over the gated paths
     let gated = || results.iter().flat_map(|result| result.compared.iter().filter(|row| row.gated).map(move |row| (result, row)));
     let label = |result: &CaseResult, row: &Compared| format!("case {}, {}", result.case, row.label());
-    let errors: [(&str, compare::Pick); 3] = [
-        ("arrival_error_max_pct", |errors| errors.arrival),
-        ("launch_error_max_pct", |errors| errors.launch),
-        ("cq_kit_error_pct", |errors| errors.clock_to_q),
-    ];
-    for (name, pick) in errors {
+    for (name, _, pick) in compare::FIGURES {
         match compare::worst(gated().map(|(result, row)| (label(result, row), pick(&row.errors())))) {
             Worst::Value(value, _) => figures.push(Figure { name: name.into(), value: value.abs() }),
-            Worst::Undecided(path) => notes.push(format!("{name} has no value: {path} has a delay that is not positive")),
+            Worst::Undecided(path) => {
+                notes.push(format!("{name} has no value: {path} has a delay that is not a positive number"))
+            }
             Worst::Empty => notes.push(format!("{name} has no value: no path is gated")),
         }
     }

@@ -96,16 +96,15 @@ pub fn script_name(corner: &str, length: f64) -> String {
 }
 
 /// Each sink once for each clock edge that the arc table names.
-pub fn requests(arcs: &[Arc]) -> Vec<(&'static Sink, Edge)> {
+pub fn requests(arcs: &[Arc]) -> Result<Vec<(&'static Sink, Edge)>> {
     let mut found: Vec<(&'static Sink, Edge)> = Vec::new();
     for arc in arcs {
-        if let Ok(sink) = arcs::sink(arc.sink)
-            && !found.iter().any(|(known, edge)| known.cell == sink.cell && *edge == arc.clock_edge)
-        {
+        let sink = arcs::sink(arc.sink)?;
+        if !found.iter().any(|(known, edge)| known.cell == sink.cell && *edge == arc.clock_edge) {
             found.push((sink, arc.clock_edge));
         }
     }
-    found
+    Ok(found)
 }
 
 pub fn request_name(sink: &Sink, edge: Edge) -> String {
@@ -141,7 +140,7 @@ pub fn script(job: &Job) -> Result<String> {
         libraries.push(braced(&library.display().to_string())?);
     }
     let mut asked = Vec::new();
-    for (sink, edge) in requests(job.arcs) {
+    for (sink, edge) in requests(job.arcs)? {
         asked.push(format!("{{{{{}}} {edge} {}}}", request_name(sink, edge), port(sink.output_pin, sink)));
     }
     let unit = |value: f64, scale: f64| spef::decimal(value / scale);
@@ -171,9 +170,6 @@ pub struct Timing {
     /// source to the sink's output pin
     pub launch: f64,
     pub sink_slew: f64,
-    /// at the driver's output, the spine's input
-    pub spine_transition: f64,
-    pub output_transition: f64,
     pub output_edge: Edge,
 }
 
@@ -209,14 +205,11 @@ pub fn pair(arc: &Arc, paths: &[checks::Path], units: &Units) -> std::result::Re
         ));
     }
     let pin = path.step(&format!("{}/{}", sink_instance(sink), sink.clock_pin))?;
-    let spine_input = path.step(&format!("{}/{}", driver_instance(sink), arcs::DRIVER_OUTPUT))?;
     let output = path.step(&output_pin)?;
     Ok(Timing {
         arrival: (pin.time - source.time) * units.time,
         launch: (output.time - source.time) * units.time,
         sink_slew: pin.slew * units.time,
-        spine_transition: spine_input.slew * units.time,
-        output_transition: output.slew * units.time,
         output_edge: output.edge,
     })
 }
