@@ -7,6 +7,7 @@ pub mod delays;
 pub mod error;
 pub mod field;
 pub mod fit;
+pub mod liberty;
 pub mod net;
 pub mod paths;
 pub mod report;

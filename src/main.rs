@@ -85,6 +85,15 @@ enum Command {
         #[arg(long)]
         process_per_point: bool,
     },
+    /// Characterise the clock cells in ngspice into one Liberty a corner in lib/, or write the CI sample into build/lib/
+    Liberty {
+        /// write the CI sample into build/lib/, taking every group it does not characterise from lib/
+        #[arg(long)]
+        sample: bool,
+        /// characterise only this cell (repeatable); lib/ keeps the others as they are
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
     /// Print a bench's figures as name = value
     Bench {
         #[command(subcommand)]
@@ -154,6 +163,45 @@ fn path_figures(results: &[paths::CaseResult]) -> Result<Vec<Figure>> {
         eprintln!("paths: {note}");
     }
     bench::checked(figures)
+}
+
+/// abric liberty: the whole library, some cells of it, or the CI sample.
+fn liberty(sample: bool, cells: &[String]) -> Result<()> {
+    use abric::liberty;
+    let mut options = liberty::Options::default();
+    let mut command = String::from("abric liberty");
+    if sample {
+        command.push_str(" --sample");
+    }
+    for cell in cells {
+        command.push_str(&format!(" --cell {cell}"));
+    }
+    options.command = command;
+    let summary = if sample {
+        if !cells.is_empty() {
+            return Err(abric::error::Error::Bench("--sample takes its cells from the fixed CI sample, so --cell cannot go with it".into()));
+        }
+        liberty::sample(&options)?
+    } else if cells.is_empty() {
+        liberty::characterise_all(&options, None)?
+    } else {
+        let names: Vec<&str> = cells.iter().map(String::as_str).collect();
+        liberty::characterise_all(&options, Some(&names))?
+    };
+    for path in &summary.written {
+        eprintln!("wrote {}", path.display());
+    }
+    let runs: usize = summary.outcomes.iter().flat_map(|(_, _, tallies, _, _)| tallies.iter().map(|tally| tally.runs)).sum();
+    eprintln!("liberty: {runs} ngspice runs in {:.0} s", summary.seconds);
+    for (cell, corner, why) in &summary.failed {
+        eprintln!("liberty: {cell} at {corner} is left out: {why}");
+    }
+    for (cell, corner, _, notes, _) in &summary.outcomes {
+        for note in notes {
+            eprintln!("liberty {cell}/{corner}: {note}");
+        }
+    }
+    Ok(())
 }
 
 fn execute(cli: Cli) -> Result<()> {
@@ -227,6 +275,7 @@ fn execute(cli: Cli) -> Result<()> {
             paths::markdown::write_case(&result)?;
             print(&path_figures(std::slice::from_ref(&result))?);
         }
+        Command::Liberty { sample, cells } => liberty(sample, &cells)?,
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),
             BenchCommand::TwoWire { cases } => {

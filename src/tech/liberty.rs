@@ -100,7 +100,7 @@ impl Library {
     }
 
     /// A pin of a cell, also one inside a bus or bundle.
-    fn pin(&self, cell: &str, pin: &str) -> Result<&Group> {
+    pub(crate) fn pin(&self, cell: &str, pin: &str) -> Result<&Group> {
         let group = self.cell(cell)?;
         let buses = group.groups_of("bus").chain(group.groups_of("bundle"));
         let mut pins = group.groups_of("pin").chain(buses.flat_map(|bus| bus.groups_of("pin")));
@@ -184,7 +184,7 @@ impl Library {
         }
     }
 
-    fn read_table(&self, group: &Group, cell: &str, pin: &str) -> Result<Table> {
+    pub(crate) fn read_table(&self, group: &Group, cell: &str, pin: &str) -> Result<Table> {
         let fail = |line: usize, message: String| {
             Error::parse(&self.path, line, format!("{} of pin {pin} of cell {cell}: {message}", group.label()))
         };
@@ -350,13 +350,13 @@ fn unquote(text: &str) -> Cow<'_, str> {
     Cow::Owned(out)
 }
 
-fn number(text: &str) -> Option<f64> {
+pub(crate) fn number(text: &str) -> Option<f64> {
     let parsed: IResult<&str, f64> = all_consuming(double).parse(text.trim());
     parsed.ok().map(|(_, value)| value).filter(|value| value.is_finite())
 }
 
 /// Comma-separated numbers of one or more strings, such as `index_1 ("5, 10, 20")`.
-fn numbers(texts: &[String]) -> Option<Vec<f64>> {
+pub(crate) fn numbers(texts: &[String]) -> Option<Vec<f64>> {
     texts.iter().flat_map(|text| text.split(',')).map(number).collect()
 }
 

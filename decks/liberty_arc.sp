@@ -1,0 +1,29 @@
+* liberty_arc.sp : @CELL@, @WHAT@, corner @CORNER@
+* -----------------------------------------------------------------------------
+* Filled in by @GENERATOR@.
+
+.include @CARD@
+.include @NETLIST@
+.temp @TEMP@
+
+* supply and side inputs
+vvss vss 0 0
+vvdd vdd 0 @VDD@
+@SIDES@
+
+* input edge and load, altered at each point
+vin @INPUT@ 0 pwl(0 0 1 0)
+xcell @PORTS@
+cload @OUTPUT@ 0 1f
+
+* The DC operating point of BUFx4 at TT failed at the default abstol of 1 pA; 1 nA moved
+* no delay by more than 0.03 ps at SS.
+.options klu method=@METHOD@ abstol=1e-9
+
+.control
+set noaskquit
+@POINTS@
+echo "abric end"
+.endc
+
+.end

@@ -1,0 +1,235 @@
+// -----------------------------------------------------------------------------
+// cells.rs : cells of Abric's clock-cell Liberty
+// -----------------------------------------------------------------------------
+
+use crate::error::{Error, Result};
+use crate::liberty::model::{Sense, TimingType};
+
+/// Levels of the side inputs while an arc or a check is run.
+pub type State = &'static [(&'static str, bool)];
+
+/// A delay arc, characterised at every side state in `states` and written as the slowest.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Arc {
+    pub related: &'static str,
+    pub output: &'static str,
+    pub sense: Sense,
+    pub when: Option<&'static str>,
+    pub states: &'static [State],
+}
+
+/// What the output must do when the constrained pin moves near the clock edge.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Criterion {
+    /// the output pulses, and its delay from the later input edge grows by at most 10 %
+    Switch,
+    /// the output stays low through the clock pulse, within 10 % of the swing
+    StayLow,
+    /// the output keeps its whole pulse, within 10 % of the swing
+    StayHigh,
+}
+
+/// A setup or hold table of a pin to the rising clock, one criterion a data edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Check {
+    pub pin: &'static str,
+    pub related: &'static str,
+    pub timing_type: TimingType,
+    pub when: &'static str,
+    pub side: State,
+    /// data rising (rise_constraint), then data falling (fall_constraint)
+    pub criteria: [Criterion; 2],
+}
+
+/// The least high and low pulse of the clock pin at which the output still gives a whole pulse.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PulseWidth {
+    pub pin: &'static str,
+    pub when: &'static str,
+    pub side: State,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Output {
+    pub name: &'static str,
+    /// function, or state_function of a clock-gating cell
+    pub function: &'static str,
+}
+
+/// One cell of the library, as the kit's function gives it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Definition {
+    pub name: &'static str,
+    pub inputs: &'static [&'static str],
+    pub outputs: &'static [Output],
+    pub arcs: &'static [Arc],
+    pub checks: &'static [Check],
+    pub pulse_width: Option<PulseWidth>,
+    /// clock_gating_integrated_cell and its statetable (inputs, internal node, rows)
+    pub gating: Option<(&'static str, &'static str, &'static str, &'static str)>,
+}
+
+impl Definition {
+    pub fn is_gate(&self) -> bool {
+        self.gating.is_some()
+    }
+}
+
+const ALONE: &[State] = &[&[]];
+
+pub const BUFX24: Definition = Definition {
+    name: "BUFx24_ASAP7_75t_R",
+    inputs: &["A"],
+    outputs: &[Output { name: "Y", function: "A" }],
+    arcs: &[Arc { related: "A", output: "Y", sense: Sense::Positive, when: None, states: ALONE }],
+    checks: &[],
+    pulse_width: None,
+    gating: None,
+};
+
+pub const BUFX4: Definition = Definition { name: "BUFx4_ASAP7_75t_R", ..BUFX24 };
+
+pub const INVX1: Definition = Definition {
+    name: "INVx1_ASAP7_75t_R",
+    inputs: &["A"],
+    outputs: &[Output { name: "Y", function: "!A" }],
+    arcs: &[Arc { related: "A", output: "Y", sense: Sense::Negative, when: None, states: ALONE }],
+    checks: &[],
+    pulse_width: None,
+    gating: None,
+};
+
+pub const NAND2XP5: Definition = Definition {
+    name: "NAND2xp5_ASAP7_75t_R",
+    inputs: &["A", "B"],
+    outputs: &[Output { name: "Y", function: "!(A * B)" }],
+    arcs: &[
+        Arc { related: "A", output: "Y", sense: Sense::Negative, when: None, states: &[&[("B", true)]] },
+        Arc { related: "B", output: "Y", sense: Sense::Negative, when: None, states: &[&[("A", true)]] },
+    ],
+    checks: &[],
+    pulse_width: None,
+    gating: None,
+};
+
+// The latch is open while CLK is low, so GCLK = CLK & IQ passes whole pulses only.
+pub const ICGX2: Definition = Definition {
+    name: "ICGx2_ASAP7_75t_R",
+    inputs: &["CLK", "ENA", "SE"],
+    outputs: &[Output { name: "GCLK", function: "CLK & IQ" }],
+    arcs: &[Arc {
+        related: "CLK",
+        output: "GCLK",
+        sense: Sense::Positive,
+        when: Some("ENA + SE"),
+        states: &[&[("ENA", true), ("SE", false)], &[("ENA", false), ("SE", true)], &[("ENA", true), ("SE", true)]],
+    }],
+    checks: &[
+        Check {
+            pin: "ENA",
+            related: "CLK",
+            timing_type: TimingType::SetupRising,
+            when: "!SE",
+            side: &[("SE", false)],
+            criteria: [Criterion::Switch, Criterion::StayLow],
+        },
+        Check {
+            pin: "ENA",
+            related: "CLK",
+            timing_type: TimingType::HoldRising,
+            when: "!SE",
+            side: &[("SE", false)],
+            criteria: [Criterion::StayLow, Criterion::StayHigh],
+        },
+        Check {
+            pin: "SE",
+            related: "CLK",
+            timing_type: TimingType::SetupRising,
+            when: "!ENA",
+            side: &[("ENA", false)],
+            criteria: [Criterion::Switch, Criterion::StayLow],
+        },
+        Check {
+            pin: "SE",
+            related: "CLK",
+            timing_type: TimingType::HoldRising,
+            when: "!ENA",
+            side: &[("ENA", false)],
+            criteria: [Criterion::StayLow, Criterion::StayHigh],
+        },
+    ],
+    pulse_width: Some(PulseWidth { pin: "CLK", when: "ENA * !SE", side: &[("ENA", true), ("SE", false)] }),
+    gating: Some((
+        "latch_posedge_precontrol",
+        "CLK ENA SE",
+        "IQ",
+        "L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N",
+    )),
+};
+
+/// Every cell Abric characterises, in the order of the written library.
+pub const CELLS: [Definition; 5] = [BUFX24, BUFX4, INVX1, NAND2XP5, ICGX2];
+
+/// The definition of a cell by its full name; a name Abric does not characterise is an error.
+pub fn definition(name: &str) -> Result<&'static Definition> {
+    CELLS.iter().find(|cell| cell.name == name).ok_or_else(|| {
+        let known: Vec<&str> = CELLS.iter().map(|cell| cell.name).collect();
+        Error::Bench(format!("cell {name} is not one that abric liberty characterises ({})", known.join(", ")))
+    })
+}
+
+/// The level of `pin` in `state`, if the state names it.
+pub fn level(state: &[(&str, bool)], pin: &str) -> Option<bool> {
+    state.iter().find(|(name, _)| *name == pin).map(|(_, level)| *level)
+}
+
+/// A side state as the Liberty `when` would spell it, for messages.
+pub fn spelled(state: &[(&str, bool)]) -> String {
+    if state.is_empty() {
+        return "no side input".into();
+    }
+    state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_cell_is_found_and_a_made_up_one_is_not() {
+        for cell in CELLS {
+            assert_eq!(definition(cell.name).unwrap().name, cell.name);
+        }
+        let error = definition("NOCELLx1_ASAP7_75t_R").unwrap_err().to_string();
+        assert!(error.contains("NOCELLx1_ASAP7_75t_R"), "{error}");
+    }
+
+    #[test]
+    fn every_side_state_names_only_inputs_of_its_cell() {
+        for cell in CELLS {
+            for arc in cell.arcs {
+                assert!(cell.inputs.contains(&arc.related));
+                for state in arc.states {
+                    for (pin, _) in *state {
+                        assert!(cell.inputs.contains(pin) && *pin != arc.related, "{} {pin}", cell.name);
+                    }
+                }
+            }
+            for check in cell.checks {
+                assert!(cell.inputs.contains(&check.pin) && cell.inputs.contains(&check.related));
+                assert!(check.side.iter().all(|(pin, _)| cell.inputs.contains(pin) && *pin != check.pin));
+            }
+        }
+    }
+
+    #[test]
+    fn the_gate_arc_runs_only_where_gclk_follows_clk() {
+        // GCLK = CLK & IQ, and IQ takes ENA + SE while CLK is low
+        let arc = ICGX2.arcs[0];
+        for state in arc.states {
+            let enable = level(state, "ENA").unwrap() || level(state, "SE").unwrap();
+            assert!(enable, "{}", spelled(state));
+        }
+        assert_eq!(arc.states.len(), 3);
+    }
+}

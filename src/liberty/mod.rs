@@ -1,0 +1,699 @@
+// -----------------------------------------------------------------------------
+// liberty : clock-cell Liberty characterised in ngspice
+// -----------------------------------------------------------------------------
+
+pub mod arcs;
+pub mod cells;
+pub mod constraint;
+pub mod grid;
+pub mod left_out;
+pub mod model;
+pub mod read;
+pub mod runs;
+pub mod write;
+
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use rayon::prelude::*;
+
+use crate::error::{Error, Result};
+use crate::spice::card::{self, Corner};
+use crate::spice::prepare;
+use crate::tech::liberty::{self as kit, Library as KitLibrary};
+use arcs::Setup;
+use cells::Definition;
+use model::{Cell, Conditions, Direction, Library, Pin, Table, Timing, TimingType};
+
+/// The kit whose cells are characterised.
+pub const KIT: &str = "asap7";
+
+/// Integration method and maximum step of every characterisation run. The path bench's 3 ps
+/// trapezoidal step stopped with "Timestep too small" on NAND2xp5 at FF (5.6 ps, 0.405 fF),
+/// and 2 ps did not.
+pub const METHOD: &str = crate::paths::METHOD;
+pub const STEP: f64 = 2e-12;
+
+/// Committed libraries, the CI sample, and the left-out cells' libraries.
+pub const LIB: &str = "lib";
+pub const SAMPLE: &str = "build/lib";
+pub const HELD: &str = "lib/held";
+
+/// abric_asap7_tt
+pub fn library_name(corner: &str) -> String {
+    format!("abric_{KIT}_{corner}")
+}
+
+/// abric_asap7_tt.lib
+pub fn file_name(corner: &str) -> String {
+    format!("{}.lib", library_name(corner))
+}
+
+/// Which groups of a cell one characterisation writes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    Whole,
+    /// the four tables of the arc from `related` to `output`
+    Arc { related: &'static str, output: &'static str },
+    /// one table of a setup or hold check: rise_constraint for the data rising
+    Check { pin: &'static str, timing_type: TimingType, rising: bool },
+}
+
+impl Part {
+    pub fn describe(&self) -> String {
+        match self {
+            Part::Whole => "every group".into(),
+            Part::Arc { related, output } => format!("the {related} to {output} tables"),
+            Part::Check { pin, timing_type, rising } => {
+                format!("{pin}'s {} {}", timing_type.word(), if *rising { "rise_constraint" } else { "fall_constraint" })
+            }
+        }
+    }
+}
+
+/// One group of the CI sample.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sampled {
+    pub cell: &'static str,
+    pub part: Part,
+    /// corner names, empty for every corner
+    pub corners: &'static [&'static str],
+}
+
+/// The fixed CI sample, written afresh by `abric liberty --sample`.
+pub const CI_SAMPLE: [Sampled; 3] = [
+    Sampled { cell: "BUFx24_ASAP7_75t_R", part: Part::Whole, corners: &[] },
+    Sampled { cell: "ICGx2_ASAP7_75t_R", part: Part::Arc { related: "CLK", output: "GCLK" }, corners: &[] },
+    Sampled { cell: "ICGx2_ASAP7_75t_R", part: Part::Check { pin: "ENA", timing_type: TimingType::SetupRising, rising: true }, corners: &["tt"] },
+];
+
+// kit files
+
+/// The kit's NLDM Liberty of a cell at a corner's process.
+pub fn kit_library_path(cell: &str, process: &str) -> Result<PathBuf> {
+    let folder = kit::nldm_folder(KIT)?;
+    kit::kit_file(&folder, kit::family(cell)?, kit::flavour(cell)?, &process.to_uppercase())
+}
+
+/// The cell's area in um2, from the SIZE of its MACRO in the kit's cell LEF.
+pub fn area(cell: &str) -> Result<f64> {
+    let suffix = cell.rsplit_once('_').map(|(_, suffix)| suffix).unwrap_or_default();
+    let folder = crate::tech::flow_home()?.join("platforms").join(KIT).join("lef");
+    let stem = format!("asap7sc7p5t_28_{suffix}_1x_");
+    let entries = std::fs::read_dir(&folder).map_err(|cause| Error::io(&folder, cause))?;
+    let mut files: Vec<PathBuf> = entries
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.file_name().is_some_and(|name| name.to_string_lossy().starts_with(&stem) && name.to_string_lossy().ends_with(".lef")))
+        .collect();
+    files.sort();
+    let [file] = files.as_slice() else {
+        return Err(Error::Tech(format!("{} files {stem}*.lef in {}, not one", files.len(), folder.display())));
+    };
+    let text = std::fs::read_to_string(file).map_err(|cause| Error::io(file, cause))?;
+    lef_area(&text, cell).ok_or_else(|| Error::Tech(format!("{} has no MACRO {cell} with a SIZE", file.display())))
+}
+
+/// The SIZE of MACRO `cell` in LEF text, as an area.
+pub fn lef_area(text: &str, cell: &str) -> Option<f64> {
+    let start = text.lines().position(|line| line.split_whitespace().collect::<Vec<_>>() == ["MACRO", cell])?;
+    for line in text.lines().skip(start + 1) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["SIZE", width, "BY", height, ..] => return Some(width.parse::<f64>().ok()? * height.trim_end_matches(';').parse::<f64>().ok()?),
+            ["END", name] if *name == cell => return None,
+            _ => {}
+        }
+    }
+    None
+}
+
+// one cell at one corner
+
+/// Counts of one characterised table, for the progress lines and the datasheet.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Tally {
+    pub table: String,
+    pub points: usize,
+    pub runs: usize,
+    pub seconds: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    pub cell: Cell,
+    pub tallies: Vec<Tally>,
+    pub notes: Vec<String>,
+    pub seconds: f64,
+}
+
+fn setup_for(cell: &'static Definition, corner: &Corner, netlists: &Path, runs: &Path) -> Result<Setup> {
+    let netlist = netlists.join(format!("{}.sp", cell.name));
+    let text = std::fs::read_to_string(&netlist).map_err(|cause| Error::io(&netlist, cause))?;
+    let ports = text
+        .lines()
+        .find_map(|line| line.strip_prefix(&format!(".subckt {} ", cell.name)))
+        .map(|rest| rest.split_whitespace().map(str::to_string).collect::<Vec<_>>())
+        .ok_or_else(|| Error::Spice(format!("{} has no .subckt {}", netlist.display(), cell.name)))?;
+    let absolute = |path: &Path| std::fs::canonicalize(path).map_err(|cause| Error::io(path, cause));
+    Ok(Setup {
+        cell,
+        corner: corner.clone(),
+        card: card::kit_card(&corner.process)?,
+        netlist: absolute(&netlist)?,
+        ports,
+        generator: format!("abric {} liberty", env!("CARGO_PKG_VERSION")),
+        method: METHOD.into(),
+        step: STEP,
+        runs: runs.to_path_buf(),
+    })
+}
+
+fn say(progress: bool, setup: &Setup, line: String) {
+    if progress {
+        eprintln!("liberty {}/{}: {line}", setup.cell.name, setup.corner.name);
+    }
+}
+
+fn arc_timing(arc: &cells::Arc, tables: &arcs::ArcTables) -> Timing {
+    let [cell_rise, cell_fall, rise_transition, fall_transition] = tables.tables.clone();
+    Timing {
+        related_pin: arc.related.into(),
+        timing_type: TimingType::Combinational,
+        sense: Some(arc.sense),
+        when: arc.when.map(str::to_string),
+        tables: vec![
+            ("cell_rise".into(), cell_rise),
+            ("rise_transition".into(), rise_transition),
+            ("cell_fall".into(), cell_fall),
+            ("fall_transition".into(), fall_transition),
+        ],
+    }
+}
+
+/// The searched table of one check and data edge, every grid point of the kit's axes.
+fn check_table(setup: &Setup, check: &cells::Check, rising: bool, kit_library: &KitLibrary, arc_kit: &grid::KitArc, progress: bool) -> Result<(Table, Tally)> {
+    let started = Instant::now();
+    let kind = if rising { "rise_constraint" } else { "fall_constraint" };
+    let guide = grid::kit_constraint(kit_library, setup.cell.name, check.pin, check.related, check.timing_type.word(), kind)?;
+    let points: Vec<(usize, usize)> = (0..guide.index_1.len()).flat_map(|i| (0..guide.index_2.len()).map(move |j| (i, j))).collect();
+    let found: Vec<Result<constraint::Found>> = points
+        .par_iter()
+        .map(|&(i, j)| {
+            let label = format!("{}_{}_{}_{i}_{j}", check.pin, check.timing_type.word(), kind);
+            constraint::search_check(setup, check, rising, guide.index_1[i], guide.index_2[j], guide.values[i][j], arc_kit, &label)
+        })
+        .collect();
+    let mut table = Table::empty(&guide.index_1, &guide.index_2);
+    let mut runs = 0;
+    for (&(i, j), found) in points.iter().zip(found) {
+        let found = found?;
+        table.values[i][j] = found.value;
+        runs += found.runs;
+    }
+    let name = format!("{} {} {kind}", check.pin, check.timing_type.word());
+    let tally = Tally { table: name.clone(), points: points.len(), runs, seconds: started.elapsed().as_secs_f64() };
+    say(progress, setup, format!("{name}, {} points in {runs} ngspice runs ({:.2} a point), {:.0} s", tally.points, runs as f64 / tally.points as f64, tally.seconds));
+    Ok((table, tally))
+}
+
+fn pulse_table(setup: &Setup, pulse: &cells::PulseWidth, high: bool, kit_library: &KitLibrary, arc_kit: &grid::KitArc, progress: bool) -> Result<(Table, Tally)> {
+    let started = Instant::now();
+    let kind = if high { "rise_constraint" } else { "fall_constraint" };
+    let guide = grid::kit_constraint(kit_library, setup.cell.name, pulse.pin, pulse.pin, "min_pulse_width", kind)?;
+    let found: Vec<Result<constraint::Found>> = guide
+        .index_1
+        .par_iter()
+        .enumerate()
+        .map(|(i, &transition)| constraint::search_pulse(setup, pulse, high, transition, guide.values[i][0], arc_kit, &format!("{}_pulse_{kind}_{i}", pulse.pin)))
+        .collect();
+    let mut table = Table::empty(&guide.index_1, &[]);
+    let mut runs = 0;
+    for (i, found) in found.into_iter().enumerate() {
+        let found = found?;
+        table.values[i][0] = found.value;
+        runs += found.runs;
+    }
+    let name = format!("{} min_pulse_width {kind}", pulse.pin);
+    let tally = Tally { table: name.clone(), points: guide.index_1.len(), runs, seconds: started.elapsed().as_secs_f64() };
+    say(progress, setup, format!("{name}, {} points in {runs} ngspice runs ({:.2} a point), {:.0} s", tally.points, runs as f64 / tally.points as f64, tally.seconds));
+    Ok((table, tally))
+}
+
+/// The groups of `part` of one cell at one corner. Groups outside the part are left out of the
+/// returned cell, whose pins are all present.
+pub fn characterise(setup: &Setup, part: Part, progress: bool) -> Result<Outcome> {
+    let started = Instant::now();
+    let definition = setup.cell;
+    let kit_path = kit_library_path(definition.name, &setup.corner.process)?;
+    let kit_library = kit::read(&kit_path)?;
+    let mut tallies = Vec::new();
+    let mut notes = Vec::new();
+    say(progress, setup, format!("{} from {}", part.describe(), setup.netlist.display()));
+
+    // arcs, each on the kit's grid of that arc
+    let mut kits: HashMap<(&str, &str), grid::KitArc> = HashMap::new();
+    for arc in definition.arcs {
+        kits.insert((arc.related, arc.output), grid::kit_arc(&kit_library, definition.name, arc.output, arc.related)?);
+    }
+    let first_kit = &kits[&(definition.arcs[0].related, definition.arcs[0].output)];
+    let mut timings: Vec<(&str, Timing)> = Vec::new();
+    for arc in definition.arcs {
+        let wanted = match part {
+            Part::Whole => true,
+            Part::Arc { related, output } => related == arc.related && output == arc.output,
+            Part::Check { .. } => false,
+        };
+        if !wanted {
+            continue;
+        }
+        let arc_started = Instant::now();
+        let tables = arcs::characterise(setup, arc, &kits[&(arc.related, arc.output)])?;
+        let seconds = arc_started.elapsed().as_secs_f64();
+        say(
+            progress,
+            setup,
+            format!(
+                "{} to {}, {} by {} points ({} and {} added) in {} ngspice runs, {:.0} s",
+                arc.related,
+                arc.output,
+                tables.tables[0].index_1.len(),
+                tables.tables[0].index_2.len(),
+                tables.added.0,
+                tables.added.1,
+                tables.runs,
+                seconds
+            ),
+        );
+        tallies.push(Tally {
+            table: format!("{} to {}", arc.related, arc.output),
+            points: tables.tables[0].index_1.len() * tables.tables[0].index_2.len(),
+            runs: tables.runs,
+            seconds,
+        });
+        notes.extend(tables.notes.iter().cloned());
+        timings.push((arc.output, arc_timing(arc, &tables)));
+    }
+
+    // checks, the rising data edge then the falling one
+    let mut checks: Vec<(&str, Timing)> = Vec::new();
+    for check in definition.checks {
+        let mut tables = Vec::new();
+        for rising in [true, false] {
+            let wanted = match part {
+                Part::Whole => true,
+                Part::Check { pin, timing_type, rising: edge } => pin == check.pin && timing_type == check.timing_type && edge == rising,
+                Part::Arc { .. } => false,
+            };
+            if wanted {
+                let (table, tally) = check_table(setup, check, rising, &kit_library, first_kit, progress)?;
+                tallies.push(tally);
+                tables.push((if rising { "rise_constraint" } else { "fall_constraint" }.to_string(), table));
+            }
+        }
+        if !tables.is_empty() {
+            checks.push((check.pin, Timing { related_pin: check.related.into(), timing_type: check.timing_type, sense: None, when: Some(check.when.into()), tables }));
+        }
+    }
+    if let (Some(pulse), Part::Whole) = (&definition.pulse_width, part) {
+        let mut tables = Vec::new();
+        for high in [true, false] {
+            let (table, tally) = pulse_table(setup, pulse, high, &kit_library, first_kit, progress)?;
+            tallies.push(tally);
+            tables.push((if high { "rise_constraint" } else { "fall_constraint" }.to_string(), table));
+        }
+        checks.push((pulse.pin, Timing { related_pin: pulse.pin.into(), timing_type: TimingType::MinPulseWidth, sense: None, when: Some(pulse.when.into()), tables }));
+    }
+
+    // pins, inputs with their capacitance, then the internal node, then the outputs
+    let mut pins = Vec::new();
+    for input in definition.inputs {
+        let capacitance = if part == Part::Whole {
+            let output = definition.outputs[0].name;
+            Some(arcs::capacitance(setup, input, output, first_kit.index_2()[0], first_kit)?)
+        } else {
+            None
+        };
+        let mut flags = Vec::new();
+        if definition.is_gate() {
+            let flag = match *input {
+                "CLK" => vec![("clock", "true"), ("clock_gate_clock_pin", "true")],
+                "ENA" => vec![("clock_gate_enable_pin", "true")],
+                _ => vec![("clock_gate_test_pin", "true")],
+            };
+            flags = flag.into_iter().map(|(name, value)| (name.to_string(), value.to_string())).collect();
+        }
+        pins.push(Pin {
+            name: input.to_string(),
+            direction: Direction::Input,
+            capacitance,
+            function: None,
+            flags,
+            timings: checks.iter().filter(|(pin, _)| pin == input).map(|(_, timing)| timing.clone()).collect(),
+        });
+    }
+    if let Some((_, _, internal, _)) = definition.gating {
+        pins.push(Pin { name: internal.into(), direction: Direction::Internal, capacitance: None, function: None, flags: Vec::new(), timings: Vec::new() });
+    }
+    for output in definition.outputs {
+        let flags = if definition.is_gate() { vec![("clock_gate_out_pin".to_string(), "true".to_string())] } else { Vec::new() };
+        pins.push(Pin {
+            name: output.name.into(),
+            direction: Direction::Output,
+            capacitance: None,
+            function: Some(output.function.into()),
+            flags,
+            timings: timings.iter().filter(|(pin, _)| *pin == output.name).map(|(_, timing)| timing.clone()).collect(),
+        });
+    }
+    let cell = Cell {
+        name: definition.name.into(),
+        area: area(definition.name)?,
+        gating: definition.gating.map(|(kind, _, _, _)| kind.to_string()),
+        statetable: definition.gating.map(|(_, inputs, internal, rows)| (inputs.to_string(), internal.to_string(), rows.to_string())),
+        pins,
+    };
+    let seconds = started.elapsed().as_secs_f64();
+    say(progress, setup, format!("done in {seconds:.0} s"));
+    Ok(Outcome { cell, tallies, notes, seconds })
+}
+
+/// `base` with the groups of `part` taken from `fresh`.
+pub fn merge(base: &mut Cell, fresh: &Cell, part: Part) -> Result<()> {
+    let name = base.name.clone();
+    let missing = |what: String| Error::Bench(format!("cell {name}: {what} to take the fresh groups into"));
+    match part {
+        Part::Whole => *base = fresh.clone(),
+        Part::Arc { related, output } => {
+            let source = fresh
+                .pin(output)
+                .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == related && timing.timing_type == TimingType::Combinational))
+                .ok_or_else(|| missing(format!("no fresh {related} to {output} arc")))?;
+            let pin = base.pin_mut(output).ok_or_else(|| missing(format!("no pin {output}")))?;
+            let target = pin
+                .timings
+                .iter_mut()
+                .find(|timing| timing.related_pin == related && timing.timing_type == TimingType::Combinational)
+                .ok_or_else(|| missing(format!("no {related} to {output} arc")))?;
+            target.tables = source.tables.clone();
+        }
+        Part::Check { pin, timing_type, rising } => {
+            let kind = if rising { "rise_constraint" } else { "fall_constraint" };
+            let source = fresh
+                .pin(pin)
+                .and_then(|found| found.timings.iter().find(|timing| timing.timing_type == timing_type))
+                .and_then(|timing| timing.table(kind))
+                .ok_or_else(|| missing(format!("no fresh {pin} {} {kind}", timing_type.word())))?
+                .clone();
+            let target = base
+                .pin_mut(pin)
+                .and_then(|found| found.timings.iter_mut().find(|timing| timing.timing_type == timing_type))
+                .and_then(|timing| timing.table_mut(kind))
+                .ok_or_else(|| missing(format!("no {pin} {} {kind}", timing_type.word())))?;
+            *target = source;
+        }
+    }
+    Ok(())
+}
+
+// libraries
+
+/// The commit of the working tree, and whether it has changes that are not committed.
+pub fn commit() -> String {
+    let run = |arguments: &[&str]| std::process::Command::new("git").args(arguments).output().ok().filter(|output| output.status.success());
+    let hash = run(&["rev-parse", "HEAD"]).map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string());
+    let dirty = run(&["status", "--porcelain", "--untracked-files=no"]).is_some_and(|output| !output.stdout.is_empty());
+    match hash {
+        Some(hash) if dirty => format!("{hash}, with changes not committed"),
+        Some(hash) => hash,
+        None => "unknown (no git work tree)".into(),
+    }
+}
+
+pub fn conditions(corner: &Corner) -> Conditions {
+    Conditions { corner: corner.name.clone(), process: corner.process.clone(), voltage: corner.vdd, temperature: corner.temp }
+}
+
+fn header(corner: &Corner, command: &str, extra: &[String]) -> Vec<String> {
+    let mut lines = vec![
+        format!("Generated by abric {} liberty; not to be edited by hand.", env!("CARGO_PKG_VERSION")),
+        format!("Command: {command}"),
+        format!("Commit: {}", commit()),
+        format!(
+            "Characterised in ngspice from the kit's cell netlists with 7nm_{}.pm at {} V and {} C,",
+            corner.process.to_uppercase(),
+            corner.vdd,
+            corner.temp
+        ),
+        "straight input ramps, delays at 50 % and transitions from 10 to 90 % of the supply.".into(),
+        "Index points are the kit's, plus the mid-points that a 2 % miss of bilinear interpolation asked for.".into(),
+    ];
+    lines.extend(extra.iter().cloned());
+    lines
+}
+
+fn write_library(folder: &Path, library: &Library) -> Result<PathBuf> {
+    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
+    let path = folder.join(format!("{}.lib", library.name));
+    std::fs::write(&path, write::text(library)).map_err(|cause| Error::io(&path, cause))?;
+    Ok(path)
+}
+
+/// What a command run of `abric liberty` wrote and measured.
+#[derive(Debug, Default)]
+pub struct Summary {
+    pub written: Vec<PathBuf>,
+    /// (cell, corner, why) of each cell and corner that could not be characterised
+    pub failed: Vec<(String, String, String)>,
+    pub outcomes: Vec<(String, String, Vec<Tally>, Vec<String>, f64)>,
+    pub seconds: f64,
+}
+
+/// Prepared netlists of `cells`, devices naming the kit card's models.
+pub fn prepare_cells(cells: &[&Definition]) -> Result<PathBuf> {
+    let folder = arcs::cells_folder();
+    let names: Vec<&str> = cells.iter().map(|cell| cell.name).collect();
+    prepare::write(&folder, &names, prepare::Models::Kit)?;
+    Ok(folder)
+}
+
+/// Options of one `abric liberty` run.
+#[derive(Debug, Clone)]
+pub struct Options {
+    /// the signoff limits file that holds the corners
+    pub limits: PathBuf,
+    pub left_out: PathBuf,
+    /// folder of the written libraries (lib), of the held ones, and of the sample (build/lib)
+    pub lib: PathBuf,
+    pub held: PathBuf,
+    pub sample: PathBuf,
+    pub runs: PathBuf,
+    pub command: String,
+    pub progress: bool,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options {
+            limits: PathBuf::from(crate::paths::LIMITS),
+            left_out: PathBuf::from(left_out::FILE),
+            lib: PathBuf::from(LIB),
+            held: PathBuf::from(HELD),
+            sample: PathBuf::from(SAMPLE),
+            runs: runs::runs_folder(),
+            command: "abric liberty".into(),
+            progress: true,
+        }
+    }
+}
+
+/// Characterises every cell at every corner: lib/ for the cells that are not left out,
+/// lib/held/ for those that are. A cell and corner that cannot be characterised is written
+/// nowhere and is added to lib/left_out.toml with its reason.
+pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summary> {
+    let started = Instant::now();
+    let corners = card::corners(&options.limits)?;
+    let mut entries = left_out::read(&options.left_out)?;
+    let definitions: Vec<&'static Definition> = match only {
+        None => cells::CELLS.iter().collect(),
+        Some(names) => names.iter().map(|name| cells::definition(name)).collect::<Result<Vec<_>>>()?,
+    };
+    for definition in &definitions {
+        for corner in &corners {
+            kit_library_path(definition.name, &corner.process)?;
+        }
+    }
+    let netlists = prepare_cells(&definitions)?;
+    let jobs: Vec<(&'static Definition, &Corner)> = corners.iter().flat_map(|corner| definitions.iter().map(move |cell| (*cell, corner))).collect();
+    let results: Vec<(&Definition, &Corner, Result<Outcome>)> = jobs
+        .par_iter()
+        .map(|&(cell, corner)| {
+            let outcome = setup_for(cell, corner, &netlists, &options.runs).and_then(|setup| characterise(&setup, Part::Whole, options.progress));
+            (cell, corner, outcome)
+        })
+        .collect();
+
+    let mut summary = Summary::default();
+    let run = format!("{} at commit {}", options.command, commit());
+    let mut fresh: HashMap<(String, String), Cell> = HashMap::new();
+    for (cell, corner, outcome) in results {
+        match outcome {
+            Ok(outcome) => {
+                summary.outcomes.push((cell.name.into(), corner.name.clone(), outcome.tallies, outcome.notes, outcome.seconds));
+                fresh.insert((cell.name.into(), corner.name.clone()), outcome.cell);
+            }
+            Err(error) => {
+                eprintln!("liberty {}/{}: left out, {error}", cell.name, corner.name);
+                summary.failed.push((cell.name.into(), corner.name.clone(), error.to_string()));
+                entries.retain(|entry| !(entry.cell == cell.name && entry.corner == corner.name));
+                entries.push(left_out::Entry { cell: cell.name.into(), corner: corner.name.clone(), error_pct: None, item: format!("no Liberty: {error}"), run: run.clone() });
+            }
+        }
+    }
+
+    // a run of some cells keeps the others as lib/ holds them
+    for corner in &corners {
+        let mut written = Library {
+            name: library_name(&corner.name),
+            conditions: conditions(corner),
+            header: header(corner, &options.command, &[]),
+            cells: Vec::new(),
+        };
+        let mut held = Library { name: library_name(&corner.name), header: header(corner, &options.command, &["Cells held out of lib/ by lib/left_out.toml.".into()]), ..written.clone() };
+        let committed = options.lib.join(file_name(&corner.name));
+        let old = if only.is_some() && committed.exists() { Some(read::read(&committed, &corner.name, &corner.process)?) } else { None };
+        for definition in cells::CELLS.iter() {
+            let key = (definition.name.to_string(), corner.name.clone());
+            let cell = match fresh.remove(&key) {
+                Some(cell) => Some(cell),
+                None => old.as_ref().and_then(|library| library.cell(definition.name)).cloned(),
+            };
+            let Some(cell) = cell else { continue };
+            if left_out::is_left_out(&entries, definition.name, &corner.name) {
+                held.cells.push(cell);
+            } else {
+                written.cells.push(cell);
+            }
+        }
+        summary.written.push(write_library(&options.lib, &written)?);
+        let held_path = options.held.join(file_name(&corner.name));
+        if held.cells.is_empty() {
+            if held_path.exists() {
+                std::fs::remove_file(&held_path).map_err(|cause| Error::io(&held_path, cause))?;
+            }
+        } else {
+            summary.written.push(write_library(&options.held, &held)?);
+        }
+    }
+    std::fs::write(&options.left_out, left_out::text(&entries)).map_err(|cause| Error::io(&options.left_out, cause))?;
+    summary.seconds = started.elapsed().as_secs_f64();
+    Ok(summary)
+}
+
+/// The CI sample: the groups of CI_SAMPLE characterised afresh, every other group taken from
+/// lib/ unchanged, one library a corner in build/lib/. Cells left out at a corner are skipped.
+pub fn sample(options: &Options) -> Result<Summary> {
+    let started = Instant::now();
+    let corners = card::corners(&options.limits)?;
+    let entries = left_out::read(&options.left_out)?;
+    let definitions: Vec<&'static Definition> = {
+        let mut found: Vec<&'static Definition> = Vec::new();
+        for sampled in CI_SAMPLE {
+            let definition = cells::definition(sampled.cell)?;
+            if !found.iter().any(|known| known.name == definition.name) {
+                found.push(definition);
+            }
+        }
+        found
+    };
+    let netlists = prepare_cells(&definitions)?;
+    let mut bases = Vec::new();
+    for corner in &corners {
+        let path = options.lib.join(file_name(&corner.name));
+        if !path.exists() {
+            return Err(Error::Bench(format!("{} is missing; the sample takes every group it does not write from it, so run abric liberty first", path.display())));
+        }
+        bases.push(read::read(&path, &corner.name, &corner.process)?);
+    }
+
+    let jobs: Vec<(Sampled, &Corner)> = corners
+        .iter()
+        .flat_map(|corner| CI_SAMPLE.iter().filter(|sampled| sampled.corners.is_empty() || sampled.corners.contains(&corner.name.as_str())).map(move |sampled| (*sampled, corner)))
+        .filter(|(sampled, corner)| !left_out::is_left_out(&entries, sampled.cell, &corner.name))
+        .collect();
+    let outcomes: Vec<Result<Outcome>> = jobs
+        .par_iter()
+        .map(|(sampled, corner)| {
+            let definition = cells::definition(sampled.cell)?;
+            let setup = setup_for(definition, corner, &netlists, &options.runs)?;
+            characterise(&setup, sampled.part, options.progress)
+        })
+        .collect();
+
+    let mut summary = Summary::default();
+    let mut done: Vec<Vec<String>> = vec![Vec::new(); corners.len()];
+    for ((sampled, corner), outcome) in jobs.iter().zip(outcomes) {
+        let k = corners.iter().position(|known| known.name == corner.name).expect("a corner of the list");
+        match outcome {
+            Ok(outcome) => {
+                let base = &mut bases[k];
+                match base.cell_mut(sampled.cell) {
+                    Some(cell) => merge(cell, &outcome.cell, sampled.part)?,
+                    None if sampled.part == Part::Whole => base.cells.push(outcome.cell.clone()),
+                    None => return Err(Error::Bench(format!("{} has no cell {} to take {} into", options.lib.join(file_name(&corner.name)).display(), sampled.cell, sampled.part.describe()))),
+                }
+                done[k].push(format!("{}: {}", sampled.cell, sampled.part.describe()));
+                summary.outcomes.push((sampled.cell.into(), corner.name.clone(), outcome.tallies, outcome.notes, outcome.seconds));
+            }
+            Err(error) => {
+                // the group is dropped, so that the rebuilt check fails on it
+                eprintln!("liberty {}/{}: sample failed, {error}", sampled.cell, corner.name);
+                summary.failed.push((sampled.cell.into(), corner.name.clone(), error.to_string()));
+                let base = &mut bases[k];
+                base.cells.retain(|cell| cell.name != sampled.cell);
+            }
+        }
+    }
+    for (k, corner) in corners.iter().enumerate() {
+        let mut library = bases[k].clone();
+        let mut extra = vec!["CI sample: written afresh here are".into()];
+        extra.extend(done[k].iter().map(|line| format!("  {line};")));
+        extra.push(format!("every other group is taken unchanged from {}.", options.lib.join(file_name(&corner.name)).display()));
+        library.header = header(corner, &options.command, &extra);
+        summary.written.push(write_library(&options.sample, &library)?);
+    }
+    summary.seconds = started.elapsed().as_secs_f64();
+    Ok(summary)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn area_from_a_macro_size() {
+        let lef = "MACRO INVx1_ASAP7_75t_R\n  CLASS CORE ;\n  SIZE 0.162 BY 0.27 ;\nEND INVx1_ASAP7_75t_R\nMACRO INVx2_ASAP7_75t_R\n  SIZE 0.216 BY 0.27 ;\nEND INVx2_ASAP7_75t_R\n";
+        assert!((lef_area(lef, "INVx1_ASAP7_75t_R").unwrap() - 0.04374).abs() < 1e-12);
+        assert!((lef_area(lef, "INVx2_ASAP7_75t_R").unwrap() - 0.05832).abs() < 1e-12);
+        assert!(lef_area(lef, "INVx3_ASAP7_75t_R").is_none());
+        assert!(lef_area("MACRO INVx1_ASAP7_75t_R\nEND INVx1_ASAP7_75t_R\n", "INVx1_ASAP7_75t_R").is_none());
+    }
+
+    #[test]
+    fn the_sample_names_cells_that_abric_characterises() {
+        for sampled in CI_SAMPLE {
+            let definition = cells::definition(sampled.cell).unwrap();
+            match sampled.part {
+                Part::Whole => {}
+                Part::Arc { related, output } => assert!(definition.arcs.iter().any(|arc| arc.related == related && arc.output == output)),
+                Part::Check { pin, timing_type, .. } => assert!(definition.checks.iter().any(|check| check.pin == pin && check.timing_type == timing_type)),
+            }
+        }
+    }
+
+    #[test]
+    fn library_names_say_abric_the_kit_and_the_corner() {
+        assert_eq!(library_name("ss"), "abric_asap7_ss");
+        assert_eq!(file_name("tt"), "abric_asap7_tt.lib");
+    }
+}

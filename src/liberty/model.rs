@@ -1,0 +1,187 @@
+// -----------------------------------------------------------------------------
+// model.rs : characterised cells of one corner
+// -----------------------------------------------------------------------------
+
+use crate::error::{Error, Result};
+
+/// A timing table in SI units: a row per point of index_1, a column per point of index_2.
+///
+/// A pulse-width table has one column and an empty index_2.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    /// A table of `index_1` by `index_2` with every value NaN.
+    pub fn empty(index_1: &[f64], index_2: &[f64]) -> Table {
+        let columns = index_2.len().max(1);
+        Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values: vec![vec![f64::NAN; columns]; index_1.len()] }
+    }
+
+    /// Every value is a finite number.
+    pub fn complete(&self) -> bool {
+        self.values.iter().flatten().all(|value| value.is_finite())
+    }
+
+    pub fn check(&self, what: &str) -> Result<()> {
+        let columns = self.index_2.len().max(1);
+        if self.index_1.is_empty() || self.values.len() != self.index_1.len() || self.values.iter().any(|row| row.len() != columns) {
+            return Err(Error::Bench(format!("{what}: the table is not {} by {columns}", self.index_1.len())));
+        }
+        for index in [&self.index_1, &self.index_2] {
+            if index.windows(2).any(|pair| pair[1] <= pair[0]) {
+                return Err(Error::Bench(format!("{what}: an index does not rise from point to point")));
+            }
+        }
+        if !self.complete() {
+            return Err(Error::Bench(format!("{what}: a value is missing")));
+        }
+        Ok(())
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn word(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
+    }
+}
+
+/// Liberty's timing_type of the groups Abric writes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum TimingType {
+    Combinational,
+    SetupRising,
+    HoldRising,
+    MinPulseWidth,
+}
+
+impl TimingType {
+    pub fn word(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::SetupRising => "setup_rising",
+            TimingType::HoldRising => "hold_rising",
+            TimingType::MinPulseWidth => "min_pulse_width",
+        }
+    }
+
+    pub fn from_word(word: &str) -> Option<TimingType> {
+        [TimingType::Combinational, TimingType::SetupRising, TimingType::HoldRising, TimingType::MinPulseWidth]
+            .into_iter()
+            .find(|kind| kind.word() == word)
+    }
+}
+
+/// One timing group of a pin.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub sense: Option<Sense>,
+    pub when: Option<String>,
+    /// (cell_rise, rise_constraint, ...) in the order they are written
+    pub tables: Vec<(String, Table)>,
+}
+
+impl Timing {
+    pub fn table(&self, kind: &str) -> Option<&Table> {
+        self.tables.iter().find(|(name, _)| name == kind).map(|(_, table)| table)
+    }
+
+    pub fn table_mut(&mut self, kind: &str) -> Option<&mut Table> {
+        self.tables.iter_mut().find(|(name, _)| name == kind).map(|(_, table)| table)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Internal,
+}
+
+impl Direction {
+    pub fn word(self) -> &'static str {
+        match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+            Direction::Internal => "internal",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    /// F, (rise, fall) from the charge over the swing
+    pub capacitance: Option<(f64, f64)>,
+    pub function: Option<String>,
+    /// attributes written as they stand, such as ("clock", "true")
+    pub flags: Vec<(String, String)>,
+    pub timings: Vec<Timing>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    /// um2
+    pub area: f64,
+    /// clock_gating_integrated_cell, where the cell is one
+    pub gating: Option<String>,
+    /// (inputs, internal, rows) of a statetable
+    pub statetable: Option<(String, String, String)>,
+    pub pins: Vec<Pin>,
+}
+
+impl Cell {
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn pin_mut(&mut self, name: &str) -> Option<&mut Pin> {
+        self.pins.iter_mut().find(|pin| pin.name == name)
+    }
+}
+
+/// The conditions of a corner as the Liberty states them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Conditions {
+    pub corner: String,
+    pub process: String,
+    /// V
+    pub voltage: f64,
+    /// C
+    pub temperature: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub name: String,
+    pub conditions: Conditions,
+    /// header lines, without comment marks
+    pub header: Vec<String>,
+    pub cells: Vec<Cell>,
+}
+
+impl Library {
+    pub fn cell(&self, name: &str) -> Option<&Cell> {
+        self.cells.iter().find(|cell| cell.name == name)
+    }
+
+    pub fn cell_mut(&mut self, name: &str) -> Option<&mut Cell> {
+        self.cells.iter_mut().find(|cell| cell.name == name)
+    }
+}

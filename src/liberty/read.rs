@@ -1,0 +1,170 @@
+// -----------------------------------------------------------------------------
+// read.rs : Abric's own Liberty read back into cells
+// -----------------------------------------------------------------------------
+
+use std::path::Path;
+
+use crate::error::{Error, Result};
+use crate::liberty::model::{Cell, Conditions, Direction, Library, Pin, Sense, Table, Timing, TimingType};
+use crate::liberty::write::{CAPACITANCE_UNIT, PULSE_TEMPLATE, TIME_UNIT};
+use crate::tech::liberty::{self as kit, Attribute, Group};
+
+/// Pin attributes that are kept as they stand.
+pub const FLAGS: [&str; 5] = ["clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin"];
+
+/// Table groups that are kept.
+pub const TABLES: [&str; 6] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"];
+
+struct Reader<'a> {
+    path: &'a Path,
+}
+
+impl Reader<'_> {
+    fn fail(&self, line: usize, message: impl Into<String>) -> Error {
+        Error::parse(self.path, line, message)
+    }
+
+    fn single<'g>(&self, group: &'g Group, name: &str) -> Result<Option<&'g str>> {
+        match group.attribute(name) {
+            None => Ok(None),
+            Some(Attribute { values, line, .. }) => match values.as_slice() {
+                [value] => Ok(Some(value.as_str())),
+                _ => Err(self.fail(*line, format!("{name} holds {} values, not one", values.len()))),
+            },
+        }
+    }
+
+    fn number(&self, group: &Group, name: &str) -> Result<Option<f64>> {
+        match self.single(group, name)? {
+            None => Ok(None),
+            Some(text) => kit::number(text)
+                .map(Some)
+                .ok_or_else(|| self.fail(group.attribute(name).map_or(group.line, |a| a.line), format!("{name} is not a number: {text:?}"))),
+        }
+    }
+
+    fn points(&self, group: &Group, name: &str, unit: f64) -> Result<Vec<f64>> {
+        match group.attribute(name) {
+            None => Ok(Vec::new()),
+            Some(attribute) => kit::numbers(&attribute.values)
+                .map(|points| points.iter().map(|point| point * unit).collect())
+                .ok_or_else(|| self.fail(attribute.line, format!("{name} is not a list of numbers"))),
+        }
+    }
+
+    fn table(&self, group: &Group) -> Result<Table> {
+        let template = group.arguments.first().map(String::as_str).unwrap_or_default();
+        let second_unit = if template.starts_with("delay") { CAPACITANCE_UNIT } else { TIME_UNIT };
+        let index_1 = self.points(group, "index_1", TIME_UNIT)?;
+        let index_2 = self.points(group, "index_2", second_unit)?;
+        let Some(attribute) = group.attribute("values") else {
+            return Err(self.fail(group.line, format!("{} has no values", group.kind)));
+        };
+        let mut values = Vec::new();
+        for text in &attribute.values {
+            let row = kit::numbers(std::slice::from_ref(text)).ok_or_else(|| self.fail(attribute.line, format!("values row {text:?} is not numbers")))?;
+            values.push(row.iter().map(|value| value * TIME_UNIT).collect::<Vec<f64>>());
+        }
+        if template == PULSE_TEMPLATE && values.len() == 1 {
+            values = values[0].iter().map(|value| vec![*value]).collect();
+        }
+        let table = Table { index_1, index_2, values };
+        table.check(&format!("{} at line {}", group.kind, group.line)).map_err(|error| self.fail(group.line, error.to_string()))?;
+        Ok(table)
+    }
+
+    fn timing(&self, group: &Group) -> Result<Timing> {
+        let related_pin = self.single(group, "related_pin")?.ok_or_else(|| self.fail(group.line, "timing group has no related_pin"))?;
+        let kind = self.single(group, "timing_type")?.unwrap_or("combinational");
+        let timing_type = TimingType::from_word(kind).ok_or_else(|| self.fail(group.line, format!("timing_type {kind} is not one Abric writes")))?;
+        let sense = match self.single(group, "timing_sense")? {
+            None => None,
+            Some("positive_unate") => Some(Sense::Positive),
+            Some("negative_unate") => Some(Sense::Negative),
+            Some(other) => return Err(self.fail(group.line, format!("timing_sense {other} is not one Abric writes"))),
+        };
+        let mut tables = Vec::new();
+        for table in group.groups.iter().filter(|table| TABLES.contains(&table.kind.as_str())) {
+            tables.push((table.kind.clone(), self.table(table)?));
+        }
+        Ok(Timing {
+            related_pin: related_pin.to_string(),
+            timing_type,
+            sense,
+            when: self.single(group, "when")?.map(str::to_string),
+            tables,
+        })
+    }
+
+    fn pin(&self, group: &Group) -> Result<Pin> {
+        let name = group.arguments.first().ok_or_else(|| self.fail(group.line, "pin group has no name"))?;
+        let direction = match self.single(group, "direction")? {
+            Some("input") => Direction::Input,
+            Some("output") => Direction::Output,
+            Some("internal") => Direction::Internal,
+            other => return Err(self.fail(group.line, format!("pin {name} has direction {other:?}"))),
+        };
+        let capacitance = match (self.number(group, "rise_capacitance")?, self.number(group, "fall_capacitance")?) {
+            (Some(rise), Some(fall)) => Some((rise * CAPACITANCE_UNIT, fall * CAPACITANCE_UNIT)),
+            _ => None,
+        };
+        let function = match (self.single(group, "function")?, self.single(group, "state_function")?) {
+            (Some(function), _) | (None, Some(function)) => Some(function.to_string()),
+            (None, None) => None,
+        };
+        let flags = FLAGS
+            .iter()
+            .filter_map(|flag| self.single(group, flag).transpose().map(|value| value.map(|value| (flag.to_string(), value.to_string()))))
+            .collect::<Result<Vec<_>>>()?;
+        let timings = group.groups_of("timing").map(|timing| self.timing(timing)).collect::<Result<Vec<_>>>()?;
+        Ok(Pin { name: name.clone(), direction, capacitance, function, flags, timings })
+    }
+
+    fn cell(&self, group: &Group) -> Result<Cell> {
+        let name = group.arguments.first().ok_or_else(|| self.fail(group.line, "cell group has no name"))?;
+        let area = self.number(group, "area")?.ok_or_else(|| self.fail(group.line, format!("cell {name} has no area")))?;
+        let statetable = match group.groups_of("statetable").next() {
+            None => None,
+            Some(table) => {
+                let rows = self.single(table, "table")?.ok_or_else(|| self.fail(table.line, "statetable has no table"))?;
+                match table.arguments.as_slice() {
+                    [inputs, internal] => Some((inputs.clone(), internal.clone(), rows.to_string())),
+                    _ => return Err(self.fail(table.line, "statetable does not name its inputs and internal node")),
+                }
+            }
+        };
+        let pins = group.groups_of("pin").map(|pin| self.pin(pin)).collect::<Result<Vec<_>>>()?;
+        Ok(Cell {
+            name: name.clone(),
+            area,
+            gating: self.single(group, "clock_gating_integrated_cell")?.map(str::to_string),
+            statetable,
+            pins,
+        })
+    }
+}
+
+/// Reads Liberty text written by Abric for `corner` (its name and process).
+pub fn parse(text: &str, path: &Path, corner: &str, process: &str) -> Result<Library> {
+    let library = kit::parse(text, path)?;
+    let units = library.units;
+    if (units.time - TIME_UNIT).abs() > 1e-3 * TIME_UNIT || (units.capacitance - CAPACITANCE_UNIT).abs() > 1e-3 * CAPACITANCE_UNIT {
+        return Err(Error::Tech(format!("{} is not in ps and fF, the units Abric writes", path.display())));
+    }
+    let reader = Reader { path };
+    let root = &library.root;
+    let voltage = reader.number(root, "nom_voltage")?.ok_or_else(|| reader.fail(root.line, "no nom_voltage"))?;
+    let temperature = reader.number(root, "nom_temperature")?.ok_or_else(|| reader.fail(root.line, "no nom_temperature"))?;
+    let cells = root.groups_of("cell").map(|cell| reader.cell(cell)).collect::<Result<Vec<_>>>()?;
+    Ok(Library {
+        name: library.name.clone(),
+        conditions: Conditions { corner: corner.to_string(), process: process.to_string(), voltage, temperature },
+        header: Vec::new(),
+        cells,
+    })
+}
+
+pub fn read(path: &Path, corner: &str, process: &str) -> Result<Library> {
+    let text = std::fs::read_to_string(path).map_err(|cause| Error::io(path, cause))?;
+    parse(&text, path, corner, process)
+}
