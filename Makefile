@@ -18,6 +18,7 @@ models: build
 	target/release/abric run tests/cases/shielded_playback.toml
 	target/release/abric run tests/cases/m7_minimum.toml
 	target/release/abric playback tests/cases/shielded_playback.toml
+	target/release/abric liberty --sample
 
 # unit tests, then signoff on what was just built
 test: build

@@ -25,7 +25,7 @@ pub const LEAD: f64 = 20e-12;
 pub const LEAST_SETTLE: f64 = 100e-12;
 
 /// Settling time as a multiple of the kit's delay plus transition at the point.
-pub const SETTLE_FACTOR: f64 = 3.0;
+pub const SETTLE_FACTOR: f64 = 2.0;
 
 /// Time step of the transient output; the maximum step is the characterisation step.
 pub const PRINT_STEP: f64 = 1e-12;
@@ -249,10 +249,13 @@ pub struct ArcTables {
     pub notes: Vec<String>,
 }
 
-/// Every table of `arc` on the kit's index grid, with the points that the 2 % rule adds.
-pub fn characterise(setup: &Setup, arc: &Arc, kit: &KitArc) -> Result<ArcTables> {
-    let mut index_1 = kit.index_1().to_vec();
-    let mut index_2 = kit.index_2().to_vec();
+/// Every table of `arc` on the kit's index grid, with the points that the 2 % rule adds, or
+/// on the `fixed` grid alone, with no point added.
+pub fn characterise(setup: &Setup, arc: &Arc, kit: &KitArc, fixed: Option<(&[f64], &[f64])>) -> Result<ArcTables> {
+    let (mut index_1, mut index_2) = match fixed {
+        Some((first, second)) => (first.to_vec(), second.to_vec()),
+        None => (kit.index_1().to_vec(), kit.index_2().to_vec()),
+    };
     let mut cache: HashMap<(u64, u64), [f64; 4]> = HashMap::new();
     let mut runs = 0;
     let mut checked: Vec<(u64, u64)> = Vec::new();
@@ -273,6 +276,9 @@ pub fn characterise(setup: &Setup, arc: &Arc, kit: &KitArc) -> Result<ArcTables>
             }
         }
         let tables = tables_of(&index_1, &index_2, &cache);
+        if fixed.is_some() {
+            break;
+        }
 
         // centres not checked yet
         let middles_1 = grid::middles(&index_1);
@@ -318,7 +324,7 @@ pub fn characterise(setup: &Setup, arc: &Arc, kit: &KitArc) -> Result<ArcTables>
     }
 
     let tables = tables_of(&index_1, &index_2, &cache);
-    let added = (index_1.len() - kit.index_1().len(), index_2.len() - kit.index_2().len());
+    let added = (index_1.len().saturating_sub(kit.index_1().len()), index_2.len().saturating_sub(kit.index_2().len()));
     Ok(ArcTables { tables, runs, added, notes })
 }
 

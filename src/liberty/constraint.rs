@@ -22,7 +22,12 @@ pub const GLITCH: f64 = 0.10;
 pub const OFFSETS: usize = 10;
 
 /// The search stops once the passing and failing offsets are this close.
-pub const RESOLUTION: f64 = 0.5e-12;
+pub const RESOLUTION: f64 = 1e-12;
+
+/// Half-width of the first run's offsets around the guess: a quarter of both ramps, within
+/// these bounds, so that a boundary inside it is found in two runs.
+pub const LEAST_WIDTH: f64 = 15e-12;
+pub const MOST_WIDTH: f64 = 45e-12;
 
 /// Runs of one search before it gives up.
 pub const MOST_RUNS: usize = 12;
@@ -168,22 +173,11 @@ fn ramp_at(points: &mut Vec<(f64, f64)>, middle: f64, full: f64, from: f64, to: 
 }
 
 /// A setup or hold run. Offsets are after the clock edge for a hold and before it for a setup,
-/// so a larger offset is always the safer one.
+/// so a larger offset is always the safer one. Each cycle is as long as its own offset needs.
 pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64], data_ramp: f64, clock_ramp: f64, settle: f64, vdd: f64) -> Timeline {
     let hold = timing_type == TimingType::HoldRising;
-    let low_offset = offsets.iter().copied().fold(f64::INFINITY, f64::min);
-    let widest = offsets.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    let wide = widest.max(0.0) + data_ramp + clock_ramp + settle;
-    let mut all = vec![wide];
-    all.extend_from_slice(offsets);
-
-    // clock rise after the earliest data ramp, high long enough for the latest one
-    let (lead, high) = if hold {
-        let lead = (0.5 * clock_ramp).max(0.5 * data_ramp - low_offset.min(0.0)) + GAP;
-        (lead, (clock_ramp + settle).max(widest + data_ramp + GAP))
-    } else {
-        ((wide + 0.5 * data_ramp).max(0.5 * clock_ramp) + GAP, clock_ramp + settle)
-    };
+    let widest = offsets.iter().copied().fold(0.0, f64::max);
+    let wide = widest + data_ramp + clock_ramp + settle;
     let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
 
     let mut clock = vec![(0.0, 0.0)];
@@ -191,8 +185,11 @@ pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64
     let mut cycles = Vec::new();
     let mut windows = Vec::new();
     let mut start = 0.0;
-    for &offset in &all {
-        let rise = start + lead;
+    for (k, &offset) in std::iter::once(&wide).chain(offsets).enumerate() {
+        // clock rise after the data ramp of a setup; high past the data ramp of a hold
+        let lead = if hold { (0.5 * clock_ramp).max(0.5 * data_ramp - offset) } else { (offset + 0.5 * data_ramp).max(0.5 * clock_ramp) };
+        let rise = start + lead + GAP;
+        let high = if hold && k > 0 { (clock_ramp + settle).max(offset + data_ramp + GAP) } else { clock_ramp + settle };
         let fall = rise + high;
         let edge = if hold { rise + offset } else { rise - offset };
         ramp_at(&mut clock, rise, clock_ramp, 0.0, vdd);
@@ -356,7 +353,7 @@ pub fn search_check(setup: &Setup, check: &Check, rising: bool, data_transition:
         }
         Ok(cycles[1..].iter().map(|cycle| passes(criterion, cycle, &reference, vdd, clock_ramp)).collect())
     };
-    let width = (0.25 * (data_ramp + clock_ramp)).max(15e-12);
+    let width = (0.25 * (data_ramp + clock_ramp)).clamp(LEAST_WIDTH, MOST_WIDTH);
     let (value, runs) = boundary(measure, guess, width, None).map_err(|error| Error::Bench(format!("{}: {what}: {error}", setup.tag())))?;
     Ok(Found { value, runs })
 }
@@ -387,7 +384,7 @@ pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transit
         }
         Ok(cycles[1..].iter().map(whole).collect())
     };
-    let width = (0.25 * clock_ramp).max(10e-12);
+    let width = (0.25 * clock_ramp).clamp(LEAST_WIDTH, MOST_WIDTH);
     let (value, runs) = boundary(measure, guess, width, Some(0.0)).map_err(|error| Error::Bench(format!("{}: {what}: {error}", setup.tag())))?;
     Ok(Found { value, runs })
 }

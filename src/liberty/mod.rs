@@ -6,6 +6,7 @@ pub mod arcs;
 pub mod cells;
 pub mod constraint;
 pub mod grid;
+pub mod held;
 pub mod left_out;
 pub mod model;
 pub mod read;
@@ -29,11 +30,12 @@ use model::{Cell, Conditions, Direction, Library, Pin, Table, Timing, TimingType
 /// The kit whose cells are characterised.
 pub const KIT: &str = "asap7";
 
-/// Integration method and maximum step of every characterisation run. The path bench's 3 ps
-/// trapezoidal step stopped with "Timestep too small" on NAND2xp5 at FF (5.6 ps, 0.405 fF),
-/// and 2 ps did not.
-pub const METHOD: &str = crate::paths::METHOD;
-pub const STEP: f64 = 2e-12;
+/// Integration method and maximum step of every characterisation run, with the chgtol and
+/// trtol of decks/liberty_arc.sp. The path bench's 3 ps trapezoidal step stopped with
+/// "Timestep too small" on NAND2xp5 at FF (5.6 ps, 0.405 fF), and so did gear at 1 ps and the
+/// default chgtol on ICGx2's enable setup searches near the boundary.
+pub const METHOD: &str = "gear";
+pub const STEP: f64 = 5e-12;
 
 /// Committed libraries, the CI sample, and the left-out cells' libraries.
 pub const LIB: &str = "lib";
@@ -241,8 +243,9 @@ fn pulse_table(setup: &Setup, pulse: &cells::PulseWidth, high: bool, kit_library
 }
 
 /// The groups of `part` of one cell at one corner. Groups outside the part are left out of the
-/// returned cell, whose pins are all present.
-pub fn characterise(setup: &Setup, part: Part, progress: bool) -> Result<Outcome> {
+/// returned cell, whose pins are all present. With `base`, the committed cell, each arc runs on
+/// the grid that the base holds and adds no point.
+pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bool) -> Result<Outcome> {
     let started = Instant::now();
     let definition = setup.cell;
     let kit_path = kit_library_path(definition.name, &setup.corner.process)?;
@@ -268,7 +271,15 @@ pub fn characterise(setup: &Setup, part: Part, progress: bool) -> Result<Outcome
             continue;
         }
         let arc_started = Instant::now();
-        let tables = arcs::characterise(setup, arc, &kits[&(arc.related, arc.output)])?;
+        let committed = base
+            .and_then(|cell| cell.pin(arc.output))
+            .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == arc.related && timing.timing_type == TimingType::Combinational))
+            .and_then(|timing| timing.table("cell_rise"));
+        if base.is_some() && committed.is_none() {
+            return Err(Error::Bench(format!("the committed {} has no {} to {} arc to take its grid from", definition.name, arc.related, arc.output)));
+        }
+        let fixed = committed.map(|table| (table.index_1.as_slice(), table.index_2.as_slice()));
+        let tables = arcs::characterise(setup, arc, &kits[&(arc.related, arc.output)], fixed)?;
         let seconds = arc_started.elapsed().as_secs_f64();
         say(
             progress,
@@ -528,7 +539,7 @@ pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summ
     let results: Vec<(&Definition, &Corner, Result<Outcome>)> = jobs
         .par_iter()
         .map(|&(cell, corner)| {
-            let outcome = setup_for(cell, corner, &netlists, &options.runs).and_then(|setup| characterise(&setup, Part::Whole, options.progress));
+            let outcome = setup_for(cell, corner, &netlists, &options.runs).and_then(|setup| characterise(&setup, Part::Whole, None, options.progress));
             (cell, corner, outcome)
         })
         .collect();
@@ -552,42 +563,114 @@ pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summ
     }
 
     // a run of some cells keeps the others as lib/ holds them
+    let mut cells_at: Vec<Vec<Cell>> = Vec::new();
     for corner in &corners {
-        let mut written = Library {
-            name: library_name(&corner.name),
-            conditions: conditions(corner),
-            header: header(corner, &options.command, &[]),
-            cells: Vec::new(),
-        };
-        let mut held = Library { name: library_name(&corner.name), header: header(corner, &options.command, &["Cells held out of lib/ by lib/left_out.toml.".into()]), ..written.clone() };
         let committed = options.lib.join(file_name(&corner.name));
-        let old = if only.is_some() && committed.exists() { Some(read::read(&committed, &corner.name, &corner.process)?) } else { None };
+        let held_file = options.held.join(file_name(&corner.name));
+        let mut old: Vec<Cell> = Vec::new();
+        for file in [&committed, &held_file] {
+            if only.is_some() && file.exists() {
+                old.extend(read::read(file, &corner.name, &corner.process)?.cells);
+            }
+        }
+        let mut found = Vec::new();
         for definition in cells::CELLS.iter() {
             let key = (definition.name.to_string(), corner.name.clone());
-            let cell = match fresh.remove(&key) {
-                Some(cell) => Some(cell),
-                None => old.as_ref().and_then(|library| library.cell(definition.name)).cloned(),
-            };
-            let Some(cell) = cell else { continue };
-            if left_out::is_left_out(&entries, definition.name, &corner.name) {
-                held.cells.push(cell);
+            let cell = fresh.remove(&key).or_else(|| old.iter().find(|cell| cell.name == definition.name).cloned());
+            found.extend(cell);
+        }
+        cells_at.push(found);
+    }
+    write_all(options, &corners, &cells_at, &entries, &mut summary)?;
+
+    // left-out cells judged again; one that passes returns to lib/
+    let listed = entries.iter().any(|entry| entry.error_pct.is_some() || cells_at.iter().flatten().any(|cell| cell.name == entry.cell));
+    if listed {
+        let held_cells = held_names(&entries);
+        let configuration = PathBuf::from(held::CONFIGURATION);
+        std::fs::write(&configuration, held::configuration(&corners, &options.held, &held_cells)).map_err(|cause| Error::io(&configuration, cause))?;
+        let judged: Vec<&left_out::Entry> = entries
+            .iter()
+            .filter(|entry| {
+                let k = corners.iter().position(|corner| corner.name == entry.corner);
+                k.is_some_and(|k| cells_at[k].iter().any(|cell| cell.name == entry.cell))
+            })
+            .collect();
+        let owned: Vec<left_out::Entry> = judged.iter().map(|entry| (*entry).clone()).collect();
+        let verdicts = held::judge(&configuration, &owned)?;
+        let run = format!("signoff run {} after {}", held::CONFIGURATION, run);
+        let mut report = Vec::new();
+        for verdict in verdicts {
+            let Some(entry) = entries.iter_mut().find(|entry| entry.cell == verdict.held.cell && entry.corner == verdict.held.corner) else { continue };
+            entry.error_pct = Some(verdict.held.error_pct);
+            entry.item = verdict.held.item.clone();
+            entry.run = run.clone();
+            if options.progress {
+                let state = if verdict.passed { "passes and returns to lib/" } else { "still misses" };
+                eprintln!("liberty {}/{}: {state}, worst error {} % ({})", entry.cell, entry.corner, entry.error_pct.unwrap_or(f64::NAN), entry.item);
+            }
+            if !verdict.passed {
+                report.push(verdict.held);
             } else {
-                written.cells.push(cell);
+                entry.run = String::new();
             }
         }
-        summary.written.push(write_library(&options.lib, &written)?);
-        let held_path = options.held.join(file_name(&corner.name));
-        if held.cells.is_empty() {
-            if held_path.exists() {
-                std::fs::remove_file(&held_path).map_err(|cause| Error::io(&held_path, cause))?;
-            }
-        } else {
-            summary.written.push(write_library(&options.held, &held)?);
+        entries.retain(|entry| !entry.run.is_empty());
+        let report_path = options.held.join("report.toml");
+        std::fs::create_dir_all(&options.held).map_err(|cause| Error::io(&options.held, cause))?;
+        std::fs::write(&report_path, held::report_text(&report, &run)).map_err(|cause| Error::io(&report_path, cause))?;
+        summary.written.clear();
+        write_all(options, &corners, &cells_at, &entries, &mut summary)?;
+        if held_names(&entries).is_empty() {
+            remove_held(options)?;
         }
+    } else {
+        remove_held(options)?;
     }
     std::fs::write(&options.left_out, left_out::text(&entries)).map_err(|cause| Error::io(&options.left_out, cause))?;
     summary.seconds = started.elapsed().as_secs_f64();
     Ok(summary)
+}
+
+/// Cells listed at any corner, in the order of the library.
+fn held_names(entries: &[left_out::Entry]) -> Vec<String> {
+    cells::CELLS.iter().filter(|cell| entries.iter().any(|entry| entry.cell == cell.name)).map(|cell| cell.name.to_string()).collect()
+}
+
+/// The held configuration, report and libraries, once nothing is left out.
+fn remove_held(options: &Options) -> Result<()> {
+    let configuration = PathBuf::from(held::CONFIGURATION);
+    if configuration.exists() {
+        std::fs::remove_file(&configuration).map_err(|cause| Error::io(&configuration, cause))?;
+    }
+    if options.held.exists() {
+        std::fs::remove_dir_all(&options.held).map_err(|cause| Error::io(&options.held, cause))?;
+    }
+    Ok(())
+}
+
+/// lib/ without the left-out cells of each corner, and lib/held/ with every cell listed at any
+/// corner, so that the held configuration judges each listed cell at every corner.
+fn write_all(options: &Options, corners: &[Corner], cells_at: &[Vec<Cell>], entries: &[left_out::Entry], summary: &mut Summary) -> Result<()> {
+    let listed = held_names(entries);
+    for (corner, found) in corners.iter().zip(cells_at) {
+        let written = Library {
+            name: library_name(&corner.name),
+            conditions: conditions(corner),
+            header: header(corner, &options.command, &[]),
+            cells: found.iter().filter(|cell| !left_out::is_left_out(entries, &cell.name, &corner.name)).cloned().collect(),
+        };
+        summary.written.push(write_library(&options.lib, &written)?);
+        if !listed.is_empty() {
+            let held = Library {
+                header: header(corner, &options.command, &["Cells listed in lib/left_out.toml, held out of lib/ and judged by signoff/held.toml.".into()]),
+                cells: found.iter().filter(|cell| listed.contains(&cell.name)).cloned().collect(),
+                ..written.clone()
+            };
+            summary.written.push(write_library(&options.held, &held)?);
+        }
+    }
+    Ok(())
 }
 
 /// The CI sample: the groups of CI_SAMPLE characterised afresh, every other group taken from
@@ -626,7 +709,8 @@ pub fn sample(options: &Options) -> Result<Summary> {
         .map(|(sampled, corner)| {
             let definition = cells::definition(sampled.cell)?;
             let setup = setup_for(definition, corner, &netlists, &options.runs)?;
-            characterise(&setup, sampled.part, options.progress)
+            let k = corners.iter().position(|known| known.name == corner.name).expect("a corner of the list");
+            characterise(&setup, sampled.part, bases[k].cell(sampled.cell), options.progress)
         })
         .collect();
 

@@ -65,7 +65,7 @@ impl Reader<'_> {
             let row = kit::numbers(std::slice::from_ref(text)).ok_or_else(|| self.fail(attribute.line, format!("values row {text:?} is not numbers")))?;
             values.push(row.iter().map(|value| value * TIME_UNIT).collect::<Vec<f64>>());
         }
-        if template == PULSE_TEMPLATE && values.len() == 1 {
+        if template.starts_with(PULSE_TEMPLATE) && values.len() == 1 {
             values = values[0].iter().map(|value| vec![*value]).collect();
         }
         let table = Table { index_1, index_2, values };
@@ -167,4 +167,101 @@ pub fn parse(text: &str, path: &Path, corner: &str, process: &str) -> Result<Lib
 pub fn read(path: &Path, corner: &str, process: &str) -> Result<Library> {
     let text = std::fs::read_to_string(path).map_err(|cause| Error::io(path, cause))?;
     parse(&text, path, corner, process)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::model::Conditions;
+    use crate::liberty::write;
+
+    fn table(rows: usize, columns: usize, first: f64) -> Table {
+        Table {
+            index_1: (0..rows).map(|k| (5 << k) as f64 * 1e-12).collect(),
+            index_2: (0..columns).map(|k| (k as f64 + 1.0) * 1.44e-15).collect(),
+            values: (0..rows).map(|i| (0..columns).map(|j| (first + 3.0 * i as f64 + 7.0 * j as f64) * 1e-12).collect()).collect(),
+        }
+    }
+
+    fn gate() -> Library {
+        let mut constraint = table(3, 3, -4.5);
+        constraint.index_2 = vec![5e-12, 10e-12, 20e-12];
+        let pulse = Table { index_1: vec![5e-12, 10e-12, 20e-12], index_2: Vec::new(), values: vec![vec![13.5e-12], vec![14e-12], vec![21e-12]] };
+        let delay = Timing {
+            related_pin: "CLK".into(),
+            timing_type: TimingType::Combinational,
+            sense: Some(Sense::Positive),
+            when: Some("ENA + SE".into()),
+            tables: vec![("cell_rise".into(), table(3, 2, 20.0)), ("rise_transition".into(), table(3, 2, 10.0))],
+        };
+        let setup = Timing { related_pin: "CLK".into(), timing_type: TimingType::SetupRising, sense: None, when: Some("!SE".into()), tables: vec![("rise_constraint".into(), constraint)] };
+        let width = Timing { related_pin: "CLK".into(), timing_type: TimingType::MinPulseWidth, sense: None, when: Some("ENA * !SE".into()), tables: vec![("rise_constraint".into(), pulse)] };
+        let input = |name: &str, timings: Vec<Timing>| Pin { name: name.into(), direction: Direction::Input, capacitance: Some((0.61e-15, 0.62e-15)), function: None, flags: vec![("clock".into(), "true".into())], timings };
+        Library {
+            name: "abric_asap7_tt".into(),
+            conditions: Conditions { corner: "tt".into(), process: "tt".into(), voltage: 0.7, temperature: 25.0 },
+            header: vec!["test".into()],
+            cells: vec![Cell {
+                name: "ICGx2_ASAP7_75t_R".into(),
+                area: 0.27702,
+                gating: Some("latch_posedge_precontrol".into()),
+                statetable: Some(("CLK ENA SE".into(), "IQ".into(), "L L L : - : L , H - - : - : N".into())),
+                pins: vec![
+                    input("CLK", vec![width]),
+                    input("ENA", vec![setup]),
+                    Pin { name: "IQ".into(), direction: Direction::Internal, capacitance: None, function: None, flags: Vec::new(), timings: Vec::new() },
+                    Pin { name: "GCLK".into(), direction: Direction::Output, capacitance: None, function: Some("CLK & IQ".into()), flags: Vec::new(), timings: vec![delay] },
+                ],
+            }],
+        }
+    }
+
+    #[test]
+    fn a_written_gate_reads_back_group_by_group() {
+        let library = gate();
+        let text = write::text(&library);
+        let again = parse(&text, Path::new("gate.lib"), "tt", "tt").unwrap();
+        assert_eq!(again.name, library.name);
+        assert_eq!(again.conditions, library.conditions);
+        let (written, read) = (&library.cells[0], &again.cells[0]);
+        assert_eq!(read.gating, written.gating);
+        assert_eq!(read.statetable, written.statetable);
+        for (left, right) in written.pins.iter().zip(&read.pins) {
+            assert_eq!(left.name, right.name);
+            assert_eq!(left.direction, right.direction);
+            assert_eq!(left.function, right.function);
+            assert_eq!(left.flags, right.flags);
+            for (one, other) in left.timings.iter().zip(&right.timings) {
+                assert_eq!((one.timing_type, one.sense, &one.when), (other.timing_type, other.sense, &other.when));
+                for ((kind, table), (kind_again, table_again)) in one.tables.iter().zip(&other.tables) {
+                    assert_eq!(kind, kind_again);
+                    assert_eq!(table.index_2.len(), table_again.index_2.len());
+                    for (row, row_again) in table.values.iter().zip(&table_again.values) {
+                        for (value, value_again) in row.iter().zip(row_again) {
+                            assert!((value - value_again).abs() < 1e-17, "{kind} {value} {value_again}");
+                        }
+                    }
+                }
+            }
+        }
+        assert!(text.contains("state_function : \"CLK & IQ\";"));
+        // one template a grid shape, each table naming the template of its own shape
+        for template in ["delay_template_3x2", "constraint_template_3x3", "mpw_constraint_template_3"] {
+            assert_eq!(text.matches(&format!("lu_table_template ({template})")).count(), 1, "{template}");
+        }
+        assert_eq!(text.matches("cell_rise (delay_template_3x2)").count(), 1);
+        assert!(text.contains("operating_conditions (tt_0p70V_25C)"));
+    }
+
+    #[test]
+    fn garbled_or_foreign_text_fails() {
+        let text = write::text(&gate());
+        let path = Path::new("gate.lib");
+        assert!(parse(&text.replace("time_unit : \"1ps\";", "time_unit : \"1ns\";"), path, "tt", "tt").unwrap_err().to_string().contains("ps and fF"));
+        assert!(parse(&text.replace("timing_type : setup_rising;", "timing_type : recovery_rising;"), path, "tt", "tt").is_err());
+        assert!(parse(&text.replace("area : 0.277", "area : x0.277"), path, "tt", "tt").is_err());
+        let cut = &text[..text.len() / 2];
+        assert!(parse(cut, path, "tt", "tt").is_err());
+        assert!(read(Path::new("no/such/file.lib"), "tt", "tt").is_err());
+    }
 }

@@ -33,24 +33,36 @@ pub fn conditions_name(library: &Library) -> String {
     format!("{}_{volts}V_{degrees}C", conditions.corner)
 }
 
-fn template_of(kind: &str, timing_type: TimingType) -> &'static str {
-    match (timing_type, kind) {
-        (TimingType::MinPulseWidth, _) => PULSE_TEMPLATE,
-        (TimingType::SetupRising | TimingType::HoldRising, _) => CONSTRAINT_TEMPLATE,
-        _ => DELAY_TEMPLATE,
+/// The family of a table's template.
+fn family_of(timing_type: TimingType) -> &'static str {
+    match timing_type {
+        TimingType::MinPulseWidth => PULSE_TEMPLATE,
+        TimingType::SetupRising | TimingType::HoldRising => CONSTRAINT_TEMPLATE,
+        TimingType::Combinational => DELAY_TEMPLATE,
+    }
+}
+
+/// A template a grid shape, such as delay_template_9x11, because ABC refuses a table whose
+/// index has another length than its template's.
+fn template_of(timing_type: TimingType, table: &Table) -> String {
+    let family = family_of(timing_type);
+    if family == PULSE_TEMPLATE {
+        format!("{family}_{}", table.index_1.len())
+    } else {
+        format!("{family}_{}x{}", table.index_1.len(), table.index_2.len())
     }
 }
 
 /// The first table of the library written with each template, for the template's own index.
-fn first_tables(library: &Library) -> Vec<(&'static str, &Table)> {
-    let mut found: Vec<(&'static str, &Table)> = Vec::new();
+fn first_tables(library: &Library) -> Vec<(String, &'static str, &Table)> {
+    let mut found: Vec<(String, &'static str, &Table)> = Vec::new();
     for cell in &library.cells {
         for pin in &cell.pins {
             for timing in &pin.timings {
-                for (kind, table) in &timing.tables {
-                    let template = template_of(kind, timing.timing_type);
-                    if !found.iter().any(|(name, _)| *name == template) {
-                        found.push((template, table));
+                for (_, table) in &timing.tables {
+                    let template = template_of(timing.timing_type, table);
+                    if !found.iter().any(|(name, _, _)| *name == template) {
+                        found.push((template, family_of(timing.timing_type), table));
                     }
                 }
             }
@@ -59,14 +71,16 @@ fn first_tables(library: &Library) -> Vec<(&'static str, &Table)> {
     found
 }
 
-fn write_table(text: &mut String, kind: &str, template: &str, table: &Table, indent: &str) {
+fn write_table(text: &mut String, kind: &str, timing_type: TimingType, table: &Table, indent: &str) {
+    let template = template_of(timing_type, table);
+    let family = family_of(timing_type);
     let _ = writeln!(text, "{indent}{kind} ({template}) {{");
     let _ = writeln!(text, "{indent}  index_1 (\"{}\");", list(&table.index_1, TIME_UNIT));
-    if template == PULSE_TEMPLATE {
+    if family == PULSE_TEMPLATE {
         let column: Vec<f64> = table.values.iter().map(|row| row[0]).collect();
         let _ = writeln!(text, "{indent}  values (\"{}\");", list(&column, TIME_UNIT));
     } else {
-        let second_unit = if template == DELAY_TEMPLATE { CAPACITANCE_UNIT } else { TIME_UNIT };
+        let second_unit = if family == DELAY_TEMPLATE { CAPACITANCE_UNIT } else { TIME_UNIT };
         let _ = writeln!(text, "{indent}  index_2 (\"{}\");", list(&table.index_2, second_unit));
         let rows: Vec<String> = table.values.iter().map(|row| format!("{indent}    \"{}\"", list(row, TIME_UNIT))).collect();
         let _ = writeln!(text, "{indent}  values ( \\\n{} \\\n{indent}  );", rows.join(", \\\n"));
@@ -86,7 +100,7 @@ fn write_timing(text: &mut String, timing: &Timing) {
         let _ = writeln!(text, "{indent}when : \"{when}\";");
     }
     for (kind, table) in &timing.tables {
-        write_table(text, kind, template_of(kind, timing.timing_type), table, indent);
+        write_table(text, kind, timing.timing_type, table, indent);
     }
     let _ = writeln!(text, "      }}");
 }
@@ -173,9 +187,9 @@ pub fn text(library: &Library) -> String {
     let _ = writeln!(text, "  default_operating_conditions : {name};");
 
     // templates
-    for (template, table) in first_tables(library) {
+    for (template, family, table) in first_tables(library) {
         let _ = writeln!(text, "  lu_table_template ({template}) {{");
-        match template {
+        match family {
             DELAY_TEMPLATE => {
                 let _ = writeln!(text, "    variable_1 : input_net_transition;");
                 let _ = writeln!(text, "    variable_2 : total_output_net_capacitance;");

@@ -4,7 +4,7 @@ Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. 
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. The clock-cell Liberty is not built yet. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. Abric's own clock-cell Liberty holds the two clock buffers, INVx1, NAND2xp5 and ICGx2 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator with each corner's library and OpenSTA times the result, and OpenSTA times the ICG paths of the path bench with it. Its design and results are given in the Liberty datasheet in doc/. The flip-flops, the latch and the scan flip-flop follow. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/ (about XX minutes on 8 cores), `abric liberty --cell NAME` one cell, and `abric liberty --sample` the CI sample into build/lib/. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 
@@ -27,7 +27,7 @@ The following tools must be on the machine. CI installs the Debian packages it n
 | Rust and cargo | build; CI sets RUSTUP_HOME=/root/.rustup and keeps CARGO_HOME in build/ |
 | ngspice 45 with OSDI (bsimcmg.osdi) | playback and path simulation (releases 2 and 3) |
 | OpenSTA (sta) | reading every written SPEF (release 2) and timing of the clock paths (release 3) |
-| Yosys | mapping a counter with the written Liberty (release 3) |
+| Yosys | mapping a small design with each written Liberty (release 3) |
 | OpenROAD flow scripts, asap7 platform | the technology LEF, setRC.tcl and the RCX rules, read from $FLOW_HOME/platforms/asap7 |
 | signoff | the project's sign-off command, configured in signoff/abric.toml |
 
@@ -49,6 +49,7 @@ The folders follow the stages of the architecture.
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
 | src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders, SPEF, Elmore and D2M |
 | src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck, kit netlist preparation and the merged corner card |
+| src/liberty/ | clock-cell table, index grids and added points, delay, capacitance and constraint runs, Liberty writer and reader, left-out cells |
 | src/paths/ | arc table, path deck, windows, session log, corner checks, OpenSTA runs, gate and comparison, histograms, Bakoglu verdict, paths.md |
 | src/sta/ | gate-level netlists, OpenSTA runs and the reading of their logs and path reports |
 | src/delays.rs | the SPEF stage: SPEF, OpenSTA and moments of each length |
@@ -59,6 +60,7 @@ The folders follow the stages of the architecture.
 | tests/fixtures/ | inputs from elsewhere, such as captured OpenSTA logs |
 | tests/*.rs | integration tests, among them ngspice runs of the written netlists |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
-| signoff/ | abric.toml, the locked abric.limits.toml that it includes, and pending |
-| doc/ | wire solver, compact model and path bench datasheets, fit report of the default case, design review table |
+| signoff/ | abric.toml, the locked abric.limits.toml that it includes, pending, and held.toml while a cell is left out |
+| lib/ | Abric's clock-cell Liberty of each corner, generated by abric liberty; left_out.toml; held/ while a cell is left out |
+| doc/ | wire solver, compact model, path bench and Liberty datasheets, fit report of the default case, design review table |
 | benches/ | solve time against filament count |
