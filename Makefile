@@ -2,7 +2,7 @@
 # Makefile : main job and tests of Abric
 # -----------------------------------------------------------------------------
 
-.PHONY: run test build models
+.PHONY: run test build models readers
 
 build:
 	cargo build --release --locked
@@ -19,8 +19,13 @@ models: build
 	target/release/abric run tests/cases/m7_minimum.toml
 	target/release/abric playback tests/cases/shielded_playback.toml
 
+# each written Liberty, lib/ and the CI sample's, maps a small design in Yosys and times in OpenSTA
+readers: build
+	target/release/abric readers lib/*.lib build/lib/*.lib
+
 # unit tests, then signoff on what was just built
 test: build
 	cargo test --release --locked
 	$(MAKE) models
+	$(MAKE) readers
 	signoff run signoff/abric.toml

@@ -19,6 +19,7 @@ pub enum Error {
     Ladder(String),
     Spef(String),
     Sta(String),
+    Yosys(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -54,6 +55,7 @@ impl fmt::Display for Error {
             Error::Ladder(message) => write!(out, "ladder: {message}"),
             Error::Spef(message) => write!(out, "spef: {message}"),
             Error::Sta(message) => write!(out, "opensta: {message}"),
+            Error::Yosys(message) => write!(out, "yosys: {message}"),
         }
     }
 }

@@ -94,6 +94,11 @@ enum Command {
         #[arg(long = "cell")]
         cells: Vec<String>,
     },
+    /// Map a small design onto each Liberty alone in Yosys and time it in OpenSTA, a line for each file
+    Readers {
+        #[arg(required = true)]
+        libraries: Vec<PathBuf>,
+    },
     /// Print a bench's figures as name = value
     Bench {
         #[command(subcommand)]
@@ -204,6 +209,40 @@ fn liberty(sample: bool, cells: &[String]) -> Result<()> {
     Ok(())
 }
 
+/// abric readers: a line for each Liberty that maps and times, and one on stderr for each that fails.
+fn readers(libraries: &[PathBuf]) -> Result<()> {
+    use abric::sta::readers;
+    let folders = readers::run_folders(libraries, &readers::runs_folder())?;
+    let mut failed = 0;
+    for (library, folder) in libraries.iter().zip(&folders) {
+        match readers::check(library, Path::new(readers::DESIGN), readers::TOP, folder) {
+            Ok(reading) => {
+                let cells: Vec<String> = reading.cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+                println!(
+                    "{}: {}, worst path {} to {} {:.3} ps",
+                    library.display(),
+                    cells.join(", "),
+                    reading.startpoint,
+                    reading.endpoint,
+                    reading.delay * 1e12
+                );
+            }
+            Err(error) => {
+                failed += 1;
+                eprintln!("readers: {} fails, {error}", library.display());
+            }
+        }
+    }
+    if failed > 0 {
+        return Err(abric::error::Error::Bench(format!(
+            "{failed} of {} Liberty files fail the reader check, see {}",
+            libraries.len(),
+            readers::runs_folder().display()
+        )));
+    }
+    Ok(())
+}
+
 fn execute(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Run { case: path, out } => {
@@ -276,6 +315,7 @@ fn execute(cli: Cli) -> Result<()> {
             print(&path_figures(std::slice::from_ref(&result))?);
         }
         Command::Liberty { sample, cells } => liberty(sample, &cells)?,
+        Command::Readers { libraries } => readers(&libraries)?,
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),
             BenchCommand::TwoWire { cases } => {

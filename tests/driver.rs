@@ -37,7 +37,11 @@ fn check_fails(section: &Section, words: &[&str]) {
 #[test]
 fn every_case_with_a_driver_lies_in_its_load_index() {
     let mut checked = Vec::new();
-    let mut entries: Vec<PathBuf> = std::fs::read_dir("tests/cases").unwrap().map(|entry| entry.unwrap().path()).collect();
+    let mut entries: Vec<PathBuf> = std::fs::read_dir("tests/cases")
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .collect();
     entries.sort();
     for path in entries {
         let section = case::read(&path).unwrap();

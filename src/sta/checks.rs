@@ -89,6 +89,7 @@ enum Line {
     Heading,
     Rule,
     Step(Step),
+    External,
     Arrival(f64),
     Unconstrained,
     NoPaths,
@@ -129,6 +130,7 @@ fn line(text: &str) -> Option<Line> {
     let unit = all_consuming((word, space1, word))
         .map(|(quantity, _, value): (&str, _, &str)| Line::Unit(quantity.into(), value.into()));
     let arrival = all_consuming((double, space1, tag("data arrival time"))).map(|(time, _, _)| Line::Arrival(time));
+    let external = all_consuming((double, space1, double, space1, edge, space1, tag("input external delay"))).map(|_| Line::External);
     let heading = all_consuming((tag("Slew"), space1, tag("Delay"), space1, tag("Time"), space1, tag("Description")))
         .map(|_| Line::Heading);
     let rule = all_consuming(take_while1(|c| c == '-')).map(|_| Line::Rule);
@@ -143,6 +145,7 @@ fn line(text: &str) -> Option<Line> {
         heading,
         rule,
         arrival,
+        external,
         step,
         unit,
     ))
@@ -241,6 +244,10 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
             Line::Step(step) => match &mut open {
                 Some(path) if !path.endpoint.is_empty() && path.arrival.is_nan() => path.steps.push(step),
                 _ => return Err(at(format!("a pin line outside a path, \"{text}\""))),
+            },
+            Line::External => match &open {
+                Some(path) if !path.endpoint.is_empty() && path.steps.is_empty() => {}
+                _ => return Err(at(format!("an input delay line outside the head of a path, \"{text}\""))),
             },
             Line::Arrival(time) => match &mut open {
                 Some(path) if !path.steps.is_empty() && path.arrival.is_nan() => path.arrival = time,
@@ -430,5 +437,14 @@ abric: end
         assert!(parse(&nanoseconds, &KIT).unwrap_err().contains("time unit is 1ns"));
         let missing = LOG.replace(" capacitance 1fF\n", "");
         assert!(parse(&missing, &KIT).unwrap_err().contains("report_units"));
+    }
+
+    #[test]
+    fn input_delay_only_at_the_head_of_a_path() {
+        let external = "             0.0000    0.0000 ^ input external delay\n";
+        let head = LOG.replace("  20.0000    0.0000    0.0000 ^ clock (in)", &format!("{external}  20.0000    0.0000    0.0000 ^ clock (in)"));
+        assert_eq!(parse(&head, &KIT).unwrap().paths("arnoldi", "icg rise").unwrap()[0].steps.len(), 6);
+        let inside = LOG.replace("  18.0393    0.0000   99.2784 ^ gclk_icg (out)", &format!("{external}  18.0393    0.0000   99.2784 ^ gclk_icg (out)"));
+        assert!(parse(&inside, &KIT).unwrap_err().contains("input delay line"));
     }
 }

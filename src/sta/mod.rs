@@ -5,6 +5,7 @@
 pub mod checks;
 pub mod netlist;
 pub mod read_spef;
+pub mod readers;
 
 use std::path::Path;
 
