@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, and a review of the release 3 plan (R4 rows). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, a review of the release 3 plan (R4 rows), and a review of the Liberty steps and the budget (R5 rows). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The long-clock-inverter fault moves DFFHQNx2 clock-to-QN by 4 ps, under 5 % at 35 of 49 grid points.
      - high
      - Liberty committed in lib/ and held to the rebuilt one at 1 % or 0.5 ps.
-     - Not built yet (brief:liberty, brief:fault_long_inverter); see R2-3.
+     - The committed Liberty and the [[rebuilt]] entry that holds build/lib/ to lib/ are built for the cells of step 1 (Liberty datasheet, section 6). The fault itself and DFFHQNx2 come with step 2 (brief:fault_long_inverter); see R2-3.
    * - DR-5
      - OpenSTA's prima returned dmp_ceff_elmore's numbers with NLDM Liberty, with no warning.
      - medium
@@ -59,7 +59,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A library of the clock cells alone cannot be mapped by Yosys.
      - medium
      - INVx1 and NAND2xp5 are characterised into the same library.
-     - Not built yet (brief:liberty_read).
+     - `abric readers` maps tests/cases/comparator4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlist; any warning or error of either tool, a leftover Yosys cell or a cell foreign to the library fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times and the unit tests of src/sta/readers.rs. The counter follows with the flip-flops (brief:liberty_read).
    * - DR-9
      - M8 and M9 have only a SPACINGTABLE, so shields land one track away and loop L comes out 36 % low.
      - medium
@@ -69,7 +69,7 @@ The plan went through a design review before design work, by reviewers who had n
      - At a 1 ps step a characterisation run took 3.0 to 5.5 s, breaking the budget.
      - high
      - Maximum step 10 ps under truncation-error control and .options klu.
-     - Not built yet (brief:liberty).
+     - Every Liberty run sets .options klu with gear, a 5 ps maximum step, chgtol 1e-16 and trtol 0.15 (Liberty datasheet, section 2). Tests step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss and step_at_the_gate_table_extremes_at_tt hold it to a 0.2 ps step within 0.25 ps or 0.1 % at the table's extreme points (worst 0.173 ps). The flip-flop point comes with step 2.
    * - DR-11
      - The 48-filament, 16-segment filament netlist took 257 s in the default sparse solver.
      - high
@@ -104,7 +104,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Timed paths through Abric's own Liberty have no limit, so a library 14 % off on a path could be committed with CI green.
      - high
      - acc_ rows hold OpenSTA with Abric's Liberty to 10 % of RC ngspice on the same paths at all three corners.
-     - Not built yet (brief:review2_own_liberty).
+     - Spec rows acc_paths_own_arrival, acc_paths_own_launch and acc_paths_own_cq (max 10 %) hold OpenSTA with Abric's Liberty alone to RC ngspice on the gated ICG paths at three corners (path bench datasheet, section 5). The flip-flop, latch and scan flip-flop paths join them with their cells (brief:review2_own_liberty).
    * - R2-5
      - paths.bakoglu takes t_r at the sink pin, after the line has slowed the edge, so a 10 ps driven edge against 12.5 ps is reported as not inductive.
      - medium
@@ -120,7 +120,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A cell left out of the own Liberty at one corner leaves its path with no arc, so acc_paths_own cannot run and fails CI.
      - high
      - lib/left_out.toml lists left-out cells and corners with their errors, and acc_paths_own covers only paths whose cells are all in the library.
-     - Not built yet (brief:review3_left_out).
+     - lib/left_out.toml is read by the Liberty writer, the CI sample and the path bench (Liberty datasheet, section 5). Test every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error holds it to signoff/pending's abric:liberty rows, and the unit tests of src/liberty/left_out.rs fail on a missing row, a row with no entry, a missing held Liberty and a stale error. The path bench's test that leaves ICGx2 out at SS sees the SS ICG path leave the acc_paths_own figures and be listed with the cell's error.
    * - R3-3
      - The admittance poles -1 / lambda_k move with the reference length D0, and a D0 smaller than the cross-section gives a negative eigenvalue.
      - medium
@@ -140,7 +140,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The budget held delay runs only, and setup and hold by plain bisection would take 3.7 hours.
      - high
      - 3 x 3 constraint grid with several data offsets a transient; a fixed CI sample; path bench in CI without 2 mm.
-     - Not built yet (brief:liberty). The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
+     - The constraint searches put ten offsets in one transient after a reference cycle, and took 2.0 runs a point on ICGx2 (Liberty datasheet, section 4). The review's 3 x 3 grid was replaced by the kit's seven-point axes (R5-2). CI writes the fixed sample of R5-3. The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
    * - R4-3
      - alterparam, option temp, then reset ran every corner at 27 C.
      - medium
@@ -161,6 +161,31 @@ The plan went through a design review before design work, by reviewers who had n
      - medium
      - Each measured t_r is compared with 10 x l x sqrt(L_dc C') / N of the written ladder at that length.
      - The path bench checks every t_r at the spine's input and stops naming the case and length (src/paths/mod.rs); unit test transition_check_just_under_and_over (23.13 ps at 2 mm and 16 segments, 0.1 % either side).
+   * - R5-1
+     - A 10 % push-out rule finds the wrong side where the output must stand still: on ICGx2 at TT, GCLK stayed at 0 V with ENA falling 35 ps or more ahead of CLK and passed a whole pulse at 32 ps and less, while push-out was met at 25 ps.
+     - high
+     - The criterion follows what the output must do: push-out of the delay from the later input edge where it switches, a glitch under 10 % of the swing searched from the passing side where it must stand still.
+     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges. The latch's curve comes with step 3.
+   * - R5-2
+     - Interpolating the kit's 7 x 7 constraint tables from a 3 x 3 grid missed by up to 8.9 ps inside the paths' clock slews, and signoff works constraints at one grid point only.
+     - high
+     - Constraint and pulse-width tables on the kit's seven-point axes, and one point between grid points of every constraint table held to a fresh search within 5 % or 2 ps.
+     - The ICGx2 tables lie on the kit's axes of 5 to 320 ps. Test every_gate_constraint_table_between_grid_points_against_a_fresh_search runs the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT and holds the bilinear value to it within 5 % or 2 ps. The flip-flop tables come with their cells.
+   * - R5-3
+     - Multi-cycle constraint runs were left out of the budget, and a sample of three whole cells at three corners took about 28 minutes on 2 cores.
+     - high
+     - The CI sample is fixed by table: BUFx24 whole, ICGx2 CLK to GCLK and DFFHQNx2 CLK to QN at three corners, ICGx2's ENA setup at TT; the rest is taken from lib/.
+     - `abric liberty --sample` writes BUFx24 whole, ICGx2's CLK to GCLK tables and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. The CI log prints each stage's time (Liberty datasheet, section 8). DFFHQNx2's CLK to QN joins with step 2.
+   * - R5-4
+     - A left-out cell is never measured again, so its listed error goes stale.
+     - medium
+     - `abric liberty` characterises a left-out cell into lib/held/ and judges it with signoff/held.toml outside CI; a test fails when a listed cell has no held Liberty or its error differs from the held report.
+     - src/liberty/held.rs writes signoff/held.toml with every held cell at every corner, runs signoff's liberty, logic, arcs and reference checks on it, and writes lib/held/report.toml and the listed errors; a cell that passes returns to lib/. Test every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error on the committed files, unit tests a_listed_cell_needs_its_held_liberty_and_the_held_reports_error and the_worst_error_of_a_cell_and_corner_and_its_verdict. No cell is left out in this step, so the held run has not been made on a real miss.
+   * - R5-5
+     - The lock holds the five release 3 path rows that signoff/abric.toml also defined, so signoff stopped on a repeated name.
+     - high, easy
+     - A row or corner held by the lock is never repeated in abric.toml; the lock is copied again and the five rows dropped.
+     - The lock was copied again and the five rows dropped from signoff/abric.toml; `signoff lock` says LOCK PASS, and signoff's lock check passes in CI. signoff/abric.toml adds only each corner's lib to the lock's corners.
 
 2 Review of the technology readers and builder
 ==============================================

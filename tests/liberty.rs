@@ -331,3 +331,49 @@ fn a_written_library_reads_back_unchanged() {
         assert_eq!(again.conditions, library.conditions);
     }
 }
+
+// integration step
+
+/// The product's step against a 0.2 ps step at a table's extreme points, each of the four
+/// quantities within 0.25 ps or 0.1 % of the fine value.
+fn step_at_extremes(cell_name: &str, corner_name: &str, points: &[(f64, f64)]) -> f64 {
+    let corner = corner(corner_name);
+    let cell = cells::definition(cell_name).unwrap();
+    let runs = folder(&format!("step-{cell_name}-{corner_name}"));
+    let netlists = runs.join("cells");
+    abric::spice::prepare::write(&netlists, &[cell_name], abric::spice::prepare::Models::Kit).unwrap();
+    let setup = setup_of(cell, &corner, &netlists, &runs);
+    let kit = abric::tech::liberty::read(&liberty::kit_library_path(cell_name, &corner.process).unwrap()).unwrap();
+    let arc = &cell.arcs[0];
+    let kit_arc = grid::kit_arc(&kit, cell_name, arc.output, arc.related).unwrap();
+    let coarse = arcs::run_arc(&setup, arc, arc.states[0], &kit_arc, points, "coarse").unwrap();
+    let fine_setup = arcs::Setup { step: 0.2e-12, ..setup.clone() };
+    let fine = arcs::run_arc(&fine_setup, arc, arc.states[0], &kit_arc, points, "fine").unwrap();
+    let mut worst: f64 = 0.0;
+    for ((point, one), other) in points.iter().zip(&coarse).zip(&fine) {
+        for k in 0..4 {
+            let bound = (0.001 * other[k]).max(0.25e-12);
+            eprintln!("{cell_name} {corner_name} {:.0} ps {:.2} fF {}: {:.3} ps against {:.3} ps", point.0 * 1e12, point.1 * 1e15, arcs::QUANTITIES[k], one[k] * 1e12, other[k] * 1e12);
+            worst = worst.max((one[k] - other[k]).abs() / bound);
+        }
+    }
+    worst
+}
+
+#[test]
+fn step_at_the_inverter_table_extremes_at_ff() {
+    let worst = step_at_extremes("INVx1_ASAP7_75t_R", "ff", &[(5e-12, 0.72e-15), (320e-12, 46.08e-15)]);
+    assert!(worst <= 1.0, "{worst}");
+}
+
+#[test]
+fn step_at_the_buffer_table_extremes_at_ss() {
+    let worst = step_at_extremes("BUFx24_ASAP7_75t_R", "ss", &[(5e-12, 23.04e-15), (320e-12, 1474.56e-15)]);
+    assert!(worst <= 1.0, "{worst}");
+}
+
+#[test]
+fn step_at_the_gate_table_extremes_at_tt() {
+    let worst = step_at_extremes("ICGx2_ASAP7_75t_R", "tt", &[(5e-12, 0.72e-15), (320e-12, 46.08e-15)]);
+    assert!(worst <= 1.0, "{worst}");
+}

@@ -41,10 +41,12 @@ pub struct Check {
     pub criteria: [Criterion; 2],
 }
 
-/// The least high and low pulse of the clock pin at which the output still gives a whole pulse.
+/// The least high pulse of the clock pin at which the output still gives a whole pulse, and
+/// the least low pulse at which the latch still takes either level of `data`.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PulseWidth {
     pub pin: &'static str,
+    pub data: &'static str,
     pub when: &'static str,
     pub side: State,
 }
@@ -158,7 +160,7 @@ pub const ICGX2: Definition = Definition {
             criteria: [Criterion::StayLow, Criterion::StayHigh],
         },
     ],
-    pulse_width: Some(PulseWidth { pin: "CLK", when: "ENA * !SE", side: &[("ENA", true), ("SE", false)] }),
+    pulse_width: Some(PulseWidth { pin: "CLK", data: "ENA", when: "ENA * !SE", side: &[("ENA", true), ("SE", false)] }),
     gating: Some((
         "latch_posedge_precontrol",
         "CLK ENA SE",

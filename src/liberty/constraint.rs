@@ -204,54 +204,68 @@ pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64
     Timeline { clock, data, cycles, windows, stop: start }
 }
 
-/// A pulse-width run: `high` searches the least high pulse, else the least low pulse.
-pub fn pulse_timeline(high: bool, widths: &[f64], clock_ramp: f64, settle: f64) -> Timeline {
-    let widest = widths.iter().copied().fold(0.0, f64::max);
-    let wide = widest + clock_ramp + settle;
-    let mut all = vec![wide];
-    all.extend_from_slice(widths);
+/// A pulse shape: a trapezoid, or a triangle that does not reach the rail where the pulse is
+/// narrower than its ramp.
+fn pulse_at(points: &mut Vec<(f64, f64)>, middle: f64, width: f64, ramp: f64, from: f64, to: f64) {
+    if width >= ramp {
+        ramp_at(points, middle, ramp, from, to);
+        ramp_at(points, middle + width, ramp, to, from);
+    } else {
+        let share = (0.5 * (width + ramp) / ramp).max(0.0);
+        points.push((middle - 0.5 * ramp, from));
+        points.push((middle + 0.5 * width, from + (to - from) * share));
+        points.push((middle + width + 0.5 * ramp, from));
+    }
+}
+
+/// A high-pulse run: the output must reach 90 % of the supply on each clock pulse.
+pub fn high_pulse_timeline(widths: &[f64], clock_ramp: f64, settle: f64, vdd: f64) -> Timeline {
+    let wide = widths.iter().copied().fold(0.0, f64::max) + clock_ramp + settle;
     let mut clock = vec![(0.0, 0.0)];
     let mut cycles = Vec::new();
     let mut windows = Vec::new();
     let mut start = 0.0;
-    let vdd = 1.0;
-    for &width in &all {
-        // a pulse narrower than its ramps is a triangle that does not reach the rail
-        let pulse = |points: &mut Vec<(f64, f64)>, middle_in: f64, width: f64, from: f64, to: f64| {
-            if width >= clock_ramp {
-                ramp_at(points, middle_in, clock_ramp, from, to);
-                ramp_at(points, middle_in + width, clock_ramp, to, from);
-            } else {
-                let share = (0.5 * (width + clock_ramp) / clock_ramp).max(0.0);
-                let peak = from + (to - from) * share;
-                points.push((middle_in - 0.5 * clock_ramp, from));
-                points.push((middle_in + 0.5 * width, peak));
-                points.push((middle_in + width + 0.5 * clock_ramp, from));
-            }
-        };
-        if high {
-            let rise = start + 0.5 * clock_ramp + GAP;
-            pulse(&mut clock, rise, width, 0.0, vdd);
-            let close = rise + width;
-            cycles.push(Cycle { edge: rise, clock: rise, close, up: None, highest: None, lowest: None, up_90: None, down_90: None });
-            windows.push((rise - 0.5 * clock_ramp, close + 0.5 * clock_ramp + settle));
-            start = close + 0.5 * clock_ramp + settle;
-        } else {
-            // high long enough for the output to rise, then the low pulse under search
-            let rise = start + 0.5 * clock_ramp + GAP;
-            let fall = rise + clock_ramp + settle;
-            clock.push((rise - 0.5 * clock_ramp, 0.0));
-            clock.push((rise + 0.5 * clock_ramp, vdd));
-            pulse(&mut clock, fall, width, vdd, 0.0);
-            let back = fall + width;
-            clock.push((back + clock_ramp + settle, vdd));
-            clock.push((back + 2.0 * clock_ramp + settle, 0.0));
-            cycles.push(Cycle { edge: fall, clock: fall, close: back, up: None, highest: None, lowest: None, up_90: None, down_90: None });
-            windows.push((fall - 0.5 * clock_ramp, back + 0.5 * clock_ramp + settle));
-            start = back + 2.0 * clock_ramp + settle;
-        }
+    for &width in std::iter::once(&wide).chain(widths) {
+        let rise = start + 0.5 * clock_ramp + GAP;
+        pulse_at(&mut clock, rise, width, clock_ramp, 0.0, vdd);
+        let close = rise + width;
+        cycles.push(Cycle { edge: rise, clock: rise, close, up: None, highest: None, lowest: None, up_90: None, down_90: None });
+        windows.push((rise - 0.5 * clock_ramp, close + 0.5 * clock_ramp + settle));
+        start = close + 0.5 * clock_ramp + settle;
     }
     Timeline { clock, data: Vec::new(), cycles, windows, stop: start }
+}
+
+/// A low-pulse run: the data pin takes its new level while the clock is high and the latch
+/// closed, and the low pulse must let the latch take it, so that the output pulses on the next
+/// high phase (data rising) or stays low through it (data falling). `delay` is the output's
+/// expected delay and transition, after which a pulse of the first high phase has gone.
+pub fn low_pulse_timeline(data_rising: bool, widths: &[f64], clock_ramp: f64, data_ramp: f64, settle: f64, delay: f64, vdd: f64) -> Timeline {
+    let wide = widths.iter().copied().fold(0.0, f64::max) + clock_ramp + settle;
+    let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let mut clock = vec![(0.0, 0.0)];
+    let mut data = vec![(0.0, before)];
+    let mut cycles = Vec::new();
+    let mut windows = Vec::new();
+    let mut start = 0.0;
+    for &width in std::iter::once(&wide).chain(widths) {
+        let rise = start + settle + 0.5 * clock_ramp + GAP;
+        ramp_at(&mut clock, rise, clock_ramp, 0.0, vdd);
+        let edge = rise + 0.5 * clock_ramp + GAP + 0.5 * data_ramp;
+        ramp_at(&mut data, edge, data_ramp, before, after);
+        let fall = edge + 0.5 * data_ramp + settle;
+        pulse_at(&mut clock, fall, width, clock_ramp, vdd, 0.0);
+        let back = fall + width;
+        let close = back + clock_ramp + settle;
+        ramp_at(&mut clock, close, clock_ramp, vdd, 0.0);
+        let restore = close + 0.5 * clock_ramp + GAP + 0.5 * data_ramp;
+        ramp_at(&mut data, restore, data_ramp, after, before);
+        let from = if data_rising { back - 0.5 * clock_ramp } else { back + 0.5 * clock_ramp + delay };
+        cycles.push(Cycle { edge, clock: back, close, up: None, highest: None, lowest: None, up_90: None, down_90: None });
+        windows.push((from, close));
+        start = restore + 0.5 * data_ramp + GAP;
+    }
+    Timeline { clock, data, cycles, windows, stop: start + settle }
 }
 
 /// A PWL source text, times made strictly rising.
@@ -272,9 +286,9 @@ fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, dat
     let vdd = setup.corner.vdd;
     let out = output.to_lowercase();
     let mut sources = sides.to_string();
-    sources.push_str(&pwl("vclock", &clock.to_lowercase(), &timeline.clock, if data.is_some() { 1.0 } else { vdd }));
+    sources.push_str(&pwl("vclock", &clock.to_lowercase(), &timeline.clock, 1.0));
     sources.push('\n');
-    if let Some(pin) = data {
+    if let Some(pin) = data.filter(|_| !timeline.data.is_empty()) {
         sources.push_str(&pwl("vdata", &pin.to_lowercase(), &timeline.data, 1.0));
         sources.push('\n');
     }
@@ -358,35 +372,57 @@ pub fn search_check(setup: &Setup, check: &Check, rising: bool, data_transition:
     Ok(Found { value, runs })
 }
 
-/// The least high (`high`) or low pulse of the clock pin at one clock transition.
+/// The least high (`high`) or low pulse of the clock pin at one clock transition. A low pulse
+/// must let the latch take both levels of the data pin, so it is the larger of two searches.
 pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transition: f64, guess: f64, kit: &KitArc, label: &str) -> Result<Found> {
     let vdd = setup.corner.vdd;
     let (output, load) = output_of(setup, kit);
     let clock_ramp = arcs::ramp(clock_transition);
-    let settle = (arcs::SETTLE_FACTOR * kit.settle(clock_transition, load)).max(arcs::LEAST_SETTLE);
-    let sides = arcs::sides(setup, pulse.side, &[pulse.pin])?;
-    let what = format!("{} {} pulse at {}, {:.1} ps", pulse.pin, if high { "high" } else { "low" }, cells::spelled(pulse.side), clock_transition * 1e12);
-    let mut run = 0;
-    let measure = |widths: &[f64]| -> Result<Vec<bool>> {
-        let timeline = pulse_timeline(high, widths, clock_ramp, settle);
-        let name = format!("{}_{label}_{run}", setup.tag());
-        run += 1;
-        let cycles = run_timeline(setup, &timeline, &what, pulse.pin, None, &sides, output, load, &name)?;
-        let whole = |cycle: &Cycle| {
-            if high {
-                cycle.highest.is_some_and(|highest| highest >= (1.0 - GLITCH) * vdd)
-            } else {
-                cycle.lowest.is_some_and(|lowest| lowest <= GLITCH * vdd)
-            }
-        };
-        if !whole(&cycles[0]) {
-            return Err(Error::Spice(format!("{}: {what}: the output gives no whole pulse even at a wide pulse, see {name}.sp", setup.tag())));
-        }
-        Ok(cycles[1..].iter().map(whole).collect())
-    };
+    let delay = kit.settle(clock_transition, load);
+    let settle = (arcs::SETTLE_FACTOR * delay).max(arcs::LEAST_SETTLE);
     let width = (0.25 * clock_ramp).clamp(LEAST_WIDTH, MOST_WIDTH);
-    let (value, runs) = boundary(measure, guess, width, Some(0.0)).map_err(|error| Error::Bench(format!("{}: {what}: {error}", setup.tag())))?;
-    Ok(Found { value, runs })
+    if high {
+        let sides = arcs::sides(setup, pulse.side, &[pulse.pin])?;
+        let what = format!("{} high pulse at {}, {:.1} ps", pulse.pin, cells::spelled(pulse.side), clock_transition * 1e12);
+        let mut run = 0;
+        let measure = |widths: &[f64]| -> Result<Vec<bool>> {
+            let timeline = high_pulse_timeline(widths, clock_ramp, settle, vdd);
+            let name = format!("{}_{label}_{run}", setup.tag());
+            run += 1;
+            let cycles = run_timeline(setup, &timeline, &what, pulse.pin, None, &sides, output, load, &name)?;
+            let whole = |cycle: &Cycle| cycle.highest.is_some_and(|highest| highest >= (1.0 - GLITCH) * vdd);
+            if !whole(&cycles[0]) {
+                return Err(Error::Spice(format!("{}: {what}: the output gives no whole pulse even at a wide pulse, see {name}.sp", setup.tag())));
+            }
+            Ok(cycles[1..].iter().map(whole).collect())
+        };
+        let (value, runs) = boundary(measure, guess, width, Some(0.0)).map_err(|error| Error::Bench(format!("{}: {what}: {error}", setup.tag())))?;
+        return Ok(Found { value, runs });
+    }
+
+    let side: Vec<(&str, bool)> = pulse.side.iter().copied().filter(|(pin, _)| *pin != pulse.data).collect();
+    let sides = arcs::sides(setup, &side, &[pulse.pin, pulse.data])?;
+    let mut found = Found { value: f64::NEG_INFINITY, runs: 0 };
+    for rising in [true, false] {
+        let what = format!("{} low pulse taking {} {}, {:.1} ps", pulse.pin, pulse.data, if rising { "rising" } else { "falling" }, clock_transition * 1e12);
+        let mut run = 0;
+        let measure = |widths: &[f64]| -> Result<Vec<bool>> {
+            let timeline = low_pulse_timeline(rising, widths, clock_ramp, clock_ramp, settle, delay, vdd);
+            let name = format!("{}_{label}_{}_{run}", setup.tag(), if rising { "rise" } else { "fall" });
+            run += 1;
+            let cycles = run_timeline(setup, &timeline, &what, pulse.pin, Some(pulse.data), &sides, output, load, &name)?;
+            let taken = |cycle: &Cycle| {
+                cycle.highest.is_some_and(|highest| if rising { highest >= (1.0 - GLITCH) * vdd } else { highest < GLITCH * vdd })
+            };
+            if !taken(&cycles[0]) {
+                return Err(Error::Spice(format!("{}: {what}: the latch does not take the new level even at a wide pulse, see {name}.sp", setup.tag())));
+            }
+            Ok(cycles[1..].iter().map(taken).collect())
+        };
+        let (value, runs) = boundary(measure, guess, width, Some(0.0)).map_err(|error| Error::Bench(format!("{}: {what}: {error}", setup.tag())))?;
+        found = Found { value: found.value.max(value), runs: found.runs + runs };
+    }
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -518,8 +554,18 @@ mod tests {
             assert!(timeline.data.windows(2).all(|pair| pair[1].0 >= pair[0].0));
             assert_eq!(timeline.data.first().unwrap().1, timeline.data.last().unwrap().1);
         }
-        let pulses = pulse_timeline(true, &[5e-12, 40e-12], 25e-12, 100e-12);
+        let pulses = high_pulse_timeline(&[5e-12, 40e-12], 25e-12, 100e-12, VDD);
         assert!(pulses.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
         assert_eq!(pulses.cycles.len(), 3);
+        for rising in [true, false] {
+            let low = low_pulse_timeline(rising, &[5e-12, 40e-12], 25e-12, 25e-12, 100e-12, 30e-12, VDD);
+            assert!(low.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+            assert!(low.data.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+            // the low pulse under search lies between the data edge and the window's end
+            for (cycle, width) in low.cycles[1..].iter().zip([5e-12, 40e-12]) {
+                assert!(cycle.edge < cycle.clock - width && cycle.clock < cycle.close);
+            }
+            assert_eq!(low.data.first().unwrap().1, low.data.last().unwrap().1);
+        }
     }
 }
