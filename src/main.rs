@@ -84,6 +84,8 @@ enum Command {
         /// one ngspice process a corner, length and wire model instead of one session
         #[arg(long)]
         process_per_point: bool,
+        #[command(flatten)]
+        own: OwnArguments,
     },
     /// Characterise the clock cells in ngspice into one Liberty a corner in lib/, or write the CI sample into build/lib/
     Liberty {
@@ -110,13 +112,15 @@ enum BenchCommand {
     },
     /// Loop R at 1 kHz against the filaments' parallel resistance
     DcLimit { case: PathBuf },
-    /// Path bench of cases with ladders, the cases side by side: corner order and corner card error
+    /// Path bench of cases with ladders, the cases side by side: corner figures and OpenSTA against ngspice
     Paths {
         #[arg(required = true)]
         cases: Vec<PathBuf>,
         /// leave out lengths above this one
         #[arg(long)]
         max_length_um: Option<f64>,
+        #[command(flatten)]
+        own: OwnArguments,
     },
     /// Monotonic R and L over the sweep of a shielded case
     Shielded {
@@ -125,6 +129,23 @@ enum BenchCommand {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+}
+
+/// Where the path bench reads Abric's Liberty and its left-out list.
+#[derive(clap::Args)]
+struct OwnArguments {
+    /// folder of Abric's Liberty, one abric_asap7_CORNER.lib a corner
+    #[arg(long, default_value = abric::liberty::LIB)]
+    own_liberty: PathBuf,
+    /// cells and corners held out of Abric's Liberty
+    #[arg(long, default_value = abric::liberty::left_out::FILE)]
+    left_out: PathBuf,
+}
+
+impl OwnArguments {
+    fn sources(self) -> paths::own::Sources {
+        paths::own::Sources { folder: self.own_liberty, left_out: self.left_out }
+    }
 }
 
 fn print(figures: &[Figure]) {
@@ -138,14 +159,14 @@ fn print(figures: &[Figure]) {
 }
 
 /// The path bench on every case, the cases side by side, each paths.md beside its session.
-fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>) -> Result<Vec<Figure>> {
+fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>, sources: &paths::own::Sources) -> Result<Vec<Figure>> {
     use rayon::prelude::*;
     let drivers = cases.iter().map(|path| paths::driver_of(path)).collect::<Result<Vec<_>>>()?;
     let cells = paths::prepare_cells(&drivers)?;
     let runs = paths::runs_folder();
     let results: Vec<Result<paths::CaseResult>> = cases
         .par_iter()
-        .map(|path| paths::run_case(path, max_length_um.map(|um| um * 1e-6), &cells, &runs, paths::Mode::Session, true))
+        .map(|path| paths::run_case(path, max_length_um.map(|um| um * 1e-6), &cells, &runs, sources, paths::Mode::Session, true))
         .collect();
     let results = results.into_iter().collect::<Result<Vec<_>>>()?;
     for result in &results {
@@ -254,12 +275,14 @@ fn execute(cli: Cli) -> Result<()> {
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             abric::playback(section, &out, segment_um.map(|um| um * 1e-6), step_um * 1e-6)?;
         }
-        Command::Paths { case: path, max_length_um, process_per_point } => {
+        Command::Paths { case: path, max_length_um, process_per_point, own } => {
             let path = path.unwrap_or_else(|| PathBuf::from(abric::DEFAULT_CASE_PATH));
             let driver = paths::driver_of(&path)?;
             let cells = paths::prepare_cells(&[driver])?;
             let mode = if process_per_point { paths::Mode::ProcessPerPoint } else { paths::Mode::Session };
-            let result = paths::run_case(&path, max_length_um.map(|um| um * 1e-6), &cells, &paths::runs_folder(), mode, true)?;
+            let sources = own.sources();
+            let result =
+                paths::run_case(&path, max_length_um.map(|um| um * 1e-6), &cells, &paths::runs_folder(), &sources, mode, true)?;
             if mode == paths::Mode::ProcessPerPoint {
                 // a timing run: the report stays the session's
                 eprintln!(
@@ -277,7 +300,7 @@ fn execute(cli: Cli) -> Result<()> {
         }
         Command::Liberty { sample, cells } => liberty(sample, &cells)?,
         Command::Bench { bench: which } => match which {
-            BenchCommand::Paths { cases, max_length_um } => print(&bench_paths(&cases, max_length_um)?),
+            BenchCommand::Paths { cases, max_length_um, own } => print(&bench_paths(&cases, max_length_um, &own.sources())?),
             BenchCommand::TwoWire { cases } => {
                 let paths: Vec<&Path> = cases.iter().map(PathBuf::as_path).collect();
                 print(&bench::two_wire(&paths)?);

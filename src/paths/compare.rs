@@ -147,6 +147,8 @@ pub struct Compared {
     pub opensta: Delays,
     /// reported beside it
     pub beside: Delays,
+    /// the gate's calculator with Abric's Liberty, where the path's cells are in it
+    pub own: Option<Delays>,
     pub gated: bool,
 }
 
@@ -181,6 +183,13 @@ pub const FIGURES: [(&str, &str, Pick); 3] = [
     ("cq_kit_error_pct", "clock-to-Q, the kit's tables", |errors| errors.clock_to_q),
 ];
 
+/// The same with Abric's Liberty in place of the kit's.
+pub const OWN_FIGURES: [(&str, &str, Pick); 3] = [
+    ("own_arrival_error_max_pct", "arrival", |errors| errors.arrival),
+    ("own_launch_error_max_pct", "arrival plus clock-to-Q", |errors| errors.launch),
+    ("own_cq_error_max_pct", "clock-to-Q, Abric's tables", |errors| errors.clock_to_q),
+];
+
 impl Errors {
     pub fn new(tool: &Delays, reference: &Delays) -> Errors {
         Errors {
@@ -195,6 +204,11 @@ impl Compared {
     /// OpenSTA against RC ngspice
     pub fn errors(&self) -> Errors {
         Errors::new(&self.opensta, &self.rc)
+    }
+
+    /// OpenSTA with Abric's Liberty against RC ngspice
+    pub fn own_errors(&self) -> Option<Errors> {
+        self.own.as_ref().map(|own| Errors::new(own, &self.rc))
     }
 
     /// RLC against RC ngspice

@@ -11,8 +11,8 @@ use super::compare::{self, Compared, Errors, Worst};
 use super::deck::{self, Wire};
 use super::findings::{self, Bakoglu};
 use super::histogram::{self, Histogram, Series};
-use super::opensta;
 use super::{CaseResult, METHOD, Row, STEP};
+use super::{opensta, own};
 use crate::error::{Error, Result};
 use crate::net::length_tag;
 use crate::sta::read_spef::CALCULATORS;
@@ -419,7 +419,140 @@ pub fn opensta_section(result: &CaseResult, number: &str) -> Result<String> {
         text.push_str(&histogram::text(histogram)?);
         let _ = writeln!(text, "\nThe same histogram is drawn in {}.\n", file.display());
     }
+
+    // Abric's Liberty
+    let _ = writeln!(text, "### {number}.5 OpenSTA with Abric's Liberty\n");
+    text.push_str(&own_section(result));
     Ok(text)
+}
+
+/// The worst error with its sign of `rows`, or why there is none.
+fn worst_cell(rows: Vec<(String, Option<f64>)>, empty: &str) -> String {
+    match compare::worst(rows) {
+        Worst::Value(value, _) => format!("{value:+.2} %"),
+        Worst::Undecided(_) => "none".to_string(),
+        Worst::Empty => empty.to_string(),
+    }
+}
+
+/// OpenSTA with Abric's Liberty beside the kit's, and the paths left out of it.
+fn own_section(result: &CaseResult) -> String {
+    let mut text = String::new();
+    let own = &result.own;
+    let corners = corner_names(result);
+    let libraries: Vec<String> = own.corners.iter().map(|included| included.library.display().to_string()).collect();
+    let _ = writeln!(
+        text,
+        "OpenSTA runs again at each corner and length with Abric's Liberty of that corner alone ({}), on a netlist and SPEF that hold only the paths \
+         whose driver and sink are both in the corner's library and not listed at the corner in {}. They run in {}. \
+         The kit's SEQ Liberty is not read beside it, because it also defines ICGx2 and the linked cell would be ambiguous. \
+         The calculator is {}, and the gate is the kit's, as above.\n",
+        libraries.join(", "),
+        own.list.display(),
+        result.deck.with_file_name(opensta::FOLDER).join(own::folder_name("CORNER")).display(),
+        CALCULATORS[0]
+    );
+
+    // left out
+    let listing = own.listing();
+    if listing.is_empty() {
+        let _ = writeln!(text, "No path is left out.\n");
+    } else {
+        let _ = writeln!(text, "The paths below are left out at the corners named, each with the cell that keeps it out.\n");
+        let _ = writeln!(text, "| sink | corners | cell | reason |\n|---|---|---|---|");
+        for line in &listing {
+            let _ = writeln!(text, "| {} | {} | {} | {} |", line.sink, line.corners.join(", "), line.cell, line.reason);
+        }
+        text.push('\n');
+    }
+
+    // worst
+    let gated: Vec<&Compared> = result.compared.iter().filter(|row| row.gated && row.own.is_some()).collect();
+    let _ = writeln!(
+        text,
+        "The worst errors over the gated arcs that Abric's Liberty times in this case are listed below, with their sign.\n"
+    );
+    let _ = writeln!(text, "| figure | worst | where |\n|---|---|---|");
+    for (name, _, pick) in compare::OWN_FIGURES {
+        let values = gated.iter().filter_map(|row| row.own_errors().map(|errors| (row.label(), pick(&errors))));
+        let (value, place) = match compare::worst(values) {
+            Worst::Value(value, place) => (format!("{value:+.2} %"), place),
+            Worst::Undecided(place) => ("none, a delay is not positive".to_string(), place),
+            Worst::Empty => ("none, no gated path is timed".to_string(), String::new()),
+        };
+        let _ = writeln!(text, "| {name} | {value} | {place} |");
+    }
+    text.push('\n');
+
+    // side by side
+    let _ = writeln!(
+        text,
+        "The error of greatest magnitude over the gated arcs and lengths is given below per sink and corner, with the kit's Liberty and with Abric's side by side.\n"
+    );
+    let _ = writeln!(
+        text,
+        "| sink | corner | arrival, kit | arrival, Abric | launch, kit | launch, Abric | clock-to-Q, kit | clock-to-Q, Abric |\n|---|---|---|---|---|---|---|---|"
+    );
+    let picks: [compare::Pick; 3] = [|errors| errors.arrival, |errors| errors.launch, |errors| errors.clock_to_q];
+    for sink in &arcs::SINKS {
+        for corner in &corners {
+            let rows: Vec<&Compared> = result
+                .compared
+                .iter()
+                .filter(|row| row.gated && row.arc.sink == sink.cell && &row.path.corner == corner)
+                .collect();
+            let _ = write!(text, "| {} | {corner} |", sink.cell);
+            for pick in picks {
+                let kit = worst_cell(rows.iter().map(|row| (row.label(), pick(&row.errors()))).collect(), "not gated");
+                let abric = if own.holds(corner, sink.cell) {
+                    let values = rows.iter().filter_map(|row| row.own_errors().map(|errors| (row.label(), pick(&errors))));
+                    worst_cell(values.collect(), "not gated")
+                } else {
+                    "left out".to_string()
+                };
+                let _ = write!(text, " {kit} | {abric} |");
+            }
+            text.push('\n');
+        }
+    }
+    text.push('\n');
+
+    // each arc
+    let timed: Vec<&Compared> = result.compared.iter().filter(|row| row.own.is_some()).collect();
+    if timed.is_empty() {
+        let _ = writeln!(text, "No arc is timed with Abric's Liberty in this case.\n");
+        return text;
+    }
+    let _ = writeln!(text, "Each arc timed with Abric's Liberty is given below, in ps, with the error against RC ngspice.\n");
+    let _ = writeln!(
+        text,
+        "| corner | length | sink | edges | gated | arrival Abric | arrival kit | arrival RC | error | launch Abric | launch kit | launch RC | error | clock-to-Q error |"
+    );
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for row in timed {
+        let Some((abric, errors)) = row.own.zip(row.own_errors()) else { continue };
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            row.path.corner,
+            row.path.length,
+            row.arc.sink,
+            row.arc.clock_edge,
+            row.arc.output_edge,
+            if row.gated { "yes" } else { "no" },
+            ps(abric.arrival),
+            ps(row.opensta.arrival),
+            ps(row.rc.arrival),
+            percent(errors.arrival),
+            ps(abric.launch),
+            ps(row.opensta.launch),
+            ps(row.rc.launch),
+            percent(errors.launch),
+            percent(errors.clock_to_q)
+        );
+    }
+    text.push('\n');
+    text
 }
 
 /// The clock path section of build/CASE/report.md and the two histograms beside it.

@@ -11,6 +11,7 @@ pub mod histogram;
 pub mod log;
 pub mod markdown;
 pub mod opensta;
+pub mod own;
 pub mod window;
 
 use std::collections::HashMap;
@@ -115,6 +116,8 @@ pub struct CaseResult {
     pub gating: Vec<(PathName, Option<String>)>,
     /// the case file's gated paths
     pub listed: Vec<PathName>,
+    /// the paths timed with Abric's Liberty and those left out
+    pub own: own::OwnCase,
     pub seconds: f64,
 }
 
@@ -195,12 +198,15 @@ pub enum Mode {
     ProcessPerPoint,
 }
 
-/// Runs the bench on one case at its lengths up to `longest` (m), in `runs`/CASE.
+/// Runs the bench on one case at its lengths up to `longest` (m), in `runs`/CASE, with Abric's
+/// Liberty and left-out list from `sources`.
+#[allow(clippy::too_many_arguments)]
 pub fn run_case(
     case_path: &Path,
     longest: Option<f64>,
     cells: &Path,
     runs: &Path,
+    sources: &own::Sources,
     mode: Mode,
     progress: bool,
 ) -> Result<CaseResult> {
@@ -252,6 +258,9 @@ pub fn run_case(
     if lengths.is_empty() {
         return Err(Error::case(case_path, "no length of the case is at or below the longest asked for"));
     }
+
+    // Abric's Liberty and its left-out list, read before any run
+    let own_case = own::plan(&driver, &corners, sources)?;
 
     // points, each with its window
     let mut points = Vec::new();
@@ -359,8 +368,14 @@ pub fn run_case(
     let pin = typical_pin.ok_or_else(|| Error::Spice(format!("case {name}: the limits name no tt corner")))?;
 
     // OpenSTA on the same paths, and the gate
-    let timed = opensta_runs(
-        &folder.join(opensta::FOLDER),
+    let sta_folder = folder.join(opensta::FOLDER);
+    let timed = opensta_runs(&sta_folder, &setup.arcs, &driver, &wire, &corners, &lengths, &points, progress.then_some(&name))?;
+    let (mut compared, gating) = compare_rows(&driver, &wire, &points, &rows, &timed)?;
+
+    // again with Abric's Liberty alone, on the paths it holds
+    let own_timed = own::runs(
+        &own_case,
+        &sta_folder,
         &setup.arcs,
         &driver,
         &wire,
@@ -369,7 +384,7 @@ pub fn run_case(
         &points,
         progress.then_some(&name),
     )?;
-    let (compared, gating) = compare_rows(&driver, &wire, &points, &rows, &timed)?;
+    own::attach(&mut compared, &own_case, &own_timed)?;
     let seconds = started.elapsed().as_secs_f64();
     if progress {
         eprintln!("paths {name}: done in {seconds:.0} s");
@@ -387,6 +402,7 @@ pub fn run_case(
         compared,
         gating,
         listed,
+        own: own_case,
         seconds,
     })
 }
@@ -403,14 +419,11 @@ pub fn opensta_runs(
     points: &[Point],
     progress: Option<&str>,
 ) -> Result<Vec<opensta::Timed>> {
-    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
-    let design = opensta::design(driver)?;
-    let generator = format!("abric {} paths", env!("CARGO_PKG_VERSION"));
-    let netlist = folder.join(opensta::NETLIST);
-    std::fs::write(&netlist, design.verilog(&generator)?).map_err(|cause| Error::io(&netlist, cause))?;
+    let sinks: Vec<&arcs::Sink> = arcs::SINKS.iter().collect();
+    let design = opensta::design(driver, &sinks)?;
 
     // kit Liberty of each corner, all in one set of units
-    let net = opensta::spine(&arcs::SINKS[0]);
+    let net = opensta::spine(sinks[0]);
     let mut kits = Vec::new();
     for corner in corners {
         kits.push(crate::delays::kit(&design, &net, &corner.process.to_uppercase())?);
@@ -419,40 +432,72 @@ pub fn opensta_runs(
     if let Some(kit) = kits.iter().find(|kit| kit.units != units) {
         return Err(Error::Sta(format!("{} is not in the units of the other corners' Liberty", kit.libraries[0].display())));
     }
+    write_inputs(folder, &design, &sinks, wire, lengths, &units)?;
 
-    // one SPEF a length, the five spines alike
-    let date = crate::net::spef::now();
-    for &length in lengths {
-        let ladder = RcLadder::new(wire.signal_resistance, wire.capacitance, wire.segments, length)?;
-        let text = opensta::spef_text(&design, &ladder, wire.signal_resistance, wire.capacitance, &units, &date)?;
-        let path = folder.join(opensta::spef_name(length));
-        std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
-    }
-
-    // one run a corner and length, the clock period that of the RC window
+    // one run a corner and length
     let mut jobs = Vec::new();
     for (corner, kit) in corners.iter().zip(&kits) {
         for &length in lengths {
-            let point = points
-                .iter()
-                .find(|point| point.corner.name == corner.name && point.length == length && point.wire == Wire::Rc)
-                .ok_or_else(|| Error::Sta(format!("no RC point at {} {}", corner.name, length_tag(length))))?;
-            jobs.push(opensta::Job {
-                arcs,
-                corner: &corner.name,
-                length,
-                libraries: &kit.libraries,
-                units: &kit.units,
-                period: 2.0 * point.window.half,
-                transition: deck::TRANSITION,
-                load: deck::LOAD,
-            });
+            jobs.push((folder, job(arcs, corner, length, &kit.libraries, &kit.units, points)?));
         }
     }
     if let Some(case) = progress {
         eprintln!("paths {case}: {} OpenSTA runs (corners and lengths) in {}", jobs.len(), folder.display());
     }
-    let found: Vec<Result<Vec<opensta::Timed>>> = jobs.par_iter().map(|job| opensta::time(folder, job)).collect();
+    run_jobs(&jobs)
+}
+
+/// The netlist of `design` and one SPEF a length in `folder`, the spines of `sinks` alike.
+pub(crate) fn write_inputs(
+    folder: &Path,
+    design: &crate::sta::netlist::Design,
+    sinks: &[&arcs::Sink],
+    wire: &WireValues,
+    lengths: &[f64],
+    units: &Units,
+) -> Result<()> {
+    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
+    let generator = format!("abric {} paths", env!("CARGO_PKG_VERSION"));
+    let netlist = folder.join(opensta::NETLIST);
+    std::fs::write(&netlist, design.verilog(&generator)?).map_err(|cause| Error::io(&netlist, cause))?;
+    let date = crate::net::spef::now();
+    for &length in lengths {
+        let ladder = RcLadder::new(wire.signal_resistance, wire.capacitance, wire.segments, length)?;
+        let text = opensta::spef_text(design, sinks, &ladder, wire.signal_resistance, wire.capacitance, units, &date)?;
+        let path = folder.join(opensta::spef_name(length));
+        std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
+    }
+    Ok(())
+}
+
+/// The run of one corner and length, its clock period that of the RC window.
+pub(crate) fn job<'a>(
+    arcs: &'a [Arc],
+    corner: &'a Corner,
+    length: f64,
+    libraries: &'a [PathBuf],
+    units: &'a Units,
+    points: &[Point],
+) -> Result<opensta::Job<'a>> {
+    let point = points
+        .iter()
+        .find(|point| point.corner.name == corner.name && point.length == length && point.wire == Wire::Rc)
+        .ok_or_else(|| Error::Sta(format!("no RC point at {} {}", corner.name, length_tag(length))))?;
+    Ok(opensta::Job {
+        arcs,
+        corner: &corner.name,
+        length,
+        libraries,
+        units,
+        period: 2.0 * point.window.half,
+        transition: deck::TRANSITION,
+        load: deck::LOAD,
+    })
+}
+
+/// Every job side by side, each in its folder.
+pub(crate) fn run_jobs(jobs: &[(&Path, opensta::Job)]) -> Result<Vec<opensta::Timed>> {
+    let found: Vec<Result<Vec<opensta::Timed>>> = jobs.par_iter().map(|(folder, job)| opensta::time(folder, job)).collect();
     let mut timed = Vec::new();
     for result in found {
         timed.extend(result?);
@@ -548,6 +593,7 @@ fn compare_rows(
                     rlc: ngspice(rlc),
                     opensta: find(CALCULATORS[0])?,
                     beside: find(CALCULATORS[1])?,
+                    own: None,
                     gated,
                 });
             }
@@ -751,6 +797,10 @@ pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
         }
     }
 
+    let (own, own_notes) = own_figures(results);
+    figures.extend(own);
+    notes.extend(own_notes);
+
     // the gated set against the case files' lists
     let mut mismatch = 0;
     for result in results {
@@ -768,6 +818,37 @@ pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
     }
     figures.push(Figure { name: "gated_set_mismatch".into(), value: mismatch as f64 });
     Ok((figures, notes))
+}
+
+/// OpenSTA with Abric's Liberty against RC ngspice over the gated paths it holds, and the
+/// paths left out of it named, with the reason of each figure that has no value.
+pub fn own_figures(results: &[CaseResult]) -> (Vec<Figure>, Vec<String>) {
+    let mut figures = Vec::new();
+    let mut notes = Vec::new();
+    let gated = || results.iter().flat_map(|result| result.compared.iter().filter(|row| row.gated).map(move |row| (result, row)));
+    let label = |result: &CaseResult, row: &Compared| format!("case {}, {}", result.case, row.label());
+    let held = results.iter().map(|result| result.compared.iter().filter(|row| row.own.is_some()).count()).sum::<usize>();
+    for (name, _, pick) in compare::OWN_FIGURES {
+        let values = gated().filter_map(|(result, row)| row.own_errors().map(|errors| (label(result, row), pick(&errors))));
+        match compare::worst(values) {
+            Worst::Value(value, _) => figures.push(Figure { name: name.into(), value: value.abs() }),
+            Worst::Undecided(path) => {
+                notes.push(format!("{name} has no value: {path} has a delay that is not a positive number"))
+            }
+            Worst::Empty if held == 0 => notes.push(format!(
+                "{name} has no value: no path was timed with Abric's Liberty, every path has a cell that is left out or not characterised"
+            )),
+            Worst::Empty => {
+                notes.push(format!("{name} has no value: none of the {held} arcs timed with Abric's Liberty is on a gated path"))
+            }
+        }
+    }
+    for result in results {
+        for line in result.own.listing() {
+            notes.push(format!("case {}: {}", result.case, line.sentence()));
+        }
+    }
+    (figures, notes)
 }
 
 /// Driver delays (ss, tt, ff) of every length, wire model and arc of a case, by the corners' process.
@@ -840,6 +921,7 @@ mod tests {
             compared: Vec::new(),
             gating: Vec::new(),
             listed: Vec::new(),
+            own: own::OwnCase::default(),
             seconds: 0.0,
         }
     }
@@ -855,8 +937,17 @@ mod tests {
             rlc: rc,
             opensta: Delays { arrival: opensta, launch: opensta + 50e-12 },
             beside: rc,
+            own: None,
             gated,
         }
+    }
+
+    /// A row of `sink` at `corner` whose arrival with Abric's Liberty is `own` against 100 ps in RC ngspice.
+    fn own_row(sink: &str, corner: &str, own: f64, gated: bool) -> Compared {
+        let mut row = compared(sink, 100e-12, gated);
+        row.path = PathName::new(corner, 250e-6, sink);
+        row.own = Some(Delays { arrival: own, launch: own + 50e-12 });
+        row
     }
 
     /// A case whose corner figures pass, with one inverter of the corner check.
@@ -887,7 +978,7 @@ mod tests {
         ];
         let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
         assert!((figure(&found, "arrival_error_max_pct").unwrap() - 8.0).abs() < 1e-9, "{found:?}");
-        assert!(notes.is_empty(), "{notes:?}");
+        assert!(notes.iter().all(|note| note.starts_with("own_")), "{notes:?}");
 
         // a gated row with a delay that is not positive
         case.compared.push(compared("SDFHx1_ASAP7_75t_SL", -1e-12, true));
@@ -903,6 +994,92 @@ mod tests {
         let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
         assert_eq!(figure(&found, "launch_error_max_pct"), None);
         assert!(notes.iter().any(|note| note.contains("no path is gated")));
+    }
+
+    #[test]
+    fn own_figures_take_the_worst_in_either_order() {
+        let mut case = ordered_case();
+        let rows = [
+            own_row("ICGx2_ASAP7_75t_R", "tt", 97e-12, true),
+            own_row("ICGx2_ASAP7_75t_R", "ss", 106e-12, true),
+            own_row("ICGx2_ASAP7_75t_R", "ff", 95e-12, true),
+        ];
+        for order in [[0, 1, 2], [2, 1, 0]] {
+            case.compared = order.iter().map(|k| rows[*k].clone()).collect();
+            let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+            assert!((figure(&found, "own_arrival_error_max_pct").unwrap() - 6.0).abs() < 1e-9, "{order:?} {found:?}");
+            assert!((figure(&found, "own_launch_error_max_pct").unwrap() - 4.0).abs() < 1e-9, "{found:?}");
+            assert!(notes.is_empty(), "{notes:?}");
+        }
+
+        // the worst with a negative sign
+        case.compared = vec![rows[0].clone(), own_row("ICGx2_ASAP7_75t_R", "ss", 92e-12, true)];
+        let (found, _) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert!((figure(&found, "own_arrival_error_max_pct").unwrap() - 8.0).abs() < 1e-9, "{found:?}");
+    }
+
+    #[test]
+    fn own_figure_just_past_the_limit_is_its_value() {
+        let mut case = ordered_case();
+        case.compared = vec![own_row("ICGx2_ASAP7_75t_R", "tt", 110.0001e-12, true)];
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        let value = figure(&found, "own_arrival_error_max_pct").unwrap();
+        assert!((value - 10.0001).abs() < 1e-9, "{value}");
+        assert!(notes.is_empty(), "{notes:?}");
+        assert!(crate::bench::checked(found).is_ok());
+    }
+
+    #[test]
+    fn own_figures_skip_other_rows_and_say_why_they_are_empty() {
+        let mut case = ordered_case();
+
+        // a kit-only row and an ungated own row take no part
+        case.compared = vec![
+            compared("DFFHQNx2_ASAP7_75t_R", 150e-12, true),
+            own_row("ICGx2_ASAP7_75t_R", "tt", 300e-12, false),
+            own_row("ICGx2_ASAP7_75t_R", "ss", 103e-12, true),
+        ];
+        let (found, _) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert!((figure(&found, "own_arrival_error_max_pct").unwrap() - 3.0).abs() < 1e-9, "{found:?}");
+
+        // a gated own row with a delay that is not positive
+        case.compared.push(own_row("ICGx2_ASAP7_75t_R", "ff", -1e-12, true));
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert_eq!(figure(&found, "own_arrival_error_max_pct"), None);
+        assert!(notes.iter().any(|note| note.contains("own_arrival_error_max_pct has no value") && note.contains("ff 250um")), "{notes:?}");
+
+        // own rows, none gated
+        case.compared = vec![own_row("ICGx2_ASAP7_75t_R", "tt", 100e-12, false)];
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        assert_eq!(figure(&found, "own_cq_error_max_pct"), None);
+        assert!(notes.iter().any(|note| note.contains("none of the 1 arcs timed with Abric's Liberty is on a gated path")), "{notes:?}");
+
+        // no own row at all, and the left-out paths named
+        case.compared = vec![compared("ICGx2_ASAP7_75t_R", 100e-12, true)];
+        case.own.list = PathBuf::from("list.toml");
+        case.own.left = own::subset(
+            "BUFx24_ASAP7_75t_R",
+            "ss",
+            &["BUFx24_ASAP7_75t_R".to_string(), "ICGx2_ASAP7_75t_R".to_string()],
+            &[crate::liberty::left_out::Entry {
+                cell: "ICGx2_ASAP7_75t_R".into(),
+                corner: "ss".into(),
+                error_pct: Some(12.5),
+                item: "arcs".into(),
+                run: "test".into(),
+            }],
+        )
+        .1;
+        let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
+        for (name, _, _) in compare::OWN_FIGURES {
+            assert_eq!(figure(&found, name), None);
+            assert!(notes.iter().any(|note| note.starts_with(&format!("{name} has no value: no path was timed"))), "{notes:?}");
+        }
+        assert!(
+            notes.iter().any(|note| note.contains("ICGx2_ASAP7_75t_R paths at ss") && note.contains("with an error of 12.5 %")),
+            "{notes:?}"
+        );
+        assert!(notes.iter().any(|note| note.contains("DHLx1_ASAP7_75t_L paths at ss") && note.contains("not characterised yet")));
     }
 
     #[test]

@@ -37,16 +37,19 @@ fn port(pin: &str, sink: &Sink) -> String {
     format!("{}_{}", pin.to_lowercase(), sink.label)
 }
 
-/// The five paths side by side, each its own driver from the clock port, with every side pin
-/// from an input port. A constant ENA would disable the ICG's rising CLK to GCLK arc in the
+/// The paths of `sinks` side by side, each its own driver from the clock port, with every side
+/// pin from an input port. A constant ENA would disable the ICG's rising CLK to GCLK arc in the
 /// kit's Liberty, so no pin is tied.
-pub fn design(driver: &str) -> Result<Design> {
+pub fn design(driver: &str, sinks: &[&Sink]) -> Result<Design> {
+    if sinks.is_empty() {
+        return Err(Error::Sta("a path netlist needs at least one sink".into()));
+    }
     let connection = |pin: &str, net: String, direction| Connection { pin: pin.into(), net, direction };
     let mut ports = vec![Port { name: CLOCK_PORT.into(), direction: Direction::Input }];
     let mut outputs = Vec::new();
     let mut wires = Vec::new();
     let mut instances = Vec::new();
-    for sink in &arcs::SINKS {
+    for sink in sinks {
         wires.push(spine(sink));
         instances.push(Instance {
             name: driver_instance(sink),
@@ -71,16 +74,17 @@ pub fn design(driver: &str) -> Result<Design> {
     Ok(design)
 }
 
-/// SPEF of one length: the same RC ladder on each of the five spines.
+/// SPEF of one length: the same RC ladder on the spine of each of `sinks`.
 pub fn spef_text(
     design: &Design,
+    sinks: &[&Sink],
     ladder: &RcLadder,
     resistance: f64,
     capacitance: f64,
     units: &Units,
     date: &str,
 ) -> Result<String> {
-    let names: Vec<String> = arcs::SINKS.iter().map(spine).collect();
+    let names: Vec<String> = sinks.iter().map(|sink| spine(sink)).collect();
     let nets: Vec<spef::Net> = names.iter().map(|name| spef::Net { name, ladder, resistance, capacitance }).collect();
     spef::write(design, &nets, units, &format!("abric {} paths", env!("CARGO_PKG_VERSION")), date)
 }
@@ -111,7 +115,7 @@ pub fn request_name(sink: &Sink, edge: Edge) -> String {
     format!("{} {edge}", sink.label)
 }
 
-/// One OpenSTA run: a corner's kit Liberty, the netlist and one length's SPEF.
+/// One OpenSTA run: a corner's Liberty, the netlist and one length's SPEF.
 pub struct Job<'a> {
     pub arcs: &'a [Arc],
     pub corner: &'a str,
@@ -226,7 +230,7 @@ pub struct Timed {
 
 /// Every arc of the table from a parsed report of one corner and length.
 pub fn timed(report: &Report, arcs: &[Arc], corner: &str, length: f64, units: &Units) -> std::result::Result<Vec<Timed>, String> {
-    for sink in &arcs::SINKS {
+    for (sink, _) in requests(arcs).map_err(|error| error.to_string())? {
         let driver = format!("{}/{}", driver_instance(sink), arcs::DRIVER_OUTPUT);
         if report.unannotated.contains(&driver) {
             return Err(format!("the spine {} has no parasitics: OpenSTA lists its driver {driver} as unannotated", spine(sink)));

@@ -120,6 +120,16 @@ Every error is (OpenSTA - RC ngspice) / abs(RC ngspice). A delay that is not pos
 | acc_paths.gated_set_mismatch | gated paths not on the case files' lists, plus listed paths not gated | 0 |
 | acc_paths.cq_kit_error_pct | abs error of clock-to-Q alone, which measures the kit's tables | none; the stretch row paths_cq_kit and a goal without bounds print it |
 
+After the kit's runs the bench times the same paths again with Abric's own Liberty (src/paths/own.rs). At each corner and length OpenSTA reads lib/abric_asap7_CORNER.lib alone, because the kit's SEQ Liberty also defines ICGx2 and reading both would leave the linked cell ambiguous. The netlist and the SPEF of a corner come from the same code as the kit's and hold only the paths whose driver and sink are both in that corner's library and not listed at that corner in lib/left_out.toml. They are written in build/runs/paths/CASE/sta/own_CORNER/, and a corner that holds no path runs nothing. The list and every corner's library are read before the ngspice session, so a missing or garbled one stops the bench at once. The options `--own-liberty` and `--left-out` set the folder and the list, whose defaults are lib and lib/left_out.toml.
+
+A path left out because one of its cells is listed is named on stderr and in paths.md with that cell's listed error, or with the listed reason where no Liberty of the cell could be written. A path whose cell is not in the library at all is listed as not characterised yet. The paths that are kept are compared with the same RC ngspice rows, under the same gate and calculator as the kit's run, and section 4.5 of paths.md sets the errors with the kit's Liberty and with Abric's side by side per sink and corner. The bench prints the three figures below, each the worst over the cases, corners, lengths, kept gated paths and both edges, with the same rule for a delay that is not positive. When no path is both kept and gated, the figures have no value and the bench says why, so that signoff fails their rows.
+
+| figure | definition | limit |
+|---|---|---|
+| acc_paths.own_arrival_error_max_pct | abs error of clock arrival at the sink pin, OpenSTA with Abric's Liberty | 10 % |
+| acc_paths.own_launch_error_max_pct | abs error of clock arrival plus clock-to-Q at the output pin, OpenSTA with Abric's Liberty | 10 % |
+| acc_paths.own_cq_error_max_pct | abs error of clock-to-Q alone, which measures Abric's tables | 10 % |
+
 The bench is signoff's bench acc_paths, which also prints the corner figures corner_order and corner_card_error_pct of section 6, because one ngspice session gives all of them and a second bench would run it again. Two planted faults guard the gate. spef_x1000 writes the SPEF's capacitance 1000 times too large after the writer's check of the ladder's totals, and must fail acc_paths_arrival. swapped_icg pairs the ICG's CLK rise with GCLK fall in the arc table, and must fail acc_paths_launch. Both build with cargo alone and run the bench afresh in signoff's copy.
 
 ## 6 Results
@@ -282,6 +292,25 @@ In the same CI run, signoff's faults check applied the two path faults to copies
 
 `abric paths` on the default case, on the tree of commit 243a51f, ran every length (24 points, 1,485 s on one core, of which the 12 OpenSTA runs are a few seconds). The 0.25 and 0.5 mm paths gave the values of the CI bench to every printed digit. At 1 and 2 mm no path is gated, because every RC ngspice sink slew lies past the kit's 320 ps index (376.95 ps on the DFFLQNx3 path at FF and 1 mm, the least of them), and the gated set equals the case file's list at all four lengths. OpenSTA, reading its tables past their last index point there, stays within -4.47 % of RC ngspice on clock arrival at 1 mm and -5.54 % at 2 mm, and within -5.59 % and -4.90 % on launch. These values are reported and not gated.
 
+One later run of `abric bench paths tests/cases/shielded.toml tests/cases/m7_minimum.toml --max-length-um 500` timed the paths again with Abric's Liberty. Its lib/ held BUFx24_ASAP7_75t_R, BUFx4_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and ICGx2_ASAP7_75t_R at the three corners, and lib/left_out.toml listed no cell. Only the ICG paths were kept, because the flip-flops, the latch and the scan flip-flop are not characterised yet, and the bench listed their paths as such. Every ICG path was gated, and the kit's figures of the same run equal those above to every printed digit. The worst errors with Abric's Liberty are given below.
+
+| figure | value | where |
+|---|---|---|
+| acc_paths.own_arrival_error_max_pct | 2.23 % | M7 case, ICGx2_ASAP7_75t_R, FF, 100 um, CLK fall |
+| acc_paths.own_launch_error_max_pct | 3.17 % | M7 case, ICGx2_ASAP7_75t_R, FF, 100 um, CLK fall to GCLK fall |
+| acc_paths.own_cq_error_max_pct | 5.78 % | default case, ICGx2_ASAP7_75t_R, FF, 500 um, CLK fall to GCLK fall |
+
+The table below sets the ICG path's errors with the kit's Liberty and with Abric's side by side, the error of greatest magnitude per case and corner over both edges and the lengths that ran. On the default case Abric's tables turn the ICG's clock-to-Q error from about -8 % to about +5 %, and the clock arrival, which the driver's table sets, comes within 1.5 % of RC ngspice at every corner.
+
+| case | corner | arrival, kit | arrival, Abric | launch, kit | launch, Abric | clock-to-Q, kit | clock-to-Q, Abric |
+|---|---|---|---|---|---|---|---|
+| default | tt | -2.42 % | -1.04 % | -3.96 % | +1.09 % | -8.19 % | +4.43 % |
+| default | ss | -4.40 % | -0.58 % | -5.10 % | +1.39 % | -8.14 % | +5.13 % |
+| default | ff | -1.93 % | -1.45 % | -3.26 % | +1.28 % | -7.45 % | +5.78 % |
+| M7 | tt | -0.61 % | +1.70 % | -1.72 % | +2.82 % | +4.16 % | +4.95 % |
+| M7 | ss | -3.29 % | +2.02 % | -3.67 % | +2.53 % | -4.70 % | +5.26 % |
+| M7 | ff | +2.22 % | +2.23 % | +2.98 % | +3.17 % | +4.46 % | +5.01 % |
+
 ## 7 Run time
 
 The path bench's cost is the transient itself. Every point runs at least one time step each 3 ps over its window. In a probe of an early form of the default case's deck at 0.25 mm (five BUFx24 drivers, five sinks and both ladders of each path, 6,127 equations), ngspice's rusage gave about three Newton iterations a time point and 5.4 ms of matrix load an iteration, most of it in the BSIM-CMG device evaluations. The windows grow with the sink slew, so the long lengths dominate.
@@ -291,6 +320,8 @@ The path bench's cost is the transient itself. Every point runs at least one tim
 | `abric paths`, default case, every length | 24 | 1,382 s on one core, commit a538fe2 (section 6); 1,485 s with OpenSTA, commit 243a51f, beside a CI run on two other cores |
 | signoff's bench, default case at 0.25 and 0.5 mm | 12 | 357 s |
 | signoff's bench, M7 case at 25, 50 and 100 um | 18 | 234 s, beside the default case on a second core |
+
+The runs with Abric's Liberty add little. One of them, on the ICG path alone, took 0.09 s of wall time in each of three runs of the SS, 0.5 mm script, against 0.41 to 0.56 s for the kit's run of the five paths in the same three tries. The whole bench of the run in section 6 with Abric's Liberty took 334 s on the default case and 228 s on the M7 case, side by side on eight cores.
 
 The two bench lines come from the signoff run of commit d04fc51. In the CI run of commit 243a51f, with OpenSTA added, the same cases took 356 s and 263 s side by side on two cores. One OpenSTA run of the five paths (four Liberty files, two calculators, six requests each) took 0.44 to 0.56 s of wall time in three runs of the SS, 0.5 mm script, so the bench's 15 OpenSTA runs add well under 10 s to the ngspice sessions. CI runs the default case at 0.25 and 0.5 mm only. The 1 mm and 2 mm points, whose sink slews lie past the kit's index, run in `abric paths`, because the 1 mm points alone would add about 6 minutes on one core to every CI run and to each of the two path faults of the next step (their windows are 24 % of the full run's simulated time, 327 s of its 1,382 s).
 
@@ -313,6 +344,8 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 | three_errors_of_one_path_by_hand | the DFFHQNx2 path, CLK rise to QN fall, TT, 250 um: OpenSTA's printed 66.0475 ps and 150.7534 ps against RC ngspice's 67.04 ps and 89.82 ps | -1.48046 %, -3.89303 % and -5.69372 %, within 0.001 % |
 | swapped_icg_rows_give_a_finite_launch_error_past_the_limit | the ICG rows swapped in a copy of the arc table, ngspice and OpenSTA at TT and 250 um | launch errors -76.1 % and -75.7 %, arrival within 1.7 % |
 | calculators_part_on_the_spine_and_the_icg_rises | arnoldi against dmp_ceff_elmore on the five paths of the 1 mm spine at TT, and the ICG's rising path | apart by at least 4.23 ps; the rising path is reported |
+| own_figure_of_one_path_by_hand | the ICG path, CLK fall to GCLK fall, FF, 500 um, with Abric's Liberty: OpenSTA's printed 84.1214 ps and 118.9912 ps (tests/fixtures/opensta/) against RC ngspice's 85.23 ps and 32.96 ps, and the bench's own_cq_error_max_pct of 5.779148 % at that point | -1.30072 %, +0.67789 % and +5.79430 %, within 0.001 %; the figure within the 0.01605 % that the rounding of the printed clock-to-Q allows |
+| icg_listed_at_ss_leaves_the_own_figures_and_is_named | a left-out list of the test's own naming ICGx2 at ss with 12.5 %, OpenSTA with lib/ at tt and ss and 250 um against the bench's printed RC ngspice rows of the ICG | no run at ss, the own figures those of tt alone, and the ss path named with 12.5 % in the notes and in paths.md; with an empty list the ss path is timed and raises own_cq_error_max_pct |
 | captured_report_answers_every_arc, _without_the_icg_clock_line_fails, _garbled_or_empty_fails, _with_a_bare_spine_fails, a_swapped_row_is_answered_by_the_single_path | the parser and the pairing on OpenSTA's log of the default case at TT and 250 um (tests/fixtures/opensta/) | every row paired, DFFHQNx2 by edge; a missing CLK line, a garbled line, "No paths found." and an unannotated spine driver fail |
 
-The gate has unit tests just inside and just outside the slew index and the load index, against a list with one path more and one fewer, and the worst error taken from unequal values in both orders, with a missing error never dropped. A case with no gated list or a garbled entry fails before any run (CLI tests). The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders.
+The gate has unit tests just inside and just outside the slew index and the load index, against a list with one path more and one fewer, and the worst error taken from unequal values in both orders, with a missing error never dropped. A case with no gated list or a garbled entry fails before any run (CLI tests). The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders. The rule that keeps a path for Abric's Liberty has unit tests for a sink missing from the library, a cell listed at one corner only, a listed cell that the library still holds, the driver listed or missing, and a missing or garbled library or list, which fail. The own figures are tested on unequal values in both orders, an error of 10.0001 %, which stays a figure of that value, rows outside the kept set or the gate, a delay that is not positive, and a run that keeps no path, which leaves every own figure with no value and its reason.
