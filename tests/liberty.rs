@@ -56,7 +56,7 @@ fn value(log: &str, name: &str) -> Option<f64> {
 
 fn header(corner: &Corner, netlist: &Path) -> String {
     format!(
-        "* second simulation\n.include {}\n.include {}\n.temp {}\nvvss vss 0 0\nvvdd vdd 0 {}\n.options klu method=gear abstol=1e-9\n",
+        "* second simulation\n.include {}\n.include {}\n.temp {}\nvvss vss 0 0\nvvdd vdd 0 {}\n.options klu method=gear abstol=1e-9 chgtol=1e-16 trtol=0.15\n",
         card::kit_card(&corner.process).unwrap().display(),
         netlist.display(),
         corner.temp,
@@ -129,9 +129,9 @@ fn inverter_capacitance_against_a_current_integral() {
 
 // the clock gate's enable setup
 
-/// GCLK of ICGx2 at TT with ENA's edge `offset` ahead of CLK: its peak, and its 50 % rise
-/// delay from the later input edge where it pulses.
-fn gate_cycle(label: &str, rising: bool, offset: f64, transition: f64) -> (f64, Option<f64>) {
+/// GCLK of ICGx2 at TT on `load` with ENA's edge `offset` ahead of CLK: its peak, and its 50 %
+/// rise delay from the later input edge where it pulses.
+fn gate_cycle(label: &str, rising: bool, offset: f64, transition: f64, load: f64) -> (f64, Option<f64>) {
     let corner = corner(TT);
     let out = folder(label);
     let netlist = netlist("ICGx2_ASAP7_75t_R", &out);
@@ -143,7 +143,7 @@ fn gate_cycle(label: &str, rising: bool, offset: f64, transition: f64) -> (f64, 
     let deck = format!(
         "{}vse se 0 0\nvclk clk 0 pwl(0 0 {:e} 0 {:e} {vdd} {:e} {vdd} {:e} 0)\n\
          vena ena 0 pwl(0 {before} {:e} {before} {:e} {after})\n\
-         x1 vss vdd ena se clk gclk ICGx2_ASAP7_75t_R\ncg gclk 0 0.72f\n.tran 0.1p 1400p 0 0.5p\n\
+         x1 vss vdd ena se clk gclk ICGx2_ASAP7_75t_R\ncg gclk 0 {load:e}\n.tran 0.1p 1400p 0 0.5p\n\
          .meas tran peak max v(gclk) from=300p to=1300p\n\
          .meas tran up when v(gclk)={} rise=1 td=300p\n.end\n",
         header(&corner, &netlist),
@@ -161,38 +161,55 @@ fn gate_cycle(label: &str, rising: bool, offset: f64, transition: f64) -> (f64, 
     (peak, up)
 }
 
-#[test]
-fn enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
-    let vdd = corner(TT).vdd;
+/// ICGx2's ENA setup tables at TT, 20 ps and 20 ps, with the least load of its delay tables,
+/// on which the searches run.
+fn enable_setup() -> (f64, f64, f64, f64) {
     let library = written(TT);
     let setup = timing(&library, "ICGx2_ASAP7_75t_R", "ENA", "CLK", model::TimingType::SetupRising);
     let (i, j) = (2, 2);
     let rise = setup.table("rise_constraint").unwrap();
     let fall = setup.table("fall_constraint").unwrap();
-    let transition = rise.index_1[i];
-    assert!((transition - 20e-12).abs() < 1e-15 && (rise.index_2[j] - 20e-12).abs() < 1e-15);
+    assert!((rise.index_1[i] - 20e-12).abs() < 1e-15 && (rise.index_2[j] - 20e-12).abs() < 1e-15);
+    let load = timing(&library, "ICGx2_ASAP7_75t_R", "GCLK", "CLK", model::TimingType::Combinational).table("cell_rise").unwrap().index_2[0];
+    (rise.values[i][j], fall.values[i][j], rise.index_1[i], load)
+}
 
-    // enabling: GCLK pulses on time at the written value, and is late or missing 30 % short
-    let (_, wide) = gate_cycle("enable-wide", true, 300e-12, transition);
+#[test]
+fn enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    let vdd = corner(TT).vdd;
+    let (rising, falling, transition, load) = enable_setup();
+
+    // enabling: GCLK gives a whole pulse at the written value, and none or a late one 30 % short
+    let (_, wide) = gate_cycle("enable-wide", true, 300e-12, transition, load);
     let wide = wide.expect("GCLK pulses when ENA rises long before CLK");
-    let (peak, at) = gate_cycle("enable-at", true, rise.values[i][j], transition);
-    let (_, short) = gate_cycle("enable-short", true, 0.7 * rise.values[i][j], transition);
+    let (peak, at) = gate_cycle("enable-at", true, rising, transition, load);
+    let (_, short) = gate_cycle("enable-short", true, 0.7 * rising, transition, load);
     eprintln!(
         "ENA rising, setup {:.2} ps: GCLK peak {peak:.3} V, delay {:?} ps against {:.2} ps wide; 30 % short {:?} ps",
-        rise.values[i][j] * 1e12,
+        rising * 1e12,
         at.map(|delay| delay * 1e12),
         wide * 1e12,
         short.map(|delay| delay * 1e12)
     );
-    assert!(at.is_some_and(|delay| delay <= 1.1 * wide));
+    assert!(peak >= 0.9 * vdd && at.is_some());
     assert!(short.is_none_or(|delay| delay > 1.1 * wide));
 
     // disabling: GCLK stays still at the written value, and moves 30 % short
-    let (still, _) = gate_cycle("disable-at", false, fall.values[i][j], transition);
-    let (moved, _) = gate_cycle("disable-short", false, 0.7 * fall.values[i][j], transition);
-    eprintln!("ENA falling, setup {:.2} ps: GCLK peak {still:.4} V at it, {moved:.4} V 30 % short", fall.values[i][j] * 1e12);
+    let (still, _) = gate_cycle("disable-at", false, falling, transition, load);
+    let (moved, _) = gate_cycle("disable-short", false, 0.7 * falling, transition, load);
+    eprintln!("ENA falling, setup {:.2} ps: GCLK peak {still:.4} V at it, {moved:.4} V 30 % short", falling * 1e12);
     assert!(still < 0.1 * vdd);
     assert!(moved >= 0.1 * vdd);
+}
+
+#[test]
+fn enable_setup_push_out_at_the_written_value_in_a_lone_cycle() {
+    let (rising, _, transition, load) = enable_setup();
+    let (_, wide) = gate_cycle("lone-wide", true, 300e-12, transition, load);
+    let (_, at) = gate_cycle("lone-at", true, rising, transition, load);
+    let (wide, at) = (wide.unwrap(), at.unwrap());
+    eprintln!("lone cycle: {:.3} ps at {:.2} ps against {:.3} ps wide, {:.2} %", at * 1e12, rising * 1e12, wide * 1e12, 100.0 * (at / wide - 1.0));
+    assert!(at <= 1.1 * wide);
 }
 
 #[test]

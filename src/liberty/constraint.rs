@@ -156,6 +156,7 @@ pub fn boundary(mut measure: impl FnMut(&[f64]) -> Result<Vec<bool>>, guess: f64
 // search runs
 
 /// The timeline of one search run: a reference cycle at a wide offset, then one cycle an offset.
+/// Each cycle begins with the clock low and the data at its first level, and is run on its own.
 #[derive(Debug, Clone)]
 pub struct Timeline {
     pub clock: Vec<(f64, f64)>,
@@ -163,7 +164,27 @@ pub struct Timeline {
     pub cycles: Vec<Cycle>,
     /// (from, to) of each cycle's window
     pub windows: Vec<(f64, f64)>,
+    /// where each cycle begins
+    pub starts: Vec<f64>,
     pub stop: f64,
+}
+
+impl Timeline {
+    /// The sources of cycle `k` alone, from 0, each starting at its level where the cycle begins.
+    pub fn lone(&self, k: usize) -> (Vec<(f64, f64)>, Vec<(f64, f64)>, f64) {
+        let start = self.starts[k];
+        let end = self.starts.get(k + 1).copied().unwrap_or(self.stop);
+        let piece = |points: &[(f64, f64)]| -> Vec<(f64, f64)> {
+            if points.is_empty() {
+                return Vec::new();
+            }
+            let level = points.iter().take_while(|(time, _)| *time <= start).last().map_or(points[0].1, |point| point.1);
+            let mut found = vec![(0.0, level)];
+            found.extend(points.iter().filter(|(time, _)| *time > start && *time < end).map(|(time, level)| (time - start, *level)));
+            found
+        };
+        (piece(&self.clock), piece(&self.data), end - start)
+    }
 }
 
 /// Adds a ramp from `from` to `to` whose 50 % point is at `middle`.
@@ -184,8 +205,10 @@ pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64
     let mut data = vec![(0.0, before)];
     let mut cycles = Vec::new();
     let mut windows = Vec::new();
+    let mut starts = Vec::new();
     let mut start = 0.0;
     for (k, &offset) in std::iter::once(&wide).chain(offsets).enumerate() {
+        starts.push(start);
         // clock rise after the data ramp of a setup; high past the data ramp of a hold
         let lead = if hold { (0.5 * clock_ramp).max(0.5 * data_ramp - offset) } else { (offset + 0.5 * data_ramp).max(0.5 * clock_ramp) };
         let rise = start + lead + GAP;
@@ -201,7 +224,7 @@ pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64
         windows.push((start, fall + 0.5 * clock_ramp + settle));
         start = restore + 0.5 * data_ramp + settle;
     }
-    Timeline { clock, data, cycles, windows, stop: start }
+    Timeline { clock, data, cycles, windows, starts, stop: start }
 }
 
 /// A pulse shape: a trapezoid, or a triangle that does not reach the rail where the pulse is
@@ -224,8 +247,10 @@ pub fn high_pulse_timeline(widths: &[f64], clock_ramp: f64, settle: f64, vdd: f6
     let mut clock = vec![(0.0, 0.0)];
     let mut cycles = Vec::new();
     let mut windows = Vec::new();
+    let mut starts = Vec::new();
     let mut start = 0.0;
     for &width in std::iter::once(&wide).chain(widths) {
+        starts.push(start);
         let rise = start + 0.5 * clock_ramp + GAP;
         pulse_at(&mut clock, rise, width, clock_ramp, 0.0, vdd);
         let close = rise + width;
@@ -233,7 +258,7 @@ pub fn high_pulse_timeline(widths: &[f64], clock_ramp: f64, settle: f64, vdd: f6
         windows.push((rise - 0.5 * clock_ramp, close + 0.5 * clock_ramp + settle));
         start = close + 0.5 * clock_ramp + settle;
     }
-    Timeline { clock, data: Vec::new(), cycles, windows, stop: start }
+    Timeline { clock, data: Vec::new(), cycles, windows, starts, stop: start }
 }
 
 /// A low-pulse run: the data pin takes its new level while the clock is high and the latch
@@ -247,8 +272,10 @@ pub fn low_pulse_timeline(data_rising: bool, widths: &[f64], clock_ramp: f64, da
     let mut data = vec![(0.0, before)];
     let mut cycles = Vec::new();
     let mut windows = Vec::new();
+    let mut starts = Vec::new();
     let mut start = 0.0;
     for &width in std::iter::once(&wide).chain(widths) {
+        starts.push(start);
         let rise = start + settle + 0.5 * clock_ramp + GAP;
         ramp_at(&mut clock, rise, clock_ramp, 0.0, vdd);
         let edge = rise + 0.5 * clock_ramp + GAP + 0.5 * data_ramp;
@@ -265,66 +292,93 @@ pub fn low_pulse_timeline(data_rising: bool, widths: &[f64], clock_ramp: f64, da
         windows.push((from, close));
         start = restore + 0.5 * data_ramp + GAP;
     }
-    Timeline { clock, data, cycles, windows, stop: start + settle }
+    Timeline { clock, data, cycles, windows, starts, stop: start }
+}
+
+/// Points with their times made strictly rising.
+fn rising(points: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut last = f64::NEG_INFINITY;
+    points
+        .iter()
+        .map(|&(time, level)| {
+            let time = if time <= last { last + 1e-15 } else { time };
+            last = time;
+            (time, level)
+        })
+        .collect()
 }
 
 /// A PWL source text, times made strictly rising.
-fn pwl(name: &str, node: &str, points: &[(f64, f64)], scale: f64) -> String {
+fn pwl(name: &str, node: &str, points: &[(f64, f64)]) -> String {
     let mut text = format!("{name} {node} 0 pwl(");
-    let mut last = f64::NEG_INFINITY;
-    for &(time, level) in points {
-        let time = if time <= last { last + 1e-15 } else { time };
-        last = time;
-        let _ = write!(text, "\n+ {} {}", number(time), number(level * scale));
+    for (time, level) in rising(points) {
+        let _ = write!(text, "\n+ {} {}", number(time), number(level));
     }
     text.push(')');
     text
 }
 
-/// Runs one timeline and fills each cycle's readings from the log.
+/// Runs the cycles of one timeline in one ngspice process, each as a transient of its own from
+/// the DC state, and fills each cycle's readings from the log.
+///
+/// Run back to back in one transient, the cycles carried history: on ICGx2 at TT an enable
+/// restored 170 ps before the next data edge moved the disabling setup 1.2 ps earlier than a
+/// lone cycle's.
 fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, data: Option<&str>, sides: &str, output: &str, load: f64, name: &str) -> Result<Vec<Cycle>> {
     let vdd = setup.corner.vdd;
     let out = output.to_lowercase();
+    let data = data.filter(|_| !timeline.data.is_empty());
+    let (first_clock, first_data, _) = timeline.lone(0);
     let mut sources = sides.to_string();
-    sources.push_str(&pwl("vclock", &clock.to_lowercase(), &timeline.clock, 1.0));
+    sources.push_str(&pwl("vclock", &clock.to_lowercase(), &first_clock));
     sources.push('\n');
-    if let Some(pin) = data.filter(|_| !timeline.data.is_empty()) {
-        sources.push_str(&pwl("vdata", &pin.to_lowercase(), &timeline.data, 1.0));
+    if let Some(pin) = data {
+        sources.push_str(&pwl("vdata", &pin.to_lowercase(), &first_data));
         sources.push('\n');
     }
+    let vector = |points: &[(f64, f64)]| points.iter().map(|(time, level)| format!("{} {}", number(*time), number(*level))).collect::<Vec<_>>().join(" ");
     let mut text = String::new();
-    let _ = writeln!(text, "echo \"{}0\"", runs::MARKER);
     let _ = writeln!(text, "alter cload = {}", number(load));
-    let _ = writeln!(text, "tran {} {} 0 {}", number(arcs::PRINT_STEP), number(timeline.stop), number(setup.step));
-    for (k, (from, to)) in timeline.windows.iter().enumerate() {
-        let (from, to) = (number(*from), number(*to));
-        let _ = writeln!(text, "meas tran up_{k} when v({out})={} rise=1 td={from}", number(0.5 * vdd));
-        let _ = writeln!(text, "meas tran up90_{k} when v({out})={} rise=1 td={from}", number(0.9 * vdd));
-        let _ = writeln!(text, "meas tran down90_{k} when v({out})={} fall=1 td={from}", number(0.9 * vdd));
-        let _ = writeln!(text, "meas tran highest_{k} max v({out}) from={from} to={to}");
-        let _ = writeln!(text, "meas tran lowest_{k} min v({out}) from={from} to={to}");
+    for k in 0..timeline.cycles.len() {
+        let (clock_points, data_points, stop) = timeline.lone(k);
+        let start = timeline.starts[k];
+        let (from, to) = (number(timeline.windows[k].0 - start), number(timeline.windows[k].1 - start));
+        let _ = writeln!(text, "echo \"{}{k}\"", runs::MARKER);
+        let _ = writeln!(text, "alter @vclock[pwl] = [ {} ]", vector(&rising(&clock_points)));
+        if data.is_some() {
+            let _ = writeln!(text, "alter @vdata[pwl] = [ {} ]", vector(&rising(&data_points)));
+        }
+        let _ = writeln!(text, "tran {} {} 0 {}", number(arcs::PRINT_STEP), number(stop), number(setup.step));
+        let _ = writeln!(text, "meas tran up when v({out})={} rise=1 td={from}", number(0.5 * vdd));
+        let _ = writeln!(text, "meas tran up90 when v({out})={} rise=1 td={from}", number(0.9 * vdd));
+        let _ = writeln!(text, "meas tran down90 when v({out})={} fall=1 td={from}", number(0.9 * vdd));
+        let _ = writeln!(text, "meas tran highest max v({out}) from={from} to={to}");
+        let _ = writeln!(text, "meas tran lowest min v({out}) from={from} to={to}");
     }
     // the clock source carries the pulse; the input source of the template stays idle
     let deck = arcs::fill(setup, what, "idle", output, &sources, &text)?;
     let folder = runs::worker_folder(&setup.runs)?;
-    let values = runs::run(&folder, name, &deck, 1, setup.corner.temp)?;
-    Ok(read_cycles(&timeline.cycles, &timeline.windows, &values[0]))
+    let values = runs::run(&folder, name, &deck, timeline.cycles.len(), setup.corner.temp)?;
+    Ok(read_cycles(timeline, &values))
 }
 
-/// Each cycle with its readings; a crossing outside the cycle's window counts as none.
-pub fn read_cycles(cycles: &[Cycle], windows: &[(f64, f64)], values: &Values) -> Vec<Cycle> {
-    cycles
+/// Each cycle with the readings of its own transient, in the timeline's time; a crossing after
+/// the cycle's window counts as none.
+pub fn read_cycles(timeline: &Timeline, values: &[Values]) -> Vec<Cycle> {
+    timeline
+        .cycles
         .iter()
-        .zip(windows)
-        .enumerate()
-        .map(|(k, (cycle, (_, to)))| {
-            let inside = |name: String| values.get(&name).copied().filter(|time| *time <= *to);
+        .zip(&timeline.windows)
+        .zip(&timeline.starts)
+        .zip(values)
+        .map(|(((cycle, (_, to)), start), values)| {
+            let inside = |name: &str| values.get(name).map(|time| time + start).filter(|time| *time <= *to);
             Cycle {
-                up: inside(format!("up_{k}")),
-                up_90: inside(format!("up90_{k}")),
-                down_90: inside(format!("down90_{k}")),
-                highest: values.get(&format!("highest_{k}")).copied(),
-                lowest: values.get(&format!("lowest_{k}")).copied(),
+                up: inside("up"),
+                up_90: inside("up90"),
+                down_90: inside("down90"),
+                highest: values.get("highest").copied(),
+                lowest: values.get("lowest").copied(),
                 ..*cycle
             }
         })
@@ -553,6 +607,18 @@ mod tests {
             assert!(timeline.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
             assert!(timeline.data.windows(2).all(|pair| pair[1].0 >= pair[0].0));
             assert_eq!(timeline.data.first().unwrap().1, timeline.data.last().unwrap().1);
+        }
+        // each cycle alone from 0, the clock low and the data at its first level
+        for k in 0..setup.cycles.len() {
+            let (clock, data, stop) = setup.lone(k);
+            assert_eq!((clock[0], data[0]), ((0.0, 0.0), (0.0, 0.0)));
+            assert!(clock.iter().chain(&data).all(|(time, _)| *time >= 0.0 && *time < stop));
+            let offset = setup.cycles[k].clock - setup.cycles[k].edge;
+            let rise = clock.iter().position(|(_, level)| *level > 0.0).unwrap();
+            let edge = data.iter().position(|(_, level)| *level > 0.0).unwrap();
+            let middle = |points: &[(f64, f64)], at: usize| 0.5 * (points[at - 1].0 + points[at].0);
+            assert!((middle(&clock, rise) - middle(&data, edge) - offset).abs() < 1e-18);
+            assert_eq!(data.last().unwrap().1, 0.0);
         }
         let pulses = high_pulse_timeline(&[5e-12, 40e-12], 25e-12, 100e-12, VDD);
         assert!(pulses.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));

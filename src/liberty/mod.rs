@@ -581,7 +581,7 @@ pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summ
         }
         cells_at.push(found);
     }
-    write_all(options, &corners, &cells_at, &entries, &mut summary)?;
+    write_all(options, &corners, &cells_at, &entries, only, &mut summary)?;
 
     // left-out cells judged again; one that passes returns to lib/
     let listed = entries.iter().any(|entry| entry.error_pct.is_some() || cells_at.iter().flatten().any(|cell| cell.name == entry.cell));
@@ -620,7 +620,7 @@ pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summ
         std::fs::create_dir_all(&options.held).map_err(|cause| Error::io(&options.held, cause))?;
         std::fs::write(&report_path, held::report_text(&report, &run)).map_err(|cause| Error::io(&report_path, cause))?;
         summary.written.clear();
-        write_all(options, &corners, &cells_at, &entries, &mut summary)?;
+        write_all(options, &corners, &cells_at, &entries, only, &mut summary)?;
         if held_names(&entries).is_empty() {
             remove_held(options)?;
         }
@@ -651,19 +651,25 @@ fn remove_held(options: &Options) -> Result<()> {
 
 /// lib/ without the left-out cells of each corner, and lib/held/ with every cell listed at any
 /// corner, so that the held configuration judges each listed cell at every corner.
-fn write_all(options: &Options, corners: &[Corner], cells_at: &[Vec<Cell>], entries: &[left_out::Entry], summary: &mut Summary) -> Result<()> {
+fn write_all(options: &Options, corners: &[Corner], cells_at: &[Vec<Cell>], entries: &[left_out::Entry], only: Option<&[&str]>, summary: &mut Summary) -> Result<()> {
     let listed = held_names(entries);
+    let kept = match only {
+        Some(names) => vec![format!("Only {} characterised by this run; every other cell is taken unchanged from the file it replaced.", names.join(", "))],
+        None => Vec::new(),
+    };
     for (corner, found) in corners.iter().zip(cells_at) {
         let written = Library {
             name: library_name(&corner.name),
             conditions: conditions(corner),
-            header: header(corner, &options.command, &[]),
+            header: header(corner, &options.command, &kept),
             cells: found.iter().filter(|cell| !left_out::is_left_out(entries, &cell.name, &corner.name)).cloned().collect(),
         };
         summary.written.push(write_library(&options.lib, &written)?);
         if !listed.is_empty() {
+            let mut notes = kept.clone();
+            notes.push("Cells listed in lib/left_out.toml, held out of lib/ and judged by signoff/held.toml.".into());
             let held = Library {
-                header: header(corner, &options.command, &["Cells listed in lib/left_out.toml, held out of lib/ and judged by signoff/held.toml.".into()]),
+                header: header(corner, &options.command, &notes),
                 cells: found.iter().filter(|cell| listed.contains(&cell.name)).cloned().collect(),
                 ..written.clone()
             };
@@ -773,6 +779,64 @@ mod tests {
                 Part::Check { pin, timing_type, .. } => assert!(definition.checks.iter().any(|check| check.pin == pin && check.timing_type == timing_type)),
             }
         }
+    }
+
+    fn table(first: f64) -> Table {
+        Table { index_1: vec![5e-12, 10e-12], index_2: vec![1e-15, 2e-15], values: vec![vec![first, first + 1e-12], vec![first + 2e-12, first + 3e-12]] }
+    }
+
+    fn gate(first: f64) -> Cell {
+        let timing = |related: &str, timing_type, kinds: &[&str]| Timing {
+            related_pin: related.into(),
+            timing_type,
+            sense: None,
+            when: None,
+            tables: kinds.iter().map(|kind| (kind.to_string(), table(first))).collect(),
+        };
+        let pin = |name: &str, timings| Pin { name: name.into(), direction: Direction::Input, capacitance: Some((first, first)), function: None, flags: Vec::new(), timings };
+        Cell {
+            name: "ICGx2_ASAP7_75t_R".into(),
+            area: 0.27702,
+            gating: None,
+            statetable: None,
+            pins: vec![
+                pin("CLK", Vec::new()),
+                pin("ENA", vec![timing("CLK", TimingType::SetupRising, &["rise_constraint", "fall_constraint"])]),
+                pin("GCLK", vec![timing("CLK", TimingType::Combinational, &["cell_rise", "cell_fall"])]),
+            ],
+        }
+    }
+
+    #[test]
+    fn a_sampled_part_replaces_its_own_groups_and_nothing_else() {
+        let fresh = gate(50e-12);
+
+        let mut base = gate(10e-12);
+        merge(&mut base, &fresh, Part::Arc { related: "CLK", output: "GCLK" }).unwrap();
+        assert_eq!(base.pin("GCLK").unwrap().timings[0].tables, fresh.pin("GCLK").unwrap().timings[0].tables);
+        assert_eq!(base.pin("ENA").unwrap().timings, gate(10e-12).pin("ENA").unwrap().timings);
+        assert_eq!(base.pin("CLK").unwrap().capacitance, Some((10e-12, 10e-12)));
+
+        let mut base = gate(10e-12);
+        merge(&mut base, &fresh, Part::Check { pin: "ENA", timing_type: TimingType::SetupRising, rising: true }).unwrap();
+        let setup = &base.pin("ENA").unwrap().timings[0];
+        assert_eq!(setup.table("rise_constraint"), Some(&table(50e-12)));
+        assert_eq!(setup.table("fall_constraint"), Some(&table(10e-12)));
+        assert_eq!(base.pin("GCLK").unwrap().timings, gate(10e-12).pin("GCLK").unwrap().timings);
+
+        let mut base = gate(10e-12);
+        merge(&mut base, &fresh, Part::Whole).unwrap();
+        assert_eq!(base, fresh);
+    }
+
+    #[test]
+    fn a_sampled_part_with_nothing_to_take_it_fails() {
+        let fresh = gate(50e-12);
+        let mut base = gate(10e-12);
+        base.pins.retain(|pin| pin.name != "GCLK");
+        assert!(merge(&mut base, &fresh, Part::Arc { related: "CLK", output: "GCLK" }).is_err());
+        let mut base = gate(10e-12);
+        assert!(merge(&mut base, &fresh, Part::Check { pin: "ENA", timing_type: TimingType::HoldRising, rising: true }).is_err());
     }
 
     #[test]
