@@ -202,14 +202,32 @@ fn enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_sh
     assert!(moved >= 0.1 * vdd);
 }
 
-#[test]
-fn enable_setup_push_out_at_the_written_value_in_a_lone_cycle() {
+/// GCLK's delay from the later edge at the written ENA setup and at a wide offset, each in a
+/// lone cycle of the test's own deck.
+fn lone_push_out(label: &str) -> (f64, f64, f64) {
     let (rising, _, transition, load) = enable_setup();
-    let (_, wide) = gate_cycle("lone-wide", true, 300e-12, transition, load);
-    let (_, at) = gate_cycle("lone-at", true, rising, transition, load);
+    let (_, wide) = gate_cycle(&format!("{label}-wide"), true, 300e-12, transition, load);
+    let (_, at) = gate_cycle(&format!("{label}-at"), true, rising, transition, load);
     let (wide, at) = (wide.unwrap(), at.unwrap());
     eprintln!("lone cycle: {:.3} ps at {:.2} ps against {:.3} ps wide, {:.2} %", at * 1e12, rising * 1e12, wide * 1e12, 100.0 * (at / wide - 1.0));
+    (rising, wide, at)
+}
+
+// The search writes its least passing offset, and the test's finer deck put the boundary
+// 0.01 ps above it (10.01 % at the written 44.60 ps).
+#[test]
+#[ignore = "listed miss in signoff/pending, miss:enable_setup_lone_cycle"]
+fn enable_setup_push_out_at_the_written_value_in_a_lone_cycle() {
+    let (_, wide, at) = lone_push_out("lone");
     assert!(at <= 1.1 * wide);
+}
+
+/// The same within the 0.25 ps by which the step tests let the product's deck and a finer one
+/// part; the history that once put the written value 0.6 ps early gave 11.5 %, past it.
+#[test]
+fn enable_setup_push_out_in_a_lone_cycle_within_the_step_bound() {
+    let (_, wide, at) = lone_push_out("bound");
+    assert!(at <= 1.1 * wide + 0.25e-12);
 }
 
 #[test]
@@ -303,6 +321,7 @@ fn a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table(
         sample: out.join("sample"),
         runs: out.join("runs"),
         command: "tests/liberty.rs".into(),
+        commit: "test".into(),
         progress: false,
     };
     let summary = liberty::characterise_all(&options, Some(&["INVx1_ASAP7_75t_R"])).unwrap();

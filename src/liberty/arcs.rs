@@ -113,13 +113,30 @@ pub fn fill(setup: &Setup, what: &str, input: &str, output: &str, sides: &str, p
     )
 }
 
+/// The input's rising then falling ramp of `full`, each followed by `settle`, the load, and the
+/// transient, as control lines of point `number_of`.
+fn edges(text: &mut String, setup: &Setup, number_of: usize, full: f64, settle: f64, load: f64) {
+    let vdd = number(setup.corner.vdd);
+    let first = LEAD;
+    let second = first + full + settle;
+    let stop = second + full + settle;
+    let _ = writeln!(text, "echo \"{}{number_of}\"", runs::MARKER);
+    let _ = writeln!(
+        text,
+        "alter @vin[pwl] = [ 0 0 {} 0 {} {vdd} {} {vdd} {} 0 ]",
+        number(first),
+        number(first + full),
+        number(second),
+        number(second + full)
+    );
+    let _ = writeln!(text, "alter cload = {}", number(load));
+    let _ = writeln!(text, "tran {} {} 0 {}", number(PRINT_STEP), number(stop), number(setup.step));
+}
+
 /// One point of an arc deck: the input rises then falls, each edge followed by `settle`.
 fn arc_point(setup: &Setup, arc: &Arc, number_of: usize, transition: f64, load: f64, settle: f64) -> String {
     let vdd = setup.corner.vdd;
     let full = ramp(transition);
-    let first = LEAD;
-    let second = first + full + settle;
-    let stop = second + full + settle;
     let input = arc.related.to_lowercase();
     let output = arc.output.to_lowercase();
     let half = number(DELAY_THRESHOLD * vdd);
@@ -130,19 +147,7 @@ fn arc_point(setup: &Setup, arc: &Arc, number_of: usize, transition: f64, load: 
         Sense::Negative => (("cell_fall", "fall"), ("cell_rise", "rise")),
     };
     let mut text = String::new();
-    let _ = writeln!(text, "echo \"{}{number_of}\"", runs::MARKER);
-    let _ = writeln!(
-        text,
-        "alter @vin[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]",
-        number(first),
-        number(first + full),
-        number(vdd),
-        number(second),
-        number(vdd),
-        number(second + full)
-    );
-    let _ = writeln!(text, "alter cload = {}", number(load));
-    let _ = writeln!(text, "tran {} {} 0 {}", number(PRINT_STEP), number(stop), number(setup.step));
+    edges(&mut text, setup, number_of, full, settle, load);
     let _ = writeln!(text, "meas tran {} trig v({input}) val={half} rise=1 targ v({output}) val={half} {}=1", on_rise.0, on_rise.1);
     let _ = writeln!(text, "meas tran {} trig v({input}) val={half} fall=1 targ v({output}) val={half} {}=1", on_fall.0, on_fall.1);
     let _ = writeln!(text, "meas tran rise_transition trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1");
@@ -365,19 +370,7 @@ pub fn capacitance(setup: &Setup, pin: &str, output: &str, load: f64, kit: &KitA
     let second = first + full + settle;
     let stop = second + full + settle;
     let mut text = String::new();
-    let _ = writeln!(text, "echo \"{}0\"", runs::MARKER);
-    let _ = writeln!(
-        text,
-        "alter @vin[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]",
-        number(first),
-        number(first + full),
-        number(vdd),
-        number(second),
-        number(vdd),
-        number(second + full)
-    );
-    let _ = writeln!(text, "alter cload = {}", number(load));
-    let _ = writeln!(text, "tran {} {} 0 {}", number(PRINT_STEP), number(stop), number(setup.step));
+    edges(&mut text, setup, 0, full, settle, load);
     let _ = writeln!(text, "meas tran charge_rise integ i(vin) from={} to={}", number(0.5 * first), number(second));
     let _ = writeln!(text, "meas tran charge_fall integ i(vin) from={} to={}", number(second), number(stop));
     let what = format!("capacitance of {pin} at {}", cells::spelled(state));

@@ -322,8 +322,8 @@ fn pwl(name: &str, node: &str, points: &[(f64, f64)]) -> String {
 /// the DC state, and fills each cycle's readings from the log.
 ///
 /// Run back to back in one transient, the cycles carried history: on ICGx2 at TT an enable
-/// restored 170 ps before the next data edge moved the disabling setup 1.2 ps earlier than a
-/// lone cycle's.
+/// restored about 130 ps before the next data edge moved the disabling setup 1.1 ps earlier
+/// than a lone cycle's.
 fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, data: Option<&str>, sides: &str, output: &str, load: f64, name: &str) -> Result<Vec<Cycle>> {
     let vdd = setup.corner.vdd;
     let out = output.to_lowercase();

@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/ (about XX minutes on 8 cores), `abric liberty --cell NAME` one cell, and `abric liberty --sample` the CI sample into build/lib/. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/ (45 minutes on 8 cores), `abric liberty --cell NAME` one cell, and `abric liberty --sample` the CI sample into build/lib/. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 

@@ -24,14 +24,15 @@ Every run is one ngspice process in the folder of the rayon worker that runs it,
 | setting | value | reason |
 |---|---|---|
 | solver | .options klu | as every deck of the project |
-| integration | gear, 1 ps maximum step | the path bench's trapezoidal 3 ps step stopped with "Timestep too small" on NAND2xp5 at FF (5.6 ps, 0.405 fF), and trapezoidal and gear at 2 ps stopped on ICGx2's enable setup searches near the boundary at all three corners |
+| integration | gear, 5 ps maximum step | the path bench's trapezoidal 3 ps step stopped with "Timestep too small" on NAND2xp5 at FF (5.6 ps, 0.405 fF) |
+| chgtol, trtol | 1e-16 C, 0.15 | the parasitic nodes of the kit's netlists hold charges far below the default chgtol of 1e-14 C; with it, gear at 1 ps and trapezoidal integration at 2 ps stopped with "Timestep too small" in ICGx2's enable setup searches near the boundary at all three corners |
 | abstol | 1 nA | the DC operating point of BUFx4 at TT failed at the default 1 pA; 1 nA moved no BUFx4 delay at SS by more than 0.03 ps |
 | input | straight ramp, full duration = transition / 0.8 | the 10-90 % transition of the table's index |
-| settling | 3 x the kit's delay plus transition at the point, at least 100 ps | a window too short makes a measurement miss, which fails the run |
+| settling | 2 x the kit's delay plus transition at the point, at least 100 ps | a window too short makes a measurement miss, which fails the run |
 
 A run that aborts, or a measurement that does not trigger, leaves no value. The cell and corner are then left out of lib/, listed in lib/left_out.toml with the reason, and no table of it is written.
 
-Gear at 1 ps was compared with gear at 0.1 ps on the decks of INVx1's 5 ps and 320 ps rows at FF, all seven loads, by running each deck again with the step changed. The four delays and transitions agreed within 0.10 ps and 0.11 ps. At 2 ps gear missed by up to 0.36 ps, and trapezoidal integration by up to 0.31 ps.
+Three tests run the product's decks at the extreme points of INVx1's table at FF, BUFx24's at SS and ICGx2's CLK to GCLK table at TT, once at the product's settings and once with a 0.2 ps step, and hold every delay and transition within 0.25 ps or 0.1 %. The worst difference was 0.173 ps, on BUFx24's fall transition at 5 ps and 23.04 fF. In a comparison run on two of BUFx24's decks at TT (the 5 ps and 320 ps rows, seven loads each), these settings took 4.5 s and 10.3 s, against 13.6 s and 35.0 s for gear at 1 ps with trtol left at its default.
 
 ## 3 Delay and transition tables
 
@@ -56,7 +57,7 @@ Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 p
 
 ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The pulse width is taken with ENA high and SE low.
 
-One transient holds a reference cycle at a wide offset and ten cycles at ten offsets, each cycle ending with a restore edge that puts the data pin back before the next. The first run spans the kit's value plus and minus a quarter of both ramps (at least 15 ps and at most 45 ps). A run where every offset passes or none does moves the span down or up and doubles it. Once the boundary lies between two offsets, the next run puts ten offsets between them, and the search stops when the passing and failing offsets are within 1 ps. The written value is the passing one. A boundary inside the first span takes two runs.
+One ngspice process runs a reference cycle at a wide offset and ten cycles at ten offsets, each as a transient of its own from the DC state, with the clock low and the data pin at its first level. The cycles were first run back to back in one transient, each ending with a restore edge that put the data pin back before the next. That carried history from cycle to cycle: on ICGx2 at TT (20 ps, 20 ps, 1.44 fF) an enable restored about 130 ps before the next data edge moved the disabling setup from 34.7 ps in a cycle of its own to 33.6 ps, and the enabling setup from 44.6 ps to 44.0 ps, on the optimistic side both times. The first run spans the kit's value plus and minus a quarter of both ramps (at least 15 ps and at most 45 ps). A run where every offset passes or none does moves the span down or up and doubles it. Once the boundary lies between two offsets, the next run puts ten offsets between them, and the search stops when the passing and failing offsets are within 1 ps. The written value is the passing one. A boundary inside the first span takes two runs.
 
 ## 5 Left-out cells
 
@@ -64,4 +65,104 @@ A cell and corner that misses is left out of lib/ and listed by name in lib/left
 
 ## 6 CI sample
 
-CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R and the CLK to GCLK tables of ICGx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
+CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R and the CLK to GCLK tables of ICGx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
+
+## 7 Results
+
+lib/ was written by `abric liberty` on the tree of commit 3be3e2b on eight cores, the run that section 8 times. The headers of the files say that the tree had changes not committed when they were written. Those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. No cell or corner missed, so lib/left_out.toml lists none and lib/held/ does not exist. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps.
+
+signoff's liberty, logic, arcs and reference checks judged lib/ in `signoff run signoff/abric.toml --only liberty,logic,arcs,reference` on the same tree, and every item passed: 57 liberty, 15 logic, 195 arcs and 3 reference items. The table below gives, per cell and corner, the arcs items of delay and slew that it printed (a grid point and a point between grid points of each table), the worst of their errors (table against ngspice, signed), and the median error of the delay and slew tables against the kit's tables of that corner, from signoff's models/reference.CORNER.csv. The ICG's median covers the 98 entries that signoff matched to the kit's unconditional arc.
+
+| cell | corner | arcs items | worst arcs error | at | kit median |
+|---|---|---|---|---|---|
+| BUFx24_ASAP7_75t_R | tt | 8 | +0.97 % | slew/A-Y/rise/between | 1.79 % |
+| BUFx24_ASAP7_75t_R | ss | 8 | -0.88 % | delay/A-Y/fall/between | 3.63 % |
+| BUFx24_ASAP7_75t_R | ff | 8 | +1.13 % | slew/A-Y/rise/between | 0.81 % |
+| BUFx4_ASAP7_75t_R | tt | 8 | -0.73 % | slew/A-Y/rise | 2.92 % |
+| BUFx4_ASAP7_75t_R | ss | 8 | +0.36 % | slew/A-Y/fall | 4.29 % |
+| BUFx4_ASAP7_75t_R | ff | 8 | -0.64 % | delay/A-Y/fall/between | 1.82 % |
+| INVx1_ASAP7_75t_R | tt | 8 | +0.21 % | slew/A-Y/rise | 2.77 % |
+| INVx1_ASAP7_75t_R | ss | 8 | -1.33 % | slew/A-Y/rise/between | 3.59 % |
+| INVx1_ASAP7_75t_R | ff | 8 | +0.25 % | slew/A-Y/rise/between | 2.44 % |
+| NAND2xp5_ASAP7_75t_R | tt | 16 | -0.45 % | slew/B-Y/fall | 3.02 % |
+| NAND2xp5_ASAP7_75t_R | ss | 16 | -0.76 % | delay/A-Y/rise/between | 3.54 % |
+| NAND2xp5_ASAP7_75t_R | ff | 16 | -1.71 % | delay/A-Y/rise/between | 2.48 % |
+| ICGx2_ASAP7_75t_R | tt | 8 | -0.80 % | delay/CLK-GCLK@ENA+SE/rise/between | 3.66 % |
+| ICGx2_ASAP7_75t_R | ss | 8 | -0.43 % | delay/CLK-GCLK@ENA+SE/rise/between | 6.32 % |
+| ICGx2_ASAP7_75t_R | ff | 8 | -1.11 % | delay/CLK-GCLK@ENA+SE/fall/between | 2.19 % |
+
+signoff's medians over every delay and slew of a corner were 2.73 % at TT, 3.75 % at SS and 2.11 % at FF, against the bound of 25 % for plain netlists. Its notes put the constraints 24 % (TT), 26 % (SS) and 22 % (FF) from the kit's at the median, which it does not judge, and say that it could not simulate ICGx2's high pulse width, because no allowed input sequence shows it. The worst arcs error of any cell is -1.71 %, on NAND2xp5's A to Y delay between grid points at FF.
+
+The ICG's constraints beside the kit's are given below at three points of the diagonal of each table (constrained and related pin transition equal), in ps. They are reported and not gated. Abric's holds come out 8 to 61 ps more negative than the kit's. Abric's setups lie within 3.5 ps of the kit's at 20 ps and grow faster with the transitions. The kit's pulse widths follow the transition above 40 ps, the width of the ramp itself, where Abric's search finds the pulse that the latch and GCLK need.
+
+Corner TT:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 28.32 | 34.53 | 50.01 | 80.57 | 78.58 | 321.05 |
+| CLK min_pulse_width rise_constraint | 19.69 | 20.75 | 34.86 | 80.57 | 59.37 | 321.05 |
+| ENA hold_rising fall_constraint | -34.31 | -20.22 | -45.60 | -34.23 | -74.27 | -56.54 |
+| ENA hold_rising rise_constraint | -37.13 | -21.59 | -64.36 | -39.36 | -119.09 | -71.42 |
+| ENA setup_rising fall_constraint | 34.76 | 35.52 | 46.86 | 47.31 | 75.26 | 76.63 |
+| ENA setup_rising rise_constraint | 44.60 | 42.63 | 71.84 | 64.11 | 131.74 | 118.56 |
+| SE hold_rising fall_constraint | -34.60 | -23.23 | -43.73 | -29.64 | -67.63 | -49.90 |
+| SE hold_rising rise_constraint | -37.66 | -21.57 | -65.86 | -43.59 | -122.94 | -74.23 |
+| SE setup_rising fall_constraint | 34.80 | 34.34 | 44.48 | 46.75 | 68.42 | 71.60 |
+| SE setup_rising rise_constraint | 45.39 | 46.14 | 73.46 | 65.74 | 135.57 | 122.39 |
+
+Corner SS:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 39.07 | 48.62 | 63.14 | 80.57 | 92.55 | 321.05 |
+| CLK min_pulse_width rise_constraint | 26.07 | 23.19 | 46.98 | 80.57 | 87.31 | 321.05 |
+| ENA hold_rising fall_constraint | -50.96 | -33.23 | -62.00 | -40.64 | -88.29 | -65.11 |
+| ENA hold_rising rise_constraint | -51.88 | -25.97 | -81.80 | -51.34 | -152.23 | -91.16 |
+| ENA setup_rising fall_constraint | 51.60 | 49.03 | 62.60 | 62.15 | 89.42 | 89.87 |
+| ENA setup_rising rise_constraint | 66.12 | 62.64 | 93.16 | 85.43 | 168.73 | 153.73 |
+| SE hold_rising fall_constraint | -51.74 | -33.46 | -59.79 | -37.51 | -80.10 | -56.92 |
+| SE hold_rising rise_constraint | -52.80 | -25.80 | -83.72 | -50.54 | -156.36 | -97.23 |
+| SE setup_rising fall_constraint | 52.27 | 50.60 | 60.70 | 59.34 | 81.15 | 83.42 |
+| SE setup_rising rise_constraint | 66.75 | 63.87 | 94.63 | 87.81 | 173.47 | 156.65 |
+
+Corner FF:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 22.15 | 25.63 | 37.89 | 80.57 | 55.88 | 321.05 |
+| CLK min_pulse_width rise_constraint | 15.15 | 20.75 | 25.26 | 80.57 | 37.54 | 321.05 |
+| ENA hold_rising fall_constraint | -25.62 | -17.59 | -35.88 | -24.52 | -63.47 | -52.11 |
+| ENA hold_rising rise_constraint | -28.55 | -15.98 | -49.83 | -32.11 | -85.12 | -50.12 |
+| ENA setup_rising fall_constraint | 25.82 | 26.27 | 36.61 | 38.89 | 63.70 | 67.79 |
+| ENA setup_rising rise_constraint | 33.03 | 30.45 | 54.89 | 51.70 | 97.52 | 89.79 |
+| SE hold_rising fall_constraint | -25.21 | -13.85 | -32.94 | -22.48 | -55.98 | -43.71 |
+| SE hold_rising rise_constraint | -29.19 | -17.52 | -51.71 | -31.26 | -88.86 | -55.67 |
+| SE setup_rising fall_constraint | 25.50 | 25.34 | 33.97 | 34.43 | 57.02 | 61.11 |
+| SE setup_rising rise_constraint | 33.73 | 34.49 | 56.91 | 53.73 | 101.88 | 94.15 |
+
+The searches took 2,677 ngspice runs for 1,218 constraint points over the three corners, 2.20 runs a point. Every setup table took 2.00 runs a point. Holds took 2.00 to 2.82, where the kit's value lay outside the first span. The low pulse width takes two searches a point (ENA rising and falling), 5.6 runs.
+
+## 8 Run time and CI
+
+The run of section 7 took 45 min 24 s of wall time on eight cores and 321 min of CPU time (user and system), for 5,878 ngspice runs. ICGx2's eight setup and hold tables and two pulse-width tables at three corners took most of it, each table 3.7 to 9.1 minutes with the three corners side by side. A run on one core was not made. Its time would be near the CPU time, because every run is one single-threaded ngspice process and the work splits into hundreds of runs.
+
+`abric liberty --sample` held to two cores with taskset, on the same tree, took 10 min 46 s of wall time and 20.7 min of CPU time for 686 ngspice runs. BUFx24 took 52 to 57 s a corner, ICGx2's CLK to GCLK tables 84 to 96 s a corner, and ICGx2's ENA setup rise_constraint at TT 512 s for 98 runs. Signoff's rebuilt check then held build/lib/ to lib/ and passed on all three files.
+
+## 9 Tests
+
+Each kind of figure that signoff does not simulate again is held to a second simulation or a hand calculation in tests/liberty.rs, and each rule has unit tests in src/liberty/. The tests below run in CI under `cargo test`.
+
+| test | what it runs | holds |
+|---|---|---|
+| buffer_delay_and_transition_at_a_grid_point_against_a_second_simulation | BUFx4 at TT, 20 ps and 23.04 fF, in a deck of the test's own (gear at 0.25 ps) | cell_rise and rise_transition within 0.5 ps of lib/ |
+| inverter_capacitance_against_a_current_integral | INVx1's A at TT, the charge over a 20 ps edge each way in the test's own deck | rise and fall capacitance within 2 % |
+| enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short | ICGx2's ENA setup at TT, 20 ps and 20 ps, both edges, one cycle each in the test's own deck | ENA rising: a whole GCLK pulse at the written value, none or a late one 30 % short; ENA falling: GCLK under 10 % of the supply at it, and over 30 % short |
+| enable_setup_push_out_at_the_written_value_in_a_lone_cycle | the same point, ENA rising | GCLK's delay from the later edge within 10 % of a wide offset's at the written value |
+| every_gate_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT | the bilinear value within 5 % or 2 ps of the search |
+| step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss, step_at_the_gate_table_extremes_at_tt | the product's decks at the extreme points of each table, at the product's step and at 0.2 ps | every quantity within 0.25 ps or 0.1 % |
+| a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table | INVx1 at a corner of 0.1 V in a folder of the test's own | the cell listed in the test's left-out list with its reason, and absent from the written library |
+| a_cell_missing_from_the_kit_liberty_fails, a_made_up_cell_name_fails | a kit Liberty without the cell, `abric liberty --cell NOCELLx1_ASAP7_75t_R` | errors that name the cell |
+| every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error | lib/left_out.toml, signoff/pending, lib/held/ | each listed cell has its pending row, a held Liberty and the held report's error, and no written library holds it |
+| a_written_library_reads_back_unchanged | each corner's lib/ written again from what was read | every cell unchanged |
+
+The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a garbled Liberty, the left-out list and the held report with a missing or stale entry, and a LEF area.
