@@ -140,7 +140,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The budget held delay runs only, and setup and hold by plain bisection would take 3.7 hours.
      - high
      - 3 x 3 constraint grid with several data offsets a transient; a fixed CI sample; path bench in CI without 2 mm.
-     - The constraint searches put ten offsets in one transient after a reference cycle, and took 2.0 runs a point on ICGx2 (Liberty datasheet, section 4). The review's 3 x 3 grid was replaced by the kit's seven-point axes (R5-2). CI writes the fixed sample of R5-3. The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
+     - The constraint searches run ten offsets and a reference cycle in one ngspice process, each cycle a transient of its own, and took 2.20 runs a point on ICGx2 over three corners, 2.00 on every setup table (Liberty datasheet, sections 4 and 7). The review's 3 x 3 grid was replaced by the kit's seven-point axes (R5-2). CI writes the fixed sample of R5-3. The path bench in CI runs the default case at 0.25 and 0.5 mm and the M7 case (path bench datasheet, section 7).
    * - R4-3
      - alterparam, option temp, then reset ran every corner at 27 C.
      - medium
@@ -165,7 +165,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A 10 % push-out rule finds the wrong side where the output must stand still: on ICGx2 at TT, GCLK stayed at 0 V with ENA falling 35 ps or more ahead of CLK and passed a whole pulse at 32 ps and less, while push-out was met at 25 ps.
      - high
      - The criterion follows what the output must do: push-out of the delay from the later input edge where it switches, a glitch under 10 % of the swing searched from the passing side where it must stand still.
-     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges. The latch's curve comes with step 3.
+     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges, and signoff's arcs check found the cell working at every written setup and hold and disturbed 30 % short of it at all three corners (Liberty datasheet, section 7). A lone cycle at the written enabling setup gives 10.01 % push-out, 0.01 % past the criterion, which stands as a listed miss (miss:enable_setup_lone_cycle in signoff/pending). The latch's curve comes with step 3.
    * - R5-2
      - Interpolating the kit's 7 x 7 constraint tables from a 3 x 3 grid missed by up to 8.9 ps inside the paths' clock slews, and signoff works constraints at one grid point only.
      - high
@@ -175,7 +175,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Multi-cycle constraint runs were left out of the budget, and a sample of three whole cells at three corners took about 28 minutes on 2 cores.
      - high
      - The CI sample is fixed by table: BUFx24 whole, ICGx2 CLK to GCLK and DFFHQNx2 CLK to QN at three corners, ICGx2's ENA setup at TT; the rest is taken from lib/.
-     - `abric liberty --sample` writes BUFx24 whole, ICGx2's CLK to GCLK tables and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. The CI log prints each stage's time (Liberty datasheet, section 8). DFFHQNx2's CLK to QN joins with step 2.
+     - `abric liberty --sample` writes BUFx24 whole, ICGx2's CLK to GCLK tables and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. Held to two cores it took 10 min 46 s, and 11 min 30 s in the clean-clone CI run of commit 353c484, which passed in 56 min 54 s on two cores with the rebuilt check finding no entry that differs (Liberty datasheet, section 8). The CI log prints each stage's time. DFFHQNx2's CLK to QN joins with step 2.
    * - R5-4
      - A left-out cell is never measured again, so its listed error goes stale.
      - medium

@@ -53,9 +53,9 @@ Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 p
 | ENA or SE hold_rising, rise_constraint | rising after CLK | stay low | as above, the offset after the clock edge |
 | ENA or SE hold_rising, fall_constraint | falling after CLK | keep its whole pulse | the least offset at which GCLK crosses 90 % rising before CLK falls and does not fall back through 90 % before CLK's falling ramp |
 | CLK min_pulse_width, rise_constraint | high pulse | pulse | the least high pulse at which GCLK reaches 90 % of the supply |
-| CLK min_pulse_width, fall_constraint | low pulse | return | the least low pulse at which GCLK falls below 10 % of the supply |
+| CLK min_pulse_width, fall_constraint | low pulse after ENA changed while CLK was high | follow the new ENA | the least low pulse after which GCLK reaches 90 % of the supply on the next high phase (ENA rising) or stays below 10 % through it (ENA falling), the larger of the two |
 
-ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The pulse width is taken with ENA high and SE low.
+ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The high pulse width is taken with ENA high and SE low, and the low one with SE low. The low pulse was first searched as the least pulse at which GCLK returned low with ENA held high, and signoff's arcs check found the cell still failing 2 ps above that value at all three corners, starting from CLK high, ENA high and GCLK low. It now asks, as signoff does, that the latch take the new level during the low pulse.
 
 One ngspice process runs a reference cycle at a wide offset and ten cycles at ten offsets, each as a transient of its own from the DC state, with the clock low and the data pin at its first level. The cycles were first run back to back in one transient, each ending with a restore edge that put the data pin back before the next. That carried history from cycle to cycle: on ICGx2 at TT (20 ps, 20 ps, 1.44 fF) an enable restored about 130 ps before the next data edge moved the disabling setup from 34.7 ps in a cycle of its own to 33.6 ps, and the enabling setup from 44.6 ps to 44.0 ps, on the optimistic side both times. The first run spans the kit's value plus and minus a quarter of both ramps (at least 15 ps and at most 45 ps). A run where every offset passes or none does moves the span down or up and doubles it. Once the boundary lies between two offsets, the next run puts ten offsets between them, and the search stops when the passing and failing offsets are within 1 ps. The written value is the passing one. A boundary inside the first span takes two runs.
 
@@ -147,6 +147,20 @@ The searches took 2,677 ngspice runs for 1,218 constraint points over the three 
 The run of section 7 took 45 min 24 s of wall time on eight cores and 321 min of CPU time (user and system), for 5,878 ngspice runs. ICGx2's eight setup and hold tables and two pulse-width tables at three corners took most of it, each table 3.7 to 9.1 minutes with the three corners side by side. A run on one core was not made. Its time would be near the CPU time, because every run is one single-threaded ngspice process and the work splits into hundreds of runs.
 
 `abric liberty --sample` held to two cores with taskset, on the same tree, took 10 min 46 s of wall time and 20.7 min of CPU time for 686 ngspice runs. BUFx24 took 52 to 57 s a corner, ICGx2's CLK to GCLK tables 84 to 96 s a corner, and ICGx2's ENA setup rise_constraint at TT 512 s for 98 runs. Signoff's rebuilt check then held build/lib/ to lib/ and passed on all three files.
+
+The clean-clone run of .ci/run on commit 353c484, held to two cores with taskset and with an empty HOME, passed in 56 min 54 s with SIGNOFF PASS. The table below gives where the time went, from the times that the run printed. The three minutes left under the 60-minute limit leave no room for the flip-flops of step 2, whose sample and long clock inverter fault must find their time elsewhere.
+
+| stage | time on 2 cores |
+|---|---|
+| release build, then the test build | 3 min 33 s, 1 min 32 s |
+| cargo test, of which tests/paths.rs took 8 min 36 s, tests/playback.rs 2 min 21 s and tests/liberty.rs 2 min 24 s | about 14 min |
+| models of the wire stages (solve, fit, ladders, SPEF, playback decks) | about 1 min |
+| `abric liberty --sample` | 11 min 30 s |
+| `abric readers` on six Liberty files | under 30 s |
+| signoff, its liberty, logic, arcs, reference and rebuilt checks beside the spec benches (8 min 24 s) | about 9 min |
+| signoff's four faults | 17 min 34 s |
+
+In that run signoff's rebuilt check found no entry of build/lib/ differing from lib/, the kit medians were those of section 7, and the own-Liberty path rows gave 2.23 % (arrival), 3.17 % (launch) and 5.78 % (clock-to-Q) against their 10 % limits.
 
 ## 9 Tests
 

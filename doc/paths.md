@@ -292,7 +292,7 @@ In the same CI run, signoff's faults check applied the two path faults to copies
 
 `abric paths` on the default case, on the tree of commit 243a51f, ran every length (24 points, 1,485 s on one core, of which the 12 OpenSTA runs are a few seconds). The 0.25 and 0.5 mm paths gave the values of the CI bench to every printed digit. At 1 and 2 mm no path is gated, because every RC ngspice sink slew lies past the kit's 320 ps index (376.95 ps on the DFFLQNx3 path at FF and 1 mm, the least of them), and the gated set equals the case file's list at all four lengths. OpenSTA, reading its tables past their last index point there, stays within -4.47 % of RC ngspice on clock arrival at 1 mm and -5.54 % at 2 mm, and within -5.59 % and -4.90 % on launch. These values are reported and not gated.
 
-One later run of `abric bench paths tests/cases/shielded.toml tests/cases/m7_minimum.toml --max-length-um 500` timed the paths again with Abric's Liberty. Its lib/ held BUFx24_ASAP7_75t_R, BUFx4_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and ICGx2_ASAP7_75t_R at the three corners, and lib/left_out.toml listed no cell. Only the ICG paths were kept, because the flip-flops, the latch and the scan flip-flop are not characterised yet, and the bench listed their paths as such. Every ICG path was gated, and the kit's figures of the same run equal those above to every printed digit. The worst errors with Abric's Liberty are given below.
+One later run of `abric bench paths tests/cases/shielded.toml tests/cases/m7_minimum.toml --max-length-um 500` timed the paths again with Abric's Liberty. Its lib/ held BUFx24_ASAP7_75t_R, BUFx4_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and ICGx2_ASAP7_75t_R at the three corners, and lib/left_out.toml listed no cell. Only the ICG paths were kept, because the flip-flops, the latch and the scan flip-flop are not characterised yet, and the bench listed their paths as such. Every ICG path was gated, and the kit's figures of the same run equal those above to every printed digit. The worst errors with Abric's Liberty are given below. The clean-clone CI run of commit 353c484, on the Liberty of lone-cycle constraint searches, gave the same three figures to every printed digit, because the ICG paths read only its CLK to GCLK tables, which did not change.
 
 | figure | value | where |
 |---|---|---|
