@@ -55,8 +55,8 @@ The folders follow the stages of the architecture.
 | src/delays.rs | the SPEF stage: SPEF, OpenSTA and moments of each length |
 | src/bench.rs | release 1 figures for signoff |
 | decks/ | SPICE deck templates |
-| sta/ | OpenSTA Tcl templates |
-| tests/cases/ | case files written by the project |
+| sta/ | OpenSTA Tcl and Yosys script templates |
+| tests/cases/ | case files and the Verilog design of the Liberty reader check, written by the project |
 | tests/fixtures/ | inputs from elsewhere, such as captured OpenSTA logs |
 | tests/*.rs | integration tests, among them ngspice runs of the written netlists |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
