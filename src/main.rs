@@ -217,14 +217,14 @@ fn liberty(sample: bool, cells: &[String]) -> Result<()> {
     for path in &summary.written {
         eprintln!("wrote {}", path.display());
     }
-    let runs: usize = summary.outcomes.iter().flat_map(|(_, _, tallies, _, _)| tallies.iter().map(|tally| tally.runs)).sum();
+    let runs: usize = summary.outcomes.iter().flat_map(|ran| ran.tallies.iter().map(|tally| tally.runs)).sum();
     eprintln!("liberty: {runs} ngspice runs in {:.0} s", summary.seconds);
     for (cell, corner, why) in &summary.failed {
         eprintln!("liberty: {cell} at {corner} is left out: {why}");
     }
-    for (cell, corner, _, notes, _) in &summary.outcomes {
-        for note in notes {
-            eprintln!("liberty {cell}/{corner}: {note}");
+    for ran in &summary.outcomes {
+        for note in &ran.notes {
+            eprintln!("liberty {}/{}: {note}", ran.cell, ran.corner);
         }
     }
     Ok(())

@@ -269,20 +269,7 @@ fn every_gate_constraint_table_between_grid_points_against_a_fresh_search() {
 }
 
 fn setup_of(cell: &'static cells::Definition, corner: &Corner, netlists: &Path, runs: &Path) -> arcs::Setup {
-    let path = netlists.join(format!("{}.sp", cell.name));
-    let text = std::fs::read_to_string(&path).unwrap();
-    let ports = text.lines().find_map(|line| line.strip_prefix(&format!(".subckt {} ", cell.name))).unwrap();
-    arcs::Setup {
-        cell,
-        corner: corner.clone(),
-        card: card::kit_card(&corner.process).unwrap(),
-        netlist: std::fs::canonicalize(&path).unwrap(),
-        ports: ports.split_whitespace().map(str::to_string).collect(),
-        generator: "tests/liberty.rs".into(),
-        method: liberty::METHOD.into(),
-        step: liberty::STEP,
-        runs: runs.to_path_buf(),
-    }
+    liberty::setup_for(cell, corner, netlists, runs).unwrap()
 }
 
 // bad input and left-out cells

@@ -149,7 +149,8 @@ pub struct Outcome {
     pub seconds: f64,
 }
 
-fn setup_for(cell: &'static Definition, corner: &Corner, netlists: &Path, runs: &Path) -> Result<Setup> {
+/// The setup of `cell` at `corner`, its prepared netlist in `netlists`, its runs under `runs`.
+pub fn setup_for(cell: &'static Definition, corner: &Corner, netlists: &Path, runs: &Path) -> Result<Setup> {
     let netlist = netlists.join(format!("{}.sp", cell.name));
     let text = std::fs::read_to_string(&netlist).map_err(|cause| Error::io(&netlist, cause))?;
     let ports = text
@@ -470,13 +471,23 @@ fn write_library(folder: &Path, library: &Library) -> Result<PathBuf> {
     Ok(path)
 }
 
+/// The tallies and notes of one cell at one corner.
+#[derive(Debug, Clone)]
+pub struct Ran {
+    pub cell: String,
+    pub corner: String,
+    pub tallies: Vec<Tally>,
+    pub notes: Vec<String>,
+    pub seconds: f64,
+}
+
 /// What a command run of `abric liberty` wrote and measured.
 #[derive(Debug, Default)]
 pub struct Summary {
     pub written: Vec<PathBuf>,
     /// (cell, corner, why) of each cell and corner that could not be characterised
     pub failed: Vec<(String, String, String)>,
-    pub outcomes: Vec<(String, String, Vec<Tally>, Vec<String>, f64)>,
+    pub outcomes: Vec<Ran>,
     pub seconds: f64,
 }
 
@@ -553,7 +564,7 @@ pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summ
     for (cell, corner, outcome) in results {
         match outcome {
             Ok(outcome) => {
-                summary.outcomes.push((cell.name.into(), corner.name.clone(), outcome.tallies, outcome.notes, outcome.seconds));
+                summary.outcomes.push(Ran { cell: cell.name.into(), corner: corner.name.clone(), tallies: outcome.tallies, notes: outcome.notes, seconds: outcome.seconds });
                 fresh.insert((cell.name.into(), corner.name.clone()), outcome.cell);
             }
             Err(error) => {
@@ -736,7 +747,7 @@ pub fn sample(options: &Options) -> Result<Summary> {
                     None => return Err(Error::Bench(format!("{} has no cell {} to take {} into", options.lib.join(file_name(&corner.name)).display(), sampled.cell, sampled.part.describe()))),
                 }
                 done[k].push(format!("{}: {}", sampled.cell, sampled.part.describe()));
-                summary.outcomes.push((sampled.cell.into(), corner.name.clone(), outcome.tallies, outcome.notes, outcome.seconds));
+                summary.outcomes.push(Ran { cell: sampled.cell.into(), corner: corner.name.clone(), tallies: outcome.tallies, notes: outcome.notes, seconds: outcome.seconds });
             }
             Err(error) => {
                 // the group is dropped, so that the rebuilt check fails on it
