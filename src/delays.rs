@@ -13,7 +13,7 @@ use crate::spice::{self, DRIVER_OHM, LOAD, RAMP};
 use crate::sta::netlist::{self, Design};
 use crate::sta::read_spef::{self, Reading};
 use crate::tech::liberty::{self, Units};
-use crate::{LADDER_RC, ladder_texts, remove, report, written_as};
+use crate::{LADDER_RC, ladder_texts, remove, written_as};
 
 pub const NETLIST: &str = "clock_path.v";
 
@@ -35,6 +35,8 @@ pub struct Length {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Delays {
     pub kit: Kit,
+    /// pi segments of the RC ladder in each SPEF
+    pub segments: usize,
     pub driver_pin: String,
     pub load_pin: String,
     pub lengths: Vec<Length>,
@@ -116,29 +118,17 @@ fn is_spef(name: &str) -> bool {
     name.starts_with("spine_") && name.ends_with(".spef")
 }
 
-/// Release 2 SPEF stage of a laddered case: per length a SPEF read by OpenSTA, Elmore and D2M
-/// against ngspice, and their section of report.md.
-///
-/// A failed stage leaves no SPEF, so that no file outlives the check it failed.
-pub fn run(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
-    remove_outputs(out)?;
-    let result = stage(problem, out, progress);
-    // the scripts and logs stay, because they tell why
-    if result.is_err() {
-        remove_where(out, is_spef)?;
-    }
-    result
+/// Removes the SPEF files of `out`, which a failed stage must not leave.
+pub fn remove_spef(out: &Path) -> Result<()> {
+    remove_where(out, is_spef)
 }
 
-fn stage(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
+/// Release 2 SPEF stage of a laddered case: per length a SPEF read by OpenSTA, and Elmore and D2M
+/// against ngspice.
+///
+/// The caller clears the outputs first and removes the SPEF files when this fails.
+pub(crate) fn run(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
     let name = &problem.section.name;
-    let report_path = out.join("report.md");
-    if !report_path.exists() {
-        return Err(Error::Spef(format!("{} is missing; run abric run first", report_path.display())));
-    }
-    let text = std::fs::read_to_string(&report_path).map_err(|cause| Error::io(&report_path, cause))?;
-    let text = report::without_delays(&text);
-    std::fs::write(&report_path, &text).map_err(|cause| Error::io(&report_path, cause))?;
 
     // the RC ladder as abric ladders wrote it
     let ladders = ladder_texts(problem, out)?;
@@ -220,11 +210,5 @@ fn stage(problem: &Problem, out: &Path, progress: bool) -> Result<Delays> {
         }
     }
 
-    let delays = Delays { kit, driver_pin: driver.path(), load_pin: load.path(), lengths };
-    let text = report::with_delays(&text, count, &delays);
-    std::fs::write(&report_path, text).map_err(|cause| Error::io(&report_path, cause))?;
-    if progress {
-        eprintln!("wrote {}, {} and the SPEF section of {}", verilog.display(), out.join(spice::moments::DECK).display(), report_path.display());
-    }
-    Ok(delays)
+    Ok(Delays { kit, segments: count, driver_pin: driver.path(), load_pin: load.path(), lengths })
 }

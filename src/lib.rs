@@ -217,6 +217,43 @@ pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spic
     Ok(delays)
 }
 
+/// Release 2 SPEF stage of a laddered case and its section of report.md.
+///
+/// A failed stage leaves no SPEF, so that no file outlives the check it failed.
+pub fn delays(problem: &Problem, out: &Path, progress: bool) -> Result<delays::Delays> {
+    delays::remove_outputs(out)?;
+    let result = delays_section(problem, out, progress);
+    // the scripts and logs stay, because they tell why
+    if result.is_err() {
+        delays::remove_spef(out)?;
+    }
+    result
+}
+
+/// report.md stripped of its SPEF section, the SPEF stage, then report.md with a fresh one.
+fn delays_section(problem: &Problem, out: &Path, progress: bool) -> Result<delays::Delays> {
+    let report = out.join("report.md");
+    if !report.exists() {
+        return Err(Error::Spef(format!("{} is missing; run abric run first", report.display())));
+    }
+    let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
+    let text = report::without_delays(&text);
+    std::fs::write(&report, &text).map_err(|cause| Error::io(&report, cause))?;
+
+    let found = delays::run(problem, out, progress)?;
+    let text = report::with_delays(&text, &found);
+    std::fs::write(&report, text).map_err(|cause| Error::io(&report, cause))?;
+    if progress {
+        eprintln!(
+            "wrote {}, {} and the SPEF section of {}",
+            out.join(delays::NETLIST).display(),
+            out.join(spice::moments::DECK).display(),
+            report.display()
+        );
+    }
+    Ok(found)
+}
+
 pub const LADDER_RLC: &str = "spine_rlc.sp";
 pub const LADDER_RC: &str = "spine_rc.sp";
 pub const AC_DECK: &str = "ac_playback.sp";

@@ -278,7 +278,7 @@ fn execute(cli: Cli) -> Result<()> {
             abric::fit(&name, &out, true)?;
             if problem.section.technology.is_some() {
                 abric::ladders(&problem, &out, true)?;
-                abric::delays::run(&problem, &out, true)?;
+                abric::delays(&problem, &out, true)?;
             } else {
                 eprintln!("ladders {name}: the case is not on a kit, so it has no C' and no ladder is written");
             }
@@ -307,7 +307,7 @@ fn execute(cli: Cli) -> Result<()> {
         Command::Spef { case: path, out } => {
             let section = case::read(&path)?;
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
-            abric::delays::run(&abric::field::sweep::Problem::new(section)?, &out, true)?;
+            abric::delays(&abric::field::sweep::Problem::new(section)?, &out, true)?;
         }
         Command::Playback { case: path, out, segment_um, step_um } => {
             let section = case::read(&path)?;

@@ -347,7 +347,7 @@ pub fn with_ladders(text: &str, segments: &Segments, delays: &[Delay]) -> String
 }
 
 /// report.md with a fresh SPEF section at its end: the SPEF files, moments, ngspice and OpenSTA at each length.
-pub fn with_delays(text: &str, segments: usize, delays: &Delays) -> String {
+pub fn with_delays(text: &str, delays: &Delays) -> String {
     let mut out = without_delays(text);
     let number = out.lines().filter(|line| line.starts_with("## ")).count() + 1;
     let files: Vec<String> = delays
@@ -360,10 +360,11 @@ pub fn with_delays(text: &str, segments: usize, delays: &Delays) -> String {
     let _ = writeln!(
         out,
         "Each length has its RC ladder in spine_LEN.spef (IEEE 1481) on net {SPINE_NET} of {NETLIST}, in which {DRIVER_CELL} \
-         drives the net into the CLK pin of {SINK_CELL}. The SPEF holds the {segments} segments of spine_rc.sp, the signal \
+         drives the net into the CLK pin of {SINK_CELL}. The SPEF holds the {} segments of spine_rc.sp, the signal \
          conductor's own R and its C to ground, in the units of the kit's Liberty ({} ps, {} fF, {} kOhm), and its totals \
          equal R' x l and C' x l. OpenSTA read each file with the kit's {STA_CORNER} Liberty ({}), gave no warning or error, \
          and reported the SPEF's capacitance of the net back.\n",
+        delays.segments,
         delays.kit.units.time / 1e-12,
         delays.kit.units.capacitance / 1e-15,
         delays.kit.units.resistance / 1e3,
