@@ -59,7 +59,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A library of the clock cells alone cannot be mapped by Yosys.
      - medium
      - INVx1 and NAND2xp5 are characterised into the same library.
-     - `abric readers` maps tests/cases/comparator4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlist; any warning or error of either tool, a leftover Yosys cell or a cell foreign to the library fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times and the unit tests of src/sta/readers.rs. The counter follows with the flip-flops (brief:liberty_read).
+     - `abric readers` maps tests/cases/comparator4.v and tests/cases/counter4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlists, the counter by its worst register-to-register setup path; any warning or error of either tool, a leftover Yosys cell, a cell foreign to the library or a library without a flip-flop fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times, counter4_maps_onto_the_flip_flops_and_times_its_register_paths on a Liberty with synthetic flip-flops, and the unit tests of src/sta/readers.rs. The counter fails on lib/ until the flip-flops are characterised (brief:liberty_read).
    * - DR-9
      - M8 and M9 have only a SPACINGTABLE, so shields land one track away and loop L comes out 36 % low.
      - medium

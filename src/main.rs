@@ -96,7 +96,7 @@ enum Command {
         #[arg(long = "cell")]
         cells: Vec<String>,
     },
-    /// Map a small design onto each Liberty alone in Yosys and time it in OpenSTA, a line for each file
+    /// Map two small designs onto each Liberty alone in Yosys and time them in OpenSTA, a line for each file and design
     Readers {
         #[arg(required = true)]
         libraries: Vec<PathBuf>,
@@ -230,28 +230,40 @@ fn liberty(sample: bool, cells: &[String]) -> Result<()> {
     Ok(())
 }
 
-/// abric readers: a line for each Liberty that maps and times, and one on stderr for each that fails.
+/// abric readers: a line for each Liberty and design that maps and times, and one on stderr for each that fails.
 fn readers(libraries: &[PathBuf]) -> Result<()> {
     use abric::sta::readers;
     let folders = readers::run_folders(libraries, &readers::runs_folder())?;
     let mut failed = 0;
     for (library, folder) in libraries.iter().zip(&folders) {
-        match readers::check(library, Path::new(readers::DESIGN), readers::TOP, folder) {
-            Ok(reading) => {
-                let cells: Vec<String> = reading.cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
-                println!(
-                    "{}: {}, worst path {} to {} {:.3} ps",
-                    library.display(),
-                    cells.join(", "),
-                    reading.startpoint,
-                    reading.endpoint,
-                    reading.delay * 1e12
-                );
+        let mut fails = false;
+        for design in &readers::DESIGNS {
+            match readers::check(library, design, &folder.join(design.top)) {
+                Ok(reading) => {
+                    let cells: Vec<String> = reading.cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+                    let path = match reading.slack {
+                        None => "worst path",
+                        Some(_) => "worst register path",
+                    };
+                    let slack = reading.slack.map(|slack| format!(", slack {:.3} ps", slack * 1e12)).unwrap_or_default();
+                    println!(
+                        "{} {}: {}, {path} {} to {} {:.3} ps{slack}",
+                        library.display(),
+                        design.top,
+                        cells.join(", "),
+                        reading.startpoint,
+                        reading.endpoint,
+                        reading.delay * 1e12
+                    );
+                }
+                Err(error) => {
+                    fails = true;
+                    eprintln!("readers: {} fails {}, {error}", library.display(), design.top);
+                }
             }
-            Err(error) => {
-                failed += 1;
-                eprintln!("readers: {} fails, {error}", library.display());
-            }
+        }
+        if fails {
+            failed += 1;
         }
     }
     if failed > 0 {

@@ -34,6 +34,18 @@ pub struct Path {
     pub steps: Vec<Step>,
     /// the "data arrival time" line
     pub arrival: f64,
+    /// the check at the endpoint of a path to a flip-flop; None on an unconstrained path
+    pub setup: Option<Setup>,
+}
+
+/// The setup check that closes a path to a flip-flop, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Setup {
+    /// the "library setup time" line's delay, negative for a check that takes time
+    pub library: f64,
+    /// the "data required time" line
+    pub required: f64,
+    pub slack: f64,
 }
 
 impl Path {
@@ -93,6 +105,11 @@ enum Line {
     Arrival(f64),
     Unconstrained,
     NoPaths,
+    Clock,
+    ClockPin,
+    Library(f64),
+    Required(f64),
+    Slack(f64),
 }
 
 type Parsed<'a, T> = nom::IResult<&'a str, T>;
@@ -134,11 +151,22 @@ fn line(text: &str) -> Option<Line> {
     let heading = all_consuming((tag("Slew"), space1, tag("Delay"), space1, tag("Time"), space1, tag("Description")))
         .map(|_| Line::Heading);
     let rule = all_consuming(take_while1(|c| c == '-')).map(|_| Line::Rule);
+
+    // lines of a path with a setup check
+    let clock_edge = (tag("clock"), space1, word, space1, alt((tag("(rise edge)"), tag("(fall edge)")))).map(|_| ());
+    let network = (tag("clock network delay ("), alt((tag("ideal"), tag("propagated"))), char(')')).map(|_| ());
+    let pessimism = tag("clock reconvergence pessimism").map(|_| ());
+    let clock = all_consuming((double, space1, double, space1, alt((clock_edge, network, pessimism)))).map(|_| Line::Clock);
+    let cell = delimited(char('('), take_till1(|c| c == ')'), char(')'));
+    let clock_pin = all_consuming((double, space1, edge, space1, word, space1, cell)).map(|_| Line::ClockPin);
+    let library = all_consuming((double, space1, double, space1, tag("library setup time"))).map(|(delay, ..)| Line::Library(delay));
+    let required = all_consuming((double, space1, tag("data required time"))).map(|(time, _, _)| Line::Required(time));
+    let slack = all_consuming((double, space1, tag("slack ("), alt((tag("MET"), tag("VIOLATED"))), char(')'))).map(|(slack, ..)| Line::Slack(slack));
     let parsed: Parsed<'_, Line> = alt((
         labelled("abric:").map(Line::Marker),
         labelled("Startpoint:").map(Line::Startpoint),
         labelled("Endpoint:").map(Line::Endpoint),
-        fixed("Path Group: unconstrained", Line::Group),
+        labelled("Path Group:").map(|_| Line::Group),
         fixed("Path Type: max", Line::Type),
         fixed("(Path is unconstrained)", Line::Unconstrained),
         fixed("No paths found.", Line::NoPaths),
@@ -147,6 +175,11 @@ fn line(text: &str) -> Option<Line> {
         arrival,
         external,
         step,
+        clock,
+        clock_pin,
+        library,
+        required,
+        slack,
         unit,
     ))
     .parse(trimmed);
@@ -164,12 +197,19 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
     let mut annotation: Option<Annotation> = None;
     let mut ended = false;
     let mut open: Option<Path> = None;
+    let mut capture = Capture::default();
 
-    let close = |open: &mut Option<Path>, requests: &mut Vec<Request>| -> Result<(), String> {
-        if let Some(path) = open.take() {
+    let close = |open: &mut Option<Path>, capture: &mut Capture, requests: &mut Vec<Request>| -> Result<(), String> {
+        let read = std::mem::take(capture);
+        if let Some(mut path) = open.take() {
             if path.steps.is_empty() || path.arrival.is_nan() {
                 return Err(format!("the path from {} to {} is not whole", path.startpoint, path.endpoint));
             }
+            path.setup = match (read.library, read.required, read.summary, read.slack) {
+                (None, None, Summary::None, None) => None,
+                (Some(library), Some(required), Summary::Arrival, Some(slack)) => Some(Setup { library, required, slack }),
+                _ => return Err(format!("the setup check of the path from {} to {} is not whole", path.startpoint, path.endpoint)),
+            };
             requests.last_mut().ok_or("a path before any request")?.paths.push(path);
         }
         Ok(())
@@ -200,7 +240,7 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
         match shape {
             Line::Blank | Line::Group | Line::Type | Line::Heading | Line::Rule | Line::Unconstrained => {}
             Line::Marker(marker) => {
-                close(&mut open, &mut requests)?;
+                close(&mut open, &mut capture, &mut requests)?;
                 if let Some(last) = requests.last()
                     && last.paths.is_empty()
                 {
@@ -231,11 +271,11 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
             }
             Line::Unit(..) => return Err(at(format!("unparsed line \"{text}\""))),
             Line::Startpoint(startpoint) => {
-                close(&mut open, &mut requests)?;
+                close(&mut open, &mut capture, &mut requests)?;
                 if requests.is_empty() {
                     return Err(at("a path before any request".into()));
                 }
-                open = Some(Path { startpoint, endpoint: String::new(), steps: Vec::new(), arrival: f64::NAN });
+                open = Some(Path { startpoint, endpoint: String::new(), steps: Vec::new(), arrival: f64::NAN, setup: None });
             }
             Line::Endpoint(endpoint) => match &mut open {
                 Some(path) if path.endpoint.is_empty() => path.endpoint = endpoint,
@@ -251,7 +291,30 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
             },
             Line::Arrival(time) => match &mut open {
                 Some(path) if !path.steps.is_empty() && path.arrival.is_nan() => path.arrival = time,
+                Some(path) if capture.summary == Summary::Required && time == -path.arrival => capture.summary = Summary::Arrival,
                 _ => return Err(at(format!("an arrival line outside a path, \"{text}\""))),
+            },
+            Line::Clock => match &open {
+                Some(path) if !path.endpoint.is_empty() && path.steps.is_empty() => {}
+                Some(path) if !path.arrival.is_nan() && capture.required.is_none() => {}
+                _ => return Err(at(format!("a clock line outside the launch or capture of a path, \"{text}\""))),
+            },
+            Line::ClockPin => match &open {
+                Some(path) if !path.arrival.is_nan() && capture.library.is_none() => {}
+                _ => return Err(at(format!("a clock pin line outside the capture of a path, \"{text}\""))),
+            },
+            Line::Library(delay) => match &open {
+                Some(path) if !path.arrival.is_nan() && capture.library.is_none() => capture.library = Some(delay),
+                _ => return Err(at(format!("a setup time line outside the capture of a path, \"{text}\""))),
+            },
+            Line::Required(time) => match (capture.library, capture.required, capture.summary) {
+                (Some(_), None, Summary::None) => capture.required = Some(time),
+                (Some(_), Some(required), Summary::None) if time == required => capture.summary = Summary::Required,
+                _ => return Err(at(format!("a required time line out of place, \"{text}\""))),
+            },
+            Line::Slack(slack) => match (capture.summary, capture.slack) {
+                (Summary::Arrival, None) => capture.slack = Some(slack),
+                _ => return Err(at(format!("a slack line out of place, \"{text}\""))),
             },
             Line::NoPaths => {
                 let name = requests.last().map_or("before any request".to_string(), |request| request.name.clone());
@@ -270,6 +333,24 @@ pub fn parse(log: &str, units: &Units) -> Result<Report, String> {
     }
     let annotation = annotation.ok_or("the log has no report_parasitic_annotation")?;
     Ok(Report { unannotated: annotation.unannotated, requests })
+}
+
+/// The lines of a path after its data arrival, as they are read.
+#[derive(Debug, Default)]
+struct Capture {
+    library: Option<f64>,
+    required: Option<f64>,
+    summary: Summary,
+    slack: Option<f64>,
+}
+
+/// How far the summary under the capture has been read: its required time, then its arrival negated.
+#[derive(Debug, Default, Clone, Copy, PartialEq)]
+enum Summary {
+    #[default]
+    None,
+    Required,
+    Arrival,
 }
 
 /// report_parasitic_annotation -report_unannotated, as it is read.
@@ -446,5 +527,51 @@ abric: end
         assert_eq!(parse(&head, &KIT).unwrap().paths("arnoldi", "icg rise").unwrap()[0].steps.len(), 6);
         let inside = LOG.replace("  18.0393    0.0000   99.2784 ^ gclk_icg (out)", &format!("{external}  18.0393    0.0000   99.2784 ^ gclk_icg (out)"));
         assert!(parse(&inside, &KIT).unwrap_err().contains("input delay line"));
+    }
+
+    #[test]
+    fn a_setup_check_read_whole() {
+        assert_eq!(parse(LOG, &KIT).unwrap().paths("arnoldi", "icg rise").unwrap()[0].setup, None);
+        let start = LOG.find("Startpoint").unwrap();
+        let end = LOG.find("abric: end").unwrap();
+        let constrained = "Startpoint: _64_ (rising edge-triggered flip-flop clocked by clock)
+Endpoint: _67_ (rising edge-triggered flip-flop clocked by clock)
+Path Group: clock
+Path Type: max
+
+     Slew     Delay      Time   Description
+----------------------------------------------------------------------
+             0.0000    0.0000   clock clock (rise edge)
+             0.0000    0.0000   clock network delay (propagated)
+  20.0000    0.0000    0.0000 ^ _64_/CLK (DFFHQNx2_ASAP7_75t_R)
+  10.4205   40.7817   40.7817 v _64_/QN (DFFHQNx2_ASAP7_75t_R)
+  10.4205    0.0000   40.7817 v _67_/D (DFFHQNx2_ASAP7_75t_R)
+                      40.7817   data arrival time
+
+          1000.0000 1000.0000   clock clock (rise edge)
+             0.0000 1000.0000   clock network delay (propagated)
+             0.0000 1000.0000   clock reconvergence pessimism
+                    1000.0000 ^ _67_/CLK (DFFHQNx2_ASAP7_75t_R)
+           -10.2256  989.7744   library setup time
+                     989.7744   data required time
+----------------------------------------------------------------------
+                     989.7744   data required time
+                     -40.7817   data arrival time
+----------------------------------------------------------------------
+                     948.9927   slack (MET)
+
+
+";
+        let log = format!("{}{constrained}{}", &LOG[..start], &LOG[end..]);
+        let report = parse(&log, &KIT).unwrap();
+        let path = &report.paths("arnoldi", "icg rise").unwrap()[0];
+        assert_eq!((path.steps.len(), path.arrival), (3, 40.7817));
+        assert_eq!(path.setup, Some(Setup { library: -10.2256, required: 989.7744, slack: 948.9927 }));
+        let violated = log.replace("948.9927   slack (MET)", "-8.1000   slack (VIOLATED)");
+        assert_eq!(parse(&violated, &KIT).unwrap().paths("arnoldi", "icg rise").unwrap()[0].setup.as_ref().unwrap().slack, -8.1);
+        let cut = log.replace("                     948.9927   slack (MET)\n", "");
+        assert!(parse(&cut, &KIT).unwrap_err().contains("setup check of the path from _64_"));
+        let early = log.replace("  10.4205    0.0000   40.7817 v _67_/D", "           -10.2256  989.7744   library setup time\n  10.4205    0.0000   40.7817 v _67_/D");
+        assert!(parse(&early, &KIT).unwrap_err().contains("setup time line outside"));
     }
 }

@@ -23,16 +23,28 @@ use crate::tech::liberty;
 
 pub const MAP_TEMPLATE: &str = include_str!("../../sta/map.ys");
 pub const TIMING_TEMPLATE: &str = include_str!("../../sta/map_timing.tcl");
+pub const REGISTERS_TEMPLATE: &str = include_str!("../../sta/map_registers.tcl");
 
-/// The design that every Liberty maps, and its top.
-pub const DESIGN: &str = "tests/cases/comparator4.v";
-pub const TOP: &str = "comparator4";
+/// A design that every Liberty maps: its Verilog, its top module and, if it is clocked, its clock port.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Design<'a> {
+    pub verilog: &'a str,
+    pub top: &'a str,
+    pub clock: Option<&'a str>,
+}
+
+pub const COMPARATOR: Design<'static> = Design { verilog: "tests/cases/comparator4.v", top: "comparator4", clock: None };
+pub const COUNTER: Design<'static> = Design { verilog: "tests/cases/counter4.v", top: "counter4", clock: Some("clock") };
+/// in the order of the command's lines
+pub const DESIGNS: [Design<'static>; 2] = [COMPARATOR, COUNTER];
 
 pub const CALCULATOR: &str = "dmp_ceff_elmore";
 /// s, at every input port
 pub const TRANSITION: f64 = 20e-12;
 /// F, on every output port
 pub const LOAD: f64 = 1e-15;
+/// s, of the clock of a clocked design
+pub const PERIOD: f64 = 1e-9;
 
 /// Wall time of one Yosys run, after which its processes are killed.
 pub const YOSYS_LIMIT: Duration = Duration::from_secs(120);
@@ -40,8 +52,12 @@ pub const YOSYS_LIMIT: Duration = Duration::from_secs(120);
 // files of a run folder
 pub const MAP_SCRIPT: &str = "map.ys";
 pub const TIMING_SCRIPT: &str = "map_timing.tcl";
+pub const REGISTERS_SCRIPT: &str = "map_registers.tcl";
 pub const NETLIST: &str = "mapped.v";
-const LOGS: [&str; 2] = ["map.log", "map_timing.log"];
+const LOGS: [&str; 3] = ["map.log", "map_timing.log", "map_registers.log"];
+
+/// request of map_registers.tcl
+const REGISTERS: &str = "registers";
 
 /// What one Liberty made of the design.
 #[derive(Debug, Clone, PartialEq)]
@@ -50,8 +66,20 @@ pub struct Reading {
     pub cells: Vec<(String, usize)>,
     pub startpoint: String,
     pub endpoint: String,
-    /// s, of the worst path
+    /// s, the data arrival of the worst path
     pub delay: f64,
+    /// s, of the setup check of the worst register-to-register path; None for a design without a clock
+    pub slack: Option<f64>,
+}
+
+/// The register-to-register path of least setup slack, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RegisterPath {
+    /// flip-flop instances
+    pub launch: String,
+    pub capture: String,
+    pub arrival: f64,
+    pub slack: f64,
 }
 
 /// build/runs/readers
@@ -114,23 +142,53 @@ pub fn timing_script(library: &Path, top: &str, units: &liberty::Units) -> Resul
     fill("sta/map_timing.tcl", TIMING_TEMPLATE, &values)
 }
 
+/// The filled OpenSTA script of a clocked design, with the period, drive and load in the Liberty's units.
+pub fn registers_script(library: &Path, top: &str, clock: &str, units: &liberty::Units) -> Result<String> {
+    let values = [
+        ("GENERATOR", format!("abric {} from sta/map_registers.tcl", env!("CARGO_PKG_VERSION"))),
+        ("LIBERTY", braced(&library.display().to_string())?),
+        ("NETLIST", braced(NETLIST)?),
+        ("TOP", top.to_string()),
+        ("CLOCK", braced(clock)?),
+        ("PERIOD", crate::net::spef::decimal(PERIOD / units.time)),
+        ("TRANSITION", crate::net::spef::decimal(TRANSITION / units.time)),
+        ("LOAD", crate::net::spef::decimal(LOAD / units.capacitance)),
+        ("CALCULATOR", CALCULATOR.to_string()),
+    ];
+    fill("sta/map_registers.tcl", REGISTERS_TEMPLATE, &values)
+}
+
 /// Maps `design` onto `library` alone in Yosys, then times the mapped netlist in OpenSTA, all in `folder`.
-pub fn check(library: &Path, design: &Path, top: &str, folder: &Path) -> Result<Reading> {
+///
+/// A clocked design is timed by its worst register-to-register path, and a Liberty without a
+/// flip-flop cell fails it.
+pub fn check(library: &Path, design: &Design, folder: &Path) -> Result<Reading> {
+    let verilog = Path::new(design.verilog);
+    let top = design.top;
     let text = std::fs::read_to_string(library).map_err(|cause| Error::io(library, cause))?;
-    std::fs::read_to_string(design).map_err(|cause| Error::io(design, cause))?;
+    std::fs::read_to_string(verilog).map_err(|cause| Error::io(verilog, cause))?;
     let library_path = std::fs::canonicalize(library).map_err(|cause| Error::io(library, cause))?;
-    let design_path = std::fs::canonicalize(design).map_err(|cause| Error::io(design, cause))?;
+    let design_path = std::fs::canonicalize(verilog).map_err(|cause| Error::io(verilog, cause))?;
     std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
-    crate::remove(folder, &[NETLIST, LOGS[0], LOGS[1]])?;
+    crate::remove(folder, &[NETLIST, LOGS[0], LOGS[1], LOGS[2]])?;
+
+    // flip-flops of a clocked design
+    // A Liberty that does not parse is left to Yosys, whose complaint names the line.
+    let read = liberty::parse(&text, library);
+    if let (Some(_), Ok(parsed)) = (design.clock, &read)
+        && !parsed.root.groups_of("cell").any(|cell| cell.groups_of("ff").next().is_some())
+    {
+        return Err(Error::Yosys(format!("{} cannot map {top}: it has no flip-flop cell, a cell with an ff group", library.display())));
+    }
 
     // mapping
     let script = folder.join(MAP_SCRIPT);
     let filled = map_script(&library_path, &design_path, top)?;
     std::fs::write(&script, filled).map_err(|cause| Error::io(&script, cause))?;
-    yosys(&script).map_err(|error| Error::Yosys(format!("{} does not map: {}", library.display(), bare(error))))?;
+    yosys(&script).map_err(|error| Error::Yosys(not_mapped(library, top, bare(error))))?;
 
     // cells of the mapped netlist, all of them the Liberty's
-    let read = liberty::parse(&text, library)?;
+    let read = read?;
     let names: Vec<&str> = read.root.groups_of("cell").filter_map(|cell| cell.arguments.first().map(String::as_str)).collect();
     let netlist = folder.join(NETLIST);
     let mapped = std::fs::read_to_string(&netlist).map_err(|cause| Error::io(&netlist, cause))?;
@@ -138,14 +196,41 @@ pub fn check(library: &Path, design: &Path, top: &str, folder: &Path) -> Result<
         .map_err(|message| Error::Yosys(format!("{} maps badly, {}: {message}", library.display(), netlist.display())))?;
 
     // worst path
-    let script = folder.join(TIMING_SCRIPT);
-    let filled = timing_script(&library_path, top, &read.units)?;
+    let (name, filled) = match design.clock {
+        None => (TIMING_SCRIPT, timing_script(&library_path, top, &read.units)?),
+        Some(clock) => (REGISTERS_SCRIPT, registers_script(&library_path, top, clock, &read.units)?),
+    };
+    let script = folder.join(name);
     std::fs::write(&script, filled).map_err(|cause| Error::io(&script, cause))?;
-    let log = run(&script).map_err(|error| Error::Sta(format!("{} does not time: {}", library.display(), bare(error))))?;
-    let worst = checks::parse(&log, &read.units)
-        .and_then(|report| worst_path(&report, &names))
-        .map_err(|message| Error::Sta(format!("{}: {}: {message}", library.display(), script.with_extension("log").display())))?;
-    Ok(Reading { cells, startpoint: worst.0, endpoint: worst.1, delay: worst.2 * read.units.time })
+    let log = run(&script).map_err(|error| Error::Sta(format!("{} does not time {top}: {}", library.display(), bare(error))))?;
+    let located = |message: String| Error::Sta(format!("{}: {}: {message}", library.display(), script.with_extension("log").display()));
+    let report = checks::parse(&log, &read.units).map_err(located)?;
+    let time = read.units.time;
+    match design.clock {
+        None => {
+            let (startpoint, endpoint, arrival) = worst_path(&report, &names).map_err(located)?;
+            Ok(Reading { cells, startpoint, endpoint, delay: arrival * time, slack: None })
+        }
+        Some(_) => {
+            let path = worst_register_path(&report, &names).map_err(located)?;
+            Ok(Reading { cells, startpoint: path.launch, endpoint: path.capture, delay: path.arrival * time, slack: Some(path.slack * time) })
+        }
+    }
+}
+
+/// The message of a failed Yosys run, naming the Yosys cell that the Liberty has no cell for.
+fn not_mapped(library: &Path, top: &str, message: String) -> String {
+    match unmapped(&message) {
+        Some(cell) => format!("{} does not map {top}, it has no cell for Yosys cell {cell}: {message}", library.display()),
+        None => format!("{} does not map {top}: {message}", library.display()),
+    }
+}
+
+/// The Yosys cell of dfflibmap's error "FF NAME (type $CELL) cannot be legalized".
+fn unmapped(message: &str) -> Option<&str> {
+    let start = message.find("(type $")? + "(type ".len();
+    let end = start + message[start..].find(") cannot be legalized")?;
+    Some(&message[start..end])
 }
 
 /// An error's message without its stage, to be put in another.
@@ -181,6 +266,36 @@ pub fn worst_path(report: &Report, cells: &[&str]) -> std::result::Result<(Strin
         return Err(format!("the worst path from {startpoint} to {endpoint} arrives at {}", path.arrival));
     }
     Ok((startpoint, endpoint, path.arrival))
+}
+
+/// The register-to-register path of least setup slack in request "registers", in library units.
+///
+/// Every path of the request must start and end at a flip-flop, pass cells of the Liberty only
+/// and close with a setup check.
+pub fn worst_register_path(report: &Report, cells: &[&str]) -> std::result::Result<RegisterPath, String> {
+    let mut worst: Option<RegisterPath> = None;
+    for path in report.paths(CALCULATOR, REGISTERS)? {
+        let launch = flip_flop(&path.startpoint).ok_or_else(|| format!("a register path starts at {}, not a flip-flop", path.startpoint))?;
+        let capture = flip_flop(&path.endpoint).ok_or_else(|| format!("a register path ends at {}, not a flip-flop", path.endpoint))?;
+        let setup = path.setup.as_ref().ok_or_else(|| format!("the path from {launch} to {capture} has no setup check"))?;
+        if let Some(step) = path.steps.iter().find(|step| !cells.contains(&step.cell.as_str())) {
+            return Err(format!("the path from {launch} to {capture} passes {} of cell {}, which the Liberty lacks", step.pin, step.cell));
+        }
+        if !(path.arrival.is_finite() && path.arrival > 0.0 && setup.slack.is_finite()) {
+            return Err(format!("the path from {launch} to {capture} arrives at {} with slack {}", path.arrival, setup.slack));
+        }
+        if worst.as_ref().is_none_or(|found| setup.slack < found.slack) {
+            worst = Some(RegisterPath { launch: launch.to_string(), capture: capture.to_string(), arrival: path.arrival, slack: setup.slack });
+        }
+    }
+    worst.ok_or_else(|| "the report holds no register-to-register path".to_string())
+}
+
+/// The instance of a startpoint or endpoint "NAME (rising edge-triggered flip-flop clocked by CLOCK)".
+fn flip_flop(point: &str) -> Option<&str> {
+    let (instance, kind) = point.split_once(" (")?;
+    let kind = kind.strip_prefix("rising ").or_else(|| kind.strip_prefix("falling "))?;
+    kind.starts_with("edge-triggered flip-flop clocked by ").then_some(instance)
 }
 
 /// One Yosys process on `script`, in the script's folder, within YOSYS_LIMIT.
@@ -437,6 +552,92 @@ Path Type: max
 abric: end
 ";
 
+    // the shape of an OpenSTA 3.1.0 log of map_registers.tcl, its driver list and data paths cut
+    const REGISTERS_LOG: &str = "abric: annotation
+Found 2 unannotated drivers.
+ clock
+ _64_/QN
+Found 0 partially unannotated drivers.
+abric: units
+ time 1ps
+ capacitance 1fF
+ resistance 1kohm
+ voltage 1v
+ current 1mA
+ power 1pW
+ distance 1um
+abric: calculator dmp_ceff_elmore
+abric: path registers
+Startpoint: _64_ (rising edge-triggered flip-flop clocked by clock)
+Endpoint: _67_ (rising edge-triggered flip-flop clocked by clock)
+Path Group: clock
+Path Type: max
+
+     Slew     Delay      Time   Description
+----------------------------------------------------------------------
+             0.0000    0.0000   clock clock (rise edge)
+             0.0000    0.0000   clock network delay (propagated)
+  20.0000    0.0000    0.0000 ^ _64_/CLK (DFFHQNx2_ASAP7_75t_R)
+  10.4205   40.7817   40.7817 v _64_/QN (DFFHQNx2_ASAP7_75t_R)
+  12.8448  125.0000  165.7817 v _62_/Y (NAND2xp5_ASAP7_75t_R)
+   8.9475    8.9146  174.6963 ^ _63_/Y (INVx1_ASAP7_75t_R)
+   8.9475    0.0000  174.6963 ^ _67_/D (DFFHQNx2_ASAP7_75t_R)
+                     174.6963   data arrival time
+
+          1000.0000 1000.0000   clock clock (rise edge)
+             0.0000 1000.0000   clock network delay (propagated)
+             0.0000 1000.0000   clock reconvergence pessimism
+                    1000.0000 ^ _67_/CLK (DFFHQNx2_ASAP7_75t_R)
+           -10.2256  989.7744   library setup time
+                     989.7744   data required time
+----------------------------------------------------------------------
+                     989.7744   data required time
+                    -174.6963   data arrival time
+----------------------------------------------------------------------
+                     815.0781   slack (MET)
+
+
+Startpoint: _64_ (rising edge-triggered flip-flop clocked by clock)
+Endpoint: _66_ (rising edge-triggered flip-flop clocked by clock)
+Path Group: clock
+Path Type: max
+
+     Slew     Delay      Time   Description
+----------------------------------------------------------------------
+             0.0000    0.0000   clock clock (rise edge)
+             0.0000    0.0000   clock network delay (propagated)
+  20.0000    0.0000    0.0000 ^ _64_/CLK (DFFHQNx2_ASAP7_75t_R)
+  10.4205   40.7817   40.7817 v _64_/QN (DFFHQNx2_ASAP7_75t_R)
+   7.9773  108.2015  148.9832 v _58_/Y (INVx1_ASAP7_75t_R)
+   7.9773    0.0000  148.9832 v _66_/D (DFFHQNx2_ASAP7_75t_R)
+                     148.9832   data arrival time
+
+          1000.0000 1000.0000   clock clock (rise edge)
+             0.0000 1000.0000   clock network delay (propagated)
+             0.0000 1000.0000   clock reconvergence pessimism
+                    1000.0000 ^ _66_/CLK (DFFHQNx2_ASAP7_75t_R)
+           -12.1701  987.8298   library setup time
+                     987.8298   data required time
+----------------------------------------------------------------------
+                     987.8298   data required time
+                    -148.9832   data arrival time
+----------------------------------------------------------------------
+                     838.8466   slack (MET)
+
+
+abric: end
+";
+
+    const FLOPS: [&str; 4] = ["DFFHQNx2_ASAP7_75t_R", "DFFLQNx3_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"];
+
+    /// REGISTERS_LOG with its two paths swapped.
+    fn swapped(log: &str) -> String {
+        let first = log.find("Startpoint").unwrap();
+        let second = first + 1 + log[first + 1..].find("Startpoint").unwrap();
+        let end = log.find("abric: end").unwrap();
+        format!("{}{}{}{}", &log[..first], &log[second..end], &log[first..second], &log[end..])
+    }
+
     const KIT: liberty::Units = liberty::Units { time: 1e-12, capacitance: 1e-15, resistance: 1e3, voltage: 1.0 };
 
     fn folder(label: &str) -> PathBuf {
@@ -608,16 +809,21 @@ End of script. Logfile hash: fd4ea8a69f, time: 0.21s, user: 0.09s, system: 0.03s
         assert!(timing.contains("read_liberty {/work/lib/a b.lib}\n"));
         assert!(timing.contains("set_input_transition 20 [all_inputs]\n") && timing.contains("set_load 1 [all_outputs]\n"));
         assert!(timing_script(Path::new("/work/lib/a{b.lib"), "comparator4", &KIT).is_err());
+        let registers = registers_script(Path::new("/work/lib/a b.lib"), "counter4", "clock", &KIT).unwrap();
+        assert!(registers.contains("create_clock -name {clock} -period 1000 [get_ports {clock}]\n"));
+        assert!(registers.contains("link_design counter4\n") && registers.contains("set_load 1 [all_outputs]\n"));
     }
 
     #[test]
     fn a_missing_liberty_or_design_fails() {
         let place = folder("missing");
-        let error = check(&place.join("nokit.lib"), Path::new(DESIGN), TOP, &place.join("run")).unwrap_err();
+        let error = check(&place.join("nokit.lib"), &COMPARATOR, &place.join("run")).unwrap_err();
         assert!(matches!(&error, Error::Io { path, .. } if path.ends_with("nokit.lib")), "{error}");
         let library = place.join("abric_asap7_tt.lib");
         std::fs::write(&library, "library (x) {\n}\n").unwrap();
-        let error = check(&library, &place.join("absent.v"), TOP, &place.join("run")).unwrap_err();
+        let absent = place.join("absent.v");
+        let design = Design { verilog: absent.to_str().unwrap(), ..COMPARATOR };
+        let error = check(&library, &design, &place.join("run")).unwrap_err();
         assert!(error.to_string().contains("absent.v"), "{error}");
         std::fs::remove_dir_all(&place).unwrap();
     }
@@ -627,11 +833,73 @@ End of script. Logfile hash: fd4ea8a69f, time: 0.21s, user: 0.09s, system: 0.03s
         let place = folder("garbled");
         let library = place.join("garbled.lib");
         std::fs::write(&library, "library (garbled) {\n  time_unit : \"1ps\";\n  cell (INVx1_ASAP7_75t_R) {\n    area : 0.04;\n").unwrap();
-        let error = check(&library, Path::new(DESIGN), TOP, &place.join("run")).unwrap_err().to_string();
+        let error = check(&library, &COMPARATOR, &place.join("run")).unwrap_err().to_string();
         let log = std::fs::read_to_string(place.join("run/map.log")).unwrap();
         let line = log.lines().find(|line| line.starts_with("ERROR:")).expect("an ERROR line in the Yosys log");
         assert!(error.starts_with("yosys: ") && error.contains("garbled.lib does not map") && error.contains(line), "{error}");
         assert!(!place.join("run").join(NETLIST).exists());
         std::fs::remove_dir_all(&place).unwrap();
+    }
+
+    #[test]
+    fn the_register_path_of_least_slack_in_either_order() {
+        let expected = RegisterPath { launch: "_64_".into(), capture: "_67_".into(), arrival: 174.6963, slack: 815.0781 };
+        for log in [REGISTERS_LOG.to_string(), swapped(REGISTERS_LOG)] {
+            let report = checks::parse(&log, &KIT).unwrap();
+            assert_eq!(report.paths(CALCULATOR, REGISTERS).unwrap().len(), 2);
+            assert_eq!(worst_register_path(&report, &FLOPS).unwrap(), expected);
+        }
+        let falling = REGISTERS_LOG.replace("rising edge-triggered", "falling edge-triggered").replace("(rise edge)", "(fall edge)");
+        let report = checks::parse(&falling, &KIT).unwrap();
+        assert_eq!(worst_register_path(&report, &FLOPS).unwrap().capture, "_67_");
+    }
+
+    #[test]
+    fn a_report_without_a_register_to_register_path_fails() {
+        let read = |log: &str| checks::parse(log, &KIT).and_then(|report| worst_register_path(&report, &FLOPS));
+        let from_port = REGISTERS_LOG.replace("Startpoint: _64_ (rising edge-triggered flip-flop clocked by clock)", "Startpoint: enable (input port clocked by clock)");
+        assert!(read(&from_port).unwrap_err().contains("starts at enable (input port clocked by clock), not a flip-flop"));
+        let to_port = REGISTERS_LOG.replace("Endpoint: _66_ (rising edge-triggered flip-flop clocked by clock)", "Endpoint: count[1] (output port clocked by clock)");
+        assert!(read(&to_port).unwrap_err().contains("not a flip-flop"));
+        let start = REGISTERS_LOG.find("Startpoint").unwrap();
+        let end = REGISTERS_LOG.find("abric: end").unwrap();
+        let none = format!("{}No paths found.\n{}", &REGISTERS_LOG[..start], &REGISTERS_LOG[end..]);
+        assert!(read(&none).unwrap_err().contains("no paths for path registers"));
+        let unconstrained = REGISTERS_LOG.replace("abric: path registers", "abric: path worst");
+        assert!(read(&unconstrained).unwrap_err().contains("no path registers"));
+
+        // a path that keeps its data lines but not its setup check
+        let check = REGISTERS_LOG.find("\n          1000.0000").unwrap();
+        let slack = REGISTERS_LOG.find("slack (MET)").unwrap() + "slack (MET)\n".len();
+        let bare = format!("{}{}", &REGISTERS_LOG[..check + 1], &REGISTERS_LOG[slack..]);
+        assert!(read(&bare).unwrap_err().contains("from _64_ to _67_ has no setup check"));
+        let foreign = REGISTERS_LOG.replace("_58_/Y (INVx1_ASAP7_75t_R)", "_58_/Y (INVx2_ASAP7_75t_R)");
+        assert!(read(&foreign).unwrap_err().contains("INVx2_ASAP7_75t_R, which the Liberty lacks"));
+    }
+
+    #[test]
+    fn a_garbled_register_report_fails() {
+        let read = |log: &str| checks::parse(log, &KIT).and_then(|report| worst_register_path(&report, &FLOPS));
+        for (what, log) in [
+            ("garbled setup line", REGISTERS_LOG.replacen("library setup time", "library setup tme", 1)),
+            ("no slack", REGISTERS_LOG.replacen("                     815.0781   slack (MET)\n", "", 1)),
+            ("no setup time", REGISTERS_LOG.replacen("           -10.2256  989.7744   library setup time\n", "", 1)),
+            ("other arrival", REGISTERS_LOG.replacen("-174.6963   data arrival time", "-174.6000   data arrival time", 1)),
+            ("other required", REGISTERS_LOG.replacen("                     989.7744   data required time\n---", "                     989.0000   data required time\n---", 1)),
+            ("slack twice", REGISTERS_LOG.replacen("815.0781   slack (MET)\n", "815.0781   slack (MET)\n 815.0781   slack (MET)\n", 1)),
+            ("clock in the data", REGISTERS_LOG.replacen("   8.9475    0.0000  174.6963 ^ _67_/D", " 0.0000 174.6963   clock clock (rise edge)\n   8.9475    0.0000  174.6963 ^ _67_/D", 1)),
+            ("cut", REGISTERS_LOG[..REGISTERS_LOG.find("-148.9832").unwrap()].to_string()),
+        ] {
+            assert!(read(&log).is_err(), "{what} passed");
+        }
+    }
+
+    #[test]
+    fn an_unmapped_yosys_cell_is_named() {
+        let message = "map.ys: ERROR: FF counter4_reset.$auto$ff.cc:337:slice$87 (type $_DFFE_PP0P_) cannot be legalized: dffs with async set or reset are not supported, see map.log";
+        assert_eq!(unmapped(message), Some("$_DFFE_PP0P_"));
+        let named = not_mapped(Path::new("nokit.lib"), "counter4_reset", message.to_string());
+        assert!(named.starts_with("nokit.lib does not map counter4_reset, it has no cell for Yosys cell $_DFFE_PP0P_: map.ys: ERROR:"), "{named}");
+        assert_eq!(unmapped("map.ys: ERROR: Parser error in line 3"), None);
     }
 }

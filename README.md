@@ -4,7 +4,7 @@ Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. 
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. Abric's own clock-cell Liberty holds the two clock buffers, INVx1, NAND2xp5 and ICGx2 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator with each corner's library and OpenSTA times the result, and OpenSTA times the ICG paths of the path bench with it. Its design and results are given in the Liberty datasheet in doc/. The flip-flops, the latch and the scan flip-flop follow. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. Abric's own clock-cell Liberty holds the two clock buffers, INVx1, NAND2xp5 and ICGx2 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator and a 4-bit counter with each corner's library and OpenSTA times the results, and OpenSTA times the ICG paths of the path bench with it. The counter is timed by its worst register-to-register path and fails until the flip-flops are in lib/. Its design and results are given in the Liberty datasheet in doc/. The flip-flops, the latch and the scan flip-flop follow. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -56,7 +56,7 @@ The folders follow the stages of the architecture.
 | src/bench.rs | release 1 figures for signoff |
 | decks/ | SPICE deck templates |
 | sta/ | OpenSTA Tcl and Yosys script templates |
-| tests/cases/ | case files and the Verilog design of the Liberty reader check, written by the project |
+| tests/cases/ | case files and the Verilog designs of the Liberty reader check, written by the project |
 | tests/fixtures/ | inputs from elsewhere, such as captured OpenSTA logs |
 | tests/*.rs | integration tests, among them ngspice runs of the written netlists |
 | tests/faults/ | planted bugs, each a patch that signoff applies to a copy |
