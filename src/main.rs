@@ -95,6 +95,9 @@ enum Command {
         /// characterise only this cell (repeatable); lib/ keeps the others as they are
         #[arg(long = "cell")]
         cells: Vec<String>,
+        /// write the prepared netlists of the cells into build/liberty/cells/ and stop
+        #[arg(long)]
+        prepare: bool,
     },
     /// Map two small designs onto each Liberty alone in Yosys and time them in OpenSTA, a line for each file and design
     Readers {
@@ -192,8 +195,23 @@ fn path_figures(results: &[paths::CaseResult]) -> Result<Vec<Figure>> {
 }
 
 /// abric liberty: the whole library, some cells of it, or the CI sample.
-fn liberty(sample: bool, cells: &[String]) -> Result<()> {
+fn liberty(sample: bool, cells: &[String], prepare: bool) -> Result<()> {
     use abric::liberty;
+    if prepare {
+        if sample {
+            return Err(abric::error::Error::Bench("--prepare writes netlists and runs nothing, so --sample cannot go with it".into()));
+        }
+        let definitions = if cells.is_empty() {
+            liberty::cells::CELLS.iter().collect()
+        } else {
+            cells.iter().map(|cell| liberty::cells::definition(cell)).collect::<Result<Vec<_>>>()?
+        };
+        let folder = liberty::prepare_cells(&definitions)?;
+        for definition in definitions {
+            eprintln!("wrote {}", folder.join(format!("{}.sp", definition.name)).display());
+        }
+        return Ok(());
+    }
     let mut options = liberty::Options::default();
     let mut command = String::from("abric liberty");
     if sample {
@@ -349,7 +367,7 @@ fn execute(cli: Cli) -> Result<()> {
             paths::markdown::write_case(&result)?;
             print(&path_figures(std::slice::from_ref(&result))?);
         }
-        Command::Liberty { sample, cells } => liberty(sample, &cells)?,
+        Command::Liberty { sample, cells, prepare } => liberty(sample, &cells, prepare)?,
         Command::Readers { libraries } => readers(&libraries)?,
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um, own } => print(&bench_paths(&cases, max_length_um, &own.sources())?),

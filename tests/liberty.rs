@@ -400,3 +400,371 @@ fn step_at_the_gate_table_extremes_at_tt() {
     let worst = step_at_extremes("ICGx2_ASAP7_75t_R", "tt", &[(5e-12, 0.72e-15), (320e-12, 46.08e-15)]);
     assert!(worst <= 1.0, "{worst}");
 }
+
+// planted fault
+
+/// A copy of the project's sources with `patch` applied, built into its own target folder that
+/// starts from the dependencies already built here, so that only Abric is compiled again.
+fn patched_copy(name: &str, patch: &str) -> PathBuf {
+    let root = std::env::current_dir().unwrap();
+    let copy = root.join("build").join("faults").join(name);
+    if copy.exists() {
+        std::fs::remove_dir_all(&copy).unwrap();
+    }
+    std::fs::create_dir_all(copy.join("target")).unwrap();
+    for part in ["Cargo.toml", "Cargo.lock", "src", "decks", "sta", "benches"] {
+        let status = Command::new("cp").arg("-a").arg(root.join(part)).arg(&copy).status().unwrap();
+        assert!(status.success(), "copy of {part}");
+    }
+    let status = Command::new("cp").arg("-a").arg(root.join("target/release")).arg(copy.join("target")).status().unwrap();
+    assert!(status.success(), "copy of the built dependencies");
+    let output = Command::new("patch").args(["-p1", "-i"]).arg(root.join(patch)).current_dir(&copy).output().unwrap();
+    assert!(output.status.success(), "{patch}: {}", String::from_utf8_lossy(&output.stdout));
+    let output = Command::new("cargo").args(["build", "--release", "--locked", "--bin", "abric"]).env("CARGO_TARGET_DIR", copy.join("target")).current_dir(&copy).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    copy
+}
+
+#[test]
+fn the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound() {
+    let copy = patched_copy("long_clock_inverter", "tests/faults/long_clock_inverter.patch");
+    let name = "DFFHQNx2_ASAP7_75t_R";
+    let output = Command::new(copy.join("target/release/abric")).args(["liberty", "--prepare", "--cell", name]).current_dir(&copy).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let patched = copy.join(arcs::cells_folder());
+    let text = std::fs::read_to_string(patched.join(format!("{name}.sp"))).unwrap();
+    assert!(text.lines().any(|line| line.starts_with("NM0 ") && line.contains(" L=4e-8 ")), "NM0 of the patched netlist");
+
+    // the same TT grid point in the clean and the patched netlist
+    let corner = corner(TT);
+    let cell = cells::definition(name).unwrap();
+    let clean = liberty::prepare_cells(&[cell]).unwrap();
+    let kit = abric::tech::liberty::read(&liberty::kit_library_path(name, &corner.process).unwrap()).unwrap();
+    let arc_kit = grid::kit_arc(&kit, name, "QN", "CLK").unwrap();
+    let library = written(TT);
+    let table = timing(&library, name, "QN", "CLK", model::TimingType::RisingEdge).table("cell_rise").unwrap().clone();
+    let (i, j) = (2, 0);
+    let point = [(table.index_1[i], table.index_2[j])];
+    let arc = &cell.arcs[0];
+    let runs = folder("long-inverter");
+    let measured = |netlists: &Path| arcs::run_arc(&setup_of(cell, &corner, netlists, &runs), arc, arc.states[0], &arc_kit, &point, "fault").unwrap()[0][0];
+    let (before, after) = (measured(&clean), measured(&patched));
+    let written_value = table.values[i][j];
+    let bound = (0.01 * written_value).max(0.5e-12);
+    eprintln!(
+        "clock-to-QN rise at {:.0} ps, {:.2} fF: written {:.3} ps, clean {:.3} ps, long clock inverter {:.3} ps, rebuilt bound {:.3} ps",
+        point[0].0 * 1e12,
+        point[0].1 * 1e15,
+        written_value * 1e12,
+        before * 1e12,
+        after * 1e12,
+        bound * 1e12
+    );
+    assert!((before - written_value).abs() <= bound);
+    assert!((after - written_value).abs() > bound);
+}
+
+#[test]
+fn a_flip_flop_that_never_captures_is_left_out_and_listed_with_no_table() {
+    // the kit's netlist with DFFHQNx2's D pin cut from the cell and its inside held at VSS
+    let out = folder("never-captures");
+    let kit_root = abric::spice::prepare::pdk_root().unwrap();
+    let root = out.join("pdk");
+    std::fs::create_dir_all(root.join("asap7/netlist")).unwrap();
+    for entry in std::fs::read_dir(kit_root.join("asap7")).unwrap() {
+        let entry = entry.unwrap();
+        if entry.file_name() != "netlist" {
+            std::os::unix::fs::symlink(entry.path(), root.join("asap7").join(entry.file_name())).unwrap();
+        }
+    }
+    let source = abric::spice::prepare::kit_netlist("DFFHQNx2_ASAP7_75t_R").unwrap();
+    let text = std::fs::read_to_string(&source).unwrap();
+    let pin = "x_PM_DFFHQNx2_ASAP7_75t_R%D vss D ";
+    assert_eq!(text.matches(pin).count(), 1, "the D pin's one connection in the kit netlist");
+    std::fs::write(root.join("asap7/netlist").join(source.file_name().unwrap()), text.replace(pin, "x_PM_DFFHQNx2_ASAP7_75t_R%D vss VSS ")).unwrap();
+
+    // abric liberty at TT alone, in a folder of its own
+    let work = out.join("work");
+    std::fs::create_dir_all(work.join("signoff")).unwrap();
+    std::fs::create_dir_all(work.join("lib")).unwrap();
+    std::fs::write(work.join("signoff/abric.limits.toml"), "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 0.7\ntemp = 25\n").unwrap();
+    std::fs::write(work.join(left_out::FILE), left_out::text(&[])).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_abric"))
+        .args(["liberty", "--cell", "DFFHQNx2_ASAP7_75t_R"])
+        .env("PDK_ROOT", &root)
+        .current_dir(&work)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    assert!(stderr.contains("DFFHQNx2_ASAP7_75t_R at tt is left out") && stderr.contains("did not trigger"), "{stderr}");
+    let entries = left_out::read(&work.join(left_out::FILE)).unwrap();
+    assert_eq!(entries.len(), 1);
+    assert_eq!((entries[0].cell.as_str(), entries[0].corner.as_str(), entries[0].error_pct), ("DFFHQNx2_ASAP7_75t_R", "tt", None));
+    let library = read::read(&work.join(liberty::LIB).join(liberty::file_name("tt")), "tt", "tt").unwrap();
+    assert!(library.cell("DFFHQNx2_ASAP7_75t_R").is_none());
+    assert!(!work.join(liberty::HELD).exists());
+}
+
+// flip-flops
+
+/// A flip-flop at TT in the test's own deck: its clock and data as PWL points, QN on `load`.
+/// Gives the log of `measures`.
+fn flop_run(label: &str, cell: &str, clock: &[(f64, f64)], data: &[(f64, f64)], load: f64, stop: f64, measures: &str) -> String {
+    let corner = corner(TT);
+    let out = folder(label);
+    let netlist = netlist(cell, &out);
+    let pwl = |points: &[(f64, f64)]| points.iter().map(|(time, level)| format!("{time:e} {level}")).collect::<Vec<_>>().join(" ");
+    let deck = format!(
+        "{}vclk clk 0 pwl({})\nvd d 0 pwl({})\nx1 vss vdd clk d qn {cell}\ncq qn 0 {load:e}\n.tran 0.1p {stop:e} 0 0.25p\n{measures}.end\n",
+        header(&corner, &netlist),
+        pwl(clock),
+        pwl(data)
+    );
+    ngspice(&out, &deck)
+}
+
+/// Clock points from `idle` with a ramp of `full` centred on each time of `edges`, each edge
+/// going the other way from the one before.
+fn clock_edges(idle: f64, active: f64, full: f64, edges: &[f64]) -> Vec<(f64, f64)> {
+    let mut points = vec![(0.0, idle)];
+    let mut level = idle;
+    for &middle in edges {
+        let next = if level == idle { active } else { idle };
+        points.push((middle - 0.5 * full, level));
+        points.push((middle + 0.5 * full, next));
+        level = next;
+    }
+    points
+}
+
+/// Clock-to-QN of `cell` at TT on the written grid point (i, j), both QN edges, against the
+/// written cell_rise and cell_fall.
+fn clock_to_qn(cell: &str, rising: bool, (i, j): (usize, usize)) {
+    let corner = corner(TT);
+    let vdd = corner.vdd;
+    let library = written(TT);
+    let kind = if rising { model::TimingType::RisingEdge } else { model::TimingType::FallingEdge };
+    let arc = timing(&library, cell, "QN", "CLK", kind);
+    let (rise, fall) = (arc.table("cell_rise").unwrap(), arc.table("cell_fall").unwrap());
+    let (slew, load) = (rise.index_1[i], rise.index_2[j]);
+    let full = slew / 0.8;
+
+    // D = 1 stored at 200 ps, D = 0 at 1000 ps (QN rises), D = 1 at 1800 ps (QN falls)
+    let (idle, active) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let clock = clock_edges(idle, active, full, &[200e-12, 600e-12, 1000e-12, 1400e-12, 1800e-12]);
+    let data = [(0.0, vdd), (790e-12, vdd), (810e-12, 0.0), (1590e-12, 0.0), (1610e-12, vdd)];
+    let edge = if rising { "rise" } else { "fall" };
+    let half = vdd / 2.0;
+    let measures = format!(
+        ".meas tran up trig v(clk) val={half} {edge}=1 td=900p targ v(qn) val={half} rise=1 td=900p\n\
+         .meas tran down trig v(clk) val={half} {edge}=1 td=1700p targ v(qn) val={half} fall=1 td=1700p\n"
+    );
+    let log = flop_run(&format!("clock-to-qn-{cell}"), cell, &clock, &data, load, 2400e-12, &measures);
+    let (up, down) = (value(&log, "up").unwrap(), value(&log, "down").unwrap());
+    eprintln!(
+        "{cell} TT at {:.0} ps, {:.2} fF: QN rise {:.3} ps (table {:.3}), fall {:.3} ps (table {:.3})",
+        slew * 1e12,
+        load * 1e15,
+        up * 1e12,
+        rise.values[i][j] * 1e12,
+        down * 1e12,
+        fall.values[i][j] * 1e12
+    );
+    assert!((up - rise.values[i][j]).abs() < 0.5e-12);
+    assert!((down - fall.values[i][j]).abs() < 0.5e-12);
+}
+
+#[test]
+fn rising_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation() {
+    clock_to_qn("DFFHQNx2_ASAP7_75t_R", true, (2, 1));
+}
+
+#[test]
+fn falling_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation() {
+    clock_to_qn("DFFLQNx3_ASAP7_75t_R", false, (3, 2));
+}
+
+/// One capture of `cell` at TT with the data's edge `offset` from the capturing clock edge
+/// (ahead of it for a setup, after it for a hold), both ramps of `slew`, QN on 1.44 fF: QN's
+/// delay from the later edge (setup) or the clock (hold) where it takes the captured level,
+/// and whether it ends there.
+fn capture(label: &str, cell: &str, clock_rising: bool, hold: bool, data_rising: bool, offset: f64, slew: f64) -> (Option<f64>, bool) {
+    let vdd = corner(TT).vdd;
+    let full = slew / 0.8;
+    let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let captured = if hold { before } else { after };
+    let first = vdd - captured;
+    let clock_at = 1000e-12;
+    let edge = if hold { clock_at + offset } else { clock_at - offset };
+
+    // the other level stored at 200 ps, then the measured capture
+    let (idle, active) = if clock_rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let clock = clock_edges(idle, active, full, &[200e-12, 600e-12, clock_at]);
+    let mut data = vec![(0.0, first)];
+    if hold {
+        data.extend([(700e-12, first), (700e-12 + full, before)]);
+    }
+    data.extend([(edge - 0.5 * full, before), (edge + 0.5 * full, after)]);
+    let qn_high = captured == 0.0;
+    let half = vdd / 2.0;
+    let direction = if qn_high { "rise" } else { "fall" };
+    let measures = format!(".meas tran cross when v(qn)={half} {direction}=1 td=800p\n.meas tran last find v(qn) at=1600p\n");
+    let log = flop_run(label, cell, &clock, &data, 1.44e-15, 1600e-12, &measures);
+    let launch = if hold { clock_at } else { clock_at.max(edge) };
+    let delay = value(&log, "cross").map(|time| time - launch);
+    let last = value(&log, "last").unwrap();
+    let stored = if qn_high { last >= 0.9 * vdd } else { last <= 0.1 * vdd };
+    (delay, stored)
+}
+
+/// The written setup or hold of D at TT on the grid point (i, j), both data edges: the cell
+/// takes the captured level within 10 % of its wide delay at the written value, and misses it
+/// or is later than that 30 % short of it, short meaning toward the failing side whatever the
+/// value's sign.
+fn data_constraint(cell: &str, clock_rising: bool, kind: model::TimingType, (i, j): (usize, usize)) {
+    let library = written(TT);
+    let hold = kind.is_hold();
+    let table_of = timing(&library, cell, "D", "CLK", kind);
+    for (rising, name) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+        let table = table_of.table(name).unwrap();
+        let (slew, written_value) = (table.index_1[i], table.values[i][j]);
+        assert!((table.index_2[j] - slew).abs() < 1e-15, "the test drives both pins with one ramp");
+        let tag = format!("{cell}-{}-{name}", kind.word());
+        let (wide, wide_stored) = capture(&format!("{tag}-wide"), cell, clock_rising, hold, rising, 300e-12, slew);
+        let wide = wide.expect("the output takes the level at a wide offset");
+        let (at, at_stored) = capture(&format!("{tag}-at"), cell, clock_rising, hold, rising, written_value, slew);
+        let short_value = written_value - 0.3 * written_value.abs();
+        let (short, short_stored) = capture(&format!("{tag}-short"), cell, clock_rising, hold, rising, short_value, slew);
+        eprintln!(
+            "{cell} D {} {name} at {:.0} ps: {:.2} ps gives {:?} ps against {:.2} ps wide; {:.2} ps gives {:?} ps, stored {short_stored}",
+            kind.word(),
+            slew * 1e12,
+            written_value * 1e12,
+            at.map(|delay| delay * 1e12),
+            wide * 1e12,
+            short_value * 1e12,
+            short.map(|delay| delay * 1e12)
+        );
+        assert!(wide_stored && at_stored);
+        assert!(at.is_some_and(|delay| delay <= 1.1 * wide));
+        assert!(!short_stored || short.is_none_or(|delay| delay > 1.1 * wide));
+    }
+}
+
+#[test]
+fn rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    data_constraint("DFFHQNx2_ASAP7_75t_R", true, model::TimingType::SetupRising, (2, 2));
+}
+
+#[test]
+fn rising_flip_flop_hold_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    data_constraint("DFFHQNx2_ASAP7_75t_R", true, model::TimingType::HoldRising, (2, 2));
+}
+
+#[test]
+fn falling_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    data_constraint("DFFLQNx3_ASAP7_75t_R", false, model::TimingType::SetupFalling, (2, 2));
+}
+
+#[test]
+fn falling_flip_flop_hold_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    data_constraint("DFFLQNx3_ASAP7_75t_R", false, model::TimingType::HoldFalling, (2, 2));
+}
+
+/// DFFHQNx2 at TT storing D = `high` through a clock pulse of `width`, high or low, ramps of
+/// `slew`: whether QN ends at the stored level.
+fn pulse_stores(label: &str, high_pulse: bool, high: bool, width: f64, slew: f64) -> bool {
+    let vdd = corner(TT).vdd;
+    let full = slew / 0.8;
+    let new = if high { vdd } else { 0.0 };
+    let data = [(0.0, vdd - new), (490e-12, vdd - new), (510e-12, new)];
+    // the other level stored at 200 ps; a high pulse from 1000 ps, or a low one after 600 ps high
+    let clock = if high_pulse {
+        let mut points = clock_edges(0.0, vdd, full, &[200e-12, 400e-12]);
+        points.extend(pulse(1000e-12, width, full, 0.0, vdd));
+        points
+    } else {
+        let mut points = clock_edges(0.0, vdd, full, &[200e-12]);
+        points.extend(pulse(1000e-12, width, full, vdd, 0.0));
+        points
+    };
+    let log = flop_run(label, "DFFHQNx2_ASAP7_75t_R", &clock, &data, 1.44e-15, 1800e-12, ".meas tran last find v(qn) at=1800p\n");
+    let last = value(&log, "last").unwrap();
+    if high { last <= 0.1 * vdd } else { last >= 0.9 * vdd }
+}
+
+/// A pulse from `from` to `to` of `width` at 50 %, starting at `middle`; narrower than its
+/// ramp, it turns back before it reaches `to`.
+fn pulse(middle: f64, width: f64, full: f64, from: f64, to: f64) -> Vec<(f64, f64)> {
+    if width >= full {
+        vec![(middle - 0.5 * full, from), (middle + 0.5 * full, to), (middle + width - 0.5 * full, to), (middle + width + 0.5 * full, from)]
+    } else {
+        let share = 0.5 * (width + full) / full;
+        vec![(middle - 0.5 * full, from), (middle + 0.5 * width, from + (to - from) * share), (middle + width + 0.5 * full, from)]
+    }
+}
+
+#[test]
+fn rising_flip_flop_pulse_widths_at_a_grid_point_store_at_the_written_value_and_not_30_percent_short() {
+    let library = written(TT);
+    let width = timing(&library, "DFFHQNx2_ASAP7_75t_R", "CLK", "CLK", model::TimingType::MinPulseWidth);
+    let i = 2;
+    for (high_pulse, name) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+        let table = width.table(name).unwrap();
+        let (slew, written_value) = (table.index_1[i], table.values[i][0]);
+        let at: Vec<bool> = [true, false].iter().map(|&high| pulse_stores(&format!("pulse-{name}-{high}-at"), high_pulse, high, written_value, slew)).collect();
+        let short: Vec<bool> = [true, false].iter().map(|&high| pulse_stores(&format!("pulse-{name}-{high}-short"), high_pulse, high, 0.7 * written_value, slew)).collect();
+        eprintln!("DFFHQNx2 CLK {name} at {:.0} ps: {:.2} ps stores D = 1, 0: {at:?}; 30 % short: {short:?}", slew * 1e12, written_value * 1e12);
+        assert!(at.iter().all(|stored| *stored));
+        assert!(short.iter().any(|stored| !stored));
+    }
+}
+
+#[test]
+fn every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search() {
+    let corner = corner(TT);
+    let library = written(TT);
+    let cell = cells::definition("DFFHQNx2_ASAP7_75t_R").unwrap();
+    let netlists = liberty::prepare_cells(&[cell]).unwrap();
+    let runs = folder("flop-between");
+    let kit = abric::tech::liberty::read(&liberty::kit_library_path(cell.name, &corner.process).unwrap()).unwrap();
+    let arc_kit = grid::kit_arc(&kit, cell.name, "QN", "CLK").unwrap();
+    let setup = setup_of(cell, &corner, &netlists, &runs);
+    let mut worst: f64 = 0.0;
+    let mut judge = |what: String, interpolated: f64, found: constraint::Found| {
+        let bound = (0.05 * found.value.abs()).max(2e-12);
+        eprintln!("{what}: table {:.2} ps, search {:.2} ps in {} runs", interpolated * 1e12, found.value * 1e12, found.runs);
+        worst = worst.max((found.value - interpolated).abs() / bound);
+    };
+    for check in cell.checks {
+        let written = timing(&library, cell.name, check.pin, check.related, check.timing_type);
+        for (rising, kind) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+            let table = written.table(kind).unwrap();
+            // between the 4th and 5th points of the data axis and the 3rd and 4th of the clock's
+            let (x1, x2) = (0.5 * (table.index_1[3] + table.index_1[4]), 0.5 * (table.index_2[2] + table.index_2[3]));
+            let interpolated = grid::bilinear(table, x1, x2);
+            let label = format!("between_{}_{kind}", check.timing_type.word());
+            let found = constraint::search_check(&setup, check, rising, x1, x2, interpolated, &arc_kit, &label).unwrap();
+            judge(format!("D {} {kind} at {:.0} ps, {:.0} ps", check.timing_type.word(), x1 * 1e12, x2 * 1e12), interpolated, found);
+        }
+    }
+    let pulse = cell.pulse_width.unwrap();
+    let written = timing(&library, cell.name, "CLK", "CLK", model::TimingType::MinPulseWidth);
+    for (high, kind) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+        let table = written.table(kind).unwrap();
+        // the last interval of the clock axis
+        let last = table.index_1.len() - 1;
+        let x1 = 0.5 * (table.index_1[last - 1] + table.index_1[last]);
+        let interpolated = table.values[last - 1][0] + (table.values[last][0] - table.values[last - 1][0]) * (x1 - table.index_1[last - 1]) / (table.index_1[last] - table.index_1[last - 1]);
+        let found = constraint::search_pulse(&setup, &pulse, high, x1, interpolated, &arc_kit, &format!("between_pulse_{kind}")).unwrap();
+        judge(format!("CLK min_pulse_width {kind} at {:.0} ps", x1 * 1e12), interpolated, found);
+    }
+    assert!(worst <= 1.0, "worst share of the bound {worst}");
+}
+
+#[test]
+fn step_at_the_flip_flop_table_extremes_at_tt() {
+    let worst = step_at_extremes("DFFHQNx2_ASAP7_75t_R", "tt", &[(5e-12, 1.44e-15), (320e-12, 92.16e-15)]);
+    assert!(worst <= 1.0, "{worst}");
+}

@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::error::{Error, Result};
-use crate::liberty::cells::{self, Arc, Definition, State};
+use crate::liberty::cells::{self, Arc, Definition, Edge, State};
 use crate::liberty::grid::{self, KitArc};
 use crate::liberty::model::{Sense, Table};
 use crate::liberty::runs::{self, Values};
@@ -143,8 +143,8 @@ fn arc_point(setup: &Setup, arc: &Arc, number_of: usize, transition: f64, load: 
     let lower = number(SLEW_LOWER * vdd);
     let upper = number(SLEW_UPPER * vdd);
     let (on_rise, on_fall) = match arc.sense {
-        Sense::Positive => (("cell_rise", "rise"), ("cell_fall", "fall")),
         Sense::Negative => (("cell_fall", "fall"), ("cell_rise", "rise")),
+        Sense::Positive | Sense::NonUnate => (("cell_rise", "rise"), ("cell_fall", "fall")),
     };
     let mut text = String::new();
     edges(&mut text, setup, number_of, full, settle, load);
@@ -152,6 +152,80 @@ fn arc_point(setup: &Setup, arc: &Arc, number_of: usize, transition: f64, load: 
     let _ = writeln!(text, "meas tran {} trig v({input}) val={half} fall=1 targ v({output}) val={half} {}=1", on_fall.0, on_fall.1);
     let _ = writeln!(text, "meas tran rise_transition trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1");
     let _ = writeln!(text, "meas tran fall_transition trig v({output}) val={upper} fall=1 targ v({output}) val={lower} fall=1");
+    text
+}
+
+/// Transition of a flip-flop's data edges between the measured clock edges.
+pub const DATA_TRANSITION: f64 = 20e-12;
+
+/// The data source of a flip-flop's arc deck, altered at each point.
+pub const DATA_SOURCE: &str = "vdata";
+
+/// Times of a flip-flop's arc point: the 50 % points of the three capturing clock edges and of
+/// the two data edges between them, and the end of the run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Clocked {
+    pub clock: [f64; 3],
+    pub data: [f64; 2],
+    pub stop: f64,
+}
+
+/// The capturing edges of a flip-flop's arc point come a period apart, each held for `settle`
+/// and released for as long, and the data moves halfway between release and the next edge.
+pub fn clocked_times(full: f64, settle: f64) -> Clocked {
+    let half_period = full + settle;
+    let first = LEAD + 0.5 * full;
+    let clock = std::array::from_fn(|k| first + 2.0 * half_period * k as f64);
+    let data = std::array::from_fn(|k| clock[k] + 1.5 * half_period);
+    Clocked { clock, data, stop: clock[2] + 0.5 * full + settle }
+}
+
+/// One point of a flip-flop's arc. The data starts at the level whose capture takes the output
+/// low, the first clock edge stores it, and the next two store the other level and then the
+/// first again, so the output rises once and falls once from a stored state that is known.
+fn clocked_point(setup: &Setup, arc: &Arc, edge: Edge, number_of: usize, transition: f64, load: f64, settle: f64) -> String {
+    let vdd = setup.corner.vdd;
+    let full = ramp(transition);
+    let data_full = ramp(DATA_TRANSITION);
+    let times = clocked_times(full, settle);
+    let (idle, active) = if edge.rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let low_level = if arc.sense == Sense::Negative { vdd } else { 0.0 };
+    let high_level = vdd - low_level;
+
+    let mut clock = vec![(0.0, idle)];
+    for middle in times.clock {
+        clock.push((middle - 0.5 * full, idle));
+        clock.push((middle + 0.5 * full, active));
+        let release = middle + full + settle;
+        clock.push((release - 0.5 * full, active));
+        clock.push((release + 0.5 * full, idle));
+    }
+    let mut data = vec![(0.0, low_level)];
+    for (middle, level) in times.data.iter().zip([high_level, low_level]) {
+        let from = data.last().expect("a first level").1;
+        data.push((middle - 0.5 * data_full, from));
+        data.push((middle + 0.5 * data_full, level));
+    }
+    let vector = |points: &[(f64, f64)]| points.iter().map(|(time, level)| format!("{} {}", number(*time), number(*level))).collect::<Vec<_>>().join(" ");
+
+    let input = arc.related.to_lowercase();
+    let output = arc.output.to_lowercase();
+    let half = number(DELAY_THRESHOLD * vdd);
+    let lower = number(SLEW_LOWER * vdd);
+    let upper = number(SLEW_UPPER * vdd);
+    let direction = if edge.rising { "rise" } else { "fall" };
+    let mut text = String::new();
+    let _ = writeln!(text, "echo \"{}{number_of}\"", runs::MARKER);
+    let _ = writeln!(text, "alter @vin[pwl] = [ {} ]", vector(&clock));
+    let _ = writeln!(text, "alter @{DATA_SOURCE}[pwl] = [ {} ]", vector(&data));
+    let _ = writeln!(text, "alter cload = {}", number(load));
+    let _ = writeln!(text, "tran {} {} 0 {}", number(PRINT_STEP), number(times.stop), number(setup.step));
+    for (k, (delay, transition, sense)) in [("cell_rise", "rise_transition", "rise"), ("cell_fall", "fall_transition", "fall")].into_iter().enumerate() {
+        let after = number(times.clock[k + 1] - 0.5 * (full + settle));
+        let (first, second) = if sense == "rise" { (&lower, &upper) } else { (&upper, &lower) };
+        let _ = writeln!(text, "meas tran {delay} trig v({input}) val={half} {direction}=1 td={after} targ v({output}) val={half} {sense}=1 td={after}");
+        let _ = writeln!(text, "meas tran {transition} trig v({output}) val={first} {sense}=1 td={after} targ v({output}) val={second} {sense}=1 td={after}");
+    }
     text
 }
 
@@ -178,10 +252,17 @@ pub fn run_arc(setup: &Setup, arc: &Arc, state: State, kit: &KitArc, points: &[(
     let mut text = String::new();
     for (k, &(transition, load)) in points.iter().enumerate() {
         let settle = (SETTLE_FACTOR * kit.settle(transition, load)).max(LEAST_SETTLE);
-        text.push_str(&arc_point(setup, arc, k, transition, load, settle));
+        match arc.edge {
+            None => text.push_str(&arc_point(setup, arc, k, transition, load, settle)),
+            Some(edge) => text.push_str(&clocked_point(setup, arc, edge, k, transition, load, settle)),
+        }
     }
     let what = format!("{} to {} at {}", arc.related, arc.output, cells::spelled(state));
-    let deck = fill(setup, &what, arc.related, arc.output, &sides(setup, state, &[arc.related])?, &text)?;
+    let side_text = match arc.edge {
+        None => sides(setup, state, &[arc.related])?,
+        Some(edge) => format!("{}{DATA_SOURCE} {} 0 pwl(0 0 1 0)\n", sides(setup, state, &[arc.related, edge.data])?, edge.data.to_lowercase()),
+    };
+    let deck = fill(setup, &what, arc.related, arc.output, &side_text, &text)?;
     let folder = runs::worker_folder(&setup.runs)?;
     let values = runs::run(&folder, &format!("{}_{label}", setup.tag()), &deck, points.len(), setup.corner.temp)?;
     let mut found = Vec::new();
@@ -344,15 +425,21 @@ fn tables_of(index_1: &[f64], index_2: &[f64], cache: &HashMap<(u64, u64), [f64;
 // pin capacitance
 
 /// The side state under which an input's capacitance is measured: that of the first arc it
-/// drives, else the cell's first check or pulse width that holds it, with a clock pin low.
+/// drives, else the cell's first check or pulse width that holds it, with the clock pin idle.
 pub fn capacitance_state(cell: &Definition, pin: &str) -> Vec<(&'static str, bool)> {
     if let Some(arc) = cell.arcs.iter().find(|arc| arc.related == pin) {
-        return arc.states[0].to_vec();
+        let mut state = arc.states[0].to_vec();
+        if let Some(edge) = arc.edge {
+            state.push((edge.data, false));
+        }
+        return state;
     }
     let mut state: Vec<(&'static str, bool)> = Vec::new();
     if let Some(check) = cell.checks.iter().find(|check| check.pin == pin) {
+        // a flip-flop's clock at its idle level, where the data reaches the open master latch
+        let idle = cell.capturing_edge().is_some_and(|edge| !edge.rising);
         state.extend(check.side.iter().copied());
-        state.push((check.related, false));
+        state.push((check.related, idle));
     }
     let rest: Vec<&'static str> = cell.inputs.iter().copied().filter(|input| *input != pin && !state.iter().any(|(name, _)| name == input)).collect();
     state.extend(rest.into_iter().map(|input| (input, false)));
@@ -421,6 +508,27 @@ mod tests {
         assert_eq!(quantities(&values), Err("fall_transition"));
         values.insert("fall_transition".into(), 1e-12);
         assert!(quantities(&values).is_ok());
+    }
+
+    #[test]
+    fn a_flip_flop_point_measures_after_a_first_capture_with_its_data_settled() {
+        for (transition, settle) in [(5e-12, 100e-12), (320e-12, 600e-12)] {
+            let full = ramp(transition);
+            let times = clocked_times(full, settle);
+            let half_period = full + settle;
+            for k in 0..2 {
+                // each measured edge a period after the one before, its data edge between release and capture
+                assert!((times.clock[k + 1] - times.clock[k] - 2.0 * half_period).abs() < 1e-18);
+                let release = times.clock[k] + half_period;
+                let data_full = ramp(DATA_TRANSITION);
+                assert!(times.data[k] - 0.5 * data_full > release + 0.5 * full);
+                assert!(times.clock[k + 1] - (times.data[k] + 0.5 * data_full) >= 40e-12);
+                // the measurement starts after the release of the capture before it
+                let after = times.clock[k + 1] - 0.5 * half_period;
+                assert!(after > release + 0.5 * full && after < times.clock[k + 1] - 0.5 * full);
+            }
+            assert!((times.stop - times.clock[2] - 0.5 * full - settle).abs() < 1e-18);
+        }
     }
 
     #[test]

@@ -9,6 +9,8 @@ use crate::liberty::model::{Sense, TimingType};
 pub type State = &'static [(&'static str, bool)];
 
 /// A delay arc, characterised at every side state in `states` and written as the slowest.
+/// A flip-flop's arc runs from the clock edge that captures `edge.data`, and its `sense` is
+/// that of the output to the data.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Arc {
     pub related: &'static str,
@@ -16,6 +18,23 @@ pub struct Arc {
     pub sense: Sense,
     pub when: Option<&'static str>,
     pub states: &'static [State],
+    pub edge: Option<Edge>,
+}
+
+/// The capturing clock edge of a flip-flop's arc and the data pin it captures.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Edge {
+    pub data: &'static str,
+    pub rising: bool,
+}
+
+/// A flip-flop's state, as the ff group of the kit's Liberty gives it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Register {
+    pub state: &'static str,
+    pub inverse: &'static str,
+    pub clocked_on: &'static str,
+    pub next_state: &'static str,
 }
 
 /// What the output must do when the constrained pin moves near the clock edge.
@@ -27,6 +46,10 @@ pub enum Criterion {
     StayLow,
     /// the output keeps its whole pulse, within 10 % of the swing
     StayHigh,
+    /// a flip-flop's output takes the level captured at the clock edge and ends there, within
+    /// 10 % of the swing, and its delay grows by at most 10 %: from the later input edge for a
+    /// setup, from the clock edge for a hold
+    Capture,
 }
 
 /// A setup or hold table of a pin to the rising clock, one criterion a data edge.
@@ -35,19 +58,20 @@ pub struct Check {
     pub pin: &'static str,
     pub related: &'static str,
     pub timing_type: TimingType,
-    pub when: &'static str,
+    pub when: Option<&'static str>,
     pub side: State,
     /// data rising (rise_constraint), then data falling (fall_constraint)
     pub criteria: [Criterion; 2],
 }
 
-/// The least high pulse of the clock pin at which the output still gives a whole pulse, and
-/// the least low pulse at which the latch still takes either level of `data`.
+/// The least high and low pulses of the clock pin. A clock gate must still give a whole pulse
+/// (high) and its latch take either level of `data` (low); a flip-flop must still store
+/// either level of `data`.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PulseWidth {
     pub pin: &'static str,
     pub data: &'static str,
-    pub when: &'static str,
+    pub when: Option<&'static str>,
     pub side: State,
 }
 
@@ -69,11 +93,21 @@ pub struct Definition {
     pub pulse_width: Option<PulseWidth>,
     /// clock_gating_integrated_cell and its statetable (inputs, internal node, rows)
     pub gating: Option<(&'static str, &'static str, &'static str, &'static str)>,
+    pub register: Option<Register>,
 }
 
 impl Definition {
     pub fn is_gate(&self) -> bool {
         self.gating.is_some()
+    }
+
+    pub fn is_flip_flop(&self) -> bool {
+        self.register.is_some()
+    }
+
+    /// The clock edge that a flip-flop captures on.
+    pub fn capturing_edge(&self) -> Option<Edge> {
+        self.arcs.iter().find_map(|arc| arc.edge)
     }
 }
 
@@ -83,10 +117,11 @@ pub const BUFX24: Definition = Definition {
     name: "BUFx24_ASAP7_75t_R",
     inputs: &["A"],
     outputs: &[Output { name: "Y", function: "A" }],
-    arcs: &[Arc { related: "A", output: "Y", sense: Sense::Positive, when: None, states: ALONE }],
+    arcs: &[Arc { related: "A", output: "Y", sense: Sense::Positive, when: None, states: ALONE, edge: None }],
     checks: &[],
     pulse_width: None,
     gating: None,
+    register: None,
 };
 
 pub const BUFX4: Definition = Definition { name: "BUFx4_ASAP7_75t_R", ..BUFX24 };
@@ -95,10 +130,11 @@ pub const INVX1: Definition = Definition {
     name: "INVx1_ASAP7_75t_R",
     inputs: &["A"],
     outputs: &[Output { name: "Y", function: "!A" }],
-    arcs: &[Arc { related: "A", output: "Y", sense: Sense::Negative, when: None, states: ALONE }],
+    arcs: &[Arc { related: "A", output: "Y", sense: Sense::Negative, when: None, states: ALONE, edge: None }],
     checks: &[],
     pulse_width: None,
     gating: None,
+    register: None,
 };
 
 pub const NAND2XP5: Definition = Definition {
@@ -106,12 +142,13 @@ pub const NAND2XP5: Definition = Definition {
     inputs: &["A", "B"],
     outputs: &[Output { name: "Y", function: "!(A * B)" }],
     arcs: &[
-        Arc { related: "A", output: "Y", sense: Sense::Negative, when: None, states: &[&[("B", true)]] },
-        Arc { related: "B", output: "Y", sense: Sense::Negative, when: None, states: &[&[("A", true)]] },
+        Arc { related: "A", output: "Y", sense: Sense::Negative, when: None, states: &[&[("B", true)]], edge: None },
+        Arc { related: "B", output: "Y", sense: Sense::Negative, when: None, states: &[&[("A", true)]], edge: None },
     ],
     checks: &[],
     pulse_width: None,
     gating: None,
+    register: None,
 };
 
 // The latch is open while CLK is low, so GCLK = CLK & IQ passes whole pulses only.
@@ -125,13 +162,14 @@ pub const ICGX2: Definition = Definition {
         sense: Sense::Positive,
         when: Some("ENA + SE"),
         states: &[&[("ENA", true), ("SE", false)], &[("ENA", false), ("SE", true)], &[("ENA", true), ("SE", true)]],
+        edge: None,
     }],
     checks: &[
         Check {
             pin: "ENA",
             related: "CLK",
             timing_type: TimingType::SetupRising,
-            when: "!SE",
+            when: Some("!SE"),
             side: &[("SE", false)],
             criteria: [Criterion::Switch, Criterion::StayLow],
         },
@@ -139,7 +177,7 @@ pub const ICGX2: Definition = Definition {
             pin: "ENA",
             related: "CLK",
             timing_type: TimingType::HoldRising,
-            when: "!SE",
+            when: Some("!SE"),
             side: &[("SE", false)],
             criteria: [Criterion::StayLow, Criterion::StayHigh],
         },
@@ -147,7 +185,7 @@ pub const ICGX2: Definition = Definition {
             pin: "SE",
             related: "CLK",
             timing_type: TimingType::SetupRising,
-            when: "!ENA",
+            when: Some("!ENA"),
             side: &[("ENA", false)],
             criteria: [Criterion::Switch, Criterion::StayLow],
         },
@@ -155,22 +193,49 @@ pub const ICGX2: Definition = Definition {
             pin: "SE",
             related: "CLK",
             timing_type: TimingType::HoldRising,
-            when: "!ENA",
+            when: Some("!ENA"),
             side: &[("ENA", false)],
             criteria: [Criterion::StayLow, Criterion::StayHigh],
         },
     ],
-    pulse_width: Some(PulseWidth { pin: "CLK", data: "ENA", when: "ENA * !SE", side: &[("ENA", true), ("SE", false)] }),
+    pulse_width: Some(PulseWidth { pin: "CLK", data: "ENA", when: Some("ENA * !SE"), side: &[("ENA", true), ("SE", false)] }),
     gating: Some((
         "latch_posedge_precontrol",
         "CLK ENA SE",
         "IQ",
         "L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N",
     )),
+    register: None,
+};
+
+// QN takes the inverse of D at the capturing edge, so its sense to D is negative.
+pub const DFFHQNX2: Definition = Definition {
+    name: "DFFHQNx2_ASAP7_75t_R",
+    inputs: &["CLK", "D"],
+    outputs: &[Output { name: "QN", function: "IQN" }],
+    arcs: &[Arc { related: "CLK", output: "QN", sense: Sense::Negative, when: None, states: ALONE, edge: Some(Edge { data: "D", rising: true }) }],
+    checks: &[
+        Check { pin: "D", related: "CLK", timing_type: TimingType::SetupRising, when: None, side: &[], criteria: [Criterion::Capture, Criterion::Capture] },
+        Check { pin: "D", related: "CLK", timing_type: TimingType::HoldRising, when: None, side: &[], criteria: [Criterion::Capture, Criterion::Capture] },
+    ],
+    pulse_width: Some(PulseWidth { pin: "CLK", data: "D", when: None, side: &[] }),
+    gating: None,
+    register: Some(Register { state: "IQN", inverse: "IQNN", clocked_on: "CLK", next_state: "!D" }),
+};
+
+pub const DFFLQNX3: Definition = Definition {
+    name: "DFFLQNx3_ASAP7_75t_R",
+    arcs: &[Arc { related: "CLK", output: "QN", sense: Sense::Negative, when: None, states: ALONE, edge: Some(Edge { data: "D", rising: false }) }],
+    checks: &[
+        Check { pin: "D", related: "CLK", timing_type: TimingType::SetupFalling, when: None, side: &[], criteria: [Criterion::Capture, Criterion::Capture] },
+        Check { pin: "D", related: "CLK", timing_type: TimingType::HoldFalling, when: None, side: &[], criteria: [Criterion::Capture, Criterion::Capture] },
+    ],
+    register: Some(Register { state: "IQN", inverse: "IQNN", clocked_on: "!CLK", next_state: "!D" }),
+    ..DFFHQNX2
 };
 
 /// Every cell Abric characterises, in the order of the written library.
-pub const CELLS: [Definition; 5] = [BUFX24, BUFX4, INVX1, NAND2XP5, ICGX2];
+pub const CELLS: [Definition; 7] = [BUFX24, BUFX4, INVX1, NAND2XP5, ICGX2, DFFHQNX2, DFFLQNX3];
 
 /// The definition of a cell by its full name; a name Abric does not characterise is an error.
 pub fn definition(name: &str) -> Result<&'static Definition> {

@@ -8,7 +8,7 @@ use crate::error::{Error, Result};
 use crate::liberty::arcs::{self, Setup};
 use crate::liberty::cells::{self, Check, Criterion, PulseWidth};
 use crate::liberty::grid::KitArc;
-use crate::liberty::model::TimingType;
+use crate::liberty::model::{Sense, TimingType};
 use crate::liberty::runs::{self, Values};
 use crate::net::number;
 
@@ -52,12 +52,35 @@ pub struct Cycle {
     /// the output's first 90 % rising and falling crossings in the cycle
     pub up_90: Option<f64>,
     pub down_90: Option<f64>,
+    /// the output's 50 % falling crossing in the cycle, and its level at the window's end
+    pub down: Option<f64>,
+    pub last: Option<f64>,
+    /// the edge that a switching output's delay is measured from
+    pub launch: f64,
+    /// the level a flip-flop's output must take, high or low
+    pub expect: Option<bool>,
 }
 
 impl Cycle {
+    /// A cycle with its edges and no readings yet; the delay runs from the later edge.
+    pub fn new(edge: f64, clock: f64, close: f64) -> Cycle {
+        Cycle { edge, clock, close, up: None, highest: None, lowest: None, up_90: None, down_90: None, down: None, last: None, launch: edge.max(clock), expect: None }
+    }
+
     /// Delay of a switching output from the later of the data and clock edges.
     pub fn delay(&self) -> Option<f64> {
-        self.up.filter(|up| *up < self.close).map(|up| up - self.edge.max(self.clock))
+        self.up.filter(|up| *up < self.close).map(|up| up - self.launch)
+    }
+
+    /// Delay of the output's 50 % crossing toward `high` from the launching edge.
+    pub fn delay_toward(&self, high: bool) -> Option<f64> {
+        let crossing = if high { self.up } else { self.down };
+        crossing.filter(|time| *time < self.close && *time > self.launch).map(|time| time - self.launch)
+    }
+
+    /// The output ends the window within 10 % of the swing from the rail of `high`.
+    pub fn settled_at(&self, high: bool, vdd: f64) -> bool {
+        self.last.is_some_and(|last| if high { last >= (1.0 - GLITCH) * vdd } else { last <= GLITCH * vdd })
     }
 }
 
@@ -74,6 +97,13 @@ pub fn passes(criterion: Criterion, cycle: &Cycle, reference: &Cycle, vdd: f64, 
             (Some(up), None) => up < cycle.close,
             _ => false,
         },
+        Criterion::Capture => {
+            let Some(high) = cycle.expect else { return false };
+            match (cycle.delay_toward(high), reference.delay_toward(high)) {
+                (Some(delay), Some(wide)) => delay <= (1.0 + PUSH_OUT) * wide && cycle.settled_at(high, vdd),
+                _ => false,
+            }
+        }
     }
 }
 
@@ -220,7 +250,7 @@ pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64
         ramp_at(&mut data, edge, data_ramp, before, after);
         let restore = (fall + 0.5 * clock_ramp + 0.5 * data_ramp + GAP).max(edge + data_ramp + GAP);
         ramp_at(&mut data, restore, data_ramp, after, before);
-        cycles.push(Cycle { edge, clock: rise, close: fall, up: None, highest: None, lowest: None, up_90: None, down_90: None });
+        cycles.push(Cycle::new(edge, rise, fall));
         windows.push((start, fall + 0.5 * clock_ramp + settle));
         start = restore + 0.5 * data_ramp + settle;
     }
@@ -254,7 +284,7 @@ pub fn high_pulse_timeline(widths: &[f64], clock_ramp: f64, settle: f64, vdd: f6
         let rise = start + 0.5 * clock_ramp + GAP;
         pulse_at(&mut clock, rise, width, clock_ramp, 0.0, vdd);
         let close = rise + width;
-        cycles.push(Cycle { edge: rise, clock: rise, close, up: None, highest: None, lowest: None, up_90: None, down_90: None });
+        cycles.push(Cycle::new(rise, rise, close));
         windows.push((rise - 0.5 * clock_ramp, close + 0.5 * clock_ramp + settle));
         start = close + 0.5 * clock_ramp + settle;
     }
@@ -288,11 +318,134 @@ pub fn low_pulse_timeline(data_rising: bool, widths: &[f64], clock_ramp: f64, da
         let restore = close + 0.5 * clock_ramp + GAP + 0.5 * data_ramp;
         ramp_at(&mut data, restore, data_ramp, after, before);
         let from = if data_rising { back - 0.5 * clock_ramp } else { back + 0.5 * clock_ramp + delay };
-        cycles.push(Cycle { edge, clock: back, close, up: None, highest: None, lowest: None, up_90: None, down_90: None });
+        cycles.push(Cycle::new(edge, back, close));
         windows.push((from, close));
         start = restore + 0.5 * data_ramp + GAP;
     }
     Timeline { clock, data, cycles, windows, starts, stop: start }
+}
+
+// flip-flop runs, drawn for a clock that captures on its rising edge
+
+/// A flip-flop's setup or hold run. Each cycle first stores the level that its capture must
+/// change, so that the output switches at the measured edge. A setup's data moves `offset`
+/// ahead of the clock to the level the clock must capture; a hold's data takes the level to be
+/// captured long before the clock and leaves it `offset` after. The output's delay runs from
+/// the later edge for a setup and from the clock edge for a hold, whose output follows the
+/// clock whichever edge comes later. `inverting` says that the output is the inverse of the
+/// captured level.
+pub fn flop_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64], data_ramp: f64, clock_ramp: f64, settle: f64, inverting: bool, vdd: f64) -> Timeline {
+    let hold = timing_type.is_hold();
+    let widest = offsets.iter().copied().fold(0.0, f64::max);
+    let wide = widest + data_ramp + clock_ramp + settle;
+    let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let captured_high = if hold { !data_rising } else { data_rising };
+    let expect = captured_high != inverting;
+    let first_level = if hold { after } else { before };
+
+    let mut clock = vec![(0.0, 0.0)];
+    let mut data = vec![(0.0, first_level)];
+    let mut cycles = Vec::new();
+    let mut windows = Vec::new();
+    let mut starts = Vec::new();
+    let mut start = 0.0;
+    for &offset in std::iter::once(&wide).chain(offsets) {
+        starts.push(start);
+
+        // first capture, then release
+        let first = start + GAP + 0.5 * clock_ramp;
+        let release = first + clock_ramp + settle;
+        ramp_at(&mut clock, first, clock_ramp, 0.0, vdd);
+        ramp_at(&mut clock, release, clock_ramp, vdd, 0.0);
+        let free = release + 0.5 * clock_ramp + GAP;
+
+        // measured capture and its data edge
+        let (rise, edge) = if hold {
+            let middle = free + 0.5 * data_ramp;
+            ramp_at(&mut data, middle, data_ramp, after, before);
+            let settled = middle + 0.5 * data_ramp;
+            let rise = (settled + settle + 0.5 * clock_ramp).max(settled + GAP + 0.5 * data_ramp - offset);
+            (rise, rise + offset)
+        } else {
+            let rise = (free + settle + 0.5 * clock_ramp).max(free + 0.5 * data_ramp + offset);
+            (rise, rise - offset)
+        };
+        ramp_at(&mut clock, rise, clock_ramp, 0.0, vdd);
+        ramp_at(&mut data, edge, data_ramp, before, after);
+        let close = rise.max(edge) + 0.5 * clock_ramp.max(data_ramp) + settle;
+        let mut cycle = Cycle::new(edge, rise, close);
+        if hold {
+            cycle.launch = rise;
+        }
+        cycle.expect = Some(expect);
+        cycles.push(cycle);
+        windows.push((release, close));
+
+        // back to the first level for the next cycle's start
+        let back = close + GAP;
+        ramp_at(&mut clock, back, clock_ramp, vdd, 0.0);
+        ramp_at(&mut data, back, data_ramp, after, first_level);
+        start = back + 0.5 * clock_ramp.max(data_ramp) + GAP;
+    }
+    Timeline { clock, data, cycles, windows, starts, stop: start }
+}
+
+/// A flip-flop's pulse-width run. Each cycle stores the other level of the data, then the data
+/// takes `high` or low, and the clock gives a pulse of each width: held at its capturing level
+/// (`active`), or released and taken back to it. The output must end at the level the cell
+/// stores from the new data.
+pub fn flop_pulse_timeline(active: bool, high: bool, widths: &[f64], clock_ramp: f64, data_ramp: f64, settle: f64, inverting: bool, vdd: f64) -> Timeline {
+    let wide = widths.iter().copied().fold(0.0, f64::max) + clock_ramp + settle;
+    let (before, after) = if high { (0.0, vdd) } else { (vdd, 0.0) };
+    let mut clock = vec![(0.0, 0.0)];
+    let mut data = vec![(0.0, before)];
+    let mut cycles = Vec::new();
+    let mut windows = Vec::new();
+    let mut starts = Vec::new();
+    let mut start = 0.0;
+    for &width in std::iter::once(&wide).chain(widths) {
+        starts.push(start);
+
+        // the other level stored
+        let first = start + GAP + 0.5 * clock_ramp;
+        ramp_at(&mut clock, first, clock_ramp, 0.0, vdd);
+        let mut free = first + 0.5 * clock_ramp + settle;
+        if active {
+            let release = free + 0.5 * clock_ramp;
+            ramp_at(&mut clock, release, clock_ramp, vdd, 0.0);
+            free = release + 0.5 * clock_ramp + GAP;
+        }
+
+        // new data, then the pulse under search
+        let middle = free + 0.5 * data_ramp;
+        ramp_at(&mut data, middle, data_ramp, before, after);
+        let pulse = middle + 0.5 * data_ramp + settle + 0.5 * clock_ramp;
+        let (from, to) = if active { (0.0, vdd) } else { (vdd, 0.0) };
+        pulse_at(&mut clock, pulse, width, clock_ramp, from, to);
+        let close = pulse + width + 0.5 * clock_ramp + settle;
+        let mut cycle = Cycle::new(pulse, pulse, close);
+        cycle.expect = Some(high != inverting);
+        cycles.push(cycle);
+        windows.push((pulse, close));
+
+        // back to the first levels
+        let back = close + GAP;
+        if !active {
+            ramp_at(&mut clock, back, clock_ramp, vdd, 0.0);
+        }
+        ramp_at(&mut data, back, data_ramp, after, before);
+        start = back + 0.5 * clock_ramp.max(data_ramp) + GAP;
+    }
+    Timeline { clock, data, cycles, windows, starts, stop: start }
+}
+
+/// The timeline with its clock levels turned over, for a flip-flop that captures on the
+/// falling edge; every edge keeps its time.
+pub fn falling_clock(mut timeline: Timeline, vdd: f64) -> Timeline {
+    for point in &mut timeline.clock {
+        point.1 = vdd - point.1;
+    }
+    timeline
 }
 
 /// Points with their times made strictly rising.
@@ -352,8 +505,10 @@ fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, dat
         let _ = writeln!(text, "meas tran up when v({out})={} rise=1 td={from}", number(0.5 * vdd));
         let _ = writeln!(text, "meas tran up90 when v({out})={} rise=1 td={from}", number(0.9 * vdd));
         let _ = writeln!(text, "meas tran down90 when v({out})={} fall=1 td={from}", number(0.9 * vdd));
+        let _ = writeln!(text, "meas tran down when v({out})={} fall=1 td={from}", number(0.5 * vdd));
         let _ = writeln!(text, "meas tran highest max v({out}) from={from} to={to}");
         let _ = writeln!(text, "meas tran lowest min v({out}) from={from} to={to}");
+        let _ = writeln!(text, "meas tran last find v({out}) at={to}");
     }
     // the clock source carries the pulse; the input source of the template stays idle
     let deck = arcs::fill(setup, what, "idle", output, &sources, &text)?;
@@ -375,10 +530,12 @@ pub fn read_cycles(timeline: &Timeline, values: &[Values]) -> Vec<Cycle> {
             let inside = |name: &str| values.get(name).map(|time| time + start).filter(|time| *time <= *to);
             Cycle {
                 up: inside("up"),
+                down: inside("down"),
                 up_90: inside("up90"),
                 down_90: inside("down90"),
                 highest: values.get("highest").copied(),
                 lowest: values.get("lowest").copied(),
+                last: values.get("last").copied(),
                 ..*cycle
             }
         })
@@ -411,7 +568,13 @@ pub fn search_check(setup: &Setup, check: &Check, rising: bool, data_transition:
     let what = format!("{} {} {} {edge} at {:.1} ps, {} at {:.1} ps", check.pin, check.timing_type.word(), cells::spelled(check.side), data_transition * 1e12, check.related, clock_transition * 1e12);
     let mut run = 0;
     let measure = |offsets: &[f64]| -> Result<Vec<bool>> {
-        let timeline = check_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, vdd);
+        let timeline = match setup.cell.capturing_edge() {
+            None => check_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, vdd),
+            Some(clocked) => {
+                let timeline = flop_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, inverting(setup), vdd);
+                if clocked.rising { timeline } else { falling_clock(timeline, vdd) }
+            }
+        };
         let name = format!("{}_{label}_{run}", setup.tag());
         run += 1;
         let cycles = run_timeline(setup, &timeline, &what, check.related, Some(check.pin), &sides, output, load, &name)?;
@@ -426,8 +589,14 @@ pub fn search_check(setup: &Setup, check: &Check, rising: bool, data_transition:
     Ok(Found { value, runs })
 }
 
+/// Whether a flip-flop's output is the inverse of the level it stores.
+fn inverting(setup: &Setup) -> bool {
+    setup.cell.arcs.iter().any(|arc| arc.edge.is_some() && arc.sense == Sense::Negative)
+}
+
 /// The least high (`high`) or low pulse of the clock pin at one clock transition. A low pulse
-/// must let the latch take both levels of the data pin, so it is the larger of two searches.
+/// must let the latch take both levels of the data pin, and a flip-flop must store both levels
+/// of its data after either pulse, so each is the larger of two searches.
 pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transition: f64, guess: f64, kit: &KitArc, label: &str) -> Result<Found> {
     let vdd = setup.corner.vdd;
     let (output, load) = output_of(setup, kit);
@@ -435,6 +604,31 @@ pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transit
     let delay = kit.settle(clock_transition, load);
     let settle = (arcs::SETTLE_FACTOR * delay).max(arcs::LEAST_SETTLE);
     let width = (0.25 * clock_ramp).clamp(LEAST_WIDTH, MOST_WIDTH);
+    if let Some(clocked) = setup.cell.capturing_edge() {
+        let active = high == clocked.rising;
+        let data_ramp = arcs::ramp(arcs::DATA_TRANSITION);
+        let sides = arcs::sides(setup, pulse.side, &[pulse.pin, pulse.data])?;
+        let mut found = Found { value: f64::NEG_INFINITY, runs: 0 };
+        for level in [true, false] {
+            let what = format!("{} {} pulse storing {} {}, {:.1} ps", pulse.pin, if high { "high" } else { "low" }, pulse.data, u8::from(level), clock_transition * 1e12);
+            let mut run = 0;
+            let measure = |widths: &[f64]| -> Result<Vec<bool>> {
+                let timeline = flop_pulse_timeline(active, level, widths, clock_ramp, data_ramp, settle, inverting(setup), vdd);
+                let timeline = if clocked.rising { timeline } else { falling_clock(timeline, vdd) };
+                let name = format!("{}_{label}_{}_{run}", setup.tag(), u8::from(level));
+                run += 1;
+                let cycles = run_timeline(setup, &timeline, &what, pulse.pin, Some(pulse.data), &sides, output, load, &name)?;
+                let stored = |cycle: &Cycle| cycle.expect.is_some_and(|high| cycle.settled_at(high, vdd));
+                if !stored(&cycles[0]) {
+                    return Err(Error::Spice(format!("{}: {what}: the cell does not store the level even at a wide pulse, see {name}.sp", setup.tag())));
+                }
+                Ok(cycles[1..].iter().map(stored).collect())
+            };
+            let (value, runs) = boundary(measure, guess, width, Some(0.0)).map_err(|error| Error::Bench(format!("{}: {what}: {error}", setup.tag())))?;
+            found = Found { value: found.value.max(value), runs: found.runs + runs };
+        }
+        return Ok(found);
+    }
     if high {
         let sides = arcs::sides(setup, pulse.side, &[pulse.pin])?;
         let what = format!("{} high pulse at {}, {:.1} ps", pulse.pin, cells::spelled(pulse.side), clock_transition * 1e12);
@@ -486,7 +680,7 @@ mod tests {
     const VDD: f64 = 0.7;
 
     fn cycle(edge: f64) -> Cycle {
-        Cycle { edge, clock: 0.0, close: 200e-12, up: None, highest: None, lowest: None, up_90: None, down_90: None }
+        Cycle::new(edge, 0.0, 200e-12)
     }
 
     // the review's ICGx2 probe at TT: GCLK stays at 0 V when ENA falls 35 ps or more ahead of
@@ -560,6 +754,101 @@ mod tests {
         assert!(passes(Criterion::StayHigh, &whole, &reference, VDD, 20e-12));
         assert!(!passes(Criterion::StayHigh, &cut, &reference, VDD, 20e-12));
         assert!(!passes(Criterion::StayHigh, &none, &reference, VDD, 20e-12));
+    }
+
+    fn capture(launch: f64, up: Option<f64>, down: Option<f64>, last: f64, expect: bool) -> Cycle {
+        Cycle { up, down, last: Some(last), launch, expect: Some(expect), ..Cycle::new(launch, launch, 400e-12) }
+    }
+
+    #[test]
+    fn a_capture_just_past_ten_percent_or_ending_off_its_rail_fails() {
+        // QN falls 60 ps after the edge at a wide offset
+        let reference = capture(100e-12, None, Some(160e-12), 0.0, false);
+        assert!(passes(Criterion::Capture, &reference, &reference, VDD, 20e-12));
+        assert!(passes(Criterion::Capture, &capture(100e-12, None, Some(165.99e-12), 0.069, false), &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::Capture, &capture(100e-12, None, Some(166.01e-12), 0.0, false), &reference, VDD, 20e-12));
+        // in time, but back up past 10 % of the supply at the window's end
+        assert!(!passes(Criterion::Capture, &capture(100e-12, None, Some(160e-12), 0.071, false), &reference, VDD, 20e-12));
+        // a rising crossing is not the falling one asked for, and one before the launch is no capture
+        assert!(!passes(Criterion::Capture, &capture(100e-12, Some(160e-12), None, 0.0, false), &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::Capture, &capture(100e-12, None, Some(90e-12), 0.0, false), &reference, VDD, 20e-12));
+        // rising output, from a later launch
+        let rising = capture(100e-12, Some(150e-12), None, VDD, true);
+        assert!(passes(Criterion::Capture, &capture(120e-12, Some(174e-12), None, 0.64, true), &rising, VDD, 20e-12));
+        assert!(!passes(Criterion::Capture, &capture(120e-12, Some(176e-12), None, VDD, true), &rising, VDD, 20e-12));
+        assert!(!passes(Criterion::Capture, &capture(120e-12, Some(174e-12), None, 0.62, true), &rising, VDD, 20e-12));
+        // a cycle that asks for no level never passes
+        assert!(!passes(Criterion::Capture, &Cycle { expect: None, ..reference }, &reference, VDD, 20e-12));
+    }
+
+    #[test]
+    fn flip_flop_timelines_store_the_other_level_first_and_measure_from_the_right_edge() {
+        let offsets = [-5e-12, 10e-12, 30e-12];
+        for data_rising in [true, false] {
+            for kind in [TimingType::SetupRising, TimingType::HoldRising] {
+                let timeline = flop_timeline(kind, data_rising, &offsets, 25e-12, 25e-12, 100e-12, true, VDD);
+                assert_eq!(timeline.cycles.len(), 4);
+                let hold = kind.is_hold();
+                for (k, cycle) in timeline.cycles.iter().enumerate() {
+                    // the offset in the safe direction, and the delay's edge
+                    if k > 0 {
+                        let offset = if hold { cycle.edge - cycle.clock } else { cycle.clock - cycle.edge };
+                        assert!((offset - offsets[k - 1]).abs() < 1e-18, "{kind:?} {k}");
+                    }
+                    let launch = if hold { cycle.clock } else { cycle.clock.max(cycle.edge) };
+                    assert_eq!(cycle.launch, launch);
+                    // QN is the inverse of the level captured: the new one for a setup, the old one for a hold
+                    let captured_high = if hold { !data_rising } else { data_rising };
+                    assert_eq!(cycle.expect, Some(!captured_high));
+
+                    // alone: clock low, a first capture of the other level, then the measured one
+                    let (clock, data, stop) = timeline.lone(k);
+                    assert_eq!(clock[0], (0.0, 0.0));
+                    let start = timeline.starts[k];
+                    let first_level = data[0].1;
+                    let first_capture = clock.iter().position(|(_, level)| *level > 0.0).unwrap();
+                    let level_at = |points: &[(f64, f64)], time: f64| points.iter().take_while(|(at, _)| *at <= time).last().unwrap().1;
+                    assert_eq!(first_level == VDD, !(captured_high), "{kind:?} {data_rising}");
+                    assert_eq!(level_at(&data, clock[first_capture].0), first_level);
+                    assert!(clock.iter().all(|(time, _)| *time >= 0.0 && *time < stop));
+                    assert!(timeline.windows[k].0 - start > clock[first_capture].0);
+                    assert!(cycle.close - start <= stop);
+                }
+                assert!(timeline.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+                assert!(timeline.data.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+                assert_eq!(timeline.data.first().unwrap().1, timeline.data.last().unwrap().1);
+                assert_eq!(timeline.clock.last().unwrap().1, 0.0);
+            }
+        }
+    }
+
+    #[test]
+    fn flip_flop_pulses_hold_or_release_the_clock_and_ask_for_the_new_level() {
+        for active in [true, false] {
+            for high in [true, false] {
+                let timeline = flop_pulse_timeline(active, high, &[8e-12, 40e-12], 25e-12, 25e-12, 100e-12, true, VDD);
+                assert_eq!(timeline.cycles.len(), 3);
+                for (k, cycle) in timeline.cycles.iter().enumerate() {
+                    assert_eq!(cycle.expect, Some(!high));
+                    let (clock, data, _) = timeline.lone(k);
+                    let start = timeline.starts[k];
+                    let level_at = |points: &[(f64, f64)], time: f64| points.iter().take_while(|(at, _)| *at <= time).last().unwrap().1;
+                    // the new data is in place before the pulse, and the clock sits where the pulse leaves from
+                    let pulse = cycle.clock - start;
+                    assert_eq!(level_at(&data, pulse - 12.5e-12), if high { VDD } else { 0.0 });
+                    assert_eq!(level_at(&clock, pulse - 12.5e-12), if active { 0.0 } else { VDD });
+                    assert_eq!(data[0].1, if high { 0.0 } else { VDD });
+                }
+                assert!(timeline.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+                assert_eq!(timeline.clock.last().unwrap().1, 0.0);
+            }
+        }
+        let drawn = flop_pulse_timeline(true, true, &[8e-12], 25e-12, 25e-12, 100e-12, true, VDD);
+        let turned = falling_clock(drawn.clone(), VDD);
+        for (one, other) in drawn.clock.iter().zip(&turned.clock) {
+            assert_eq!((one.0, VDD - one.1), *other);
+        }
+        assert_eq!((turned.data, turned.cycles), (drawn.data, drawn.cycles));
     }
 
     #[test]

@@ -25,7 +25,7 @@ use crate::spice::prepare;
 use crate::tech::liberty::{self as kit, Library as KitLibrary};
 use arcs::Setup;
 use cells::Definition;
-use model::{Cell, Conditions, Direction, Library, Pin, Table, Timing, TimingType};
+use model::{Cell, Conditions, Direction, Ff, Library, Pin, Sense, Table, Timing, TimingType};
 
 /// The kit whose cells are characterised.
 pub const KIT: &str = "asap7";
@@ -84,9 +84,10 @@ pub struct Sampled {
 }
 
 /// The fixed CI sample, written afresh by `abric liberty --sample`.
-pub const CI_SAMPLE: [Sampled; 3] = [
+pub const CI_SAMPLE: [Sampled; 4] = [
     Sampled { cell: "BUFx24_ASAP7_75t_R", part: Part::Whole, corners: &[] },
     Sampled { cell: "ICGx2_ASAP7_75t_R", part: Part::Arc { related: "CLK", output: "GCLK" }, corners: &[] },
+    Sampled { cell: "DFFHQNx2_ASAP7_75t_R", part: Part::Arc { related: "CLK", output: "QN" }, corners: &[] },
     Sampled { cell: "ICGx2_ASAP7_75t_R", part: Part::Check { pin: "ENA", timing_type: TimingType::SetupRising, rising: true }, corners: &["tt"] },
 ];
 
@@ -180,10 +181,14 @@ fn say(progress: bool, setup: &Setup, line: String) {
 
 fn arc_timing(arc: &cells::Arc, tables: &arcs::ArcTables) -> Timing {
     let [cell_rise, cell_fall, rise_transition, fall_transition] = tables.tables.clone();
+    let (timing_type, sense) = match arc.edge {
+        None => (TimingType::Combinational, arc.sense),
+        Some(edge) => (if edge.rising { TimingType::RisingEdge } else { TimingType::FallingEdge }, Sense::NonUnate),
+    };
     Timing {
         related_pin: arc.related.into(),
-        timing_type: TimingType::Combinational,
-        sense: Some(arc.sense),
+        timing_type,
+        sense: Some(sense),
         when: arc.when.map(str::to_string),
         tables: vec![
             ("cell_rise".into(), cell_rise),
@@ -274,7 +279,7 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
         let arc_started = Instant::now();
         let committed = base
             .and_then(|cell| cell.pin(arc.output))
-            .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == arc.related && timing.timing_type == TimingType::Combinational))
+            .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == arc.related && timing.timing_type.is_delay()))
             .and_then(|timing| timing.table("cell_rise"));
         if base.is_some() && committed.is_none() {
             return Err(Error::Bench(format!("the committed {} has no {} to {} arc to take its grid from", definition.name, arc.related, arc.output)));
@@ -324,7 +329,7 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
             }
         }
         if !tables.is_empty() {
-            checks.push((check.pin, Timing { related_pin: check.related.into(), timing_type: check.timing_type, sense: None, when: Some(check.when.into()), tables }));
+            checks.push((check.pin, Timing { related_pin: check.related.into(), timing_type: check.timing_type, sense: None, when: check.when.map(str::to_string), tables }));
         }
     }
     if let (Some(pulse), Part::Whole) = (&definition.pulse_width, part) {
@@ -334,7 +339,7 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
             tallies.push(tally);
             tables.push((if high { "rise_constraint" } else { "fall_constraint" }.to_string(), table));
         }
-        checks.push((pulse.pin, Timing { related_pin: pulse.pin.into(), timing_type: TimingType::MinPulseWidth, sense: None, when: Some(pulse.when.into()), tables }));
+        checks.push((pulse.pin, Timing { related_pin: pulse.pin.into(), timing_type: TimingType::MinPulseWidth, sense: None, when: pulse.when.map(str::to_string), tables }));
     }
 
     // pins, inputs with their capacitance, then the internal node, then the outputs
@@ -354,6 +359,9 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
                 _ => vec![("clock_gate_test_pin", "true")],
             };
             flags = flag.into_iter().map(|(name, value)| (name.to_string(), value.to_string())).collect();
+        }
+        if definition.arcs.iter().any(|arc| arc.edge.is_some() && arc.related == *input) {
+            flags.push(("clock".to_string(), "true".to_string()));
         }
         pins.push(Pin {
             name: input.to_string(),
@@ -383,6 +391,12 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
         area: area(definition.name)?,
         gating: definition.gating.map(|(kind, _, _, _)| kind.to_string()),
         statetable: definition.gating.map(|(_, inputs, internal, rows)| (inputs.to_string(), internal.to_string(), rows.to_string())),
+        ff: definition.register.map(|register| Ff {
+            state: register.state.into(),
+            inverse: register.inverse.into(),
+            clocked_on: register.clocked_on.into(),
+            next_state: register.next_state.into(),
+        }),
         pins,
     };
     let seconds = started.elapsed().as_secs_f64();
@@ -399,13 +413,13 @@ pub fn merge(base: &mut Cell, fresh: &Cell, part: Part) -> Result<()> {
         Part::Arc { related, output } => {
             let source = fresh
                 .pin(output)
-                .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == related && timing.timing_type == TimingType::Combinational))
+                .and_then(|pin| pin.timings.iter().find(|timing| timing.related_pin == related && timing.timing_type.is_delay()))
                 .ok_or_else(|| missing(format!("no fresh {related} to {output} arc")))?;
             let pin = base.pin_mut(output).ok_or_else(|| missing(format!("no pin {output}")))?;
             let target = pin
                 .timings
                 .iter_mut()
-                .find(|timing| timing.related_pin == related && timing.timing_type == TimingType::Combinational)
+                .find(|timing| timing.related_pin == related && timing.timing_type.is_delay())
                 .ok_or_else(|| missing(format!("no {related} to {output} arc")))?;
             target.tables = source.tables.clone();
         }
@@ -813,6 +827,7 @@ mod tests {
             area: 0.27702,
             gating: None,
             statetable: None,
+            ff: None,
             pins: vec![
                 pin("CLK", Vec::new()),
                 pin("ENA", vec![timing("CLK", TimingType::SetupRising, &["rise_constraint", "fall_constraint"])]),

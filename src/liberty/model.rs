@@ -47,6 +47,7 @@ impl Table {
 pub enum Sense {
     Positive,
     Negative,
+    NonUnate,
 }
 
 impl Sense {
@@ -54,6 +55,7 @@ impl Sense {
         match self {
             Sense::Positive => "positive_unate",
             Sense::Negative => "negative_unate",
+            Sense::NonUnate => "non_unate",
         }
     }
 }
@@ -62,8 +64,12 @@ impl Sense {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum TimingType {
     Combinational,
+    RisingEdge,
+    FallingEdge,
     SetupRising,
     HoldRising,
+    SetupFalling,
+    HoldFalling,
     MinPulseWidth,
 }
 
@@ -71,16 +77,42 @@ impl TimingType {
     pub fn word(self) -> &'static str {
         match self {
             TimingType::Combinational => "combinational",
+            TimingType::RisingEdge => "rising_edge",
+            TimingType::FallingEdge => "falling_edge",
             TimingType::SetupRising => "setup_rising",
             TimingType::HoldRising => "hold_rising",
+            TimingType::SetupFalling => "setup_falling",
+            TimingType::HoldFalling => "hold_falling",
             TimingType::MinPulseWidth => "min_pulse_width",
         }
     }
 
     pub fn from_word(word: &str) -> Option<TimingType> {
-        [TimingType::Combinational, TimingType::SetupRising, TimingType::HoldRising, TimingType::MinPulseWidth]
-            .into_iter()
-            .find(|kind| kind.word() == word)
+        TimingType::ALL.into_iter().find(|kind| kind.word() == word)
+    }
+
+    pub const ALL: [TimingType; 8] = [
+        TimingType::Combinational,
+        TimingType::RisingEdge,
+        TimingType::FallingEdge,
+        TimingType::SetupRising,
+        TimingType::HoldRising,
+        TimingType::SetupFalling,
+        TimingType::HoldFalling,
+        TimingType::MinPulseWidth,
+    ];
+
+    /// A delay arc, combinational or from a clock edge.
+    pub fn is_delay(self) -> bool {
+        matches!(self, TimingType::Combinational | TimingType::RisingEdge | TimingType::FallingEdge)
+    }
+
+    pub fn is_hold(self) -> bool {
+        matches!(self, TimingType::HoldRising | TimingType::HoldFalling)
+    }
+
+    pub fn is_setup_or_hold(self) -> bool {
+        matches!(self, TimingType::SetupRising | TimingType::HoldRising | TimingType::SetupFalling | TimingType::HoldFalling)
     }
 }
 
@@ -143,7 +175,17 @@ pub struct Cell {
     pub gating: Option<String>,
     /// (inputs, internal, rows) of a statetable
     pub statetable: Option<(String, String, String)>,
+    pub ff: Option<Ff>,
     pub pins: Vec<Pin>,
+}
+
+/// The state group of a flip-flop, ff (IQN,IQNN) with its clocked_on and next_state.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ff {
+    pub state: String,
+    pub inverse: String,
+    pub clocked_on: String,
+    pub next_state: String,
 }
 
 impl Cell {

@@ -5,7 +5,7 @@
 use std::path::Path;
 
 use crate::error::{Error, Result};
-use crate::liberty::model::{Cell, Conditions, Direction, Library, Pin, Sense, Table, Timing, TimingType};
+use crate::liberty::model::{Cell, Conditions, Direction, Ff, Library, Pin, Sense, Table, Timing, TimingType};
 use crate::liberty::write::{CAPACITANCE_UNIT, PULSE_TEMPLATE, TIME_UNIT};
 use crate::tech::liberty::{self as kit, Attribute, Group};
 
@@ -81,6 +81,7 @@ impl Reader<'_> {
             None => None,
             Some("positive_unate") => Some(Sense::Positive),
             Some("negative_unate") => Some(Sense::Negative),
+            Some("non_unate") => Some(Sense::NonUnate),
             Some(other) => return Err(self.fail(group.line, format!("timing_sense {other} is not one Abric writes"))),
         };
         let mut tables = Vec::new();
@@ -133,12 +134,24 @@ impl Reader<'_> {
                 }
             }
         };
+        let ff = match group.groups_of("ff").next() {
+            None => None,
+            Some(ff) => {
+                let [state, inverse] = ff.arguments.as_slice() else {
+                    return Err(self.fail(ff.line, "ff does not name its state and inverse"));
+                };
+                let clocked_on = self.single(ff, "clocked_on")?.ok_or_else(|| self.fail(ff.line, "ff has no clocked_on"))?;
+                let next_state = self.single(ff, "next_state")?.ok_or_else(|| self.fail(ff.line, "ff has no next_state"))?;
+                Some(Ff { state: state.clone(), inverse: inverse.clone(), clocked_on: clocked_on.into(), next_state: next_state.into() })
+            }
+        };
         let pins = group.groups_of("pin").map(|pin| self.pin(pin)).collect::<Result<Vec<_>>>()?;
         Ok(Cell {
             name: name.clone(),
             area,
             gating: self.single(group, "clock_gating_integrated_cell")?.map(str::to_string),
             statetable,
+            ff,
             pins,
         })
     }
@@ -206,6 +219,7 @@ mod tests {
                 area: 0.27702,
                 gating: Some("latch_posedge_precontrol".into()),
                 statetable: Some(("CLK ENA SE".into(), "IQ".into(), "L L L : - : L , H - - : - : N".into())),
+                ff: None,
                 pins: vec![
                     input("CLK", vec![width]),
                     input("ENA", vec![setup]),
@@ -251,6 +265,55 @@ mod tests {
         }
         assert_eq!(text.matches("cell_rise (delay_template_3x2)").count(), 1);
         assert!(text.contains("operating_conditions (tt_0p70V_25C)"));
+    }
+
+    fn flip_flop() -> Library {
+        let mut library = gate();
+        let delay = Timing {
+            related_pin: "CLK".into(),
+            timing_type: TimingType::FallingEdge,
+            sense: Some(Sense::NonUnate),
+            when: None,
+            tables: vec![("cell_rise".into(), table(3, 2, 60.0)), ("cell_fall".into(), table(3, 2, 64.0))],
+        };
+        let mut constraint = table(3, 3, -7.5);
+        constraint.index_2 = vec![5e-12, 10e-12, 20e-12];
+        let hold = Timing { related_pin: "CLK".into(), timing_type: TimingType::HoldFalling, sense: None, when: None, tables: vec![("fall_constraint".into(), constraint)] };
+        library.cells = vec![Cell {
+            name: "DFFLQNx3_ASAP7_75t_R".into(),
+            area: 0.34992,
+            gating: None,
+            statetable: None,
+            ff: Some(Ff { state: "IQN".into(), inverse: "IQNN".into(), clocked_on: "!CLK".into(), next_state: "!D".into() }),
+            pins: vec![
+                Pin { name: "CLK".into(), direction: Direction::Input, capacitance: Some((0.47e-15, 0.46e-15)), function: None, flags: vec![("clock".into(), "true".into())], timings: Vec::new() },
+                Pin { name: "D".into(), direction: Direction::Input, capacitance: Some((0.56e-15, 0.55e-15)), function: None, flags: Vec::new(), timings: vec![hold] },
+                Pin { name: "QN".into(), direction: Direction::Output, capacitance: None, function: Some("IQN".into()), flags: Vec::new(), timings: vec![delay] },
+            ],
+        }];
+        library
+    }
+
+    #[test]
+    fn a_written_flip_flop_reads_back_with_its_state_and_edge() {
+        let library = flip_flop();
+        let text = write::text(&library);
+        assert!(text.contains("    ff (IQN,IQNN) {\n      clocked_on : \"!CLK\";\n      next_state : \"!D\";\n    }\n"), "{text}");
+        assert!(text.contains("timing_type : falling_edge;") && text.contains("timing_sense : non_unate;"));
+        let again = parse(&text, Path::new("flop.lib"), "tt", "tt").unwrap();
+        let (written, read) = (&library.cells[0], &again.cells[0]);
+        assert_eq!(read.ff, written.ff);
+        assert_eq!(read.pin("QN").unwrap().timings[0].timing_type, TimingType::FallingEdge);
+        assert_eq!(read.pin("QN").unwrap().timings[0].sense, Some(Sense::NonUnate));
+        assert_eq!(read.pin("D").unwrap().timings[0].timing_type, TimingType::HoldFalling);
+        assert_eq!(read.pin("CLK").unwrap().flags, vec![("clock".to_string(), "true".to_string())]);
+        // the edge arc's loads set the output's range, as a combinational arc's do
+        assert!(text.contains("max_capacitance : 2.88;"), "{text}");
+
+        // an ff without its clock or next state, or with one name, is refused
+        for (from, to) in [("      clocked_on : \"!CLK\";\n", ""), ("      next_state : \"!D\";\n", ""), ("ff (IQN,IQNN)", "ff (IQN)")] {
+            assert!(parse(&text.replace(from, to), Path::new("flop.lib"), "tt", "tt").is_err(), "{from}");
+        }
     }
 
     #[test]

@@ -37,8 +37,8 @@ pub fn conditions_name(library: &Library) -> String {
 fn family_of(timing_type: TimingType) -> &'static str {
     match timing_type {
         TimingType::MinPulseWidth => PULSE_TEMPLATE,
-        TimingType::SetupRising | TimingType::HoldRising => CONSTRAINT_TEMPLATE,
-        TimingType::Combinational => DELAY_TEMPLATE,
+        TimingType::SetupRising | TimingType::HoldRising | TimingType::SetupFalling | TimingType::HoldFalling => CONSTRAINT_TEMPLATE,
+        TimingType::Combinational | TimingType::RisingEdge | TimingType::FallingEdge => DELAY_TEMPLATE,
     }
 }
 
@@ -128,7 +128,7 @@ fn write_pin(text: &mut String, pin: &Pin, gating: bool) {
         let _ = writeln!(text, "      {attribute} : \"{function}\";");
     }
     // the characterised range of the pin
-    let delays = pin.timings.iter().filter(|timing| timing.timing_type == TimingType::Combinational);
+    let delays = pin.timings.iter().filter(|timing| timing.timing_type.is_delay());
     if let Some(largest) = delays.flat_map(|timing| timing.tables.iter()).filter_map(|(_, table)| table.index_2.last()).copied().reduce(f64::max) {
         let _ = writeln!(text, "      max_capacitance : {};", value(largest, CAPACITANCE_UNIT));
     }
@@ -220,6 +220,12 @@ pub fn text(library: &Library) -> String {
         let _ = writeln!(text, "    pg_pin (VSS) {{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }}");
         if let Some((inputs, internal, rows)) = &cell.statetable {
             let _ = writeln!(text, "    statetable (\"{inputs}\", \"{internal}\") {{\n      table : \"{rows}\";\n    }}");
+        }
+        if let Some(ff) = &cell.ff {
+            let _ = writeln!(text, "    ff ({},{}) {{", ff.state, ff.inverse);
+            let _ = writeln!(text, "      clocked_on : \"{}\";", ff.clocked_on);
+            let _ = writeln!(text, "      next_state : \"{}\";", ff.next_state);
+            let _ = writeln!(text, "    }}");
         }
         for pin in &cell.pins {
             write_pin(&mut text, pin, cell.gating.is_some());
