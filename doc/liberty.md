@@ -4,7 +4,7 @@
 
 Abric characterises the clock cells of its paths in ngspice and writes one Liberty a kit corner, lib/abric_asap7_tt.lib, lib/abric_asap7_ss.lib and lib/abric_asap7_ff.lib. Every value comes from Abric's own runs of the kit's cell netlists (the .sp files, with their parasitic children) and the kit's own model card of the corner at the corner's supply and temperature. The kit's Liberty supplies only the index grids, and the kit's values serve as the first guess of a constraint search and as the estimate of how long a transient must settle. No table value is copied from it.
 
-This step holds the cells below. The flip-flops follow in step 2, and the latch and the scan flip-flop in step 3.
+The library holds the cells below, those of steps 1 and 2. The latch and the scan flip-flop follow in step 3.
 
 | cell | group | arcs | constraints |
 |---|---|---|---|
@@ -12,8 +12,10 @@ This step holds the cells below. The flip-flops follow in step 2, and the latch 
 | INVx1_ASAP7_75t_R | function !A | A to Y, negative_unate | none |
 | NAND2xp5_ASAP7_75t_R | function !(A * B) | A to Y with B = 1, B to Y with A = 1 | none |
 | ICGx2_ASAP7_75t_R | clock_gating_integrated_cell latch_posedge_precontrol, statetable, state_function CLK & IQ | CLK to GCLK, rise and fall, when ENA + SE, at the slowest of the three enabling states | ENA and SE setup_rising and hold_rising, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
+| DFFHQNx2_ASAP7_75t_R | ff (IQN,IQNN), clocked_on CLK, next_state !D; function of QN IQN | CLK to QN, rising_edge, non_unate, both QN edges | D setup_rising and hold_rising, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
+| DFFLQNx3_ASAP7_75t_R | ff (IQN,IQNN), clocked_on !CLK, next_state !D; function of QN IQN | CLK to QN, falling_edge, non_unate, both QN edges | D setup_falling and hold_falling, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
 
-`abric liberty` characterises every cell at every corner of signoff/abric.limits.toml on all cores and writes lib/. `abric liberty --cell NAME` characterises one cell and keeps the others as lib/ holds them. `abric liberty --sample` writes the CI sample of section 6 into build/lib/. Each run prints a progress line per cell, corner and table, with the ngspice runs each table took.
+`abric liberty` characterises every cell at every corner of signoff/abric.limits.toml on all cores and writes lib/. `abric liberty --cell NAME` characterises one cell and keeps the others as lib/ holds them. `abric liberty --sample` writes the CI sample of section 6 into build/lib/, and `abric liberty --prepare` writes the prepared netlists into build/liberty/cells/ and runs nothing. Each run prints a progress line per cell, corner and table, with the ngspice runs each table took.
 
 The library carries the kit's units (ps, fF, V, mA, kOhm, pW), delays at 50 % of the supply and transitions from 10 % to 90 %, the corner's voltage and temperature as nom_voltage, nom_temperature and operating_conditions, and a header that names the generator, the command and the commit. Cell areas are the SIZE of each MACRO in the kit's cell LEF.
 
@@ -40,7 +42,9 @@ An arc is run on the kit's index grid of that arc, read from the kit's Liberty o
 
 signoff's arcs check compares one point between grid points of each table with a fresh run, so points are added where bilinear interpolation misses. The centre of every cell of the grid is run and compared with the bilinear interpolation of the four corners, for all four tables. Where the worst miss exceeds 2 % of the run (or 0.8 ps, where that is larger), the mid-points of both of the cell's intervals are added to the index, the new grid points are run, and the new cells are checked in turn, for at most three rounds. The 0.8 ps floor stands to signoff's 2 ps as 2 % stands to its 5 %, and it keeps the small-load, fast-input corner of a table, where a 2 % miss is a tenth of a picosecond, from adding rows that no bound needs.
 
-Pin capacitance is the charge that the input's source delivers over a 20 ps edge and the settling after it, divided by the supply, with the output on the smallest load of its table. The rising edge gives rise_capacitance, the falling edge fall_capacitance, and capacitance is the larger.
+A flip-flop's arc is run from its capturing clock edge. Each point is one transient of three capturing edges a period apart, each held for the settling time and released for as long, with D moving by a 20 ps edge halfway between a release and the next capture. D starts at the level that takes QN low, so the first edge stores it from whatever state the DC solution gave, the second stores the other level and QN rises, and the third stores the first level again and QN falls. cell_rise and rise_transition are measured from the second edge, cell_fall and fall_transition from the third, each measurement starting after the release before its edge. DFFLQNx3 runs the same points with the clock turned over, so its edges are falling. D's edge ends at least 40 ps ahead of the 50 % point of every capture (at the 5 ps clock transition, where the settling time is at its least of 100 ps), more than any setup of the written tables at a 20 ps D transition.
+
+Pin capacitance is the charge that the input's source delivers over a 20 ps edge and the settling after it, divided by the supply, with the output on the smallest load of its table. The rising edge gives rise_capacitance, the falling edge fall_capacitance, and capacitance is the larger. A flip-flop's CLK is measured with D low, and its D with CLK at its idle level (low for DFFHQNx2, high for DFFLQNx3), where D reaches the open master latch.
 
 ## 4 Constraints and pulse widths
 
@@ -56,6 +60,17 @@ Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 p
 | CLK min_pulse_width, fall_constraint | low pulse after ENA changed while CLK was high | follow the new ENA | the least low pulse after which GCLK reaches 90 % of the supply on the next high phase (ENA rising) or stays below 10 % through it (ENA falling), the larger of the two |
 
 ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The high pulse width is taken with ENA high and SE low, and the low one with SE low. The low pulse was first searched as the least pulse at which GCLK returned low with ENA held high, and signoff's arcs check found the cell still failing 2 ps above that value at all three corners, starting from CLK high, ENA high and GCLK low. It now asks, as signoff does, that the latch take the new level during the low pulse.
+
+The flip-flops' D tables and pulse widths take the criteria below, drawn here for DFFHQNx2. DFFLQNx3 runs the same cycles with the clock turned over.
+
+| table | data edge | QN must | criterion |
+|---|---|---|---|
+| D setup, rise_constraint and fall_constraint | D takes the new level ahead of the capturing edge | take the inverse of the new level | the least offset at which QN crosses 50 % toward that level at most 10 % later than at a wide offset, measured from the later of the two input edges, and ends the window within 10 % of the swing from that rail |
+| D hold, rise_constraint and fall_constraint | D leaves the captured level after the capturing edge (before it, for a negative hold) | take the inverse of the captured level | as above, with the delay measured from the capturing clock edge |
+| CLK min_pulse_width, rise_constraint | a high pulse after D took its new level | store the new level | the least pulse after which QN ends the window within 10 % of the swing from the rail of the stored level, the larger over D rising and D falling |
+| CLK min_pulse_width, fall_constraint | a low pulse after D took its new level while CLK was high | store the new level | as above |
+
+Each flip-flop cycle first stores the level that its capture must change, so that QN switches at the measured edge. A hold's delay runs from the clock edge and not from the later edge, because QN follows the clock whichever edge comes later: with D leaving 10 ps after the clock, a delay measured from D would be 10 ps shorter than the clock's and pass however far QN was pushed out. Where the hold is negative the clock is the later edge, and the two readings agree.
 
 One ngspice process runs a reference cycle at a wide offset and ten cycles at ten offsets, each as a transient of its own from the DC state, with the clock low and the data pin at its first level. The cycles were first run back to back in one transient, each ending with a restore edge that put the data pin back before the next. That carried history from cycle to cycle: on ICGx2 at TT (20 ps, 20 ps, 1.44 fF) an enable restored about 130 ps before the next data edge moved the disabling setup from 34.7 ps in a cycle of its own to 33.6 ps, and the enabling setup from 44.6 ps to 44.0 ps, on the optimistic side both times. The first run spans the kit's value plus and minus a quarter of both ramps (at least 15 ps and at most 45 ps). A run where every offset passes or none does moves the span down or up and doubles it. Once the boundary lies between two offsets, the next run puts ten offsets between them, and the search stops when the passing and failing offsets are within 1 ps. The written value is the passing one. A boundary inside the first span takes two runs.
 
