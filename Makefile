@@ -20,7 +20,7 @@ models: build
 	target/release/abric playback tests/cases/shielded_playback.toml
 	target/release/abric liberty --sample
 
-# each written Liberty, lib/ and the CI sample's, maps a small design in Yosys and times in OpenSTA
+# each written Liberty, lib/ and the CI sample's, maps the comparator and the counter in Yosys and times them in OpenSTA
 readers: build
 	target/release/abric readers lib/*.lib build/lib/*.lib
 

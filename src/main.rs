@@ -98,6 +98,9 @@ enum Command {
         /// write the prepared netlists of the cells into build/liberty/cells/ and stop
         #[arg(long)]
         prepare: bool,
+        /// characterise only at this corner (repeatable); the other corners' files stay as they are
+        #[arg(long = "corner")]
+        corners: Vec<String>,
     },
     /// Map two small designs onto each Liberty alone in Yosys and time them in OpenSTA, a line for each file and design
     Readers {
@@ -195,7 +198,7 @@ fn path_figures(results: &[paths::CaseResult]) -> Result<Vec<Figure>> {
 }
 
 /// abric liberty: the whole library, some cells of it, or the CI sample.
-fn liberty(sample: bool, cells: &[String], prepare: bool) -> Result<()> {
+fn liberty(sample: bool, cells: &[String], prepare: bool, corners: &[String]) -> Result<()> {
     use abric::liberty;
     if prepare {
         if sample {
@@ -220,10 +223,14 @@ fn liberty(sample: bool, cells: &[String], prepare: bool) -> Result<()> {
     for cell in cells {
         command.push_str(&format!(" --cell {cell}"));
     }
+    for corner in corners {
+        command.push_str(&format!(" --corner {corner}"));
+    }
     options.command = command;
+    options.corners = corners.to_vec();
     let summary = if sample {
-        if !cells.is_empty() {
-            return Err(abric::error::Error::Bench("--sample takes its cells from the fixed CI sample, so --cell cannot go with it".into()));
+        if !cells.is_empty() || !corners.is_empty() {
+            return Err(abric::error::Error::Bench("--sample takes its cells and corners from the fixed CI sample, so --cell and --corner cannot go with it".into()));
         }
         liberty::sample(&options)?
     } else if cells.is_empty() {
@@ -367,7 +374,7 @@ fn execute(cli: Cli) -> Result<()> {
             paths::markdown::write_case(&result)?;
             print(&path_figures(std::slice::from_ref(&result))?);
         }
-        Command::Liberty { sample, cells, prepare } => liberty(sample, &cells, prepare)?,
+        Command::Liberty { sample, cells, prepare, corners } => liberty(sample, &cells, prepare, &corners)?,
         Command::Readers { libraries } => readers(&libraries)?,
         Command::Bench { bench: which } => match which {
             BenchCommand::Paths { cases, max_length_um, own } => print(&bench_paths(&cases, max_length_um, &own.sources())?),

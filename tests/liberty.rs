@@ -307,6 +307,7 @@ fn a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table(
         held: out.join("held"),
         sample: out.join("sample"),
         runs: out.join("runs"),
+        corners: Vec::new(),
         command: "tests/liberty.rs".into(),
         commit: "test".into(),
         progress: false,
@@ -407,13 +408,11 @@ fn step_at_the_gate_table_extremes_at_tt() {
 /// starts from the dependencies already built here, so that only Abric is compiled again.
 fn patched_copy(name: &str, patch: &str) -> PathBuf {
     let root = std::env::current_dir().unwrap();
-    let copy = root.join("build").join("faults").join(name);
-    if copy.exists() {
-        std::fs::remove_dir_all(&copy).unwrap();
-    }
+    let copy = folder(name);
     std::fs::create_dir_all(copy.join("target")).unwrap();
-    for part in ["Cargo.toml", "Cargo.lock", "src", "decks", "sta", "benches"] {
-        let status = Command::new("cp").arg("-a").arg(root.join(part)).arg(&copy).status().unwrap();
+    std::fs::create_dir_all(copy.join("tests")).unwrap();
+    for (part, into) in [("Cargo.toml", ""), ("Cargo.lock", ""), ("src", ""), ("decks", ""), ("sta", ""), ("benches", ""), ("tests/cases", "tests")] {
+        let status = Command::new("cp").arg("-a").arg(root.join(part)).arg(copy.join(into)).status().unwrap();
         assert!(status.success(), "copy of {part}");
     }
     let status = Command::new("cp").arg("-a").arg(root.join("target/release")).arg(copy.join("target")).status().unwrap();
@@ -460,6 +459,7 @@ fn the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound() {
         after * 1e12,
         bound * 1e12
     );
+    std::fs::remove_dir_all(&copy).unwrap();
     assert!((before - written_value).abs() <= bound);
     assert!((after - written_value).abs() > bound);
 }
@@ -767,4 +767,23 @@ fn every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_s
 fn step_at_the_flip_flop_table_extremes_at_tt() {
     let worst = step_at_extremes("DFFHQNx2_ASAP7_75t_R", "tt", &[(5e-12, 1.44e-15), (320e-12, 92.16e-15)]);
     assert!(worst <= 1.0, "{worst}");
+}
+
+#[test]
+fn the_hold_search_where_klu_stopped_runs_through_on_the_sparse_solver() {
+    // D hold_rising fall_constraint of DFFHQNx2 at SS, 40 ps of D and 20 ps of CLK
+    let corner = corner("ss");
+    let cell = cells::definition("DFFHQNx2_ASAP7_75t_R").unwrap();
+    let check = cell.checks.iter().find(|check| check.timing_type == model::TimingType::HoldRising).unwrap();
+    let netlists = liberty::prepare_cells(&[cell]).unwrap();
+    let runs = folder("klu-stop");
+    let setup = setup_of(cell, &corner, &netlists, &runs);
+    let kit = abric::tech::liberty::read(&liberty::kit_library_path(cell.name, &corner.process).unwrap()).unwrap();
+    let arc_kit = grid::kit_arc(&kit, cell.name, "QN", "CLK").unwrap();
+    let guide = grid::kit_constraint(&kit, cell.name, "D", "CLK", "hold_rising", "fall_constraint").unwrap();
+    let (i, j) = (3, 2);
+    assert!((guide.index_1[i] - 40e-12).abs() < 1e-15 && (guide.index_2[j] - 20e-12).abs() < 1e-15);
+    let found = constraint::search_check(&setup, check, false, guide.index_1[i], guide.index_2[j], guide.values[i][j], &arc_kit, "klu_stop").unwrap();
+    let sparse = std::fs::read_dir(runs.join("0")).map(|entries| entries.filter_map(|entry| entry.ok()).filter(|entry| entry.file_name().to_string_lossy().ends_with("_sparse.sp")).count()).unwrap_or(0);
+    eprintln!("DFFHQNx2 SS D hold fall_constraint at 40 ps, 20 ps: {:.2} ps in {} runs, {sparse} of them again on the sparse solver", found.value * 1e12, found.runs);
 }

@@ -501,7 +501,9 @@ fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, dat
         if data.is_some() {
             let _ = writeln!(text, "alter @vdata[pwl] = [ {} ]", vector(&rising(&data_points)));
         }
-        let _ = writeln!(text, "tran {} {} 0 {}", number(arcs::PRINT_STEP), number(stop), number(setup.step));
+        // the transient ends shortly after the window, since nothing after it is read
+        let end = (timeline.windows[k].1 - start + GAP).min(stop);
+        let _ = writeln!(text, "tran {} {} 0 {}", number(arcs::PRINT_STEP), number(end), number(setup.step));
         let _ = writeln!(text, "meas tran up when v({out})={} rise=1 td={from}", number(0.5 * vdd));
         let _ = writeln!(text, "meas tran up90 when v({out})={} rise=1 td={from}", number(0.9 * vdd));
         let _ = writeln!(text, "meas tran down90 when v({out})={} fall=1 td={from}", number(0.9 * vdd));

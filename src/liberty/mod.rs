@@ -524,10 +524,24 @@ pub struct Options {
     pub held: PathBuf,
     pub sample: PathBuf,
     pub runs: PathBuf,
+    /// corners to characterise, every corner of the limits when empty
+    pub corners: Vec<String>,
     pub command: String,
     /// the commit of the tree when the run started
     pub commit: String,
     pub progress: bool,
+}
+
+/// The corners of the limits that `options` asks for; a name the limits do not hold is an error.
+pub fn chosen_corners(options: &Options) -> Result<Vec<Corner>> {
+    let corners = card::corners(&options.limits)?;
+    for name in &options.corners {
+        if !corners.iter().any(|corner| &corner.name == name) {
+            let known: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+            return Err(Error::Bench(format!("corner {name} is not one of {} ({})", options.limits.display(), known.join(", "))));
+        }
+    }
+    Ok(corners.into_iter().filter(|corner| options.corners.is_empty() || options.corners.contains(&corner.name)).collect())
 }
 
 impl Default for Options {
@@ -539,6 +553,7 @@ impl Default for Options {
             held: PathBuf::from(HELD),
             sample: PathBuf::from(SAMPLE),
             runs: runs::runs_folder(),
+            corners: Vec::new(),
             command: "abric liberty".into(),
             commit: commit(),
             progress: true,
@@ -551,7 +566,7 @@ impl Default for Options {
 /// nowhere and is added to lib/left_out.toml with its reason.
 pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summary> {
     let started = Instant::now();
-    let corners = card::corners(&options.limits)?;
+    let corners = chosen_corners(options)?;
     let mut entries = left_out::read(&options.left_out)?;
     let definitions: Vec<&'static Definition> = match only {
         None => cells::CELLS.iter().collect(),

@@ -37,12 +37,37 @@ pub fn worker_folder(root: &Path) -> Result<PathBuf> {
 /// The measurements of one point: name to value, s or C.
 pub type Values = HashMap<String, f64>;
 
+/// The solver option of every characterisation deck.
+pub const KLU: &str = ".options klu ";
+
+/// The deck with ngspice's own sparse solver in place of KLU, if it names KLU.
+pub fn without_klu(deck: &str) -> Option<String> {
+    let count = deck.lines().filter(|line| line.starts_with(KLU)).count();
+    (count == 1).then(|| deck.lines().map(|line| line.strip_prefix(KLU).map_or(line.to_string(), |rest| format!(".options {rest}"))).collect::<Vec<_>>().join("\n") + "\n")
+}
+
 /// Writes `deck` as `folder`/`name`.sp, runs ngspice on it and reads one set of values a point.
 ///
 /// A run that exits with an error, aborts, reports a temperature other than `temperature`, or
 /// ends without the closing marker is an error that names the deck; a measurement that did not
 /// trigger is simply absent from its point's values.
+///
+/// A run that stops on "Timestep too small" is run once more as `name`_sparse with ngspice's
+/// own sparse solver. KLU stopped so at the start of a clock ramp in a hold search of DFFHQNx2
+/// at SS (40 ps, 20 ps), where the sparse solver ran through and gave the same crossings
+/// within 0.01 ps.
 pub fn run(folder: &Path, name: &str, deck: &str, points: usize, temperature: f64) -> Result<Vec<Values>> {
+    match run_once(folder, name, deck, points, temperature) {
+        Err(Error::Spice(message)) if message.to_lowercase().contains("timestep too small") => match without_klu(deck) {
+            Some(sparse) => run_once(folder, &format!("{name}_sparse"), &sparse, points, temperature)
+                .map_err(|error| Error::Spice(format!("{message}; again with the sparse solver: {error}"))),
+            None => Err(Error::Spice(message)),
+        },
+        other => other,
+    }
+}
+
+fn run_once(folder: &Path, name: &str, deck: &str, points: usize, temperature: f64) -> Result<Vec<Values>> {
     let path = folder.join(format!("{name}.sp"));
     std::fs::write(&path, deck).map_err(|cause| Error::io(&path, cause))?;
     let log_path = path.with_extension("log");
@@ -185,6 +210,14 @@ abric end
         assert!(read(&aborted, 2, 25.0).unwrap_err().contains("Timestep too small"));
         let stopped = LOG.replace("abric end", "tran simulation(s) aborted\nabric end");
         assert!(read(&stopped, 2, 25.0).unwrap_err().contains("aborted"));
+    }
+
+    #[test]
+    fn the_sparse_deck_drops_klu_alone_and_a_deck_without_it_has_none() {
+        let deck = "* deck\n.options klu method=gear abstol=1e-9\n.control\necho \"klu\"\n.endc\n";
+        assert_eq!(without_klu(deck).unwrap(), "* deck\n.options method=gear abstol=1e-9\n.control\necho \"klu\"\n.endc\n");
+        assert!(without_klu("* deck\n.options method=gear\n").is_none());
+        assert!(without_klu(&format!("{deck}{deck}")).is_none());
     }
 
     #[test]

@@ -4,7 +4,7 @@ Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. 
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. Abric's own clock-cell Liberty holds the two clock buffers, INVx1, NAND2xp5 and ICGx2 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator and a 4-bit counter with each corner's library and OpenSTA times the results, and OpenSTA times the ICG paths of the path bench with it. The counter is timed by its worst register-to-register path and fails until the flip-flops are in lib/. Its design and results are given in the Liberty datasheet in doc/. The flip-flops, the latch and the scan flip-flop follow. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. Abric's own clock-cell Liberty holds the two clock buffers, INVx1, NAND2xp5, ICGx2 and the flip-flops DFFHQNx2 and DFFLQNx3 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator and a 4-bit counter with each corner's library and OpenSTA times the results, the counter by its worst register-to-register path, and OpenSTA times the ICG and flip-flop paths of the path bench with it. Its design and results are given in the Liberty datasheet in doc/. The latch and the scan flip-flop follow. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -16,7 +16,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/ (45 minutes on 8 cores), `abric liberty --cell NAME` one cell, and `abric liberty --sample` the CI sample into build/lib/. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/, `abric liberty --cell NAME` one cell, `abric liberty --sample` the CI sample into build/lib/, and `abric liberty --prepare` the prepared cell netlists alone. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 

@@ -80,7 +80,9 @@ A cell and corner that misses is left out of lib/ and listed by name in lib/left
 
 ## 6 CI sample
 
-CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R and the CLK to GCLK tables of ICGx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
+CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R, the CLK to GCLK tables of ICGx2_ASAP7_75t_R and the CLK to QN tables of DFFHQNx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
+
+The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles the gate length of M0 in DFFHQNx2's prepared netlist. In the kit's netlist M0 is the NMOS of the clock inverter: its gate is on CLK, beside the gate of the PMOS M13, and its other terminal drives the inverted clock net with M13's. signoff's [[fault]] entry applies the patch to a copy of the project, writes the whole sample afresh there, and must fail the rebuilt check, on DFFHQNx2's CLK to QN values alone since every other group is either written by clean code or taken from lib/.
 
 ## 7 Results
 
@@ -189,9 +191,16 @@ Each kind of figure that signoff does not simulate again is held to a second sim
 | enable_setup_push_out_at_the_written_value_in_a_lone_cycle | the same point, ENA rising | GCLK's delay from the later edge within 10 % of a wide offset's at the written value |
 | every_gate_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT | the bilinear value within 5 % or 2 ps of the search |
 | step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss, step_at_the_gate_table_extremes_at_tt | the product's decks at the extreme points of each table, at the product's step and at 0.2 ps | every quantity within 0.25 ps or 0.1 % |
+| rising_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation, falling_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation | DFFHQNx2 at TT, 20 ps and 2.88 fF, rising CLK, and DFFLQNx3 at TT, 40 ps and 5.76 fF, falling CLK, each storing 1, 0 and 1 in the test's own deck | cell_rise and cell_fall within 0.5 ps of lib/, so a swapped clock edge or QN edge fails |
+| rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short, and the same for the hold and for the falling flip-flop | D's setup and hold of DFFHQNx2 and DFFLQNx3 at TT, 20 ps and 20 ps, both D edges, one capture each in the test's own deck | at the written value QN takes the captured level within 10 % of its wide delay and ends there; 30 % short of it, moved toward the failing side whatever the sign, QN misses the level or is later than that |
+| rising_flip_flop_pulse_widths_at_a_grid_point_store_at_the_written_value_and_not_30_percent_short | DFFHQNx2's CLK high and low pulse at TT, 20 ps, storing D = 1 and D = 0 | both levels stored at the written width, and at least one missed at 70 % of it |
+| every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of DFFHQNx2's four D tables at TT, and at 240 ps (the last interval) of both pulse-width tables | the interpolated value within 5 % or 2 ps of the search |
+| step_at_the_flip_flop_table_extremes_at_tt | DFFHQNx2's CLK to QN decks at 5 ps and 1.44 fF and at 320 ps and 92.16 fF | every quantity within 0.25 ps or 0.1 % of a 0.2 ps step |
+| the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound | a copy of the sources with tests/faults/long_clock_inverter.patch applied and built, its prepared DFFHQNx2 netlist, and the clean one, at TT, 20 ps and 1.44 fF | the clean run within the rebuilt bound (1 % or 0.5 ps) of lib/ and the patched one past it |
+| a_flip_flop_that_never_captures_is_left_out_and_listed_with_no_table | `abric liberty --cell DFFHQNx2_ASAP7_75t_R` at TT on a copy of the kit's netlist whose D pin is cut from the cell and held at VSS inside | the cell listed with its reason, absent from the written library, and no held library |
 | a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table | INVx1 at a corner of 0.1 V in a folder of the test's own | the cell listed in the test's left-out list with its reason, and absent from the written library |
 | a_cell_missing_from_the_kit_liberty_fails, a_made_up_cell_name_fails | a kit Liberty without the cell, `abric liberty --cell NOCELLx1_ASAP7_75t_R` | errors that name the cell |
 | every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error | lib/left_out.toml, signoff/pending, lib/held/ | each listed cell has its pending row, a held Liberty and the held report's error, and no written library holds it |
 | a_written_library_reads_back_unchanged | each corner's lib/ written again from what was read | every cell unchanged |
 
-The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a garbled Liberty, the left-out list and the held report with a missing or stale entry, and a LEF area.
+The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a flip-flop's ff group and edge arc written and read back, an ff group without its clock or next state, a flip-flop capture just under and just over 10 % push-out, ending off its rail, crossing the wrong way or before its launch, the flip-flop timelines of setup, hold and both pulses with the clock turned over for the falling edge, the times of a flip-flop's arc point, a garbled Liberty, the left-out list and the held report with a missing or stale entry, and a LEF area.
