@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::error::{Error, Result};
-use crate::liberty::left_out::{Entry, Held};
+use crate::liberty::left_out::{Entry, Held, quoted};
 use crate::spice::card::Corner;
 
 /// signoff/held.toml, written by abric liberty and never run by CI.
@@ -115,7 +115,7 @@ pub fn report_text(held: &[Held], run: &str) -> String {
     let _ = writeln!(text, "# {rule}");
     let _ = writeln!(text, "# Written by abric liberty from {REPORT_JSON} of {run}.");
     for entry in held {
-        let _ = writeln!(text, "\n[[held]]\ncell = \"{}\"\ncorner = \"{}\"\nerror_pct = {}\nitem = \"{}\"", entry.cell, entry.corner, entry.error_pct, entry.item);
+        let _ = writeln!(text, "\n[[held]]\ncell = {}\ncorner = {}\nerror_pct = {}\nitem = {}", quoted(&entry.cell), quoted(&entry.corner), entry.error_pct, quoted(&entry.item));
     }
     text
 }

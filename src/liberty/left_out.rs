@@ -60,8 +60,23 @@ pub fn is_left_out(entries: &[Entry], cell: &str, corner: &str) -> bool {
     entries.iter().any(|entry| entry.cell == cell && entry.corner == corner)
 }
 
-fn quoted(text: &str) -> String {
-    format!("\"{}\"", text.replace('\\', "\\\\").replace('"', "\\\""))
+/// A TOML basic string; control characters, such as the carriage returns of ngspice's
+/// progress lines in a reason, are escaped.
+pub fn quoted(text: &str) -> String {
+    let mut out = String::from("\"");
+    for character in text.chars() {
+        match character {
+            '\\' => out.push_str("\\\\"),
+            '"' => out.push_str("\\\""),
+            '\n' => out.push_str("\\n"),
+            '\r' => out.push_str("\\r"),
+            '\t' => out.push_str("\\t"),
+            control if control.is_control() => out.push_str(&format!("\\u{:04X}", u32::from(control))),
+            other => out.push(other),
+        }
+    }
+    out.push('"');
+    out
 }
 
 pub fn text(entries: &[Entry]) -> String {
@@ -167,6 +182,14 @@ mod tests {
         let read = parse(&text(&entries), Path::new("left_out.toml")).unwrap();
         assert_eq!(read, entries);
         assert!(parse(&text(&[]), Path::new("left_out.toml")).unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_reason_with_quotes_returns_and_control_characters_reads_back() {
+        let mut listed = entry("INVx1_ASAP7_75t_R", "ss", None);
+        listed.item = "Reference value :  0.0e+00\rdoAnalyses: TRAN: \"x\" \\ tab\there\nnext\u{1b}".into();
+        let read = parse(&text(std::slice::from_ref(&listed)), Path::new("left_out.toml")).unwrap();
+        assert_eq!(read, vec![listed]);
     }
 
     #[test]

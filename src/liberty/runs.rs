@@ -104,7 +104,8 @@ fn run_once(folder: &Path, name: &str, deck: &str, points: usize, temperature: f
 
 /// The line of a log that says the run aborted, if any.
 pub fn aborted(log: &str) -> Option<&str> {
-    log.lines().map(str::trim).find(|line| {
+    // ngspice rewrites its progress line with carriage returns, so each part is a line of its own
+    log.split(['\n', '\r']).map(str::trim).find(|line| {
         let lower = line.to_lowercase();
         lower.contains("timestep too small")
             || lower.contains("simulation(s) aborted")
@@ -208,6 +209,8 @@ abric end
     fn an_aborted_run_fails() {
         let aborted = LOG.replace("abric point 1", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10\nabric point 1");
         assert!(read(&aborted, 2, 25.0).unwrap_err().contains("Timestep too small"));
+        let progress = LOG.replace("abric point 1", "Reference value :  0.00000e+00\rReference value :  6.8e-10\rdoAnalyses: TRAN:  Timestep too small; time = 1e-09\nabric point 1");
+        assert_eq!(super::aborted(&progress), Some("doAnalyses: TRAN:  Timestep too small; time = 1e-09"));
         let stopped = LOG.replace("abric end", "tran simulation(s) aborted\nabric end");
         assert!(read(&stopped, 2, 25.0).unwrap_err().contains("aborted"));
     }
