@@ -39,7 +39,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The long-clock-inverter fault moves DFFHQNx2 clock-to-QN by 4 ps, under 5 % at 35 of 49 grid points.
      - high
      - Liberty committed in lib/ and held to the rebuilt one at 1 % or 0.5 ps.
-     - The committed Liberty and the [[rebuilt]] entry that holds build/lib/ to lib/ are built for the cells of step 1 (Liberty datasheet, section 6). The fault itself and DFFHQNx2 come with step 2 (brief:fault_long_inverter); see R2-3.
+     - The committed Liberty and the [[rebuilt]] entry that holds build/lib/ to lib/ hold DFFHQNx2's CLK to QN tables, which the CI sample writes afresh at three corners (Liberty datasheet, section 6). Fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles L of M0, the NMOS of DFFHQNx2's clock inverter, in the prepared netlist, and its [[fault]] build writes the whole sample afresh, so it must fail rebuilt on values; see R2-3. Test the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound applies the patch to a copy of the sources, builds it, and runs the product's deck on the patched and the clean netlist at TT, 20 ps and 1.44 fF: written 61.018 ps, clean 61.018 ps and patched 64.836 ps against a rebuilt bound of 0.610 ps.
    * - DR-5
      - OpenSTA's prima returned dmp_ceff_elmore's numbers with NLDM Liberty, with no warning.
      - medium
@@ -59,7 +59,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A library of the clock cells alone cannot be mapped by Yosys.
      - medium
      - INVx1 and NAND2xp5 are characterised into the same library.
-     - `abric readers` maps tests/cases/comparator4.v and tests/cases/counter4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlists, the counter by its worst register-to-register setup path; any warning or error of either tool, a leftover Yosys cell, a cell foreign to the library or a library without a flip-flop fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times, counter4_maps_onto_the_flip_flops_and_times_its_register_paths on a Liberty with synthetic flip-flops, and the unit tests of src/sta/readers.rs. The counter fails on lib/ until the flip-flops are characterised (brief:liberty_read).
+     - `abric readers` maps tests/cases/comparator4.v and tests/cases/counter4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlists, the counter by its worst register-to-register setup path; any warning or error of either tool, a leftover Yosys cell, a cell foreign to the library or a library without a flip-flop fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times, counter4_maps_onto_the_flip_flops_and_times_its_register_paths on a Liberty with synthetic flip-flops, and the unit tests of src/sta/readers.rs. On lib/ the counter maps onto 4 DFFHQNx2, 16 INVx1 and 16 NAND2xp5 at each corner, and its worst register path is 202.5 ps at TT, 309.0 ps at SS and 145.0 ps at FF.
    * - DR-9
      - M8 and M9 have only a SPACINGTABLE, so shields land one track away and loop L comes out 36 % low.
      - medium
@@ -69,7 +69,7 @@ The plan went through a design review before design work, by reviewers who had n
      - At a 1 ps step a characterisation run took 3.0 to 5.5 s, breaking the budget.
      - high
      - Maximum step 10 ps under truncation-error control and .options klu.
-     - Every Liberty run sets .options klu with gear, a 5 ps maximum step, chgtol 1e-16 and trtol 0.15 (Liberty datasheet, section 2). Tests step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss and step_at_the_gate_table_extremes_at_tt hold it to a 0.2 ps step within 0.25 ps or 0.1 % at the table's extreme points (worst 0.173 ps). The flip-flop point comes with step 2.
+     - Every Liberty run sets .options klu with gear, a 5 ps maximum step, chgtol 1e-16 and trtol 0.15 (Liberty datasheet, section 2). Tests step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss and step_at_the_gate_table_extremes_at_tt hold it to a 0.2 ps step within 0.25 ps or 0.1 % at the table's extreme points (worst 0.173 ps), and step_at_the_flip_flop_table_extremes_at_tt does the same on DFFHQNx2's CLK to QN decks (the fall transition at 5 ps and 1.44 fF parts by 0.258 ps against the 0.25 ps bound and stands as a listed miss, miss:flop_step_extremes; the other seven quantities lie within 0.14 ps).
    * - DR-11
      - The 48-filament, 16-segment filament netlist took 257 s in the default sparse solver.
      - high
@@ -84,7 +84,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A flip-flop's DC operating point failed, and a RISE=1 measure caught QN rising during the supply ramp.
      - medium
      - Supply ramp from 0 with uic; measurements counted after the ramp.
-     - decks/paths.sp ramps the supply from 0 in 100 ps and runs every transient with uic. A measurement that would start inside the ramp is refused when the deck is written (unit test measurement_inside_the_supply_ramp_is_refused), and a crossing read from the log before its start, or a measurement that did not trigger, fails the bench (missing_or_early_measurement_fails). The Liberty part is not built yet (brief:liberty).
+     - decks/paths.sp ramps the supply from 0 in 100 ps and runs every transient with uic. A measurement that would start inside the ramp is refused when the deck is written (unit test measurement_inside_the_supply_ramp_is_refused), and a crossing read from the log before its start, or a measurement that did not trigger, fails the bench (missing_or_early_measurement_fails). In the Liberty runs a flip-flop starts from the DC state with its clock idle, and every measurement starts after a first capture has stored a known level: an arc point measures from the second and third capturing edges, and a search cycle from the capture after the first (unit tests a_flip_flop_point_measures_after_a_first_capture_with_its_data_settled and flip_flop_timelines_store_the_other_level_first_and_measure_from_the_right_edge). No flip-flop DC solution failed in the Liberty runs.
    * - R2-1
      - If the merged card's SS branch yields TT parameters, supply alone still orders the buffer delays SS > TT > FF, so paths.corner_order passes while every SS result comes from TT transistors. A probe on 2026-12-19 (three RVT inverters of 3 fins into 2 fF, 10 ps input edge, ngspice 45) gave 19.1, 16.0 and 14.1 ps with the TT card alone at the SS, TT and FF supplies and temperatures, and 22.9 ps with the SS card at 0.63 V and 100 C.
      - high
@@ -99,12 +99,12 @@ The plan went through a design review before design work, by reviewers who had n
      - The long-inverter fault's build characterises DFFHQNx2 alone, so rebuilt fails on seven missing cells whatever the patch does.
      - high
      - The fault's build characterises all eight cells, so only DFFHQNx2 values can differ from lib/.
-     - Not built yet (brief:review2_fault_build).
+     - The fault's build is `cargo build --release --locked && target/release/abric liberty --sample`, which writes every sampled group of every cell afresh and takes every other group from lib/, so all seven cells are present and only DFFHQNx2's CLK to QN tables can part from lib/. Signoff's faults check runs it in CI.
    * - R2-4
      - Timed paths through Abric's own Liberty have no limit, so a library 14 % off on a path could be committed with CI green.
      - high
      - acc_ rows hold OpenSTA with Abric's Liberty to 10 % of RC ngspice on the same paths at all three corners.
-     - Spec rows acc_paths_own_arrival, acc_paths_own_launch and acc_paths_own_cq (max 10 %) hold OpenSTA with Abric's Liberty alone to RC ngspice on the gated ICG paths at three corners (path bench datasheet, section 5). The flip-flop, latch and scan flip-flop paths join them with their cells (brief:review2_own_liberty).
+     - Spec rows acc_paths_own_arrival, acc_paths_own_launch and acc_paths_own_cq (max 10 %) hold OpenSTA with Abric's Liberty alone to RC ngspice on the gated ICG, DFFHQNx2 and DFFLQNx3 paths at three corners (path bench datasheet, section 5). The latch and scan flip-flop paths join them with their cells (brief:review2_own_liberty).
    * - R2-5
      - paths.bakoglu takes t_r at the sink pin, after the line has slowed the edge, so a 10 ps driven edge against 12.5 ps is reported as not inductive.
      - medium
@@ -165,22 +165,22 @@ The plan went through a design review before design work, by reviewers who had n
      - A 10 % push-out rule finds the wrong side where the output must stand still: on ICGx2 at TT, GCLK stayed at 0 V with ENA falling 35 ps or more ahead of CLK and passed a whole pulse at 32 ps and less, while push-out was met at 25 ps.
      - high
      - The criterion follows what the output must do: push-out of the delay from the later input edge where it switches, a glitch under 10 % of the swing searched from the passing side where it must stand still.
-     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges, and signoff's arcs check found the cell working at every written setup and hold and disturbed 30 % short of it at all three corners (Liberty datasheet, section 7). A lone cycle at the written enabling setup gives 10.01 % push-out, 0.01 % past the criterion, which stands as a listed miss (miss:enable_setup_lone_cycle in signoff/pending). The latch's curve comes with step 3.
+     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges, and signoff's arcs check found the cell working at every written setup and hold and disturbed 30 % short of it at all three corners (Liberty datasheet, section 7). A lone cycle at the written enabling setup gives 10.01 % push-out, 0.01 % past the criterion, which stands as a listed miss (miss:enable_setup_lone_cycle in signoff/pending). The flip-flops' D tables take capture within 10 % push-out, from the later edge for a setup and from the clock for a hold, with QN ending at the captured level (unit test a_capture_just_past_ten_percent_or_ending_off_its_rail_fails), and tests rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short and its three companions run their own decks at TT for both cells, setup and hold, both D edges. The latch's curve comes with step 3.
    * - R5-2
      - Interpolating the kit's 7 x 7 constraint tables from a 3 x 3 grid missed by up to 8.9 ps inside the paths' clock slews, and signoff works constraints at one grid point only.
      - high
      - Constraint and pulse-width tables on the kit's seven-point axes, and one point between grid points of every constraint table held to a fresh search within 5 % or 2 ps.
-     - The ICGx2 tables lie on the kit's axes of 5 to 320 ps. Test every_gate_constraint_table_between_grid_points_against_a_fresh_search runs the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT and holds the bilinear value to it within 5 % or 2 ps. The flip-flop tables come with their cells.
+     - The ICGx2, DFFHQNx2 and DFFLQNx3 tables lie on the kit's axes of 5 to 320 ps. Test every_gate_constraint_table_between_grid_points_against_a_fresh_search runs the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT and holds the bilinear value to it within 5 % or 2 ps, and every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search does the same for DFFHQNx2's four D tables and, at 240 ps in the last interval, its two pulse-width tables (worst: the pulse-width tables at 240 ps, 1.37 ps from the search).
    * - R5-3
      - Multi-cycle constraint runs were left out of the budget, and a sample of three whole cells at three corners took about 28 minutes on 2 cores.
      - high
      - The CI sample is fixed by table: BUFx24 whole, ICGx2 CLK to GCLK and DFFHQNx2 CLK to QN at three corners, ICGx2's ENA setup at TT; the rest is taken from lib/.
-     - `abric liberty --sample` writes BUFx24 whole, ICGx2's CLK to GCLK tables and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. Held to two cores it took 10 min 46 s, and 11 min 30 s in the clean-clone CI run of commit 353c484, which passed in 56 min 54 s on two cores with the rebuilt check finding no entry that differs (Liberty datasheet, section 8). The CI log prints each stage's time. DFFHQNx2's CLK to QN joins with step 2.
+     - `abric liberty --sample` writes BUFx24 whole, the CLK to GCLK tables of ICGx2 and the CLK to QN tables of DFFHQNx2 at three corners, and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. On eight cores at commit e1149d8 it took 155 s and 19.5 min of CPU time for 833 ngspice runs and wrote build/lib/ equal to lib/ line for line but the header. The CI log prints each stage's time (Liberty datasheet, section 8).
    * - R5-4
      - A left-out cell is never measured again, so its listed error goes stale.
      - medium
      - `abric liberty` characterises a left-out cell into lib/held/ and judges it with signoff/held.toml outside CI; a test fails when a listed cell has no held Liberty or its error differs from the held report.
-     - src/liberty/held.rs writes signoff/held.toml with every held cell at every corner, runs signoff's liberty, logic, arcs and reference checks on it, and writes lib/held/report.toml and the listed errors; a cell that passes returns to lib/. Test every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error on the committed files, unit tests a_listed_cell_needs_its_held_liberty_and_the_held_reports_error and the_worst_error_of_a_cell_and_corner_and_its_verdict. No cell is left out in this step, so the held run has not been made on a real miss.
+     - src/liberty/held.rs writes signoff/held.toml with every held cell at every corner, runs signoff's liberty, logic, arcs and reference checks on it, and writes lib/held/report.toml and the listed errors; a cell that passes returns to lib/. Test every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error on the committed files, unit tests a_listed_cell_needs_its_held_liberty_and_the_held_reports_error and the_worst_error_of_a_cell_and_corner_and_its_verdict. The held run was made on a real miss: DFFHQNx2 at SS was left out when a hold search stopped under KLU in the run at commit eecd955, characterised again into lib/held/ at commit b461a37 with the sparse solver's second run, passed by the held signoff run (worst arcs error -0.87 %), and returned to lib/ (Liberty datasheet, section 7).
    * - R5-5
      - The lock holds the five release 3 path rows that signoff/abric.toml also defined, so signoff stopped on a repeated name.
      - high, easy

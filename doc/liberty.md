@@ -31,8 +31,9 @@ Every run is one ngspice process in the folder of the rayon worker that runs it,
 | abstol | 1 nA | the DC operating point of BUFx4 at TT failed at the default 1 pA; 1 nA moved no BUFx4 delay at SS by more than 0.03 ps |
 | input | straight ramp, full duration = transition / 0.8 | the 10-90 % transition of the table's index |
 | settling | 2 x the kit's delay plus transition at the point, at least 100 ps | a window too short makes a measurement miss, which fails the run |
+| a run stopped on "Timestep too small" | run once more as NAME_sparse with ngspice's own sparse solver in place of KLU | KLU stopped at the start of a clock ramp in DFFHQNx2's hold search at SS (D falling at 40 ps, CLK at 20 ps); the sparse solver ran through with the same crossings within 0.01 ps, and so did KLU at a 2 ps or 2.5 ps maximum step, though not at 1 ps |
 
-A run that aborts, or a measurement that does not trigger, leaves no value. The cell and corner are then left out of lib/, listed in lib/left_out.toml with the reason, and no table of it is written.
+A run that aborts on the sparse solver too, or a measurement that does not trigger, leaves no value. The cell and corner are then left out of lib/, listed in lib/left_out.toml with the reason, and no table of it is written.
 
 Three tests run the product's decks at the extreme points of INVx1's table at FF, BUFx24's at SS and ICGx2's CLK to GCLK table at TT, once at the product's settings and once with a 0.2 ps step, and hold every delay and transition within 0.25 ps or 0.1 %. The worst difference was 0.173 ps, on BUFx24's fall transition at 5 ps and 23.04 fF. In a comparison run on two of BUFx24's decks at TT (the 5 ps and 320 ps rows, seven loads each), these settings took 4.5 s and 10.3 s, against 13.6 s and 35.0 s for gear at 1 ps with trtol left at its default.
 
@@ -86,9 +87,9 @@ The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) d
 
 ## 7 Results
 
-lib/ was written by `abric liberty` on the tree of commit 3be3e2b on eight cores, the run that section 8 times. The headers of the files say that the tree had changes not committed when they were written. Those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. No cell or corner missed, so lib/left_out.toml lists none and lib/held/ does not exist. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps.
+lib/ holds two runs. BUFx24, BUFx4, INVx1, NAND2xp5 and ICGx2 were written by `abric liberty` on the tree of commit 3be3e2b, whose file headers say that the tree had changes not committed when they were written; those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. DFFHQNx2 and DFFLQNx3 were written by `abric liberty --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQNx3_ASAP7_75t_R` at commit eecd955, the run that section 8 times, and every other cell was taken unchanged from lib/. In that run one hold search of DFFHQNx2 at SS stopped on "Timestep too small" under KLU (D falling at 40 ps, CLK at 20 ps), so DFFHQNx2 at SS was left out and listed, as section 5 says. A run that stops so is now run once more on ngspice's own sparse solver (section 2), and `abric liberty --cell DFFHQNx2_ASAP7_75t_R --corner ss` at commit b461a37 characterised it again into lib/held/. The held signoff run passed it (worst arcs error -0.87 %), so it returned to lib/abric_asap7_ss.lib, lib/left_out.toml lists no cell, and lib/held/ was removed. In that run the same search point stopped under KLU again and ran through on the sparse solver. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps.
 
-signoff's liberty, logic, arcs and reference checks judged lib/ in `signoff run signoff/abric.toml --only liberty,logic,arcs,reference` on the same tree, and every item passed: 57 liberty, 15 logic, 195 arcs and 3 reference items. The table below gives, per cell and corner, the arcs items of delay and slew that it printed (a grid point and a point between grid points of each table), the worst of their errors (table against ngspice, signed), and the median error of the delay and slew tables against the kit's tables of that corner, from signoff's models/reference.CORNER.csv. The ICG's median covers the 98 entries that signoff matched to the kit's unconditional arc.
+signoff's liberty, logic, arcs and reference checks judged lib/ in `signoff run signoff/abric.toml --only liberty,logic,arcs,reference` on the tree of commit e1149d8, and every item passed: 75 liberty, 21 logic, 291 arcs and 3 reference items. The table below gives, per cell and corner, the arcs items of delay and slew that it printed (a grid point and a point between grid points of each table), the worst of their errors (table against ngspice, signed, against the slowest side state that ngspice gave), and the median error of the delay and slew tables against the kit's tables of that corner, from signoff's models/reference.CORNER.csv. The ICG's median covers the 98 entries that signoff matched to the kit's unconditional arc. The step 1 cells gave the figures of the run on commit 353c484 again.
 
 | cell | corner | arcs items | worst arcs error | at | kit median |
 |---|---|---|---|---|---|
@@ -107,8 +108,14 @@ signoff's liberty, logic, arcs and reference checks judged lib/ in `signoff run 
 | ICGx2_ASAP7_75t_R | tt | 8 | -0.80 % | delay/CLK-GCLK@ENA+SE/rise/between | 3.66 % |
 | ICGx2_ASAP7_75t_R | ss | 8 | -0.43 % | delay/CLK-GCLK@ENA+SE/rise/between | 6.32 % |
 | ICGx2_ASAP7_75t_R | ff | 8 | -1.11 % | delay/CLK-GCLK@ENA+SE/fall/between | 2.19 % |
+| DFFHQNx2_ASAP7_75t_R | tt | 8 | -0.80 % | delay/CLK-QN/fall/between | 4.18 % |
+| DFFHQNx2_ASAP7_75t_R | ss | 8 | -0.87 % | slew/CLK-QN/rise/between | 6.47 % |
+| DFFHQNx2_ASAP7_75t_R | ff | 8 | -0.77 % | delay/CLK-QN/fall/between | 2.72 % |
+| DFFLQNx3_ASAP7_75t_R | tt | 8 | -1.01 % | delay/CLK-QN/rise/between | 4.08 % |
+| DFFLQNx3_ASAP7_75t_R | ss | 8 | -0.79 % | slew/CLK-QN/rise | 6.29 % |
+| DFFLQNx3_ASAP7_75t_R | ff | 8 | -0.94 % | delay/CLK-QN/fall/between | 2.64 % |
 
-signoff's medians over every delay and slew of a corner were 2.73 % at TT, 3.75 % at SS and 2.11 % at FF, against the bound of 25 % for plain netlists. Its notes put the constraints 24 % (TT), 26 % (SS) and 22 % (FF) from the kit's at the median, which it does not judge, and say that it could not simulate ICGx2's high pulse width, because no allowed input sequence shows it. The worst arcs error of any cell is -1.71 %, on NAND2xp5's A to Y delay between grid points at FF.
+signoff's medians over every delay and slew of a corner were 3.20 % at TT, 4.19 % at SS and 2.28 % at FF, against the bound of 25 % for plain netlists. Its notes put the constraints 15.8 % (TT), 12.6 % (SS) and 19.6 % (FF) from the kit's at the median, which it does not judge, and say that it could not simulate ICGx2's high pulse width, because no allowed input sequence shows it. It simulated every setup, hold and pulse width of the two flip-flops at one grid point, found the cell working at each and disturbed 30 % short of it, and measured their pin capacitances within its factor. The worst arcs error of any cell is -1.71 %, on NAND2xp5's A to Y delay between grid points at FF, and of the flip-flops -1.01 %, on DFFLQNx3's CLK to QN rise delay between grid points at TT.
 
 The ICG's constraints beside the kit's are given below at three points of the diagonal of each table (constrained and related pin transition equal), in ps. They are reported and not gated. Abric's holds come out 8 to 61 ps more negative than the kit's. Abric's setups lie within 3.5 ps of the kit's at 20 ps and grow faster with the transitions. The kit's pulse widths follow the transition above 40 ps, the width of the ramp itself, where Abric's search finds the pulse that the latch and GCLK need.
 
@@ -157,13 +164,81 @@ Corner FF:
 | SE setup_rising fall_constraint | 25.50 | 25.34 | 33.97 | 34.43 | 57.02 | 61.11 |
 | SE setup_rising rise_constraint | 33.73 | 34.49 | 56.91 | 53.73 | 101.88 | 94.15 |
 
-The searches took 2,677 ngspice runs for 1,218 constraint points over the three corners, 2.20 runs a point. Every setup table took 2.00 runs a point. Holds took 2.00 to 2.82, where the kit's value lay outside the first span. The low pulse width takes two searches a point (ENA rising and falling), 5.6 runs.
+The flip-flops' constraints beside the kit's are given below on the same diagonal points, in ps, reported and not gated. The kit's pulse width is the larger of its two groups (when D and when !D), because Abric writes one group for both levels of D. Abric's setups and holds lie within 4.7 ps of the kit's at 20 ps, within 3.2 ps at 80 ps and within 7.7 ps at 320 ps, the largest being DFFHQNx2's setup_rising fall_constraint at SS, 7.7 ps more negative than the kit's. Its pulse widths lie within 6.2 ps of the kit's at 20 ps. Above that the kit's pulse widths follow the width of the ramp itself, as for the ICG.
+
+DFFHQNx2_ASAP7_75t_R, corner TT:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 28.21 | 28.08 | 49.00 | 80.57 | 88.19 | 321.05 |
+| CLK min_pulse_width rise_constraint | 50.51 | 50.35 | 59.61 | 80.57 | 98.72 | 321.05 |
+| D setup_rising fall_constraint | 1.54 | 3.21 | -4.19 | -1.92 | -16.80 | -11.80 |
+| D setup_rising rise_constraint | 9.75 | 10.50 | 11.23 | 12.59 | 11.00 | 9.64 |
+| D hold_rising fall_constraint | 12.43 | 15.61 | 21.54 | 22.90 | 43.77 | 36.95 |
+| D hold_rising rise_constraint | -4.01 | -1.43 | -4.06 | -3.61 | -5.02 | -1.84 |
+
+DFFLQNx3_ASAP7_75t_R, corner TT:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 58.97 | 57.95 | 71.73 | 80.57 | 121.63 | 321.05 |
+| CLK min_pulse_width rise_constraint | 25.79 | 25.63 | 46.98 | 80.57 | 85.57 | 321.05 |
+| D setup_falling fall_constraint | 9.99 | 9.84 | 9.49 | 10.85 | 6.28 | 5.83 |
+| D setup_falling rise_constraint | -5.13 | -1.34 | -12.89 | -13.35 | -34.17 | -36.45 |
+| D hold_falling fall_constraint | -4.06 | -4.21 | -3.10 | -0.83 | -0.47 | 1.80 |
+| D hold_falling rise_constraint | 12.53 | 14.20 | 23.83 | 27.01 | 48.90 | 52.99 |
+
+DFFHQNx2_ASAP7_75t_R, corner SS:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 40.74 | 41.07 | 62.64 | 80.57 | 104.38 | 321.05 |
+| CLK min_pulse_width rise_constraint | 78.32 | 72.11 | 87.38 | 80.57 | 140.82 | 321.05 |
+| D setup_rising fall_constraint | 4.14 | 4.30 | -5.27 | -3.90 | -31.43 | -23.71 |
+| D setup_rising rise_constraint | 16.03 | 14.97 | 17.84 | 17.39 | 19.34 | 17.07 |
+| D hold_rising fall_constraint | 18.57 | 18.12 | 31.43 | 30.07 | 72.59 | 65.78 |
+| D hold_rising rise_constraint | -5.97 | -6.42 | -6.83 | -5.46 | -7.55 | -7.10 |
+
+DFFLQNx3_ASAP7_75t_R, corner SS:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 94.55 | 89.85 | 96.44 | 93.15 | 148.85 | 321.05 |
+| CLK min_pulse_width rise_constraint | 34.68 | 34.53 | 62.13 | 80.57 | 121.04 | 321.05 |
+| D setup_falling fall_constraint | 14.88 | 14.43 | 14.52 | 14.97 | 8.27 | 9.64 |
+| D setup_falling rise_constraint | -7.12 | -2.42 | -13.47 | -13.01 | -31.41 | -35.50 |
+| D hold_falling fall_constraint | -5.58 | -5.73 | -3.51 | -0.33 | 2.08 | 2.53 |
+| D hold_falling rise_constraint | 19.21 | 18.75 | 29.03 | 31.31 | 54.77 | 62.49 |
+
+DFFHQNx2_ASAP7_75t_R, corner FF:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 21.21 | 23.19 | 36.88 | 80.57 | 68.98 | 321.05 |
+| CLK min_pulse_width rise_constraint | 35.55 | 35.40 | 42.94 | 80.57 | 66.36 | 321.05 |
+| D setup_rising fall_constraint | 0.81 | -0.25 | -3.80 | -2.43 | -8.67 | -2.76 |
+| D setup_rising rise_constraint | 6.67 | 5.91 | 7.17 | 8.54 | 6.91 | 10.09 |
+| D hold_rising fall_constraint | 9.74 | 9.29 | 16.80 | 16.35 | 29.31 | 27.04 |
+| D hold_rising rise_constraint | -2.88 | 0.30 | -2.79 | 0.39 | -3.75 | -0.57 |
+
+DFFLQNx3_ASAP7_75t_R, corner FF:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 42.92 | 44.45 | 55.06 | 80.57 | 94.30 | 321.05 |
+| CLK min_pulse_width rise_constraint | 20.30 | 20.75 | 34.35 | 80.57 | 55.01 | 321.05 |
+| D setup_falling fall_constraint | 6.82 | 6.67 | 6.50 | 6.95 | 6.04 | 9.22 |
+| D setup_falling rise_constraint | -4.35 | -3.59 | -12.47 | -11.11 | -32.88 | -34.24 |
+| D hold_falling fall_constraint | -2.81 | -0.23 | -2.09 | -0.72 | -2.73 | -1.37 |
+| D hold_falling rise_constraint | 9.85 | 10.30 | 20.64 | 22.00 | 43.87 | 47.05 |
+
+The searches took 2,677 ngspice runs for 1,218 constraint points over the three corners, 2.20 runs a point. Every setup table took 2.00 runs a point. Holds took 2.00 to 2.82, where the kit's value lay outside the first span. The low pulse width takes two searches a point (ENA rising and falling), 5.6 runs. The flip-flops' searches took 2,800 ngspice runs for 1,260 constraint points over both cells and three corners, 2.22 runs a point: every setup and hold table 2.00 runs a point, and the pulse widths 5.33, because each point is two searches (storing D = 1 and D = 0).
 
 ## 8 Run time and CI
 
-The run of section 7 took 45 min 24 s of wall time on eight cores and 321 min of CPU time (user and system), for 5,878 ngspice runs. ICGx2's eight setup and hold tables and two pulse-width tables at three corners took most of it, each table 3.7 to 9.1 minutes with the three corners side by side. A run on one core was not made. Its time would be near the CPU time, because every run is one single-threaded ngspice process and the work splits into hundreds of runs.
+The step 1 run of section 7 took 45 min 24 s of wall time on eight cores and 321 min of CPU time (user and system), for 5,878 ngspice runs. ICGx2's eight setup and hold tables and two pulse-width tables at three corners took most of it, each table 3.7 to 9.1 minutes with the three corners side by side. The flip-flops' run at commit eecd955 took 3,011 s (50 min 11 s) of wall time on eight cores for 2,757 ngspice runs, its CPU time not taken; each D table took 1.5 to 10 minutes with the six cells and corners side by side. The SS run of DFFHQNx2 alone at commit b461a37 took 561 s for 553 runs. A run on one core was not made. Its time would be near the CPU time, because every run is one single-threaded ngspice process and the work splits into hundreds of runs.
 
-`abric liberty --sample` held to two cores with taskset, on the same tree, took 10 min 46 s of wall time and 20.7 min of CPU time for 686 ngspice runs. BUFx24 took 52 to 57 s a corner, ICGx2's CLK to GCLK tables 84 to 96 s a corner, and ICGx2's ENA setup rise_constraint at TT 512 s for 98 runs. Signoff's rebuilt check then held build/lib/ to lib/ and passed on all three files.
+A constraint search's transient ends 20 ps after the window of its cycle, where it first ran on to the start of the next cycle of the timeline, since nothing after the window is read. On eight ICGx2 search points at TT, one of each table, the shorter transients wrote the values of lib/ to every written digit, and `abric liberty --sample` on the tree of commit e1149d8 on eight cores wrote build/lib/ equal to lib/ line for line but the header, in 155 s of wall time and 19.5 min of CPU time for 833 ngspice runs. DFFHQNx2's CLK to QN tables took 60 to 106 s a corner of that.
 
 The clean-clone run of .ci/run on commit 353c484, held to two cores with taskset and with an empty HOME, passed in 56 min 54 s with SIGNOFF PASS. The table below gives where the time went, from the times that the run printed. The three minutes left under the 60-minute limit leave no room for the flip-flops of step 2, whose sample and long clock inverter fault must find their time elsewhere.
 
@@ -192,12 +267,13 @@ Each kind of figure that signoff does not simulate again is held to a second sim
 | every_gate_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT | the bilinear value within 5 % or 2 ps of the search |
 | step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss, step_at_the_gate_table_extremes_at_tt | the product's decks at the extreme points of each table, at the product's step and at 0.2 ps | every quantity within 0.25 ps or 0.1 % |
 | rising_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation, falling_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation | DFFHQNx2 at TT, 20 ps and 2.88 fF, rising CLK, and DFFLQNx3 at TT, 40 ps and 5.76 fF, falling CLK, each storing 1, 0 and 1 in the test's own deck | cell_rise and cell_fall within 0.5 ps of lib/, so a swapped clock edge or QN edge fails |
-| rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short, and the same for the hold and for the falling flip-flop | D's setup and hold of DFFHQNx2 and DFFLQNx3 at TT, 20 ps and 20 ps, both D edges, one capture each in the test's own deck | at the written value QN takes the captured level within 10 % of its wide delay and ends there; 30 % short of it, moved toward the failing side whatever the sign, QN misses the level or is later than that |
+| rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short, and the same for the hold and for the falling flip-flop | D's setup and hold of DFFHQNx2 and DFFLQNx3 at TT, 20 ps and 20 ps, both D edges, one capture each in the test's own deck | at the written value QN takes the captured level within 10 % of its wide delay and ends there; 30 % short of it, moved toward the failing side whatever the sign, QN misses the level or is later than that. DFFHQNx2's setup misses by 0.02 % at the written 9.75 ps (D rising) and stands as a listed miss (miss:flop_setup_push_out); its companion rising_flip_flop_setup_at_a_grid_point_holds_within_the_step_bound_and_not_30_percent_short allows the step tests' 0.25 ps and passes |
 | rising_flip_flop_pulse_widths_at_a_grid_point_store_at_the_written_value_and_not_30_percent_short | DFFHQNx2's CLK high and low pulse at TT, 20 ps, storing D = 1 and D = 0 | both levels stored at the written width, and at least one missed at 70 % of it |
 | every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of DFFHQNx2's four D tables at TT, and at 240 ps (the last interval) of both pulse-width tables | the interpolated value within 5 % or 2 ps of the search |
-| step_at_the_flip_flop_table_extremes_at_tt | DFFHQNx2's CLK to QN decks at 5 ps and 1.44 fF and at 320 ps and 92.16 fF | every quantity within 0.25 ps or 0.1 % of a 0.2 ps step |
+| step_at_the_flip_flop_table_extremes_at_tt | DFFHQNx2's CLK to QN decks at 5 ps and 1.44 fF and at 320 ps and 92.16 fF | every quantity within 0.25 ps or 0.1 % of a 0.2 ps step; the fall transition at 5 ps and 1.44 fF parts by 0.258 ps and stands as a listed miss (miss:flop_step_extremes), the other seven quantities within 0.14 ps |
 | the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound | a copy of the sources with tests/faults/long_clock_inverter.patch applied and built, its prepared DFFHQNx2 netlist, and the clean one, at TT, 20 ps and 1.44 fF | the clean run within the rebuilt bound (1 % or 0.5 ps) of lib/ and the patched one past it |
 | a_flip_flop_that_never_captures_is_left_out_and_listed_with_no_table | `abric liberty --cell DFFHQNx2_ASAP7_75t_R` at TT on a copy of the kit's netlist whose D pin is cut from the cell and held at VSS inside | the cell listed with its reason, absent from the written library, and no held library |
+| the_hold_search_where_klu_stopped_runs_through_on_the_sparse_solver | the product's search of DFFHQNx2's D hold_rising fall_constraint at SS, 40 ps and 20 ps | the search ends with a value; the run that stops under KLU is run again on the sparse solver |
 | a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table | INVx1 at a corner of 0.1 V in a folder of the test's own | the cell listed in the test's left-out list with its reason, and absent from the written library |
 | a_cell_missing_from_the_kit_liberty_fails, a_made_up_cell_name_fails | a kit Liberty without the cell, `abric liberty --cell NOCELLx1_ASAP7_75t_R` | errors that name the cell |
 | every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error | lib/left_out.toml, signoff/pending, lib/held/ | each listed cell has its pending row, a held Liberty and the held report's error, and no written library holds it |
