@@ -59,7 +59,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A library of the clock cells alone cannot be mapped by Yosys.
      - medium
      - INVx1 and NAND2xp5 are characterised into the same library.
-     - `abric readers` maps tests/cases/comparator4.v and tests/cases/counter4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlists, the counter by its worst register-to-register setup path; any warning or error of either tool, a leftover Yosys cell, a cell foreign to the library or a library without a flip-flop fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times, counter4_maps_onto_the_flip_flops_and_times_its_register_paths on a Liberty with synthetic flip-flops, and the unit tests of src/sta/readers.rs. On lib/ the counter maps onto 4 DFFHQNx2, 16 INVx1 and 16 NAND2xp5 at each corner, and its worst register path is 202.5 ps at TT, 309.0 ps at SS and 145.0 ps at FF.
+     - `abric readers` maps tests/cases/comparator4.v and tests/cases/counter4.v onto each written Liberty alone (lib/ and the CI sample) and OpenSTA times the mapped netlists, the counter by its worst register-to-register setup path; any warning or error of either tool, a leftover Yosys cell, a cell foreign to the library or a library without a flip-flop fails it (make readers, run by make test). Tests comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times, counter4_maps_onto_the_flip_flops_and_times_its_register_paths on lib/, a_liberty_without_flip_flops_fails_the_counter on lib/ less its flip-flops, a_flip_flop_with_an_asynchronous_clear_fails_naming_the_yosys_cell, and the unit tests of src/sta/readers.rs. On lib/ the counter maps onto 4 DFFHQNx2, 16 INVx1 and 16 NAND2xp5 at each corner, and its worst register path is 202.5 ps at TT, 309.0 ps at SS and 145.0 ps at FF.
    * - DR-9
      - M8 and M9 have only a SPACINGTABLE, so shields land one track away and loop L comes out 36 % low.
      - medium

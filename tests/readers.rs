@@ -75,79 +75,12 @@ fn kit_liberty(path: &Path) {
     std::fs::write(path, text).unwrap();
 }
 
-/// One flip-flop cell shaped like the kit's, with `clocked_on` "CLK" or "!CLK".
-///
-/// Its values are synthetic, made up by hand, and only exercise the check.
-fn flip_flop(name: &str, clocked_on: &str) -> String {
-    let edge = if clocked_on == "CLK" { "rising" } else { "falling" };
-    let table = |kind: &str, template: &str, index_2: &str, values: &str| {
-        let index_2 = if index_2.is_empty() { String::new() } else { format!("          index_2 (\"{index_2}\");\n") };
-        format!("        {kind} ({template}) {{\n          index_1 (\"10, 80\");\n{index_2}          values ({values});\n        }}\n")
-    };
-    let delay = |kind: &str| table(kind, "delay_template_7x7", "1, 20", "\"40, 50\", \"45, 55\"");
-    let transition = |kind: &str| table(kind, "delay_template_7x7", "1, 20", "\"10, 30\", \"12, 32\"");
-    let constraint = |kind: &str, base: u32| {
-        table(kind, "constraint_template_7x7", "10, 80", &format!("\"{base}, {}\", \"{}, {}\"", base + 2, base + 4, base + 6))
-    };
-    let pulse = |kind: &str| table(kind, "mpw_constraint_template_7", "", "\"20, 30\"");
-    format!(
-        "  cell ({name}) {{
-    area : 0.3;
-    ff (IQN,IQNN) {{
-      clocked_on : \"{clocked_on}\";
-      next_state : \"!D\";
-    }}
-    pin (CLK) {{
-      direction : input;
-      clock : true;
-      capacitance : 0.5;
-      timing () {{
-        related_pin : \"CLK\";
-        timing_type : min_pulse_width;
-{}{}      }}
-    }}
-    pin (D) {{
-      direction : input;
-      capacitance : 0.6;
-      timing () {{
-        related_pin : \"CLK\";
-        timing_type : setup_{edge};
-{}{}      }}
-      timing () {{
-        related_pin : \"CLK\";
-        timing_type : hold_{edge};
-{}{}      }}
-    }}
-    pin (QN) {{
-      direction : output;
-      function : \"IQN\";
-      max_capacitance : 46.08;
-      timing () {{
-        related_pin : \"CLK\";
-        timing_type : {edge}_edge;
-{}{}{}{}      }}
-    }}
-  }}
-",
-        pulse("rise_constraint"),
-        pulse("fall_constraint"),
-        constraint("rise_constraint", 10),
-        constraint("fall_constraint", 12),
-        constraint("rise_constraint", 4),
-        constraint("fall_constraint", 5),
-        delay("cell_rise"),
-        delay("cell_fall"),
-        transition("rise_transition"),
-        transition("fall_transition"),
-    )
-}
-
-/// lib/abric_asap7_tt.lib with the two flip-flops of the kit that it does not hold yet, their values synthetic.
-fn synthetic_liberty(path: &Path) {
-    let written = std::fs::read_to_string("lib/abric_asap7_tt.lib").unwrap();
-    let body = &written[..written.trim_end().rfind('}').unwrap()];
-    let text = format!("{body}{}{}}}\n", flip_flop("DFFHQNx2_ASAP7_75t_R", "CLK"), flip_flop("DFFLQNx3_ASAP7_75t_R", "!CLK"));
-    std::fs::write(path, text).unwrap();
+/// The written TT Liberty without its flip-flops, read and written again by the product.
+fn without_flip_flops(path: &Path) {
+    let mut library = abric::liberty::read::read(Path::new("lib/abric_asap7_tt.lib"), "tt", "tt").unwrap();
+    library.cells.retain(|cell| cell.ff.is_none());
+    assert!(library.cells.iter().any(|cell| cell.name == "INVx1_ASAP7_75t_R"));
+    std::fs::write(path, abric::liberty::write::text(&library)).unwrap();
 }
 
 fn names(reading: &readers::Reading) -> Vec<&str> {
@@ -170,9 +103,7 @@ fn comparator4_maps_onto_inverters_and_nands_of_the_written_liberty_and_times() 
 #[test]
 fn counter4_maps_onto_the_flip_flops_and_times_its_register_paths() {
     let place = folder("counter");
-    let library = place.join("synthetic_asap7_tt.lib");
-    synthetic_liberty(&library);
-    let reading = readers::check(&library, &COUNTER, &place.join("run")).unwrap();
+    let reading = readers::check(Path::new("lib/abric_asap7_tt.lib"), &COUNTER, &place.join("run")).unwrap();
     assert_eq!(names(&reading), ["DFFHQNx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]);
     assert_eq!(reading.cells[0].1, 4);
     assert!(reading.startpoint.starts_with('_') && reading.endpoint.starts_with('_'), "{reading:?}");
@@ -185,20 +116,20 @@ fn counter4_maps_onto_the_flip_flops_and_times_its_register_paths() {
 #[test]
 fn a_liberty_without_flip_flops_fails_the_counter() {
     let place = folder("no_flip_flop");
-    let error = readers::check(Path::new("lib/abric_asap7_tt.lib"), &COUNTER, &place).unwrap_err().to_string();
-    assert_eq!(error, "yosys: lib/abric_asap7_tt.lib cannot map counter4: it has no flip-flop cell, a cell with an ff group");
-    assert!(!place.join("map.log").exists());
+    let library = place.join("abric_asap7_tt.lib");
+    without_flip_flops(&library);
+    let error = readers::check(&library, &COUNTER, &place.join("run")).unwrap_err().to_string();
+    assert_eq!(error, format!("yosys: {} cannot map counter4: it has no flip-flop cell, a cell with an ff group", library.display()));
+    assert!(!place.join("run/map.log").exists());
     std::fs::remove_dir_all(&place).unwrap();
 }
 
 #[test]
 fn a_flip_flop_with_an_asynchronous_clear_fails_naming_the_yosys_cell() {
     let place = folder("reset");
-    let library = place.join("synthetic_asap7_tt.lib");
-    synthetic_liberty(&library);
     let design = Design { verilog: "tests/cases/counter4_reset.v", top: "counter4_reset", clock: Some("clock") };
-    let error = readers::check(&library, &design, &place.join("run")).unwrap_err().to_string();
-    assert!(error.contains("synthetic_asap7_tt.lib does not map counter4_reset, it has no cell for Yosys cell $_DFF"), "{error}");
+    let error = readers::check(Path::new("lib/abric_asap7_tt.lib"), &design, &place.join("run")).unwrap_err().to_string();
+    assert!(error.contains("lib/abric_asap7_tt.lib does not map counter4_reset, it has no cell for Yosys cell $_DFF"), "{error}");
     assert!(error.contains("async set or reset"), "{error}");
     std::fs::remove_dir_all(&place).unwrap();
 }
@@ -223,24 +154,24 @@ fn the_command_prints_a_line_a_file_and_design_and_fails_on_any() {
     for design in readers::DESIGNS {
         std::fs::copy(design.verilog, place.join(design.verilog)).unwrap();
     }
-    synthetic_liberty(&place.join("synthetic_asap7_tt.lib"));
-    std::fs::copy("lib/abric_asap7_tt.lib", place.join("abric_asap7_tt.lib")).unwrap();
+    std::fs::copy("lib/abric_asap7_tt.lib", place.join("written_asap7_tt.lib")).unwrap();
+    without_flip_flops(&place.join("abric_asap7_tt.lib"));
     std::fs::write(place.join("garbled.lib"), "library (garbled) {\n  cell (INVx1_ASAP7_75t_R) {\n").unwrap();
     let abric = |libraries: &[&str]| Command::new(env!("CARGO_BIN_EXE_abric")).arg("readers").args(libraries).current_dir(&place).output().unwrap();
 
-    let good = abric(&["synthetic_asap7_tt.lib"]);
+    let good = abric(&["written_asap7_tt.lib"]);
     let stdout = String::from_utf8_lossy(&good.stdout);
     assert!(good.status.success(), "{}", String::from_utf8_lossy(&good.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
     assert_eq!(lines.len(), 2, "{stdout}");
-    assert!(lines[0].starts_with("synthetic_asap7_tt.lib comparator4: ") && lines[0].contains("INVx1_ASAP7_75t_R, ") && lines[0].ends_with(" ps"), "{stdout}");
-    assert!(lines[1].starts_with("synthetic_asap7_tt.lib counter4: 4 DFFHQNx2_ASAP7_75t_R, ") && lines[1].contains(", worst register path _"), "{stdout}");
+    assert!(lines[0].starts_with("written_asap7_tt.lib comparator4: ") && lines[0].contains("INVx1_ASAP7_75t_R, ") && lines[0].ends_with(" ps"), "{stdout}");
+    assert!(lines[1].starts_with("written_asap7_tt.lib counter4: 4 DFFHQNx2_ASAP7_75t_R, ") && lines[1].contains(", worst register path _"), "{stdout}");
     assert!(lines[1].contains(" ps, slack ") && lines[1].ends_with(" ps"), "{stdout}");
     for design in ["comparator4", "counter4"] {
-        assert!(place.join("build/runs/readers/synthetic_asap7_tt").join(design).join("mapped.v").exists());
+        assert!(place.join("build/runs/readers/written_asap7_tt").join(design).join("mapped.v").exists());
     }
 
-    let mixed = abric(&["synthetic_asap7_tt.lib", "abric_asap7_tt.lib", "garbled.lib", "nokit.lib"]);
+    let mixed = abric(&["written_asap7_tt.lib", "abric_asap7_tt.lib", "garbled.lib", "nokit.lib"]);
     let stdout = String::from_utf8_lossy(&mixed.stdout);
     let stderr = String::from_utf8_lossy(&mixed.stderr);
     assert_eq!(mixed.status.code(), Some(1), "{stderr}");

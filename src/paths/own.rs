@@ -201,7 +201,9 @@ pub fn runs(
         if place.exists() {
             std::fs::remove_dir_all(&place).map_err(|cause| Error::io(&place, cause))?;
         }
-        if included.sinks.is_empty() {
+        // a corner whose kept paths none of the asked arcs reach runs nothing
+        let kept: Vec<Arc> = arcs.iter().filter(|arc| included.sinks.contains(&arc.sink)).copied().collect();
+        if kept.is_empty() {
             continue;
         }
         let corner = corners
@@ -211,7 +213,6 @@ pub fn runs(
         let sinks = included.sinks.iter().map(|cell| arcs::sink(cell)).collect::<Result<Vec<_>>>()?;
         let design = opensta::design(driver, &sinks)?;
         super::write_inputs(&place, &design, &sinks, wire, lengths, &included.units)?;
-        let kept: Vec<Arc> = arcs.iter().filter(|arc| included.sinks.contains(&arc.sink)).copied().collect();
         let library = std::fs::canonicalize(&included.library).map_err(|cause| Error::io(&included.library, cause))?;
         inputs.push((corner, place, vec![library], &included.units, kept));
     }
