@@ -83,7 +83,7 @@ A cell and corner that misses is left out of lib/ and listed by name in lib/left
 
 CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R, the CLK to GCLK tables of ICGx2_ASAP7_75t_R and the CLK to QN tables of DFFHQNx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
 
-The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles the gate length of M0 in DFFHQNx2's prepared netlist. In the kit's netlist M0 is the NMOS of the clock inverter: its gate is on CLK, beside the gate of the PMOS M13, and its other terminal drives the inverted clock net with M13's. signoff's [[fault]] entry applies the patch to a copy of the project, writes the whole sample afresh there, and must fail the rebuilt check, on DFFHQNx2's CLK to QN values alone since every other group is either written by clean code or taken from lib/.
+The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles the gate length of M0 in DFFHQNx2's prepared netlist. In the kit's netlist M0 is the NMOS of the clock inverter: its gate is on CLK, beside the gate of the PMOS M13, and its other terminal drives the inverted clock net with M13's. signoff's [[fault]] entry applies the patch to a copy of the project, writes the whole sample afresh there, and must fail the rebuilt check, on DFFHQNx2's CLK to QN values alone since every other group is either written by clean code or taken from lib/. In signoff's faults check on the tree of commit 839569a (six cores, outside CI) it did, first on lib/abric_asap7_ff.lib, where DFFHQNx2's cell_rise and cell_fall at one entry went from 40.5123 to 42.8247 ps and from 41.8149 to 44.3037 ps. Test the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound gives the same at TT, 20 ps and 1.44 fF: 61.018 ps in lib/ and in the clean netlist, 64.836 ps in the patched one, against a bound of 0.610 ps.
 
 ## 7 Results
 
@@ -240,19 +240,19 @@ The step 1 run of section 7 took 45 min 24 s of wall time on eight cores and 321
 
 A constraint search's transient ends 20 ps after the window of its cycle, where it first ran on to the start of the next cycle of the timeline, since nothing after the window is read. On eight ICGx2 search points at TT, one of each table, the shorter transients wrote the values of lib/ to every written digit, and `abric liberty --sample` on the tree of commit e1149d8 on eight cores wrote build/lib/ equal to lib/ line for line but the header, in 155 s of wall time and 19.5 min of CPU time for 833 ngspice runs. DFFHQNx2's CLK to QN tables took 60 to 106 s a corner of that.
 
-The clean-clone run of .ci/run on commit 353c484, held to two cores with taskset and with an empty HOME, passed in 56 min 54 s with SIGNOFF PASS. The table below gives where the time went, from the times that the run printed. The three minutes left under the 60-minute limit leave no room for the flip-flops of step 2, whose sample and long clock inverter fault must find their time elsewhere.
+The clean-clone run of .ci/run on commit b6b1361, held to two cores with taskset and with an empty HOME, passed in 51 min 52 s (3,112 s) with SIGNOFF PASS, against 56 min 54 s for commit 353c484 of step 1. The table below gives where the time went, from the times that the run printed. signoff ran its rebuilt, liberty, reference, logic, arcs and spec checks side by side, so their line is the longest of them. The constraint transients that end after their window (section 8, above) took the sample from 11 min 30 s to 7 min 1 s with DFFHQNx2's CLK to QN tables added, and the faults took 5 min 47 s more than step 1's four. tests/paths.rs, which this step did not change, took 4 min 22 s against 8 min 36 s in the step 1 run.
 
 | stage | time on 2 cores |
 |---|---|
-| release build, then the test build | 3 min 33 s, 1 min 32 s |
-| cargo test, of which tests/paths.rs took 8 min 36 s, tests/playback.rs 2 min 21 s and tests/liberty.rs 2 min 24 s | about 14 min |
+| release build, then the test build | 2 min 39 s, 1 min 12 s |
+| cargo test, of which tests/liberty.rs took 5 min 35 s, tests/paths.rs 4 min 22 s and tests/playback.rs 51 s | 11 min 18 s |
 | models of the wire stages (solve, fit, ladders, SPEF, playback decks) | about 1 min |
-| `abric liberty --sample` | 11 min 30 s |
-| `abric readers` on six Liberty files | under 30 s |
-| signoff, its liberty, logic, arcs, reference and rebuilt checks beside the spec benches (8 min 24 s) | about 9 min |
-| signoff's four faults | 17 min 34 s |
+| `abric liberty --sample`, 833 ngspice runs | 7 min 1 s |
+| `abric readers`, two designs on six Liberty files | under 30 s |
+| signoff's rebuilt, liberty, reference, logic, arcs and spec checks, side by side (spec 6 min 7 s, arcs 4 min 56 s, logic 4 min 18 s) | about 6 min |
+| signoff's five faults, long_clock_inverter among them | 23 min 21 s |
 
-In that run signoff's rebuilt check found no entry of build/lib/ differing from lib/, the kit medians were those of section 7, and the own-Liberty path rows gave 2.23 % (arrival), 3.17 % (launch) and 5.78 % (clock-to-Q) against their 10 % limits.
+In that run signoff's rebuilt check found no entry of build/lib/ differing from lib/, its liberty, logic, arcs and reference checks passed 75, 21, 291 and 3 items, it put the constraints 16 % (TT), 13 % (SS) and 20 % (FF) from the kit's at the median, every fault was caught, and the own-Liberty path rows were those of section 7 of the path bench datasheet, within their 10 % limits. signoff/pending held 11 brief: rows and the three listed misses, and no row of an accuracy check.
 
 ## 9 Tests
 
