@@ -232,15 +232,9 @@ fn enable_setup_push_out_in_a_lone_cycle_within_the_step_bound() {
 
 #[test]
 fn every_gate_constraint_table_between_grid_points_against_a_fresh_search() {
-    let corner = corner(TT);
     let library = written(TT);
     let cell = cells::definition("ICGx2_ASAP7_75t_R").unwrap();
-    let netlists = liberty::prepare_cells(&[cell]).unwrap();
-    let runs = folder("between");
-    let kit_path = liberty::kit_library_path(cell.name, &corner.process).unwrap();
-    let kit = abric::tech::liberty::read(&kit_path).unwrap();
-    let arc_kit = grid::kit_arc(&kit, cell.name, "GCLK", "CLK").unwrap();
-    let setup = setup_of(cell, &corner, &netlists, &runs);
+    let (setup, _, arc_kit) = search_setup(cell.name, &corner(TT), "GCLK", "between");
     let mut worst: f64 = 0.0;
     for check in cell.checks {
         let written = timing(&library, cell.name, check.pin, check.related, check.timing_type);
@@ -270,6 +264,17 @@ fn every_gate_constraint_table_between_grid_points_against_a_fresh_search() {
 
 fn setup_of(cell: &'static cells::Definition, corner: &Corner, netlists: &Path, runs: &Path) -> arcs::Setup {
     liberty::setup_for(cell, corner, netlists, runs).unwrap()
+}
+
+/// The product's setup of `cell` at `corner` with runs in a folder of their own, the kit's
+/// Liberty of the corner, and its CLK to `output` arc, which sizes a search's cycles.
+fn search_setup(name: &str, corner: &Corner, output: &str, label: &str) -> (arcs::Setup, abric::tech::liberty::Library, grid::KitArc) {
+    let cell = cells::definition(name).unwrap();
+    let netlists = liberty::prepare_cells(&[cell]).unwrap();
+    let setup = setup_of(cell, corner, &netlists, &folder(label));
+    let kit = abric::tech::liberty::read(&liberty::kit_library_path(name, &corner.process).unwrap()).unwrap();
+    let arc_kit = grid::kit_arc(&kit, name, output, "CLK").unwrap();
+    (setup, kit, arc_kit)
 }
 
 // bad input and left-out cells
@@ -732,14 +737,9 @@ fn rising_flip_flop_pulse_widths_at_a_grid_point_store_at_the_written_value_and_
 
 #[test]
 fn every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search() {
-    let corner = corner(TT);
     let library = written(TT);
     let cell = cells::definition("DFFHQNx2_ASAP7_75t_R").unwrap();
-    let netlists = liberty::prepare_cells(&[cell]).unwrap();
-    let runs = folder("flop-between");
-    let kit = abric::tech::liberty::read(&liberty::kit_library_path(cell.name, &corner.process).unwrap()).unwrap();
-    let arc_kit = grid::kit_arc(&kit, cell.name, "QN", "CLK").unwrap();
-    let setup = setup_of(cell, &corner, &netlists, &runs);
+    let (setup, _, arc_kit) = search_setup(cell.name, &corner(TT), "QN", "flop-between");
     let mut worst: f64 = 0.0;
     let mut judge = |what: String, interpolated: f64, found: constraint::Found| {
         let bound = (0.05 * found.value.abs()).max(2e-12);
@@ -783,18 +783,14 @@ fn step_at_the_flip_flop_table_extremes_at_tt() {
 #[test]
 fn the_hold_search_where_klu_stopped_runs_through_on_the_sparse_solver() {
     // D hold_rising fall_constraint of DFFHQNx2 at SS, 40 ps of D and 20 ps of CLK
-    let corner = corner("ss");
     let cell = cells::definition("DFFHQNx2_ASAP7_75t_R").unwrap();
     let check = cell.checks.iter().find(|check| check.timing_type == model::TimingType::HoldRising).unwrap();
-    let netlists = liberty::prepare_cells(&[cell]).unwrap();
-    let runs = folder("klu-stop");
-    let setup = setup_of(cell, &corner, &netlists, &runs);
-    let kit = abric::tech::liberty::read(&liberty::kit_library_path(cell.name, &corner.process).unwrap()).unwrap();
-    let arc_kit = grid::kit_arc(&kit, cell.name, "QN", "CLK").unwrap();
+    let (setup, kit, arc_kit) = search_setup(cell.name, &corner("ss"), "QN", "klu-stop");
     let guide = grid::kit_constraint(&kit, cell.name, "D", "CLK", "hold_rising", "fall_constraint").unwrap();
     let (i, j) = (3, 2);
     assert!((guide.index_1[i] - 40e-12).abs() < 1e-15 && (guide.index_2[j] - 20e-12).abs() < 1e-15);
     let found = constraint::search_check(&setup, check, false, guide.index_1[i], guide.index_2[j], guide.values[i][j], &arc_kit, "klu_stop").unwrap();
-    let sparse = std::fs::read_dir(runs.join("0")).map(|entries| entries.filter_map(|entry| entry.ok()).filter(|entry| entry.file_name().to_string_lossy().ends_with("_sparse.sp")).count()).unwrap_or(0);
+    let sparse = std::fs::read_dir(setup.runs.join("0")).map(|entries| entries.filter_map(|entry| entry.ok()).filter(|entry| entry.file_name().to_string_lossy().ends_with("_sparse.sp")).count()).unwrap_or(0);
     eprintln!("DFFHQNx2 SS D hold fall_constraint at 40 ps, 20 ps: {:.2} ps in {} runs, {sparse} of them again on the sparse solver", found.value * 1e12, found.runs);
+    assert!(sparse >= 1, "no run was repeated on the sparse solver");
 }

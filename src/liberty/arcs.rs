@@ -155,6 +155,12 @@ fn arc_point(setup: &Setup, arc: &Arc, number_of: usize, transition: f64, load: 
     text
 }
 
+/// The ngspice line that sets PWL source `source` to `points` for the next transient.
+pub fn alter_pwl(source: &str, points: &[(f64, f64)]) -> String {
+    let vector: Vec<String> = points.iter().map(|(time, level)| format!("{} {}", number(*time), number(*level))).collect();
+    format!("alter @{source}[pwl] = [ {} ]", vector.join(" "))
+}
+
 /// Transition of a flip-flop's data edges between the measured clock edges.
 pub const DATA_TRANSITION: f64 = 20e-12;
 
@@ -206,7 +212,6 @@ fn clocked_point(setup: &Setup, arc: &Arc, edge: Edge, number_of: usize, transit
         data.push((middle - 0.5 * data_full, from));
         data.push((middle + 0.5 * data_full, level));
     }
-    let vector = |points: &[(f64, f64)]| points.iter().map(|(time, level)| format!("{} {}", number(*time), number(*level))).collect::<Vec<_>>().join(" ");
 
     let input = arc.related.to_lowercase();
     let output = arc.output.to_lowercase();
@@ -216,8 +221,8 @@ fn clocked_point(setup: &Setup, arc: &Arc, edge: Edge, number_of: usize, transit
     let direction = if edge.rising { "rise" } else { "fall" };
     let mut text = String::new();
     let _ = writeln!(text, "echo \"{}{number_of}\"", runs::MARKER);
-    let _ = writeln!(text, "alter @vin[pwl] = [ {} ]", vector(&clock));
-    let _ = writeln!(text, "alter @{DATA_SOURCE}[pwl] = [ {} ]", vector(&data));
+    let _ = writeln!(text, "{}", alter_pwl("vin", &clock));
+    let _ = writeln!(text, "{}", alter_pwl(DATA_SOURCE, &data));
     let _ = writeln!(text, "alter cload = {}", number(load));
     let _ = writeln!(text, "tran {} {} 0 {}", number(PRINT_STEP), number(times.stop), number(setup.step));
     for (k, (delay, transition, sense)) in [("cell_rise", "rise_transition", "rise"), ("cell_fall", "fall_transition", "fall")].into_iter().enumerate() {

@@ -486,10 +486,9 @@ fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, dat
     sources.push_str(&pwl("vclock", &clock.to_lowercase(), &first_clock));
     sources.push('\n');
     if let Some(pin) = data {
-        sources.push_str(&pwl("vdata", &pin.to_lowercase(), &first_data));
+        sources.push_str(&pwl(arcs::DATA_SOURCE, &pin.to_lowercase(), &first_data));
         sources.push('\n');
     }
-    let vector = |points: &[(f64, f64)]| points.iter().map(|(time, level)| format!("{} {}", number(*time), number(*level))).collect::<Vec<_>>().join(" ");
     let mut text = String::new();
     let _ = writeln!(text, "alter cload = {}", number(load));
     for k in 0..timeline.cycles.len() {
@@ -497,9 +496,9 @@ fn run_timeline(setup: &Setup, timeline: &Timeline, what: &str, clock: &str, dat
         let start = timeline.starts[k];
         let (from, to) = (number(timeline.windows[k].0 - start), number(timeline.windows[k].1 - start));
         let _ = writeln!(text, "echo \"{}{k}\"", runs::MARKER);
-        let _ = writeln!(text, "alter @vclock[pwl] = [ {} ]", vector(&rising(&clock_points)));
+        let _ = writeln!(text, "{}", arcs::alter_pwl("vclock", &rising(&clock_points)));
         if data.is_some() {
-            let _ = writeln!(text, "alter @vdata[pwl] = [ {} ]", vector(&rising(&data_points)));
+            let _ = writeln!(text, "{}", arcs::alter_pwl(arcs::DATA_SOURCE, &rising(&data_points)));
         }
         // the transient ends shortly after the window, since nothing after it is read
         let end = (timeline.windows[k].1 - start + GAP).min(stop);
