@@ -244,7 +244,7 @@ fn every_gate_constraint_table_between_grid_points_against_a_fresh_search() {
             let (x1, x2) = (0.5 * (table.index_1[3] + table.index_1[4]), 0.5 * (table.index_2[2] + table.index_2[3]));
             let interpolated = grid::bilinear(table, x1, x2);
             let label = format!("between_{}_{}_{kind}", check.pin, check.timing_type.word());
-            let found = constraint::search_check(&setup, check, rising, x1, x2, interpolated, &arc_kit, &label).unwrap();
+            let found = constraint::search_check(&setup, check, check.sides[0], rising, x1, x2, interpolated, &arc_kit, &label).unwrap();
             let bound = (0.05 * found.value.abs()).max(2e-12);
             eprintln!(
                 "{} {} {kind} at {:.0} ps, {:.0} ps: table {:.2} ps, search {:.2} ps in {} runs",
@@ -754,7 +754,7 @@ fn every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_s
             let (x1, x2) = (0.5 * (table.index_1[3] + table.index_1[4]), 0.5 * (table.index_2[2] + table.index_2[3]));
             let interpolated = grid::bilinear(table, x1, x2);
             let label = format!("between_{}_{kind}", check.timing_type.word());
-            let found = constraint::search_check(&setup, check, rising, x1, x2, interpolated, &arc_kit, &label).unwrap();
+            let found = constraint::search_check(&setup, check, check.sides[0], rising, x1, x2, interpolated, &arc_kit, &label).unwrap();
             judge(format!("D {} {kind} at {:.0} ps, {:.0} ps", check.timing_type.word(), x1 * 1e12, x2 * 1e12), interpolated, found);
         }
     }
@@ -789,7 +789,7 @@ fn the_hold_search_where_klu_stopped_runs_through_on_the_sparse_solver() {
     let guide = grid::kit_constraint(&kit, cell.name, "D", "CLK", "hold_rising", "fall_constraint").unwrap();
     let (i, j) = (3, 2);
     assert!((guide.index_1[i] - 40e-12).abs() < 1e-15 && (guide.index_2[j] - 20e-12).abs() < 1e-15);
-    let found = constraint::search_check(&setup, check, false, guide.index_1[i], guide.index_2[j], guide.values[i][j], &arc_kit, "klu_stop").unwrap();
+    let found = constraint::search_check(&setup, check, check.sides[0], false, guide.index_1[i], guide.index_2[j], guide.values[i][j], &arc_kit, "klu_stop").unwrap();
     let sparse = std::fs::read_dir(setup.runs.join("0")).map(|entries| entries.filter_map(|entry| entry.ok()).filter(|entry| entry.file_name().to_string_lossy().ends_with("_sparse.sp")).count()).unwrap_or(0);
     eprintln!("DFFHQNx2 SS D hold fall_constraint at 40 ps, 20 ps: {:.2} ps in {} runs, {sparse} of them again on the sparse solver", found.value * 1e12, found.runs);
     assert!(sparse >= 1, "no run was repeated on the sparse solver");

@@ -265,7 +265,10 @@ pub fn run_arc(setup: &Setup, arc: &Arc, state: State, kit: &KitArc, points: &[(
     let what = format!("{} to {} at {}", arc.related, arc.output, cells::spelled(state));
     let side_text = match arc.edge {
         None => sides(setup, state, &[arc.related])?,
-        Some(edge) => format!("{}{DATA_SOURCE} {} 0 pwl(0 0 1 0)\n", sides(setup, state, &[arc.related, edge.data])?, edge.data.to_lowercase()),
+        Some(_) => {
+            let data = setup.cell.data_pin(arc, state)?;
+            format!("{}{DATA_SOURCE} {} 0 pwl(0 0 1 0)\n", sides(setup, state, &[arc.related, data])?, data.to_lowercase())
+        }
     };
     let deck = fill(setup, &what, arc.related, arc.output, &side_text, &text)?;
     let folder = runs::worker_folder(&setup.runs)?;
@@ -434,8 +437,9 @@ fn tables_of(index_1: &[f64], index_2: &[f64], cache: &HashMap<(u64, u64), [f64;
 pub fn capacitance_state(cell: &Definition, pin: &str) -> Vec<(&'static str, bool)> {
     if let Some(arc) = cell.arcs.iter().find(|arc| arc.related == pin) {
         let mut state = arc.states[0].to_vec();
-        if let Some(edge) = arc.edge {
-            state.push((edge.data, false));
+        if arc.edge.is_some() {
+            let data = cell.data_pin(arc, arc.states[0]).expect("a clocked arc leaves one data pin free");
+            state.push((data, false));
         }
         return state;
     }
@@ -443,7 +447,7 @@ pub fn capacitance_state(cell: &Definition, pin: &str) -> Vec<(&'static str, boo
     if let Some(check) = cell.checks.iter().find(|check| check.pin == pin) {
         // a flip-flop's clock at its idle level, where the data reaches the open master latch
         let idle = cell.capturing_edge().is_some_and(|edge| !edge.rising);
-        state.extend(check.side.iter().copied());
+        state.extend(check.sides[0].iter().copied());
         state.push((check.related, idle));
     }
     let rest: Vec<&'static str> = cell.inputs.iter().copied().filter(|input| *input != pin && !state.iter().any(|(name, _)| name == input)).collect();

@@ -6,9 +6,9 @@ use std::fmt::Write;
 
 use crate::error::{Error, Result};
 use crate::liberty::arcs::{self, Setup};
-use crate::liberty::cells::{self, Check, Criterion, PulseWidth};
+use crate::liberty::cells::{self, Check, Criterion, PulseWidth, State};
 use crate::liberty::grid::KitArc;
-use crate::liberty::model::{Sense, TimingType};
+use crate::liberty::model::TimingType;
 use crate::liberty::runs::{self, Values};
 use crate::net::number;
 
@@ -97,13 +97,18 @@ pub fn passes(criterion: Criterion, cycle: &Cycle, reference: &Cycle, vdd: f64, 
             (Some(up), None) => up < cycle.close,
             _ => false,
         },
-        Criterion::Capture => {
+        Criterion::Capture | Criterion::Follow => {
             let Some(high) = cycle.expect else { return false };
             match (cycle.delay_toward(high), reference.delay_toward(high)) {
                 (Some(delay), Some(wide)) => delay <= (1.0 + PUSH_OUT) * wide && cycle.settled_at(high, vdd),
                 _ => false,
             }
         }
+        Criterion::Keep => match cycle.expect {
+            Some(true) => cycle.lowest.is_some_and(|lowest| lowest > (1.0 - GLITCH) * vdd),
+            Some(false) => cycle.highest.is_some_and(|highest| highest < GLITCH * vdd),
+            None => false,
+        },
     }
 }
 
@@ -439,6 +444,56 @@ pub fn flop_pulse_timeline(active: bool, high: bool, widths: &[f64], clock_ramp:
     Timeline { clock, data, cycles, windows, starts, stop: start }
 }
 
+/// A latch's setup or hold run, drawn for a latch that is open while the clock is high. Each
+/// cycle opens the latch on the old level of the data. For a setup the data then moves
+/// `offset` ahead of the closing edge, and the output must follow it, its delay measured from
+/// the data edge. For a hold the data moves `offset` after the closing edge, and the output
+/// must keep the old level.
+pub fn latch_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64], data_ramp: f64, clock_ramp: f64, settle: f64, vdd: f64) -> Timeline {
+    let hold = timing_type.is_hold();
+    let widest = offsets.iter().copied().fold(0.0, f64::max);
+    let wide = widest + data_ramp + clock_ramp + settle;
+    let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
+
+    let mut clock = vec![(0.0, 0.0)];
+    let mut data = vec![(0.0, before)];
+    let mut cycles = Vec::new();
+    let mut windows = Vec::new();
+    let mut starts = Vec::new();
+    let mut start = 0.0;
+    for &offset in std::iter::once(&wide).chain(offsets) {
+        starts.push(start);
+
+        // open on the old level
+        let open = start + GAP + 0.5 * clock_ramp;
+        ramp_at(&mut clock, open, clock_ramp, 0.0, vdd);
+        let earliest = open + 0.5 * clock_ramp + settle;
+
+        // closing edge and data edge
+        let (fall, edge) = if hold {
+            let fall = (earliest + 0.5 * clock_ramp).max(earliest + 0.5 * data_ramp - offset);
+            (fall, fall + offset)
+        } else {
+            let fall = (earliest + 0.5 * data_ramp + offset).max(earliest + 0.5 * clock_ramp);
+            (fall, fall - offset)
+        };
+        ramp_at(&mut clock, fall, clock_ramp, vdd, 0.0);
+        ramp_at(&mut data, edge, data_ramp, before, after);
+        let close = fall.max(edge) + 0.5 * clock_ramp.max(data_ramp) + settle;
+        let mut cycle = Cycle::new(edge, fall, close);
+        cycle.launch = edge;
+        cycle.expect = Some(if hold { !data_rising } else { data_rising });
+        cycles.push(cycle);
+        windows.push(((edge - 0.5 * data_ramp).min(fall - 0.5 * clock_ramp), close));
+
+        // back to the old level
+        let back = close + GAP;
+        ramp_at(&mut data, back, data_ramp, after, before);
+        start = back + 0.5 * data_ramp + GAP;
+    }
+    Timeline { clock, data, cycles, windows, starts, stop: start }
+}
+
 /// The timeline with its clock levels turned over, for a flip-flop that captures on the
 /// falling edge; every edge keeps its time.
 pub fn falling_clock(mut timeline: Timeline, vdd: f64) -> Timeline {
@@ -555,24 +610,30 @@ fn output_of(setup: &Setup, kit: &KitArc) -> (&'static str, f64) {
     (setup.cell.outputs[0].name, kit.index_2()[0])
 }
 
-/// Setup or hold of `check` at one point: data `rising` or falling with `data_transition`,
-/// the clock with `clock_transition`, searched around `guess`.
-pub fn search_check(setup: &Setup, check: &Check, rising: bool, data_transition: f64, clock_transition: f64, guess: f64, kit: &KitArc, label: &str) -> Result<Found> {
+/// Setup or hold of `check` at side state `side` and one point: data `rising` or falling with
+/// `data_transition`, the clock with `clock_transition`, searched around `guess`.
+#[allow(clippy::too_many_arguments)]
+pub fn search_check(setup: &Setup, check: &Check, side: State, rising: bool, data_transition: f64, clock_transition: f64, guess: f64, kit: &KitArc, label: &str) -> Result<Found> {
     let vdd = setup.corner.vdd;
     let criterion = check.criteria[usize::from(!rising)];
     let (output, load) = output_of(setup, kit);
     let data_ramp = arcs::ramp(data_transition);
     let clock_ramp = arcs::ramp(clock_transition);
     let settle = (arcs::SETTLE_FACTOR * kit.settle(clock_transition, load)).max(arcs::LEAST_SETTLE);
-    let sides = arcs::sides(setup, check.side, &[check.pin, check.related])?;
+    let sides = arcs::sides(setup, side, &[check.pin, check.related])?;
     let edge = if rising { "rising" } else { "falling" };
-    let what = format!("{} {} {} {edge} at {:.1} ps, {} at {:.1} ps", check.pin, check.timing_type.word(), cells::spelled(check.side), data_transition * 1e12, check.related, clock_transition * 1e12);
+    let what = format!("{} {} {} {edge} at {:.1} ps, {} at {:.1} ps", check.pin, check.timing_type.word(), cells::spelled(side), data_transition * 1e12, check.related, clock_transition * 1e12);
+    let inverting = if setup.cell.register.is_some() { setup.cell.inverting(check.pin, side)? } else { false };
     let mut run = 0;
     let measure = |offsets: &[f64]| -> Result<Vec<bool>> {
         let timeline = match setup.cell.capturing_edge() {
             None => check_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, vdd),
             Some(clocked) => {
-                let timeline = flop_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, inverting(setup), vdd);
+                let timeline = if setup.cell.is_latch() {
+                    latch_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, vdd)
+                } else {
+                    flop_timeline(check.timing_type, rising, offsets, data_ramp, clock_ramp, settle, inverting, vdd)
+                };
                 if clocked.rising { timeline } else { falling_clock(timeline, vdd) }
             }
         };
@@ -590,11 +651,6 @@ pub fn search_check(setup: &Setup, check: &Check, rising: bool, data_transition:
     Ok(Found { value, runs })
 }
 
-/// Whether a flip-flop's output is the inverse of the level it stores.
-fn inverting(setup: &Setup) -> bool {
-    setup.cell.arcs.iter().any(|arc| arc.edge.is_some() && arc.sense == Sense::Negative)
-}
-
 /// The least high (`high`) or low pulse of the clock pin at one clock transition. A low pulse
 /// must let the latch take both levels of the data pin, and a flip-flop must store both levels
 /// of its data after either pulse, so each is the larger of two searches.
@@ -607,6 +663,7 @@ pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transit
     let width = (0.25 * clock_ramp).clamp(LEAST_WIDTH, MOST_WIDTH);
     if let Some(clocked) = setup.cell.capturing_edge() {
         let active = high == clocked.rising;
+        let inverting = setup.cell.inverting(pulse.data, pulse.side)?;
         let data_ramp = arcs::ramp(arcs::DATA_TRANSITION);
         let sides = arcs::sides(setup, pulse.side, &[pulse.pin, pulse.data])?;
         let mut found = Found { value: f64::NEG_INFINITY, runs: 0 };
@@ -614,7 +671,7 @@ pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transit
             let what = format!("{} {} pulse storing {} {}, {:.1} ps", pulse.pin, if high { "high" } else { "low" }, pulse.data, u8::from(level), clock_transition * 1e12);
             let mut run = 0;
             let measure = |widths: &[f64]| -> Result<Vec<bool>> {
-                let timeline = flop_pulse_timeline(active, level, widths, clock_ramp, data_ramp, settle, inverting(setup), vdd);
+                let timeline = flop_pulse_timeline(active, level, widths, clock_ramp, data_ramp, settle, inverting, vdd);
                 let timeline = if clocked.rising { timeline } else { falling_clock(timeline, vdd) };
                 let name = format!("{}_{label}_{}_{run}", setup.tag(), u8::from(level));
                 run += 1;
@@ -850,6 +907,90 @@ mod tests {
             assert_eq!((one.0, VDD - one.1), *other);
         }
         assert_eq!((turned.data, turned.cycles), (drawn.data, drawn.cycles));
+    }
+
+    // the review's DHLx1 probe at TT: with the latch open, Q follows D by 22.8 ps, so clock to
+    // Q is -177, -77, -27 and -7 ps at offsets of 200, 100, 50 and 30 ps; below 30 ps D to Q
+    // grows 0.2 ps a ps, and below 10 ps the latch keeps the old level
+    fn latch_review(offset: f64) -> Cycle {
+        let data_to_q = 22.8e-12 + 0.2 * (30e-12 - offset).max(0.0);
+        let edge = -offset;
+        let captured = offset >= 10e-12;
+        let mut cycle = Cycle::new(edge, 0.0, 300e-12);
+        cycle.launch = edge;
+        cycle.expect = Some(true);
+        cycle.up = captured.then_some(edge + data_to_q);
+        cycle.last = Some(if captured { VDD } else { 0.0 });
+        cycle
+    }
+
+    #[test]
+    fn the_latch_setup_is_searched_by_data_to_q_where_clock_to_q_push_out_finds_the_wrong_side() {
+        for (offset, clock_to_q) in [(200e-12, -177.2e-12), (100e-12, -77.2e-12), (50e-12, -27.2e-12), (30e-12, -7.2e-12)] {
+            let cycle = latch_review(offset);
+            assert!((cycle.up.unwrap() - clock_to_q).abs() < 1e-18 && (cycle.delay_toward(true).unwrap() - 22.8e-12).abs() < 1e-18);
+        }
+        // D to Q reaches 25.08 ps, 10 % over 22.8 ps, at an offset of 18.6 ps
+        for guess in [10e-12, 25e-12, 60e-12] {
+            let found = search(Criterion::Follow, latch_review, guess);
+            assert!((found - 18.6e-12).abs() <= RESOLUTION + 1e-15, "{found}");
+        }
+        // clock to Q against its wide value, the later edge being the clock's, passes only past 200 ps
+        let reference = latch_review(200e-12);
+        let clock_based = |offset: f64| Cycle { launch: 0.0, ..latch_review(offset) };
+        let measure = |offsets: &[f64]| Ok(offsets.iter().map(|offset| passes(Criterion::Switch, &clock_based(*offset), &Cycle { launch: 0.0, ..reference }, VDD, 20e-12)).collect());
+        let wrong = boundary(measure, 25e-12, 15e-12, None).map(|(found, _)| found);
+        assert!(wrong.as_ref().map_or(true, |found| (found - 18.6e-12).abs() > 100e-12), "{wrong:?}");
+    }
+
+    #[test]
+    fn a_closed_latch_that_moves_just_past_ten_percent_fails_either_level() {
+        let reference = cycle(100e-12);
+        let low = |highest: f64| Cycle { highest: Some(highest), lowest: Some(0.0), expect: Some(false), ..cycle(10e-12) };
+        let high = |lowest: f64| Cycle { highest: Some(VDD), lowest: Some(lowest), expect: Some(true), ..cycle(10e-12) };
+        assert!(passes(Criterion::Keep, &low(0.0699), &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::Keep, &low(0.0701), &reference, VDD, 20e-12));
+        assert!(passes(Criterion::Keep, &high(0.6301), &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::Keep, &high(0.6299), &reference, VDD, 20e-12));
+        // no level asked for, or no reading, never passes
+        assert!(!passes(Criterion::Keep, &Cycle { expect: None, ..low(0.0) }, &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::Keep, &Cycle { lowest: None, ..high(VDD) }, &reference, VDD, 20e-12));
+    }
+
+    #[test]
+    fn latch_timelines_open_on_the_old_level_and_move_the_data_where_the_offset_says() {
+        let offsets = [-8e-12, 5e-12, 30e-12];
+        for data_rising in [true, false] {
+            for kind in [TimingType::SetupFalling, TimingType::HoldFalling] {
+                let hold = kind.is_hold();
+                let timeline = latch_timeline(kind, data_rising, &offsets, 25e-12, 30e-12, 100e-12, VDD);
+                assert_eq!(timeline.cycles.len(), 4);
+                for (k, cycle) in timeline.cycles.iter().enumerate() {
+                    // the offset on the safe side of the closing edge, the delay from the data edge
+                    if k > 0 {
+                        let offset = if hold { cycle.edge - cycle.clock } else { cycle.clock - cycle.edge };
+                        assert!((offset - offsets[k - 1]).abs() < 1e-18, "{kind:?} {k}");
+                    }
+                    assert_eq!(cycle.launch, cycle.edge);
+                    assert_eq!(cycle.expect, Some(if hold { !data_rising } else { data_rising }));
+
+                    // alone: clock low, opened on the old level, which the window starts after
+                    let (clock, data, stop) = timeline.lone(k);
+                    let start = timeline.starts[k];
+                    assert_eq!(clock[0], (0.0, 0.0));
+                    assert_eq!(data[0].1, if data_rising { 0.0 } else { VDD });
+                    let opened = clock.iter().find(|(_, level)| *level == VDD).unwrap().0;
+                    let (from, to) = timeline.windows[k];
+                    assert!(from - start >= opened + 100e-12 - 1e-18);
+                    assert!(from <= cycle.edge - 12.5e-12 + 1e-18 && from <= cycle.clock - 15e-12 + 1e-18);
+                    assert!(to >= cycle.edge.max(cycle.clock) + 100e-12 && to - start <= stop);
+                }
+                assert!(timeline.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+                assert!(timeline.data.windows(2).all(|pair| pair[1].0 >= pair[0].0));
+                assert_eq!(timeline.data.first().unwrap().1, timeline.data.last().unwrap().1);
+                assert_eq!(timeline.clock.last().unwrap().1, 0.0);
+            }
+        }
     }
 
     #[test]

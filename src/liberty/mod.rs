@@ -5,6 +5,7 @@
 pub mod arcs;
 pub mod cells;
 pub mod constraint;
+pub mod function;
 pub mod grid;
 pub mod held;
 pub mod left_out;
@@ -199,29 +200,70 @@ fn arc_timing(arc: &cells::Arc, tables: &arcs::ArcTables) -> Timing {
     }
 }
 
-/// The searched table of one check and data edge, every grid point of the kit's axes.
+/// Grid points of the probe that picks a check's slowest side state: the first, middle and
+/// last points of the diagonal.
+pub fn probe_points(count_1: usize, count_2: usize) -> Vec<(usize, usize)> {
+    let mut points: Vec<(usize, usize)> = [0, 1, 2].iter().map(|k| (k * (count_1 - 1) / 2, k * (count_2 - 1) / 2)).collect();
+    points.dedup();
+    points
+}
+
+/// The side states a check's whole table runs at: the one state that is slowest at every probe
+/// point, or every state where the probes disagree. `probes` holds each state's values at the
+/// probe points.
+pub fn chosen_states(probes: &[Vec<f64>]) -> Vec<usize> {
+    let slowest = |point: usize| (0..probes.len()).max_by(|a, b| probes[*a][point].total_cmp(&probes[*b][point])).expect("a state");
+    let first = slowest(0);
+    if (0..probes[0].len()).all(|point| slowest(point) == first) {
+        vec![first]
+    } else {
+        (0..probes.len()).collect()
+    }
+}
+
+/// The searched table of one check and data edge, every grid point of the kit's axes, each
+/// value the largest over the side states run there.
 fn check_table(setup: &Setup, check: &cells::Check, rising: bool, kit_library: &KitLibrary, arc_kit: &grid::KitArc, progress: bool) -> Result<(Table, Tally)> {
     let started = Instant::now();
     let kind = if rising { "rise_constraint" } else { "fall_constraint" };
     let guide = grid::kit_constraint(kit_library, setup.cell.name, check.pin, check.related, check.timing_type.word(), kind)?;
-    let points: Vec<(usize, usize)> = (0..guide.index_1.len()).flat_map(|i| (0..guide.index_2.len()).map(move |j| (i, j))).collect();
-    let found: Vec<Result<constraint::Found>> = points
-        .par_iter()
-        .map(|&(i, j)| {
-            let label = format!("{}_{}_{}_{i}_{j}", check.pin, check.timing_type.word(), kind);
-            constraint::search_check(setup, check, rising, guide.index_1[i], guide.index_2[j], guide.values[i][j], arc_kit, &label)
-        })
-        .collect();
-    let mut table = Table::empty(&guide.index_1, &guide.index_2);
-    let mut runs = 0;
-    for (&(i, j), found) in points.iter().zip(found) {
-        let found = found?;
-        table.values[i][j] = found.value;
-        runs += found.runs;
+    let search = |s: usize, (i, j): (usize, usize)| {
+        let label = format!("{}_{}_{}_s{s}_{i}_{j}", check.pin, check.timing_type.word(), kind);
+        constraint::search_check(setup, check, check.sides[s], rising, guide.index_1[i], guide.index_2[j], guide.values[i][j], arc_kit, &label)
+    };
+    let mut found: HashMap<(usize, (usize, usize)), constraint::Found> = HashMap::new();
+
+    // slowest side state by probe
+    let mut states: Vec<usize> = vec![0];
+    let mut probed = String::new();
+    if check.sides.len() > 1 {
+        let probes = probe_points(guide.index_1.len(), guide.index_2.len());
+        let jobs: Vec<(usize, (usize, usize))> = (0..check.sides.len()).flat_map(|s| probes.iter().map(move |point| (s, *point))).collect();
+        let results: Vec<Result<constraint::Found>> = jobs.par_iter().map(|&(s, point)| search(s, point)).collect();
+        for (job, result) in jobs.iter().zip(results) {
+            found.insert(*job, result?);
+        }
+        let values: Vec<Vec<f64>> = (0..check.sides.len()).map(|s| probes.iter().map(|point| found[&(s, *point)].value).collect()).collect();
+        states = chosen_states(&values);
+        let names: Vec<String> = states.iter().map(|s| cells::spelled(check.sides[*s])).collect();
+        probed = format!(", at {} by a probe of {} points", names.join(" and "), probes.len());
     }
+
+    // whole table
+    let points: Vec<(usize, usize)> = (0..guide.index_1.len()).flat_map(|i| (0..guide.index_2.len()).map(move |j| (i, j))).collect();
+    let jobs: Vec<(usize, (usize, usize))> = states.iter().flat_map(|s| points.iter().map(move |point| (*s, *point))).filter(|job| !found.contains_key(job)).collect();
+    let results: Vec<Result<constraint::Found>> = jobs.par_iter().map(|&(s, point)| search(s, point)).collect();
+    for (job, result) in jobs.iter().zip(results) {
+        found.insert(*job, result?);
+    }
+    let mut table = Table::empty(&guide.index_1, &guide.index_2);
+    for &(i, j) in &points {
+        table.values[i][j] = states.iter().map(|s| found[&(*s, (i, j))].value).fold(f64::NEG_INFINITY, f64::max);
+    }
+    let runs: usize = found.values().map(|one| one.runs).sum();
     let name = format!("{} {} {kind}", check.pin, check.timing_type.word());
     let tally = Tally { table: name.clone(), points: points.len(), runs, seconds: started.elapsed().as_secs_f64() };
-    say(progress, setup, format!("{name}, {} points in {runs} ngspice runs ({:.2} a point), {:.0} s", tally.points, runs as f64 / tally.points as f64, tally.seconds));
+    say(progress, setup, format!("{name}{probed}, {} points in {runs} ngspice runs ({:.2} a point), {:.0} s", tally.points, runs as f64 / tally.points as f64, tally.seconds));
     Ok((table, tally))
 }
 
@@ -334,7 +376,7 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
     }
     if let (Some(pulse), Part::Whole) = (&definition.pulse_width, part) {
         let mut tables = Vec::new();
-        for high in [true, false] {
+        for high in [true, false].into_iter().filter(|high| *high || pulse.low) {
             let (table, tally) = pulse_table(setup, pulse, high, &kit_library, first_kit, progress)?;
             tallies.push(tally);
             tables.push((if high { "rise_constraint" } else { "fall_constraint" }.to_string(), table));
@@ -392,6 +434,7 @@ pub fn characterise(setup: &Setup, part: Part, base: Option<&Cell>, progress: bo
         gating: definition.gating.map(|(kind, _, _, _)| kind.to_string()),
         statetable: definition.gating.map(|(_, inputs, internal, rows)| (inputs.to_string(), internal.to_string(), rows.to_string())),
         ff: definition.register.map(|register| Ff {
+            storage: register.storage,
             state: register.state.into(),
             inverse: register.inverse.into(),
             clocked_on: register.clocked_on.into(),
@@ -881,6 +924,27 @@ mod tests {
         assert!(merge(&mut base, &fresh, Part::Arc { related: "CLK", output: "GCLK" }).is_err());
         let mut base = gate(10e-12);
         assert!(merge(&mut base, &fresh, Part::Check { pin: "ENA", timing_type: TimingType::HoldRising, rising: true }).is_err());
+    }
+
+    #[test]
+    fn the_probe_takes_the_diagonal_ends_and_middle() {
+        assert_eq!(probe_points(7, 7), vec![(0, 0), (3, 3), (6, 6)]);
+        assert_eq!(probe_points(7, 1), vec![(0, 0), (3, 0), (6, 0)]);
+        assert_eq!(probe_points(1, 1), vec![(0, 0)]);
+    }
+
+    #[test]
+    fn one_state_slowest_at_every_probe_is_run_alone_in_either_order() {
+        let slow = vec![12e-12, 20e-12, 41e-12];
+        let fast = vec![11e-12, 19e-12, 40e-12];
+        assert_eq!(chosen_states(&[slow.clone(), fast.clone()]), vec![0]);
+        assert_eq!(chosen_states(&[fast.clone(), slow.clone()]), vec![1]);
+        // negative values: the larger is still the slower
+        assert_eq!(chosen_states(&[vec![-5e-12, -3e-12, -1e-12], vec![-6e-12, -4e-12, -2e-12]]), vec![0]);
+        // the probes disagree at one point: every state runs
+        let crossing = vec![13e-12, 19e-12, 40e-12];
+        assert_eq!(chosen_states(&[crossing, fast]), vec![0, 1]);
+        assert_eq!(chosen_states(&[slow]), vec![0]);
     }
 
     #[test]

@@ -179,9 +179,28 @@ pub struct Cell {
     pub pins: Vec<Pin>,
 }
 
-/// The state group of a flip-flop, ff (IQN,IQNN) with its clocked_on and next_state.
+/// Whether a cell's state group is an ff or a latch.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Storage {
+    Flop,
+    Latch,
+}
+
+impl Storage {
+    /// The group's name and the names of its clock and data attributes.
+    pub fn words(self) -> (&'static str, &'static str, &'static str) {
+        match self {
+            Storage::Flop => ("ff", "clocked_on", "next_state"),
+            Storage::Latch => ("latch", "enable", "data_in"),
+        }
+    }
+}
+
+/// The state group of a flip-flop, ff (IQN,IQNN) with its clocked_on and next_state, or of a
+/// latch, latch (IQ,IQN) with its enable and data_in in the same two fields.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Ff {
+    pub storage: Storage,
     pub state: String,
     pub inverse: String,
     pub clocked_on: String,

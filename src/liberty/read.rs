@@ -5,7 +5,7 @@
 use std::path::Path;
 
 use crate::error::{Error, Result};
-use crate::liberty::model::{Cell, Conditions, Direction, Ff, Library, Pin, Sense, Table, Timing, TimingType};
+use crate::liberty::model::{Cell, Conditions, Direction, Ff, Library, Pin, Sense, Storage, Table, Timing, TimingType};
 use crate::liberty::write::{CAPACITANCE_UNIT, PULSE_TEMPLATE, TIME_UNIT};
 use crate::tech::liberty::{self as kit, Attribute, Group};
 
@@ -134,17 +134,22 @@ impl Reader<'_> {
                 }
             }
         };
-        let ff = match group.groups_of("ff").next() {
-            None => None,
-            Some(ff) => {
-                let [state, inverse] = ff.arguments.as_slice() else {
-                    return Err(self.fail(ff.line, "ff does not name its state and inverse"));
+        let mut stored = Vec::new();
+        for storage in [Storage::Flop, Storage::Latch] {
+            let (word, clock, data) = storage.words();
+            for found in group.groups_of(word) {
+                let [state, inverse] = found.arguments.as_slice() else {
+                    return Err(self.fail(found.line, format!("{word} does not name its state and inverse")));
                 };
-                let clocked_on = self.single(ff, "clocked_on")?.ok_or_else(|| self.fail(ff.line, "ff has no clocked_on"))?;
-                let next_state = self.single(ff, "next_state")?.ok_or_else(|| self.fail(ff.line, "ff has no next_state"))?;
-                Some(Ff { state: state.clone(), inverse: inverse.clone(), clocked_on: clocked_on.into(), next_state: next_state.into() })
+                let clocked_on = self.single(found, clock)?.ok_or_else(|| self.fail(found.line, format!("{word} has no {clock}")))?;
+                let next_state = self.single(found, data)?.ok_or_else(|| self.fail(found.line, format!("{word} has no {data}")))?;
+                stored.push((found.line, Ff { storage, state: state.clone(), inverse: inverse.clone(), clocked_on: clocked_on.into(), next_state: next_state.into() }));
             }
-        };
+        }
+        if let [_, (line, _), ..] = stored.as_slice() {
+            return Err(self.fail(*line, format!("cell {name} has more than one ff or latch group")));
+        }
+        let ff = stored.pop().map(|(_, ff)| ff);
         let pins = group.groups_of("pin").map(|pin| self.pin(pin)).collect::<Result<Vec<_>>>()?;
         Ok(Cell {
             name: name.clone(),
@@ -284,7 +289,7 @@ mod tests {
             area: 0.34992,
             gating: None,
             statetable: None,
-            ff: Some(Ff { state: "IQN".into(), inverse: "IQNN".into(), clocked_on: "!CLK".into(), next_state: "!D".into() }),
+            ff: Some(Ff { storage: Storage::Flop, state: "IQN".into(), inverse: "IQNN".into(), clocked_on: "!CLK".into(), next_state: "!D".into() }),
             pins: vec![
                 Pin { name: "CLK".into(), direction: Direction::Input, capacitance: Some((0.47e-15, 0.46e-15)), function: None, flags: vec![("clock".into(), "true".into())], timings: Vec::new() },
                 Pin { name: "D".into(), direction: Direction::Input, capacitance: Some((0.56e-15, 0.55e-15)), function: None, flags: Vec::new(), timings: vec![hold] },
@@ -314,6 +319,22 @@ mod tests {
         for (from, to) in [("      clocked_on : \"!CLK\";\n", ""), ("      next_state : \"!D\";\n", ""), ("ff (IQN,IQNN)", "ff (IQN)")] {
             assert!(parse(&text.replace(from, to), Path::new("flop.lib"), "tt", "tt").is_err(), "{from}");
         }
+    }
+
+    #[test]
+    fn a_written_latch_reads_back_and_two_state_groups_are_refused() {
+        let mut library = flip_flop();
+        library.cells[0].ff = Some(Ff { storage: Storage::Latch, state: "IQ".into(), inverse: "IQN".into(), clocked_on: "CLK".into(), next_state: "D".into() });
+        let text = write::text(&library);
+        assert!(text.contains("    latch (IQ,IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n"), "{text}");
+        let again = parse(&text, Path::new("latch.lib"), "tt", "tt").unwrap();
+        assert_eq!(again.cells[0].ff, library.cells[0].ff);
+        for (from, to) in [("      enable : \"CLK\";\n", ""), ("      data_in : \"D\";\n", ""), ("latch (IQ,IQN)", "latch (IQ)")] {
+            assert!(parse(&text.replace(from, to), Path::new("latch.lib"), "tt", "tt").is_err(), "{from}");
+        }
+        let both = text.replace("    latch (IQ,IQN) {", "    ff (IQN,IQNN) {\n      clocked_on : \"CLK\";\n      next_state : \"!D\";\n    }\n    latch (IQ,IQN) {");
+        let error = parse(&both, Path::new("latch.lib"), "tt", "tt").unwrap_err().to_string();
+        assert!(error.contains("more than one ff or latch group"), "{error}");
     }
 
     #[test]

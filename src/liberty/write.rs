@@ -222,9 +222,10 @@ pub fn text(library: &Library) -> String {
             let _ = writeln!(text, "    statetable (\"{inputs}\", \"{internal}\") {{\n      table : \"{rows}\";\n    }}");
         }
         if let Some(ff) = &cell.ff {
-            let _ = writeln!(text, "    ff ({},{}) {{", ff.state, ff.inverse);
-            let _ = writeln!(text, "      clocked_on : \"{}\";", ff.clocked_on);
-            let _ = writeln!(text, "      next_state : \"{}\";", ff.next_state);
+            let (group, clock, data) = ff.storage.words();
+            let _ = writeln!(text, "    {group} ({},{}) {{", ff.state, ff.inverse);
+            let _ = writeln!(text, "      {clock} : \"{}\";", ff.clocked_on);
+            let _ = writeln!(text, "      {data} : \"{}\";", ff.next_state);
             let _ = writeln!(text, "    }}");
         }
         for pin in &cell.pins {
