@@ -622,10 +622,19 @@ pub fn characterise_all(options: &Options, only: Option<&[&str]>) -> Result<Summ
     }
     let netlists = prepare_cells(&definitions)?;
     let jobs: Vec<(&'static Definition, &Corner)> = corners.iter().flat_map(|corner| definitions.iter().map(move |cell| (*cell, corner))).collect();
+    if options.progress {
+        eprintln!("liberty: {} cells at {} corners, {} cells and corners side by side", definitions.len(), corners.len(), jobs.len());
+    }
+    let finished = std::sync::atomic::AtomicUsize::new(0);
     let results: Vec<(&Definition, &Corner, Result<Outcome>)> = jobs
         .par_iter()
         .map(|&(cell, corner)| {
             let outcome = setup_for(cell, corner, &netlists, &options.runs).and_then(|setup| characterise(&setup, Part::Whole, None, options.progress));
+            let count = finished.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
+            if options.progress {
+                let state = if outcome.is_ok() { "done" } else { "failed" };
+                eprintln!("liberty: {count} of {} cells and corners finished, {}/{} {state} after {:.0} s", jobs.len(), cell.name, corner.name, started.elapsed().as_secs_f64());
+            }
             (cell, corner, outcome)
         })
         .collect();
