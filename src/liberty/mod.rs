@@ -208,16 +208,18 @@ pub fn probe_points(count_1: usize, count_2: usize) -> Vec<(usize, usize)> {
     points
 }
 
-/// The side states a check's whole table runs at: the one state that is slowest at every probe
-/// point, or every state where the probes disagree. `probes` holds each state's values at the
-/// probe points.
-pub fn chosen_states(probes: &[Vec<f64>]) -> Vec<usize> {
-    let slowest = |point: usize| (0..probes.len()).max_by(|a, b| probes[*a][point].total_cmp(&probes[*b][point])).expect("a state");
-    let first = slowest(0);
-    if (0..probes[0].len()).all(|point| slowest(point) == first) {
-        vec![first]
-    } else {
-        (0..probes.len()).collect()
+/// The side states a check's whole table runs at: the state that is slowest at every probe
+/// point, or every state where none is. `probes` holds each state's values at the probe
+/// points, and a state within `resolution` of the slowest value counts as slowest, since the
+/// search does not tell such values apart.
+pub fn chosen_states(probes: &[Vec<f64>], resolution: f64) -> Vec<usize> {
+    let points = probes.first().map_or(0, Vec::len);
+    let slowest = |point: usize| probes.iter().map(|values| values[point]).fold(f64::NEG_INFINITY, f64::max);
+    let candidates: Vec<usize> = (0..probes.len()).filter(|s| (0..points).all(|point| probes[*s][point] >= slowest(point) - resolution)).collect();
+    let total = |s: &usize| probes[*s].iter().sum::<f64>();
+    match candidates.iter().max_by(|a, b| total(a).total_cmp(&total(b))) {
+        Some(chosen) => vec![*chosen],
+        None => (0..probes.len()).collect(),
     }
 }
 
@@ -244,7 +246,7 @@ fn check_table(setup: &Setup, check: &cells::Check, rising: bool, kit_library: &
             found.insert(*job, result?);
         }
         let values: Vec<Vec<f64>> = (0..check.sides.len()).map(|s| probes.iter().map(|point| found[&(s, *point)].value).collect()).collect();
-        states = chosen_states(&values);
+        states = chosen_states(&values, constraint::RESOLUTION);
         let names: Vec<String> = states.iter().map(|s| cells::spelled(check.sides[*s])).collect();
         probed = format!(", at {} by a probe of {} points", names.join(" and "), probes.len());
     }
@@ -944,16 +946,21 @@ mod tests {
 
     #[test]
     fn one_state_slowest_at_every_probe_is_run_alone_in_either_order() {
-        let slow = vec![12e-12, 20e-12, 41e-12];
+        let slow = vec![13e-12, 21e-12, 42e-12];
         let fast = vec![11e-12, 19e-12, 40e-12];
-        assert_eq!(chosen_states(&[slow.clone(), fast.clone()]), vec![0]);
-        assert_eq!(chosen_states(&[fast.clone(), slow.clone()]), vec![1]);
+        assert_eq!(chosen_states(&[slow.clone(), fast.clone()], 1e-12), vec![0]);
+        assert_eq!(chosen_states(&[fast.clone(), slow.clone()], 1e-12), vec![1]);
         // negative values: the larger is still the slower
-        assert_eq!(chosen_states(&[vec![-5e-12, -3e-12, -1e-12], vec![-6e-12, -4e-12, -2e-12]]), vec![0]);
-        // the probes disagree at one point: every state runs
-        let crossing = vec![13e-12, 19e-12, 40e-12];
-        assert_eq!(chosen_states(&[crossing, fast]), vec![0, 1]);
-        assert_eq!(chosen_states(&[slow]), vec![0]);
+        assert_eq!(chosen_states(&[vec![-5e-12, -3e-12, -1e-12], vec![-7e-12, -5e-12, -3e-12]], 1e-12), vec![0]);
+        // slower at one point by just over the resolution, faster at another: every state runs
+        let crossing = vec![12.01e-12, 17.99e-12, 40e-12];
+        assert_eq!(chosen_states(&[crossing.clone(), fast.clone()], 1e-12), vec![0, 1]);
+        assert_eq!(chosen_states(&[fast.clone(), crossing], 1e-12), vec![0, 1]);
+        // within the resolution everywhere: the larger total, in either order
+        let close = vec![11.5e-12, 18.6e-12, 40.2e-12];
+        assert_eq!(chosen_states(&[close.clone(), fast.clone()], 1e-12), vec![0]);
+        assert_eq!(chosen_states(&[fast.clone(), close], 1e-12), vec![1]);
+        assert_eq!(chosen_states(&[slow], 1e-12), vec![0]);
     }
 
     #[test]
