@@ -4,7 +4,7 @@
 
 Abric characterises the clock cells of its paths in ngspice and writes one Liberty a kit corner, lib/abric_asap7_tt.lib, lib/abric_asap7_ss.lib and lib/abric_asap7_ff.lib. Every value comes from Abric's own runs of the kit's cell netlists (the .sp files, with their parasitic children) and the kit's own model card of the corner at the corner's supply and temperature. The kit's Liberty supplies only the index grids, and the kit's values serve as the first guess of a constraint search and as the estimate of how long a transient must settle. No table value is copied from it.
 
-The library holds the cells below, those of steps 1 and 2. The latch and the scan flip-flop follow in step 3.
+The library holds the cells below, every cell of the clock paths and the two buffers that drive them.
 
 | cell | group | arcs | constraints |
 |---|---|---|---|
@@ -14,8 +14,10 @@ The library holds the cells below, those of steps 1 and 2. The latch and the sca
 | ICGx2_ASAP7_75t_R | clock_gating_integrated_cell latch_posedge_precontrol, statetable, state_function CLK & IQ | CLK to GCLK, rise and fall, when ENA + SE, at the slowest of the three enabling states | ENA and SE setup_rising and hold_rising, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
 | DFFHQNx2_ASAP7_75t_R | ff (IQN,IQNN), clocked_on CLK, next_state !D; function of QN IQN | CLK to QN, rising_edge, non_unate, both QN edges | D setup_rising and hold_rising, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
 | DFFLQNx3_ASAP7_75t_R | ff (IQN,IQNN), clocked_on !CLK, next_state !D; function of QN IQN | CLK to QN, falling_edge, non_unate, both QN edges | D setup_falling and hold_falling, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
+| DHLx1_ASAP7_75t_L | latch (IQ,IQN), enable CLK, data_in D; function of Q IQ | CLK to Q, rising_edge, non_unate, both Q edges; D to Q, combinational, positive_unate, with CLK high | D setup_falling and hold_falling, rise_constraint and fall_constraint; CLK min_pulse_width, high |
+| SDFHx1_ASAP7_75t_SL | ff (IQN,IQNN), clocked_on CLK, next_state (!D * !SE) + (!D * !SI) + (SE * !SI); function of QN IQN | CLK to QN, rising_edge, non_unate, both QN edges, at the slowest of four side states | D (when !SE), SE (when (D * !SI) + (!D * SI)) and SI (when SE) setup_rising and hold_rising, rise_constraint and fall_constraint; CLK min_pulse_width, high and low |
 
-`abric liberty` characterises every cell at every corner of signoff/abric.limits.toml on all cores and writes lib/. `abric liberty --cell NAME` characterises one cell and keeps the others as lib/ holds them. `abric liberty --sample` writes the CI sample of section 6 into build/lib/, and `abric liberty --prepare` writes the prepared netlists into build/liberty/cells/ and runs nothing. Each run prints a progress line per cell, corner and table, with the ngspice runs each table took.
+`abric liberty` characterises every cell at every corner of signoff/abric.limits.toml on all cores and writes lib/. `abric liberty --cell NAME` characterises one cell and keeps the others as lib/ holds them. `abric liberty --sample` writes the CI sample of section 6 into build/lib/, and `abric liberty --prepare` writes the prepared netlists into build/liberty/cells/ and runs nothing. Each run prints a progress line per cell, corner and table, with the ngspice runs each table took, and a line as each cell and corner finishes with the count of those finished.
 
 The library carries the kit's units (ps, fF, V, mA, kOhm, pW), delays at 50 % of the supply and transitions from 10 % to 90 %, the corner's voltage and temperature as nom_voltage, nom_temperature and operating_conditions, and a header that names the generator, the command and the commit. Cell areas are the SIZE of each MACRO in the kit's cell LEF.
 
@@ -45,7 +47,9 @@ signoff's arcs check compares one point between grid points of each table with a
 
 A flip-flop's arc is run from its capturing clock edge. Each point is one transient of three capturing edges a period apart, each held for the settling time and released for as long, with D moving by a 20 ps edge halfway between a release and the next capture. D starts at the level that takes QN low, so the first edge stores it from whatever state the DC solution gave, the second stores the other level and QN rises, and the third stores the first level again and QN falls. cell_rise and rise_transition are measured from the second edge, cell_fall and fall_transition from the third, each measurement starting after the release before its edge. DFFLQNx3 runs the same points with the clock turned over, so its edges are falling. D's edge ends at least 40 ps ahead of the 50 % point of every capture (at the 5 ps clock transition, where the settling time is at its least of 100 ps), more than any setup of the written tables at a 20 ps D transition.
 
-Pin capacitance is the charge that the input's source delivers over a 20 ps edge and the settling after it, divided by the supply, with the output on the smallest load of its table. The rising edge gives rise_capacitance, the falling edge fall_capacitance, and capacitance is the larger. A flip-flop's CLK is measured with D low, and its D with CLK at its idle level (low for DFFHQNx2, high for DFFLQNx3), where D reaches the open master latch.
+The latch's CLK to Q arc is run the same way, the latch opening on each rising edge with D moved while CLK was low. Its D to Q arc is a combinational run with CLK held high. SDFHx1's CLK to QN arc is run at four side states, D captured with SE low and SI at either level, and SI captured with SE high and D at either level, and each value is the largest over the four. The data pin of each state is the one input that the state leaves free.
+
+Pin capacitance is the charge that the input's source delivers over a 20 ps edge and the settling after it, divided by the supply, with the output on the smallest load of its table. The rising edge gives rise_capacitance, the falling edge fall_capacitance, and capacitance is the larger. A flip-flop's CLK is measured with D low, and its D with CLK at its idle level (low for DFFHQNx2, high for DFFLQNx3), where D reaches the open master latch. SDFHx1's D, SE and SI are measured in the first side state of their checks with CLK low, and the latch's D with CLK high, where the latch is open.
 
 ## 4 Constraints and pulse widths
 
@@ -72,6 +76,18 @@ The flip-flops' D tables and pulse widths take the criteria below, drawn here fo
 | CLK min_pulse_width, fall_constraint | a low pulse after D took its new level while CLK was high | store the new level | as above |
 
 Each flip-flop cycle first stores the level that its capture must change, so that QN switches at the measured edge. A hold's delay runs from the clock edge and not from the later edge, because QN follows the clock whichever edge comes later: with D leaving 10 ps after the clock, a delay measured from D would be 10 ps shorter than the clock's and pass however far QN was pushed out. Where the hold is negative the clock is the later edge, and the two readings agree.
+
+The scan flip-flop's D, SE and SI tables take the flip-flop criteria above. QN's level follows from the kit's next_state at each side state, so SE rising takes QN high with D high and SI low, and low with D low and SI high. Each check's when names the states in which its pin decides the next state: D with SE low, SI with SE high, and SE with D and SI unequal. A unit test runs every state of the other inputs through the function and fails when a when allows a state in which the pin cannot change the next state, or leaves one out. Each of these checks has two side states. Both are searched at three probe points of the table's diagonal (the first, middle and last points), and the whole table is run at the state that is the slowest at all three, where a state within the search's 1 ps of the slowest counts as the slowest. Where no state is, every state is run over the whole table and each value is the largest. The high and low pulse widths store D with SE and SI low.
+
+The latch is open while CLK is high, so its D tables are taken to the falling clock edge, where it closes. Its criteria follow what Q must do.
+
+| table | data edge | Q must | criterion |
+|---|---|---|---|
+| D setup_falling, rise_constraint and fall_constraint | D takes the new level ahead of the closing edge | follow D and keep the new level | the least offset at which Q crosses 50 % toward the new level at most 10 % later than at a wide offset, measured from the D edge, and ends the window within 10 % of the swing from that rail |
+| D hold_falling, rise_constraint and fall_constraint | D leaves the stored level after the closing edge (before it, for a negative hold) | keep the stored level | the least offset at which Q stays within 10 % of the swing from the stored rail through the window |
+| CLK min_pulse_width, rise_constraint | a high pulse after D took its new level while CLK was low | take the new level | the least pulse after which Q ends the window within 10 % of the swing from the rail of the new level, the larger over D rising and D falling |
+
+Each latch cycle first opens the latch on the old level of D. A setup's delay runs from the D edge, because Q follows D while the latch is open. Measured from the clock, the delay is negative and tracks the D edge (the review's probe gave -177 ps to -7 ps at offsets of 200 ps to 30 ps, with D to Q at 22.8 ps), so a push-out of clock to Q would be met at any offset. A unit test holds the search to that curve. The kit writes the pulse width in two groups, when D and when !D, and Abric writes one, the larger over both levels.
 
 One ngspice process runs a reference cycle at a wide offset and ten cycles at ten offsets, each as a transient of its own from the DC state, with the clock low and the data pin at its first level. The cycles were first run back to back in one transient, each ending with a restore edge that put the data pin back before the next. That carried history from cycle to cycle: on ICGx2 at TT (20 ps, 20 ps, 1.44 fF) an enable restored about 130 ps before the next data edge moved the disabling setup from 34.7 ps in a cycle of its own to 33.6 ps, and the enabling setup from 44.6 ps to 44.0 ps, on the optimistic side both times. The first run spans the kit's value plus and minus a quarter of both ramps (at least 15 ps and at most 45 ps). A run where every offset passes or none does moves the span down or up and doubles it. Once the boundary lies between two offsets, the next run puts ten offsets between them, and the search stops when the passing and failing offsets are within 1 ps. The written value is the passing one. A boundary inside the first span takes two runs.
 
