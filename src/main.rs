@@ -74,7 +74,7 @@ enum Command {
         #[arg(long, default_value_t = abric::STEP_LENGTH * 1e6)]
         step_um: f64,
     },
-    /// Run the path bench of a case with ladders at every corner, length and wire model, time it in OpenSTA, write build/CASE/paths.md and print its figures
+    /// Run the path bench of a case with ladders at every corner, length and wire model, time it in OpenSTA, write build/CASE/paths.md and print its figures, and for a case with no gated list the [paths] table that lists the gated paths
     Paths {
         /// case file (default: the built-in default case's file)
         case: Option<PathBuf>,
@@ -123,7 +123,7 @@ enum BenchCommand {
     },
     /// Loop R at 1 kHz against the filaments' parallel resistance
     DcLimit { case: PathBuf },
-    /// Path bench of cases with ladders, the cases side by side: corner figures and OpenSTA against ngspice
+    /// Path bench of cases with ladders and gated lists, the cases side by side: corner figures and OpenSTA against ngspice
     Paths {
         #[arg(required = true)]
         cases: Vec<PathBuf>,
@@ -173,6 +173,9 @@ fn print(figures: &[Figure]) {
 fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>, sources: &paths::own::Sources) -> Result<Vec<Figure>> {
     use rayon::prelude::*;
     let drivers = cases.iter().map(|path| paths::driver_of(path)).collect::<Result<Vec<_>>>()?;
+    for path in cases {
+        paths::require_list(path)?;
+    }
     let cells = paths::prepare_cells(&drivers)?;
     let runs = paths::runs_folder();
     let results: Vec<Result<paths::CaseResult>> = cases
@@ -373,6 +376,18 @@ fn execute(cli: Cli) -> Result<()> {
             paths::markdown::write_file(&result, &command, &abric::build_folder(&result.case))?;
             paths::markdown::write_case(&result)?;
             print(&path_figures(std::slice::from_ref(&result))?);
+
+            // the list a case without one needs for the bench
+            if result.listed.is_none() {
+                eprintln!(
+                    "paths {}: the case lists no gated paths, and abric bench paths refuses it until it does. \
+                     The [paths] table printed below lists the paths that the gate took, to put in place of the one in {}.",
+                    result.case,
+                    path.display()
+                );
+                println!();
+                print!("{}", paths::compare::gated_table(&result.driver, &result.gating));
+            }
         }
         Command::Liberty { sample, cells, prepare, corners } => liberty(sample, &cells, prepare, &corners)?,
         Command::Readers { libraries } => readers(&libraries)?,

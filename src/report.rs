@@ -232,6 +232,7 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     }
     if let Some(technology) = &section.technology {
         let _ = writeln!(out, "| C', signal conductor | {:.6} | fF/um |", technology.capacitance * 1e9);
+        let _ = writeln!(out, "\n{}", crate::paths::findings::RETURN_CAVEAT);
     }
 
     // design review DR-1

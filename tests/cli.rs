@@ -151,6 +151,7 @@ fn good_case_solves() {
     let report = std::fs::read_to_string(folder().join("good/report.md")).unwrap();
     assert!(report.contains("| spine | thickness_um = 0.0800 (assumed) | assumed, 2 x minimum width |"));
     assert!(report.contains("| vss | thickness_um = 0.0800 | case file |"));
+    assert!(!report.contains(abric::paths::findings::RETURN_CAVEAT), "a case off a kit has no ladders");
 }
 
 #[test]
@@ -166,6 +167,8 @@ fn run_without_argument_solves_the_built_in_default() {
     assert!(report.contains("| wL/R at 2.0000e11 Hz |"));
     assert!(report.contains("above 1 as design review finding DR-1 expects"), "{report}");
     assert!(report.contains("| C', signal conductor |"), "{report}");
+    assert!(report.contains("| return share of loop R_dc | 0.5158 |  |\n| R at"), "{report}");
+    assert!(report.contains(&format!(" | fF/um |\n\n{}\n", abric::paths::findings::RETURN_CAVEAT)), "{report}");
 }
 
 #[test]
@@ -516,12 +519,96 @@ fn m7_copy(label: &str, edit: impl Fn(&str) -> String) -> (PathBuf, PathBuf) {
     (place, case)
 }
 
+/// A fresh folder holding only the limits, where the path bench writes its build/.
+fn limits_place(label: &str) -> PathBuf {
+    let place = folder().join(label);
+    std::fs::create_dir_all(place.join("signoff")).unwrap();
+    std::fs::copy("signoff/abric.limits.toml", place.join("signoff/abric.limits.toml")).unwrap();
+    place
+}
+
 #[test]
-fn paths_of_a_case_without_a_gated_list_fails() {
-    let (place, case) = m7_copy("paths_no_list", |text| text[..text.find("gated = [").unwrap()].to_string());
-    let output = Command::new(env!("CARGO_BIN_EXE_abric")).arg("paths").arg(&case).current_dir(&place).output().unwrap();
-    fails_with(&output, "lists no gated paths");
-    assert!(!place.join("build/runs").exists());
+fn bench_paths_of_a_case_without_a_gated_list_fails_before_any_run() {
+    let m8 = std::fs::canonicalize("tests/cases/m8_shielded.toml").unwrap();
+    let m7 = std::fs::canonicalize("tests/cases/m7_minimum.toml").unwrap();
+    for (label, cases) in [("bench_no_list", vec![&m8]), ("bench_no_list_second", vec![&m7, &m8])] {
+        let place = limits_place(label);
+        let output =
+            Command::new(env!("CARGO_BIN_EXE_abric")).args(["bench", "paths"]).args(&cases).current_dir(&place).output().unwrap();
+        fails_with(&output, &format!("case {}: the case lists no gated paths ([paths] gated)", m8.display()));
+        fails_with(&output, &format!("`abric paths {}` runs the case and prints the [paths] table", m8.display()));
+        assert!(!place.join("build").exists(), "{label}");
+    }
+}
+
+/// Lengths of the M8 run below, its 0.5 mm alone: every path there was gated in a run of both lengths,
+/// and the 1 mm points would add minutes to every CI run.
+const M8_LONGEST_UM: &str = "500";
+
+#[test]
+fn paths_of_a_case_without_a_gated_list_runs_and_prints_the_list() {
+    use abric::paths::findings::RETURN_CAVEAT;
+    let place = limits_place("paths_no_list");
+    let case = std::fs::canonicalize("tests/cases/m8_shielded.toml").unwrap();
+    let lib = std::fs::canonicalize("lib").unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_abric")).arg("run").arg(&case).current_dir(&place).output().unwrap();
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+
+    let started = std::time::Instant::now();
+    let output = Command::new(env!("CARGO_BIN_EXE_abric"))
+        .arg("paths")
+        .arg(&case)
+        .args(["--max-length-um", M8_LONGEST_UM, "--own-liberty"])
+        .arg(&lib)
+        .arg("--left-out")
+        .arg(lib.join("left_out.toml"))
+        .current_dir(&place)
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    eprintln!("abric paths on the M8 case up to {M8_LONGEST_UM} um took {:.0} s", started.elapsed().as_secs_f64());
+
+    // figures without the mismatch, which needs a list
+    assert!(stdout.contains("\narrival_error_max_pct = "), "{stdout}");
+    assert!(!stdout.contains("gated_set_mismatch"), "{stdout}");
+    assert!(stderr.contains("gated_set_mismatch has no value: case m8_shielded lists no gated paths"), "{stderr}");
+    assert!(stderr.contains("the case lists no gated paths, and abric bench paths refuses it until it does"), "{stderr}");
+
+    // the printed table
+    let table_text = &stdout[stdout.find("# clock driver of the path bench\n[paths]\n").expect("a [paths] table on stdout")..];
+    let table: toml::Table = toml::from_str(table_text).unwrap_or_else(|error| panic!("{error}\n{table_text}"));
+    let paths = table["paths"].as_table().unwrap();
+    assert_eq!(paths["driver"].as_str(), Some("BUFx24_ASAP7_75t_R"));
+    let printed: Vec<&str> = paths["gated"].as_array().unwrap().iter().map(|entry| entry.as_str().unwrap()).collect();
+
+    // the run's own gate, from paths.md
+    let report = std::fs::read_to_string(place.join("build/m8_shielded/paths.md")).unwrap();
+    let rows: Vec<Vec<&str>> = report
+        .lines()
+        .filter(|line| line.contains(" | no list | "))
+        .map(|line| line.trim_matches('|').split(" | ").map(str::trim).collect())
+        .collect();
+    assert!(!rows.is_empty(), "{report}");
+    let gated: Vec<&str> = rows.iter().filter(|row| row[1] == "yes").map(|row| row[0]).collect();
+    assert!(!gated.is_empty(), "{report}");
+    assert_eq!(printed, gated);
+    for row in rows.iter().filter(|row| row[1] == "no") {
+        assert!(table_text.contains(&format!("#   {}, {}\n", row[0], row[3])), "{table_text}");
+    }
+    assert!(report.contains("The case file lists no gated paths"), "{report}");
+    assert!(report.contains(&format!(" fF |\n\n{RETURN_CAVEAT}\n")), "{report}");
+    let case_report = std::fs::read_to_string(place.join("build/m8_shielded/report.md")).unwrap();
+    assert!(case_report.contains(RETURN_CAVEAT), "{case_report}");
+
+    // the table in place of the case's own
+    let text = std::fs::read_to_string(&case).unwrap();
+    let listed = place.join("m8_listed.toml");
+    std::fs::write(&listed, format!("{}{table_text}", &text[..text.find("# clock driver of the path bench").unwrap()])).unwrap();
+    let section = abric::section::case::read(&listed).unwrap();
+    assert_eq!(section.gated.unwrap(), printed);
+    abric::paths::require_list(&listed).unwrap();
 }
 
 #[test]

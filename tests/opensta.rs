@@ -293,7 +293,7 @@ fn icg_case(out: &Path, list: &str) -> CaseResult {
         pin: 0.0,
         compared,
         gating: Vec::new(),
-        listed: Vec::new(),
+        listed: Some(Vec::new()),
         own: plan,
         seconds: 0.0,
     }

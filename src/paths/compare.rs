@@ -135,6 +135,33 @@ pub fn mismatch(gated: &[PathName], listed: &[PathName], ran: &[PathName]) -> (V
     (extra, missing)
 }
 
+/// The [paths] table of a case file that lists the paths the gate took, in the order they ran, with
+/// each path left out and its reason as a comment.
+pub fn gated_table(driver: &str, gating: &[(PathName, Option<String>)]) -> String {
+    let gated: Vec<&PathName> = gating.iter().filter(|(_, reason)| reason.is_none()).map(|(path, _)| path).collect();
+    let mut text = String::from("# clock driver of the path bench\n[paths]\n");
+    text.push_str(&format!("driver = \"{driver}\"\n"));
+    text.push_str(&format!("# paths that the gate rule takes, {} of the {} that ran\n", gated.len(), gating.len()));
+    if gated.len() < gating.len() {
+        text.push_str("# left out, with the reason\n");
+    }
+    for (path, reason) in gating {
+        if let Some(reason) = reason {
+            text.push_str(&format!("#   {path}, {reason}\n"));
+        }
+    }
+    if gated.is_empty() {
+        text.push_str("gated = []\n");
+        return text;
+    }
+    text.push_str("gated = [\n");
+    for path in gated {
+        text.push_str(&format!("    \"{path}\",\n"));
+    }
+    text.push_str("]\n");
+    text
+}
+
 /// One arc of one path: RC and RLC ngspice, and OpenSTA under each calculator, in s.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Compared {
@@ -311,6 +338,86 @@ mod tests {
         // a listed path at a length that did not run is not missing
         let short = vec![listed[0].clone()];
         assert_eq!(mismatch(&listed[..1], &listed, &short), (vec![], vec![]));
+    }
+
+    /// The driver and gated list of a printed table, read back as TOML.
+    fn read_table(text: &str) -> (String, Vec<String>) {
+        let table: toml::Table = toml::from_str(text).unwrap_or_else(|error| panic!("{error}\n{text}"));
+        let paths = table["paths"].as_table().unwrap();
+        let gated = paths["gated"].as_array().unwrap().iter().map(|entry| entry.as_str().unwrap().to_string()).collect();
+        (paths["driver"].as_str().unwrap().to_string(), gated)
+    }
+
+    fn gating(entries: &[(&str, Option<&str>)]) -> Vec<(PathName, Option<String>)> {
+        let corners = vec!["tt".to_string(), "ss".to_string()];
+        let lengths = [250e-6, 500e-6];
+        entries
+            .iter()
+            .map(|(text, reason)| (PathName::parse(text, &corners, &lengths).unwrap(), reason.map(str::to_string)))
+            .collect()
+    }
+
+    #[test]
+    fn table_of_an_empty_gate_set() {
+        let text = gated_table(
+            "BUFx24_ASAP7_75t_R",
+            &gating(&[("tt 500um ICGx2_ASAP7_75t_R", Some("slew")), ("ss 500um ICGx2_ASAP7_75t_R", Some("load"))]),
+        );
+        assert_eq!(read_table(&text), ("BUFx24_ASAP7_75t_R".to_string(), Vec::new()));
+        assert!(text.contains("gated = []\n"), "{text}");
+        assert!(text.contains("# paths that the gate rule takes, 0 of the 2 that ran\n"), "{text}");
+        assert!(text.contains("#   tt 500um ICGx2_ASAP7_75t_R, slew\n#   ss 500um ICGx2_ASAP7_75t_R, load\n"), "{text}");
+        assert_eq!(gated_table("BUFx4_ASAP7_75t_R", &[]).lines().last(), Some("gated = []"));
+    }
+
+    #[test]
+    fn table_with_one_path_left_out() {
+        let reason = "RC ngspice sink slew 376.95 ps outside the slew index 5.00 to 320.00 ps";
+        let text = gated_table(
+            "BUFx24_ASAP7_75t_R",
+            &gating(&[
+                ("tt 250um ICGx2_ASAP7_75t_R", None),
+                ("tt 500um DFFLQNx3_ASAP7_75t_R", Some(reason)),
+                ("ss 250um DHLx1_ASAP7_75t_L", None),
+            ]),
+        );
+        assert_eq!(
+            text,
+            format!(
+                "# clock driver of the path bench\n[paths]\ndriver = \"BUFx24_ASAP7_75t_R\"\n\
+                 # paths that the gate rule takes, 2 of the 3 that ran\n# left out, with the reason\n\
+                 #   tt 500um DFFLQNx3_ASAP7_75t_R, {reason}\n\
+                 gated = [\n    \"tt 250um ICGx2_ASAP7_75t_R\",\n    \"ss 250um DHLx1_ASAP7_75t_L\",\n]\n"
+            )
+        );
+        let (_, gated) = read_table(&text);
+        assert_eq!(gated, ["tt 250um ICGx2_ASAP7_75t_R", "ss 250um DHLx1_ASAP7_75t_L"]);
+    }
+
+    #[test]
+    fn table_keeps_the_order_of_the_run_either_way() {
+        let entries = [
+            ("tt 250um ICGx2_ASAP7_75t_R", None),
+            ("tt 500um SDFHx1_ASAP7_75t_SL", Some("slew")),
+            ("ss 250um DFFHQNx2_ASAP7_75t_R", None),
+            ("ss 500um DFFHQNx2_ASAP7_75t_R", Some("load")),
+            ("tt 500um ICGx2_ASAP7_75t_R", None),
+        ];
+        let forward = gating(&entries);
+        let backward: Vec<_> = forward.iter().rev().cloned().collect();
+        let (_, forward_list) = read_table(&gated_table("BUFx24_ASAP7_75t_R", &forward));
+        let (_, backward_list) = read_table(&gated_table("BUFx24_ASAP7_75t_R", &backward));
+        assert_eq!(forward_list, ["tt 250um ICGx2_ASAP7_75t_R", "ss 250um DFFHQNx2_ASAP7_75t_R", "tt 500um ICGx2_ASAP7_75t_R"]);
+        assert_eq!(backward_list, ["tt 500um ICGx2_ASAP7_75t_R", "ss 250um DFFHQNx2_ASAP7_75t_R", "tt 250um ICGx2_ASAP7_75t_R"]);
+        let backward_text = gated_table("BUFx24_ASAP7_75t_R", &backward);
+        assert!(backward_text.contains("#   ss 500um DFFHQNx2_ASAP7_75t_R, load\n#   tt 500um SDFHx1_ASAP7_75t_SL, slew\n"), "{backward_text}");
+
+        // each printed entry reads back as the path that ran
+        let corners = vec!["tt".to_string(), "ss".to_string()];
+        for text in &forward_list {
+            let path = PathName::parse(text, &corners, &[250e-6, 500e-6]).unwrap();
+            assert!(forward.iter().any(|(ran, reason)| *ran == path && reason.is_none()), "{text}");
+        }
     }
 
     #[test]

@@ -99,6 +99,7 @@ pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
     let _ = writeln!(text, "| C' | {:.4e} F/m |", wire.capacitance);
     let _ = writeln!(text, "| ladder segments | {} |", wire.segments);
     let _ = writeln!(text, "| largest sink clock pin, TT | {:.4} fF |\n", result.pin * 1e15);
+    let _ = writeln!(text, "{}\n", findings::RETURN_CAVEAT);
 
     // corner checks
     let corners = corner_names(result);
@@ -303,11 +304,19 @@ pub fn opensta_section(result: &CaseResult, number: &str) -> Result<String> {
     let _ = writeln!(
         text,
         "A path is gated when the RC ngspice sink slews of its arcs lie inside the sink's clock slew index and the ladder's capacitance plus the sink pin lies inside the driver's load index, both from the kit's Liberty of the corner. \
-         The case file lists the paths that must be gated.\n"
+         {}\n",
+        match result.listed {
+            Some(_) => "The case file lists the paths that must be gated.",
+            None => "The case file lists no gated paths, so abric paths printed the [paths] table that lists the gated ones, and abric bench paths refuses the case until it holds that list.",
+        }
     );
     let _ = writeln!(text, "| path | gated | on the list | reason |\n|---|---|---|---|");
     for (path, reason) in &result.gating {
-        let listed = if result.listed.contains(path) { "yes" } else { "no" };
+        let listed = match &result.listed {
+            Some(listed) if listed.contains(path) => "yes",
+            Some(_) => "no",
+            None => "no list",
+        };
         let gated = if reason.is_none() { "yes" } else { "no" };
         let _ = writeln!(text, "| {path} | {gated} | {listed} | {} |", reason.as_deref().unwrap_or(""));
     }

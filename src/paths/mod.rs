@@ -114,8 +114,8 @@ pub struct CaseResult {
     pub compared: Vec<Compared>,
     /// every path that ran, with the reason where it is not gated
     pub gating: Vec<(PathName, Option<String>)>,
-    /// the case file's gated paths
-    pub listed: Vec<PathName>,
+    /// the case file's gated paths, where it lists them
+    pub listed: Option<Vec<PathName>>,
     /// the paths timed with Abric's Liberty and those left out
     pub own: own::OwnCase,
     pub seconds: f64,
@@ -124,6 +124,21 @@ pub struct CaseResult {
 /// The clock driver that a case file names; a case without one has no path bench.
 pub fn driver_of(case_path: &Path) -> Result<String> {
     driver_in(&case::read(case_path)?)
+}
+
+/// Fails before any run when the case file lists no gated paths, which `abric bench paths` holds the gate to.
+pub fn require_list(case_path: &Path) -> Result<()> {
+    match case::read(case_path)?.gated {
+        Some(_) => Ok(()),
+        None => Err(Error::case(
+            case_path,
+            format!(
+                "the case lists no gated paths ([paths] gated), which the path bench holds the gate to; \
+                 `abric paths {}` runs the case and prints the [paths] table that lists them",
+                case_path.display()
+            ),
+        )),
+    }
 }
 
 fn driver_in(section: &Section) -> Result<String> {
@@ -215,17 +230,20 @@ pub fn run_case(
     let name = section.name.clone();
     let driver = driver_in(&section)?;
 
-    // the gated list, read before any run
-    let listed_text = section.gated.clone().ok_or_else(|| {
-        Error::case(case_path, "the case lists no gated paths ([paths] gated), which the path bench holds the gate to")
-    })?;
+    // the gated list where the case has one, read before any run
     let corners = corners(Path::new(LIMITS))?;
     let corner_names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
     let case_lengths = section.technology.as_ref().map(|technology| technology.lengths.clone()).unwrap_or_default();
-    let listed = listed_text
-        .iter()
-        .map(|text| PathName::parse(text, &corner_names, &case_lengths))
-        .collect::<std::result::Result<Vec<_>, String>>()
+    let listed = section
+        .gated
+        .as_ref()
+        .map(|texts| {
+            texts
+                .iter()
+                .map(|text| PathName::parse(text, &corner_names, &case_lengths))
+                .collect::<std::result::Result<Vec<_>, String>>()
+        })
+        .transpose()
         .map_err(|message| Error::case(case_path, message))?;
     let out = crate::build_folder(&name);
     let folder = runs.join(&name);
@@ -803,11 +821,16 @@ pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
 
     // the gated set against the case files' lists
     let mut mismatch = 0;
+    let mut unlisted = Vec::new();
     for result in results {
+        let Some(listed) = &result.listed else {
+            unlisted.push(result.case.clone());
+            continue;
+        };
         let gated: Vec<PathName> =
             result.gating.iter().filter(|(_, reason)| reason.is_none()).map(|(path, _)| path.clone()).collect();
         let ran: Vec<PathName> = result.gating.iter().map(|(path, _)| path.clone()).collect();
-        let (extra, missing) = compare::mismatch(&gated, &result.listed, &ran);
+        let (extra, missing) = compare::mismatch(&gated, listed, &ran);
         for path in &extra {
             notes.push(format!("case {}: {path} is gated and not on the case's list", result.case));
         }
@@ -816,7 +839,11 @@ pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
         }
         mismatch += extra.len() + missing.len();
     }
-    figures.push(Figure { name: "gated_set_mismatch".into(), value: mismatch as f64 });
+    if unlisted.is_empty() {
+        figures.push(Figure { name: "gated_set_mismatch".into(), value: mismatch as f64 });
+    } else {
+        notes.push(format!("gated_set_mismatch has no value: case {} lists no gated paths ([paths] gated)", unlisted.join(", case ")));
+    }
     Ok((figures, notes))
 }
 
@@ -920,7 +947,7 @@ mod tests {
             pin: 1e-15,
             compared: Vec::new(),
             gating: Vec::new(),
-            listed: Vec::new(),
+            listed: Some(Vec::new()),
             own: own::OwnCase::default(),
             seconds: 0.0,
         }
@@ -1091,13 +1118,36 @@ mod tests {
             (path("DFFHQNx2_ASAP7_75t_R"), None),
             (path("DHLx1_ASAP7_75t_L"), Some("slew".into())),
         ];
-        case.listed = vec![path("ICGx2_ASAP7_75t_R"), path("DHLx1_ASAP7_75t_L")];
+        case.listed = Some(vec![path("ICGx2_ASAP7_75t_R"), path("DHLx1_ASAP7_75t_L")]);
         let (found, notes) = super::figures(std::slice::from_ref(&case)).unwrap();
         assert_eq!(figure(&found, "gated_set_mismatch"), Some(2.0));
         assert_eq!(notes.iter().filter(|note| note.contains("DFFHQNx2") || note.contains("DHLx1")).count(), 2, "{notes:?}");
-        case.listed.push(path("DFFHQNx2_ASAP7_75t_R"));
-        case.listed.retain(|listed| listed.sink != "DHLx1_ASAP7_75t_L");
+        let listed = case.listed.as_mut().unwrap();
+        listed.push(path("DFFHQNx2_ASAP7_75t_R"));
+        listed.retain(|listed| listed.sink != "DHLx1_ASAP7_75t_L");
         assert_eq!(figure(&super::figures(std::slice::from_ref(&case)).unwrap().0, "gated_set_mismatch"), Some(0.0));
+    }
+
+    #[test]
+    fn a_case_without_a_list_leaves_the_mismatch_with_no_value() {
+        let mut listed = ordered_case();
+        listed.case = "listed".into();
+        listed.gating = vec![(PathName::new("tt", 250e-6, "ICGx2_ASAP7_75t_R"), None)];
+        listed.listed = Some(vec![PathName::new("tt", 250e-6, "ICGx2_ASAP7_75t_R")]);
+        let mut unlisted = listed.clone();
+        unlisted.case = "unlisted".into();
+        unlisted.listed = None;
+
+        // alone, and beside a listed case in both orders
+        for cases in [vec![unlisted.clone()], vec![listed.clone(), unlisted.clone()], vec![unlisted.clone(), listed.clone()]] {
+            let (found, notes) = super::figures(&cases).unwrap();
+            assert_eq!(figure(&found, "gated_set_mismatch"), None, "{found:?}");
+            assert!(
+                notes.iter().any(|note| note == "gated_set_mismatch has no value: case unlisted lists no gated paths ([paths] gated)"),
+                "{notes:?}"
+            );
+        }
+        assert_eq!(figure(&super::figures(&[listed]).unwrap().0, "gated_set_mismatch"), Some(0.0));
     }
 
     #[test]
