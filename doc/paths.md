@@ -109,7 +109,7 @@ Each sink is asked for once for each clock edge of its rows in the arc table. Wi
 
 A row of the arc table is paired with OpenSTA's path of the same output edge where OpenSTA returned both edges, and otherwise with its first path, whatever edge the row names. A swapped row therefore gives a wrong value and never a missing path. Clock arrival runs from the clock port to the sink's clock pin, and launch from the clock port to the sink's output pin, both at 50 %, so launch is clock arrival plus clock-to-Q as in ngspice.
 
-A path (a sink at one corner and length) is gated when the RC ngspice sink slews of its arcs lie inside the slew index of the sink's CLK to output table and the driver's load lies inside the driver's load index, both read from the kit's Liberty of that corner. The load is the ladder's own capacitance C' l plus the sink's clock pin, the load that the driver's table sees. Neither OpenSTA nor the SPEF takes part, so that a gross SPEF error cannot push paths out of the gate. Each case file lists the paths that must be gated ([paths] gated, as "CORNER LENGTH SINK"), and a listed path at a length that did not run is not counted. A path that is not gated is listed in paths.md with its reason.
+A path (a sink at one corner and length) is gated when the RC ngspice sink slews of its arcs lie inside the slew index of the sink's CLK to output table and the driver's load lies inside the driver's load index, both read from the kit's Liberty of that corner. The load is the ladder's own capacitance C' l plus the sink's clock pin, the load that the driver's table sees. Neither OpenSTA nor the SPEF takes part, so that a gross SPEF error cannot push paths out of the gate. Each case file of the bench lists the paths that must be gated ([paths] gated, as "CORNER LENGTH SINK"), and a listed path at a length that did not run is not counted. `abric bench paths` refuses a case without the list before any run, and `abric paths` runs such a case and prints the list (section 9). A path that is not gated is listed in paths.md with its reason.
 
 Every error is (OpenSTA - RC ngspice) / abs(RC ngspice). A delay that is not positive in either tool leaves its figure with no value, and the bench names the path. Signoff then fails the row, because a missing figure never passes. The figures below are the worst over the bench's cases (in CI the default and M7 cases), the three corners, the lengths that ran, the gated paths and both edges.
 
@@ -153,7 +153,7 @@ The clock path into DFFHQNx2_ASAP7_75t_R (rising clock) is given first. The cloc
 | ff | 1000 um | 175.09 | 223.34 | 48.24 | 401.15 | 506.11 | 366.17 |
 | ff | 2000 um | 417.07 | 614.22 | 197.15 | 1000.79 | 1455.81 | 790.06 |
 
-On this path the RC and RLC arrivals part by 2.4 to 2.8 ps at 0.25 mm and by 180 to 197 ps at 2 mm. Bakoglu's criterion finds no inductive regime at any length, because the smallest t_r at the spine's input (79.4 ps at 0.25 mm and 735.6 ps at 2 mm, both on a falling edge at FF) is more than 15 times the time of flight (4.63 ps at 0.25 mm, 37.0 ps at 2 mm), and the loop's R l exceeds 2 Z0 (53.1 Ohm) from 0.25 mm on. The difference is therefore put down to the return resistance, which is 51.58 % of the loop's DC resistance, rather than to the inductance. At 1 and 2 mm the sink slews lie past the kit's 320 ps index at every corner, and at 0.5 mm the SS RLC sink slew (321.0 ps) does too.
+On this path the RC and RLC arrivals part by 2.4 to 2.8 ps at 0.25 mm and by 180 to 197 ps at 2 mm. Bakoglu's criterion finds no inductive regime at any length, because the smallest t_r at the spine's input (79.4 ps at 0.25 mm and 735.6 ps at 2 mm, both on a falling edge at FF) is more than 15 times the time of flight (4.63 ps at 0.25 mm, 37.0 ps at 2 mm), and the loop's R l exceeds 2 Z0 (53.1 Ohm) from 0.25 mm on. The difference is therefore put down to the return resistance, which is 51.58 % of the loop's DC resistance, rather than to the inductance. The return resistance in the loop depends on the width of the cross-section that is modelled (A Comprehensive 2-D Inductance Modeling Approach for VLSI Interconnects: Frequency-Dependent Extraction and Compact Circuit Model Synthesis, section V), so the RLC minus RC given here holds for shields that carry the whole return current. The distant-returns study that follows release 3 measures it with the platform's own power stripes. The paths.md of each case, and the report.md of every case on a kit, give the same two sentences beside the return share. At 1 and 2 mm the sink slews lie past the kit's 320 ps index at every corner, and at 0.5 mm the SS RLC sink slew (321.0 ps) does too.
 
 Clock-to-Q at TT is listed below for every arc, with RLC minus RC. The slower sink edge of the RLC spine lengthens clock-to-Q of every arc at every length but the SL-flavour SDFHx1 at 2 mm, which comes out faster.
 
@@ -332,6 +332,8 @@ The path bench's cost is the transient itself. Every point runs at least one tim
 | `abric paths`, default case, every length | 24 | 1,382 s on one core, commit a538fe2 (section 6); 1,485 s with OpenSTA, commit 243a51f, beside a CI run on two other cores |
 | signoff's bench, default case at 0.25 and 0.5 mm | 12 | 357 s |
 | signoff's bench, M7 case at 25, 50 and 100 um | 18 | 234 s, beside the default case on a second core |
+| `abric paths`, M8 case, both lengths | 12 | 393 s, commit c370c4d, pinned to three cores beside other work (section 9) |
+| CLI test of the M8 case at 0.5 mm, `abric run` and `abric paths` | 6 | 122 s, commit c370c4d, pinned to three cores beside other work |
 
 The runs with Abric's Liberty add little. One of them, on the ICG path alone, took 0.09 s of wall time in each of three runs of the SS, 0.5 mm script, against 0.41 to 0.56 s for the kit's run of the five paths in the same three tries. The whole bench of the run in section 6 with Abric's Liberty took 334 s on the default case and 228 s on the M7 case, side by side on eight cores.
 
@@ -360,4 +362,52 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 | icg_listed_at_ss_leaves_the_own_figures_and_is_named | a left-out list of the test's own naming ICGx2 at ss with 12.5 %, OpenSTA with lib/ at tt and ss and 250 um against the bench's printed RC ngspice rows of the ICG | no run at ss, the own figures those of tt alone, and the ss path named with 12.5 % in the notes and in paths.md; with an empty list the ss path is timed and raises own_cq_error_max_pct |
 | captured_report_answers_every_arc, _without_the_icg_clock_line_fails, _garbled_or_empty_fails, _with_a_bare_spine_fails, a_swapped_row_is_answered_by_the_single_path | the parser and the pairing on OpenSTA's log of the default case at TT and 250 um (tests/fixtures/opensta/) | every row paired, DFFHQNx2 by edge; a missing CLK line, a garbled line, "No paths found." and an unannotated spine driver fail |
 
-The gate has unit tests just inside and just outside the slew index and the load index, against a list with one path more and one fewer, and the worst error taken from unequal values in both orders, with a missing error never dropped. A case with no gated list or a garbled entry fails before any run (CLI tests). The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders. The rule that keeps a path for Abric's Liberty has unit tests for a sink missing from the library, a cell listed at one corner only, a listed cell that the library still holds, the driver listed or missing, and a missing or garbled library or list, which fail. The own figures are tested on unequal values in both orders, an error of 10.0001 %, which stays a figure of that value, rows outside the kept set or the gate, a delay that is not positive, and a run that keeps no path, which leaves every own figure with no value and its reason.
+The gate has unit tests just inside and just outside the slew index and the load index, against a list with one path more and one fewer, and the worst error taken from unequal values in both orders, with a missing error never dropped. A garbled entry of the list fails before any run, and so does `abric bench paths` on a case with no list, alone or after a listed case (CLI tests). The CLI test paths_of_a_case_without_a_gated_list_runs_and_prints_the_list runs `abric run` and then `abric paths` on the M8 case, which has no list, at 0.5 mm only. It reads the printed [paths] table back as TOML, compares its gated list with the paths that paths.md gives as gated, in the same order, and reads the case file with the table in place of its own. The printer of the table has unit tests for an empty gate set, one path left out, and the run's order kept in both directions. The checks that stop the bench have their own unit tests: a measurement inside the supply ramp, a measurement that did not trigger or crossed before its start, an aborted transient, a TEMP line unlike its corner, a second analysis at one point, a window too short for its edge or an arrival too far from the expected one, a t_r just under the ladder's bound, and the corner order and corner card figures on unequal values in both orders. The rule that keeps a path for Abric's Liberty has unit tests for a sink missing from the library, a cell listed at one corner only, a listed cell that the library still holds, the driver listed or missing, and a missing or garbled library or list, which fail. The own figures are tested on unequal values in both orders, an error of 10.0001 %, which stays a figure of that value, rows outside the kept set or the gate, a delay that is not positive, and a run that keeps no path, which leaves every own figure with no value and its reason.
+
+## 9 Running a case of one's own
+
+A case of one's own needs a [section] on the kit and a [paths] table that names its clock driver (section 2). It needs no gated list. `abric run CASE` writes its ladders, and `abric paths CASE` then runs the bench at every length of the case. With no list the run has no gated_set_mismatch figure, and after its figures it prints the [paths] table that lists the paths the gate rule of section 5 took, in the order they ran, with each path left out named in a comment with its reason. The table goes in place of the case's own [paths] table, and `abric bench paths CASE` then holds the case to that list. `abric bench paths` refuses a case without a list before any run, and its error names the `abric paths` command that prints the list. With a list, `abric paths` compares it with the gated set as before.
+
+The M8 case has no list and runs this way. `abric run tests/cases/m8_shielded.toml` and then `abric paths tests/cases/m8_shielded.toml`, on the tree of commit c370c4d, ran its 12 points in one session and printed the table below after its figures. The gate rule took 26 of the 30 paths. The four left out are the SS paths at 1 mm whose RC ngspice sink slews lie past the kit's 320 ps index.
+
+```toml
+# clock driver of the path bench
+[paths]
+driver = "BUFx24_ASAP7_75t_R"
+# paths that the gate rule takes, 26 of the 30 that ran
+# left out, with the reason
+#   ss 1000um ICGx2_ASAP7_75t_R, RC ngspice sink slew 368.13 ps outside the slew index 5.00 to 320.00 ps
+#   ss 1000um DFFHQNx2_ASAP7_75t_R, RC ngspice sink slews 366.10 and 366.10 ps outside the slew index 5.00 to 320.00 ps
+#   ss 1000um DHLx1_ASAP7_75t_L, RC ngspice sink slews 366.09 and 366.09 ps outside the slew index 5.00 to 320.00 ps
+#   ss 1000um SDFHx1_ASAP7_75t_SL, RC ngspice sink slews 366.10 and 366.10 ps outside the slew index 5.00 to 320.00 ps
+gated = [
+    "tt 500um ICGx2_ASAP7_75t_R",
+    "tt 500um DFFHQNx2_ASAP7_75t_R",
+    "tt 500um DHLx1_ASAP7_75t_L",
+    "tt 500um SDFHx1_ASAP7_75t_SL",
+    "tt 500um DFFLQNx3_ASAP7_75t_R",
+    "tt 1000um ICGx2_ASAP7_75t_R",
+    "tt 1000um DFFHQNx2_ASAP7_75t_R",
+    "tt 1000um DHLx1_ASAP7_75t_L",
+    "tt 1000um SDFHx1_ASAP7_75t_SL",
+    "tt 1000um DFFLQNx3_ASAP7_75t_R",
+    "ss 500um ICGx2_ASAP7_75t_R",
+    "ss 500um DFFHQNx2_ASAP7_75t_R",
+    "ss 500um DHLx1_ASAP7_75t_L",
+    "ss 500um SDFHx1_ASAP7_75t_SL",
+    "ss 500um DFFLQNx3_ASAP7_75t_R",
+    "ss 1000um DFFLQNx3_ASAP7_75t_R",
+    "ff 500um ICGx2_ASAP7_75t_R",
+    "ff 500um DFFHQNx2_ASAP7_75t_R",
+    "ff 500um DHLx1_ASAP7_75t_L",
+    "ff 500um SDFHx1_ASAP7_75t_SL",
+    "ff 500um DFFLQNx3_ASAP7_75t_R",
+    "ff 1000um ICGx2_ASAP7_75t_R",
+    "ff 1000um DFFHQNx2_ASAP7_75t_R",
+    "ff 1000um DHLx1_ASAP7_75t_L",
+    "ff 1000um SDFHx1_ASAP7_75t_SL",
+    "ff 1000um DFFLQNx3_ASAP7_75t_R",
+]
+```
+
+The run's figures are not judged, because no signoff row reads the M8 case. The case file keeps no list, so the M8 case runs as a new user's case would.
