@@ -45,7 +45,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
         }
     }
     // models of an earlier solve must not outlive it
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, PATH_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
     delays::remove_outputs(out)?;
 
     let problem = Problem::new(section)?;
@@ -71,7 +71,7 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     let report = out.join("fit.md");
 
     // an older model must not outlive a failed fit
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, PATH_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
     delays::remove_outputs(out)?;
     strip_ladder_section(out)?;
 
@@ -176,7 +176,7 @@ pub fn ladder_texts(problem: &Problem, out: &Path) -> Result<Ladders> {
 /// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
 pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
     let name = &problem.section.name;
-    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK, paths::REPORT])?;
+    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK, PATH_DECK, paths::REPORT])?;
     delays::remove_outputs(out)?;
     let report = out.join("report.md");
     if !report.exists() {
@@ -258,15 +258,35 @@ pub const LADDER_RLC: &str = "spine_rlc.sp";
 pub const LADDER_RC: &str = "spine_rc.sp";
 pub const AC_DECK: &str = "ac_playback.sp";
 pub const STEP_DECK: &str = "step_playback.sp";
+pub const PATH_DECK: &str = "path_playback.sp";
 
 /// Length of the step playback (m).
 pub const STEP_LENGTH: f64 = 1e-3;
+/// Length of the path playback (m), the longest that the path bench runs in CI.
+pub const PATH_LENGTH: f64 = 500e-6;
 
-/// Playback decks of a fitted case with its ladders: the AC deck, one segment of `segment` m,
-/// and the step deck of the written RLC ladder at `step_length` m.
-pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, step_length: f64) -> Result<Vec<PathBuf>> {
+/// Lengths of the playback decks (m).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Playback {
+    /// AC deck's segment; None takes the case's longest length over the largest segment count
+    pub segment: Option<f64>,
+    pub step: f64,
+    pub path: f64,
+}
+
+impl Default for Playback {
+    fn default() -> Self {
+        Playback { segment: None, step: STEP_LENGTH, path: PATH_LENGTH }
+    }
+}
+
+/// Playback decks of a fitted case with its ladders: the AC deck, one segment long, the step
+/// deck of the written RLC ladder, and, for a case that names a clock driver, the path deck of
+/// the same ladder between the kit's driver and sink netlists.
+pub fn playback(section: section::Section, out: &Path, lengths: Playback) -> Result<Vec<PathBuf>> {
     let name = section.name.clone();
-    remove(out, &[AC_DECK, STEP_DECK])?;
+    let (segment, step_length, path_length) = (lengths.segment, lengths.step, lengths.path);
+    remove(out, &[AC_DECK, STEP_DECK, PATH_DECK])?;
 
     let longest = section.technology.as_ref().and_then(|t| t.lengths.iter().copied().reduce(f64::max));
     let length = match (segment, longest) {
@@ -279,7 +299,7 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, ste
             });
         }
     };
-    for (what, value) in [("segment length", length), ("step playback length", step_length)] {
+    for (what, value) in [("segment length", length), ("step playback length", step_length), ("path playback length", path_length)] {
         if !(value.is_finite() && value > 0.0) {
             return Err(Error::Case { path: section.path.clone(), message: format!("{what} {value} m is not positive") });
         }
@@ -310,9 +330,29 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, ste
         }
         None => None,
     };
+    let path = match (&ladders, &problem.section.driver) {
+        (Some(ladders), Some(driver)) => {
+            let sink = paths::arcs::sink(spice::playback::PATH_SINK)?;
+            let (driver_ports, sink_ports) = (spice::prepare::kit_ports(driver)?, spice::prepare::kit_ports(sink.cell)?);
+            let playback = spice::playback::PathPlayback {
+                case: &name,
+                ladder: &ladders.rlc,
+                segments: ladders.segments.count,
+                capacitance: ladders.segments.capacitance,
+                loop_resistance: ladders.loop_resistance,
+                length: path_length,
+                driver,
+                driver_ports: &driver_ports,
+                sink,
+                sink_ports: &sink_ports,
+            };
+            Some(spice::playback::path_deck(&problem, &playback)?)
+        }
+        _ => None,
+    };
 
     let mut paths = Vec::new();
-    for (file, deck) in [(AC_DECK, Some(ac)), (STEP_DECK, step)] {
+    for (file, deck) in [(AC_DECK, Some(ac)), (STEP_DECK, step), (PATH_DECK, path.clone())] {
         let Some(deck) = deck else { continue };
         let path = out.join(file);
         std::fs::write(&path, deck).map_err(|cause| Error::io(&path, cause))?;
@@ -327,6 +367,15 @@ pub fn playback(section: section::Section, out: &Path, segment: Option<f64>, ste
             out.join(STEP_DECK).display()
         ),
         None => eprintln!("playback {name}: the case is not on a kit, so it has no ladder and no step deck is written"),
+    }
+    match (&path, &problem.section.driver) {
+        (Some(_), Some(driver)) => eprintln!(
+            "playback {name}: {driver} into {} over {:.3} um, wrote {}",
+            spice::playback::PATH_SINK,
+            path_length * 1e6,
+            out.join(PATH_DECK).display()
+        ),
+        _ => eprintln!("playback {name}: the case names no clock driver ([paths] driver), so no path deck is written"),
     }
     Ok(paths)
 }

@@ -61,7 +61,7 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
-    /// Write the playback decks of a case with ladders: ac_playback.sp and step_playback.sp
+    /// Write the playback decks of a case with ladders: ac_playback.sp, step_playback.sp and, with a clock driver, path_playback.sp
     Playback {
         case: PathBuf,
         /// folder of zloop.csv, foster.json, spine_rlc.sp and the decks (default build/CASE)
@@ -73,6 +73,9 @@ enum Command {
         /// step deck's spine length
         #[arg(long, default_value_t = abric::STEP_LENGTH * 1e6)]
         step_um: f64,
+        /// path deck's spine length
+        #[arg(long, default_value_t = abric::PATH_LENGTH * 1e6)]
+        path_um: f64,
     },
     /// Run the path bench of a case with ladders at every corner, length and wire model, time it in OpenSTA, write build/CASE/paths.md and print its figures
     Paths {
@@ -346,10 +349,11 @@ fn execute(cli: Cli) -> Result<()> {
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
             abric::delays(&abric::field::sweep::Problem::new(section)?, &out, true)?;
         }
-        Command::Playback { case: path, out, segment_um, step_um } => {
+        Command::Playback { case: path, out, segment_um, step_um, path_um } => {
             let section = case::read(&path)?;
             let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
-            abric::playback(section, &out, segment_um.map(|um| um * 1e-6), step_um * 1e-6)?;
+            let lengths = abric::Playback { segment: segment_um.map(|um| um * 1e-6), step: step_um * 1e-6, path: path_um * 1e-6 };
+            abric::playback(section, &out, lengths)?;
         }
         Command::Paths { case: path, max_length_um, process_per_point, own } => {
             let path = path.unwrap_or_else(|| PathBuf::from(abric::DEFAULT_CASE_PATH));

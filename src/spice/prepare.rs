@@ -321,6 +321,13 @@ pub fn prepare_with(kit_text: &str, source: &Path, cell: &str, models: Models) -
     prepare_from(&netlist, cell, models)
 }
 
+/// The ports of `cell` in the order of its .subckt line in the kit netlist.
+pub fn kit_ports(cell: &str) -> Result<Vec<String>> {
+    let source = kit_netlist(cell)?;
+    let text = std::fs::read_to_string(&source).map_err(|cause| Error::io(&source, cause))?;
+    Ok(prepare_with(&text, &source, cell, Models::Kit)?.ports)
+}
+
 /// Writes `folder`/CELL.sp of every cell, reading each kit netlist once.
 pub fn write(folder: &Path, cells: &[&str], models: Models) -> Result<Vec<PathBuf>> {
     let sources = cells.iter().map(|cell| kit_netlist(cell)).collect::<Result<Vec<_>>>()?;
