@@ -49,6 +49,7 @@ Each stage reads and writes files under build/CASE/.
 | ladder_delay.sp | abric ladders, abric run | decks/ladder_delay.sp filled in for the case's lengths; its far-end delays go into report.md |
 | ac_playback.sp | abric playback | decks/ac_playback.sp filled in with both netlists of one segment and the unseen frequencies |
 | step_playback.sp | abric playback | decks/step_playback.sp filled in with the written RLC ladder and the filament netlist chained over the same segments |
+| path_playback.sp | abric playback, for a case that names a clock driver | decks/path_playback.sp filled in with the same two models, each between the kit's clock driver and ICGx2 (section 6.1) |
 | spine_LEN.spef | abric spef, abric run | the RC ladder at one length on net spine of clock_path.v (section 7) |
 | clock_path.v | abric spef, abric run | the clock buffer driving the spine into the flip-flop's CLK pin |
 | read_spef_LEN.tcl, read_spef_LEN.log | abric spef, abric run | sta/read_spef.tcl filled in for one SPEF, and OpenSTA's log of it |
@@ -143,6 +144,34 @@ The far end of the filament netlist is the voltage from its signal node to its r
 
 Both models take the same C' and the same N, so the step rows judge the ladder's series branch (R_dc, L_inf and the Foster sections) against the filament netlist, and not C' or the segment count. On the default cross-section at 1 mm the line is resistive (R l = 375 Ohm against 2 Z0 of about 53 Ohm), so they see little of the inductance. In a probe on the deck of commit 0fee482, every inductor of the RLC ladder set to 1e-18 H/m moved the delay by 0.09 ps (ratio 0.016) and the slew by 2.0 ps (ratio 0.23), both well inside the limits. The inductive part of the model is judged by the AC rows of section 4.
 
+### 6.1 Path playback
+
+Neither OpenSTA nor Yosys reads a ladder, so the written RLC ladder is also played back between the transistor netlists of the kit's cells, against the filament netlist between the same cells. This is the third signoff deck bench, acc_path_step. For a case that names a clock driver, `abric playback CASE` fills decks/path_playback.sp with the ladder set to the path length (500 um by default, `--path-um`, the longest length of the path bench in CI) and the filament netlist chained over the same N segments as in the step deck. Each model has its own copy of the case's clock driver at the near end and its own ICGx2_ASAP7_75t_R at the far end, with ENA tied high, SE tied low and 2.88 fF on GCLK, as in the path bench. The deck instantiates the cells by name and takes their ports in the order of each cell's .subckt line in the kit netlist. Signoff supplies the kit's cell netlists, the card of the corner and the supply.
+
+The ladder's series branch carries the return's resistance, so its far-end voltage stands for the sink pin against the sink's own rails. The filament netlist's sink therefore has its VSS on the return's far node and its VDD from a second supply ramp on that node, and its CLK and GCLK are read against that node. In a probe on the deck of commit de281cc, run with the kit's TT card and the prepared kit netlists and with that sink moved to the near-end ground, the filament netlist's arrival came out 17 ps early and the arrival ratio rose to 3.5, so the rails must follow the return for the two models to be compared.
+
+The stimulus is the path bench's: a supply ramp of 100 ps, transients with uic, and an ideal 20 ps clock ramp whose first rising edge is at 400 ps. The half period is 150 ps plus the step deck's stop time for the line at that length (620.3 ps at 500 um), and one transient holds the rising and the falling edge. The deck uses the path bench's trapezoidal integration with a 3 ps maximum step and .options klu.
+
+| figure | definition | limit |
+|---|---|---|
+| acc_path_step.arrival_bound_ratio | worst over both clock edges of abs(arrival at the CLK pin through the ladder - through the filament netlist) / max(5 % of the latter, 2 ps), arrival from the source's 50 % point | 1 |
+| acc_path_step.slew_bound_ratio | the same for the 10-90 % slew at the CLK pin | 1 |
+| acc_path_step.launch_error_pct | worst over both clock edges of abs(source to GCLK through the ladder - through the filament netlist) / the latter | 10 % |
+| acc_path_step.QUANTITY_EDGE_MODEL_ps | the raw arrival, slew and source-to-GCLK delay of each edge and model | reported |
+
+The first two limits are the specification's bound against direct transistor-level runs on a point, and the third is its bound over a whole timed path. The slew is taken from 10 to 90 % because the sink's tables and the path bench index the clock transition that way. A measurement that does not trigger or is not positive, or a CLK pin or GCLK that has not come within 10 % of its rail by the next clock edge, leaves the deck without figures, and signoff then fails all three rows. The rows run at corner tt alone, because the bound is on the wire model, whose R and C are the platform's single setting at every corner, and the path bench runs the same ladder at every corner.
+
+The values below were printed by `signoff sim signoff/abric.toml acc_path_step --corner tt` on the tree of commit de281cc, after `abric run` and `abric playback` on tests/cases/shielded_playback.toml. The run took 9 s on one core.
+
+| edge | model | arrival (ps) | slew, 10-90 % (ps) | source to GCLK (ps) |
+|---|---|---:|---:|---:|
+| rise | RLC ladder | 122.5612 | 241.7774 | 166.9546 |
+| rise | filament netlist | 122.5612 | 241.7774 | 166.9546 |
+| fall | RLC ladder | 115.4158 | 215.1781 | 163.8485 |
+| fall | filament netlist | 115.4158 | 215.1781 | 163.8485 |
+
+The two models agree to all seven digits that a measurement keeps, so the three figures were printed as exactly 0. The line is resistive at 500 um (R l = 187 Ohm), and in a probe on the same deck and netlists with every inductor of the ladder scaled by 1e-12 the ladder's arrival moved by 0.09 ps (ratio 0.016), its slew by 1.03 ps (ratio 0.096) and its source-to-GCLK delay by 0.09 %. These rows therefore judge the ladder's series branch and its folded return between real cells, and they see little of its inductance, which the AC rows of section 4 judge.
+
 ## 7 SPEF and moments
 
 `abric run` writes the SPEF of every length of a case on a kit after the ladders, and `abric spef CASE` writes it again. Each length has its own file, build/CASE/spine_LEN.spef (IEEE 1481, LEN as in 250um), with one *D_NET for the net spine of the generated netlist clock_path.v. In that netlist BUFx24_ASAP7_75t_R drives the spine into the CLK pin of DFFHQNx2_ASAP7_75t_R, and D comes from a port. The net holds the RC ladder of section 5 at that length, with the same N segments, the signal conductor's own resistance R' l / N in each, and the capacitance to ground summed at each node (C' l / 2N at the two ends, C' l / N between). Node 0 is the buffer's Y pin and node N the CLK pin. Values are written with ten significant digits in the units of the kit's Liberty, which abric reads from its time_unit, capacitive_load_unit and pulling_resistance_unit (1 ps, 1 fF and 1 kOhm on ASAP7). The writer refuses a ladder whose total R or C differs from R' l or C' l by more than 1e-9, as design review finding DR-2 requires.
@@ -235,6 +264,8 @@ Each kind of figure that signoff does not simulate again is compared with a seco
 | series R, L and shunt C of a written ladder | R' l, R_dc l, L_inf l, each section's R l and C' l, from the written expressions at two lengths | 1e-9 | totals_of_written_ladders_are_per_unit_length_times_length |
 | input impedance of a pi segment | ngspice AC of a one-segment RLC ladder (R_dc, L_inf, one RL and one RC section), 100 um, far end open, 50 GHz, against a hand calculation of (Z_series + Z_C/2) parallel Z_C/2 | 1e-6 | one_pi_segment_against_a_hand_calculation |
 | far-end delay under alterparam | the RC ladder written for 0.5 mm, against the one written for 2 mm after alterparam len and reset, and against decks/ladder_delay.sp on both | 0.1 ps | one_netlist_serves_every_length_under_alterparam |
+| the path deck's figures | the three figures computed again from the deck's printed values at 500 um, with the kit's TT card and the prepared kit netlists; the ladder's arrival and source-to-GCLK delay at both edges against the path bench's own session of the same ladder, driver and ICG with the kit's TT card and the deck's half period, which measures the second clock cycle where the deck measures the first | 1e-6, 0.25 ps | path_deck_against_the_path_bench_session |
+| the path deck's figure lines | made-up measurements just past each bound on either side of the filament netlist's value (2 ps floor on 30 ps, 5 % of 100 ps, 10 % of 100 ps) and one just inside, the worse edge first and second, and a missing, zero, untriggered or unsettled value, which must print no figure | 1e-5 | path_figures_just_past_each_limit_and_the_worst_edge, path_figures_missing_unsettled_or_garbled_print_nothing |
 | the step deck's ratios | the ratios computed again from the deck's printed delays and slews at 250 um, where the 2 ps bound applies, and the ladder's delay against the delay deck's at the same length | 1e-6, 0.01 ps | step_deck_figures_against_a_second_computation |
 | SPEF totals | 250 um of the default spine, 45.380875 Ohm and 174.15495 fF by hand, and the loop R of DR-2 in place of the signal's own; a ladder 2e-9 off either total fails and 5e-10 off passes | 1e-9 | totals_by_hand, ladder_off_its_totals_is_refused |
 | SPEF elements | the SPEF of a 4-segment, 250 um ladder read back by a nom reader in the test, against every element of the written RC ladder at len = 250 um, resistor by resistor and node by node | 1e-9 | spef_of_a_short_ladder_is_the_spice_ladder |
