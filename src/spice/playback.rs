@@ -23,8 +23,6 @@ pub const PATH_SINK: &str = "ICGx2_ASAP7_75t_R";
 /// Bound on a point: the larger of this share of the filament netlist's value and BOUND_FLOOR.
 pub const POINT_SHARE: f64 = 0.05;
 pub const BOUND_FLOOR: f64 = 2e-12;
-/// Bound on the whole timed path, as a share of the filament netlist's value.
-pub const PATH_SHARE: f64 = 0.10;
 
 /// The models of a path playback, in measurement names.
 pub const MODELS: [&str; 2] = ["ladder", "filament"];
