@@ -348,7 +348,7 @@ pub fn figures(edges: &[(Edge, Edge)]) -> String {
     let mut printed: Vec<String> = FIGURES.iter().map(|name| name.to_string()).collect();
 
     let mut lines = vec![
-        "* figures against max(5 % of the filament netlist's value, 2 ps) at the pin, and 10 % over the path".to_string(),
+        "* figures: ratios to max(5 % of the filament netlist's value, 2 ps) at the pin, percent over the path".to_string(),
         "setplot const".to_string(),
         format!("let measured = (supply gt 0) * {}", positive.join(" * ")),
         "if measured".to_string(),
