@@ -4,7 +4,9 @@ Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. 
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/. Release 3 is being built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Its design, integration step and results are given in the path bench datasheet in doc/. Abric's own clock-cell Liberty holds the two clock buffers, INVx1, NAND2xp5, ICGx2 and the flip-flops DFFHQNx2 and DFFLQNx3 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator and a 4-bit counter with each corner's library and OpenSTA times the results, the counter by its worst register-to-register path, and OpenSTA times the ICG and flip-flop paths of the path bench with it. Its design and results are given in the Liberty datasheet in doc/. The latch and the scan flip-flop follow. Everything not built yet is listed under brief: in signoff/pending, which CI prints.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/.
+
+Release 3 is built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Abric's own clock-cell Liberty holds every cell of those paths (the two clock buffers, ICGx2, the flip-flops DFFHQNx2 and DFFLQNx3, the latch DHLx1 and the scan flip-flop SDFHx1) with INVx1 and NAND2xp5 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator and a 4-bit counter with each corner's library and OpenSTA times the results, and OpenSTA times all five paths of the path bench with it alone, held to 10 % of RC ngspice. `abric liberty` characterises the library again and `abric bench paths CASE` times the paths with both libraries. To bench a case of your own, give it a `[paths]` driver, run `abric run CASE` and then `abric paths CASE`, and put the `[paths]` table it prints, which lists the paths the gate takes, into the case file before running `abric bench paths CASE`. The path bench and the Liberty datasheets in doc/ give the design and the results. The studies that follow release 3 and everything else not built yet are listed under brief: in signoff/pending, which CI prints.
 
 ## Commands
 
