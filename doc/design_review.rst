@@ -104,7 +104,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Timed paths through Abric's own Liberty have no limit, so a library 14 % off on a path could be committed with CI green.
      - high
      - acc_ rows hold OpenSTA with Abric's Liberty to 10 % of RC ngspice on the same paths at all three corners.
-     - Spec rows acc_paths_own_arrival, acc_paths_own_launch and acc_paths_own_cq (max 10 %) hold OpenSTA with Abric's Liberty alone to RC ngspice on the gated ICG, DFFHQNx2 and DFFLQNx3 paths at three corners (path bench datasheet, section 5). The latch and scan flip-flop paths join them with their cells (brief:review2_own_liberty).
+     - Spec rows acc_paths_own_arrival, acc_paths_own_launch and acc_paths_own_cq (max 10 %) hold OpenSTA with Abric's Liberty alone to RC ngspice on the gated paths at three corners (path bench datasheet, section 5). With DHLx1 and SDFHx1 in lib/, all five paths of both CI cases are timed with Abric's Liberty at every corner. In `abric bench paths` on the tree of commit 8b19e4c with the lib/ of commit e1424a1 the worst errors were 2.23 % (arrival), 3.17 % (launch) and 5.78 % (clock-to-Q), all on ICG paths, and the latch's and scan flip-flop's clock-to-Q came within 3.2 % of RC ngspice where the kit's tables give -3.5 to -9.5 % (path bench datasheet, section 6).
    * - R2-5
      - paths.bakoglu takes t_r at the sink pin, after the line has slowed the edge, so a 10 ps driven edge against 12.5 ps is reported as not inductive.
      - medium
@@ -120,7 +120,7 @@ The plan went through a design review before design work, by reviewers who had n
      - A cell left out of the own Liberty at one corner leaves its path with no arc, so acc_paths_own cannot run and fails CI.
      - high
      - lib/left_out.toml lists left-out cells and corners with their errors, and acc_paths_own covers only paths whose cells are all in the library.
-     - lib/left_out.toml is read by the Liberty writer, the CI sample and the path bench (Liberty datasheet, section 5). Test every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error holds it to signoff/pending's abric:liberty rows, and the unit tests of src/liberty/left_out.rs fail on a missing row, a row with no entry, a missing held Liberty and a stale error. The path bench's test that leaves ICGx2 out at SS sees the SS ICG path leave the acc_paths_own figures and be listed with the cell's error.
+     - lib/left_out.toml is read by the Liberty writer, the CI sample and the path bench (Liberty datasheet, section 5). Test every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error holds it to signoff/pending's abric:liberty rows, and the unit tests of src/liberty/left_out.rs fail on a missing row, a row with no entry, a missing held Liberty and a stale error. The path bench's test icg_listed_at_ss_leaves_the_own_figures_and_is_named (tests/opensta.rs) lists ICGx2 at SS and sees the SS ICG path leave the acc_paths_own figures and be named with the cell's error. With all nine cells in lib/ and none listed, no path of the CI cases is left out.
    * - R3-3
      - The admittance poles -1 / lambda_k move with the reference length D0, and a D0 smaller than the cross-section gives a negative eigenvalue.
      - medium
@@ -165,12 +165,12 @@ The plan went through a design review before design work, by reviewers who had n
      - A 10 % push-out rule finds the wrong side where the output must stand still: on ICGx2 at TT, GCLK stayed at 0 V with ENA falling 35 ps or more ahead of CLK and passed a whole pulse at 32 ps and less, while push-out was met at 25 ps.
      - high
      - The criterion follows what the output must do: push-out of the delay from the later input edge where it switches, a glitch under 10 % of the swing searched from the passing side where it must stand still.
-     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges, and signoff's arcs check found the cell working at every written setup and hold and disturbed 30 % short of it at all three corners (Liberty datasheet, section 7). A lone cycle at the written enabling setup gives 10.01 % push-out, 0.01 % past the criterion, which stands as a listed miss (miss:enable_setup_lone_cycle in signoff/pending). The flip-flops' D tables take capture within 10 % push-out, from the later edge for a setup and from the clock for a hold, with QN ending at the captured level (unit test a_capture_just_past_ten_percent_or_ending_off_its_rail_fails), and tests rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short and its three companions run their own decks at TT for both cells, setup and hold, both D edges. The latch's curve comes with step 3.
+     - Each ICGx2 table has its criterion in src/liberty/cells.rs (Liberty datasheet, section 4). Unit test a_disabling_enable_is_searched_by_the_still_output_and_lands_between_32_and_35_ps runs the search on the review's curve from three guesses, and push_out_on_the_same_curve_would_find_the_wrong_side shows push-out landing below 26 ps on it. Test enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short runs its own ngspice deck at TT, 20 ps and 20 ps, for both ENA edges, and signoff's arcs check found the cell working at every written setup and hold and disturbed 30 % short of it at all three corners (Liberty datasheet, section 7). A lone cycle at the written enabling setup gives 10.01 % push-out, 0.01 % past the criterion, which stands as a listed miss (miss:enable_setup_lone_cycle in signoff/pending). The flip-flops' D tables take capture within 10 % push-out, from the later edge for a setup and from the clock for a hold, with QN ending at the captured level (unit test a_capture_just_past_ten_percent_or_ending_off_its_rail_fails), and tests rising_flip_flop_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short and its three companions run their own decks at TT for both cells, setup and hold, both D edges. The latch's setup is searched by D to Q push-out from the D edge with Q ending at the new level, and its hold by Q staying within 10 % of the swing (Liberty datasheet, section 4). Unit test the_latch_setup_is_searched_by_data_to_q_where_clock_to_q_push_out_finds_the_wrong_side runs the search on the review's DHLx1 curve (clock to Q -177, -77, -27 and -7 ps at offsets of 200, 100, 50 and 30 ps, D to Q 22.8 ps), where push-out of clock to Q lands more than 100 ps from the boundary, and a_closed_latch_that_moves_just_past_ten_percent_fails_either_level holds the hold criterion. Tests latch_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short and latch_hold_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short run their own decks at TT, and signoff's arcs check found DHLx1 working at its written setup, hold and pulse width and disturbed 30 % short of them at all three corners (Liberty datasheet, section 7).
    * - R5-2
      - Interpolating the kit's 7 x 7 constraint tables from a 3 x 3 grid missed by up to 8.9 ps inside the paths' clock slews, and signoff works constraints at one grid point only.
      - high
      - Constraint and pulse-width tables on the kit's seven-point axes, and one point between grid points of every constraint table held to a fresh search within 5 % or 2 ps.
-     - The ICGx2, DFFHQNx2 and DFFLQNx3 tables lie on the kit's axes of 5 to 320 ps. Test every_gate_constraint_table_between_grid_points_against_a_fresh_search runs the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT and holds the bilinear value to it within 5 % or 2 ps, and every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search does the same for DFFHQNx2's four D tables and, at 240 ps in the last interval, its two pulse-width tables (worst: the pulse-width tables at 240 ps, 1.37 ps from the search).
+     - The constraint tables of ICGx2, the flip-flops, the latch and the scan flip-flop lie on the kit's axes of 5 to 320 ps. Test every_gate_constraint_table_between_grid_points_against_a_fresh_search runs the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT and holds the bilinear value to it within 5 % or 2 ps, and every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search does the same for DFFHQNx2's four D tables and, at 240 ps in the last interval, its two pulse-width tables (worst: the pulse-width tables at 240 ps, 1.37 ps from the search). Tests every_latch_constraint_table_between_grid_points_against_a_fresh_search and every_scan_flip_flop_constraint_table_between_grid_points_against_a_fresh_search do the same for DHLx1's four D tables and its pulse width and for SDFHx1's twelve D, SE and SI tables, each searched at every side state that its when allows, and its two pulse widths.
    * - R5-3
      - Multi-cycle constraint runs were left out of the budget, and a sample of three whole cells at three corners took about 28 minutes on 2 cores.
      - high

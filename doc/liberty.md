@@ -103,9 +103,9 @@ The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) d
 
 ## 7 Results
 
-lib/ holds two runs. BUFx24, BUFx4, INVx1, NAND2xp5 and ICGx2 were written by `abric liberty` on the tree of commit 3be3e2b, whose file headers say that the tree had changes not committed when they were written; those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. DFFHQNx2 and DFFLQNx3 were written by `abric liberty --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQNx3_ASAP7_75t_R` at commit eecd955, the run that section 8 times, and every other cell was taken unchanged from lib/. In that run one hold search of DFFHQNx2 at SS stopped on "Timestep too small" under KLU (D falling at 40 ps, CLK at 20 ps), so DFFHQNx2 at SS was left out and listed, as section 5 says. A run that stops so is now run once more on ngspice's own sparse solver (section 2), and `abric liberty --cell DFFHQNx2_ASAP7_75t_R --corner ss` at commit b461a37 characterised it again into lib/held/. The held signoff run passed it (worst arcs error -0.87 %), so it returned to lib/abric_asap7_ss.lib, lib/left_out.toml lists no cell, and lib/held/ was removed. In that run the same search point stopped under KLU again and ran through on the sparse solver. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps.
+lib/ holds four runs. BUFx24, BUFx4, INVx1, NAND2xp5 and ICGx2 were written by `abric liberty` on the tree of commit 3be3e2b, whose file headers say that the tree had changes not committed when they were written; those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. DFFHQNx2 and DFFLQNx3 were written by `abric liberty --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQNx3_ASAP7_75t_R` at commit eecd955, the run that section 8 times, and every other cell was taken unchanged from lib/. In that run one hold search of DFFHQNx2 at SS stopped on "Timestep too small" under KLU (D falling at 40 ps, CLK at 20 ps), so DFFHQNx2 at SS was left out and listed, as section 5 says. A run that stops so is now run once more on ngspice's own sparse solver (section 2), and `abric liberty --cell DFFHQNx2_ASAP7_75t_R --corner ss` at commit b461a37 characterised it again into lib/held/. The held signoff run passed it (worst arcs error -0.87 %), so it returned to lib/abric_asap7_ss.lib, lib/left_out.toml lists no cell, and lib/held/ was removed. In that run the same search point stopped under KLU again and ran through on the sparse solver. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps. DHLx1_ASAP7_75t_L was written by `abric liberty --cell DHLx1_ASAP7_75t_L` at commit 8d1cf1b (1,803 ngspice runs in 1,135 s of wall time on eight cores), and SDFHx1_ASAP7_75t_SL by `abric liberty --cell SDFHx1_ASAP7_75t_SL` at commit fba95aa (5,568 runs in 5,259 s), each taking every other cell unchanged from the file it replaced. The code of the two commits differs only in the rule that picks a check's side state (section 4), which the latch, with one side state a check, does not use. Both ran while other jobs shared the eight cores, so their times are long. Neither left a cell out, and no table of either gained points.
 
-signoff's liberty, logic, arcs and reference checks judged lib/ in `signoff run signoff/abric.toml --only liberty,logic,arcs,reference` on the tree of commit e1149d8, and every item passed: 75 liberty, 21 logic, 291 arcs and 3 reference items. The table below gives, per cell and corner, the arcs items of delay and slew that it printed (a grid point and a point between grid points of each table), the worst of their errors (table against ngspice, signed, against the slowest side state that ngspice gave), and the median error of the delay and slew tables against the kit's tables of that corner, from signoff's models/reference.CORNER.csv. The ICG's median covers the 98 entries that signoff matched to the kit's unconditional arc. The step 1 cells gave the figures of the run on commit 353c484 again.
+signoff's liberty, logic, arcs and reference checks judged the lib/ of commit e1424a1, which holds all nine cells, in `signoff run signoff/abric.toml --only liberty,logic,arcs,reference` in the worktree of the SDFHx1 run, and every item passed: 93 liberty, 27 logic, 438 arcs and 3 reference items. The table below gives, per cell and corner, the arcs items of delay and slew that it printed (a grid point and a point between grid points of each table), the worst of their errors (table against ngspice, signed, against the slowest side state that ngspice gave), and the median error of the delay and slew tables against the kit's tables of that corner, from signoff's models/reference.CORNER.csv. The ICG's median covers the 98 entries that signoff matched to the kit's unconditional arc. The rows of the seven cells of steps 1 and 2 are those of the run on commit e1149d8 to every printed digit.
 
 | cell | corner | arcs items | worst arcs error | at | kit median |
 |---|---|---|---|---|---|
@@ -130,8 +130,14 @@ signoff's liberty, logic, arcs and reference checks judged lib/ in `signoff run 
 | DFFLQNx3_ASAP7_75t_R | tt | 8 | -1.01 % | delay/CLK-QN/rise/between | 4.08 % |
 | DFFLQNx3_ASAP7_75t_R | ss | 8 | -0.79 % | slew/CLK-QN/rise | 6.29 % |
 | DFFLQNx3_ASAP7_75t_R | ff | 8 | -0.94 % | delay/CLK-QN/fall/between | 2.64 % |
+| DHLx1_ASAP7_75t_L | tt | 16 | -1.08 % | delay/CLK-Q/fall/between | 2.80 % |
+| DHLx1_ASAP7_75t_L | ss | 16 | -0.75 % | delay/CLK-Q/rise/between | 4.53 % |
+| DHLx1_ASAP7_75t_L | ff | 16 | -1.65 % | delay/D-Q/rise/between | 1.61 % |
+| SDFHx1_ASAP7_75t_SL | tt | 8 | -0.78 % | delay/CLK-QN/fall/between | 2.69 % |
+| SDFHx1_ASAP7_75t_SL | ss | 8 | -0.72 % | delay/CLK-QN/fall/between | 4.10 % |
+| SDFHx1_ASAP7_75t_SL | ff | 8 | -0.94 % | delay/CLK-QN/fall/between | 1.73 % |
 
-signoff's medians over every delay and slew of a corner were 3.20 % at TT, 4.19 % at SS and 2.28 % at FF, against the bound of 25 % for plain netlists. Its notes put the constraints 15.8 % (TT), 12.6 % (SS) and 19.6 % (FF) from the kit's at the median, which it does not judge, and say that it could not simulate ICGx2's high pulse width, because no allowed input sequence shows it. It simulated every setup, hold and pulse width of the two flip-flops at one grid point, found the cell working at each and disturbed 30 % short of it, and measured their pin capacitances within its factor. The worst arcs error of any cell is -1.71 %, on NAND2xp5's A to Y delay between grid points at FF, and of the flip-flops -1.01 %, on DFFLQNx3's CLK to QN rise delay between grid points at TT.
+signoff's medians over every delay and slew of a corner were 2.98 % at TT, 4.23 % at SS and 2.15 % at FF, against the bound of 25 % for plain netlists. Its notes put the constraints 14.6 % (TT), 12.8 % (SS) and 16.6 % (FF) from the kit's at the median, which it does not judge, and say that it could not simulate ICGx2's high pulse width, because no allowed input sequence shows it. It simulated every setup, hold and pulse width of the two flip-flops, the latch and the scan flip-flop at one grid point, each scan check under its when, found the cell working at each and disturbed 30 % short of it, and measured their pin capacitances within its factor. The worst arcs error of any cell is -1.71 %, on NAND2xp5's A to Y delay between grid points at FF, and of the latch and scan flip-flop -1.65 %, on DHLx1's D to Q rise delay between grid points at FF.
 
 The ICG's constraints beside the kit's are given below at three points of the diagonal of each table (constrained and related pin transition equal), in ps. They are reported and not gated. Abric's holds come out 8 to 61 ps more negative than the kit's. Abric's setups lie within 3.5 ps of the kit's at 20 ps and grow faster with the transitions. The kit's pulse widths follow the transition above 40 ps, the width of the ramp itself, where Abric's search finds the pulse that the latch and GCLK need.
 
@@ -247,6 +253,97 @@ DFFLQNx3_ASAP7_75t_R, corner FF:
 | D setup_falling rise_constraint | -4.35 | -3.59 | -12.47 | -11.11 | -32.88 | -34.24 |
 | D hold_falling fall_constraint | -2.81 | -0.23 | -2.09 | -0.72 | -2.73 | -1.37 |
 | D hold_falling rise_constraint | 9.85 | 10.30 | 20.64 | 22.00 | 43.87 | 47.05 |
+
+The latch's and the scan flip-flop's constraints beside the kit's are given below on the same diagonal points, in ps, reported and not gated. For the scan flip-flop the kit's value is the largest of its groups of that table (one with no when and two under whens), and for the latch's pulse width the larger of its two groups. Abric's setups lie within 7 ps of the kit's at these points, and its pulse widths, like the flip-flops', stay near the kit's at 20 ps and far below the kit's 80.57 ps and 321.05 ps at 80 and 320 ps.
+
+DHLx1_ASAP7_75t_L, corner TT:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width rise_constraint | 21.51 | 20.75 | 32.83 | 80.57 | 46.28 | 321.05 |
+| D setup_falling fall_constraint | 10.64 | 13.82 | 13.44 | 13.89 | 21.57 | 24.76 |
+| D setup_falling rise_constraint | -1.73 | -2.18 | -8.01 | -6.65 | -25.30 | -31.20 |
+| D hold_falling fall_constraint | -5.70 | -5.55 | -6.49 | -4.22 | -11.82 | -9.55 |
+| D hold_falling rise_constraint | 4.70 | 5.46 | 12.23 | 15.41 | 33.26 | 41.90 |
+
+DHLx1_ASAP7_75t_L, corner SS:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width rise_constraint | 28.50 | 28.08 | 44.45 | 80.57 | 71.60 | 321.05 |
+| D setup_falling fall_constraint | 14.85 | 15.00 | 17.95 | 18.40 | 27.52 | 28.88 |
+| D setup_falling rise_constraint | -1.97 | -2.73 | -7.00 | -7.45 | -20.82 | -26.73 |
+| D hold_falling fall_constraint | -7.81 | -3.72 | -7.89 | -6.53 | -13.34 | -12.88 |
+| D hold_falling rise_constraint | 6.25 | 10.04 | 13.86 | 18.86 | 31.85 | 39.58 |
+
+DHLx1_ASAP7_75t_L, corner FF:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width rise_constraint | 16.66 | 20.75 | 24.25 | 80.57 | 27.94 | 321.05 |
+| D setup_falling fall_constraint | 7.79 | 11.27 | 10.06 | 13.25 | 20.26 | 25.26 |
+| D setup_falling rise_constraint | -1.79 | -1.33 | -7.68 | -9.05 | -27.03 | -30.21 |
+| D hold_falling fall_constraint | -4.06 | -0.27 | -4.79 | -3.43 | -11.40 | -10.95 |
+| D hold_falling rise_constraint | 4.07 | 4.52 | 11.34 | 15.43 | 35.46 | 40.46 |
+
+SDFHx1_ASAP7_75t_SL, corner TT:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 21.81 | 23.19 | 32.83 | 80.57 | 64.61 | 321.05 |
+| CLK min_pulse_width rise_constraint | 23.95 | 23.19 | 29.80 | 80.57 | 36.67 | 321.05 |
+| D setup_rising fall_constraint | 10.68 | 9.32 | 8.76 | 10.12 | 10.96 | 15.96 |
+| D setup_rising rise_constraint | 13.38 | 13.83 | 16.13 | 17.49 | 31.84 | 33.20 |
+| D hold_rising fall_constraint | 4.11 | 6.38 | 9.61 | 10.06 | 18.51 | 17.15 |
+| D hold_rising rise_constraint | -7.61 | -4.43 | -10.33 | -8.06 | -25.30 | -21.21 |
+| SE setup_rising fall_constraint | 25.35 | 25.50 | 32.21 | 32.66 | 57.66 | 60.84 |
+| SE setup_rising rise_constraint | 20.28 | 22.25 | 19.16 | 18.71 | 20.87 | 21.32 |
+| SE hold_rising fall_constraint | 6.17 | 8.44 | 12.11 | 11.65 | 18.10 | 14.92 |
+| SE hold_rising rise_constraint | -4.13 | -3.37 | -3.77 | 0.33 | -3.52 | -3.07 |
+| SI setup_rising fall_constraint | 9.91 | 9.46 | 11.06 | 12.43 | 23.55 | 29.46 |
+| SI setup_rising rise_constraint | 11.30 | 11.45 | 12.78 | 14.15 | 23.12 | 24.48 |
+| SI hold_rising fall_constraint | 6.01 | 8.89 | 12.41 | 11.96 | 19.21 | 16.03 |
+| SI hold_rising rise_constraint | -4.52 | -1.04 | -6.26 | -4.90 | -15.26 | -12.99 |
+
+SDFHx1_ASAP7_75t_SL, corner SS:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 28.85 | 30.52 | 40.41 | 80.57 | 73.34 | 321.05 |
+| CLK min_pulse_width rise_constraint | 33.41 | 32.96 | 40.92 | 80.57 | 55.88 | 321.05 |
+| D setup_rising fall_constraint | 15.68 | 14.32 | 11.52 | 11.07 | 10.22 | 15.22 |
+| D setup_rising rise_constraint | 19.68 | 20.75 | 21.61 | 22.97 | 37.85 | 39.22 |
+| D hold_rising fall_constraint | 4.95 | 7.52 | 13.46 | 13.91 | 32.02 | 28.84 |
+| D hold_rising rise_constraint | -9.14 | -6.26 | -11.90 | -9.63 | -27.42 | -24.24 |
+| SE setup_rising fall_constraint | 35.92 | 34.86 | 41.89 | 43.25 | 65.78 | 72.60 |
+| SE setup_rising rise_constraint | 28.40 | 26.13 | 27.12 | 23.93 | 25.30 | 23.02 |
+| SE hold_rising fall_constraint | 7.80 | 8.25 | 17.08 | 14.80 | 34.19 | 26.46 |
+| SE hold_rising rise_constraint | -5.45 | -4.39 | -4.47 | -4.01 | -7.37 | -4.19 |
+| SI setup_rising fall_constraint | 14.52 | 14.68 | 13.44 | 14.80 | 20.93 | 25.93 |
+| SI setup_rising rise_constraint | 16.59 | 17.05 | 17.65 | 19.92 | 29.12 | 31.39 |
+| SI hold_rising fall_constraint | 7.74 | 10.62 | 17.35 | 15.98 | 34.89 | 30.80 |
+| SI hold_rising rise_constraint | -5.55 | -2.37 | -7.48 | -5.21 | -17.86 | -15.59 |
+
+SDFHx1_ASAP7_75t_SL, corner FF:
+
+| table | Abric, 20 ps | kit, 20 ps | Abric, 80 ps | kit, 80 ps | Abric, 320 ps | kit, 320 ps |
+|---|---|---|---|---|---|---|
+| CLK min_pulse_width fall_constraint | 17.57 | 20.75 | 27.28 | 80.57 | 55.88 | 321.05 |
+| CLK min_pulse_width rise_constraint | 18.78 | 20.75 | 23.74 | 80.57 | 26.19 | 321.05 |
+| D setup_rising fall_constraint | 8.02 | 8.47 | 6.63 | 9.82 | 9.57 | 11.84 |
+| D setup_rising rise_constraint | 10.86 | 11.31 | 14.52 | 14.98 | 31.75 | 32.21 |
+| D hold_rising fall_constraint | 3.67 | 6.86 | 8.38 | 10.65 | 15.20 | 14.75 |
+| D hold_rising rise_constraint | -6.50 | -3.62 | -9.88 | -7.61 | -27.02 | -24.75 |
+| SE setup_rising fall_constraint | 19.79 | 19.94 | 27.46 | 30.64 | 51.19 | 56.19 |
+| SE setup_rising rise_constraint | 15.85 | 18.12 | 15.47 | 16.84 | 28.48 | 23.48 |
+| SE hold_rising fall_constraint | 5.31 | 8.49 | 9.87 | 11.24 | 11.56 | 10.19 |
+| SE hold_rising rise_constraint | -3.27 | -2.51 | -2.33 | 0.85 | -1.52 | -1.07 |
+| SI setup_rising fall_constraint | 7.89 | 7.74 | 10.31 | 13.49 | 24.84 | 27.11 |
+| SI setup_rising rise_constraint | 8.79 | 9.24 | 10.59 | 12.86 | 22.15 | 23.52 |
+| SI hold_rising fall_constraint | 5.02 | 7.90 | 9.70 | 11.06 | 13.80 | 11.53 |
+| SI hold_rising rise_constraint | -3.84 | -1.27 | -5.67 | -6.12 | -14.26 | -11.99 |
+
+The latch's searches took 1,293 ngspice runs for 609 constraint points over the three corners, 2.12 runs a point. The scan flip-flop's took 4,548 runs for 1,806 points, 2.52 runs a point, because each of its twelve D, SE and SI tables first searched both side states at three probe points. At every corner the probe found neither state within 1 ps of the slowest at all three points for SI's setup_rising and hold_rising rise_constraint, so those tables ran both states over the whole table. Every other table ran at one state, the same at the three corners: D with SI low or high, SE with D high and SI low for the setup and with D low and SI high for the hold, and SI with D high for the setup's fall_constraint and D low for the hold's.
 
 The searches took 2,677 ngspice runs for 1,218 constraint points over the three corners, 2.20 runs a point. Every setup table took 2.00 runs a point. Holds took 2.00 to 2.82, where the kit's value lay outside the first span. The low pulse width takes two searches a point (ENA rising and falling), 5.6 runs. The flip-flops' searches took 2,800 ngspice runs for 1,260 constraint points over both cells and three corners, 2.22 runs a point: every setup and hold table 2.00 runs a point, and the pulse widths 5.33, because each point is two searches (storing D = 1 and D = 0).
 

@@ -292,7 +292,7 @@ In the same CI run, signoff's faults check applied the two path faults to copies
 
 `abric paths` on the default case, on the tree of commit 243a51f, ran every length (24 points, 1,485 s on one core, of which the 12 OpenSTA runs are a few seconds). The 0.25 and 0.5 mm paths gave the values of the CI bench to every printed digit. At 1 and 2 mm no path is gated, because every RC ngspice sink slew lies past the kit's 320 ps index (376.95 ps on the DFFLQNx3 path at FF and 1 mm, the least of them), and the gated set equals the case file's list at all four lengths. OpenSTA, reading its tables past their last index point there, stays within -4.47 % of RC ngspice on clock arrival at 1 mm and -5.54 % at 2 mm, and within -5.59 % and -4.90 % on launch. These values are reported and not gated.
 
-A later run of `abric bench paths tests/cases/shielded.toml tests/cases/m7_minimum.toml --max-length-um 500`, on the tree of commit e1149d8, timed the paths again with Abric's Liberty. Its lib/ held BUFx24_ASAP7_75t_R, BUFx4_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, ICGx2_ASAP7_75t_R, DFFHQNx2_ASAP7_75t_R and DFFLQNx3_ASAP7_75t_R at the three corners, and lib/left_out.toml listed no cell. The ICG and flip-flop paths were kept, and the bench listed the latch and scan flip-flop paths as not characterised yet. Every kept path was gated, and the kit's figures of the same run equal those above to every printed digit. The worst errors with Abric's Liberty are given below. They are those of the run before the flip-flops, and of the clean-clone CI run of commit 353c484, to every printed digit, because the ICG paths still give the worst of each.
+A later run of `abric bench paths tests/cases/shielded.toml tests/cases/m7_minimum.toml --max-length-um 500`, on the tree of commit 8b19e4c with the lib/ of commit e1424a1 (the same code), timed every path again with Abric's Liberty. Its lib/ held all nine cells at the three corners, and lib/left_out.toml listed no cell, so OpenSTA timed all five paths of both cases at every corner with Abric's Liberty alone, and no path was left out. Every path was gated, and the kit's figures of the same run equal those above to every printed digit. The worst errors with Abric's Liberty are given below. They are those of the runs before the latch and the scan flip-flop joined, because the ICG paths still give the worst of each.
 
 | figure | value | where |
 |---|---|---|
@@ -300,7 +300,7 @@ A later run of `abric bench paths tests/cases/shielded.toml tests/cases/m7_minim
 | acc_paths.own_launch_error_max_pct | 3.17 % | M7 case, ICGx2_ASAP7_75t_R, FF, 100 um, CLK fall to GCLK fall |
 | acc_paths.own_cq_error_max_pct | 5.78 % | default case, ICGx2_ASAP7_75t_R, FF, 500 um, CLK fall to GCLK fall |
 
-The table below sets each kept sink's errors with the kit's Liberty and with Abric's side by side, the error of greatest magnitude per case, sink and corner over both output edges and the lengths that ran. On the default case Abric's tables turn the ICG's clock-to-Q error from about -8 % to about +5 %, and the flip-flops' from -2.7 to -7.2 % to within 2.7 %. The clock arrival, which the driver's table sets, comes within 1.5 % of RC ngspice at every corner of the default case.
+The table below sets each sink's errors with the kit's Liberty and with Abric's side by side, the error of greatest magnitude per case, sink and corner over both output edges and the lengths that ran. On the default case Abric's tables turn the ICG's clock-to-Q error from about -8 % to about +5 %, and that of the flip-flops, the latch and the scan flip-flop from -2.7 to -9.5 % to within 3.2 %. The clock arrival, which the driver's table sets, comes within 1.5 % of RC ngspice at every corner of the default case.
 
 | case | sink | corner | arrival, kit | arrival, Abric | launch, kit | launch, Abric | clock-to-Q, kit | clock-to-Q, Abric |
 |---|---|---|---|---|---|---|---|---|
@@ -310,6 +310,12 @@ The table below sets each kept sink's errors with the kit's Liberty and with Abr
 | default | DFFHQNx2_ASAP7_75t_R | tt | -2.37 % | -1.09 % | -4.35 % | +0.37 % | -6.49 % | +1.98 % |
 | default | DFFHQNx2_ASAP7_75t_R | ss | -3.83 % | -0.64 % | -5.65 % | +1.01 % | -7.20 % | +2.71 % |
 | default | DFFHQNx2_ASAP7_75t_R | ff | -1.96 % | -1.48 % | -3.47 % | +0.57 % | -5.40 % | +2.07 % |
+| default | DHLx1_ASAP7_75t_L | tt | -2.38 % | -1.10 % | -4.37 % | +0.39 % | -8.36 % | +1.73 % |
+| default | DHLx1_ASAP7_75t_L | ss | -3.83 % | -0.65 % | -5.68 % | +0.76 % | -9.08 % | +3.15 % |
+| default | DHLx1_ASAP7_75t_L | ff | -1.98 % | -1.50 % | -3.57 % | -0.77 % | -7.20 % | +1.42 % |
+| default | SDFHx1_ASAP7_75t_SL | tt | -2.39 % | -1.11 % | -4.13 % | -0.60 % | -7.70 % | +0.60 % |
+| default | SDFHx1_ASAP7_75t_SL | ss | -3.84 % | -0.66 % | -5.75 % | +0.47 % | -9.49 % | +1.77 % |
+| default | SDFHx1_ASAP7_75t_SL | ff | -1.98 % | -1.50 % | -3.19 % | -0.92 % | -5.88 % | +0.67 % |
 | default | DFFLQNx3_ASAP7_75t_R | tt | -2.51 % | -0.65 % | -3.39 % | +0.30 % | -4.40 % | +1.13 % |
 | default | DFFLQNx3_ASAP7_75t_R | ss | -4.52 % | +0.13 % | -5.73 % | +0.48 % | -6.43 % | -0.76 % |
 | default | DFFLQNx3_ASAP7_75t_R | ff | -1.88 % | -1.35 % | -1.95 % | +0.35 % | -2.72 % | +2.11 % |
@@ -319,6 +325,12 @@ The table below sets each kept sink's errors with the kit's Liberty and with Abr
 | M7 | DFFHQNx2_ASAP7_75t_R | tt | -1.79 % | +0.34 % | -4.34 % | +0.44 % | -5.87 % | +0.89 % |
 | M7 | DFFHQNx2_ASAP7_75t_R | ss | -4.10 % | +0.35 % | -6.64 % | -0.57 % | -7.81 % | -0.92 % |
 | M7 | DFFHQNx2_ASAP7_75t_R | ff | -0.43 % | -0.33 % | -2.82 % | +0.72 % | -4.44 % | +1.41 % |
+| M7 | DHLx1_ASAP7_75t_L | tt | -1.85 % | -0.34 % | -3.01 % | +0.51 % | -4.53 % | +1.47 % |
+| M7 | DHLx1_ASAP7_75t_L | ss | -4.16 % | +0.33 % | -5.05 % | +0.82 % | -6.15 % | +1.92 % |
+| M7 | DHLx1_ASAP7_75t_L | ff | -0.53 % | -0.39 % | -1.79 % | -0.69 % | -3.67 % | +1.50 % |
+| M7 | SDFHx1_ASAP7_75t_SL | tt | -1.94 % | -0.43 % | -3.10 % | +0.29 % | -4.45 % | +1.05 % |
+| M7 | SDFHx1_ASAP7_75t_SL | ss | -4.24 % | -0.36 % | -5.07 % | +0.53 % | -6.05 % | +1.43 % |
+| M7 | SDFHx1_ASAP7_75t_SL | ff | -0.63 % | -0.46 % | -1.82 % | -0.41 % | -3.46 % | +1.06 % |
 | M7 | DFFLQNx3_ASAP7_75t_R | tt | -1.83 % | +0.33 % | -4.28 % | +0.72 % | -5.58 % | +0.96 % |
 | M7 | DFFLQNx3_ASAP7_75t_R | ss | -4.44 % | -0.24 % | -6.46 % | +0.42 % | -7.49 % | +0.72 % |
 | M7 | DFFLQNx3_ASAP7_75t_R | ff | +1.02 % | +0.76 % | -2.57 % | +1.32 % | -4.22 % | +1.69 % |
