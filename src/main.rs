@@ -95,7 +95,8 @@ enum Command {
         /// write the CI sample into build/lib/, taking every group it does not characterise from lib/
         #[arg(long)]
         sample: bool,
-        /// characterise only this cell (repeatable); lib/ keeps the others as they are
+        /// characterise only this cell (repeatable); lib/ keeps the others as they are, and with
+        /// --sample only the cell's sampled groups are written afresh
         #[arg(long = "cell")]
         cells: Vec<String>,
         /// write the prepared netlists of the cells into build/liberty/cells/ and stop
@@ -234,15 +235,15 @@ fn liberty(sample: bool, cells: &[String], prepare: bool, corners: &[String]) ->
     }
     options.command = command;
     options.corners = corners.to_vec();
+    let names: Vec<&str> = cells.iter().map(String::as_str).collect();
     let summary = if sample {
-        if !cells.is_empty() || !corners.is_empty() {
-            return Err(abric::error::Error::Bench("--sample takes its cells and corners from the fixed CI sample, so --cell and --corner cannot go with it".into()));
+        if !corners.is_empty() {
+            return Err(abric::error::Error::Bench("--sample takes its corners from the fixed CI sample, so --corner cannot go with it".into()));
         }
-        liberty::sample(&options)?
+        liberty::sample(&options, (!names.is_empty()).then_some(names.as_slice()))?
     } else if cells.is_empty() {
         liberty::characterise_all(&options, None)?
     } else {
-        let names: Vec<&str> = cells.iter().map(String::as_str).collect();
         liberty::characterise_all(&options, Some(&names))?
     };
     for path in &summary.written {

@@ -776,15 +776,30 @@ fn write_all(options: &Options, corners: &[Corner], cells_at: &[Vec<Cell>], entr
     Ok(())
 }
 
+/// The groups of CI_SAMPLE of the cells `only` names, or every group; a named cell with no
+/// group in the sample is an error.
+pub fn sampled_groups(only: Option<&[&str]>) -> Result<Vec<Sampled>> {
+    let Some(names) = only else { return Ok(CI_SAMPLE.to_vec()) };
+    for name in names {
+        cells::definition(name)?;
+        if !CI_SAMPLE.iter().any(|sampled| sampled.cell == *name) {
+            let sampled: Vec<&str> = CI_SAMPLE.iter().map(|sampled| sampled.cell).collect();
+            return Err(Error::Bench(format!("cell {name} has no group in the CI sample ({})", sampled.join(", "))));
+        }
+    }
+    Ok(CI_SAMPLE.iter().filter(|sampled| names.contains(&sampled.cell)).copied().collect())
+}
+
 /// The CI sample: the groups of CI_SAMPLE characterised afresh, every other group taken from
 /// lib/ unchanged, one library a corner in build/lib/. Cells left out at a corner are skipped.
-pub fn sample(options: &Options) -> Result<Summary> {
+pub fn sample(options: &Options, only: Option<&[&str]>) -> Result<Summary> {
     let started = Instant::now();
     let corners = card::corners(&options.limits)?;
     let entries = left_out::read(&options.left_out)?;
+    let chosen = sampled_groups(only)?;
     let definitions: Vec<&'static Definition> = {
         let mut found: Vec<&'static Definition> = Vec::new();
-        for sampled in CI_SAMPLE {
+        for sampled in &chosen {
             let definition = cells::definition(sampled.cell)?;
             if !found.iter().any(|known| known.name == definition.name) {
                 found.push(definition);
@@ -804,7 +819,7 @@ pub fn sample(options: &Options) -> Result<Summary> {
 
     let jobs: Vec<(Sampled, &Corner)> = corners
         .iter()
-        .flat_map(|corner| CI_SAMPLE.iter().filter(|sampled| sampled.corners.is_empty() || sampled.corners.contains(&corner.name.as_str())).map(move |sampled| (*sampled, corner)))
+        .flat_map(|corner| chosen.iter().filter(|sampled| sampled.corners.is_empty() || sampled.corners.contains(&corner.name.as_str())).map(move |sampled| (*sampled, corner)))
         .filter(|(sampled, corner)| !left_out::is_left_out(&entries, sampled.cell, &corner.name))
         .collect();
     let outcomes: Vec<Result<Outcome>> = jobs
@@ -961,6 +976,18 @@ mod tests {
         assert_eq!(chosen_states(&[close.clone(), fast.clone()], 1e-12), vec![0]);
         assert_eq!(chosen_states(&[fast.clone(), close], 1e-12), vec![1]);
         assert_eq!(chosen_states(&[slow], 1e-12), vec![0]);
+    }
+
+    #[test]
+    fn a_sample_of_one_cell_takes_its_groups_alone_and_a_cell_outside_it_fails() {
+        assert_eq!(sampled_groups(None).unwrap(), CI_SAMPLE.to_vec());
+        let flop = sampled_groups(Some(&["DFFHQNx2_ASAP7_75t_R"])).unwrap();
+        assert_eq!(flop.len(), 1);
+        assert_eq!(flop[0].part, Part::Arc { related: "CLK", output: "QN" });
+        assert_eq!(sampled_groups(Some(&["ICGx2_ASAP7_75t_R"])).unwrap().len(), 2);
+        let error = sampled_groups(Some(&["DHLx1_ASAP7_75t_L"])).unwrap_err().to_string();
+        assert!(error.contains("no group in the CI sample"), "{error}");
+        assert!(sampled_groups(Some(&["NOCELLx1_ASAP7_75t_R"])).is_err());
     }
 
     #[test]
