@@ -7,6 +7,7 @@ use std::process::Command;
 
 use abric::liberty::{self, arcs, cells, constraint, grid, left_out, model, read};
 use abric::spice::card::{self, Corner};
+use rayon::prelude::*;
 
 const TT: &str = "tt";
 
@@ -516,17 +517,59 @@ fn a_flip_flop_that_never_captures_is_left_out_and_listed_with_no_table() {
 /// A flip-flop at TT in the test's own deck: its clock and data as PWL points, QN on `load`.
 /// Gives the log of `measures`.
 fn flop_run(label: &str, cell: &str, clock: &[(f64, f64)], data: &[(f64, f64)], load: f64, stop: f64, measures: &str) -> String {
+    cell_run(label, cell, &[("CLK", clock.to_vec()), ("D", data.to_vec())], "QN", load, stop, measures)
+}
+
+/// A cell at TT in the test's own deck: each input a PWL source of its points, or a DC source
+/// where it has one point, and `output` on `load`. Gives the log of `measures`.
+fn cell_run(label: &str, cell: &str, inputs: &[(&str, Vec<(f64, f64)>)], output: &str, load: f64, stop: f64, measures: &str) -> String {
     let corner = corner(TT);
     let out = folder(label);
     let netlist = netlist(cell, &out);
-    let pwl = |points: &[(f64, f64)]| points.iter().map(|(time, level)| format!("{time:e} {level}")).collect::<Vec<_>>().join(" ");
+    let ports = ports_of(&std::fs::read_to_string(&netlist).unwrap(), cell).unwrap();
+    let nodes: Vec<String> = ports.iter().map(|port| port.to_lowercase()).collect();
     let deck = format!(
-        "{}vclk clk 0 pwl({})\nvd d 0 pwl({})\nx1 vss vdd clk d qn {cell}\ncq qn 0 {load:e}\n.tran 0.1p {stop:e} 0 0.25p\n{measures}.end\n",
+        "{}{}x1 {} {cell}
+cload {} 0 {load:e}
+.tran 0.1p {stop:e} 0 0.25p
+{measures}.end
+",
         header(&corner, &netlist),
-        pwl(clock),
-        pwl(data)
+        sources(&ports, inputs, output).unwrap(),
+        nodes.join(" "),
+        output.to_lowercase()
     );
     ngspice(&out, &deck)
+}
+
+/// The ports of `cell` on its .subckt line.
+fn ports_of(netlist: &str, cell: &str) -> Result<Vec<String>, String> {
+    netlist
+        .lines()
+        .find_map(|line| line.strip_prefix(&format!(".subckt {cell} ")))
+        .map(|rest| rest.split_whitespace().map(str::to_string).collect())
+        .ok_or_else(|| format!("no .subckt {cell} in the netlist"))
+}
+
+/// A source on every port but the supplies and `output`; a port with no points is an error.
+fn sources(ports: &[String], inputs: &[(&str, Vec<(f64, f64)>)], output: &str) -> Result<String, String> {
+    let mut text = String::new();
+    for port in ports.iter().filter(|port| !["VSS", "VDD", output].contains(&port.as_str())) {
+        let node = port.to_lowercase();
+        let points = inputs.iter().find(|(pin, _)| pin == port).map(|(_, points)| points).ok_or_else(|| format!("input {port} has no source"))?;
+        match points.as_slice() {
+            [] => return Err(format!("input {port} has no points")),
+            [(_, level)] => text.push_str(&format!("v{node} {node} 0 {level}\n")),
+            _ => {
+                let pwl: Vec<String> = points.iter().map(|(time, level)| format!("{time:e} {level}")).collect();
+                text.push_str(&format!("v{node} {node} 0 pwl({})\n", pwl.join(" ")));
+            }
+        }
+    }
+    if let Some((pin, _)) = inputs.iter().find(|(pin, _)| !ports.iter().any(|port| port == pin)) {
+        return Err(format!("{pin} is not a port of the cell"));
+    }
+    Ok(text)
 }
 
 /// Clock points from `idle` with a ramp of `full` centred on each time of `edges`, each edge
@@ -546,27 +589,12 @@ fn clock_edges(idle: f64, active: f64, full: f64, edges: &[f64]) -> Vec<(f64, f6
 /// Clock-to-QN of `cell` at TT on the written grid point (i, j), both QN edges, against the
 /// written cell_rise and cell_fall.
 fn clock_to_qn(cell: &str, rising: bool, (i, j): (usize, usize)) {
-    let corner = corner(TT);
-    let vdd = corner.vdd;
     let library = written(TT);
     let kind = if rising { model::TimingType::RisingEdge } else { model::TimingType::FallingEdge };
     let arc = timing(&library, cell, "QN", "CLK", kind);
     let (rise, fall) = (arc.table("cell_rise").unwrap(), arc.table("cell_fall").unwrap());
     let (slew, load) = (rise.index_1[i], rise.index_2[j]);
-    let full = slew / 0.8;
-
-    // D = 1 stored at 200 ps, D = 0 at 1000 ps (QN rises), D = 1 at 1800 ps (QN falls)
-    let (idle, active) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-    let clock = clock_edges(idle, active, full, &[200e-12, 600e-12, 1000e-12, 1400e-12, 1800e-12]);
-    let data = [(0.0, vdd), (790e-12, vdd), (810e-12, 0.0), (1590e-12, 0.0), (1610e-12, vdd)];
-    let edge = if rising { "rise" } else { "fall" };
-    let half = vdd / 2.0;
-    let measures = format!(
-        ".meas tran up trig v(clk) val={half} {edge}=1 td=900p targ v(qn) val={half} rise=1 td=900p\n\
-         .meas tran down trig v(clk) val={half} {edge}=1 td=1700p targ v(qn) val={half} fall=1 td=1700p\n"
-    );
-    let log = flop_run(&format!("clock-to-qn-{cell}"), cell, &clock, &data, load, 2400e-12, &measures);
-    let (up, down) = (value(&log, "up").unwrap(), value(&log, "down").unwrap());
+    let (up, down) = clock_to_output(&format!("clock-to-qn-{cell}"), cell, "QN", "D", &[], true, rising, slew, load);
     eprintln!(
         "{cell} TT at {:.0} ps, {:.2} fF: QN rise {:.3} ps (table {:.3}), fall {:.3} ps (table {:.3})",
         slew * 1e12,
@@ -578,6 +606,32 @@ fn clock_to_qn(cell: &str, rising: bool, (i, j): (usize, usize)) {
     );
     assert!((up - rise.values[i][j]).abs() < 0.5e-12);
     assert!((down - fall.values[i][j]).abs() < 0.5e-12);
+}
+
+/// Clock to `output` of `cell` at TT, ramps of `slew`, the output on `load`, the other inputs
+/// held at `side`: the rise and fall delays from the clock edge.
+#[allow(clippy::too_many_arguments)]
+fn clock_to_output(label: &str, cell: &str, output: &str, data: &str, side: &[(&str, bool)], inverting: bool, rising: bool, slew: f64, load: f64) -> (f64, f64) {
+    let vdd = corner(TT).vdd;
+    let full = slew / 0.8;
+
+    // the low output stored at 200 ps, the high one at 1000 ps, the low one again at 1800 ps
+    let (idle, active) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let clock = clock_edges(idle, active, full, &[200e-12, 600e-12, 1000e-12, 1400e-12, 1800e-12]);
+    let low = if inverting { vdd } else { 0.0 };
+    let high = vdd - low;
+    let data_points = vec![(0.0, low), (790e-12, low), (810e-12, high), (1590e-12, high), (1610e-12, low)];
+    let edge = if rising { "rise" } else { "fall" };
+    let half = vdd / 2.0;
+    let out = output.to_lowercase();
+    let measures = format!(
+        ".meas tran up trig v(clk) val={half} {edge}=1 td=900p targ v({out}) val={half} rise=1 td=900p\n\
+         .meas tran down trig v(clk) val={half} {edge}=1 td=1700p targ v({out}) val={half} fall=1 td=1700p\n"
+    );
+    let mut inputs = vec![("CLK", clock), (data, data_points)];
+    inputs.extend(side.iter().map(|(pin, level)| (*pin, vec![(0.0, if *level { vdd } else { 0.0 })])));
+    let log = cell_run(label, cell, &inputs, output, load, 2400e-12, &measures);
+    (value(&log, "up").unwrap(), value(&log, "down").unwrap())
 }
 
 #[test]
@@ -794,3 +848,493 @@ fn the_hold_search_where_klu_stopped_runs_through_on_the_sparse_solver() {
     eprintln!("DFFHQNx2 SS D hold fall_constraint at 40 ps, 20 ps: {:.2} ps in {} runs, {sparse} of them again on the sparse solver", found.value * 1e12, found.runs);
     assert!(sparse >= 1, "no run was repeated on the sparse solver");
 }
+
+// latch and scan flip-flop
+
+const LATCH: &str = "DHLx1_ASAP7_75t_L";
+const SCAN: &str = "SDFHx1_ASAP7_75t_SL";
+
+/// The side states of SDFHx1's SE and SI checks, each every state that the written when allows.
+const SE_STATES: [&[(&str, bool)]; 2] = [&[("D", true), ("SI", false)], &[("D", false), ("SI", true)]];
+const SI_STATES: [&[(&str, bool)]; 2] = [&[("D", false), ("SE", true)], &[("D", true), ("SE", true)]];
+
+/// The least load of a cell's clock arc, on which the product runs its searches.
+fn least_load(library: &model::Library, cell: &str, output: &str) -> f64 {
+    timing(library, cell, output, "CLK", model::TimingType::RisingEdge).table("cell_rise").unwrap().index_2[0]
+}
+
+/// Measures of `output`'s readings from `from` to `to`, as the product's search takes them.
+fn readings(output: &str, from: f64, to: f64) -> String {
+    let vdd = corner(TT).vdd;
+    let out = output.to_lowercase();
+    let half = vdd / 2.0;
+    format!(
+        ".meas tran up when v({out})={half} rise=1 td={from:e}\n.meas tran down when v({out})={half} fall=1 td={from:e}\n\
+         .meas tran highest max v({out}) from={from:e} to={to:e}\n.meas tran lowest min v({out}) from={from:e} to={to:e}\n\
+         .meas tran last find v({out}) at={to:e}\n"
+    )
+}
+
+/// `cycle` with the readings of `log`; a crossing after `to` counts as none.
+fn read_cycle(log: &str, cycle: constraint::Cycle, to: f64) -> constraint::Cycle {
+    let inside = |name: &str| value(log, name).filter(|time| *time <= to);
+    constraint::Cycle {
+        up: inside("up"),
+        down: inside("down"),
+        highest: Some(value(log, "highest").expect("highest")),
+        lowest: Some(value(log, "lowest").expect("lowest")),
+        last: Some(value(log, "last").expect("last")),
+        ..cycle
+    }
+}
+
+/// Times of the test's own check decks: the measured clock edge, the window's end and the stop.
+const CLOCK_AT: f64 = 1000e-12;
+const WINDOW_END: f64 = 1600e-12;
+const STOP: f64 = 1700e-12;
+
+/// DHLx1 at TT opened on D's old level at 200 ps and closed by CLK falling at 1000 ps, D's edge
+/// `offset` ahead of the close (setup) or after it (hold), both ramps of `slew`, Q on `load`:
+/// the cycle as the product's Follow (setup) and Keep (hold) criteria read it, its delay from
+/// the D edge and its level the new one for a setup and the old one for a hold.
+fn latch_cycle(label: &str, hold: bool, data_rising: bool, offset: f64, slew: f64, load: f64) -> constraint::Cycle {
+    let vdd = corner(TT).vdd;
+    let full = slew / 0.8;
+    let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let edge = if hold { CLOCK_AT + offset } else { CLOCK_AT - offset };
+    let clock = clock_edges(0.0, vdd, full, &[200e-12, CLOCK_AT]);
+    let data = vec![(0.0, before), (edge - 0.5 * full, before), (edge + 0.5 * full, after)];
+    let from = edge.min(CLOCK_AT) - 0.5 * full;
+    let log = cell_run(label, LATCH, &[("CLK", clock), ("D", data)], "Q", load, STOP, &readings("Q", from, WINDOW_END));
+    let mut cycle = constraint::Cycle::new(edge, CLOCK_AT, WINDOW_END);
+    cycle.launch = edge;
+    cycle.expect = Some(if hold { !data_rising } else { data_rising });
+    read_cycle(&log, cycle, WINDOW_END)
+}
+
+/// QN of SDFHx1 once it has stored at `levels`: the inverse of SI where SE is high, else of D.
+fn scan_qn(levels: &[(&str, bool)]) -> bool {
+    let level = |pin: &str| levels.iter().find(|(name, _)| *name == pin).unwrap_or_else(|| panic!("{pin} has no level")).1;
+    !(if level("SE") { level("SI") } else { level("D") })
+}
+
+/// SDFHx1 at TT, `pin` moving `offset` ahead of the rising CLK edge at 1000 ps (setup) or
+/// after it (hold), the other inputs at `side`, both ramps of `slew`, QN on `load`. The other
+/// level is stored at 200 ps first. Gives the cycle as the product's Capture criterion reads
+/// it, its delay from the later edge (setup) or the clock (hold).
+#[allow(clippy::too_many_arguments)]
+fn scan_cycle(label: &str, pin: &str, side: &[(&str, bool)], hold: bool, data_rising: bool, offset: f64, slew: f64, load: f64) -> constraint::Cycle {
+    let vdd = corner(TT).vdd;
+    let full = slew / 0.8;
+    let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let captured = if hold { before } else { after };
+    let first = vdd - captured;
+    let stored = |level: f64| {
+        let mut levels = side.to_vec();
+        levels.push((pin, level > 0.0));
+        scan_qn(&levels)
+    };
+    assert_ne!(stored(first), stored(captured), "{pin} decides QN at {side:?}");
+    let edge = if hold { CLOCK_AT + offset } else { CLOCK_AT - offset };
+
+    // the other level stored at 200 ps, then the measured capture
+    let clock = clock_edges(0.0, vdd, full, &[200e-12, 600e-12, CLOCK_AT]);
+    let mut data = vec![(0.0, first)];
+    if hold {
+        data.extend([(700e-12, first), (700e-12 + full, before)]);
+    }
+    data.extend([(edge - 0.5 * full, before), (edge + 0.5 * full, after)]);
+    let mut inputs = vec![("CLK", clock), (pin, data)];
+    inputs.extend(side.iter().map(|(name, level)| (*name, vec![(0.0, if *level { vdd } else { 0.0 })])));
+    let log = cell_run(label, SCAN, &inputs, "QN", load, STOP, &readings("QN", 600e-12, WINDOW_END));
+    let mut cycle = constraint::Cycle::new(edge, CLOCK_AT, WINDOW_END);
+    cycle.launch = if hold { CLOCK_AT } else { CLOCK_AT.max(edge) };
+    cycle.expect = Some(stored(captured));
+    read_cycle(&log, cycle, WINDOW_END)
+}
+
+/// What a cycle shows, for the printed lines: the output's extremes where it must keep its
+/// level, else its delay toward the level asked for.
+fn shown(cycle: &constraint::Cycle, keep: bool) -> String {
+    let high = cycle.expect.expect("a level asked for");
+    let range = format!("between {:.3} and {:.3} V", cycle.lowest.unwrap(), cycle.highest.unwrap());
+    match cycle.delay_toward(high) {
+        _ if keep => range,
+        Some(delay) => format!("{:.2} ps to {}", delay * 1e12, u8::from(high)),
+        None => format!("no crossing to {}, {range}", u8::from(high)),
+    }
+}
+
+/// 30 % short of a written constraint, toward the failing side whatever its sign.
+fn short_of(written_value: f64) -> f64 {
+    written_value - 0.3 * written_value.abs()
+}
+
+/// The written setup or hold of DHLx1's D at TT on the grid point (i, j), both D edges, each
+/// edge at a wide offset, at the written value and 30 % short of it in decks of the test's own.
+/// Gives for each edge whether the written value passes and the short one fails, by the
+/// product's own criteria on the test's readings.
+fn latch_constraint(kind: model::TimingType, (i, j): (usize, usize)) -> Vec<(bool, bool)> {
+    let vdd = corner(TT).vdd;
+    let library = written(TT);
+    let hold = kind.is_hold();
+    let criterion = if hold { cells::Criterion::Keep } else { cells::Criterion::Follow };
+    let load = least_load(&library, LATCH, "Q");
+    let table_of = timing(&library, LATCH, "D", "CLK", kind);
+    let mut jobs = Vec::new();
+    for (rising, name) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+        let table = table_of.table(name).unwrap();
+        let (slew, written_value) = (table.index_1[i], table.values[i][j]);
+        assert!((table.index_2[j] - slew).abs() < 1e-15, "the test drives both pins with one ramp");
+        for (offset, step) in [(300e-12, "wide"), (written_value, "at"), (short_of(written_value), "short")] {
+            jobs.push((rising, name, step, offset, slew));
+        }
+    }
+    let cycles: Vec<constraint::Cycle> =
+        jobs.par_iter().map(|&(rising, name, step, offset, slew)| latch_cycle(&format!("latch-{}-{name}-{step}", kind.word()), hold, rising, offset, slew, load)).collect();
+
+    let mut verdicts = Vec::new();
+    for (k, name) in ["rise_constraint", "fall_constraint"].iter().enumerate() {
+        let [(wide, _), (at, at_offset), (short, short_offset)] = [0, 1, 2].map(|n| (cycles[3 * k + n], jobs[3 * k + n].3));
+        let full = jobs[3 * k].4 / 0.8;
+        let holds = constraint::passes(criterion, &at, &wide, vdd, full);
+        let misses = !constraint::passes(criterion, &short, &wide, vdd, full);
+        eprintln!(
+            "DHLx1 D {} {name} at {:.0} ps, {:?}: wide {}; {:.2} ps {} ({}); {:.2} ps {} ({})",
+            kind.word(),
+            jobs[3 * k].4 * 1e12,
+            criterion,
+            shown(&wide, hold),
+            at_offset * 1e12,
+            shown(&at, hold),
+            if holds { "passes" } else { "fails" },
+            short_offset * 1e12,
+            shown(&short, hold),
+            if misses { "fails" } else { "passes" }
+        );
+        assert!(constraint::passes(criterion, &wide, &wide, vdd, full), "the latch does as it must at a wide offset");
+        verdicts.push((holds, misses));
+    }
+    verdicts
+}
+
+/// The written setup or hold of SDFHx1's `pin` at TT on the grid point (i, j), both edges, in
+/// every side state of `states` at a wide offset, at the written value and 30 % short of it.
+/// Gives for each edge whether every state passes at the written value, and whether one state
+/// at least fails 30 % short, by the product's capture criterion on the test's readings.
+fn scan_constraint(pin: &str, when: &str, states: &[&[(&str, bool)]], kind: model::TimingType, (i, j): (usize, usize)) -> Vec<(bool, bool)> {
+    let vdd = corner(TT).vdd;
+    let library = written(TT);
+    let hold = kind.is_hold();
+    let load = least_load(&library, SCAN, "QN");
+    let table_of = timing(&library, SCAN, pin, "CLK", kind);
+    assert_eq!(table_of.when.as_deref(), Some(when), "the states are those of the written when");
+    let mut jobs = Vec::new();
+    for (rising, name) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+        let table = table_of.table(name).unwrap();
+        let (slew, written_value) = (table.index_1[i], table.values[i][j]);
+        assert!((table.index_2[j] - slew).abs() < 1e-15, "the test drives both pins with one ramp");
+        for (s, side) in states.iter().enumerate() {
+            for (offset, step) in [(300e-12, "wide"), (written_value, "at"), (short_of(written_value), "short")] {
+                jobs.push((rising, name, s, *side, step, offset, slew));
+            }
+        }
+    }
+    let cycles: Vec<constraint::Cycle> = jobs
+        .par_iter()
+        .map(|&(rising, name, s, side, step, offset, slew)| scan_cycle(&format!("scan-{pin}-{}-{name}-s{s}-{step}", kind.word()), pin, side, hold, rising, offset, slew, load))
+        .collect();
+
+    let mut verdicts = Vec::new();
+    for (k, name) in ["rise_constraint", "fall_constraint"].iter().enumerate() {
+        let mut holds = true;
+        let mut misses = false;
+        for s in 0..states.len() {
+            let base = 3 * (k * states.len() + s);
+            let [(wide, _), (at, at_offset), (short, short_offset)] = [0, 1, 2].map(|n| (cycles[base + n], jobs[base + n].5));
+            let full = jobs[base].6 / 0.8;
+            let passed = constraint::passes(cells::Criterion::Capture, &at, &wide, vdd, full);
+            let failed = !constraint::passes(cells::Criterion::Capture, &short, &wide, vdd, full);
+            eprintln!(
+                "SDFHx1 {pin} {} {name} at {:.0} ps, {}: wide {}; {:.2} ps {} ({}); {:.2} ps {} ({})",
+                kind.word(),
+                jobs[base].6 * 1e12,
+                cells::spelled(states[s]),
+                shown(&wide, false),
+                at_offset * 1e12,
+                shown(&at, false),
+                if passed { "passes" } else { "fails" },
+                short_offset * 1e12,
+                shown(&short, false),
+                if failed { "fails" } else { "passes" }
+            );
+            assert!(constraint::passes(cells::Criterion::Capture, &wide, &wide, vdd, full), "SDFHx1 captures at a wide offset at {}", cells::spelled(states[s]));
+            holds &= passed;
+            misses |= failed;
+        }
+        verdicts.push((holds, misses));
+    }
+    verdicts
+}
+
+#[test]
+fn latch_data_to_q_with_the_clock_high_at_a_grid_point_against_a_second_simulation() {
+    let corner = corner(TT);
+    let vdd = corner.vdd;
+    let library = written(TT);
+    let arc = timing(&library, LATCH, "Q", "D", model::TimingType::Combinational);
+    let (rise, fall) = (arc.table("cell_rise").unwrap(), arc.table("cell_fall").unwrap());
+    let (i, j) = (3, 1);
+    let (slew, load) = (rise.index_1[i], rise.index_2[j]);
+    assert!((slew - 40e-12).abs() < 1e-15 && (load - 1.44e-15).abs() < 1e-19, "{slew} {load}");
+
+    // the latch open throughout, D up at 200 ps and down at 600 ps
+    let full = slew / 0.8;
+    let data = vec![(0.0, 0.0), (200e-12 - 0.5 * full, 0.0), (200e-12 + 0.5 * full, vdd), (600e-12 - 0.5 * full, vdd), (600e-12 + 0.5 * full, 0.0)];
+    let half = vdd / 2.0;
+    let measures = format!(
+        ".meas tran up trig v(d) val={half} rise=1 targ v(q) val={half} rise=1\n.meas tran down trig v(d) val={half} fall=1 targ v(q) val={half} fall=1\n"
+    );
+    let log = cell_run("latch-d-to-q", LATCH, &[("CLK", vec![(0.0, vdd)]), ("D", data)], "Q", load, 1000e-12, &measures);
+    let (up, down) = (value(&log, "up").unwrap(), value(&log, "down").unwrap());
+    eprintln!(
+        "DHLx1 D to Q at TT, CLK high, {:.0} ps, {:.2} fF: Q rise {:.3} ps (table {:.3}), fall {:.3} ps (table {:.3})",
+        slew * 1e12,
+        load * 1e15,
+        up * 1e12,
+        rise.values[i][j] * 1e12,
+        down * 1e12,
+        fall.values[i][j] * 1e12
+    );
+    assert!((up - rise.values[i][j]).abs() < 0.5e-12);
+    assert!((down - fall.values[i][j]).abs() < 0.5e-12);
+}
+
+#[test]
+fn latch_clock_to_q_at_a_grid_point_against_a_second_simulation() {
+    let library = written(TT);
+    let arc = timing(&library, LATCH, "Q", "CLK", model::TimingType::RisingEdge);
+    let (rise, fall) = (arc.table("cell_rise").unwrap(), arc.table("cell_fall").unwrap());
+    let (i, j) = (2, 3);
+    let (slew, load) = (rise.index_1[i], rise.index_2[j]);
+    assert!((slew - 20e-12).abs() < 1e-15 && (load - 5.76e-15).abs() < 1e-19, "{slew} {load}");
+    let (up, down) = clock_to_output("latch-clock-to-q", LATCH, "Q", "D", &[], false, true, slew, load);
+    eprintln!(
+        "DHLx1 CLK to Q at TT, {:.0} ps, {:.2} fF: Q rise {:.3} ps (table {:.3}), fall {:.3} ps (table {:.3})",
+        slew * 1e12,
+        load * 1e15,
+        up * 1e12,
+        rise.values[i][j] * 1e12,
+        down * 1e12,
+        fall.values[i][j] * 1e12
+    );
+    assert!((up - rise.values[i][j]).abs() < 0.5e-12);
+    assert!((down - fall.values[i][j]).abs() < 0.5e-12);
+}
+
+// The written arc is the slowest of four states, and in the test's own deck at 40 ps and
+// 2.88 fF they lie within 0.03 ps of each other: the SI path with D high is the slowest for QN
+// rising, and the D path with SI low for QN falling. So the SI path is held to the written
+// value within 0.5 ps and no larger than it plus 0.5 ps, and the slowest of the four states run
+// here to the written value within 0.5 ps.
+#[test]
+fn scan_flip_flop_clock_to_qn_by_the_scan_input_at_a_grid_point_against_a_second_simulation() {
+    let library = written(TT);
+    let arc = timing(&library, SCAN, "QN", "CLK", model::TimingType::RisingEdge);
+    let (rise, fall) = (arc.table("cell_rise").unwrap(), arc.table("cell_fall").unwrap());
+    let (i, j) = (3, 2);
+    let (slew, load) = (rise.index_1[i], rise.index_2[j]);
+    assert!((slew - 40e-12).abs() < 1e-15 && (load - 2.88e-15).abs() < 1e-19, "{slew} {load}");
+    let states: [(&str, [(&str, bool); 2]); 4] = [
+        ("SI", [("SE", true), ("D", false)]),
+        ("SI", [("SE", true), ("D", true)]),
+        ("D", [("SE", false), ("SI", false)]),
+        ("D", [("SE", false), ("SI", true)]),
+    ];
+    let delays: Vec<(f64, f64)> = states
+        .par_iter()
+        .enumerate()
+        .map(|(k, (data, side))| clock_to_output(&format!("scan-clock-to-qn-{k}"), SCAN, "QN", data, side, true, true, slew, load))
+        .collect();
+    let (written_rise, written_fall) = (rise.values[i][j], fall.values[i][j]);
+    for ((data, side), (up, down)) in states.iter().zip(&delays) {
+        eprintln!(
+            "SDFHx1 CLK to QN at TT, {:.0} ps, {:.2} fF, {data} the data, {}: QN rise {:.3} ps (table {:.3}), fall {:.3} ps (table {:.3})",
+            slew * 1e12,
+            load * 1e15,
+            cells::spelled(side),
+            up * 1e12,
+            written_rise * 1e12,
+            down * 1e12,
+            written_fall * 1e12
+        );
+    }
+    for (up, down) in &delays[..2] {
+        assert!(*up <= written_rise + 0.5e-12 && *down <= written_fall + 0.5e-12);
+        assert!((up - written_rise).abs() < 0.5e-12 && (down - written_fall).abs() < 0.5e-12);
+    }
+    let slowest_rise = largest(&delays.iter().map(|(up, _)| *up).collect::<Vec<_>>());
+    let slowest_fall = largest(&delays.iter().map(|(_, down)| *down).collect::<Vec<_>>());
+    assert!((slowest_rise - written_rise).abs() < 0.5e-12 && (slowest_fall - written_fall).abs() < 0.5e-12);
+}
+
+#[test]
+fn latch_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    for (holds, misses) in latch_constraint(model::TimingType::SetupFalling, (2, 2)) {
+        assert!(holds && misses);
+    }
+}
+
+#[test]
+fn latch_hold_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    for (holds, misses) in latch_constraint(model::TimingType::HoldFalling, (2, 2)) {
+        assert!(holds && misses);
+    }
+}
+
+#[test]
+fn scan_enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    for (holds, misses) in scan_constraint("SE", "(D * !SI) + (!D * SI)", &SE_STATES, model::TimingType::SetupRising, (2, 2)) {
+        assert!(holds && misses);
+    }
+}
+
+#[test]
+fn scan_enable_hold_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    for (holds, misses) in scan_constraint("SE", "(D * !SI) + (!D * SI)", &SE_STATES, model::TimingType::HoldRising, (2, 2)) {
+        assert!(holds && misses);
+    }
+}
+
+#[test]
+fn scan_input_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    for (holds, misses) in scan_constraint("SI", "SE", &SI_STATES, model::TimingType::SetupRising, (2, 2)) {
+        assert!(holds && misses);
+    }
+}
+
+#[test]
+fn scan_input_hold_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short() {
+    for (holds, misses) in scan_constraint("SI", "SE", &SI_STATES, model::TimingType::HoldRising, (2, 2)) {
+        assert!(holds && misses);
+    }
+}
+
+/// One search of the between-point tests: a check at one side state and data edge, or a pulse.
+#[derive(Clone, Copy)]
+enum Search {
+    Check { check: &'static cells::Check, side: usize, rising: bool },
+    Pulse { high: bool },
+}
+
+/// The largest of the values searched at each side state, as the product writes a table.
+fn largest(values: &[f64]) -> f64 {
+    values.iter().copied().fold(f64::NEG_INFINITY, f64::max)
+}
+
+/// The share of the 5 % or 2 ps bound by which an interpolated value misses a fresh search.
+fn share_of_bound(found: f64, interpolated: f64) -> f64 {
+    (found - interpolated).abs() / (0.05 * found.abs()).max(2e-12)
+}
+
+/// The product's fresh search at one point between grid points of every constraint table of
+/// `name` at TT, each check at every side state and taken at the largest, against the written
+/// table there: off the grid in both axes between the 4th and 5th points of the data axis and
+/// the 3rd and 4th of the clock's, and the pulse widths in the last interval. The searches run
+/// side by side. Gives the worst share of the 5 % or 2 ps bound.
+fn between_grid_points(name: &str, output: &str, label: &str) -> f64 {
+    let library = written(TT);
+    let cell = cells::definition(name).unwrap();
+    let (setup, _, arc_kit) = search_setup(cell.name, &corner(TT), output, label);
+
+    // every table with its point and value, and its searches
+    let mut tables: Vec<(String, f64, Vec<usize>)> = Vec::new();
+    let mut searches: Vec<(Search, f64, f64, f64, String)> = Vec::new();
+    for check in cell.checks {
+        let written = timing(&library, cell.name, check.pin, check.related, check.timing_type);
+        for (rising, kind) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+            let table = written.table(kind).unwrap();
+            let (x1, x2) = (0.5 * (table.index_1[3] + table.index_1[4]), 0.5 * (table.index_2[2] + table.index_2[3]));
+            let interpolated = grid::bilinear(table, x1, x2);
+            let mut members = Vec::new();
+            for side in 0..check.sides.len() {
+                members.push(searches.len());
+                let label = format!("between_{}_{}_{kind}_s{side}", check.pin, check.timing_type.word());
+                searches.push((Search::Check { check, side, rising }, x1, x2, interpolated, label));
+            }
+            tables.push((format!("{} {} {kind} at {:.0} ps, {:.0} ps", check.pin, check.timing_type.word(), x1 * 1e12, x2 * 1e12), interpolated, members));
+        }
+    }
+    let pulse = cell.pulse_width.unwrap();
+    let written = timing(&library, cell.name, pulse.pin, pulse.pin, model::TimingType::MinPulseWidth);
+    assert_eq!(written.table("fall_constraint").is_some(), pulse.low, "a low pulse table where the cell has one");
+    for (high, kind) in [(true, "rise_constraint"), (false, "fall_constraint")].into_iter().filter(|(high, _)| *high || pulse.low) {
+        let table = written.table(kind).unwrap();
+        let last = table.index_1.len() - 1;
+        let x1 = 0.5 * (table.index_1[last - 1] + table.index_1[last]);
+        let interpolated = table.values[last - 1][0] + (table.values[last][0] - table.values[last - 1][0]) * (x1 - table.index_1[last - 1]) / (table.index_1[last] - table.index_1[last - 1]);
+        tables.push((format!("{} min_pulse_width {kind} at {:.0} ps", pulse.pin, x1 * 1e12), interpolated, vec![searches.len()]));
+        searches.push((Search::Pulse { high }, x1, 0.0, interpolated, format!("between_pulse_{kind}")));
+    }
+
+    // the searches side by side
+    let found: Vec<constraint::Found> = searches
+        .par_iter()
+        .map(|(search, x1, x2, guess, label)| match *search {
+            Search::Check { check, side, rising } => constraint::search_check(&setup, check, check.sides[side], rising, *x1, *x2, *guess, &arc_kit, label),
+            Search::Pulse { high } => constraint::search_pulse(&setup, &pulse, high, *x1, *guess, &arc_kit, label),
+        })
+        .collect::<Result<_, _>>()
+        .unwrap();
+
+    let mut worst: f64 = 0.0;
+    for (what, interpolated, members) in &tables {
+        let values: Vec<f64> = members.iter().map(|k| found[*k].value).collect();
+        let value = largest(&values);
+        let runs: usize = members.iter().map(|k| found[*k].runs).sum();
+        let each: Vec<String> = values.iter().map(|value| format!("{:.2}", value * 1e12)).collect();
+        eprintln!("{name} {what}: table {:.2} ps, search {:.2} ps (each state {} ps) in {runs} runs", interpolated * 1e12, value * 1e12, each.join(", "));
+        worst = worst.max(share_of_bound(value, *interpolated));
+    }
+    worst
+}
+
+#[test]
+fn every_latch_constraint_table_between_grid_points_against_a_fresh_search() {
+    let worst = between_grid_points(LATCH, "Q", "latch-between");
+    assert!(worst <= 1.0, "worst share of the bound {worst}");
+}
+
+#[test]
+fn every_scan_flip_flop_constraint_table_between_grid_points_against_a_fresh_search() {
+    let worst = between_grid_points(SCAN, "QN", "scan-between");
+    assert!(worst <= 1.0, "worst share of the bound {worst}");
+}
+
+#[test]
+fn the_largest_side_state_and_the_bound_take_unequal_values_in_either_order() {
+    assert_eq!(largest(&[3e-12, -2e-12]), 3e-12);
+    assert_eq!(largest(&[-2e-12, 3e-12]), 3e-12);
+    assert_eq!(largest(&[-5e-12, -4e-12]), -4e-12);
+    // 5 % of 100 ps, and 2 ps below 40 ps, each just under and just over
+    assert!(share_of_bound(100e-12, 95.01e-12) <= 1.0 && share_of_bound(100e-12, 94.99e-12) > 1.0);
+    assert!(share_of_bound(10e-12, 11.99e-12) <= 1.0 && share_of_bound(10e-12, 12.01e-12) > 1.0);
+    assert!(share_of_bound(-10e-12, -7.99e-12) > 1.0);
+}
+
+#[test]
+fn a_deck_with_an_input_left_undriven_or_a_cell_missing_from_its_netlist_fails() {
+    let ports: Vec<String> = ["VSS", "VDD", "CLK", "SE", "D", "SI", "QN"].map(String::from).to_vec();
+    let held = |pin: &'static str| (pin, vec![(0.0, 0.0)]);
+    assert!(sources(&ports, &[held("CLK"), held("SE"), held("D"), held("SI")], "QN").is_ok());
+    let error = sources(&ports, &[held("CLK"), held("SE"), held("D")], "QN").unwrap_err();
+    assert!(error.contains("SI"), "{error}");
+    let error = sources(&ports, &[held("CLK"), held("SE"), held("D"), held("SI"), held("EN")], "QN").unwrap_err();
+    assert!(error.contains("EN"), "{error}");
+    let error = sources(&ports, &[held("CLK"), ("SE", Vec::new()), held("D"), held("SI")], "QN").unwrap_err();
+    assert!(error.contains("SE"), "{error}");
+    assert!(ports_of(".subckt DHLx1_ASAP7_75t_L VSS VDD CLK D Q\n", SCAN).is_err());
+    assert_eq!(ports_of(".subckt DHLx1_ASAP7_75t_L VSS VDD CLK D Q\n", LATCH).unwrap(), ["VSS", "VDD", "CLK", "D", "Q"]);
+}
+
+
