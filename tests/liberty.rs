@@ -888,12 +888,17 @@ fn read_cycle(log: &str, cycle: constraint::Cycle, to: f64) -> constraint::Cycle
     }
 }
 
-/// Times of the test's own check decks: the measured clock edge, the window's end and the stop.
-const CLOCK_AT: f64 = 1000e-12;
-const WINDOW_END: f64 = 1600e-12;
-const STOP: f64 = 1700e-12;
+/// Times of the test's own check decks: the first clock edge and the release of a flip-flop's
+/// first capture, the measured clock edge, the wide offset, the window's end and the stop. The
+/// window ends 150 ps after the data edge of a wide hold.
+const FIRST_EDGE: f64 = 100e-12;
+const RELEASE: f64 = 300e-12;
+const CLOCK_AT: f64 = 650e-12;
+const WIDE: f64 = 300e-12;
+const WINDOW_END: f64 = 1100e-12;
+const STOP: f64 = 1150e-12;
 
-/// DHLx1 at TT opened on D's old level at 200 ps and closed by CLK falling at 1000 ps, D's edge
+/// DHLx1 at TT opened on D's old level at 100 ps and closed by CLK falling at 650 ps, D's edge
 /// `offset` ahead of the close (setup) or after it (hold), both ramps of `slew`, Q on `load`:
 /// the cycle as the product's Follow (setup) and Keep (hold) criteria read it, its delay from
 /// the D edge and its level the new one for a setup and the old one for a hold.
@@ -902,7 +907,7 @@ fn latch_cycle(label: &str, hold: bool, data_rising: bool, offset: f64, slew: f6
     let full = slew / 0.8;
     let (before, after) = if data_rising { (0.0, vdd) } else { (vdd, 0.0) };
     let edge = if hold { CLOCK_AT + offset } else { CLOCK_AT - offset };
-    let clock = clock_edges(0.0, vdd, full, &[200e-12, CLOCK_AT]);
+    let clock = clock_edges(0.0, vdd, full, &[FIRST_EDGE, CLOCK_AT]);
     let data = vec![(0.0, before), (edge - 0.5 * full, before), (edge + 0.5 * full, after)];
     let from = edge.min(CLOCK_AT) - 0.5 * full;
     let log = cell_run(label, LATCH, &[("CLK", clock), ("D", data)], "Q", load, STOP, &readings("Q", from, WINDOW_END));
@@ -918,9 +923,9 @@ fn scan_qn(levels: &[(&str, bool)]) -> bool {
     !(if level("SE") { level("SI") } else { level("D") })
 }
 
-/// SDFHx1 at TT, `pin` moving `offset` ahead of the rising CLK edge at 1000 ps (setup) or
+/// SDFHx1 at TT, `pin` moving `offset` ahead of the rising CLK edge at 650 ps (setup) or
 /// after it (hold), the other inputs at `side`, both ramps of `slew`, QN on `load`. The other
-/// level is stored at 200 ps first. Gives the cycle as the product's Capture criterion reads
+/// level is stored at 100 ps first. Gives the cycle as the product's Capture criterion reads
 /// it, its delay from the later edge (setup) or the clock (hold).
 #[allow(clippy::too_many_arguments)]
 fn scan_cycle(label: &str, pin: &str, side: &[(&str, bool)], hold: bool, data_rising: bool, offset: f64, slew: f64, load: f64) -> constraint::Cycle {
@@ -937,16 +942,16 @@ fn scan_cycle(label: &str, pin: &str, side: &[(&str, bool)], hold: bool, data_ri
     assert_ne!(stored(first), stored(captured), "{pin} decides QN at {side:?}");
     let edge = if hold { CLOCK_AT + offset } else { CLOCK_AT - offset };
 
-    // the other level stored at 200 ps, then the measured capture
-    let clock = clock_edges(0.0, vdd, full, &[200e-12, 600e-12, CLOCK_AT]);
+    // the other level stored first, then the measured capture
+    let clock = clock_edges(0.0, vdd, full, &[FIRST_EDGE, RELEASE, CLOCK_AT]);
     let mut data = vec![(0.0, first)];
     if hold {
-        data.extend([(700e-12, first), (700e-12 + full, before)]);
+        data.extend([(RELEASE + 50e-12, first), (RELEASE + 50e-12 + full, before)]);
     }
     data.extend([(edge - 0.5 * full, before), (edge + 0.5 * full, after)]);
     let mut inputs = vec![("CLK", clock), (pin, data)];
     inputs.extend(side.iter().map(|(name, level)| (*name, vec![(0.0, if *level { vdd } else { 0.0 })])));
-    let log = cell_run(label, SCAN, &inputs, "QN", load, STOP, &readings("QN", 600e-12, WINDOW_END));
+    let log = cell_run(label, SCAN, &inputs, "QN", load, STOP, &readings("QN", RELEASE, WINDOW_END));
     let mut cycle = constraint::Cycle::new(edge, CLOCK_AT, WINDOW_END);
     cycle.launch = if hold { CLOCK_AT } else { CLOCK_AT.max(edge) };
     cycle.expect = Some(stored(captured));
@@ -986,7 +991,7 @@ fn latch_constraint(kind: model::TimingType, (i, j): (usize, usize)) -> Vec<(boo
         let table = table_of.table(name).unwrap();
         let (slew, written_value) = (table.index_1[i], table.values[i][j]);
         assert!((table.index_2[j] - slew).abs() < 1e-15, "the test drives both pins with one ramp");
-        for (offset, step) in [(300e-12, "wide"), (written_value, "at"), (short_of(written_value), "short")] {
+        for (offset, step) in [(WIDE, "wide"), (written_value, "at"), (short_of(written_value), "short")] {
             jobs.push((rising, name, step, offset, slew));
         }
     }
@@ -1035,7 +1040,7 @@ fn scan_constraint(pin: &str, when: &str, states: &[&[(&str, bool)]], kind: mode
         let (slew, written_value) = (table.index_1[i], table.values[i][j]);
         assert!((table.index_2[j] - slew).abs() < 1e-15, "the test drives both pins with one ramp");
         for (s, side) in states.iter().enumerate() {
-            for (offset, step) in [(300e-12, "wide"), (written_value, "at"), (short_of(written_value), "short")] {
+            for (offset, step) in [(WIDE, "wide"), (written_value, "at"), (short_of(written_value), "short")] {
                 jobs.push((rising, name, s, *side, step, offset, slew));
             }
         }
@@ -1088,14 +1093,14 @@ fn latch_data_to_q_with_the_clock_high_at_a_grid_point_against_a_second_simulati
     let (slew, load) = (rise.index_1[i], rise.index_2[j]);
     assert!((slew - 40e-12).abs() < 1e-15 && (load - 1.44e-15).abs() < 1e-19, "{slew} {load}");
 
-    // the latch open throughout, D up at 200 ps and down at 600 ps
+    // the latch open throughout, D up at 100 ps and down at 400 ps
     let full = slew / 0.8;
-    let data = vec![(0.0, 0.0), (200e-12 - 0.5 * full, 0.0), (200e-12 + 0.5 * full, vdd), (600e-12 - 0.5 * full, vdd), (600e-12 + 0.5 * full, 0.0)];
+    let data = vec![(0.0, 0.0), (100e-12 - 0.5 * full, 0.0), (100e-12 + 0.5 * full, vdd), (400e-12 - 0.5 * full, vdd), (400e-12 + 0.5 * full, 0.0)];
     let half = vdd / 2.0;
     let measures = format!(
         ".meas tran up trig v(d) val={half} rise=1 targ v(q) val={half} rise=1\n.meas tran down trig v(d) val={half} fall=1 targ v(q) val={half} fall=1\n"
     );
-    let log = cell_run("latch-d-to-q", LATCH, &[("CLK", vec![(0.0, vdd)]), ("D", data)], "Q", load, 1000e-12, &measures);
+    let log = cell_run("latch-d-to-q", LATCH, &[("CLK", vec![(0.0, vdd)]), ("D", data)], "Q", load, 700e-12, &measures);
     let (up, down) = (value(&log, "up").unwrap(), value(&log, "down").unwrap());
     eprintln!(
         "DHLx1 D to Q at TT, CLK high, {:.0} ps, {:.2} fF: Q rise {:.3} ps (table {:.3}), fall {:.3} ps (table {:.3})",
@@ -1133,7 +1138,7 @@ fn latch_clock_to_q_at_a_grid_point_against_a_second_simulation() {
 }
 
 // The written arc is the slowest of four states, and in the test's own deck at 40 ps and
-// 2.88 fF they lie within 0.03 ps of each other: the SI path with D high is the slowest for QN
+// 2.88 fF they lie within 0.02 ps of each other: the SI path with D high is the slowest for QN
 // rising, and the D path with SI low for QN falling. So the SI path is held to the written
 // value within 0.5 ps and no larger than it plus 0.5 ps, and the slowest of the four states run
 // here to the written value within 0.5 ps.

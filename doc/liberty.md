@@ -386,6 +386,13 @@ Each kind of figure that signoff does not simulate again is held to a second sim
 | step_at_the_flip_flop_table_extremes_at_tt | DFFHQNx2's CLK to QN decks at 5 ps and 1.44 fF and at 320 ps and 92.16 fF | every quantity within 0.25 ps or 0.1 % of a 0.2 ps step; the fall transition at 5 ps and 1.44 fF parts by 0.258 ps and stands as a listed miss (miss:flop_step_extremes), the other seven quantities within 0.14 ps |
 | the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound | a copy of the sources with tests/faults/long_clock_inverter.patch applied and built, its prepared DFFHQNx2 netlist, and the clean one, at TT, 20 ps and 1.44 fF | the clean run within the rebuilt bound (1 % or 0.5 ps) of lib/ and the patched one past it |
 | a_flip_flop_that_never_captures_is_left_out_and_listed_with_no_table | `abric liberty --cell DFFHQNx2_ASAP7_75t_R` at TT on a copy of the kit's netlist whose D pin is cut from the cell and held at VSS inside | the cell listed with its reason, absent from the written library, and no held library |
+| latch_data_to_q_with_the_clock_high_at_a_grid_point_against_a_second_simulation | DHLx1's D to Q at TT with CLK held high, 40 ps and 1.44 fF, D rising then falling in the test's own deck | cell_rise and cell_fall within 0.5 ps of lib/ |
+| latch_clock_to_q_at_a_grid_point_against_a_second_simulation | DHLx1's CLK to Q at TT, 20 ps and 5.76 fF, the latch opened on D = 0, 1 and 0 in turn in the test's own deck | cell_rise and cell_fall within 0.5 ps of lib/ |
+| scan_flip_flop_clock_to_qn_by_the_scan_input_at_a_grid_point_against_a_second_simulation | SDFHx1's CLK to QN at TT, 40 ps and 2.88 fF, storing 1, 0 and 1 on SI with SE high and D held at either level, and on D with SE low and SI at either level, in the test's own deck | the SI path within 0.5 ps of lib/ and no more than 0.5 ps over it, and the slowest of the four states within 0.5 ps of lib/, since the written arc is the slowest of the four |
+| latch_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short, and the same for the hold | DHLx1's D setup_falling and hold_falling at TT, 20 ps and 20 ps, both D edges, one cycle each at a wide offset, at the written value and 30 % short of it in the test's own deck | by the product's criteria on the test's readings, Q follows the D edge within 10 % of its wide delay and ends at the new level (setup), or keeps the old level within 10 % of the swing (hold), at the written value, and does not 30 % short of it |
+| scan_enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short, and the same for the SE hold and the SI setup and hold | SDFHx1's SE and SI setup_rising and hold_rising at TT, 20 ps and 20 ps, both edges, in both side states that each when allows, one capture each at a wide offset, at the written value and 30 % short of it in the test's own deck | by the product's capture criterion on the test's readings, QN takes the captured level at the written value in every state, and misses it in one state at least 30 % short of it |
+| every_latch_constraint_table_between_grid_points_against_a_fresh_search, every_scan_flip_flop_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of DHLx1's four D tables and of SDFHx1's twelve D, SE and SI tables, each SDFHx1 check searched at both side states and taken at the larger, and at 240 ps (the last interval) of the pulse-width tables, DHLx1's high one and SDFHx1's high and low ones, the searches of a cell side by side | the interpolated value within 5 % or 2 ps of the search |
+| the_largest_side_state_and_the_bound_take_unequal_values_in_either_order, a_deck_with_an_input_left_undriven_or_a_cell_missing_from_its_netlist_fails | made-up values, port lists and netlist lines, with no ngspice run | the larger of two side states in either order, and the 5 % and the 2 ps bound each just met and just missed; a test deck with an input that has no source or no points, a source on a pin the cell lacks, or a netlist without the cell fails |
 | the_hold_search_where_klu_stopped_runs_through_on_the_sparse_solver | the product's search of DFFHQNx2's D hold_rising fall_constraint at SS, 40 ps and 20 ps | the search ends with a value; the run that stops under KLU is run again on the sparse solver |
 | a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table | INVx1 at a corner of 0.1 V in a folder of the test's own | the cell listed in the test's left-out list with its reason, and absent from the written library |
 | a_cell_missing_from_the_kit_liberty_fails, a_made_up_cell_name_fails | a kit Liberty without the cell, `abric liberty --cell NOCELLx1_ASAP7_75t_R` | errors that name the cell |
