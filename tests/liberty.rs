@@ -299,6 +299,17 @@ fn a_made_up_cell_name_fails() {
 }
 
 #[test]
+fn a_sample_of_a_cell_outside_it_or_of_one_corner_fails_before_any_run() {
+    for arguments in [vec!["liberty", "--sample", "--cell", "DHLx1_ASAP7_75t_L"], vec!["liberty", "--sample", "--corner", "tt"]] {
+        let output = Command::new(env!("CARGO_BIN_EXE_abric")).args(&arguments).output().unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{stderr}");
+        assert!(stderr.contains("CI sample"), "{stderr}");
+        assert!(!stderr.contains("liberty DHLx1_ASAP7_75t_L/"), "{stderr}");
+    }
+}
+
+#[test]
 fn a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table() {
     // a supply of 0.1 V never takes the output across its thresholds in the window
     let out = folder("starved");
