@@ -2,7 +2,7 @@
 # Makefile : main job and tests of Abric
 # -----------------------------------------------------------------------------
 
-.PHONY: run test build models readers
+.PHONY: run test build models readers tests test-liberty test-others
 
 build:
 	cargo build --release --locked
@@ -24,9 +24,24 @@ models: build
 readers: build
 	target/release/abric readers lib/*.lib build/lib/*.lib
 
-# unit tests, then signoff on what was just built
+# unit and integration tests, then signoff on what was just built
 test: build
-	cargo test --release --locked
+	$(MAKE) tests
 	$(MAKE) models
 	$(MAKE) readers
 	signoff run signoff/abric.toml
+
+# The Liberty tests run beside the other test binaries, because a long single ngspice run in
+# one binary would otherwise leave a core idle; the doc tests follow.
+OTHER_TESTS := $(filter-out liberty,$(basename $(notdir $(wildcard tests/*.rs))))
+
+tests: build
+	cargo test --release --locked --no-run
+	$(MAKE) --no-print-directory -j2 --output-sync=target test-liberty test-others
+	cargo test --release --locked --doc
+
+test-liberty:
+	cargo test --release --locked --test liberty
+
+test-others:
+	cargo test --release --locked --lib --bins $(addprefix --test ,$(OTHER_TESTS))

@@ -99,7 +99,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The long-inverter fault's build characterises DFFHQNx2 alone, so rebuilt fails on seven missing cells whatever the patch does.
      - high
      - The fault's build characterises all eight cells, so only DFFHQNx2 values can differ from lib/.
-     - The fault's build was `cargo build --release --locked && target/release/abric liberty --sample`, which writes every sampled group of every cell afresh and takes every other group from lib/, so all seven cells are present and only DFFHQNx2's CLK to QN tables can part from lib/. Since step 3 it is `... abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R`, which writes DFFHQNx2's sampled groups alone and takes every other group of all nine cells from lib/, so the same holds with the sample's other groups no longer run twice in CI. In signoff's faults check on the tree of commit 839569a, run on six cores outside CI, rebuilt failed under it on DFFHQNx2's values (first failing file lib/abric_asap7_ff.lib, two entries, cell_rise 40.5123 against 42.8247 ps and cell_fall 41.8149 against 44.3037 ps), and every other fault was caught as before. The clean-clone CI run of commit b6b1361 caught all five faults in 23 min 21 s and passed.
+     - The fault's build was `cargo build --release --locked && target/release/abric liberty --sample`, which writes every sampled group of every cell afresh and takes every other group from lib/, so all seven cells are present and only DFFHQNx2's CLK to QN tables can part from lib/. Since step 3 it is `... abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R --corner tt`, which writes DFFHQNx2's CLK to QN tables at TT alone and takes every other group of all nine cells from lib/, so the same holds at TT with the rest of the sample no longer run twice in CI. In signoff's faults check on the tree of commit 839569a, run on six cores outside CI, rebuilt failed under it on DFFHQNx2's values (first failing file lib/abric_asap7_ff.lib, two entries, cell_rise 40.5123 against 42.8247 ps and cell_fall 41.8149 against 44.3037 ps), and every other fault was caught as before. The clean-clone CI run of commit b6b1361 caught all five faults in 23 min 21 s and passed.
    * - R2-4
      - Timed paths through Abric's own Liberty have no limit, so a library 14 % off on a path could be committed with CI green.
      - high

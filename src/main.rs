@@ -102,7 +102,8 @@ enum Command {
         /// write the prepared netlists of the cells into build/liberty/cells/ and stop
         #[arg(long)]
         prepare: bool,
-        /// characterise only at this corner (repeatable); the other corners' files stay as they are
+        /// characterise only at this corner (repeatable); the other corners' files stay as they are,
+        /// and with --sample their groups are taken from lib/
         #[arg(long = "corner")]
         corners: Vec<String>,
     },
@@ -237,9 +238,6 @@ fn liberty(sample: bool, cells: &[String], prepare: bool, corners: &[String]) ->
     options.corners = corners.to_vec();
     let names: Vec<&str> = cells.iter().map(String::as_str).collect();
     let summary = if sample {
-        if !corners.is_empty() {
-            return Err(abric::error::Error::Bench("--sample takes its corners from the fixed CI sample, so --corner cannot go with it".into()));
-        }
         liberty::sample(&options, (!names.is_empty()).then_some(names.as_slice()))?
     } else if cells.is_empty() {
         liberty::characterise_all(&options, None)?

@@ -299,13 +299,16 @@ fn a_made_up_cell_name_fails() {
 }
 
 #[test]
-fn a_sample_of_a_cell_outside_it_or_of_one_corner_fails_before_any_run() {
-    for arguments in [vec!["liberty", "--sample", "--cell", "DHLx1_ASAP7_75t_L"], vec!["liberty", "--sample", "--corner", "tt"]] {
+fn a_sample_of_a_cell_outside_it_or_at_a_made_up_corner_fails_before_any_run() {
+    for (arguments, said) in [
+        (vec!["liberty", "--sample", "--cell", "DHLx1_ASAP7_75t_L"], "no group in the CI sample"),
+        (vec!["liberty", "--sample", "--cell", "DFFHQNx2_ASAP7_75t_R", "--corner", "nocorner"], "corner nocorner is not one of"),
+    ] {
         let output = Command::new(env!("CARGO_BIN_EXE_abric")).args(&arguments).output().unwrap();
         let stderr = String::from_utf8_lossy(&output.stderr);
         assert_eq!(output.status.code(), Some(1), "{stderr}");
-        assert!(stderr.contains("CI sample"), "{stderr}");
-        assert!(!stderr.contains("liberty DHLx1_ASAP7_75t_L/"), "{stderr}");
+        assert!(stderr.contains(said), "{stderr}");
+        assert!(!stderr.contains("every group from") && !stderr.contains("the CLK to QN tables from"), "{stderr}");
     }
 }
 

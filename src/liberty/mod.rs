@@ -791,12 +791,14 @@ pub fn sampled_groups(only: Option<&[&str]>) -> Result<Vec<Sampled>> {
 }
 
 /// The CI sample: the groups of CI_SAMPLE characterised afresh, every other group taken from
-/// lib/ unchanged, one library a corner in build/lib/. Cells left out at a corner are skipped.
+/// lib/ unchanged, one library a corner in build/lib/. Cells left out at a corner are skipped,
+/// and with `only` or the options' corners the sample is narrowed to those cells and corners.
 pub fn sample(options: &Options, only: Option<&[&str]>) -> Result<Summary> {
     let started = Instant::now();
     let corners = card::corners(&options.limits)?;
     let entries = left_out::read(&options.left_out)?;
     let chosen = sampled_groups(only)?;
+    let asked: Vec<String> = chosen_corners(options)?.into_iter().map(|corner| corner.name).collect();
     let definitions: Vec<&'static Definition> = {
         let mut found: Vec<&'static Definition> = Vec::new();
         for sampled in &chosen {
@@ -820,7 +822,7 @@ pub fn sample(options: &Options, only: Option<&[&str]>) -> Result<Summary> {
     let jobs: Vec<(Sampled, &Corner)> = corners
         .iter()
         .flat_map(|corner| chosen.iter().filter(|sampled| sampled.corners.is_empty() || sampled.corners.contains(&corner.name.as_str())).map(move |sampled| (*sampled, corner)))
-        .filter(|(sampled, corner)| !left_out::is_left_out(&entries, sampled.cell, &corner.name))
+        .filter(|(sampled, corner)| asked.contains(&corner.name) && !left_out::is_left_out(&entries, sampled.cell, &corner.name))
         .collect();
     let outcomes: Vec<Result<Outcome>> = jobs
         .par_iter()
@@ -858,9 +860,15 @@ pub fn sample(options: &Options, only: Option<&[&str]>) -> Result<Summary> {
     }
     for (k, corner) in corners.iter().enumerate() {
         let mut library = bases[k].clone();
-        let mut extra = vec!["CI sample: written afresh here are".into()];
-        extra.extend(done[k].iter().map(|line| format!("  {line};")));
-        extra.push(format!("every other group is taken unchanged from {}.", options.lib.join(file_name(&corner.name)).display()));
+        let source = options.lib.join(file_name(&corner.name));
+        let mut extra = Vec::new();
+        if done[k].is_empty() {
+            extra.push(format!("CI sample: no group is written afresh at this corner; every group is taken unchanged from {}.", source.display()));
+        } else {
+            extra.push("CI sample: written afresh here are".into());
+            extra.extend(done[k].iter().map(|line| format!("  {line};")));
+            extra.push(format!("every other group is taken unchanged from {}.", source.display()));
+        }
         library.header = header(corner, &options.command, &options.commit, &extra);
         summary.written.push(write_library(&options.sample, &library)?);
     }

@@ -4,7 +4,7 @@ Abric is a clock-timing sign-off tool for long top-metal clock spines on ASAP7. 
 
 Release 1 is built. The cross-section of a case is read from the ASAP7 technology LEF, setRC.tcl and the RCX rules under $FLOW_HOME/platforms/asap7, and every value that has to be assumed is printed in the report. The readers, case files, figures, mesh study and speed are given in the wire solver datasheet in doc/.
 
-Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/.
+Release 2 is built. The Foster fit, the RLC and RC ladders, the AC and step playback in ngspice against the full filament netlist, the same ladder played back between the kit's clock buffer and ICGx2 netlists against the filament netlist between the same cells, the SPEF of each length read by OpenSTA, and the Elmore and D2M delays against ngspice are given in the compact model datasheet in doc/.
 
 Release 3 is built. The path bench runs five clock paths of a case (its clock buffer, the spine and one sink each) in one ngspice session over the kit corners tt, ss and ff, every length and both wire models, from the kit's cell netlists and a merged corner card. OpenSTA times the same paths with the kit's NLDM Liberty and the written SPEF of each length, and spec rows hold its clock arrival and its clock arrival plus clock-to-Q to 10 % of the RC ngspice run on the paths that lie inside the kit's table index. Abric's own clock-cell Liberty holds every cell of those paths (the two clock buffers, ICGx2, the flip-flops DFFHQNx2 and DFFLQNx3, the latch DHLx1 and the scan flip-flop SDFHx1) with INVx1 and NAND2xp5 at the three corners, characterised in ngspice from the kit's cell netlists and committed in lib/. signoff's liberty, logic, arcs and reference checks judge it, Yosys maps a 4-bit comparator and a 4-bit counter with each corner's library and OpenSTA times the results, and OpenSTA times all five paths of the path bench with it alone, held to 10 % of RC ngspice. `abric liberty` characterises the library again and `abric bench paths CASE` times the paths with both libraries. To bench a case of your own, give it a `[paths]` driver, run `abric run CASE` and then `abric paths CASE`, and put the `[paths]` table it prints, which lists the paths the gate takes, into the case file before running `abric bench paths CASE`. The path bench and the Liberty datasheets in doc/ give the design and the results. The studies that follow release 3 and everything else not built yet are listed under brief: in signoff/pending, which CI prints.
 
@@ -18,7 +18,7 @@ The tests build the crate, run the unit tests, write the models of the CI sample
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC and step playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/, `abric liberty --cell NAME` one cell, `abric liberty --sample` the CI sample into build/lib/, and `abric liberty --prepare` the prepared cell netlists alone. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC, step and (for a case that names a clock driver) path playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/, `abric liberty --cell NAME` one cell, `abric liberty --sample` the CI sample into build/lib/ (with `--cell NAME`, that cell's sampled groups alone), and `abric liberty --prepare` the prepared cell netlists alone. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
 
 ## Tools
 
