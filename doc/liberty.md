@@ -99,7 +99,7 @@ A cell and corner that misses is left out of lib/ and listed by name in lib/left
 
 CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R, the CLK to GCLK tables of ICGx2_ASAP7_75t_R and the CLK to QN tables of DFFHQNx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
 
-The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles the gate length of M0 in DFFHQNx2's prepared netlist. In the kit's netlist M0 is the NMOS of the clock inverter: its gate is on CLK, beside the gate of the PMOS M13, and its other terminal drives the inverted clock net with M13's. signoff's [[fault]] entry applies the patch to a copy of the project, writes DFFHQNx2's sampled CLK to QN tables at TT afresh there with `abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R --corner tt`, which takes every other group from lib/, and must fail the rebuilt check, on DFFHQNx2's CLK to QN values at TT alone. The fault's build wrote the whole sample until the latch and scan flip-flop tests took CI near its 60 minutes. The groups that it no longer writes are written by clean code in CI's own sample, and the patch cannot move them. On a copy of the tree of commit 709f4e8 with the patch applied, that command ran 49 ngspice runs in 20 s on six cores and wrote 28 lines of DFFHQNx2's TT tables that differ from lib/, and none at SS or FF. In signoff's faults check on the tree of commit 839569a (six cores, outside CI) it did, first on lib/abric_asap7_ff.lib, where DFFHQNx2's cell_rise and cell_fall at one entry went from 40.5123 to 42.8247 ps and from 41.8149 to 44.3037 ps. Test the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound gives the same at TT, 20 ps and 1.44 fF: 61.018 ps in lib/ and in the clean netlist, 64.836 ps in the patched one, against a bound of 0.610 ps.
+The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles the gate length of M0 in DFFHQNx2's prepared netlist. In the kit's netlist M0 is the NMOS of the clock inverter: its gate is on CLK, beside the gate of the PMOS M13, and its other terminal drives the inverted clock net with M13's. signoff's [[fault]] entry applies the patch to a copy of the project, writes DFFHQNx2's sampled CLK to QN tables at TT afresh there with `abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R --corner tt`, which takes every other group from lib/, and must fail the rebuilt check, on DFFHQNx2's CLK to QN values at TT alone. The fault's build wrote the whole sample until the latch and scan flip-flop tests took CI near its 60 minutes. The groups that it no longer writes are written by clean code in CI's own sample, and the patch cannot move them. On a copy of the tree of commit e0360fa with the patch applied, that command ran 49 ngspice runs in 20 s on six cores and wrote 28 lines of DFFHQNx2's TT tables that differ from lib/, and none at SS or FF. In signoff's faults check on the tree of commit 839569a (six cores, outside CI) it did, first on lib/abric_asap7_ff.lib, where DFFHQNx2's cell_rise and cell_fall at one entry went from 40.5123 to 42.8247 ps and from 41.8149 to 44.3037 ps. Test the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound gives the same at TT, 20 ps and 1.44 fF: 61.018 ps in lib/ and in the clean netlist, 64.836 ps in the patched one, against a bound of 0.610 ps.
 
 ## 7 Results
 
