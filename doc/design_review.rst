@@ -99,7 +99,7 @@ The plan went through a design review before design work, by reviewers who had n
      - The long-inverter fault's build characterises DFFHQNx2 alone, so rebuilt fails on seven missing cells whatever the patch does.
      - high
      - The fault's build characterises all eight cells, so only DFFHQNx2 values can differ from lib/.
-     - The fault's build was `cargo build --release --locked && target/release/abric liberty --sample`, which writes every sampled group of every cell afresh and takes every other group from lib/, so all seven cells are present and only DFFHQNx2's CLK to QN tables can part from lib/. Since step 3 it is `... abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R --corner tt`, which writes DFFHQNx2's CLK to QN tables at TT alone and takes every other group of all nine cells from lib/, so the same holds at TT with the rest of the sample no longer run twice in CI. In signoff's faults check on the tree of commit 839569a, run on six cores outside CI, rebuilt failed under it on DFFHQNx2's values (first failing file lib/abric_asap7_ff.lib, two entries, cell_rise 40.5123 against 42.8247 ps and cell_fall 41.8149 against 44.3037 ps), and every other fault was caught as before. The clean-clone CI run of commit b6b1361 caught all five faults in 23 min 21 s and passed.
+     - The fault's build was `cargo build --release --locked && target/release/abric liberty --sample`, which writes every sampled group of every cell afresh and takes every other group from lib/, so all seven cells are present and only DFFHQNx2's CLK to QN tables can part from lib/. Since step 3 it is `... abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R --corner tt`, which writes DFFHQNx2's CLK to QN tables at TT alone and takes every other group of all nine cells from lib/, so the same holds at TT with the rest of the sample no longer run twice in CI. In signoff's faults check on the tree of commit 839569a, run on six cores outside CI, rebuilt failed under it on DFFHQNx2's values (first failing file lib/abric_asap7_ff.lib, two entries, cell_rise 40.5123 against 42.8247 ps and cell_fall 41.8149 against 44.3037 ps), and every other fault was caught as before. The clean-clone CI run of commit b6b1361 caught all five faults in 23 min 21 s and passed. The clean-clone CI run of commit 124d3e9, with the TT build, caught all five faults in 19 min 44 s and passed.
    * - R2-4
      - Timed paths through Abric's own Liberty have no limit, so a library 14 % off on a path could be committed with CI green.
      - high
@@ -175,7 +175,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Multi-cycle constraint runs were left out of the budget, and a sample of three whole cells at three corners took about 28 minutes on 2 cores.
      - high
      - The CI sample is fixed by table: BUFx24 whole, ICGx2 CLK to GCLK and DFFHQNx2 CLK to QN at three corners, ICGx2's ENA setup at TT; the rest is taken from lib/.
-     - `abric liberty --sample` writes BUFx24 whole, the CLK to GCLK tables of ICGx2 and the CLK to QN tables of DFFHQNx2 at three corners, and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. On eight cores at commit e1149d8 it took 155 s and 19.5 min of CPU time for 833 ngspice runs and wrote build/lib/ equal to lib/ line for line but the header. In the clean-clone CI run of commit b6b1361 it took 7 min 1 s on two cores, and the whole run passed in 51 min 52 s with five faults. The CI log prints each stage's time (Liberty datasheet, section 8).
+     - `abric liberty --sample` writes BUFx24 whole, the CLK to GCLK tables of ICGx2 and the CLK to QN tables of DFFHQNx2 at three corners, and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. On eight cores at commit e1149d8 it took 155 s and 19.5 min of CPU time for 833 ngspice runs and wrote build/lib/ equal to lib/ line for line but the header. In the clean-clone CI run of commit b6b1361 it took 7 min 1 s on two cores, and the whole run passed in 51 min 52 s with five faults. The CI log prints each stage's time (Liberty datasheet, section 8). With the latch and scan flip-flop in step 3, the clean-clone CI run of commit 124d3e9 passed in 58 min 27 s on two cores, the sample taking 7 min 27 s. Its budget was planned again with no gate, fault or corner dropped: the Liberty tests run beside the other test binaries, and the long clock inverter fault writes DFFHQNx2's TT tables alone (Liberty datasheet, sections 6 and 8).
    * - R5-4
      - A left-out cell is never measured again, so its listed error goes stale.
      - medium

@@ -349,23 +349,21 @@ The searches took 2,677 ngspice runs for 1,218 constraint points over the three 
 
 ## 8 Run time and CI
 
-The step 1 run of section 7 took 45 min 24 s of wall time on eight cores and 321 min of CPU time (user and system), for 5,878 ngspice runs. ICGx2's eight setup and hold tables and two pulse-width tables at three corners took most of it, each table 3.7 to 9.1 minutes with the three corners side by side. The flip-flops' run at commit eecd955 took 3,011 s (50 min 11 s) of wall time on eight cores for 2,757 ngspice runs, its CPU time not taken; each D table took 1.5 to 10 minutes with the six cells and corners side by side. The SS run of DFFHQNx2 alone at commit b461a37 took 561 s for 553 runs. A run on one core was not made. Its time would be near the CPU time, because every run is one single-threaded ngspice process and the work splits into hundreds of runs.
+The step 1 run of section 7 took 45 min 24 s of wall time on eight cores and 321 min of CPU time (user and system), for 5,878 ngspice runs. ICGx2's eight setup and hold tables and two pulse-width tables at three corners took most of it, each table 3.7 to 9.1 minutes with the three corners side by side. The flip-flops' run at commit eecd955 took 3,011 s (50 min 11 s) of wall time on eight cores for 2,757 ngspice runs, its CPU time not taken; each D table took 1.5 to 10 minutes with the six cells and corners side by side. The SS run of DFFHQNx2 alone at commit b461a37 took 561 s for 553 runs. The latch's run at commit 8d1cf1b took 1,135 s of wall time for 1,803 ngspice runs, and the scan flip-flop's at commit fba95aa 5,259 s for 5,568 runs, each table 5 to 10 minutes with the three corners side by side. Both shared the eight cores with other jobs for most of their time, so their wall times are longer than the cells would take alone, and their CPU time was not taken. A run on one core was not made. Its time would be near the CPU time, because every run is one single-threaded ngspice process and the work splits into hundreds of runs.
 
 A constraint search's transient ends 20 ps after the window of its cycle, where it first ran on to the start of the next cycle of the timeline, since nothing after the window is read. On eight ICGx2 search points at TT, one of each table, the shorter transients wrote the values of lib/ to every written digit, and `abric liberty --sample` on the tree of commit e1149d8 on eight cores wrote build/lib/ equal to lib/ line for line but the header, in 155 s of wall time and 19.5 min of CPU time for 833 ngspice runs. DFFHQNx2's CLK to QN tables took 60 to 106 s a corner of that.
 
-The clean-clone run of .ci/run on commit b6b1361, held to two cores with taskset and with an empty HOME, passed in 51 min 52 s (3,112 s) with SIGNOFF PASS, against 56 min 54 s for commit 353c484 of step 1. The table below gives where the time went, from the times that the run printed. signoff ran its rebuilt, liberty, reference, logic, arcs and spec checks side by side, so their line is the longest of them. The constraint transients that end after their window (section 8, above) took the sample from 11 min 30 s to 7 min 1 s with DFFHQNx2's CLK to QN tables added, and the faults took 5 min 47 s more than step 1's four. tests/paths.rs, which this step did not change, took 4 min 22 s against 8 min 36 s in the step 1 run.
+The clean-clone run of .ci/run on commit 124d3e9, held to two cores with taskset and with an empty HOME, passed in 58 min 27 s (3,507 s) with SIGNOFF PASS. The table below gives where the time went, from the times that the run printed. Since the run on commit b6b1361 (51 min 52 s), the latch and scan flip-flop tests doubled tests/liberty.rs, signoff judges two more cells, the M8 case runs through `abric paths` in tests/cli.rs (181 s), and the path playback deck and its tests were added. An earlier run on commit 709f4e8, stopped in its faults check, had reached the end of its signoff checks at about 43 minutes with the test binaries run one after another (tests/liberty.rs alone took 10 min 46 s) and the fault writing DFFHQNx2's tables at all three corners, which would have taken it to about 62 minutes. Two changes brought the run under 60 minutes, with no test, gate, fault or corner dropped. make test now runs tests/liberty.rs beside the other test binaries, because a long single ngspice run in one binary left a core idle, and the long clock inverter fault writes DFFHQNx2's tables at TT alone (section 6).
 
 | stage | time on 2 cores |
 |---|---|
-| release build, then the test build | 2 min 39 s, 1 min 12 s |
-| cargo test, of which tests/liberty.rs took 5 min 35 s, tests/paths.rs 4 min 22 s and tests/playback.rs 51 s | 11 min 18 s |
-| models of the wire stages (solve, fit, ladders, SPEF, playback decks) | about 1 min |
-| `abric liberty --sample`, 833 ngspice runs | 7 min 1 s |
+| release build, then the test build | 2 min 14 s, 1 min 13 s |
+| tests/liberty.rs beside the other test binaries (tests/paths.rs 10 min 41 s, tests/cli.rs 3 min 1 s and tests/playback.rs 2 min 22 s of the others, each while tests/liberty.rs ran) | 18 min 35 s |
+| models of the wire stages and `abric liberty --sample`, 833 ngspice runs in 7 min 27 s | about 8 min 30 s |
 | `abric readers`, two designs on six Liberty files | under 30 s |
-| signoff's rebuilt, liberty, reference, logic, arcs and spec checks, side by side (spec 6 min 7 s, arcs 4 min 56 s, logic 4 min 18 s) | about 6 min |
-| signoff's five faults, long_clock_inverter among them | 23 min 21 s |
+| signoff's checks and faults, of which arcs took 8 min 57 s, logic 8 min 17 s, spec 7 min 19 s and the five faults 19 min 44 s | the rest, about 28 min |
 
-In that run signoff's rebuilt check found no entry of build/lib/ differing from lib/, its liberty, logic, arcs and reference checks passed 75, 21, 291 and 3 items, it put the constraints 16 % (TT), 13 % (SS) and 20 % (FF) from the kit's at the median, every fault was caught, and the own-Liberty path rows were those of section 7 of the path bench datasheet, within their 10 % limits. signoff/pending held 11 brief: rows and the three listed misses, and no row of an accuracy check.
+In that run signoff's rebuilt check found no entry of build/lib/ differing from lib/, its liberty, logic, arcs and reference checks passed 93, 27, 438 and 3 items, spec passed 21 items, every fault was caught, and signoff/pending held 1 brief: row of the runs, 4 brief: rows of later work and the three listed misses, and no row of an accuracy check.
 
 ## 9 Tests
 
