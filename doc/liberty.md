@@ -353,7 +353,7 @@ The step 1 run of section 7 took 45 min 24 s of wall time on eight cores and 321
 
 A constraint search's transient ends 20 ps after the window of its cycle, where it first ran on to the start of the next cycle of the timeline, since nothing after the window is read. On eight ICGx2 search points at TT, one of each table, the shorter transients wrote the values of lib/ to every written digit, and `abric liberty --sample` on the tree of commit e1149d8 on eight cores wrote build/lib/ equal to lib/ line for line but the header, in 155 s of wall time and 19.5 min of CPU time for 833 ngspice runs. DFFHQNx2's CLK to QN tables took 60 to 106 s a corner of that.
 
-The clean-clone run of .ci/run on commit 124d3e9, held to two cores with taskset and with an empty HOME, passed in 58 min 27 s (3,507 s) with SIGNOFF PASS. The table below gives where the time went, from the times that the run printed. Since the run on commit b6b1361 (51 min 52 s), the latch and scan flip-flop tests doubled tests/liberty.rs, signoff judges two more cells, the M8 case runs through `abric paths` in tests/cli.rs (181 s), and the path playback deck and its tests were added. An earlier run on commit 709f4e8, stopped in its faults check, had reached the end of its signoff checks at about 43 minutes with the test binaries run one after another (tests/liberty.rs alone took 10 min 46 s) and the fault writing DFFHQNx2's tables at all three corners, which would have taken it to about 62 minutes. Two changes brought the run under 60 minutes, with no test, gate, fault or corner dropped. make test now runs tests/liberty.rs beside the other test binaries, because a long single ngspice run in one binary left a core idle, and the long clock inverter fault writes DFFHQNx2's tables at TT alone (section 6).
+The clean-clone run of .ci/run on commit 124d3e9, held to two cores with taskset and with an empty HOME, passed in 58 min 27 s (3,507 s) with SIGNOFF PASS. The table below gives where the time went, from the times that the run printed. Since the run on commit b6b1361 (51 min 52 s), the latch and scan flip-flop tests doubled tests/liberty.rs, signoff judges two more cells, the M8 case runs through `abric paths` in tests/cli.rs (181 s), and the path playback deck and its tests were added. An earlier run on commit 709f4e8, stopped in its faults check, had reached the end of its signoff checks at about 43 minutes with the test binaries run one after another (tests/liberty.rs alone took 10 min 46 s) and the fault writing DFFHQNx2's tables at all three corners, which, with the fault times of the run on b6b1361, puts it at about 62 minutes. Two changes brought the run under 60 minutes, with no test, gate, fault or corner dropped. make test now runs tests/liberty.rs beside the other test binaries, because a long single ngspice run in one binary left a core idle, and the long clock inverter fault writes DFFHQNx2's tables at TT alone (section 6).
 
 | stage | time on 2 cores |
 |---|---|
