@@ -11,8 +11,8 @@ pub type State = &'static [(&'static str, bool)];
 
 /// A delay arc, characterised at every side state in `states` and written as the slowest.
 /// A flip-flop's or latch's arc runs from the clock edge that captures its data pin, and its
-/// `sense` is that of the output to the data. The data pin is `edge.data`, or for a state that
-/// names it, the one input that the state leaves free.
+/// `sense` is that of the output to the data. The data pin of each side state is the one input
+/// other than the clock that the state leaves free.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Arc {
     pub related: &'static str,
@@ -23,10 +23,9 @@ pub struct Arc {
     pub edge: Option<Edge>,
 }
 
-/// The capturing clock edge of a flip-flop's arc and the data pin it captures.
+/// The capturing clock edge of a flip-flop's arc, or the edge that opens a latch.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Edge {
-    pub data: &'static str,
     pub rising: bool,
 }
 
@@ -285,7 +284,7 @@ pub const DFFHQNX2: Definition = Definition {
     name: "DFFHQNx2_ASAP7_75t_R",
     inputs: &["CLK", "D"],
     outputs: &[Output { name: "QN", function: "IQN" }],
-    arcs: &[Arc { related: "CLK", output: "QN", sense: Sense::Negative, when: None, states: ALONE, edge: Some(Edge { data: "D", rising: true }) }],
+    arcs: &[Arc { related: "CLK", output: "QN", sense: Sense::Negative, when: None, states: ALONE, edge: Some(Edge { rising: true }) }],
     checks: &[
         Check { pin: "D", related: "CLK", timing_type: TimingType::SetupRising, when: None, sides: ALONE, criteria: [Criterion::Capture, Criterion::Capture] },
         Check { pin: "D", related: "CLK", timing_type: TimingType::HoldRising, when: None, sides: ALONE, criteria: [Criterion::Capture, Criterion::Capture] },
@@ -297,7 +296,7 @@ pub const DFFHQNX2: Definition = Definition {
 
 pub const DFFLQNX3: Definition = Definition {
     name: "DFFLQNx3_ASAP7_75t_R",
-    arcs: &[Arc { related: "CLK", output: "QN", sense: Sense::Negative, when: None, states: ALONE, edge: Some(Edge { data: "D", rising: false }) }],
+    arcs: &[Arc { related: "CLK", output: "QN", sense: Sense::Negative, when: None, states: ALONE, edge: Some(Edge { rising: false }) }],
     checks: &[
         Check { pin: "D", related: "CLK", timing_type: TimingType::SetupFalling, when: None, sides: ALONE, criteria: [Criterion::Capture, Criterion::Capture] },
         Check { pin: "D", related: "CLK", timing_type: TimingType::HoldFalling, when: None, sides: ALONE, criteria: [Criterion::Capture, Criterion::Capture] },
@@ -312,7 +311,7 @@ pub const DHLX1: Definition = Definition {
     inputs: &["CLK", "D"],
     outputs: &[Output { name: "Q", function: "IQ" }],
     arcs: &[
-        Arc { related: "CLK", output: "Q", sense: Sense::Positive, when: None, states: ALONE, edge: Some(Edge { data: "D", rising: true }) },
+        Arc { related: "CLK", output: "Q", sense: Sense::Positive, when: None, states: ALONE, edge: Some(Edge { rising: true }) },
         Arc { related: "D", output: "Q", sense: Sense::Positive, when: None, states: &[&[("CLK", true)]], edge: None },
     ],
     checks: &[
@@ -340,7 +339,7 @@ pub const SDFHX1: Definition = Definition {
         sense: Sense::Negative,
         when: None,
         states: &[&[("SE", false), ("SI", false)], &[("SE", false), ("SI", true)], &[("D", false), ("SE", true)], &[("D", true), ("SE", true)]],
-        edge: Some(Edge { data: "D", rising: true }),
+        edge: Some(Edge { rising: true }),
     }],
     checks: &[
         Check { pin: "D", related: "CLK", timing_type: TimingType::SetupRising, when: Some("!SE"), sides: SCAN_D, criteria: [Criterion::Capture, Criterion::Capture] },
