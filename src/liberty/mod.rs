@@ -203,7 +203,7 @@ fn arc_timing(arc: &cells::Arc, tables: &arcs::ArcTables) -> Timing {
 /// Grid points of the probe that picks a check's slowest side state: the first, middle and
 /// last points of the diagonal.
 pub fn probe_points(count_1: usize, count_2: usize) -> Vec<(usize, usize)> {
-    let mut points: Vec<(usize, usize)> = [0, 1, 2].iter().map(|k| (k * (count_1 - 1) / 2, k * (count_2 - 1) / 2)).collect();
+    let mut points: Vec<(usize, usize)> = [0, 1, 2].iter().map(|k| (k * count_1.saturating_sub(1) / 2, k * count_2.saturating_sub(1) / 2)).collect();
     points.dedup();
     points
 }
@@ -229,6 +229,9 @@ fn check_table(setup: &Setup, check: &cells::Check, rising: bool, kit_library: &
     let started = Instant::now();
     let kind = if rising { "rise_constraint" } else { "fall_constraint" };
     let guide = grid::kit_constraint(kit_library, setup.cell.name, check.pin, check.related, check.timing_type.word(), kind)?;
+    if guide.index_2.is_empty() {
+        return Err(Error::Tech(format!("the kit's {} {} {kind} of {} has no index_2 of the related pin", check.pin, check.timing_type.word(), setup.cell.name)));
+    }
     let search = |s: usize, (i, j): (usize, usize)| {
         let label = format!("{}_{}_{}_s{s}_{i}_{j}", check.pin, check.timing_type.word(), kind);
         constraint::search_check(setup, check, check.sides[s], rising, guide.index_1[i], guide.index_2[j], guide.values[i][j], arc_kit, &label)
@@ -965,6 +968,8 @@ mod tests {
         assert_eq!(probe_points(7, 7), vec![(0, 0), (3, 3), (6, 6)]);
         assert_eq!(probe_points(7, 1), vec![(0, 0), (3, 0), (6, 0)]);
         assert_eq!(probe_points(1, 1), vec![(0, 0)]);
+        // a table with no second axis gives the first axis's points, and no panic
+        assert_eq!(probe_points(7, 0), vec![(0, 0), (3, 0), (6, 0)]);
     }
 
     #[test]
