@@ -369,7 +369,7 @@ fn every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error() {
 fn a_written_library_reads_back_unchanged() {
     for corner in ["tt", "ss", "ff"] {
         let library = written(corner);
-        let text = liberty::write::text(&library);
+        let text = liberty::write::text(&library).unwrap();
         let again = read::parse(&text, Path::new("again.lib"), corner, corner).unwrap();
         assert_eq!(again.cells, library.cells, "{corner}");
         assert_eq!(again.conditions, library.conditions);

@@ -80,7 +80,7 @@ fn without_flip_flops(path: &Path) {
     let mut library = abric::liberty::read::read(Path::new("lib/abric_asap7_tt.lib"), "tt", "tt").unwrap();
     library.cells.retain(|cell| cell.ff.is_none());
     assert!(library.cells.iter().any(|cell| cell.name == "INVx1_ASAP7_75t_R"));
-    std::fs::write(path, abric::liberty::write::text(&library)).unwrap();
+    std::fs::write(path, abric::liberty::write::text(&library).unwrap()).unwrap();
 }
 
 fn names(reading: &readers::Reading) -> Vec<&str> {

@@ -529,7 +529,7 @@ fn header(corner: &Corner, command: &str, commit: &str, extra: &[String]) -> Vec
 fn write_library(folder: &Path, library: &Library) -> Result<PathBuf> {
     std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
     let path = folder.join(format!("{}.lib", library.name));
-    std::fs::write(&path, write::text(library)).map_err(|cause| Error::io(&path, cause))?;
+    std::fs::write(&path, write::text(library)?).map_err(|cause| Error::io(&path, cause))?;
     Ok(path)
 }
 

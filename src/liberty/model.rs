@@ -128,6 +128,12 @@ pub struct Timing {
 }
 
 impl Timing {
+    /// The group's key as a name, such as "timing group related_pin CLK, setup_rising, when !SE".
+    pub fn label(&self) -> String {
+        let when = self.when.as_deref().map(|when| format!(", when {when}")).unwrap_or_default();
+        format!("timing group related_pin {}, {}{when}", self.related_pin, self.timing_type.word())
+    }
+
     pub fn table(&self, kind: &str) -> Option<&Table> {
         self.tables.iter().find(|(name, _)| name == kind).map(|(_, table)| table)
     }
@@ -238,6 +244,33 @@ pub struct Library {
 }
 
 impl Library {
+    /// The first name the library holds twice: a cell, a pin of a cell, or a timing group of a
+    /// pin with the same related pin, timing type and when.
+    pub fn repeated(&self) -> Option<String> {
+        fn twice<T, K: PartialEq>(items: &[T], key: impl Fn(&T) -> K) -> Option<&T> {
+            items.iter().enumerate().find(|(k, item)| items[..*k].iter().any(|earlier| key(earlier) == key(item))).map(|(_, item)| item)
+        }
+        if let Some(cell) = twice(&self.cells, |cell| cell.name.clone()) {
+            return Some(format!("cell {}", cell.name));
+        }
+        for cell in &self.cells {
+            if let Some(pin) = twice(&cell.pins, |pin| pin.name.clone()) {
+                return Some(format!("pin {} of cell {}", pin.name, cell.name));
+            }
+            for pin in &cell.pins {
+                if let Some(timing) = twice(&pin.timings, |timing| (timing.related_pin.clone(), timing.timing_type, timing.when.clone())) {
+                    return Some(format!("{} of pin {} of cell {}", timing.label(), pin.name, cell.name));
+                }
+                for timing in &pin.timings {
+                    if let Some((kind, _)) = twice(&timing.tables, |(kind, _)| kind.clone()) {
+                        return Some(format!("{kind} of the {} of pin {} of cell {}", timing.label(), pin.name, cell.name));
+                    }
+                }
+            }
+        }
+        None
+    }
+
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|cell| cell.name == name)
     }

@@ -20,6 +20,19 @@ struct Reader<'a> {
 }
 
 impl Reader<'_> {
+    /// Fails on the first key that two of `groups` share, naming both groups' lines.
+    fn once<'g, K: PartialEq>(&self, groups: impl Iterator<Item = &'g Group>, key: impl Fn(&'g Group) -> Result<K>, describe: impl Fn(&Group) -> String) -> Result<()> {
+        let mut seen: Vec<(K, usize)> = Vec::new();
+        for group in groups {
+            let this = key(group)?;
+            if let Some((_, first)) = seen.iter().find(|(other, _)| *other == this) {
+                return Err(self.fail(group.line, format!("{} is held twice, at lines {first} and {}", describe(group), group.line)));
+            }
+            seen.push((this, group.line));
+        }
+        Ok(())
+    }
+
     fn fail(&self, line: usize, message: impl Into<String>) -> Error {
         Error::parse(self.path, line, message)
     }
@@ -84,8 +97,10 @@ impl Reader<'_> {
             Some("non_unate") => Some(Sense::NonUnate),
             Some(other) => return Err(self.fail(group.line, format!("timing_sense {other} is not one Abric writes"))),
         };
+        let kept = || group.groups.iter().filter(|table| TABLES.contains(&table.kind.as_str()));
+        self.once(kept(), |table| Ok(table.kind.clone()), |table| format!("{} of the timing group at line {}", table.kind, group.line))?;
         let mut tables = Vec::new();
-        for table in group.groups.iter().filter(|table| TABLES.contains(&table.kind.as_str())) {
+        for table in kept() {
             tables.push((table.kind.clone(), self.table(table)?));
         }
         Ok(Timing {
@@ -117,6 +132,16 @@ impl Reader<'_> {
             .iter()
             .filter_map(|flag| self.single(group, flag).transpose().map(|value| value.map(|value| (flag.to_string(), value.to_string()))))
             .collect::<Result<Vec<_>>>()?;
+        let key = |timing: &'_ Group| -> Result<[Option<String>; 3]> {
+            let value = |attribute: &str| self.single(timing, attribute).map(|found| found.map(str::to_string));
+            Ok([value("related_pin")?, value("timing_type")?.or_else(|| Some("combinational".into())), value("when")?])
+        };
+        let describe = |timing: &Group| {
+            let [related, kind, when] = key(timing).unwrap_or_default();
+            let or_none = |value: Option<String>| value.unwrap_or_else(|| "none".into());
+            format!("the timing group of pin {name} with related_pin {}, timing_type {} and when {}", or_none(related), or_none(kind), or_none(when))
+        };
+        self.once(group.groups_of("timing"), key, describe)?;
         let timings = group.groups_of("timing").map(|timing| self.timing(timing)).collect::<Result<Vec<_>>>()?;
         Ok(Pin { name: name.clone(), direction, capacitance, function, flags, timings })
     }
@@ -150,6 +175,7 @@ impl Reader<'_> {
             return Err(self.fail(*line, format!("cell {name} has more than one ff or latch group")));
         }
         let ff = stored.pop().map(|(_, ff)| ff);
+        self.once(group.groups_of("pin"), |pin| Ok(pin.arguments.first().cloned()), |pin| format!("pin {} of cell {name}", pin.arguments.first().map_or("", String::as_str)))?;
         let pins = group.groups_of("pin").map(|pin| self.pin(pin)).collect::<Result<Vec<_>>>()?;
         Ok(Cell {
             name: name.clone(),
@@ -173,6 +199,7 @@ pub fn parse(text: &str, path: &Path, corner: &str, process: &str) -> Result<Lib
     let root = &library.root;
     let voltage = reader.number(root, "nom_voltage")?.ok_or_else(|| reader.fail(root.line, "no nom_voltage"))?;
     let temperature = reader.number(root, "nom_temperature")?.ok_or_else(|| reader.fail(root.line, "no nom_temperature"))?;
+    reader.once(root.groups_of("cell"), |cell| Ok(cell.arguments.first().cloned()), |cell| format!("cell {}", cell.arguments.first().map_or("", String::as_str)))?;
     let cells = root.groups_of("cell").map(|cell| reader.cell(cell)).collect::<Result<Vec<_>>>()?;
     Ok(Library {
         name: library.name.clone(),
@@ -238,7 +265,7 @@ mod tests {
     #[test]
     fn a_written_gate_reads_back_group_by_group() {
         let library = gate();
-        let text = write::text(&library);
+        let text = write::text(&library).unwrap();
         let again = parse(&text, Path::new("gate.lib"), "tt", "tt").unwrap();
         assert_eq!(again.name, library.name);
         assert_eq!(again.conditions, library.conditions);
@@ -302,7 +329,7 @@ mod tests {
     #[test]
     fn a_written_flip_flop_reads_back_with_its_state_and_edge() {
         let library = flip_flop();
-        let text = write::text(&library);
+        let text = write::text(&library).unwrap();
         assert!(text.contains("    ff (IQN,IQNN) {\n      clocked_on : \"!CLK\";\n      next_state : \"!D\";\n    }\n"), "{text}");
         assert!(text.contains("timing_type : falling_edge;") && text.contains("timing_sense : non_unate;"));
         let again = parse(&text, Path::new("flop.lib"), "tt", "tt").unwrap();
@@ -325,7 +352,7 @@ mod tests {
     fn a_written_latch_reads_back_and_two_state_groups_are_refused() {
         let mut library = flip_flop();
         library.cells[0].ff = Some(Ff { storage: Storage::Latch, state: "IQ".into(), inverse: "IQN".into(), clocked_on: "CLK".into(), next_state: "D".into() });
-        let text = write::text(&library);
+        let text = write::text(&library).unwrap();
         assert!(text.contains("    latch (IQ,IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n"), "{text}");
         let again = parse(&text, Path::new("latch.lib"), "tt", "tt").unwrap();
         assert_eq!(again.cells[0].ff, library.cells[0].ff);
@@ -337,9 +364,117 @@ mod tests {
         assert!(error.contains("more than one ff or latch group"), "{error}");
     }
 
+    /// The line of the first line of `text` that starts with `start` after `after` lines.
+    fn line_of(text: &str, start: &str, after: usize) -> usize {
+        text.lines().enumerate().skip(after).find(|(_, line)| line.trim_start().starts_with(start)).unwrap().0 + 1
+    }
+
+    /// `text` with lines `first` to `last` (1-based, inclusive) written again after `last`.
+    fn doubled(text: &str, first: usize, last: usize) -> String {
+        let lines: Vec<&str> = text.lines().collect();
+        let mut out: Vec<&str> = lines[..last].to_vec();
+        out.extend_from_slice(&lines[first - 1..last]);
+        out.extend_from_slice(&lines[last..]);
+        out.join("\n")
+    }
+
+    /// The last line of the group that opens at `first`.
+    fn closing(text: &str, first: usize) -> usize {
+        let mut depth = 0;
+        for (k, line) in text.lines().enumerate().skip(first - 1) {
+            depth += line.matches('{').count() as i64 - line.matches('}').count() as i64;
+            if depth == 0 {
+                return k + 1;
+            }
+        }
+        panic!("group at line {first} does not close")
+    }
+
+    #[test]
+    fn a_cell_a_pin_or_a_timing_group_held_twice_fails_with_both_lines() {
+        let text = write::text(&flip_flop()).unwrap();
+        let path = Path::new("twice.lib");
+        let cell = line_of(&text, "cell (", 0);
+        let pin = line_of(&text, "pin (D)", 0);
+        let timing = line_of(&text, "timing (", pin);
+        let table = line_of(&text, "fall_constraint (", timing);
+        for (what, first, expected) in [
+            ("cell", cell, "cell DFFLQNx3_ASAP7_75t_R is held twice"),
+            ("pin", pin, "pin D of cell DFFLQNx3_ASAP7_75t_R is held twice"),
+            ("timing", timing, "the timing group of pin D with related_pin CLK, timing_type hold_falling and when none is held twice"),
+            ("table", table, "fall_constraint of the timing group at line"),
+        ] {
+            let last = closing(&text, first);
+            let error = parse(&doubled(&text, first, last), path, "tt", "tt").unwrap_err().to_string();
+            let second = last + 1;
+            assert!(error.starts_with(&format!("twice.lib:{second}: ")), "{what}: {error}");
+            assert!(error.contains(expected) && error.ends_with(&format!("at lines {first} and {second}")), "{what}: {error}");
+        }
+
+        // a second timing group that differs in when alone, and a second cell of another name, pass
+        let last = closing(&text, timing);
+        let lines: Vec<String> = text.lines().map(str::to_string).collect();
+        let mut other = lines[..last].to_vec();
+        other.extend(lines[timing - 1..last].iter().map(|line| line.replace("timing_type : hold_falling;", "timing_type : hold_falling;\n          when : \"CLK\";")));
+        other.extend_from_slice(&lines[last..]);
+        let library = parse(&other.join("\n"), path, "tt", "tt").unwrap();
+        assert_eq!(library.cells[0].pin("D").unwrap().timings.len(), 2);
+        let last = closing(&text, cell);
+        let mut two = lines[..last].to_vec();
+        two.extend(lines[cell - 1..last].iter().map(|line| line.replace("DFFLQNx3_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R")));
+        two.extend_from_slice(&lines[last..]);
+        let library = parse(&two.join("\n"), path, "tt", "tt").unwrap();
+        assert_eq!(library.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["DFFLQNx3_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R"]);
+
+        // a timing group with no timing_type is a combinational one
+        let text = write::text(&gate()).unwrap();
+        let timing = line_of(&text, "timing (", line_of(&text, "pin (GCLK)", 0));
+        let last = closing(&text, timing);
+        let lines: Vec<&str> = text.lines().collect();
+        let mut plain: Vec<&str> = lines[..last].to_vec();
+        plain.extend(lines[timing - 1..last].iter().filter(|line| !line.contains("timing_type : combinational;")));
+        plain.extend_from_slice(&lines[last..]);
+        let error = parse(&plain.join("\n"), path, "tt", "tt").unwrap_err().to_string();
+        assert!(error.contains("related_pin CLK, timing_type combinational and when ENA + SE is held twice"), "{error}");
+    }
+
+    #[test]
+    fn the_writer_refuses_a_cell_a_pin_or_a_timing_group_twice() {
+        let mut library = flip_flop();
+        library.cells.push(library.cells[0].clone());
+        let error = write::text(&library).unwrap_err().to_string();
+        assert!(error.contains("cell DFFLQNx3_ASAP7_75t_R twice"), "{error}");
+
+        let mut library = flip_flop();
+        let pin = library.cells[0].pins[1].clone();
+        library.cells[0].pins.push(pin);
+        assert!(write::text(&library).unwrap_err().to_string().contains("pin D of cell DFFLQNx3_ASAP7_75t_R twice"));
+
+        let mut library = flip_flop();
+        let timing = library.cells[0].pins[1].timings[0].clone();
+        library.cells[0].pins[1].timings.push(timing.clone());
+        let error = write::text(&library).unwrap_err().to_string();
+        assert!(error.contains("timing group related_pin CLK, hold_falling of pin D"), "{error}");
+
+        let mut library = flip_flop();
+        let table = library.cells[0].pins[2].timings[0].tables[0].clone();
+        library.cells[0].pins[2].timings[0].tables.push(table);
+        assert!(write::text(&library).unwrap_err().to_string().contains("cell_rise of the timing group related_pin CLK, falling_edge of pin QN"));
+
+        // the same timing group under another when, and a cell of another name, are written
+        let mut library = flip_flop();
+        let mut timing = library.cells[0].pins[1].timings[0].clone();
+        timing.when = Some("CLK".into());
+        library.cells[0].pins[1].timings.push(timing);
+        let mut cell = library.cells[0].clone();
+        cell.name = "DFFLQNx2_ASAP7_75t_R".into();
+        library.cells.push(cell);
+        assert!(write::text(&library).is_ok());
+    }
+
     #[test]
     fn garbled_or_foreign_text_fails() {
-        let text = write::text(&gate());
+        let text = write::text(&gate()).unwrap();
         let path = Path::new("gate.lib");
         assert!(parse(&text.replace("time_unit : \"1ps\";", "time_unit : \"1ns\";"), path, "tt", "tt").unwrap_err().to_string().contains("ps and fF"));
         assert!(parse(&text.replace("timing_type : setup_rising;", "timing_type : recovery_rising;"), path, "tt", "tt").is_err());

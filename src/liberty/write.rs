@@ -4,6 +4,7 @@
 
 use std::fmt::Write;
 
+use crate::error::{Error, Result};
 use crate::liberty::model::{Direction, Library, Pin, Table, Timing, TimingType};
 
 /// Units of the written library, those of the kit's Liberty.
@@ -139,7 +140,12 @@ fn write_pin(text: &mut String, pin: &Pin, gating: bool) {
 }
 
 /// The library as Liberty text.
-pub fn text(library: &Library) -> String {
+/// The library's text; a library that holds a cell, a pin or a timing group twice is refused,
+/// because OpenSTA and Yosys read such a file without a word and keep one of the two.
+pub fn text(library: &Library) -> Result<String> {
+    if let Some(repeated) = library.repeated() {
+        return Err(Error::Bench(format!("library {} holds the {repeated} twice, and is not written", library.name)));
+    }
     let conditions = &library.conditions;
     let file = format!("{}.lib", library.name);
     let rule = "-".repeat(77);
@@ -234,7 +240,7 @@ pub fn text(library: &Library) -> String {
         let _ = writeln!(text, "  }}");
     }
     let _ = writeln!(text, "}}");
-    text
+    Ok(text)
 }
 
 #[cfg(test)]
