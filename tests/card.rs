@@ -107,7 +107,7 @@ fn merged_card_gives_every_kit_value_back() {
 }
 
 fn spiceinit(out: &Path) {
-    abric::paths::spiceinit(out).unwrap();
+    spice::run::spiceinit(out).unwrap();
 }
 
 fn simulate(deck: &Path) -> String {

@@ -7,6 +7,7 @@ use std::process::Command;
 
 use abric::liberty::{self, arcs, cells, constraint, grid, left_out, model, read};
 use abric::spice::card::{self, Corner};
+use abric::spice::run;
 use rayon::prelude::*;
 
 const TT: &str = "tt";
@@ -39,7 +40,7 @@ fn netlist(cell: &str, out: &Path) -> PathBuf {
 
 /// Runs `deck` in `out` with the kit's OSDI model and one thread, and gives its log.
 fn ngspice(out: &Path, deck: &str) -> String {
-    abric::paths::spiceinit(out).unwrap();
+    run::spiceinit(out).unwrap();
     std::fs::write(out.join("check.sp"), deck).unwrap();
     let output = Command::new("ngspice").args(["-b", "check.sp"]).current_dir(out).output().unwrap();
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
@@ -273,7 +274,7 @@ fn search_setup(name: &str, corner: &Corner, output: &str, label: &str) -> (arcs
     let cell = cells::definition(name).unwrap();
     let netlists = liberty::prepare_cells(&[cell]).unwrap();
     let setup = setup_of(cell, corner, &netlists, &folder(label));
-    let kit = abric::tech::liberty::read(&liberty::kit_library_path(name, &corner.process).unwrap()).unwrap();
+    let kit = abric::tech::liberty::read(&run::kit_library_path(name, &corner.process).unwrap()).unwrap();
     let arc_kit = grid::kit_arc(&kit, name, output, "CLK").unwrap();
     (setup, kit, arc_kit)
 }
@@ -387,7 +388,7 @@ fn step_at_extremes(cell_name: &str, corner_name: &str, points: &[(f64, f64)]) -
     let netlists = runs.join("cells");
     abric::spice::prepare::write(&netlists, &[cell_name], abric::spice::prepare::Models::Kit).unwrap();
     let setup = setup_of(cell, &corner, &netlists, &runs);
-    let kit = abric::tech::liberty::read(&liberty::kit_library_path(cell_name, &corner.process).unwrap()).unwrap();
+    let kit = abric::tech::liberty::read(&run::kit_library_path(cell_name, &corner.process).unwrap()).unwrap();
     let arc = &cell.arcs[0];
     let kit_arc = grid::kit_arc(&kit, cell_name, arc.output, arc.related).unwrap();
     let coarse = arcs::run_arc(&setup, arc, arc.states[0], &kit_arc, points, "coarse").unwrap();
@@ -458,7 +459,7 @@ fn the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound() {
     let corner = corner(TT);
     let cell = cells::definition(name).unwrap();
     let clean = liberty::prepare_cells(&[cell]).unwrap();
-    let kit = abric::tech::liberty::read(&liberty::kit_library_path(name, &corner.process).unwrap()).unwrap();
+    let kit = abric::tech::liberty::read(&run::kit_library_path(name, &corner.process).unwrap()).unwrap();
     let arc_kit = grid::kit_arc(&kit, name, "QN", "CLK").unwrap();
     let library = written(TT);
     let table = timing(&library, name, "QN", "CLK", model::TimingType::RisingEdge).table("cell_rise").unwrap().clone();

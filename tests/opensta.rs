@@ -10,6 +10,7 @@ use abric::paths::deck::{Corner, Point, Wire};
 use abric::paths::opensta::{self, Timed};
 use abric::paths::own::{self, Sources};
 use abric::paths::{self, CaseResult, WireValues, markdown, window};
+use abric::spice::run::LIMITS;
 use abric::sta::checks;
 use abric::sta::read_spef::CALCULATORS;
 use abric::tech::liberty::Units;
@@ -138,7 +139,7 @@ fn folder(label: &str) -> PathBuf {
 
 /// OpenSTA live on the five paths of the default spine at TT and `length`.
 fn live(out: &Path, length: f64) -> Vec<Timed> {
-    let typical = paths::corners(Path::new(paths::LIMITS)).unwrap().into_iter().find(|corner| corner.name == "tt").unwrap();
+    let typical = paths::corners(Path::new(LIMITS)).unwrap().into_iter().find(|corner| corner.name == "tt").unwrap();
     let drive = paths::drive(DRIVER, "tt", R_SIGNAL, C_SIGNAL).unwrap();
     let point = Point { corner: typical.clone(), length, wire: Wire::Rc, window: window::window(&drive, length).unwrap() };
     let wire = WireValues {
@@ -244,7 +245,7 @@ fn icg_case(out: &Path, list: &str) -> CaseResult {
     let left_out = out.join("left_out.toml");
     std::fs::write(&left_out, list).unwrap();
     let sources = Sources { folder: PathBuf::from("lib"), left_out };
-    let corners: Vec<Corner> = paths::corners(Path::new(paths::LIMITS))
+    let corners: Vec<Corner> = paths::corners(Path::new(LIMITS))
         .unwrap()
         .into_iter()
         .filter(|corner| corner.name == "tt" || corner.name == "ss")

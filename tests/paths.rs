@@ -12,6 +12,7 @@ use abric::paths::compare::{Delays, Errors};
 use abric::paths::deck::{self, Card, Corner, Point, Setup, Window, Wire};
 use abric::paths::{self, METHOD, Row, STEP, WireValues, findings, window};
 use abric::section::case;
+use abric::spice::run::LIMITS;
 use abric::spice::{card, prepare};
 use abric::sta::read_spef::CALCULATORS;
 use abric::tech::liberty;
@@ -52,7 +53,7 @@ fn ladders(out: &Path) -> (PathBuf, PathBuf) {
 }
 
 fn corner(name: &str) -> Corner {
-    paths::corners(Path::new(paths::LIMITS)).unwrap().into_iter().find(|corner| corner.name == name).unwrap()
+    paths::corners(Path::new(LIMITS)).unwrap().into_iter().find(|corner| corner.name == name).unwrap()
 }
 
 fn point(corner: &Corner, length: f64, wire: Wire) -> Point {

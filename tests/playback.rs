@@ -425,7 +425,7 @@ fn run_with_kit(out: &Path, deck: &str) -> String {
         cells.join(format!("{ICG}.sp")).display()
     );
     std::fs::write(out.join("kit_path.sp"), format!("{title}\n{header}{rest}")).unwrap();
-    abric::paths::spiceinit(out).unwrap();
+    spice::run::spiceinit(out).unwrap();
     let output = std::process::Command::new("ngspice").arg("-b").arg("kit_path.sp").current_dir(out).output().unwrap();
     let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{log}");
@@ -466,7 +466,7 @@ fn path_deck_against_the_path_bench_session() {
     // the path bench's session with the kit's card, RLC ladder alone
     let bench = folder("path-bench");
     prepare::write(&bench, &[BUFFER, ICG], prepare::Models::Kit).unwrap();
-    let corner = abric::paths::corners(Path::new(abric::paths::LIMITS)).unwrap().into_iter().find(|c| c.name == "tt").unwrap();
+    let corner = abric::paths::corners(Path::new(spice::run::LIMITS)).unwrap().into_iter().find(|c| c.name == "tt").unwrap();
     let technology = section.technology.as_ref().unwrap();
     let problem = Problem::new(section.clone()).unwrap();
     let drive = abric::paths::drive(BUFFER, "tt", problem.dc_resistance().unwrap(), technology.capacitance).unwrap();

@@ -143,7 +143,7 @@ fn prepare_finds_every_flavour() {
 
 /// The run folder's .spiceinit loads the kit's OSDI BSIM-CMG.
 fn spiceinit(out: &Path) {
-    abric::paths::spiceinit(out).unwrap();
+    spice::run::spiceinit(out).unwrap();
 }
 
 /// One ngspice run of the deck; the log must hold no error line.

@@ -23,6 +23,7 @@ use rayon::prelude::*;
 use crate::error::{Error, Result};
 use crate::spice::card::{self, Corner};
 use crate::spice::prepare;
+use crate::spice::run::{LIMITS, kit_library_path};
 use crate::tech::liberty::{self as kit, Library as KitLibrary};
 use arcs::Setup;
 use cells::Definition;
@@ -93,12 +94,6 @@ pub const CI_SAMPLE: [Sampled; 4] = [
 ];
 
 // kit files
-
-/// The kit's NLDM Liberty of a cell at a corner's process.
-pub fn kit_library_path(cell: &str, process: &str) -> Result<PathBuf> {
-    let folder = kit::nldm_folder(KIT)?;
-    kit::kit_file(&folder, kit::family(cell)?, kit::flavour(cell)?, &process.to_uppercase())
-}
 
 /// The cell's area in um2, from the SIZE of its MACRO in the kit's cell LEF.
 pub fn area(cell: &str) -> Result<f64> {
@@ -595,7 +590,7 @@ pub fn chosen_corners(options: &Options) -> Result<Vec<Corner>> {
 impl Default for Options {
     fn default() -> Self {
         Options {
-            limits: PathBuf::from(crate::paths::LIMITS),
+            limits: PathBuf::from(LIMITS),
             left_out: PathBuf::from(left_out::FILE),
             lib: PathBuf::from(LIB),
             held: PathBuf::from(HELD),

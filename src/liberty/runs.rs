@@ -8,6 +8,7 @@ use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
 use crate::error::{Error, Result};
+use crate::spice::run::spiceinit;
 
 /// Marker that the deck echoes before the measurements of each point.
 pub const MARKER: &str = "abric point ";
@@ -29,7 +30,7 @@ pub fn worker_folder(root: &Path) -> Result<PathBuf> {
     let folder = root.join(format!("{worker}"));
     if !folder.join(".spiceinit").exists() {
         std::fs::create_dir_all(&folder).map_err(|cause| Error::io(&folder, cause))?;
-        crate::paths::spiceinit(&folder)?;
+        spiceinit(&folder)?;
     }
     Ok(folder)
 }

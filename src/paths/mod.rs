@@ -29,6 +29,7 @@ use crate::field::sweep::Problem;
 use crate::net::ladder::RcLadder;
 use crate::net::length_tag;
 use crate::section::{Section, case};
+use crate::spice::run::{LIMITS, kit_library_path, spiceinit};
 use crate::spice::{card, prepare};
 use crate::sta::read_spef::CALCULATORS;
 use crate::tech::liberty::{self, Library, Units};
@@ -41,9 +42,6 @@ use window::{Drive, Line};
 /// step tests of tests/paths.rs over the three corners and the DFFHQNx2 table extremes.
 pub const METHOD: &str = "trap";
 pub const STEP: f64 = 3e-12;
-
-/// The specification's part of the signoff configuration, which holds the kit corners.
-pub const LIMITS: &str = "signoff/abric.limits.toml";
 
 pub const DECK: &str = "paths.sp";
 pub const REPORT: &str = "paths.md";
@@ -178,7 +176,7 @@ fn nldm() -> Result<PathBuf> {
 
 /// The kit Liberty that holds `cell` at kit corner `process` (tt, ss, ff).
 fn kit_library(cell: &str, process: &str) -> Result<Library> {
-    let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &process.to_uppercase())?;
+    let file = kit_library_path(cell, process)?;
     liberty::read(&file)
 }
 
@@ -531,7 +529,7 @@ struct Gate {
 
 /// The kit Liberty that holds `cell` at kit corner `process`, read once into `libraries`.
 fn cached<'a>(libraries: &'a mut HashMap<PathBuf, Library>, cell: &str, process: &str) -> Result<&'a Library> {
-    let file = liberty::kit_file(&nldm()?, liberty::family(cell)?, liberty::flavour(cell)?, &process.to_uppercase())?;
+    let file = kit_library_path(cell, process)?;
     if !libraries.contains_key(&file) {
         let library = liberty::read(&file)?;
         libraries.insert(file.clone(), library);
@@ -680,16 +678,6 @@ fn error_text(error: Error) -> String {
         Error::Spice(text) => text,
         other => other.to_string(),
     }
-}
-
-/// .spiceinit with one thread and the kit's OSDI model.
-pub fn spiceinit(folder: &Path) -> Result<()> {
-    let osdi = prepare::pdk_root()?.join("asap7/models/osdi/bsimcmg.osdi");
-    if !osdi.exists() {
-        return Err(Error::Spice(format!("the kit's OSDI model {} is missing", osdi.display())));
-    }
-    let text = format!("set num_threads=1\nosdi {}\n", osdi.display());
-    std::fs::write(folder.join(".spiceinit"), text).map_err(|cause| Error::io(folder, cause))
 }
 
 /// One ngspice process on `deck`, stdout and stderr in order into DECK.log, with a progress

@@ -7,6 +7,7 @@ pub mod delay;
 pub mod moments;
 pub mod playback;
 pub mod prepare;
+pub mod run;
 
 use std::fmt::Write;
 use std::path::Path;
