@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-use abric::paths::arcs::{self, Arc, Edge};
+use abric::paths::arcs::{self, Arc};
 use abric::paths::compare::{self, Compared, Delays, Errors, PathName};
 use abric::paths::deck::{Corner, Point, Wire};
 use abric::paths::opensta::{self, Timed};
@@ -12,6 +12,7 @@ use abric::paths::own::{self, Sources};
 use abric::paths::{self, CaseResult, WireValues, markdown, window};
 use abric::spice::run::LIMITS;
 use abric::sta::checks;
+use abric::sta::edge::Edge;
 use abric::sta::read_spef::CALCULATORS;
 use abric::tech::liberty::Units;
 

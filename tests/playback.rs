@@ -6,11 +6,12 @@ use std::path::{Path, PathBuf};
 
 use abric::field::sweep::{Point as SweepPoint, Problem};
 use abric::fit::foster::{Network, Section};
-use abric::paths::arcs::{self, Edge};
+use abric::paths::arcs;
 use abric::paths::deck::{self, Card, Point, Setup, Wire};
 use abric::section::case;
 use abric::spice::playback::PathPlayback;
 use abric::spice::{self, card, prepare};
+use abric::sta::edge::Edge;
 use num_complex::Complex64;
 
 const TWO_PI: f64 = 2.0 * std::f64::consts::PI;

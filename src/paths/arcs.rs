@@ -2,37 +2,8 @@
 // arcs.rs : clock arcs of the path bench, edge by edge
 // -----------------------------------------------------------------------------
 
-use std::fmt;
-
 use crate::error::{Error, Result};
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum Edge {
-    Rise,
-    Fall,
-}
-
-impl Edge {
-    pub fn word(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-
-    pub fn other(self) -> Edge {
-        match self {
-            Edge::Rise => Edge::Fall,
-            Edge::Fall => Edge::Rise,
-        }
-    }
-}
-
-impl fmt::Display for Edge {
-    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
-        formatter.write_str(self.word())
-    }
-}
+use crate::sta::edge::Edge;
 
 /// How a sink's output follows its data input once the clock edge has passed.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

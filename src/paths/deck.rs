@@ -5,10 +5,11 @@
 use std::fmt::Write;
 use std::path::PathBuf;
 
-use super::arcs::{self, Arc, DRIVER_INPUT, DRIVER_OUTPUT, Edge, INVERTER_ARCS, Side, Sink};
+use super::arcs::{self, Arc, DRIVER_INPUT, DRIVER_OUTPUT, INVERTER_ARCS, Side, Sink};
 use crate::error::{Error, Result};
 use crate::net::{length_tag, number};
 use crate::spice::fill;
+use crate::sta::edge::Edge;
 
 pub const TEMPLATE: &str = include_str!("../../decks/paths.sp");
 

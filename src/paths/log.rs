@@ -132,7 +132,7 @@ fn measurement(line: &str) -> Option<(String, Reading)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::paths::arcs::Edge;
+    use crate::sta::edge::Edge;
     use crate::paths::deck::{Corner, Crossing, Quantity, Subject, Window, Wire};
 
     fn point(name: &str, temp: f64) -> Point {

@@ -4,12 +4,13 @@
 
 use std::path::{Path, PathBuf};
 
-use super::arcs::{self, Arc, Edge, Sink};
+use super::arcs::{self, Arc, Sink};
 use crate::error::{Error, Result};
 use crate::net::ladder::RcLadder;
 use crate::net::{length_tag, spef};
 use crate::spice::fill;
 use crate::sta::checks::{self, Report};
+use crate::sta::edge::Edge;
 use crate::sta::netlist::{Connection, Design, Direction, Instance, Port};
 use crate::sta::read_spef::CALCULATORS;
 use crate::sta::{braced, run};

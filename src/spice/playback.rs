@@ -10,8 +10,9 @@ use crate::field::sweep::{Point, Problem};
 use crate::fit::foster::Network;
 use crate::fit::split;
 use crate::net::{self, number};
-use crate::paths::arcs::{self, DRIVER_INPUT, DRIVER_OUTPUT, Edge, Side, Sink};
+use crate::paths::arcs::{self, DRIVER_INPUT, DRIVER_OUTPUT, Side, Sink};
 use crate::paths::{self as bench, deck as path};
+use crate::sta::edge::Edge;
 
 pub const AC_TEMPLATE: &str = include_str!("../../decks/ac_playback.sp");
 pub const STEP_TEMPLATE: &str = include_str!("../../decks/step_playback.sp");

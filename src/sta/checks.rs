@@ -10,7 +10,7 @@ use nom::combinator::{all_consuming, rest};
 use nom::number::complete::double;
 use nom::sequence::delimited;
 
-use crate::paths::arcs::Edge;
+use super::edge::Edge;
 use crate::tech::liberty::Units;
 
 /// One pin line of a path, in library units.

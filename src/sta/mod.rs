@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod checks;
+pub mod edge;
 pub mod netlist;
 pub mod read_spef;
 pub mod readers;
