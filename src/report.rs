@@ -11,10 +11,10 @@ use crate::error::{Error, Result};
 use crate::field::sweep::{Point, Problem};
 use crate::net::MAX_SEGMENTS;
 use crate::net::ladder::{MIN_SEGMENTS, Segments};
+use crate::net::netlist::{DRIVER_CELL, SINK_CELL, SPINE_NET};
 use crate::section::{Role, Section, Shape, skin_depth};
 use crate::spice::delay::Delay;
 use crate::spice::{DRIVER_OHM, LOAD, RAMP};
-use crate::sta::netlist::{DRIVER_CELL, SINK_CELL, SPINE_NET};
 use crate::sta::read_spef::CALCULATORS;
 
 /// The built-in default case, whose report carries the DR-1 verdict.

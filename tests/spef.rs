@@ -18,7 +18,7 @@ use abric::net::ladder::{self, RcLadder, Segments};
 use abric::net::moments;
 use abric::net::spef;
 use abric::spice::RAMP;
-use abric::sta::netlist::{self, CLOCK_PORT, SPINE_NET};
+use abric::net::netlist::{self, CLOCK_PORT, SPINE_NET};
 use abric::sta::read_spef::{self, Job, Reading};
 use abric::tech::liberty::Units;
 

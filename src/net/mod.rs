@@ -6,6 +6,7 @@ pub mod filament;
 pub mod foster;
 pub mod ladder;
 pub mod moments;
+pub mod netlist;
 pub mod spef;
 
 /// Largest segment count of a ladder.

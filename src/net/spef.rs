@@ -5,8 +5,8 @@
 use std::fmt::Write;
 
 use super::ladder::RcLadder;
+use super::netlist::Design;
 use crate::error::{Error, Result};
-use crate::sta::netlist::Design;
 use crate::tech::liberty::Units;
 
 /// Relative agreement of a ladder's totals with R' x l and C' x l.
@@ -128,7 +128,7 @@ pub fn write(design: &Design, nets: &[Net], units: &Units, generator: &str, date
     for net in nets {
         let (driver, load) = design.ends(net.name)?;
         let net_index = index(net.name).unwrap();
-        let pin = |reference: &crate::sta::netlist::PinRef| {
+        let pin = |reference: &super::netlist::PinRef| {
             format!("*{}:{}", index(&reference.instance.name).unwrap(), reference.connection.pin)
         };
         let count = net.ladder.count();
@@ -185,7 +185,7 @@ pub fn date(seconds: u64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sta::netlist::{SPINE_NET, clock_path};
+    use crate::net::netlist::{SPINE_NET, clock_path};
 
     const KIT: Units = Units { time: 1e-12, capacitance: 1e-15, resistance: 1e3, voltage: 1.0 };
 

@@ -467,7 +467,7 @@ pub fn opensta_runs(
 /// The netlist of `design` and one SPEF a length in `folder`, the spines of `sinks` alike.
 pub(crate) fn write_inputs(
     folder: &Path,
-    design: &crate::sta::netlist::Design,
+    design: &crate::net::netlist::Design,
     sinks: &[&arcs::Sink],
     wire: &WireValues,
     lengths: &[f64],

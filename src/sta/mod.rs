@@ -4,7 +4,6 @@
 
 pub mod checks;
 pub mod edge;
-pub mod netlist;
 pub mod read_spef;
 pub mod readers;
 

@@ -11,9 +11,9 @@ use nom::combinator::{all_consuming, opt};
 use nom::sequence::preceded;
 use nom::number::complete::double;
 
-use super::netlist::Design;
 use super::{braced, run, unit_line};
 use crate::error::{Error, Result};
+use crate::net::netlist::Design;
 use crate::spice::fill;
 use crate::tech::liberty::Units;
 
