@@ -332,9 +332,9 @@ pub fn playback(section: section::Section, out: &Path, lengths: Playback) -> Res
     };
     let path = match (&ladders, &problem.section.driver) {
         (Some(ladders), Some(driver)) => {
-            let sink = paths::arcs::sink(spice::playback::PATH_SINK)?;
+            let sink = paths::arcs::sink(paths::playback::PATH_SINK)?;
             let (driver_ports, sink_ports) = (spice::prepare::kit_ports(driver)?, spice::prepare::kit_ports(sink.cell)?);
-            let playback = spice::playback::PathPlayback {
+            let playback = paths::playback::PathPlayback {
                 case: &name,
                 ladder: &ladders.rlc,
                 segments: ladders.segments.count,
@@ -346,7 +346,7 @@ pub fn playback(section: section::Section, out: &Path, lengths: Playback) -> Res
                 sink,
                 sink_ports: &sink_ports,
             };
-            Some(spice::playback::path_deck(&problem, &playback)?)
+            Some(paths::playback::path_deck(&problem, &playback)?)
         }
         _ => None,
     };
@@ -371,7 +371,7 @@ pub fn playback(section: section::Section, out: &Path, lengths: Playback) -> Res
     match (&path, &problem.section.driver) {
         (Some(_), Some(driver)) => eprintln!(
             "playback {name}: {driver} into {} over {:.3} um, wrote {}",
-            spice::playback::PATH_SINK,
+            paths::playback::PATH_SINK,
             path_length * 1e6,
             out.join(PATH_DECK).display()
         ),

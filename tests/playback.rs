@@ -8,8 +8,8 @@ use abric::field::sweep::{Point as SweepPoint, Problem};
 use abric::fit::foster::{Network, Section};
 use abric::paths::arcs;
 use abric::paths::deck::{self, Card, Point, Setup, Wire};
+use abric::paths::playback::{self as path_playback, PathPlayback};
 use abric::section::case;
-use abric::spice::playback::PathPlayback;
 use abric::spice::{self, card, prepare};
 use abric::sta::edge::Edge;
 use num_complex::Complex64;
@@ -272,7 +272,7 @@ fn path_deck_refuses_bad_inputs() {
         sink: arcs::sink(ICG).unwrap(),
         sink_ports: &sink_ports,
     };
-    let deck = spice::playback::path_deck(&problem, &good).unwrap();
+    let deck = path_playback::path_deck(&problem, &good).unwrap();
 
     // each model between its own driver and sink, the filament netlist's sink on the far return
     assert!(deck.contains("xdriver_ladder 0 vdd source ladder_near BUFx24_ASAP7_75t_R"));
@@ -301,7 +301,7 @@ fn path_deck_refuses_bad_inputs() {
         ("sink with a data pin", PathPlayback { sink: flop, sink_ports: &flop_ports, ..good.clone() }),
     ];
     for (what, playback) in bad {
-        assert!(spice::playback::path_deck(&problem, &playback).is_err(), "{what} gave a deck");
+        assert!(path_playback::path_deck(&problem, &playback).is_err(), "{what} gave a deck");
     }
 }
 
@@ -309,7 +309,7 @@ fn path_deck_refuses_bad_inputs() {
 fn alike() -> Vec<(String, f64)> {
     let mut values = vec![("supply".to_string(), 0.7)];
     for (edge, pin, level) in [("rise", 100e-12, 0.7), ("fall", 90e-12, 0.0)] {
-        for model in spice::playback::MODELS {
+        for model in path_playback::MODELS {
             values.push((format!("arrival_{edge}_{model}"), pin));
             values.push((format!("slew_{edge}_{model}"), 2.0 * pin));
             values.push((format!("launch_{edge}_{model}"), 1.5 * pin));
@@ -335,7 +335,7 @@ fn figures_of(label: &str, values: &[(String, f64)]) -> abric::error::Result<Str
     let deck = format!(
         "* path playback figures\nr1 a 0 1\n.control\nop\nsetplot const\n{}\n{}\n.endc\n.end\n",
         lets.join("\n"),
-        spice::playback::figures(&edges)
+        path_playback::figures(&edges)
     );
     let path = folder(&format!("figures-{label}")).join("figures.sp");
     std::fs::write(&path, deck).unwrap();
@@ -352,7 +352,7 @@ fn path_figures_just_past_each_limit_and_the_worst_edge() {
     let near = |value: f64, expected: f64| (value - expected).abs() < 1e-5;
 
     // alike models give zero
-    for name in spice::playback::FIGURES {
+    for name in path_playback::FIGURES {
         assert_eq!(figure("alike", &[], name), 0.0, "{name}");
     }
 
@@ -404,7 +404,7 @@ fn path_figures_missing_unsettled_or_garbled_print_nothing() {
     for (label, changes, message) in silent {
         let log = figures_of(label, &with(&base, &changes)).unwrap();
         assert!(log.contains(message), "{label}: {log}");
-        for name in spice::playback::FIGURES {
+        for name in path_playback::FIGURES {
             assert!(spice::figure(&log, name).is_err(), "{label}: {name} printed");
         }
     }
@@ -475,7 +475,7 @@ fn path_deck_against_the_path_bench_session() {
 
     // the path deck's half period, because the tail of one edge moves the next by tenths of a ps
     let mut window = abric::paths::window::window(&drive, length).unwrap();
-    window.half = spice::playback::path_half(problem.dc_resistance().unwrap(), technology.capacitance, length);
+    window.half = path_playback::path_half(problem.dc_resistance().unwrap(), technology.capacitance, length);
     let point = Point { corner, length, wire: Wire::Rlc, window };
     let setup = Setup {
         case: "path".into(),

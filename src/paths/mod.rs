@@ -12,6 +12,7 @@ pub mod log;
 pub mod markdown;
 pub mod opensta;
 pub mod own;
+pub mod playback;
 pub mod window;
 
 use std::collections::HashMap;
