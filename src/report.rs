@@ -20,6 +20,12 @@ use crate::sta::read_spef::CALCULATORS;
 /// The built-in default case, whose report carries the DR-1 verdict.
 pub const DEFAULT_CASE_NAME: &str = "shielded";
 
+/// Caveat that every report gives beside the return share.
+pub const RETURN_CAVEAT: &str = "The return resistance in the loop depends on the width of the cross-section that is modelled \
+     (A Comprehensive 2-D Inductance Modeling Approach for VLSI Interconnects: Frequency-Dependent Extraction and Compact Circuit Model Synthesis, section V), \
+     so the RLC minus RC of this report holds for shields that carry the whole return current. \
+     The distant-returns study that follows release 3 measures it with the platform's own power stripes.";
+
 /// Loop figures of one solved case.
 pub struct Summary {
     pub signal_dc: f64,
@@ -232,7 +238,7 @@ pub fn render(problem: &Problem, points: &[Point], summary: &Summary) -> String 
     }
     if let Some(technology) = &section.technology {
         let _ = writeln!(out, "| C', signal conductor | {:.6} | fF/um |", technology.capacitance * 1e9);
-        let _ = writeln!(out, "\n{}", crate::paths::findings::RETURN_CAVEAT);
+        let _ = writeln!(out, "\n{RETURN_CAVEAT}");
     }
 
     // design review DR-1

@@ -151,7 +151,7 @@ fn good_case_solves() {
     let report = std::fs::read_to_string(folder().join("good/report.md")).unwrap();
     assert!(report.contains("| spine | thickness_um = 0.0800 (assumed) | assumed, 2 x minimum width |"));
     assert!(report.contains("| vss | thickness_um = 0.0800 | case file |"));
-    assert!(!report.contains(abric::paths::findings::RETURN_CAVEAT), "a case off a kit has no ladders");
+    assert!(!report.contains(abric::report::RETURN_CAVEAT), "a case off a kit has no ladders");
 }
 
 #[test]
@@ -168,7 +168,7 @@ fn run_without_argument_solves_the_built_in_default() {
     assert!(report.contains("above 1 as design review finding DR-1 expects"), "{report}");
     assert!(report.contains("| C', signal conductor |"), "{report}");
     assert!(report.contains("| return share of loop R_dc | 0.5158 |  |\n| R at"), "{report}");
-    assert!(report.contains(&format!(" | fF/um |\n\n{}\n", abric::paths::findings::RETURN_CAVEAT)), "{report}");
+    assert!(report.contains(&format!(" | fF/um |\n\n{}\n", abric::report::RETURN_CAVEAT)), "{report}");
 }
 
 #[test]
@@ -547,7 +547,7 @@ const M8_LONGEST_UM: &str = "500";
 
 #[test]
 fn paths_of_a_case_without_a_gated_list_runs_and_prints_the_list() {
-    use abric::paths::findings::RETURN_CAVEAT;
+    use abric::report::RETURN_CAVEAT;
     let place = limits_place("paths_no_list");
     let case = std::fs::canonicalize("tests/cases/m8_shielded.toml").unwrap();
     let lib = std::fs::canonicalize("lib").unwrap();

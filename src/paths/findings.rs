@@ -95,12 +95,6 @@ impl Bakoglu {
     }
 }
 
-/// Caveat that every report gives beside the return share.
-pub const RETURN_CAVEAT: &str = "The return resistance in the loop depends on the width of the cross-section that is modelled \
-     (A Comprehensive 2-D Inductance Modeling Approach for VLSI Interconnects: Frequency-Dependent Extraction and Compact Circuit Model Synthesis, section V), \
-     so the RLC minus RC of this report holds for shields that carry the whole return current. \
-     The distant-returns study that follows release 3 measures it with the platform's own power stripes.";
-
 /// Return resistance as a share of the loop's DC resistance.
 pub fn return_share(loop_resistance: f64, signal_resistance: f64) -> Result<f64> {
     if !(loop_resistance.is_finite()

@@ -15,6 +15,7 @@ use super::{CaseResult, METHOD, Row, STEP};
 use super::{opensta, own};
 use crate::error::{Error, Result};
 use crate::net::length_tag;
+use crate::report::RETURN_CAVEAT;
 use crate::sta::read_spef::CALCULATORS;
 
 fn ps(value: f64) -> String {
@@ -99,7 +100,7 @@ pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
     let _ = writeln!(text, "| C' | {:.4e} F/m |", wire.capacitance);
     let _ = writeln!(text, "| ladder segments | {} |", wire.segments);
     let _ = writeln!(text, "| largest sink clock pin, TT | {:.4} fF |\n", result.pin * 1e15);
-    let _ = writeln!(text, "{}\n", findings::RETURN_CAVEAT);
+    let _ = writeln!(text, "{RETURN_CAVEAT}\n");
 
     // corner checks
     let corners = corner_names(result);
