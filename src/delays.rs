@@ -6,14 +6,15 @@ use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
 use crate::field::sweep::Problem;
+use crate::net::fitted::{LADDER_RC, ladder_texts, written_as};
 use crate::net::ladder::RcLadder;
 use crate::net::moments::{self, Moments};
 use crate::net::netlist::{self, Design};
 use crate::net::{length_tag, spef};
 use crate::spice::{self, DRIVER_OHM, LOAD, RAMP};
 use crate::sta::read_spef::{self, Reading};
+use crate::sta::remove;
 use crate::tech::liberty::{self, Units};
-use crate::{LADDER_RC, ladder_texts, remove, written_as};
 
 pub const NETLIST: &str = "clock_path.v";
 

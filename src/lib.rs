@@ -20,6 +20,8 @@ use std::path::{Path, PathBuf};
 
 use error::{Error, Result};
 use field::sweep::{self, Point, Problem};
+use net::fitted::{LADDER_RC, LADDER_RLC, fitted, ladder_texts, written_as};
+use sta::remove;
 
 /// The built-in default case, run by `abric run` with no argument.
 pub const DEFAULT_CASE: &str = include_str!("../tests/cases/shielded.toml");
@@ -104,75 +106,6 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     Ok(fitted)
 }
 
-/// Relative agreement of zloop.csv's R_dc and L_inf with the case file solved again.
-pub const SAME_SECTION: f64 = 1e-9;
-
-/// zloop.csv and foster.json of `out`, checked to belong to the case of `problem` and to each other.
-fn fitted(problem: &Problem, out: &Path) -> Result<(field::zloop::Zloop, fit::foster::FosterFile)> {
-    let name = &problem.section.name;
-    let zloop = field::zloop::read(&out.join("zloop.csv"))?;
-    let foster = fit::foster::read(&out.join("foster.json"))?;
-    if foster.case != *name {
-        return Err(Error::Fit(format!("{} holds case {}, not {name}", out.join("foster.json").display(), foster.case)));
-    }
-    if foster.zloop != fit::foster::Stamp::of(&zloop) {
-        return Err(Error::Fit(format!(
-            "{} was fitted to another zloop.csv than the one in {}; run abric fit again",
-            out.join("foster.json").display(),
-            out.display()
-        )));
-    }
-
-    // a case file edited since the solve must not lend its C' and R' to an older fit
-    for (what, written, solved) in [
-        ("R_dc", zloop.r_dc, problem.dc_resistance()?),
-        ("L_inf", zloop.l_inf, problem.infinite_frequency_inductance()?),
-    ] {
-        if !((written - solved).abs() <= SAME_SECTION * solved.abs()) {
-            return Err(Error::Fit(format!(
-                "{} gives {what} = {written:.9e}, but case {name} as its file now stands gives {solved:.9e}; run abric run again",
-                out.join("zloop.csv").display()
-            )));
-        }
-    }
-    Ok((zloop, foster))
-}
-
-/// Both ladders of a fitted case as text, with what set them.
-pub struct Ladders {
-    pub segments: net::ladder::Segments,
-    pub rlc: String,
-    pub rc: String,
-    /// Ohm/m, exact DC loop resistance
-    pub loop_resistance: f64,
-    pub lengths: Vec<f64>,
-}
-
-/// The ladders of `out`/foster.json and `out`/zloop.csv, at the case's longest length and t_r.
-pub fn ladder_texts(problem: &Problem, out: &Path) -> Result<Ladders> {
-    let section = &problem.section;
-    let Some(technology) = &section.technology else {
-        return Err(Error::Case {
-            path: section.path.clone(),
-            message: "the case has no [section] on a kit, so it has no C', lengths or t_r, and no ladder can be written".into(),
-        });
-    };
-    let (zloop, foster) = fitted(problem, out)?;
-    let longest = technology.lengths.iter().copied().fold(f64::NAN, f64::max);
-    let first = zloop.points.first().ok_or_else(|| Error::Fit("zloop.csv has no points".into()))?;
-    let segments = net::ladder::Segments::new(longest, first.inductance, technology.capacitance, technology.transition)?;
-    let sources = format!("{} and {}", out.join("foster.json").display(), out.join("zloop.csv").display());
-    let rlc = net::ladder::rlc(&section.name, &sources, &foster.network, &segments, longest)?;
-    let rc = net::ladder::rc(
-        &section.name,
-        &format!("the signal's R' and C' of case file {}", section.path.display()),
-        technology.signal_resistance,
-        &segments,
-        longest,
-    )?;
-    Ok(Ladders { segments, rlc, rc, loop_resistance: zloop.r_dc, lengths: technology.lengths.clone() })
-}
-
 /// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
 pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
     let name = &problem.section.name;
@@ -254,8 +187,6 @@ fn delays_section(problem: &Problem, out: &Path, progress: bool) -> Result<delay
     Ok(found)
 }
 
-pub const LADDER_RLC: &str = "spine_rlc.sp";
-pub const LADDER_RC: &str = "spine_rc.sp";
 pub const AC_DECK: &str = "ac_playback.sp";
 pub const STEP_DECK: &str = "step_playback.sp";
 pub const PATH_DECK: &str = "path_playback.sp";
@@ -390,43 +321,4 @@ fn strip_ladder_section(out: &Path) -> Result<String> {
     let text = report::without_ladders(&text);
     std::fs::write(&report, &text).map_err(|cause| Error::io(&report, cause))?;
     Ok(text)
-}
-
-/// `out`/`file` must exist and hold `expected` from its .subckt line on.
-///
-/// The header names the folder as it was spelled, so only the netlist is compared.
-pub(crate) fn written_as(out: &Path, file: &str, expected: &str) -> Result<()> {
-    let written = out.join(file);
-    if !written.exists() {
-        return Err(Error::Ladder(format!("{} is missing; run abric ladders first", written.display())));
-    }
-    let text = std::fs::read_to_string(&written).map_err(|cause| Error::io(&written, cause))?;
-    if netlist(&text) != netlist(expected) {
-        return Err(Error::Ladder(format!(
-            "{} was not written from this case's foster.json and zloop.csv; run abric ladders again",
-            written.display()
-        )));
-    }
-    Ok(())
-}
-
-/// A subcircuit's text from its .subckt line on.
-fn netlist(text: &str) -> &str {
-    text.find(".subckt").map_or(text, |start| &text[start..])
-}
-
-/// Removes the named outputs of `out` that exist.
-pub(crate) fn remove(out: &Path, names: &[&str]) -> Result<()> {
-    for name in names {
-        let path = out.join(name);
-        if path.exists() {
-            std::fs::remove_file(&path).map_err(|cause| Error::io(&path, cause))?;
-        }
-    }
-    Ok(())
-}
-
-/// build/CASE
-pub fn build_folder(name: &str) -> PathBuf {
-    Path::new("build").join(name)
 }

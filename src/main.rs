@@ -314,7 +314,7 @@ fn execute(cli: Cli) -> Result<()> {
                 Some(path) => case::read(path)?,
                 None => case::parse(abric::DEFAULT_CASE, Path::new(abric::DEFAULT_CASE_PATH))?,
             };
-            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            let out = out.unwrap_or_else(|| case::build_folder(&section.name));
             let name = section.name.clone();
             let (problem, _) = abric::solve(section, &out, true)?;
             abric::fit(&name, &out, true)?;
@@ -333,27 +333,27 @@ fn execute(cli: Cli) -> Result<()> {
         }
         Command::Solve { case: path, out, quiet } => {
             let section = case::read(&path)?;
-            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            let out = out.unwrap_or_else(|| case::build_folder(&section.name));
             abric::solve(section, &out, !quiet)?;
         }
         Command::Fit { case: path, out } => {
             let section = case::read(&path)?;
-            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            let out = out.unwrap_or_else(|| case::build_folder(&section.name));
             abric::fit(&section.name, &out, true)?;
         }
         Command::Ladders { case: path, out } => {
             let section = case::read(&path)?;
-            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            let out = out.unwrap_or_else(|| case::build_folder(&section.name));
             abric::ladders(&abric::field::sweep::Problem::new(section)?, &out, true)?;
         }
         Command::Spef { case: path, out } => {
             let section = case::read(&path)?;
-            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            let out = out.unwrap_or_else(|| case::build_folder(&section.name));
             abric::delays(&abric::field::sweep::Problem::new(section)?, &out, true)?;
         }
         Command::Playback { case: path, out, segment_um, step_um, path_um } => {
             let section = case::read(&path)?;
-            let out = out.unwrap_or_else(|| abric::build_folder(&section.name));
+            let out = out.unwrap_or_else(|| case::build_folder(&section.name));
             let lengths = abric::Playback { segment: segment_um.map(|um| um * 1e-6), step: step_um * 1e-6, path: path_um * 1e-6 };
             abric::playback(section, &out, lengths)?;
         }
@@ -376,7 +376,7 @@ fn execute(cli: Cli) -> Result<()> {
                 return Ok(());
             }
             let command = format!("abric paths {}", path.display());
-            paths::markdown::write_file(&result, &command, &abric::build_folder(&result.case))?;
+            paths::markdown::write_file(&result, &command, &case::build_folder(&result.case))?;
             paths::markdown::write_case(&result)?;
             print(&path_figures(std::slice::from_ref(&result))?);
 
@@ -405,7 +405,7 @@ fn execute(cli: Cli) -> Result<()> {
                 let out = match (out, std::env::var_os("SIGNOFF_DIR")) {
                     (Some(out), _) => out,
                     (None, Some(folder)) => PathBuf::from(folder),
-                    (None, None) => abric::build_folder(&case::read(&path)?.name),
+                    (None, None) => case::build_folder(&case::read(&path)?.name),
                 };
                 print(&bench::shielded(&path, &out, true)?);
             }

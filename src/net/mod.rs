@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod filament;
+pub mod fitted;
 pub mod foster;
 pub mod ladder;
 pub mod moments;

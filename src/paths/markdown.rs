@@ -16,7 +16,9 @@ use super::{opensta, own};
 use crate::error::{Error, Result};
 use crate::net::length_tag;
 use crate::report::RETURN_CAVEAT;
+use crate::section::case;
 use crate::sta::read_spef::CALCULATORS;
+use crate::sta::remove;
 
 fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
@@ -420,7 +422,7 @@ pub fn opensta_section(result: &CaseResult, number: &str) -> Result<String> {
 
     // histograms
     let _ = writeln!(text, "### {number}.4 Error histograms\n");
-    let files = histogram_files(&crate::build_folder(&result.case));
+    let files = histogram_files(&case::build_folder(&result.case));
     for (histogram, file) in histograms(result).iter().zip(&files) {
         if histogram.series.iter().all(|series| series.values.is_empty()) {
             let _ = writeln!(text, "{} has no value.\n", histogram.title);
@@ -567,13 +569,13 @@ fn own_section(result: &CaseResult) -> String {
 
 /// The clock path section of build/CASE/report.md and the two histograms beside it.
 pub fn write_case(result: &CaseResult) -> Result<()> {
-    let folder = crate::build_folder(&result.case);
+    let folder = case::build_folder(&result.case);
     let report = folder.join("report.md");
     if !report.exists() {
         return Err(Error::Spice(format!("{} is missing; run abric run first", report.display())));
     }
     let files = histogram_files(&folder);
-    crate::remove(&folder, &HISTOGRAM_FILES)?;
+    remove(&folder, &HISTOGRAM_FILES)?;
     for (histogram, file) in histograms(result).iter().zip(&files) {
         if histogram.series.iter().any(|series| !series.values.is_empty()) {
             histogram::svg(histogram, file)?;

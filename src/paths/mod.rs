@@ -27,6 +27,7 @@ use rayon::prelude::*;
 use crate::bench::Figure;
 use crate::error::{Error, Result};
 use crate::field::sweep::Problem;
+use crate::net::fitted::{LADDER_RC, LADDER_RLC, ladder_texts, written_as};
 use crate::net::ladder::RcLadder;
 use crate::net::length_tag;
 use crate::section::{Section, case};
@@ -34,6 +35,7 @@ use crate::spice::run::{LIMITS, kit_library_path, spiceinit};
 use crate::spice::{card, prepare};
 use crate::sta::edge::Edge;
 use crate::sta::read_spef::CALCULATORS;
+use crate::sta::remove;
 use crate::tech::liberty::{self, Library, Units};
 use arcs::Arc;
 use compare::{Compared, Delays, Index, PathName, Worst};
@@ -245,13 +247,13 @@ pub fn run_case(
         })
         .transpose()
         .map_err(|message| Error::case(case_path, message))?;
-    let out = crate::build_folder(&name);
+    let out = case::build_folder(&name);
     let folder = runs.join(&name);
 
     // a report must not outlive a failed run
-    crate::remove(&out, &[REPORT])?;
-    crate::remove(&out, &markdown::HISTOGRAM_FILES)?;
-    crate::remove(&folder, &[REPORT])?;
+    remove(&out, &[REPORT])?;
+    remove(&out, &markdown::HISTOGRAM_FILES)?;
+    remove(&folder, &[REPORT])?;
     let report = out.join("report.md");
     if report.exists() {
         let text = std::fs::read_to_string(&report).map_err(|cause| Error::io(&report, cause))?;
@@ -260,9 +262,9 @@ pub fn run_case(
 
     // ladders as abric run wrote them
     let problem = Problem::new(section)?;
-    let ladders = crate::ladder_texts(&problem, &out)?;
-    crate::written_as(&out, crate::LADDER_RC, &ladders.rc)?;
-    crate::written_as(&out, crate::LADDER_RLC, &ladders.rlc)?;
+    let ladders = ladder_texts(&problem, &out)?;
+    written_as(&out, LADDER_RC, &ladders.rc)?;
+    written_as(&out, LADDER_RLC, &ladders.rlc)?;
     let technology = problem.section.technology.as_ref().expect("ladder_texts needs a technology");
     let wire = WireValues {
         signal_resistance: technology.signal_resistance,
@@ -310,7 +312,7 @@ pub fn run_case(
         card: Card::Merged(absolute(&cells.join(card::MERGED))?),
         cells: absolute(cells)?,
         driver: Some(driver.clone()),
-        ladders: Some((absolute(&out.join(crate::LADDER_RC))?, absolute(&out.join(crate::LADDER_RLC))?)),
+        ladders: Some((absolute(&out.join(LADDER_RC))?, absolute(&out.join(LADDER_RLC))?)),
         sinks: arcs::SINKS.iter().collect(),
         arcs: arcs::ARCS.to_vec(),
         inverters: arcs::INVERTERS.to_vec(),

@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
@@ -93,6 +93,11 @@ struct ConductorFile {
 pub fn read(path: &Path) -> Result<Section> {
     let text = std::fs::read_to_string(path).map_err(|cause| Error::io(path, cause))?;
     parse(&text, path)
+}
+
+/// build/CASE
+pub fn build_folder(name: &str) -> PathBuf {
+    Path::new("build").join(name)
 }
 
 /// Parses case text; `path` names it in errors.

@@ -69,6 +69,17 @@ pub fn run(script: &Path) -> Result<String> {
     Ok(text)
 }
 
+/// Removes the named outputs of `out` that exist.
+pub(crate) fn remove(out: &Path, names: &[&str]) -> Result<()> {
+    for name in names {
+        let path = out.join(name);
+        if path.exists() {
+            std::fs::remove_file(&path).map_err(|cause| Error::io(&path, cause))?;
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

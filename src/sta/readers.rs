@@ -16,7 +16,7 @@ use nom::character::complete::{char, multispace0, multispace1};
 use nom::sequence::preceded;
 
 use super::checks::{self, Report};
-use super::{braced, complaint, run};
+use super::{braced, complaint, remove, run};
 use crate::error::{Error, Result};
 use crate::spice::{fill, folder_of};
 use crate::tech::liberty;
@@ -170,7 +170,7 @@ pub fn check(library: &Path, design: &Design, folder: &Path) -> Result<Reading> 
     let library_path = std::fs::canonicalize(library).map_err(|cause| Error::io(library, cause))?;
     let design_path = std::fs::canonicalize(verilog).map_err(|cause| Error::io(verilog, cause))?;
     std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
-    crate::remove(folder, &[NETLIST, LOGS[0], LOGS[1], LOGS[2]])?;
+    remove(folder, &[NETLIST, LOGS[0], LOGS[1], LOGS[2]])?;
 
     // flip-flops of a clocked design
     // A Liberty that does not parse is left to Yosys, whose complaint names the line.
