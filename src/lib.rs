@@ -47,7 +47,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
         }
     }
     // models of an earlier solve must not outlive it
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, PATH_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, PATH_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::markdown::REPORT])?;
     delays::remove_outputs(out)?;
 
     let problem = Problem::new(section)?;
@@ -73,7 +73,7 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
     let report = out.join("fit.md");
 
     // an older model must not outlive a failed fit
-    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, PATH_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::REPORT])?;
+    remove(out, &["foster.json", "fit.md", AC_DECK, STEP_DECK, PATH_DECK, LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, paths::markdown::REPORT])?;
     delays::remove_outputs(out)?;
     strip_ladder_section(out)?;
 
@@ -109,7 +109,7 @@ pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
 /// Release 2 ladders of a fitted case: spine_rlc.sp, spine_rc.sp, their delays in ngspice and report.md's section.
 pub fn ladders(problem: &Problem, out: &Path, progress: bool) -> Result<Vec<spice::delay::Delay>> {
     let name = &problem.section.name;
-    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK, PATH_DECK, paths::REPORT])?;
+    remove(out, &[LADDER_RLC, LADDER_RC, spice::delay::DECK, spice::delay::LOG, STEP_DECK, PATH_DECK, paths::markdown::REPORT])?;
     delays::remove_outputs(out)?;
     let report = out.join("report.md");
     if !report.exists() {

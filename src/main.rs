@@ -183,7 +183,7 @@ fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>, sources: &paths::o
     }
     let cells = paths::prepare_cells(&drivers)?;
     let runs = paths::runs_folder();
-    let results: Vec<Result<paths::CaseResult>> = cases
+    let results: Vec<Result<paths::outcome::CaseResult>> = cases
         .par_iter()
         .map(|path| paths::run_case(path, max_length_um.map(|um| um * 1e-6), &cells, &runs, sources, paths::Mode::Session, true))
         .collect();
@@ -197,7 +197,7 @@ fn bench_paths(cases: &[PathBuf], max_length_um: Option<f64>, sources: &paths::o
 }
 
 /// The path bench's figures, with the reason of each that has no value on stderr.
-fn path_figures(results: &[paths::CaseResult]) -> Result<Vec<Figure>> {
+fn path_figures(results: &[paths::outcome::CaseResult]) -> Result<Vec<Figure>> {
     let (figures, notes) = paths::figures(results)?;
     for note in notes {
         eprintln!("paths: {note}");

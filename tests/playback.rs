@@ -489,8 +489,8 @@ fn path_deck_against_the_path_bench_session() {
         inverters: Vec::new(),
         transition: deck::TRANSITION,
         load: deck::LOAD,
-        method: abric::paths::METHOD.into(),
-        step: abric::paths::STEP,
+        method: deck::METHOD.into(),
+        step: deck::STEP,
     };
     let points = [point];
     let readings = abric::paths::session(&setup, &points, &bench.join("paths.sp"), None).unwrap();

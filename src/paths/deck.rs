@@ -13,6 +13,11 @@ use crate::sta::edge::Edge;
 
 pub const TEMPLATE: &str = include_str!("../../decks/paths.sp");
 
+/// Integration method and maximum step of every path and cell run, chosen by the
+/// step tests of tests/paths.rs over the three corners and the DFFHQNx2 table extremes.
+pub const METHOD: &str = "trap";
+pub const STEP: f64 = 3e-12;
+
 // stimulus
 pub const SUPPLY_RAMP: f64 = 100e-12;
 /// first clock edge at the source

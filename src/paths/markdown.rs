@@ -8,10 +8,10 @@ use std::path::{Path, PathBuf};
 
 use super::arcs::{self, Arc};
 use super::compare::{self, Compared, Errors, Worst};
-use super::deck::{self, Wire};
+use super::deck::{self, METHOD, STEP, Wire};
 use super::findings::{self, Bakoglu};
 use super::histogram::{self, Histogram, Series};
-use super::{CaseResult, METHOD, Row, STEP};
+use super::outcome::{CaseResult, Row, driver_triples};
 use super::{opensta, own};
 use crate::error::{Error, Result};
 use crate::net::length_tag;
@@ -19,6 +19,8 @@ use crate::report::RETURN_CAVEAT;
 use crate::section::case;
 use crate::sta::read_spef::CALCULATORS;
 use crate::sta::remove;
+
+pub const REPORT: &str = "paths.md";
 
 fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
@@ -64,7 +66,7 @@ pub fn bakoglu(result: &CaseResult, row: &Row, length: f64) -> Bakoglu {
 /// Writes `folder`/paths.md of one case, dated now.
 pub fn write_file(result: &CaseResult, command: &str, folder: &std::path::Path) -> Result<()> {
     let text = write(result, command, &crate::net::spef::now())?;
-    let report = folder.join(super::REPORT);
+    let report = folder.join(REPORT);
     std::fs::write(&report, text).map_err(|cause| crate::error::Error::io(&report, cause))?;
     eprintln!("wrote {}", report.display());
     Ok(())
@@ -130,7 +132,7 @@ pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
         }
         text.push('\n');
     }
-    let order = findings::corner_order(&super::driver_triples(result)?)?;
+    let order = findings::corner_order(&driver_triples(result)?)?;
     let _ = writeln!(text, "\npaths.corner_order over every length, wire model and arc of this case: {order}.\n");
 
     let _ = writeln!(

@@ -11,6 +11,7 @@ pub mod histogram;
 pub mod log;
 pub mod markdown;
 pub mod opensta;
+pub mod outcome;
 pub mod own;
 pub mod playback;
 pub mod window;
@@ -28,8 +29,6 @@ use crate::bench::Figure;
 use crate::error::{Error, Result};
 use crate::field::sweep::Problem;
 use crate::net::fitted::{LADDER_RC, LADDER_RLC, ladder_texts, written_as};
-use crate::net::ladder::RcLadder;
-use crate::net::length_tag;
 use crate::section::{Section, case};
 use crate::spice::run::{LIMITS, kit_library_path, spiceinit};
 use crate::spice::{card, prepare};
@@ -39,16 +38,13 @@ use crate::sta::remove;
 use crate::tech::liberty::{self, Library, Units};
 use arcs::Arc;
 use compare::{Compared, Delays, Index, PathName, Worst};
-use deck::{Card, Corner, Measure, Point, Quantity, Setup, Subject, Wire};
+use deck::{Card, Corner, METHOD, Measure, Point, Quantity, STEP, Setup, Subject, Wire};
+use markdown::REPORT;
+use opensta::{WireValues, job, run_jobs, write_inputs};
+use outcome::{CaseResult, InverterRow, Row, driver_triples};
 use window::{Drive, Line};
 
-/// Integration method and maximum step of every path and cell run, chosen by the
-/// step tests of tests/paths.rs over the three corners and the DFFHQNx2 table extremes.
-pub const METHOD: &str = "trap";
-pub const STEP: f64 = 3e-12;
-
 pub const DECK: &str = "paths.sp";
-pub const REPORT: &str = "paths.md";
 
 /// build/cells, the prepared netlists and the merged card
 pub fn cells_folder() -> PathBuf {
@@ -58,69 +54,6 @@ pub fn cells_folder() -> PathBuf {
 /// build/runs/paths
 pub fn runs_folder() -> PathBuf {
     Path::new("build").join("runs").join("paths")
-}
-
-/// What one case's session measured, arc by arc.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Row {
-    pub point: usize,
-    pub arc: Arc,
-    /// s
-    pub arrival: f64,
-    pub clock_to_q: f64,
-    pub transition: f64,
-    pub sink_slew: f64,
-    pub spine_transition: f64,
-    pub driver_delay: f64,
-}
-
-/// One inverter delay of the corner check, in the session and in a fresh kit-card process.
-#[derive(Debug, Clone, PartialEq)]
-pub struct InverterRow {
-    pub corner: String,
-    pub cell: &'static str,
-    pub input_edge: Edge,
-    /// s, every point of the corner in the session
-    pub session: Vec<f64>,
-    /// s
-    pub kit: f64,
-}
-
-/// The wire of one case, per metre.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct WireValues {
-    /// Ohm/m
-    pub signal_resistance: f64,
-    pub loop_resistance: f64,
-    /// F/m
-    pub capacitance: f64,
-    /// H/m, loop L at the bottom of the sweep
-    pub inductance: f64,
-    pub segments: usize,
-}
-
-/// Everything the bench found on one case.
-#[derive(Debug, Clone)]
-pub struct CaseResult {
-    pub case: String,
-    pub case_path: PathBuf,
-    pub driver: String,
-    pub deck: PathBuf,
-    pub points: Vec<Point>,
-    pub rows: Vec<Row>,
-    pub inverters: Vec<InverterRow>,
-    pub wire: WireValues,
-    /// F, the largest sink clock pin at TT
-    pub pin: f64,
-    /// OpenSTA beside RC and RLC ngspice, arc by arc
-    pub compared: Vec<Compared>,
-    /// every path that ran, with the reason where it is not gated
-    pub gating: Vec<(PathName, Option<String>)>,
-    /// the case file's gated paths, where it lists them
-    pub listed: Option<Vec<PathName>>,
-    /// the paths timed with Abric's Liberty and those left out
-    pub own: own::OwnCase,
-    pub seconds: f64,
 }
 
 /// The clock driver that a case file names; a case without one has no path bench.
@@ -467,64 +400,6 @@ pub fn opensta_runs(
     run_jobs(&jobs)
 }
 
-/// The netlist of `design` and one SPEF a length in `folder`, the spines of `sinks` alike.
-pub(crate) fn write_inputs(
-    folder: &Path,
-    design: &crate::net::netlist::Design,
-    sinks: &[&arcs::Sink],
-    wire: &WireValues,
-    lengths: &[f64],
-    units: &Units,
-) -> Result<()> {
-    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
-    let generator = format!("abric {} paths", env!("CARGO_PKG_VERSION"));
-    let netlist = folder.join(opensta::NETLIST);
-    std::fs::write(&netlist, design.verilog(&generator)?).map_err(|cause| Error::io(&netlist, cause))?;
-    let date = crate::net::spef::now();
-    for &length in lengths {
-        let ladder = RcLadder::new(wire.signal_resistance, wire.capacitance, wire.segments, length)?;
-        let text = opensta::spef_text(design, sinks, &ladder, wire.signal_resistance, wire.capacitance, units, &date)?;
-        let path = folder.join(opensta::spef_name(length));
-        std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
-    }
-    Ok(())
-}
-
-/// The run of one corner and length, its clock period that of the RC window.
-pub(crate) fn job<'a>(
-    arcs: &'a [Arc],
-    corner: &'a Corner,
-    length: f64,
-    libraries: &'a [PathBuf],
-    units: &'a Units,
-    points: &[Point],
-) -> Result<opensta::Job<'a>> {
-    let point = points
-        .iter()
-        .find(|point| point.corner.name == corner.name && point.length == length && point.wire == Wire::Rc)
-        .ok_or_else(|| Error::Sta(format!("no RC point at {} {}", corner.name, length_tag(length))))?;
-    Ok(opensta::Job {
-        arcs,
-        corner: &corner.name,
-        length,
-        libraries,
-        units,
-        period: 2.0 * point.window.half,
-        transition: deck::TRANSITION,
-        load: deck::LOAD,
-    })
-}
-
-/// Every job side by side, each in its folder.
-pub(crate) fn run_jobs(jobs: &[(&Path, opensta::Job)]) -> Result<Vec<opensta::Timed>> {
-    let found: Vec<Result<Vec<opensta::Timed>>> = jobs.par_iter().map(|(folder, job)| opensta::time(folder, job)).collect();
-    let mut timed = Vec::new();
-    for result in found {
-        timed.extend(result?);
-    }
-    Ok(timed)
-}
-
 /// The kit's index that gates the paths at one corner: the sink's clock slews and the driver's loads.
 struct Gate {
     slews: Vec<(&'static str, Index, f64)>,
@@ -868,39 +743,6 @@ pub fn own_figures(results: &[CaseResult]) -> (Vec<Figure>, Vec<String>) {
         }
     }
     (figures, notes)
-}
-
-/// Driver delays (ss, tt, ff) of every length, wire model and arc of a case, by the corners' process.
-pub fn driver_triples(result: &CaseResult) -> Result<Vec<(f64, f64, f64)>> {
-    let mut triples = Vec::new();
-    for row in result.rows.iter().filter(|row| result.points[row.point].corner.process == "tt") {
-        let point = &result.points[row.point];
-        let at = |process: &str| {
-            result
-                .rows
-                .iter()
-                .find(|other| {
-                    let other_point = &result.points[other.point];
-                    other.arc == row.arc
-                        && other_point.corner.process == process
-                        && other_point.wire == point.wire
-                        && other_point.length == point.length
-                })
-                .map(|other| other.driver_delay)
-                .ok_or_else(|| {
-                    Error::Spice(format!(
-                        "case {}: no {process} run at {} for the corner order",
-                        result.case,
-                        length_tag(point.length)
-                    ))
-                })
-        };
-        triples.push((at("ss")?, row.driver_delay, at("ff")?));
-    }
-    if triples.is_empty() {
-        return Err(Error::Spice(format!("case {}: no tt run for the corner order", result.case)));
-    }
-    Ok(triples)
 }
 
 #[cfg(test)]

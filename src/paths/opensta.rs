@@ -4,7 +4,10 @@
 
 use std::path::{Path, PathBuf};
 
+use rayon::prelude::*;
+
 use super::arcs::{self, Arc, Sink};
+use super::deck::{self, Corner, Point, Wire};
 use crate::error::{Error, Result};
 use crate::net::ladder::RcLadder;
 use crate::net::netlist::{Connection, Design, Direction, Instance, Port};
@@ -257,4 +260,75 @@ pub fn time(folder: &Path, job: &Job) -> Result<Vec<Timed>> {
     let log_name = path.with_extension("log").display().to_string();
     let report = checks::parse(&log, job.units).map_err(|message| Error::Sta(format!("{log_name}: {message}")))?;
     timed(&report, job.arcs, job.corner, job.length, job.units).map_err(|message| Error::Sta(format!("{log_name}: {message}")))
+}
+
+/// The wire of one case, per metre.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WireValues {
+    /// Ohm/m
+    pub signal_resistance: f64,
+    pub loop_resistance: f64,
+    /// F/m
+    pub capacitance: f64,
+    /// H/m, loop L at the bottom of the sweep
+    pub inductance: f64,
+    pub segments: usize,
+}
+
+/// The netlist of `design` and one SPEF a length in `folder`, the spines of `sinks` alike.
+pub(crate) fn write_inputs(
+    folder: &Path,
+    design: &Design,
+    sinks: &[&arcs::Sink],
+    wire: &WireValues,
+    lengths: &[f64],
+    units: &Units,
+) -> Result<()> {
+    std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
+    let generator = format!("abric {} paths", env!("CARGO_PKG_VERSION"));
+    let netlist = folder.join(NETLIST);
+    std::fs::write(&netlist, design.verilog(&generator)?).map_err(|cause| Error::io(&netlist, cause))?;
+    let date = spef::now();
+    for &length in lengths {
+        let ladder = RcLadder::new(wire.signal_resistance, wire.capacitance, wire.segments, length)?;
+        let text = spef_text(design, sinks, &ladder, wire.signal_resistance, wire.capacitance, units, &date)?;
+        let path = folder.join(spef_name(length));
+        std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
+    }
+    Ok(())
+}
+
+/// The run of one corner and length, its clock period that of the RC window.
+pub(crate) fn job<'a>(
+    arcs: &'a [Arc],
+    corner: &'a Corner,
+    length: f64,
+    libraries: &'a [PathBuf],
+    units: &'a Units,
+    points: &[Point],
+) -> Result<Job<'a>> {
+    let point = points
+        .iter()
+        .find(|point| point.corner.name == corner.name && point.length == length && point.wire == Wire::Rc)
+        .ok_or_else(|| Error::Sta(format!("no RC point at {} {}", corner.name, length_tag(length))))?;
+    Ok(Job {
+        arcs,
+        corner: &corner.name,
+        length,
+        libraries,
+        units,
+        period: 2.0 * point.window.half,
+        transition: deck::TRANSITION,
+        load: deck::LOAD,
+    })
+}
+
+/// Every job side by side, each in its folder.
+pub(crate) fn run_jobs(jobs: &[(&Path, Job)]) -> Result<Vec<Timed>> {
+    let found: Vec<Result<Vec<Timed>>> = jobs.par_iter().map(|(folder, job)| time(folder, job)).collect();
+    let mut timed = Vec::new();
+    for result in found {
+        timed.extend(result?);
+    }
+    Ok(timed)
 }

@@ -4,11 +4,10 @@
 
 use std::path::{Path, PathBuf};
 
-use super::WireValues;
 use super::arcs::{self, Arc, Sink};
 use super::compare::{Compared, Delays};
 use super::deck::{Corner, Point};
-use super::opensta::{self, Timed};
+use super::opensta::{self, Timed, WireValues};
 use crate::error::{Error, Result};
 use crate::liberty::left_out::{self, Entry};
 use crate::liberty::{self, read};
@@ -212,7 +211,7 @@ pub fn runs(
             .ok_or_else(|| Error::Sta(format!("no corner {} to time with Abric's Liberty", included.corner)))?;
         let sinks = included.sinks.iter().map(|cell| arcs::sink(cell)).collect::<Result<Vec<_>>>()?;
         let design = opensta::design(driver, &sinks)?;
-        super::write_inputs(&place, &design, &sinks, wire, lengths, &included.units)?;
+        opensta::write_inputs(&place, &design, &sinks, wire, lengths, &included.units)?;
         let library = std::fs::canonicalize(&included.library).map_err(|cause| Error::io(&included.library, cause))?;
         inputs.push((corner, place, vec![library], &included.units, kept));
     }
@@ -221,13 +220,13 @@ pub fn runs(
     let mut jobs = Vec::new();
     for (corner, place, libraries, units, kept) in &inputs {
         for &length in lengths {
-            jobs.push((place.as_path(), super::job(kept, corner, length, libraries, units, points)?));
+            jobs.push((place.as_path(), opensta::job(kept, corner, length, libraries, units, points)?));
         }
     }
     if let Some(name) = progress {
         eprintln!("paths {name}: {} OpenSTA runs with Abric's Liberty in {}", jobs.len(), folder.display());
     }
-    super::run_jobs(&jobs)
+    opensta::run_jobs(&jobs)
 }
 
 /// Each row's delays with Abric's Liberty, under the gate's calculator, where `case` holds its

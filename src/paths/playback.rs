@@ -5,8 +5,7 @@
 use std::fmt::Write;
 
 use super::arcs::{self, DRIVER_INPUT, DRIVER_OUTPUT, Side, Sink};
-use super::deck as path;
-use super::{METHOD, STEP};
+use super::deck::{self as path, METHOD, STEP};
 use crate::error::{Error, Result};
 use crate::field::sweep::Problem;
 use crate::net::{self, number};
