@@ -151,7 +151,7 @@ enum BenchCommand {
 #[derive(clap::Args)]
 struct OwnArguments {
     /// folder of Abric's Liberty, one abric_asap7_CORNER.lib a corner
-    #[arg(long, default_value = abric::liberty::LIB)]
+    #[arg(long, default_value = abric::liberty::files::LIB)]
     own_liberty: PathBuf,
     /// cells and corners held out of Abric's Liberty
     #[arg(long, default_value = abric::liberty::left_out::FILE)]

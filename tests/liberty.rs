@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use abric::liberty::{self, arcs, cells, constraint, grid, left_out, model, read};
+use abric::liberty::{self, arcs, cells, constraint, files, grid, left_out, model, read};
 use abric::spice::card::{self, Corner};
 use abric::spice::run;
 use rayon::prelude::*;
@@ -24,7 +24,7 @@ fn corner(name: &str) -> Corner {
 
 fn written(corner_name: &str) -> model::Library {
     let corner = corner(corner_name);
-    read::read(&Path::new(liberty::LIB).join(liberty::file_name(corner_name)), &corner.name, &corner.process).unwrap()
+    read::read(&Path::new(files::LIB).join(files::file_name(corner_name)), &corner.name, &corner.process).unwrap()
 }
 
 fn timing<'a>(library: &'a model::Library, cell: &str, pin: &str, related: &str, kind: model::TimingType) -> &'a model::Timing {
@@ -339,7 +339,7 @@ fn a_cell_whose_measurements_never_trigger_is_left_out_and_listed_with_no_table(
     let entries = left_out::read(&list).unwrap();
     assert_eq!(entries.len(), 1);
     assert_eq!((entries[0].cell.as_str(), entries[0].corner.as_str(), entries[0].error_pct), ("INVx1_ASAP7_75t_R", "tt", None));
-    let library = read::read(&out.join("lib").join(liberty::file_name("tt")), "tt", "tt").unwrap();
+    let library = read::read(&out.join("lib").join(files::file_name("tt")), "tt", "tt").unwrap();
     assert!(library.cell("INVx1_ASAP7_75t_R").is_none());
 }
 
@@ -350,7 +350,7 @@ fn every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error() {
     left_out::check_pending(&entries, &pending).unwrap();
 
     let held_cells = |corner: &str| {
-        let path = Path::new(liberty::HELD).join(liberty::file_name(corner));
+        let path = Path::new(files::HELD).join(files::file_name(corner));
         path.exists().then(|| read::read(&path, corner, corner).unwrap().cells.into_iter().map(|cell| cell.name).collect())
     };
     let report = Path::new(liberty::held::REPORT);
@@ -522,9 +522,9 @@ fn a_flip_flop_that_never_captures_is_left_out_and_listed_with_no_table() {
     let entries = left_out::read(&work.join(left_out::FILE)).unwrap();
     assert_eq!(entries.len(), 1);
     assert_eq!((entries[0].cell.as_str(), entries[0].corner.as_str(), entries[0].error_pct), ("DFFHQNx2_ASAP7_75t_R", "tt", None));
-    let library = read::read(&work.join(liberty::LIB).join(liberty::file_name("tt")), "tt", "tt").unwrap();
+    let library = read::read(&work.join(files::LIB).join(files::file_name("tt")), "tt", "tt").unwrap();
     assert!(library.cell("DFFHQNx2_ASAP7_75t_R").is_none());
-    assert!(!work.join(liberty::HELD).exists());
+    assert!(!work.join(files::HELD).exists());
 }
 
 // flip-flops

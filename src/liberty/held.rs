@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use crate::error::{Error, Result};
+use crate::liberty::files::{KIT, file_name};
 use crate::liberty::left_out::{Entry, Held, quoted};
 use crate::spice::card::Corner;
 
@@ -29,10 +30,10 @@ pub fn configuration(corners: &[Corner], held: &Path, cells: &[String]) -> Strin
     let _ = writeln!(text, "# {rule}");
     let _ = writeln!(text, "# Written by abric liberty from lib/left_out.toml and the limits' corners. CI does not run it.");
     let _ = writeln!(text, "# Each corner's held library holds every cell listed here, so that each is judged at every corner.\n");
-    let _ = writeln!(text, "kind = \"models\"\nkit = \"{}\"", crate::liberty::KIT);
+    let _ = writeln!(text, "kind = \"models\"\nkit = \"{}\"", KIT);
     for corner in corners {
         let _ = writeln!(text, "\n[[corner]]\nname = \"{}\"\nprocess = \"{}\"\nvdd = {}\ntemp = {}", corner.name, corner.process, corner.vdd, corner.temp);
-        let _ = writeln!(text, "lib = [\"{}\"]", held.join(crate::liberty::file_name(&corner.name)).display());
+        let _ = writeln!(text, "lib = [\"{}\"]", held.join(file_name(&corner.name)).display());
     }
     let names: Vec<String> = cells.iter().map(|cell| format!("\"{cell}\"")).collect();
     let _ = writeln!(text, "\n[library]\ncells = [{}]", names.join(", "));

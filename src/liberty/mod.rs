@@ -5,6 +5,7 @@
 pub mod arcs;
 pub mod cells;
 pub mod constraint;
+pub mod files;
 pub mod function;
 pub mod grid;
 pub mod held;
@@ -27,10 +28,8 @@ use crate::spice::run::{LIMITS, kit_library_path};
 use crate::tech::liberty::{self as kit, Library as KitLibrary};
 use arcs::Setup;
 use cells::Definition;
+use files::{HELD, KIT, LIB, SAMPLE, file_name, library_name};
 use model::{Cell, Conditions, Direction, Ff, Library, Pin, Sense, Table, Timing, TimingType};
-
-/// The kit whose cells are characterised.
-pub const KIT: &str = "asap7";
 
 /// Integration method and maximum step of every characterisation run, with the chgtol and
 /// trtol of decks/liberty_arc.sp. The path bench's 3 ps trapezoidal step stopped with
@@ -38,21 +37,6 @@ pub const KIT: &str = "asap7";
 /// default chgtol on ICGx2's enable setup searches near the boundary.
 pub const METHOD: &str = "gear";
 pub const STEP: f64 = 5e-12;
-
-/// Committed libraries, the CI sample, and the left-out cells' libraries.
-pub const LIB: &str = "lib";
-pub const SAMPLE: &str = "build/lib";
-pub const HELD: &str = "lib/held";
-
-/// abric_asap7_tt
-pub fn library_name(corner: &str) -> String {
-    format!("abric_{KIT}_{corner}")
-}
-
-/// abric_asap7_tt.lib
-pub fn file_name(corner: &str) -> String {
-    format!("{}.lib", library_name(corner))
-}
 
 /// Which groups of a cell one characterisation writes.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -996,11 +980,5 @@ mod tests {
         let error = sampled_groups(Some(&["DHLx1_ASAP7_75t_L"])).unwrap_err().to_string();
         assert!(error.contains("no group in the CI sample"), "{error}");
         assert!(sampled_groups(Some(&["NOCELLx1_ASAP7_75t_R"])).is_err());
-    }
-
-    #[test]
-    fn library_names_say_abric_the_kit_and_the_corner() {
-        assert_eq!(library_name("ss"), "abric_asap7_ss");
-        assert_eq!(file_name("tt"), "abric_asap7_tt.lib");
     }
 }

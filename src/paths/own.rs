@@ -9,8 +9,9 @@ use super::compare::{Compared, Delays};
 use super::deck::{Corner, Point};
 use super::opensta::{self, Timed, WireValues};
 use crate::error::{Error, Result};
+use crate::liberty::files::{LIB, file_name};
 use crate::liberty::left_out::{self, Entry};
-use crate::liberty::{self, read};
+use crate::liberty::read;
 use crate::sta::read_spef::CALCULATORS;
 use crate::tech::liberty::{self as kit, Units};
 
@@ -29,7 +30,7 @@ pub struct Sources {
 
 impl Default for Sources {
     fn default() -> Self {
-        Sources { folder: PathBuf::from(liberty::LIB), left_out: PathBuf::from(left_out::FILE) }
+        Sources { folder: PathBuf::from(LIB), left_out: PathBuf::from(left_out::FILE) }
     }
 }
 
@@ -160,7 +161,7 @@ pub fn plan(driver: &str, corners: &[Corner], sources: &Sources) -> Result<OwnCa
     let entries = left_out::read(&sources.left_out)?;
     let mut case = OwnCase { list: sources.left_out.clone(), ..OwnCase::default() };
     for corner in corners {
-        let path = sources.folder.join(liberty::file_name(&corner.name));
+        let path = sources.folder.join(file_name(&corner.name));
         let text = std::fs::read_to_string(&path).map_err(|cause| Error::io(&path, cause))?;
         let library = read::parse(&text, &path, &corner.name, &corner.process)?;
         let units = kit::parse(&text, &path)?.units;
@@ -343,7 +344,7 @@ mod tests {
         assert!(error.contains("abric_asap7_tt.lib"), "{error}");
 
         // a garbled library
-        std::fs::write(folder.join(liberty::file_name("tt")), "library (abric_asap7_tt) {\n  cell (BUFx24_ASAP7_75t_R {\n").unwrap();
+        std::fs::write(folder.join(file_name("tt")), "library (abric_asap7_tt) {\n  cell (BUFx24_ASAP7_75t_R {\n").unwrap();
         assert!(plan(BUFFER, &[typical()], &sources).is_err());
 
         // a garbled list
