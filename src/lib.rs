@@ -68,7 +68,7 @@ pub fn solve(section: section::Section, out: &Path, progress: bool) -> Result<(P
 }
 
 /// Release 2 fit of `out`/zloop.csv: foster.json and fit.md; nothing is written when the fit fails.
-pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::Fit> {
+pub fn fit(case: &str, out: &Path, progress: bool) -> Result<fit::model::Fit> {
     let foster = out.join("foster.json");
     let report = out.join("fit.md");
 

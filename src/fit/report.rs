@@ -5,7 +5,7 @@
 use std::fmt::Write;
 
 use super::foster::Section;
-use super::{Fit, ORDER_THRESHOLD, fall};
+use super::model::{Fit, ORDER_THRESHOLD, fall};
 
 const TWO_PI: f64 = 2.0 * std::f64::consts::PI;
 
