@@ -162,7 +162,7 @@ pub fn read(path: &Path) -> Result<FosterFile> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::fit::foster::*;
 
     #[test]
     fn negative_residue_becomes_rc_with_equal_impedance() {

@@ -223,7 +223,7 @@ pub fn residues(dispersion: &Dispersion, poles: &[f64]) -> Option<Vec<f64>> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::fit::rational::*;
 
     #[test]
     fn companion_roots_of_a_known_cubic() {

@@ -492,7 +492,7 @@ pub fn cells_folder() -> PathBuf {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::arcs::*;
 
     #[test]
     fn the_slowest_state_is_picked_from_unequal_delays_in_both_orders() {

@@ -380,7 +380,7 @@ pub fn spelled(state: &[(&str, bool)]) -> String {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::cells::*;
 
     #[test]
     fn every_cell_is_found_and_a_made_up_one_is_not() {

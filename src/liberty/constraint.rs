@@ -733,7 +733,7 @@ pub fn search_pulse(setup: &Setup, pulse: &PulseWidth, high: bool, clock_transit
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::constraint::*;
 
     const VDD: f64 = 0.7;
 

@@ -157,7 +157,7 @@ pub fn assignments<'a>(names: &[&'a str]) -> Vec<Vec<(&'a str, bool)>> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::function::*;
 
     const SCAN: &str = "(!D * !SE) + (!D * !SI) + (SE * !SI)";
 

@@ -217,7 +217,7 @@ pub fn kit_constraint(library: &Library, cell: &str, pin: &str, related_pin: &st
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::grid::*;
 
     const PS: f64 = 1e-12;
 

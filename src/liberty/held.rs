@@ -161,7 +161,7 @@ pub fn judge(configuration: &Path, entries: &[Entry]) -> Result<Vec<Verdict>> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::held::*;
 
     const REPORT: &str = r#"{"checks": {
         "liberty": {"items": [{"name": "INVx1_ASAP7_75t_R/ss/pins", "status": "pass", "text": ""}]},

@@ -170,7 +170,7 @@ pub fn check_held(entries: &[Entry], held_cells: &dyn Fn(&str) -> Option<Vec<Str
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::left_out::*;
 
     fn entry(cell: &str, corner: &str, error: Option<f64>) -> Entry {
         Entry { cell: cell.into(), corner: corner.into(), error_pct: error, item: "arcs".into(), run: "test".into() }

@@ -216,7 +216,7 @@ pub fn read(path: &Path, corner: &str, process: &str) -> Result<Library> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::read::*;
     use crate::liberty::model::Conditions;
     use crate::liberty::write;
 

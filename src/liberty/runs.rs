@@ -172,7 +172,7 @@ pub fn read(log: &str, points: usize, temperature: f64) -> std::result::Result<V
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::runs::*;
 
     const LOG: &str = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 abric point 0

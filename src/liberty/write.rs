@@ -245,7 +245,7 @@ pub fn text(library: &Library) -> Result<String> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::liberty::write::*;
 
     #[test]
     fn values_in_the_librarys_units() {

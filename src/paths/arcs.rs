@@ -158,7 +158,7 @@ fn output_level(sense: Sense, data: bool) -> bool {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::arcs::*;
 
     #[test]
     fn every_arc_has_a_sink_and_a_cycle() {

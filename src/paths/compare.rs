@@ -256,7 +256,7 @@ impl Compared {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::compare::*;
 
     #[test]
     fn errors_by_hand() {

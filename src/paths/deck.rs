@@ -537,7 +537,7 @@ fn point_measures(setup: &Setup, index: usize, point: &Point) -> Result<Vec<Meas
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::deck::*;
 
     #[test]
     fn measurement_inside_the_supply_ramp_is_refused() {

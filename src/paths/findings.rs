@@ -111,7 +111,7 @@ pub fn return_share(loop_resistance: f64, signal_resistance: f64) -> Result<f64>
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::findings::*;
 
     #[test]
     fn corner_order_on_unequal_delays_in_both_orders() {

@@ -250,7 +250,7 @@ fn draw(histogram: &Histogram, bins: &Bins, image: &mut String) -> std::result::
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::histogram::*;
 
     fn one(values: &[f64]) -> Histogram {
         Histogram {

@@ -131,7 +131,7 @@ fn measurement(line: &str) -> Option<(String, Reading)> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::log::*;
     use crate::sta::edge::Edge;
     use crate::paths::deck::{Corner, Crossing, Quantity, Subject, Window, Wire};
 

@@ -254,7 +254,7 @@ pub fn attach(compared: &mut [Compared], case: &OwnCase, timed: &[Timed]) -> Res
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::own::*;
 
     const BUFFER: &str = "BUFx24_ASAP7_75t_R";
     const ICG: &str = "ICGx2_ASAP7_75t_R";

@@ -102,7 +102,7 @@ pub fn check(window: &Window, sink_slew: f64, spine_transition: f64, arrival: f6
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::paths::window::*;
 
     fn table() -> Table {
         // every entry differs
