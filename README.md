@@ -41,7 +41,7 @@ CI runs `signoff run signoff/abric.toml` whole and fails when it fails or when a
 
 ## Layout
 
-The folders follow the stages of the architecture.
+The folders follow the stages of the architecture. From the bottom up they are error, tech, section, field, fit, net, spice, sta, bench, delays, report, liberty and paths, with lib.rs and main.rs on top. A file imports only from its own stage or a stage below it, and no files import each other in a circle. tests/layers.rs checks this.
 
 | path | contents |
 |---|---|
@@ -49,11 +49,11 @@ The folders follow the stages of the architecture.
 | src/section/ | case files, the cross-section builder and meshing |
 | src/field/ | geometric mean distance, partial inductance, loop folding, sweep, zloop.csv |
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
-| src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders, SPEF, Elmore and D2M |
-| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck, kit netlist preparation and the merged corner card |
+| src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders of a fitted case, gate-level netlists, SPEF, Elmore and D2M |
+| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck, the AC and step playback decks, kit netlist preparation, the merged corner card and the run setup of the cell and path stages |
 | src/liberty/ | clock-cell table, index grids and added points, delay, capacitance and constraint runs, Liberty writer and reader, left-out cells |
-| src/paths/ | arc table, path deck, windows, session log, corner checks, OpenSTA runs, gate and comparison, histograms, Bakoglu verdict, paths.md |
-| src/sta/ | gate-level netlists, OpenSTA runs and the reading of their logs and path reports |
+| src/paths/ | arc table, path deck, path playback deck, windows, session log, corner checks, OpenSTA runs, gate and comparison, histograms, Bakoglu verdict, paths.md |
+| src/sta/ | OpenSTA runs and the reading of their logs and path reports |
 | src/delays.rs | the SPEF stage: SPEF, OpenSTA and moments of each length |
 | src/bench.rs | release 1 figures for signoff |
 | decks/ | SPICE deck templates |
