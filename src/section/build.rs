@@ -11,7 +11,8 @@ use super::{Conductor, Role, Shape};
 use crate::error::{Error, Result};
 use crate::tech::lef::Direction;
 use crate::tech::rcx::Context;
-use crate::tech::{Platform, format_microns, metres, microns, picometres};
+use crate::tech::Platform;
+use crate::tech::units::{format_microns, metres, microns, picometres};
 
 /// Assumed thickness of every layer, in minimum widths.
 pub const THICKNESS_IN_WIDTHS: i64 = 2;

@@ -14,7 +14,7 @@ use nom::number::complete::double;
 use nom::sequence::{delimited, pair};
 use nom::{IResult, Parser};
 
-use super::{format_microns, picometres};
+use super::units::{format_microns, picometres};
 use crate::error::{Error, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq)]

@@ -6,6 +6,7 @@ pub mod lef;
 pub mod liberty;
 pub mod rcx;
 pub mod setrc;
+pub mod units;
 
 use std::path::{Path, PathBuf};
 
@@ -37,35 +38,6 @@ pub const KITS: &[KitFiles] = &[KitFiles {
     set_rc_resistance_unit: "kOhm/um",
     set_rc_capacitance_unit: "fF/um",
 }];
-
-/// Picometres to metres.
-pub fn metres(picometres: i64) -> f64 {
-    picometres as f64 * 1.0e-12
-}
-
-/// Picometres to microns.
-pub fn microns(picometres: i64) -> f64 {
-    picometres as f64 * 1.0e-6
-}
-
-/// Microns, as printed in LEF, to picometres.
-pub fn picometres(microns: f64) -> Option<i64> {
-    let scaled = microns * 1.0e6;
-    let rounded = scaled.round();
-    if scaled.is_finite() && (scaled - rounded).abs() < 1.0e-3 && rounded.abs() < 1.0e15 {
-        Some(rounded as i64)
-    } else {
-        None
-    }
-}
-
-/// Microns to the picometre, with no trailing zeros.
-pub fn format_microns(picometres: i64) -> String {
-    let text = format!("{:.6}", microns(picometres));
-    let text = text.trim_end_matches('0');
-    let text = text.strip_suffix('.').unwrap_or(text);
-    text.to_string()
-}
 
 /// The technology files of one kit, read and checked.
 pub struct Platform {
@@ -120,18 +92,7 @@ pub fn load_from(home: &Path, kit: &str) -> Result<Platform> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn microns_to_picometres_exactly() {
-        assert_eq!(picometres(0.99975), Some(999_750));
-        assert_eq!(picometres(-0.27), Some(-270_000));
-        assert_eq!(picometres(1.0e-7), None);
-        assert_eq!(picometres(f64::NAN), None);
-        assert_eq!(format_microns(999_750), "0.99975");
-        assert_eq!(format_microns(1_000_000), "1");
-        assert_eq!(format_microns(40_000), "0.04");
-        assert_eq!(format_microns(399_755), "0.399755");
-    }
+    use super::units::microns;
 
     #[test]
     fn set_rc_resistance_unit_against_the_rcx_rules() {
