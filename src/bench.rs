@@ -9,7 +9,8 @@ use rayon::prelude::*;
 use crate::error::{Error, Result};
 use crate::field::sweep::{self, Problem};
 use crate::field::zloop;
-use crate::section::{MU0, Role, Shape, case};
+use crate::section::conductor::{Role, Shape};
+use crate::section::{MU0, case};
 
 /// Relative step that counts as R falling or L rising.
 pub const MONOTONIC_TOLERANCE: f64 = 1.0e-9;

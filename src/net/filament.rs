@@ -8,7 +8,7 @@ use super::number;
 use crate::error::{Error, Result};
 use crate::field::partial;
 use crate::field::sweep::Problem;
-use crate::section::Role;
+use crate::section::conductor::Role;
 
 pub const SUBCIRCUIT: &str = "abric_filament_segment";
 

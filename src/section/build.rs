@@ -7,7 +7,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use super::{Conductor, Role, Shape};
+use super::conductor::{Conductor, Role, Shape};
 use crate::error::{Error, Result};
 use crate::tech::lef::Direction;
 use crate::tech::rcx::Context;

@@ -8,7 +8,8 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use super::build::{self, SectionFile};
-use super::{Conductor, MeshSettings, Role, Section, Shape, Sweep};
+use super::conductor::{Conductor, Role, Shape};
+use super::{MeshSettings, Section, Sweep};
 use crate::error::{Error, Result};
 use crate::tech;
 use crate::tech::liberty;

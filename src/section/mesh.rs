@@ -2,7 +2,8 @@
 // mesh.rs : filaments of each conductor, graded toward the edges
 // -----------------------------------------------------------------------------
 
-use super::{Section, Shape, skin_depth};
+use super::conductor::Shape;
+use super::{Section, skin_depth};
 use crate::error::{Error, Result};
 
 /// One rectangular filament, by centre and size (m).
