@@ -560,7 +560,7 @@ pub fn build(file: &SectionFile, platform: &Platform, path: &Path) -> Result<Bui
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::section::build::*;
     use crate::tech;
 
     fn platform() -> Platform {

@@ -694,7 +694,7 @@ pub fn parse(text: &str, path: &Path) -> Result<Lef> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::tech::lef::*;
 
     const SAMPLE: &str = "VERSION 5.8 ;\nUNITS\n DATABASE MICRONS 1000 ;\nEND UNITS\n\
         PROPERTYDEFINITIONS\n  LAYER LEF58_WIDTHTABLE STRING ;\nEND PROPERTYDEFINITIONS\n\

@@ -267,7 +267,7 @@ impl Rcx {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::tech::rcx::*;
 
     const SAMPLE: &str = "Extraction Rules for OpenRCX\n\nDIAGMODEL ON\n\nLayerCount 10\nDensityRate 1  0\n\nDensityModel 0\n\n\
         Metal 9 RESOVER\nWIDTH Table 1 entries:  0.04\n\nMetal 9 RESOVER 0\nDIST count 3 width 0.04\n\

@@ -136,7 +136,7 @@ pub fn parse(text: &str, path: &Path) -> Result<SetRc> {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
+    use crate::tech::setrc::*;
 
     const SAMPLE: &str = "# correlation result\n\
         set_layer_rc -layer M6 -resistance 1.18619E-02 -capacitance 1.76146E-01\n\
