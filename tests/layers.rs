@@ -163,28 +163,33 @@ fn use_paths(tree: &[String], prefix: Vec<String>, found: &mut Vec<Vec<String>>)
     }
 }
 
-/// The file that `path`, written in module `here`, names; None outside the crate.
-fn target<'a>(modules: &'a BTreeMap<Vec<String>, String>, here: &[String], path: &[String], in_use: bool) -> Option<&'a String> {
+/// The file that `path`, written in module `here`, names; None outside the crate. A bare first
+/// word names a child that this file declares by `mod child;`. An inline module of the file is
+/// taken to reach those children too, as a test module does through `use super::*`.
+fn target<'a>(modules: &'a BTreeMap<Vec<String>, String>, declared: &BTreeSet<Vec<String>>, here: &[String], path: &[String]) -> Option<&'a String> {
     let first = path.first()?.as_str();
-    let child = [here, &path[..1]].concat();
-    let (mut base, rest) = match first {
-        "crate" => (Vec::new(), &path[1..]),
-        "self" => (here.to_vec(), &path[1..]),
-        "super" => {
+    let parent = (0..=here.len()).rev().find(|&k| declared.contains(&[&here[..k], &path[..1]].concat()));
+    let (mut base, rest) = match (first, parent) {
+        ("crate", _) => (Vec::new(), &path[1..]),
+        ("self", _) => (here.to_vec(), &path[1..]),
+        ("super", _) => {
             let count = path.iter().take_while(|part| *part == "super").count();
             (here[..here.len().saturating_sub(count)].to_vec(), &path[count..])
         }
-        _ if in_use && modules.contains_key(&child) => (here.to_vec(), path),
+        (_, Some(k)) => (here[..k].to_vec(), path),
         _ => return None,
     };
     base.extend(rest.iter().cloned());
     (0..=base.len()).rev().find_map(|k| modules.get(&base[..k]))
 }
 
-/// Files that one file imports, from its use statements and its crate, super and self paths.
+/// Files that one file imports, from its use statements, its crate, super and self paths and its
+/// bare paths into the children it declares.
 fn imports(file: &File, modules: &BTreeMap<Vec<String>, String>) -> BTreeSet<String> {
     let words = tokens(&file.code);
-    let mut found = BTreeSet::new();
+    let is_word = |word: &str| word.chars().all(|c| c.is_alphanumeric() || c == '_');
+    let mut declared = BTreeSet::new();
+    let mut paths = Vec::new();
     let mut inline: Vec<(String, usize)> = Vec::new();
     let mut depth = 0;
     let mut i = 0;
@@ -192,9 +197,12 @@ fn imports(file: &File, modules: &BTreeMap<Vec<String>, String>) -> BTreeSet<Str
         let mut here = file.module.clone();
         here.extend(inline.iter().map(|(name, _)| name.clone()));
         let next = |k: usize| words.get(i + k).map_or("", String::as_str);
-        let mut paths = Vec::new();
+        let after_colons = i > 0 && words[i - 1] == "::";
         match words[i].as_str() {
             "mod" if next(2) == "{" => inline.push((next(1).to_string(), depth + 1)),
+            "mod" if next(2) == ";" => {
+                declared.insert([here.clone(), vec![next(1).to_string()]].concat());
+            }
             "{" => depth += 1,
             "}" => {
                 if inline.last().is_some_and(|(_, level)| *level == depth) {
@@ -206,27 +214,30 @@ fn imports(file: &File, modules: &BTreeMap<Vec<String>, String>) -> BTreeSet<Str
                 let end = (i..words.len()).find(|&k| words[k] == ";").unwrap_or(words.len());
                 let mut trees = Vec::new();
                 use_paths(&words[i + 1..end], Vec::new(), &mut trees);
-                paths.extend(trees.into_iter().map(|path| (path, true)));
+                paths.extend(trees.into_iter().map(|path| (here.clone(), path)));
                 i = end;
             }
-            "crate" | "super" | "self" if next(1) == "::" && (i == 0 || words[i - 1] != "::") => {
+            word if next(1) == "::" && !after_colons && is_word(word) => {
                 let mut path = vec![words[i].clone()];
                 let mut k = i + 1;
-                while k + 1 < words.len() && words[k] == "::" && words[k + 1].chars().all(|c| c.is_alphanumeric() || c == '_') {
+                while k + 1 < words.len() && words[k] == "::" && is_word(&words[k + 1]) {
                     path.push(words[k + 1].clone());
                     k += 2;
                 }
-                paths.push((path, false));
+                paths.push((here.clone(), path));
                 i = k - 1;
             }
             _ => {}
         }
-        for (path, in_use) in paths {
-            if let Some(name) = target(modules, &here, &path, in_use).filter(|name| **name != file.name) {
-                found.insert(name.clone());
-            }
-        }
         i += 1;
+    }
+
+    // Paths are read once every declaration is known, as a use line may come before its mod line.
+    let mut found = BTreeSet::new();
+    for (here, path) in paths {
+        if let Some(name) = target(modules, &declared, &here, &path).filter(|name| **name != file.name) {
+            found.insert(name.clone());
+        }
     }
     found
 }
@@ -324,6 +335,37 @@ fn a_two_file_circle_is_found() {
         ],
     );
     assert_eq!(faults(&src), ["circle of src/net/ladder.rs, src/net/mod.rs"]);
+}
+
+#[test]
+fn a_bare_path_into_a_child_closes_a_circle() {
+    let src = tree(
+        "bare",
+        &[
+            ("src/lib.rs", "pub mod tech;\n"),
+            ("src/tech/mod.rs", "mod lef;\n\npub fn microns(value: f64) -> f64 {\n    value\n}\n\npub fn read() -> f64 {\n    lef::read()\n}\n"),
+            ("src/tech/lef.rs", "use super::microns;\n\npub fn read() -> f64 {\n    microns(1.0)\n}\n"),
+        ],
+    );
+    assert_eq!(faults(&src), ["circle of src/tech/lef.rs, src/tech/mod.rs"]);
+}
+
+#[test]
+fn bare_paths_down_into_children_pass() {
+    let src = tree(
+        "bare-clean",
+        &[
+            ("src/lib.rs", "pub mod tech;\n"),
+            (
+                "src/tech/mod.rs",
+                "mod lef;\nmod units;\n\npub use units::microns;\n\npub fn read() -> f64 {\n    lef::read()\n}\n\n\
+                 #[cfg(test)]\nmod tests {\n    use super::*;\n\n    #[test]\n    fn reads() {\n        assert_eq!(lef::read(), units::microns(1.0));\n    }\n}\n",
+            ),
+            ("src/tech/lef.rs", "use super::units::microns;\n\npub fn read() -> f64 {\n    microns(1.0)\n}\n"),
+            ("src/tech/units.rs", "pub fn microns(value: f64) -> f64 {\n    value\n}\n"),
+        ],
+    );
+    assert_eq!(faults(&src), Vec::<String>::new());
 }
 
 #[test]
