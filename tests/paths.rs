@@ -297,3 +297,53 @@ fn swapped_icg_rows_give_a_finite_launch_error_past_the_limit() {
         assert!(errors.arrival.unwrap().abs() < 10.0, "the clock arrival does not depend on the output edge");
     }
 }
+
+// a session run twice on the same inputs reads its first log again, and runs anew once an
+// included netlist changes; a run that fails leaves no record
+#[test]
+fn an_unchanged_session_reads_its_log_again_and_a_changed_one_runs() {
+    let out = folder("record");
+    prepare::write(&out, &arcs::INVERTERS, prepare::Models::Kit).unwrap();
+    let typical = corner("tt");
+    let setup = Setup {
+        case: "record".into(),
+        generator: "tests/paths.rs".into(),
+        card: Card::Kit(card::kit_card("tt").unwrap()),
+        cells: out.clone(),
+        driver: None,
+        ladders: None,
+        sinks: Vec::new(),
+        arcs: Vec::new(),
+        inverters: arcs::INVERTERS.to_vec(),
+        transition: deck::TRANSITION,
+        load: deck::LOAD,
+        method: METHOD.into(),
+        step: STEP,
+    };
+    let points = [Point { corner: typical, length: 250e-6, wire: Wire::Rc, window: Window { half: deck::HALF_MIN, arrival: 0.0 } }];
+    let deck_path = out.join("inverters.sp");
+    let log = out.join("inverters.log");
+    let written = |path: &Path| std::fs::metadata(path).unwrap().modified().unwrap();
+    let delays = |readings: &[(deck::Measure, abric::paths::log::Reading)]| readings.iter().map(|(_, reading)| reading.value).collect::<Vec<f64>>();
+
+    let first = paths::session(&setup, &points, &deck_path, None).unwrap();
+    let (first_log, first_time) = (std::fs::read_to_string(&log).unwrap(), written(&log));
+    assert!(abric::spice::record::path_of(&deck_path).exists());
+    let again = paths::session(&setup, &points, &deck_path, None).unwrap();
+    assert_eq!(written(&log), first_time, "the unchanged deck ran again");
+    assert_eq!(delays(&again), delays(&first));
+    assert_eq!(std::fs::read_to_string(&log).unwrap(), first_log);
+
+    // a comment added to an included netlist changes its content
+    let netlist = out.join("INVx1_ASAP7_75t_R.sp");
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    std::fs::write(&netlist, format!("* changed\n{text}")).unwrap();
+    let changed = paths::session(&setup, &points, &deck_path, None).unwrap();
+    assert_ne!(written(&log), first_time, "a deck with a changed include was not run");
+    assert_eq!(delays(&changed), delays(&first));
+
+    // a netlist that ngspice refuses: the run fails and its record is gone
+    std::fs::write(&netlist, text.replace(".ends", "")).unwrap();
+    assert!(paths::session(&setup, &points, &deck_path, None).is_err());
+    assert!(!abric::spice::record::path_of(&deck_path).exists());
+}

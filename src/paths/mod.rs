@@ -31,7 +31,7 @@ use crate::field::sweep::Problem;
 use crate::net::fitted::{LADDER_RC, LADDER_RLC, ladder_texts, written_as};
 use crate::section::{Section, case};
 use crate::spice::run::{LIMITS, kit_library_path, spiceinit};
-use crate::spice::{card, prepare};
+use crate::spice::{card, prepare, record};
 use crate::sta::edge::Edge;
 use crate::sta::read_spef::CALCULATORS;
 use crate::sta::remove;
@@ -525,6 +525,10 @@ fn kit_inverters(corner: &Corner, like: &Point, folder: &Path) -> Result<Vec<(St
 }
 
 /// Writes and runs one deck in its own folder, with one thread, and reads its log.
+///
+/// A deck whose inputs (its text, every file it includes, the .spiceinit, the OSDI model and the
+/// ngspice release) are those of the run recorded beside it is not run again, and that run's log
+/// is read instead, so that a second bench on an unchanged deck only times OpenSTA again.
 pub fn session(
     setup: &Setup,
     points: &[Point],
@@ -535,12 +539,25 @@ pub fn session(
     std::fs::write(deck_path, &text).map_err(|cause| Error::io(deck_path, cause))?;
     let folder = crate::spice::folder_of(deck_path);
     spiceinit(folder)?;
-    let (status, log_text) = run_logged(deck_path, points.len(), progress)?;
     let log_path = deck_path.with_extension("log");
+    let inputs = record::inputs(deck_path)?;
+    let (status, log_text) = match record::reusable(deck_path, &inputs) {
+        Some(log_text) => {
+            if let Some(case) = progress {
+                eprintln!("paths {case}: {} and every file it includes are those of the run that wrote {}, which is read again", deck_path.display(), log_path.display());
+            }
+            (None, log_text)
+        }
+        None => {
+            record::remove(deck_path)?;
+            let (status, log_text) = run_logged(deck_path, points.len(), progress)?;
+            (Some(status), log_text)
+        }
+    };
     let readings = log::read(&log_text, points, &measures);
 
     // the log's own complaint names the point where there is one
-    if !status.success() {
+    if let Some(status) = status.filter(|status| !status.success()) {
         let reason = readings.err().map(error_text).unwrap_or_default();
         return Err(Error::Spice(format!(
             "ngspice failed on {} ({status}) {reason}, see {}",
@@ -549,6 +566,9 @@ pub fn session(
         )));
     }
     let readings = readings.map_err(|error| Error::Spice(format!("{} ({})", error_text(error), log_path.display())))?;
+    if status.is_some() {
+        record::write(deck_path, &inputs, &log_text)?;
+    }
     Ok(measures.into_iter().zip(readings).collect())
 }
 

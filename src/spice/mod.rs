@@ -7,6 +7,7 @@ pub mod delay;
 pub mod moments;
 pub mod playback;
 pub mod prepare;
+pub mod record;
 pub mod run;
 
 use std::fmt::Write;
