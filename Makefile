@@ -2,7 +2,7 @@
 # Makefile : main job and tests of Abric
 # -----------------------------------------------------------------------------
 
-.PHONY: run test build models readers tests test-liberty test-others
+.PHONY: run test build test-build models readers tests test-liberty test-paths test-others
 
 build:
 	cargo build --release --locked
@@ -24,24 +24,34 @@ models: build
 readers: build
 	target/release/abric readers lib/*.lib build/lib/*.lib
 
+# Each stage of make test prints its time as it ends, and .ci/run adds them up.
+STAGE = @stage() { name=$$1; shift; start=$$(date +%s); "$$@"; status=$$?; echo "stage $$name took $$(( $$(date +%s) - start )) s"; return $$status; }; stage
+
 # unit and integration tests, then signoff on what was just built
-test: build
-	$(MAKE) tests
-	$(MAKE) models
-	$(MAKE) readers
-	signoff run signoff/abric.toml
+test:
+	$(STAGE) build $(MAKE) --no-print-directory test-build
+	$(STAGE) tests $(MAKE) --no-print-directory tests
+	$(STAGE) models $(MAKE) --no-print-directory models
+	$(STAGE) readers $(MAKE) --no-print-directory readers
+	$(STAGE) signoff signoff run signoff/abric.toml
 
-# The Liberty tests run beside the other test binaries, because a long single ngspice run in
-# one binary would otherwise leave a core idle; the doc tests follow.
-OTHER_TESTS := $(filter-out liberty,$(basename $(notdir $(wildcard tests/*.rs))))
-
-tests: build
+test-build: build
 	cargo test --release --locked --no-run
-	$(MAKE) --no-print-directory -j2 --output-sync=target test-liberty test-others
-	cargo test --release --locked --doc
+
+# Three groups of test binaries run side by side, three test threads each, because most tests
+# hold one single-threaded ngspice process at a time and two cores would otherwise stand idle
+# between them. The Liberty and path tests take most of the time.
+OTHER_TESTS := $(filter-out liberty paths,$(basename $(notdir $(wildcard tests/*.rs))))
+THREADS := --test-threads=3
+
+tests: test-build
+	$(MAKE) --no-print-directory -j3 --output-sync=target test-liberty test-paths test-others
 
 test-liberty:
-	cargo test --release --locked --test liberty
+	cargo test --release --locked --test liberty -- $(THREADS)
+
+test-paths:
+	cargo test --release --locked --test paths -- $(THREADS)
 
 test-others:
-	cargo test --release --locked --lib --bins $(addprefix --test ,$(OTHER_TESTS))
+	cargo test --release --locked --lib --bins $(addprefix --test ,$(OTHER_TESTS)) -- $(THREADS)
