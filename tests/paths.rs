@@ -298,8 +298,9 @@ fn swapped_icg_rows_give_a_finite_launch_error_past_the_limit() {
     }
 }
 
-// a session run twice on the same inputs reads its first log again, and runs anew once an
-// included netlist changes; a run that fails leaves no record
+// a session run twice on the same inputs reads its first log and waveforms again, and runs
+// anew once an included netlist changes or a waveform is gone; a measurement that changes needs
+// no new transient; a run that fails leaves no record
 #[test]
 fn an_unchanged_session_reads_its_log_again_and_a_changed_one_runs() {
     let out = folder("record");
@@ -323,27 +324,83 @@ fn an_unchanged_session_reads_its_log_again_and_a_changed_one_runs() {
     let points = [Point { corner: typical, length: 250e-6, wire: Wire::Rc, window: Window { half: deck::HALF_MIN, arrival: 0.0 } }];
     let deck_path = out.join("inverters.sp");
     let log = out.join("inverters.log");
+    let measured = out.join("inverters_measure.log");
+    let waveform = out.join(deck::waveform_file(&points[0]));
     let written = |path: &Path| std::fs::metadata(path).unwrap().modified().unwrap();
     let delays = |readings: &[(deck::Measure, abric::paths::log::Reading)]| readings.iter().map(|(_, reading)| reading.value).collect::<Vec<f64>>();
 
     let first = paths::session(&setup, &points, &deck_path, None).unwrap();
     let (first_log, first_time) = (std::fs::read_to_string(&log).unwrap(), written(&log));
-    assert!(abric::spice::record::path_of(&deck_path).exists());
+    assert!(abric::spice::record::path_of(&deck_path).exists() && waveform.exists());
+    let measured_time = written(&measured);
     let again = paths::session(&setup, &points, &deck_path, None).unwrap();
     assert_eq!(written(&log), first_time, "the unchanged deck ran again");
+    assert_ne!(written(&measured), measured_time, "the measurements were not read again");
     assert_eq!(delays(&again), delays(&first));
     assert_eq!(std::fs::read_to_string(&log).unwrap(), first_log);
 
-    // a comment added to an included netlist changes its content
+    // another load on the inverters is another circuit
+    let loaded = paths::session(&Setup { load: 2.0 * deck::LOAD, ..setup.clone() }, &points, &deck_path, None).unwrap();
+    assert_ne!(written(&log), first_time, "a deck with another load was not run");
+    assert!(delays(&loaded).iter().zip(delays(&first)).all(|(more, less)| *more > less));
+    paths::session(&setup, &points, &deck_path, None).unwrap();
+    let back_time = written(&log);
+
+    // a comment added to an included netlist changes its content, and a lost waveform its output
     let netlist = out.join("INVx1_ASAP7_75t_R.sp");
     let text = std::fs::read_to_string(&netlist).unwrap();
     std::fs::write(&netlist, format!("* changed\n{text}")).unwrap();
     let changed = paths::session(&setup, &points, &deck_path, None).unwrap();
-    assert_ne!(written(&log), first_time, "a deck with a changed include was not run");
+    assert_ne!(written(&log), back_time, "a deck with a changed include was not run");
     assert_eq!(delays(&changed), delays(&first));
+    let changed_time = written(&log);
+    std::fs::remove_file(&waveform).unwrap();
+    paths::session(&setup, &points, &deck_path, None).unwrap();
+    assert_ne!(written(&log), changed_time, "a deck whose waveform was lost was not run");
 
     // a netlist that ngspice refuses: the run fails and its record is gone
     std::fs::write(&netlist, text.replace(".ends", "")).unwrap();
     assert!(paths::session(&setup, &points, &deck_path, None).is_err());
     assert!(!abric::spice::record::path_of(&deck_path).exists());
+}
+
+// the ICG's rows swapped change what is measured and not the circuit, so the swapped session
+// reads the same transient again and measures clock-to-Q to the other GCLK edge
+#[test]
+fn a_changed_measurement_reads_the_stored_waveforms_again() {
+    let out = folder("measure-again");
+    let card = merged_cells(&out, &[ICG]);
+    let rows: Vec<Arc> = arcs::ARCS.iter().filter(|arc| arc.sink == ICG).copied().collect();
+    let swapped: Vec<Arc> = rows.iter().map(|arc| Arc { output_edge: arc.output_edge.other(), ..*arc }).collect();
+    let straight = Setup { inverters: Vec::new(), ..setup("measure", card, &out, ladders(&out), &[ICG], METHOD, STEP) };
+    let straight = Setup { driver: None, ladders: None, arcs: rows, ..straight };
+    let typical = corner("tt");
+    let points = [Point { corner: typical, length: 250e-6, wire: Wire::Rc, window: Window { half: deck::HALF_MIN, arrival: 0.0 } }];
+    let deck_path = out.join("paths.sp");
+    let log = out.join("paths.log");
+    let written = |path: &Path| std::fs::metadata(path).unwrap().modified().unwrap();
+
+    let first = rows_of(&straight, &points, &deck_path);
+    let simulated = written(&log);
+    let other = rows_of(&Setup { arcs: swapped, ..straight.clone() }, &points, &deck_path);
+    assert_eq!(written(&log), simulated, "the swapped rows ran the transient again");
+    assert_eq!(first.len(), 2);
+    for (row, swapped_row) in first.iter().zip(&other) {
+        assert_ne!(row.arc.output_edge, swapped_row.arc.output_edge);
+        eprintln!(
+            "ICG CLK {}: clock-to-Q {:.2} ps to GCLK {}, {:.2} ps to GCLK {} from the same waveforms",
+            row.arc.clock_edge,
+            row.clock_to_q * 1e12,
+            row.arc.output_edge,
+            swapped_row.clock_to_q * 1e12,
+            swapped_row.arc.output_edge
+        );
+        assert!(swapped_row.clock_to_q > row.clock_to_q + deck::HALF_MIN / 2.0);
+    }
+}
+
+/// The rows of one session whose decks are `deck_path` and beside it.
+fn rows_of(setup: &Setup, points: &[Point], deck_path: &Path) -> Vec<Row> {
+    let readings = paths::session(setup, points, deck_path, None).unwrap();
+    paths::collect(setup, points, &readings).unwrap().0
 }

@@ -12,6 +12,7 @@ use crate::spice::fill;
 use crate::sta::edge::Edge;
 
 pub const TEMPLATE: &str = include_str!("../../decks/paths.sp");
+pub const MEASURE_TEMPLATE: &str = include_str!("../../decks/paths_measure.sp");
 
 /// Integration method and maximum step of every path and cell run, chosen by the
 /// step tests of tests/paths.rs over the three corners and the DFFHQNx2 table extremes.
@@ -194,6 +195,8 @@ pub struct Measure {
     pub quantity: Quantity,
     /// s, neither crossing is looked for before it
     pub from: f64,
+    /// trigger and target nodes
+    pub nodes: [String; 2],
     pub line: String,
 }
 
@@ -229,7 +232,8 @@ impl Measure {
             format!("v({}) val={} {}=1 td={}", crossing.node, number(crossing.level * vdd), crossing.edge.word(), number(from))
         };
         let line = format!("meas tran {name} trig {} targ {}", crossing(&trigger), crossing(&target));
-        Ok(Measure { name, point, subject, quantity, from, line })
+        let nodes = [trigger.node.to_string(), target.node.to_string()];
+        Ok(Measure { name, point, subject, quantity, from, nodes, line })
     }
 }
 
@@ -292,8 +296,25 @@ fn instance(name: &str, cell: &str, ports: &[String], connect: &dyn Fn(&str) -> 
     Ok(line)
 }
 
-/// The filled deck and its measurements, one point after another.
-pub fn deck(setup: &Setup, points: &[Point]) -> Result<(String, Vec<Measure>)> {
+/// The two decks of one session and its measurements, one point after another.
+#[derive(Debug, Clone)]
+pub struct Decks {
+    /// every transient, each writing its point's waveforms
+    pub simulation: String,
+    /// each point's waveforms loaded again and measured
+    pub measurement: String,
+    pub measures: Vec<Measure>,
+    /// waveform file of each point, in the decks' folder
+    pub waveforms: Vec<String>,
+}
+
+/// The waveform file of a point.
+pub fn waveform_file(point: &Point) -> String {
+    format!("{}.raw", point.tag())
+}
+
+/// The filled decks and their measurements.
+pub fn deck(setup: &Setup, points: &[Point]) -> Result<Decks> {
     let first = points.first().ok_or_else(|| Error::Spice(format!("case {}: no point to run", setup.case)))?;
     if setup.driver.is_some() != setup.ladders.is_some() {
         return Err(Error::Spice(format!("case {}: a driver needs the spine and the spine a driver", setup.case)));
@@ -395,9 +416,11 @@ pub fn deck(setup: &Setup, points: &[Point]) -> Result<(String, Vec<Measure>)> {
         let _ = writeln!(inverters, "cload_inv_{} {output_node} 0 {}", flavour_word(cell), number(setup.load));
     }
 
-    // one transient a point
+    // one transient a point, its waveforms stored, then read back and measured
     let mut runs = String::new();
+    let mut readbacks = String::new();
     let mut measures = Vec::new();
+    let mut waveforms = Vec::new();
     for (index, point) in points.iter().enumerate() {
         let corner = &point.corner;
         let _ = writeln!(runs, "echo abric point {}", point.tag());
@@ -415,11 +438,25 @@ pub fn deck(setup: &Setup, points: &[Point]) -> Result<(String, Vec<Measure>)> {
         let _ = writeln!(runs, "option temp={}", number(corner.temp));
         let _ = writeln!(runs, "tran {} {} 0 {} uic", number(setup.step), number(point.window.stop()), number(setup.step));
         let point_measures = point_measures(setup, index, point)?;
-        for measure in &point_measures {
-            let _ = writeln!(runs, "{}", measure.line);
+        let mut nodes: Vec<&str> = Vec::new();
+        for node in point_measures.iter().flat_map(|measure| measure.nodes.iter()) {
+            if !nodes.contains(&node.as_str()) {
+                nodes.push(node);
+            }
         }
-        measures.extend(point_measures);
+        let file = waveform_file(point);
+        let vectors: Vec<String> = nodes.iter().map(|node| format!("v({node})")).collect();
+        let _ = writeln!(runs, "write {file} {}", vectors.join(" "));
         runs.push('\n');
+
+        let _ = writeln!(readbacks, "echo abric point {}", point.tag());
+        let _ = writeln!(readbacks, "load {file}");
+        for measure in &point_measures {
+            let _ = writeln!(readbacks, "{}", measure.line);
+        }
+        readbacks.push('\n');
+        measures.extend(point_measures);
+        waveforms.push(file);
     }
 
     let text = fill(
@@ -443,7 +480,12 @@ pub fn deck(setup: &Setup, points: &[Point]) -> Result<(String, Vec<Measure>)> {
             ("RUNS", runs.trim_end().to_string()),
         ],
     )?;
-    Ok((text, measures))
+    let measurement = fill(
+        "paths_measure.sp",
+        MEASURE_TEMPLATE,
+        &[("CASE", setup.case.clone()), ("GENERATOR", setup.generator.clone()), ("MEASURES", readbacks.trim_end().to_string())],
+    )?;
+    Ok(Decks { simulation: text, measurement, measures, waveforms })
 }
 
 /// The data pin's source: 1 for clock edge 0, then a toggle half a half period ahead of
@@ -597,22 +639,38 @@ mod tests {
         let setup = setup(fake_cells());
         let corner = Corner { name: "ss".into(), process: "ss".into(), index: 1, vdd: 0.63, temp: 100.0 };
         let point = Point { corner, length: 500e-6, wire: Wire::Rlc, window: Window { half: 600e-12, arrival: 150e-12 } };
-        let (text, measures) = deck(&setup, &[point]).unwrap();
+        let decks = deck(&setup, &[point]).unwrap();
+        let (text, measures) = (&decks.simulation, &decks.measures);
 
-        // alterparam, reset, then option temp, then the transient
+        // alterparam, reset, then option temp, then the transient, which stores its waveforms
         let control: Vec<&str> = text.lines().skip_while(|line| !line.starts_with("echo abric point")).collect();
         let at = |start: &str| control.iter().position(|line| line.starts_with(start)).unwrap();
         assert!(at("alterparam corner=1") < at("reset"));
         assert!(at("alterparam wire=1") < at("reset"));
         assert!(at("reset") < at("option temp=1.00000000000e2"));
         assert!(at("option temp") < at("tran "));
+        assert!(at("tran ") < at("write ss_500um_rlc.raw "));
         assert!(text.contains("method=trap"));
+        assert_eq!(decks.waveforms, ["ss_500um_rlc.raw"]);
 
-        // six quantities a flip-flop arc, one an inverter edge, every one in the deck
+        // six quantities a flip-flop arc, one an inverter edge, every one in the measurement
+        // deck after its point's waveforms, and none in the session deck
         assert_eq!(measures.len(), 2 * 6 + 2);
-        for measure in &measures {
-            assert!(text.contains(&measure.line), "{}", measure.name);
+        let measurement: Vec<&str> = decks.measurement.lines().collect();
+        let load = measurement.iter().position(|line| *line == "load ss_500um_rlc.raw").unwrap();
+        assert_eq!(measurement[load - 1], "echo abric point ss_500um_rlc");
+        let stored = control[at("write ")];
+        for measure in measures {
+            let line = measurement.iter().position(|line| *line == measure.line).unwrap_or_else(|| panic!("{}", measure.name));
+            assert!(line > load);
+            assert!(!text.contains(&measure.line), "{}", measure.name);
             assert!(measure.from >= SUPPLY_RAMP);
+            for node in &measure.nodes {
+                assert!(stored.contains(&format!(" v({node})")), "{node} of {} is not stored", measure.name);
+            }
+        }
+        for node in ["source", "near_dffhqn", "pin_dffhqn", "out_dffhqn", "inv_r"] {
+            assert_eq!(stored.matches(&format!(" v({node})")).count(), 1, "{node}");
         }
         assert!(text.contains("xsink_dffhqn 0 vdd pin_dffhqn d_dffhqn out_dffhqn DFFHQNx2_ASAP7_75t_R"));
         assert!(text.contains("{wire==1 ? 1m : 1T}"));

@@ -524,24 +524,38 @@ fn kit_inverters(corner: &Corner, like: &Point, folder: &Path) -> Result<Vec<(St
     Ok(found.into_iter().map(|(_, cell, edge, value)| (corner.name.clone(), cell, edge, value)).collect())
 }
 
-/// Writes and runs one deck in its own folder, with one thread, and reads its log.
+/// The measurement deck beside a session deck, such as paths_measure.sp beside paths.sp.
+pub fn measure_deck(deck_path: &Path) -> PathBuf {
+    let stem = deck_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+    deck_path.with_file_name(format!("{stem}_measure.sp"))
+}
+
+/// Writes and runs the decks of one session in their own folder, with one thread, and reads
+/// their logs: the transients, which store each point's waveforms, then the measurements, which
+/// read them back.
 ///
-/// A deck whose inputs (its text, every file it includes, the .spiceinit, the OSDI model and the
-/// ngspice release) are those of the run recorded beside it is not run again, and that run's log
-/// is read instead, so that a second bench on an unchanged deck only times OpenSTA again.
+/// A session deck whose inputs (its text, every file it includes, the .spiceinit, the OSDI
+/// model and the ngspice release) and stored waveforms are those of the run recorded beside it
+/// is not run again, and that run's log is read instead. A second bench on unchanged decks then
+/// only measures again and times OpenSTA again.
 pub fn session(
     setup: &Setup,
     points: &[Point],
     deck_path: &Path,
     progress: Option<&str>,
 ) -> Result<Vec<(Measure, log::Reading)>> {
-    let (text, measures) = deck::deck(setup, points)?;
-    std::fs::write(deck_path, &text).map_err(|cause| Error::io(deck_path, cause))?;
+    let decks = deck::deck(setup, points)?;
+    let measure_path = measure_deck(deck_path);
+    std::fs::write(deck_path, &decks.simulation).map_err(|cause| Error::io(deck_path, cause))?;
+    std::fs::write(&measure_path, &decks.measurement).map_err(|cause| Error::io(&measure_path, cause))?;
     let folder = crate::spice::folder_of(deck_path);
     spiceinit(folder)?;
+    let waveforms: Vec<PathBuf> = decks.waveforms.iter().map(|file| folder.join(file)).collect();
+
+    // transients
     let log_path = deck_path.with_extension("log");
     let inputs = record::inputs(deck_path)?;
-    let (status, log_text) = match record::reusable(deck_path, &inputs) {
+    let ran = match record::reusable(deck_path, &inputs, &waveforms) {
         Some(log_text) => {
             if let Some(case) = progress {
                 eprintln!("paths {case}: {} and every file it includes are those of the run that wrote {}, which is read again", deck_path.display(), log_path.display());
@@ -554,22 +568,30 @@ pub fn session(
             (Some(status), log_text)
         }
     };
-    let readings = log::read(&log_text, points, &measures);
+    let (status, simulation_log) = ran;
 
     // the log's own complaint names the point where there is one
     if let Some(status) = status.filter(|status| !status.success()) {
-        let reason = readings.err().map(error_text).unwrap_or_default();
+        let reason = log::read(&simulation_log, points, &[]).err().map(error_text).unwrap_or_default();
         return Err(Error::Spice(format!(
             "ngspice failed on {} ({status}) {reason}, see {}",
             deck_path.display(),
             log_path.display()
         )));
     }
-    let readings = readings.map_err(|error| Error::Spice(format!("{} ({})", error_text(error), log_path.display())))?;
-    if status.is_some() {
-        record::write(deck_path, &inputs, &log_text)?;
+
+    // measurements from the stored waveforms
+    let measure_log_path = measure_path.with_extension("log");
+    let (measure_status, measure_log) = run_logged(&measure_path, 0, None)?;
+    if !measure_status.success() {
+        return Err(Error::Spice(format!("ngspice failed on {} ({measure_status}), see {}", measure_path.display(), measure_log_path.display())));
     }
-    Ok(measures.into_iter().zip(readings).collect())
+    let readings = log::read(&format!("{simulation_log}\n{measure_log}"), points, &decks.measures)
+        .map_err(|error| Error::Spice(format!("{} ({}, {})", error_text(error), log_path.display(), measure_log_path.display())))?;
+    if status.is_some() {
+        record::write(deck_path, &inputs, &simulation_log, &waveforms)?;
+    }
+    Ok(decks.measures.into_iter().zip(readings).collect())
 }
 
 fn error_text(error: Error) -> String {

@@ -102,16 +102,30 @@ pub fn inputs(deck: &Path) -> Result<Vec<String>> {
     Ok(lines)
 }
 
-/// DECK.inputs beside the deck.
+/// DECK.inputs beside the deck, the record of its last run.
 pub fn path_of(deck: &Path) -> PathBuf {
     deck.with_extension("inputs")
 }
 
-/// The record of a run that finished and whose log was read: its inputs and its log's hash.
-pub fn write(deck: &Path, inputs: &[String], log: &str) -> Result<()> {
+/// The hash line of each file that the run writes, by file name, or None where one is missing.
+fn outputs_of(outputs: &[PathBuf]) -> Option<Vec<String>> {
+    outputs
+        .iter()
+        .map(|path| {
+            let bytes = std::fs::read(path).ok()?;
+            let name = path.file_name()?.to_string_lossy().into_owned();
+            Some(format!("output {name} {:016x}", hash(&bytes)))
+        })
+        .collect()
+}
+
+/// The record of a run that finished and whose log was read: its inputs, the files it wrote
+/// and its log, by content.
+pub fn write(deck: &Path, inputs: &[String], log: &str, outputs: &[PathBuf]) -> Result<()> {
     let path = path_of(deck);
-    let mut text = String::from("# inputs of the ngspice run whose log lies beside this file, by content; written once the log was read\n");
-    for line in inputs {
+    let written = outputs_of(outputs).ok_or_else(|| Error::Spice(format!("{}: a file that the run writes is missing", deck.display())))?;
+    let mut text = String::from("# inputs of the ngspice run whose log lies beside this file, and the files it wrote, by content; written once the log was read\n");
+    for line in inputs.iter().chain(&written) {
         text.push_str(line);
         text.push('\n');
     }
@@ -128,15 +142,17 @@ pub fn remove(deck: &Path) -> Result<()> {
     }
 }
 
-/// The log of an earlier run of the same inputs, where the record holds exactly `inputs` and the
-/// log beside it is the one it recorded; else None, and the deck runs again.
-pub fn reusable(deck: &Path, inputs: &[String]) -> Option<String> {
+/// The log of an earlier run of the same inputs, where the record holds exactly `inputs`, and
+/// the files it wrote and the log beside it are those it recorded; else None, and the deck runs
+/// again.
+pub fn reusable(deck: &Path, inputs: &[String], outputs: &[PathBuf]) -> Option<String> {
     let record = std::fs::read_to_string(path_of(deck)).ok()?;
     let log = std::fs::read(deck.with_extension("log")).ok()?;
-    let mut lines: Vec<&str> = record.lines().filter(|line| !line.starts_with('#')).collect();
-    let logged = lines.pop()?.strip_prefix("log ")?;
-    let same_inputs = lines.len() == inputs.len() && lines.iter().zip(inputs).all(|(recorded, now)| recorded == now);
-    (same_inputs && logged == format!("{:016x}", hash(&log))).then(|| String::from_utf8_lossy(&log).into_owned())
+    let mut expected: Vec<String> = inputs.to_vec();
+    expected.extend(outputs_of(outputs)?);
+    expected.push(format!("log {:016x}", hash(&log)));
+    let lines: Vec<&str> = record.lines().filter(|line| !line.starts_with('#')).collect();
+    (lines == expected).then(|| String::from_utf8_lossy(&log).into_owned())
 }
 
 #[cfg(test)]
@@ -220,28 +236,41 @@ mod tests {
         let deck = project(&root, ".subckt cell a\n.ends\n");
         let now = inputs(&deck).unwrap();
         let log = deck.with_extension("log");
+        let waveform = root.join("run/point.raw");
+        let outputs = [waveform.clone()];
 
-        // no record, then a record with its log
+        // no record, then a record with its log and waveforms
         std::fs::write(&log, "delay = 1\n").unwrap();
-        assert_eq!(reusable(&deck, &now), None);
-        write(&deck, &now, "delay = 1\n").unwrap();
-        assert_eq!(reusable(&deck, &now).as_deref(), Some("delay = 1\n"));
+        std::fs::write(&waveform, "one").unwrap();
+        assert_eq!(reusable(&deck, &now, &outputs), None);
+        write(&deck, &now, "delay = 1\n", &outputs).unwrap();
+        assert_eq!(reusable(&deck, &now, &outputs).as_deref(), Some("delay = 1\n"));
 
-        // another log, other inputs, a garbled or cut record, or none
+        // another log or waveform, a waveform gone, other inputs, a garbled or cut record, or none
         std::fs::write(&log, "delay = 2\n").unwrap();
-        assert_eq!(reusable(&deck, &now), None);
+        assert_eq!(reusable(&deck, &now, &outputs), None);
         std::fs::write(&log, "delay = 1\n").unwrap();
+        std::fs::write(&waveform, "two").unwrap();
+        assert_eq!(reusable(&deck, &now, &outputs), None);
+        std::fs::write(&waveform, "one").unwrap();
+        assert!(reusable(&deck, &now, &outputs).is_some());
+        assert_eq!(reusable(&deck, &now, &[root.join("run/other.raw")]), None);
+        assert_eq!(reusable(&deck, &now, &[]), None);
         let mut other = now.clone();
         other[0].push('0');
-        assert_eq!(reusable(&deck, &other), None);
-        assert_eq!(reusable(&deck, &now[1..]), None);
+        assert_eq!(reusable(&deck, &other, &outputs), None);
+        assert_eq!(reusable(&deck, &now[1..], &outputs), None);
         let record = std::fs::read_to_string(path_of(&deck)).unwrap();
         std::fs::write(path_of(&deck), record.replace("log ", "lag ")).unwrap();
-        assert_eq!(reusable(&deck, &now), None);
+        assert_eq!(reusable(&deck, &now, &outputs), None);
         std::fs::write(path_of(&deck), &record[..record.len() / 2]).unwrap();
-        assert_eq!(reusable(&deck, &now), None);
+        assert_eq!(reusable(&deck, &now, &outputs), None);
         remove(&deck).unwrap();
         remove(&deck).unwrap();
-        assert_eq!(reusable(&deck, &now), None);
+        assert_eq!(reusable(&deck, &now, &outputs), None);
+
+        // a record is not written while a file the run writes is missing
+        std::fs::remove_file(&waveform).unwrap();
+        assert!(write(&deck, &now, "delay = 1\n", &outputs).is_err());
     }
 }
