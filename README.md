@@ -14,11 +14,11 @@ The main job builds the built-in default case from the platform, an M9 spine bet
 
     make run
 
-The tests build the crate, run the unit tests, write the models of the CI sample afresh (`make models`) and run signoff on what was just built.
+The tests build the crate, run the unit and integration tests, write the models of the CI sample afresh (`make models`) and run signoff on what was just built. Each of these stages prints its time as it ends.
 
     make test
 
-`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC, step and (for a case that names a clock driver) path playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/, `abric liberty --cell NAME` one cell, `abric liberty --sample` the CI sample into build/lib/ (with `--cell NAME`, that cell's sampled groups alone), and `abric liberty --prepare` the prepared cell netlists alone. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff.
+`abric section CASE` prints the resolved cross-section of a case with the source of every value, `abric solve CASE` solves any case file, `abric fit CASE` fits build/CASE/zloop.csv, `abric ladders CASE` writes the ladders of a fitted case and runs their delays, `abric spef CASE` writes the SPEF of each length of a case with ladders, has OpenSTA read each, and runs the moments deck, `abric playback CASE` writes the AC, step and (for a case that names a clock driver) path playback decks of a case with ladders, `abric liberty` characterises every clock cell at every corner on all cores and writes lib/, `abric liberty --cell NAME` one cell, `abric liberty --sample` the CI sample into build/lib/ (with `--cell NAME`, that cell's sampled groups alone), and `abric liberty --prepare` the prepared cell netlists alone. `abric paths [CASE]` runs the path bench of a case with ladders at every corner, length and wire model, times the same paths in OpenSTA, and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and its two error histograms as SVG, and `abric bench NAME` prints a bench's figures as `name = value` for signoff. A path session whose deck, included files, OSDI model and ngspice release are those of its last run, recorded in build/runs/paths/CASE/paths.inputs, is not simulated again, and its stored waveforms are measured afresh (the path bench datasheet, section 1).
 
 ## Tools
 
@@ -50,7 +50,7 @@ The folders follow the stages of the architecture. From the bottom up they are e
 | src/field/ | geometric mean distance, partial inductance, loop folding, sweep, zloop.csv |
 | src/fit/ | rational fit, real poles, residues, Foster network, foster.json and fit.md |
 | src/net/ | netlists of one segment, full filament and Foster, the RLC and RC ladders of a fitted case, gate-level netlists, SPEF, Elmore and D2M |
-| src/spice/ | deck templates filled in, ngspice runs, far-end delays of the ladders, the moments deck, the AC and step playback decks, kit netlist preparation, the merged corner card and the run setup of the cell and path stages |
+| src/spice/ | deck templates filled in, ngspice runs and the record of their inputs, far-end delays of the ladders, the moments deck, the AC and step playback decks, kit netlist preparation, the merged corner card and the run setup of the cell and path stages |
 | src/liberty/ | clock-cell table, index grids and added points, delay, capacitance and constraint runs, Liberty writer and reader, left-out cells |
 | src/paths/ | arc table, path deck, path playback deck, windows, session log, corner checks, OpenSTA runs, gate and comparison, histograms, Bakoglu verdict, paths.md |
 | src/sta/ | OpenSTA runs and the reading of their logs and path reports |

@@ -11,7 +11,9 @@ The path bench runs the clock paths of a case at transistor level in ngspice, wi
 | wire model | alterparam wire, reset; both ladders are in the circuit, each between two selector resistors of 1 mOhm or 1 TOhm that follow wire |
 | window | alterparam half and arrival, reset; the clock period and the data edges follow them |
 
-The models and the netlist load once a session. The session's log is read line by line: a point starts at its `echo abric point` line, every `Doing analysis at TEMP` line must give its corner's temperature, exactly one analysis runs a point, and "Timestep too small" or "simulation(s) aborted" stops the bench with an error naming the corner, length and wire model. A measurement that does not trigger, or whose crossings lie before its start, fails the bench, and no figure is defaulted.
+The models and the netlist load once a session. A session is two decks. paths.sp runs every transient, and after each one writes the waveforms of the nodes that its point's measurements use to POINT.raw (source, driver output, sink pin and sink output of each path, and the corner check's inverter outputs). paths_measure.sp then loads each point's waveforms again and runs the same `meas tran` lines, so the arc table, which decides what is measured and not the circuit, changes only the second deck. Measured from the stored waveforms, both CI cases gave the nine bench figures and every table of paths.md to every printed digit of the earlier session that measured inside the transient (commit 3494cd9 against d1d27c8). The two logs are read together line by line: a point starts at its `echo abric point` line, every `Doing analysis at TEMP` line must give its corner's temperature, exactly one analysis runs a point, and "Timestep too small" or "simulation(s) aborted" stops the bench with an error naming the corner, length and wire model. A measurement that does not trigger, or whose crossings lie before its start, fails the bench, and no figure is defaulted.
+
+After a session whose logs were read, paths.inputs records everything that decides what ngspice prints for paths.sp, by content: the deck with each included file's name replaced by a hash of the file, each included file (the prepared cells, the merged or kit card and both ladders), the folder's .spiceinit and the OSDI model it loads, the ngspice release, each stored waveform and the log. A later session whose inputs, waveforms and log are all those of the record does not run the transients again and reads the recorded log, which is printed as a line of its own. The record is removed before a fresh run and written only once both logs were read, so a run that failed or stopped leaves none. Where only the measurements or the OpenSTA side changed, a second bench on the same decks then takes seconds. This is what the two path faults meet in signoff's copy of the project: spef_x1000 leaves every ngspice input unchanged, and swapped_icg changes only the measurement deck.
 
 `abric paths [CASE]` runs every length of the case and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and two error histograms as SVG beside it. `abric bench paths CASE...` runs the cases side by side, one session each, writes the same with paths.md in build/runs/paths/CASE/, and prints the figures of section 5 for signoff's bench acc_paths. The session runs in build/runs/paths/CASE/, with a .spiceinit that sets one thread and loads the kit's OSDI model, and the OpenSTA runs in build/runs/paths/CASE/sta/.
 
@@ -130,7 +132,7 @@ A path left out because one of its cells is listed is named on stderr and in pat
 | acc_paths.own_launch_error_max_pct | abs error of clock arrival plus clock-to-Q at the output pin, OpenSTA with Abric's Liberty | 10 % |
 | acc_paths.own_cq_error_max_pct | abs error of clock-to-Q alone, which measures Abric's tables | 10 % |
 
-The bench is signoff's bench acc_paths, which also prints the corner figures corner_order and corner_card_error_pct of section 6, because one ngspice session gives all of them and a second bench would run it again. Two planted faults guard the gate. spef_x1000 writes the SPEF's capacitance 1000 times too large after the writer's check of the ladder's totals, and must fail acc_paths_arrival. swapped_icg pairs the ICG's CLK rise with GCLK fall in the arc table, and must fail acc_paths_launch. Both build with cargo alone and run the bench afresh in signoff's copy.
+The bench is signoff's bench acc_paths, which also prints the corner figures corner_order and corner_card_error_pct of section 6, because one ngspice session gives all of them and a second bench would run it again. Two planted faults guard the gate. spef_x1000 writes the SPEF's capacitance 1000 times too large after the writer's check of the ladder's totals, and must fail acc_paths_arrival. swapped_icg pairs the ICG's CLK rise with GCLK fall in the arc table, and must fail acc_paths_launch. Both build with cargo alone and run the bench in signoff's copy, which holds build/ as the clean run left it. The transients of the clean run are read again there (section 1), because neither fault changes the circuit, while the measurements, the SPEF and OpenSTA run afresh. In a copy of commit 3494cd9 patched with swapped_icg, the bench read both sessions' transients again and printed launch_error_max_pct = 87.72306 % in 12 s, the value that the full rerun of the fault gave in the CI run of commit d1d27c8.
 
 ## 6 Results
 
@@ -359,6 +361,8 @@ Each kind of figure is compared once with a second simulation or a hand calculat
 
 | test | compares | result |
 |---|---|---|
+| an_unchanged_session_reads_its_log_again_and_a_changed_one_runs | the three inverters at TT from the source: a second session on the same decks, another load, a comment added to an included netlist, a lost waveform, and a netlist that ngspice refuses | no new transient and the same delays; a new transient each time the inputs changed; no record after the failed run |
+| a_changed_measurement_reads_the_stored_waveforms_again | ICGx2 at TT from the source with its rows, then with the rows swapped | the same transient read again; clock-to-Q 22.63 and 22.04 ps straight, 322.04 and 322.63 ps to the other GCLK edge |
 | session_path_against_a_fresh_kit_card_run | DFFHQNx2 path at SS and 0.5 mm, RC: the five-path session looping tt then ss on the merged card, against that path alone with the kit's SS card | within 0.0031 ps, bound 0.1 ps |
 | step_on_paths_tt, _ss, _ff and step_on_table_extremes | trapezoidal integration with a 3 ps step against gear with 1 ps | section 4 |
 | merged_card_gives_every_kit_value_back | the merged card evaluated at each corner against every parameter of every model of the kit's card | equal to the bit |
