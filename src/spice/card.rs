@@ -364,7 +364,7 @@ pub fn write(folder: &Path) -> Result<PathBuf> {
 
     std::fs::create_dir_all(folder).map_err(|cause| Error::io(folder, cause))?;
     let path = folder.join(MERGED);
-    std::fs::write(&path, text).map_err(|cause| Error::io(&path, cause))?;
+    super::whole::write_whole(&path, &text)?;
     Ok(path)
 }
 

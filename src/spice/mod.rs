@@ -9,6 +9,7 @@ pub mod playback;
 pub mod prepare;
 pub mod record;
 pub mod run;
+pub mod whole;
 
 use std::fmt::Write;
 use std::path::Path;

@@ -343,7 +343,7 @@ pub fn write(folder: &Path, cells: &[&str], models: Models) -> Result<Vec<PathBu
         for j in (k..cells.len()).filter(|&j| sources[j] == *source) {
             let prepared = prepare_from(&netlist, cells[j], models)?;
             let path = folder.join(format!("{}.sp", cells[j]));
-            std::fs::write(&path, &prepared.text).map_err(|cause| Error::io(&path, cause))?;
+            super::whole::write_whole(&path, &prepared.text)?;
             written[j] = path;
         }
     }

@@ -24,5 +24,5 @@ pub fn spiceinit(folder: &Path) -> Result<()> {
         return Err(Error::Spice(format!("the kit's OSDI model {} is missing", osdi.display())));
     }
     let text = format!("set num_threads=1\nosdi {}\n", osdi.display());
-    std::fs::write(folder.join(".spiceinit"), text).map_err(|cause| Error::io(folder, cause))
+    super::whole::write_whole(&folder.join(".spiceinit"), &text)
 }
