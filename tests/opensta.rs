@@ -298,6 +298,7 @@ fn icg_case(out: &Path, list: &str) -> CaseResult {
         gating: Vec::new(),
         listed: Some(Vec::new()),
         own: plan,
+        read_again: Vec::new(),
         seconds: 0.0,
     }
 }

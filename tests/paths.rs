@@ -84,8 +84,8 @@ fn setup(label: &str, card: Card, cells: &Path, ladders: (PathBuf, PathBuf), sin
 
 /// The rows of one session run in `out`.
 fn rows(setup: &Setup, points: &[Point], out: &Path) -> Vec<Row> {
-    let readings = paths::session(setup, points, &out.join("paths.sp"), None).unwrap();
-    paths::collect(setup, points, &readings).unwrap().0
+    let ran = paths::session(setup, points, &out.join("paths.sp"), None).unwrap();
+    paths::collect(setup, points, &ran.readings).unwrap().0
 }
 
 fn merged_cells(out: &Path, cells: &[&str]) -> Card {
@@ -327,14 +327,17 @@ fn an_unchanged_session_reads_its_log_again_and_a_changed_one_runs() {
     let measured = out.join("inverters_measure.log");
     let waveform = out.join(deck::waveform_file(&points[0]));
     let written = |path: &Path| std::fs::metadata(path).unwrap().modified().unwrap();
-    let delays = |readings: &[(deck::Measure, abric::paths::log::Reading)]| readings.iter().map(|(_, reading)| reading.value).collect::<Vec<f64>>();
+    let delays = |ran: &paths::Session| ran.readings.iter().map(|(_, reading)| reading.value).collect::<Vec<f64>>();
 
     let first = paths::session(&setup, &points, &deck_path, None).unwrap();
     let (first_log, first_time) = (std::fs::read_to_string(&log).unwrap(), written(&log));
     assert!(abric::spice::record::path_of(&deck_path).exists() && waveform.exists());
+    assert_eq!(first.read_again, None);
     let measured_time = written(&measured);
     let again = paths::session(&setup, &points, &deck_path, None).unwrap();
     assert_eq!(written(&log), first_time, "the unchanged deck ran again");
+    let said = again.read_again.clone().expect("the session says that it read its transients again");
+    assert!(said.contains("inverters.inputs") && said.contains("inverters.sp"), "{said}");
     assert_ne!(written(&measured), measured_time, "the measurements were not read again");
     assert_eq!(delays(&again), delays(&first));
     assert_eq!(std::fs::read_to_string(&log).unwrap(), first_log);
@@ -352,16 +355,20 @@ fn an_unchanged_session_reads_its_log_again_and_a_changed_one_runs() {
     std::fs::write(&netlist, format!("* changed\n{text}")).unwrap();
     let changed = paths::session(&setup, &points, &deck_path, None).unwrap();
     assert_ne!(written(&log), back_time, "a deck with a changed include was not run");
+    assert_eq!(changed.read_again, None);
     assert_eq!(delays(&changed), delays(&first));
     let changed_time = written(&log);
     std::fs::remove_file(&waveform).unwrap();
     paths::session(&setup, &points, &deck_path, None).unwrap();
     assert_ne!(written(&log), changed_time, "a deck whose waveform was lost was not run");
 
-    // a netlist that ngspice refuses: the run fails and its record is gone
+    // a netlist that ngspice refuses: the run fails, and its record, the earlier waveform and
+    // measurements are gone, so that none of them can stand in for this run's
     std::fs::write(&netlist, text.replace(".ends", "")).unwrap();
+    assert!(waveform.exists() && measured.exists());
     assert!(paths::session(&setup, &points, &deck_path, None).is_err());
     assert!(!abric::spice::record::path_of(&deck_path).exists());
+    assert!(!waveform.exists() && !measured.exists());
 }
 
 // the ICG's rows swapped change what is measured and not the circuit, so the swapped session
@@ -401,6 +408,6 @@ fn a_changed_measurement_reads_the_stored_waveforms_again() {
 
 /// The rows of one session whose decks are `deck_path` and beside it.
 fn rows_of(setup: &Setup, points: &[Point], deck_path: &Path) -> Vec<Row> {
-    let readings = paths::session(setup, points, deck_path, None).unwrap();
-    paths::collect(setup, points, &readings).unwrap().0
+    let ran = paths::session(setup, points, deck_path, None).unwrap();
+    paths::collect(setup, points, &ran.readings).unwrap().0
 }

@@ -493,8 +493,8 @@ fn path_deck_against_the_path_bench_session() {
         step: deck::STEP,
     };
     let points = [point];
-    let readings = abric::paths::session(&setup, &points, &bench.join("paths.sp"), None).unwrap();
-    let rows = abric::paths::collect(&setup, &points, &readings).unwrap().0;
+    let ran = abric::paths::session(&setup, &points, &bench.join("paths.sp"), None).unwrap();
+    let rows = abric::paths::collect(&setup, &points, &ran.readings).unwrap().0;
     assert_eq!(rows.len(), 2);
     let mut worst: f64 = 0.0;
     for row in &rows {

@@ -45,6 +45,9 @@ pub fn read(log: &str, points: &[Point], measures: &[Measure]) -> Result<Vec<Rea
             continue;
         }
         let lower = text.to_lowercase();
+        if complaint(&lower) {
+            return Err(Error::Spice(format!("ngspice complained {}: {text}", here(current))));
+        }
         if lower.contains("timestep too small") || lower.contains("simulation(s) aborted") {
             // progress output shares the line, so the message is cut from its first word
             let start = ["doAnalyses", "Timestep too small", "simulation(s) aborted"]
@@ -105,6 +108,19 @@ pub fn read(log: &str, points: &[Point], measures: &[Measure]) -> Result<Vec<Rea
         readings.push(*reading);
     }
     Ok(readings)
+}
+
+/// A line by which ngspice says that a command failed: an error, a waveform that was not
+/// written or not read back, or a vector missing from a write. The kit's model cards print
+/// warnings of their own on every run, which are not complaints.
+fn complaint(lower: &str) -> bool {
+    lower.starts_with("error")
+        || lower.contains("error during")
+        || lower.contains("error:")
+        || lower.contains("no data read")
+        || lower.contains("load aborted")
+        || lower.contains("no such file or directory")
+        || lower.starts_with("warning from checkvalid")
 }
 
 /// "name = value targ= t trig= t" as ngspice prints a trig/targ measurement.
@@ -186,6 +202,27 @@ mod tests {
         assert!(read(&early, &points, &[measure("ss_500um_rc_inv_r_r_delay")]).is_err());
         let failed = GOOD.replace(" =  1.879756e-11 targ=  4.287976e-10 trig=  4.100000e-10", " failed!");
         assert!(read(&failed, &points, &[measure("ss_500um_rc_inv_r_r_delay")]).is_err());
+    }
+
+    #[test]
+    fn a_failed_write_or_load_or_an_error_names_its_point() {
+        let points = [point("ss", 100.0)];
+        let measures = [measure("ss_500um_rc_inv_r_r_delay")];
+        for line in [
+            "Warning from checkvalid: vector out_icg is not available or has zero length.",
+            "Error during 'write': no writable vector found.",
+            "ss_500um_rc.raw: No such file or directory",
+            "no data read.",
+            "Error: strange line in rawfile:",
+            "  load aborted.",
+            "Error: measure limited to tran, dc, sp, or ac analysis",
+        ] {
+            let log = GOOD.replace("ss_500um_rc_inv_r_r_delay =", &format!("{line}\nss_500um_rc_inv_r_r_delay ="));
+            let error = read(&log, &points, &measures).unwrap_err().to_string();
+            assert!(error.contains("corner ss") && error.contains(line.trim()), "{line}: {error}");
+        }
+        let model = GOOD.replace("abric point ss_500um_rc\n", "abric point ss_500um_rc\nWarning: Model issue on line 145 :\n");
+        assert!(read(&model, &points, &measures).is_ok());
     }
 
     #[test]

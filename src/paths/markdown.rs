@@ -78,15 +78,17 @@ pub fn write(result: &CaseResult, command: &str, date: &str) -> Result<String> {
     let wire = &result.wire;
     let share = findings::return_share(wire.loop_resistance, wire.signal_resistance)?;
     let _ = writeln!(text, "# Path bench, case {}\n", result.case);
+    let source = match result.read_again.as_slice() {
+        [] => format!("from one ngspice session, {}, in {:.0} s", result.deck.display(), result.seconds),
+        read => format!("from {}, measured again with OpenSTA's runs in {:.0} s", read.join(", and "), result.seconds),
+    };
     let _ = writeln!(
         text,
-        "Written by abric {} (`{command}`) on {date}, from one ngspice session, {}, in {:.0} s. \
+        "Written by abric {} (`{command}`) on {date}, {source}. \
          Each path is an ideal clock ramp of {:.0} ps (10-90 %), the clock buffer {}, the spine as abric run wrote it and one sink, \
          with {:.2} fF on every output. The session runs the merged corner card at every corner, with {METHOD} integration and a {:.0} ps maximum step. \
          Times are in ps, from 50 % to 50 % for delays and from 10 % to 90 % for transitions.\n",
         env!("CARGO_PKG_VERSION"),
-        result.deck.display(),
-        result.seconds,
         deck::TRANSITION * 1e12,
         result.driver,
         deck::LOAD * 1e15,

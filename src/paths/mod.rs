@@ -254,6 +254,7 @@ pub fn run_case(
         method: METHOD.into(),
         step: STEP,
     };
+    let mut read_again = Vec::new();
     let (rows, session_inverters) = match mode {
         Mode::Session => {
             if progress {
@@ -265,8 +266,9 @@ pub fn run_case(
                     folder.join(DECK).display()
                 );
             }
-            let readings = session(&setup, &points, &folder.join(DECK), progress.then_some(name.as_str()))?;
-            collect(&setup, &points, &readings)?
+            let ran = session(&setup, &points, &folder.join(DECK), progress.then_some(name.as_str()))?;
+            read_again.extend(ran.read_again);
+            collect(&setup, &points, &ran.readings)?
         }
         Mode::ProcessPerPoint => {
             let mut rows = Vec::new();
@@ -278,8 +280,9 @@ pub fn run_case(
                 let alone = folder.join(point.tag());
                 std::fs::create_dir_all(&alone).map_err(|cause| Error::io(&alone, cause))?;
                 let single = std::slice::from_ref(point);
-                let readings = session(&setup, single, &alone.join(DECK), None)?;
-                let (found, found_inverters) = collect(&setup, single, &readings)?;
+                let ran = session(&setup, single, &alone.join(DECK), None)?;
+                read_again.extend(ran.read_again);
+                let (found, found_inverters) = collect(&setup, single, &ran.readings)?;
                 rows.extend(found.into_iter().map(|row| Row { point: index, ..row }));
                 inverters.extend(found_inverters.into_iter().map(|(_, cell, edge, value)| (index, cell, edge, value)));
             }
@@ -356,6 +359,7 @@ pub fn run_case(
         gating,
         listed,
         own: own_case,
+        read_again,
         seconds,
     })
 }
@@ -519,8 +523,8 @@ fn kit_inverters(corner: &Corner, like: &Point, folder: &Path) -> Result<Vec<(St
         step: STEP,
     };
     let points = [like.clone()];
-    let readings = session(&setup, &points, &folder.join("inverters.sp"), None)?;
-    let (_, found) = collect(&setup, &points, &readings)?;
+    let ran = session(&setup, &points, &folder.join("inverters.sp"), None)?;
+    let (_, found) = collect(&setup, &points, &ran.readings)?;
     Ok(found.into_iter().map(|(_, cell, edge, value)| (corner.name.clone(), cell, edge, value)).collect())
 }
 
@@ -543,7 +547,7 @@ pub fn session(
     points: &[Point],
     deck_path: &Path,
     progress: Option<&str>,
-) -> Result<Vec<(Measure, log::Reading)>> {
+) -> Result<Session> {
     let decks = deck::deck(setup, points)?;
     let measure_path = measure_deck(deck_path);
     std::fs::write(deck_path, &decks.simulation).map_err(|cause| Error::io(deck_path, cause))?;
@@ -563,7 +567,15 @@ pub fn session(
             (None, log_text)
         }
         None => {
+            // no waveform or measurement of an earlier run may stand in for one this run fails to write
             record::remove(deck_path)?;
+            for stale in waveforms.iter().chain([&measure_path.with_extension("log")]) {
+                if let Err(cause) = std::fs::remove_file(stale) {
+                    if cause.kind() != std::io::ErrorKind::NotFound {
+                        return Err(Error::io(stale, cause));
+                    }
+                }
+            }
             let (status, log_text) = run_logged(deck_path, points.len(), progress)?;
             (Some(status), log_text)
         }
@@ -588,10 +600,26 @@ pub fn session(
     }
     let readings = log::read(&format!("{simulation_log}\n{measure_log}"), points, &decks.measures)
         .map_err(|error| Error::Spice(format!("{} ({}, {})", error_text(error), log_path.display(), measure_log_path.display())))?;
-    if status.is_some() {
-        record::write(deck_path, &inputs, &simulation_log, &waveforms)?;
-    }
-    Ok(decks.measures.into_iter().zip(readings).collect())
+    let read_again = match status {
+        Some(_) => {
+            record::write(deck_path, &inputs, &simulation_log, &waveforms)?;
+            None
+        }
+        None => Some(format!(
+            "the transients of an earlier run of {}, read again because {} holds the same inputs, waveforms and log (hash {:016x})",
+            deck_path.display(),
+            record::path_of(deck_path).display(),
+            record::hash(simulation_log.as_bytes())
+        )),
+    };
+    Ok(Session { readings: decks.measures.into_iter().zip(readings).collect(), read_again })
+}
+
+/// What one session measured, and where its transients were read again, from which record.
+#[derive(Debug, Clone)]
+pub struct Session {
+    pub readings: Vec<(Measure, log::Reading)>,
+    pub read_again: Option<String>,
 }
 
 fn error_text(error: Error) -> String {
@@ -748,6 +776,13 @@ pub fn figures(results: &[CaseResult]) -> Result<(Vec<Figure>, Vec<String>)> {
         }
         mismatch += extra.len() + missing.len();
     }
+    let read_again = results.iter().filter(|result| !result.read_again.is_empty()).count();
+    figures.push(Figure { name: "sessions_read_again".into(), value: read_again as f64 });
+    for result in results {
+        for what in &result.read_again {
+            notes.push(format!("case {}: {what}", result.case));
+        }
+    }
     if unlisted.is_empty() {
         figures.push(Figure { name: "gated_set_mismatch".into(), value: mismatch as f64 });
     } else {
@@ -825,6 +860,7 @@ mod tests {
             gating: Vec::new(),
             listed: Some(Vec::new()),
             own: own::OwnCase::default(),
+            read_again: Vec::new(),
             seconds: 0.0,
         }
     }
@@ -1002,6 +1038,25 @@ mod tests {
         listed.push(path("DFFHQNx2_ASAP7_75t_R"));
         listed.retain(|listed| listed.sink != "DHLx1_ASAP7_75t_L");
         assert_eq!(figure(&super::figures(std::slice::from_ref(&case)).unwrap().0, "gated_set_mismatch"), Some(0.0));
+    }
+
+    #[test]
+    fn sessions_read_again_are_counted_named_and_said_in_paths_md() {
+        let fresh = ordered_case();
+        let mut again = ordered_case();
+        again.case = "again".into();
+        again.read_again = vec!["the transients of an earlier run of paths.sp, read again because paths.inputs holds the same inputs".into()];
+        let (found, notes) = super::figures(std::slice::from_ref(&fresh)).unwrap();
+        assert_eq!(figure(&found, "sessions_read_again"), Some(0.0));
+        assert!(!notes.iter().any(|note| note.contains("read again")));
+        for cases in [vec![fresh.clone(), again.clone()], vec![again.clone(), fresh.clone()]] {
+            let (found, notes) = super::figures(&cases).unwrap();
+            assert_eq!(figure(&found, "sessions_read_again"), Some(1.0));
+            assert!(notes.iter().any(|note| note.starts_with("case again: the transients of an earlier run")), "{notes:?}");
+        }
+        let header = |case: &CaseResult| markdown::write(case, "test", "today").unwrap().lines().nth(2).unwrap().to_string();
+        assert!(header(&fresh).contains("from one ngspice session, paths.sp, in 0 s"), "{}", header(&fresh));
+        assert!(header(&again).contains("from the transients of an earlier run of paths.sp, read again because paths.inputs"), "{}", header(&again));
     }
 
     #[test]

@@ -60,6 +60,8 @@ pub struct CaseResult {
     pub listed: Option<Vec<PathName>>,
     /// the paths timed with Abric's Liberty and those left out
     pub own: own::OwnCase,
+    /// each session whose transients were read again from an earlier run, and its record
+    pub read_again: Vec<String>,
     pub seconds: f64,
 }
 

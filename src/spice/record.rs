@@ -71,14 +71,33 @@ fn contents(path: &Path, depth: usize, lines: &mut Vec<String>) -> Result<()> {
     Ok(())
 }
 
-/// The first line of `ngspice --version` that names the release, such as "** ngspice-45 : ...".
-fn ngspice_version() -> Result<String> {
-    static VERSION: OnceLock<std::result::Result<String, String>> = OnceLock::new();
-    VERSION
+/// The ngspice that PATH gives.
+fn ngspice_binary() -> Option<PathBuf> {
+    let path = std::env::var_os("PATH")?;
+    std::env::split_paths(&path).map(|folder| folder.join("ngspice")).find(|candidate| candidate.is_file())
+}
+
+/// The ngspice release line, such as "** ngspice-45 : ...", and a hash of everything that
+/// makes that build: its whole --version text (solver and options), its binary, and the spinit
+/// of its share folder with the script folders that the environment may set instead.
+fn ngspice_build() -> Result<[String; 2]> {
+    static BUILD: OnceLock<std::result::Result<[String; 2], String>> = OnceLock::new();
+    BUILD
         .get_or_init(|| {
-            let output = std::process::Command::new("ngspice").arg("--version").output().map_err(|cause| format!("cannot start ngspice: {cause}"))?;
+            let binary = ngspice_binary().ok_or("ngspice is not on PATH")?;
+            let output = std::process::Command::new(&binary).arg("--version").output().map_err(|cause| format!("cannot start ngspice: {cause}"))?;
             let text = String::from_utf8_lossy(&output.stdout).into_owned();
-            text.lines().find(|line| line.contains("ngspice-")).map(|line| line.trim().to_string()).ok_or_else(|| format!("ngspice --version printed no release: {text:?}"))
+            let release = text.lines().find(|line| line.contains("ngspice-")).map(|line| line.trim().to_string()).ok_or_else(|| format!("ngspice --version printed no release: {text:?}"))?;
+            let mut bytes = text.into_bytes();
+            bytes.extend(std::fs::read(&binary).map_err(|cause| format!("{}: {cause}", binary.display()))?);
+            let spinit = binary.parent().and_then(Path::parent).map(|prefix| prefix.join("share/ngspice/scripts/spinit"));
+            if let Some(text) = spinit.and_then(|path| std::fs::read(path).ok()) {
+                bytes.extend(text);
+            }
+            for variable in ["SPICE_SCRIPTS", "SPICE_LIB_DIR", "SPICE_ASCIIRAWFILE"] {
+                bytes.extend(format!("{variable}={:?}", std::env::var_os(variable)).into_bytes());
+            }
+            Ok([format!("ngspice {release}"), format!("ngspice-build {:016x}", hash(&bytes))])
         })
         .clone()
         .map_err(Error::Spice)
@@ -86,7 +105,7 @@ fn ngspice_version() -> Result<String> {
 
 /// Every input that decides what ngspice prints for `deck` in its folder: the deck and each
 /// file it includes, by content, the folder's .spiceinit and each OSDI model that it loads, and
-/// the ngspice release. A line each.
+/// the ngspice build. A line each.
 pub fn inputs(deck: &Path) -> Result<Vec<String>> {
     let mut lines = Vec::new();
     contents(deck, 0, &mut lines)?;
@@ -98,7 +117,7 @@ pub fn inputs(deck: &Path) -> Result<Vec<String>> {
             lines.push(format!("osdi {:016x}", hash(&read(Path::new(model.trim()))?)));
         }
     }
-    lines.push(format!("ngspice {}", ngspice_version()?));
+    lines.extend(ngspice_build()?);
     Ok(lines)
 }
 
@@ -187,7 +206,9 @@ mod tests {
         let one = project(&folder("one"), ".subckt cell a\n.ends\n");
         let other = project(&folder("other"), ".subckt cell a\n.ends\n");
         assert_eq!(inputs(&one).unwrap(), inputs(&other).unwrap());
-        assert!(inputs(&one).unwrap().last().unwrap().starts_with("ngspice ** ngspice-"));
+        let lines = inputs(&one).unwrap();
+        assert!(lines[lines.len() - 2].starts_with("ngspice ** ngspice-"), "{lines:?}");
+        assert!(lines[lines.len() - 1].starts_with("ngspice-build "), "{lines:?}");
     }
 
     #[test]

@@ -11,9 +11,9 @@ The path bench runs the clock paths of a case at transistor level in ngspice, wi
 | wire model | alterparam wire, reset; both ladders are in the circuit, each between two selector resistors of 1 mOhm or 1 TOhm that follow wire |
 | window | alterparam half and arrival, reset; the clock period and the data edges follow them |
 
-The models and the netlist load once a session. A session is two decks. paths.sp runs every transient, and after each one writes the waveforms of the nodes that its point's measurements use to POINT.raw (source, driver output, sink pin and sink output of each path, and the corner check's inverter outputs). paths_measure.sp then loads each point's waveforms again and runs the same `meas tran` lines, so the arc table, which decides what is measured and not the circuit, changes only the second deck. Measured from the stored waveforms, both CI cases gave the nine bench figures and every table of paths.md to every printed digit of the earlier session that measured inside the transient (commit 3494cd9 against d1d27c8). The two logs are read together line by line: a point starts at its `echo abric point` line, every `Doing analysis at TEMP` line must give its corner's temperature, exactly one analysis runs a point, and "Timestep too small" or "simulation(s) aborted" stops the bench with an error naming the corner, length and wire model. A measurement that does not trigger, or whose crossings lie before its start, fails the bench, and no figure is defaulted.
+The models and the netlist load once a session. A session is two decks. paths.sp runs every transient, and after each one writes the waveforms of the nodes that its point's measurements use to POINT.raw (source, driver output, sink pin and sink output of each path, and the corner check's inverter outputs). paths_measure.sp then loads each point's waveforms again and runs the same `meas tran` lines, so the arc table, which decides what is measured and not the circuit, changes only the second deck. Measured from the stored waveforms, both CI cases gave the nine bench figures and every table of paths.md to every printed digit of the earlier session that measured inside the transient (commit 3494cd9 against d1d27c8). The two logs are read together line by line: a point starts at its `echo abric point` line, every `Doing analysis at TEMP` line must give its corner's temperature, exactly one analysis runs a point, and "Timestep too small" or "simulation(s) aborted" stops the bench with an error naming the corner, length and wire model. So does any line by which ngspice says that a command failed, such as a waveform that was not written (`Error during 'write'`, a vector missing from it) or not read back (`no data read`, a missing file), because ngspice goes on after such a command and would measure the plot before it. The kit's cards print model warnings on every run, and those are not read as failures. A measurement that does not trigger, or whose crossings lie before its start, fails the bench, and no figure is defaulted.
 
-After a session whose logs were read, paths.inputs records everything that decides what ngspice prints for paths.sp, by content: the deck with each included file's name replaced by a hash of the file, each included file (the prepared cells, the merged or kit card and both ladders), the folder's .spiceinit and the OSDI model it loads, the ngspice release, each stored waveform and the log. A later session whose inputs, waveforms and log are all those of the record does not run the transients again and reads the recorded log, which is printed as a line of its own. The record is removed before a fresh run and written only once both logs were read, so a run that failed or stopped leaves none. Where only the measurements or the OpenSTA side changed, a second bench on the same decks then takes seconds. This is what the two path faults meet in signoff's copy of the project: spef_x1000 leaves every ngspice input unchanged, and swapped_icg changes only the measurement deck.
+After a session whose logs were read, paths.inputs records everything that decides what ngspice prints for paths.sp, by content: the deck with each included file's name replaced by a hash of the file, each included file (the prepared cells, the merged or kit card and both ladders), the folder's .spiceinit and the OSDI model it loads, the ngspice release, each stored waveform and the log. A later session whose inputs, waveforms and log are all those of the record does not run the transients again and reads the recorded log. The bench then says so on a line of its own, in a note beside its figures and in the first paragraph of paths.md, which names the record and the log's hash, and its figure sessions_read_again, which signoff records as a stretch row, counts such sessions (0 in a clean clone). The record is removed before a fresh run, together with the waveforms and the measurement log of the earlier run, and written only once both logs were read, so a run that failed or stopped leaves none, and no earlier waveform can stand in for one that it failed to write. The ngspice build in the record is its release line and a hash of its whole --version text, its binary, the spinit of its share folder and the SPICE_SCRIPTS, SPICE_LIB_DIR and SPICE_ASCIIRAWFILE settings. Where only the measurements or the OpenSTA side changed, a second bench on the same decks then takes seconds. This is what the two path faults meet in signoff's copy of the project: spef_x1000 leaves every ngspice input unchanged, and swapped_icg changes only the measurement deck.
 
 `abric paths [CASE]` runs every length of the case and writes build/CASE/paths.md, the clock path section of build/CASE/report.md and two error histograms as SVG beside it. `abric bench paths CASE...` runs the cases side by side, one session each, writes the same with paths.md in build/runs/paths/CASE/, and prints the figures of section 5 for signoff's bench acc_paths. The session runs in build/runs/paths/CASE/, with a .spiceinit that sets one thread and loads the kit's OSDI model, and the OpenSTA runs in build/runs/paths/CASE/sta/.
 
