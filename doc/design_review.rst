@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, a review of the release 3 plan (R4 rows), and a review of the Liberty steps and the budget (R5 rows). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, a review of the release 3 plan (R4 rows), a review of the Liberty steps and the budget (R5 rows), and a review of the path sessions' run record and two decks, which the CI time work of issue 28 added (R7 rows). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,21 @@ The plan went through a design review before design work, by reviewers who had n
      - high, easy
      - A row or corner held by the lock is never repeated in abric.toml; the lock is copied again and the five rows dropped.
      - The lock was copied again and the five rows dropped from signoff/abric.toml; `signoff lock` says LOCK PASS, and signoff's lock check passes in CI. signoff/abric.toml adds only each corner's lib to the lock's corners.
+   * - R7-1
+     - With a node taken out of the circuit and its measurement kept, a fresh session printed "Error during 'write': no writable vector found." at every point, the measurement deck loaded the waveforms of the earlier run still in the folder, the bench passed with every figure, and the new record vouched for those waveforms. A failed load leaves ngspice measuring the plot before it.
+     - high
+     - A fresh run first removes the record, every waveform of the deck and the measurement log. Any line by which ngspice says that a command failed (an error, a vector missing from a write, no data read, a missing file, an aborted load) fails the bench, naming the point; the kit cards' model warnings are not read as failures.
+     - Unit test a_failed_write_or_load_or_an_error_names_its_point puts each such line into a good log and passes one with a model warning. Test an_unchanged_session_reads_its_log_again_and_a_changed_one_runs runs a session that ngspice refuses and finds the record, the earlier waveform and the earlier measurement log gone.
+   * - R7-2
+     - A bench whose transients were read again wrote "from one ngspice session ... in 4 s" in paths.md, and only a line on stderr said otherwise.
+     - medium
+     - paths.md names the record and the log's hash where the transients were read again, the bench prints a note for each such session, and its figure sessions_read_again counts them; signoff records it as the stretch row paths_sessions_read_again.
+     - Unit test sessions_read_again_are_counted_named_and_said_in_paths_md, in both orders of a fresh and a read-again case; the stretch row in every signoff run (0 in the clean-clone CI run).
+   * - R7-3
+     - The record held only the release line of ngspice --version, so a build of the same release without KLU, or another spinit, would read a log of the KLU build again.
+     - low
+     - The record also holds a hash of the whole --version text, the ngspice binary on PATH, its share folder's spinit and the SPICE_SCRIPTS, SPICE_LIB_DIR and SPICE_ASCIIRAWFILE settings.
+     - Unit test the_same_deck_in_another_folder_has_the_same_inputs reads both lines; a change of any of these changes the line by construction, which no test varies.
 
 2 Review of the technology readers and builder
 ==============================================
@@ -341,5 +356,7 @@ An independent review of the ladders, the delay deck, the step playback deck and
 ===========
 
 The reviewers found the following sound, and the solver's own runs agree where they reach. Square filaments inside two round wires gave 0.26 % at d / r = 4 with about 316 squares a wire (the two_wire figure in the wire solver datasheet, section 5), inside the 1 % limit. Noise between adjacent frequency points stayed below the 1e-9 monotonic threshold on the default case, whose counts were 0 and 0. The flipped-mutual fault fails two_wire by a large margin (337 %).
+
+The review of the run record and the two decks (R7) found the measurements taken from stored waveforms equal to those taken inside the session: the 792 measurement lines of the default case and every table of paths.md of both CI cases against a fresh run of commit 5aecb2a. In patched copies with the clean run's build/, swapped_icg gave launch_error_max_pct = 87.72306 % and spef_x1000 arrival_error_max_pct = 70174.84 %, the values of the full reruns, in about 14 s each. A session killed in the middle left no record. The record covered the deck, its twelve included files, the merged and kit cards, .spiceinit and the OSDI model, and gave the same inputs in a copy at another path. Signoff's fault copies hold build/, including the records and waveforms, and the measurements, the SPEF and OpenSTA, which the two path faults touch, run afresh there.
 
 The review of the ladders reran every committed case and got the segment counts and far-end delays of the compact model datasheet, section 5, to every printed digit. Its own run of the step deck gave the same delays and slews as section 8, and its probe with every inductor of the ladder removed gave the 0.09 ps and 2.0 ps of section 6. It found each segment's C/2 at both ends, every element an expression of len, and a measurement that does not trigger leaving no figure.
