@@ -38,20 +38,20 @@ test:
 test-build: build
 	cargo test --release --locked --no-run
 
-# Three groups of test binaries run side by side, three test threads each, because most tests
-# hold one single-threaded ngspice process at a time and two cores would otherwise stand idle
-# between them. The Liberty and path tests take most of the time.
+# Three groups of test binaries run side by side, because most tests hold one single-threaded
+# ngspice process at a time and two cores would otherwise stand idle between them. The Liberty
+# tests hold more than half of the CPU time, so they take six test threads against three for
+# each other group, and all three groups end near the same time.
 OTHER_TESTS := $(filter-out liberty paths,$(basename $(notdir $(wildcard tests/*.rs))))
-THREADS := --test-threads=3
 
 tests: test-build
 	$(MAKE) --no-print-directory -j3 --output-sync=target test-liberty test-paths test-others
 
 test-liberty:
-	cargo test --release --locked --test liberty -- $(THREADS)
+	cargo test --release --locked --test liberty -- --test-threads=6
 
 test-paths:
-	cargo test --release --locked --test paths -- $(THREADS)
+	cargo test --release --locked --test paths -- --test-threads=3
 
 test-others:
-	cargo test --release --locked --lib --bins $(addprefix --test ,$(OTHER_TESTS)) -- $(THREADS)
+	cargo test --release --locked --lib --bins $(addprefix --test ,$(OTHER_TESTS)) -- --test-threads=3

@@ -366,6 +366,43 @@ fn every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error() {
     }
 }
 
+// a library in lib/ that holds one cell twice stops the sample before any run, naming both
+// lines, and nothing is written into build/lib/
+#[test]
+fn a_sample_over_a_library_that_holds_a_cell_twice_fails_before_any_run() {
+    let work = folder("twice");
+    std::fs::create_dir_all(work.join("signoff")).unwrap();
+    std::fs::create_dir_all(work.join("lib")).unwrap();
+    std::fs::copy("signoff/abric.limits.toml", work.join("signoff/abric.limits.toml")).unwrap();
+    std::fs::copy(left_out::FILE, work.join(left_out::FILE)).unwrap();
+    for corner in ["tt", "ss", "ff"] {
+        std::fs::copy(Path::new(files::LIB).join(files::file_name(corner)), work.join("lib").join(files::file_name(corner))).unwrap();
+    }
+
+    // INVx1's cell group written a second time after its own
+    let path = work.join("lib").join(files::file_name("tt"));
+    let text = std::fs::read_to_string(&path).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let first = lines.iter().position(|line| line.trim() == "cell (INVx1_ASAP7_75t_R) {").unwrap();
+    let last = first + lines[first..].iter().position(|line| *line == "  }").unwrap();
+    let mut twice: Vec<&str> = lines[..=last].to_vec();
+    twice.extend_from_slice(&lines[first..=last]);
+    twice.extend_from_slice(&lines[last + 1..]);
+    std::fs::write(&path, twice.join("\n")).unwrap();
+
+    let output = Command::new(env!("CARGO_BIN_EXE_abric"))
+        .args(["liberty", "--sample", "--cell", "BUFx24_ASAP7_75t_R", "--corner", "tt"])
+        .current_dir(&work)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    let second = last + 2;
+    assert!(stderr.contains(&format!("cell INVx1_ASAP7_75t_R is held twice, at lines {} and {second}", first + 1)), "{stderr}");
+    assert!(!stderr.contains("ngspice runs"), "{stderr}");
+    assert!(!work.join("build/lib").exists() || std::fs::read_dir(work.join("build/lib")).unwrap().next().is_none());
+}
+
 #[test]
 fn a_written_library_reads_back_unchanged() {
     for corner in ["tt", "ss", "ff"] {
