@@ -112,11 +112,11 @@ pub fn read(log: &str, points: &[Point], measures: &[Measure]) -> Result<Vec<Rea
 
 /// A line by which ngspice says that a command failed: an error, a waveform that was not
 /// written or not read back, or a vector missing from a write. The kit's model cards print
-/// warnings of their own on every run, which are not complaints.
+/// warnings of their own on every run, which are not complaints, and a measurement that does
+/// not trigger is named by the reading of the measurements.
 fn complaint(lower: &str) -> bool {
-    lower.starts_with("error")
-        || lower.contains("error during")
-        || lower.contains("error:")
+    let error = lower.starts_with("error") || lower.contains("error during") || lower.contains("error:");
+    (error && !lower.starts_with("error: measure"))
         || lower.contains("no data read")
         || lower.contains("load aborted")
         || lower.contains("no such file or directory")
@@ -215,7 +215,6 @@ mod tests {
             "no data read.",
             "Error: strange line in rawfile:",
             "  load aborted.",
-            "Error: measure limited to tran, dc, sp, or ac analysis",
         ] {
             let log = GOOD.replace("ss_500um_rc_inv_r_r_delay =", &format!("{line}\nss_500um_rc_inv_r_r_delay ="));
             let error = read(&log, &points, &measures).unwrap_err().to_string();
@@ -223,6 +222,14 @@ mod tests {
         }
         let model = GOOD.replace("abric point ss_500um_rc\n", "abric point ss_500um_rc\nWarning: Model issue on line 145 :\n");
         assert!(read(&model, &points, &measures).is_ok());
+
+        // a measurement out of its interval is named as one that did not trigger
+        let out = GOOD.replace(
+            "ss_500um_rc_inv_r_r_delay =  1.879756e-11 targ=  4.287976e-10 trig=  4.100000e-10",
+            "Error: measure  ss_500um_rc_inv_r_r_delay  trig(TRIG) : out of interval",
+        );
+        let error = read(&out, &points, &measures).unwrap_err().to_string();
+        assert!(error.contains("ss_500um_rc_inv_r_r_delay did not trigger at corner ss"), "{error}");
     }
 
     #[test]
