@@ -175,7 +175,7 @@ The plan went through a design review before design work, by reviewers who had n
      - Multi-cycle constraint runs were left out of the budget, and a sample of three whole cells at three corners took about 28 minutes on 2 cores.
      - high
      - The CI sample is fixed by table: BUFx24 whole, ICGx2 CLK to GCLK and DFFHQNx2 CLK to QN at three corners, ICGx2's ENA setup at TT; the rest is taken from lib/.
-     - `abric liberty --sample` writes BUFx24 whole, the CLK to GCLK tables of ICGx2 and the CLK to QN tables of DFFHQNx2 at three corners, and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. On eight cores at commit e1149d8 it took 155 s and 19.5 min of CPU time for 833 ngspice runs and wrote build/lib/ equal to lib/ line for line but the header. In the clean-clone CI run of commit b6b1361 it took 7 min 1 s on two cores, and the whole run passed in 51 min 52 s with five faults. The CI log prints each stage's time (Liberty datasheet, section 8). With the latch and scan flip-flop in step 3, the clean-clone CI run of commit 124d3e9 passed in 58 min 27 s on two cores, the sample taking 7 min 27 s. Its budget was planned again with no gate, fault or corner dropped: the Liberty tests run beside the other test binaries, and the long clock inverter fault writes DFFHQNx2's TT tables alone (Liberty datasheet, sections 6 and 8).
+     - `abric liberty --sample` writes BUFx24 whole, the CLK to GCLK tables of ICGx2 and the CLK to QN tables of DFFHQNx2 at three corners, and ICGx2's ENA setup rise_constraint at TT (src/liberty/mod.rs, CI_SAMPLE), each on the committed grid, and copies every other group from lib/. On eight cores at commit e1149d8 it took 155 s and 19.5 min of CPU time for 833 ngspice runs and wrote build/lib/ equal to lib/ line for line but the header. In the clean-clone CI run of commit b6b1361 it took 7 min 1 s on two cores, and the whole run passed in 51 min 52 s with five faults. The CI log prints each stage's time (Liberty datasheet, section 8). With the latch and scan flip-flop in step 3, the clean-clone CI run of commit 124d3e9 passed in 58 min 27 s on two cores, the sample taking 7 min 27 s. Its budget was planned again with no gate, fault or corner dropped: the Liberty tests run beside the other test binaries, and the long clock inverter fault writes DFFHQNx2's TT tables alone (Liberty datasheet, sections 6 and 8). After the two path faults came to read the clean run's transients again, the test binaries to run in three groups and the crate to build without its local ThinLTO pass, the clean-clone run of commit 3dc7584 passed in 36 min 37 s on two cores, against 56 min 32 s for commit d1d27c8 (Liberty datasheet, section 8).
    * - R5-4
      - A left-out cell is never measured again, so its listed error goes stale.
      - medium

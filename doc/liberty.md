@@ -97,7 +97,7 @@ A cell and corner that misses is left out of lib/ and listed by name in lib/left
 
 ## 6 CI sample
 
-CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R, the CLK to GCLK tables of ICGx2_ASAP7_75t_R and the CLK to QN tables of DFFHQNx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
+CI writes a fixed sample afresh with `abric liberty --sample` into build/lib/: every group of BUFx24_ASAP7_75t_R, the CLK to GCLK tables of ICGx2_ASAP7_75t_R and the CLK to QN tables of DFFHQNx2_ASAP7_75t_R at the three corners, and ICGx2's ENA setup_rising rise_constraint at TT. Each sampled arc runs on the grid of the committed table, added points included, and checks no mid-point, so the sample judges the values and not the choice of points, which the unit tests of the rule cover. Every other group is read from lib/ and written again unchanged, which each file's header states. The reader refuses a library that holds a cell, a pin of a cell, a timing group of the same related pin, timing type and when, or a table of a timing group twice, naming the file and both lines, because OpenSTA and Yosys read such a file without a word, and the writer refuses to write one, so a duplicate in lib/ stops the sample before any run. signoff's [[rebuilt]] entry holds build/lib/ to lib/ at 1 % or 0.5 ps, so it judges the sample, while signoff's liberty, logic, arcs and reference checks judge every cell of lib/.
 
 The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) doubles the gate length of M0 in DFFHQNx2's prepared netlist. In the kit's netlist M0 is the NMOS of the clock inverter: its gate is on CLK, beside the gate of the PMOS M13, and its other terminal drives the inverted clock net with M13's. signoff's [[fault]] entry applies the patch to a copy of the project, writes DFFHQNx2's sampled CLK to QN tables at TT afresh there with `abric liberty --sample --cell DFFHQNx2_ASAP7_75t_R --corner tt`, which takes every other group from lib/, and must fail the rebuilt check, on DFFHQNx2's CLK to QN values at TT alone. The fault's build wrote the whole sample until the latch and scan flip-flop tests took CI near its 60 minutes. The groups that it no longer writes are written by clean code in CI's own sample, and the patch cannot move them. On a copy of the tree of commit e0360fa with the patch applied, that command ran 49 ngspice runs in 20 s on six cores and wrote 28 lines of DFFHQNx2's TT tables that differ from lib/, and none at SS or FF. In signoff's faults check on the tree of commit 839569a (six cores, outside CI) it did, first on lib/abric_asap7_ff.lib, where DFFHQNx2's cell_rise and cell_fall at one entry went from 40.5123 to 42.8247 ps and from 41.8149 to 44.3037 ps. Test the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound gives the same at TT, 20 ps and 1.44 fF: 61.018 ps in lib/ and in the clean netlist, 64.836 ps in the patched one, against a bound of 0.610 ps.
 
@@ -365,6 +365,46 @@ The clean-clone run of .ci/run on commit 124d3e9, held to two cores with taskset
 
 In that run signoff's rebuilt check found no entry of build/lib/ differing from lib/, its liberty, logic, arcs and reference checks passed 93, 27, 438 and 3 items, spec passed 21 items, every fault was caught, and signoff/pending held 1 brief: row of the runs, 4 brief: rows of later work and the three listed misses, and no row of an accuracy check.
 
+The run was measured again and cut for the studies that follow release 3, with no gate, fault, corner, cell, test or listed miss dropped and no bound eased. The clean-clone run on commit d1d27c8 (commit fde97fb with the lock copied again) passed in 56 min 32 s (3,392 s), on two cores by taskset, with an empty HOME and other work on the machine's other six cores. The runs on commits 2a8c204 and 3dc7584 were made the same way with nothing else running. Every run passed with SIGNOFF PASS, all five faults caught. The machine is a virtual one whose speed follows its host's load: one transient of the path bench (the first point of the default case's session) took from 33 to 51 s on one core over the day, and the same Liberty sample took 452 s in the run on d1d27c8 and 664 s in the run on 2a8c204, so a stage can move by half between runs of the same work. The run on 3dc7584 is the run of this work, and its sample took 446 s. make test now prints each stage's time as it ends, and .ci/run adds them up against its own total.
+
+| stage | d1d27c8 | 2a8c204 | 3dc7584 |
+|---|---|---|---|
+| build: release build from an empty cargo home, then the test build | 262 s | 214 s | 164 s |
+| tests | 1,524 s | 1,172 s | 916 s |
+| models, of which the Liberty sample (833 ngspice runs) | 452 s (439 s) | 664 s (657 s) | 446 s (439 s) |
+| readers | 5 s | 6 s | 5 s |
+| signoff's checks, side by side: logic, spec, arcs | 374 s: 321, 327, 374 s | 491 s: 402, 421, 492 s | 410 s: 364, 330, 408 s |
+| signoff's five faults | 772 s | 443 s | 255 s |
+| the whole run | 3,392 s (56 min 32 s) | 2,995 s (49 min 55 s) | 2,197 s (36 min 37 s) |
+
+In the run on d1d27c8 tests/liberty.rs took 1,111 s beside the other binaries, which ran one after another: tests/paths.rs 532 s, tests/cli.rs 278 s, tests/playback.rs 166 s and the rest under 20 s each. The doc tests then took 85 s to run none. In the run on 3dc7584 tests/liberty.rs took 915 s, tests/paths.rs 701 s, and the other binaries 908 s one after another, of which tests/cli.rs 523 s and tests/playback.rs 169 s. The table below gives each test of over a minute by its CPU time, from a run of each binary at commit d1d27c8 alone on one core with one test thread. Together the four binaries took 2,302 s of one core.
+
+| binary | test | CPU time |
+|---|---|---|
+| tests/liberty.rs, 1,384 s in all | every_scan_flip_flop_constraint_table_between_grid_points_against_a_fresh_search | 430 s |
+| | every_rising_flip_flop_constraint_table_between_grid_points_against_a_fresh_search | 141 s |
+| | every_gate_constraint_table_between_grid_points_against_a_fresh_search | 105 s |
+| | the_long_clock_inverter_moves_clock_to_qn_past_the_rebuilt_bound | 87 s |
+| tests/paths.rs, 617 s | step_on_paths_ss, step_on_paths_ff, step_on_paths_tt | 169, 153, 148 s |
+| | session_path_against_a_fresh_kit_card_run | 74 s |
+| | step_on_table_extremes | 69 s |
+| tests/cli.rs, 182 s | paths_of_a_case_without_a_gated_list_runs_and_prints_the_list | 169 s |
+| tests/playback.rs, 119 s | step_deck_figures_against_a_second_computation | 99 s |
+
+Signoff runs the faults two at a time, each built in a copy of the project that holds its target/ and build/ folders. The times below come from the files of each fault in build/signoff/abric/faults/.
+
+| fault | d1d27c8, build | d1d27c8, check | 3dc7584, build | 3dc7584, check |
+|---|---|---|---|---|
+| flipped_mutual | 82 s | 2 s | 74 s | 4 s |
+| spef_x1000 | 88 s | 536 s | 78 s | 12 s |
+| swapped_icg | 89 s | 494 s | 83 s | 15 s |
+| dropped_residue, with `abric run` and `abric playback` of the playback case | 80 s | 2 s | 69 s | 2 s |
+| long_clock_inverter, with DFFHQNx2's TT sample | 89 s | 1 s | 81 s | 1 s |
+
+Most of the cut came from work done twice. The two path faults ran the whole path bench again in signoff's copy, 536 and 494 s side by side, which set most of the faults' 772 s, although neither changes the circuit: spef_x1000 changes only the SPEF and swapped_icg only which crossing is measured. A path session is now two decks, the transients with their waveforms stored and the measurements read back from them, and a session whose inputs are those recorded beside its log reads its transients again (path bench datasheet, section 1). Both faults then measure and time OpenSTA afresh on the clean run's transients, and take 12 and 15 s, while the clean run in signoff's spec check simulates every session. The test binaries ran in two groups with two test threads each, and their 2,302 s of CPU time (the table above) filled about four fifths of the two cores over the 1,439 s before the doc tests, which then took 85 s to run none. They now run in three groups with six, three and three test threads, so the two cores always have a runnable process, and Cargo.toml says the crate has no doc test. The release profile drops the crate-local ThinLTO pass. A rebuild of the crate then took 92 s of CPU time against 130 s, medians of three pairs on two cores, and `abric run`, `abric bench shielded` and `abric bench two-wire` ran no slower. Each fault's build pays that rebuild. Test threads and the sample prepare the same netlists side by side, so every prepared netlist, the merged card and each .spiceinit are now written whole and renamed into place.
+
+The rest was looked at and kept. The M8 case in tests/cli.rs runs one length already. The step tests hold the chosen method and step at both path lengths of the default case, at three corners and for both wire models. The constraint searches between grid points and the sample run points that nothing else runs. No test runs the sample's or the bench's decks, but for the two product decks of the buffer step test, which are 2 of the sample's 833 runs. The faults' builds write little besides what their faults can move: dropped_residue's `abric run` also writes the playback case's SPEF and moments, in about 3 s.
+
 ## 9 Tests
 
 Each kind of figure that signoff does not simulate again is held to a second simulation or a hand calculation in tests/liberty.rs, and each rule has unit tests in src/liberty/. The tests below run in CI under `cargo test`.
@@ -396,5 +436,6 @@ Each kind of figure that signoff does not simulate again is held to a second sim
 | a_cell_missing_from_the_kit_liberty_fails, a_made_up_cell_name_fails | a kit Liberty without the cell, `abric liberty --cell NOCELLx1_ASAP7_75t_R` | errors that name the cell |
 | every_left_out_cell_stands_in_pending_with_its_held_liberty_and_error | lib/left_out.toml, signoff/pending, lib/held/ | each listed cell has its pending row, a held Liberty and the held report's error, and no written library holds it |
 | a_written_library_reads_back_unchanged | each corner's lib/ written again from what was read | every cell unchanged |
+| a_sample_over_a_library_that_holds_a_cell_twice_fails_before_any_run | `abric liberty --sample --cell BUFx24_ASAP7_75t_R --corner tt` in a folder of the test's own whose TT library holds INVx1's cell group twice | exit 1 naming the cell and both lines, before any ngspice run, and nothing written into build/lib/ |
 
-The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a flip-flop's ff group and edge arc written and read back, an ff group without its clock or next state, a flip-flop capture just under and just over 10 % push-out, ending off its rail, crossing the wrong way or before its launch, the flip-flop timelines of setup, hold and both pulses with the clock turned over for the falling edge, the times of a flip-flop's arc point, a garbled Liberty, the left-out list and the held report with a missing or stale entry, and a LEF area.
+The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a flip-flop's ff group and edge arc written and read back, an ff group without its clock or next state, a flip-flop capture just under and just over 10 % push-out, ending off its rail, crossing the wrong way or before its launch, the flip-flop timelines of setup, hold and both pulses with the clock turned over for the falling edge, the times of a flip-flop's arc point, a garbled Liberty, a library that holds a cell, a pin of a cell, a timing group of the same related pin, timing type and when, or a table of a timing group twice, which the reader refuses naming both lines and the writer refuses before writing, while two cells of different names and two timing groups that differ in when alone pass, the left-out list and the held report with a missing or stale entry, and a LEF area.
