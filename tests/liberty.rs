@@ -232,6 +232,105 @@ fn enable_setup_push_out_in_a_lone_cycle_within_the_step_bound() {
     assert!(at <= 1.1 * wide + 0.25e-12);
 }
 
+// the clock gate's hold of a falling enable
+
+/// CLK's 50 % rising point and its high time in the hold decks; the product's search holds
+/// CLK high for its ramp and the least settling time of 100 ps at every corner.
+const GATE_CLOCK: f64 = 200e-12;
+const GATE_HIGH: f64 = 125e-12;
+
+/// An offset past CLK's falling ramp, at which the enable's fall leaves the pulse whole.
+const GATE_WIDE: f64 = 300e-12;
+
+/// ICGx2 at `corner` in a lone cycle from the DC state, CLK low, `pin` high and the other
+/// enable low, 20 ps ramps on CLK and `pin`, the deck options of the Liberty runs and gear at a
+/// 5 ps maximum step, GCLK on `load`; `pin` falls `offset` after CLK's 50 % point. Gives CLK to
+/// GCLK, 50 % to 50 % rising, where GCLK rises before CLK's 50 % fall, and GCLK's peak.
+fn gate_hold_cycle(label: &str, corner: &Corner, pin: &str, offset: f64, load: f64) -> (Option<f64>, f64) {
+    let cell = "ICGx2_ASAP7_75t_R";
+    let out = folder(label);
+    let netlist = netlist(cell, &out);
+    let ports = ports_of(&std::fs::read_to_string(&netlist).unwrap(), cell).unwrap();
+    let nodes: Vec<String> = ports.iter().map(|port| port.to_lowercase()).collect();
+    let vdd = corner.vdd;
+    let full = 20e-12 / 0.8;
+    let clock = clock_edges(0.0, vdd, full, &[GATE_CLOCK, GATE_CLOCK + GATE_HIGH]);
+    let edge = GATE_CLOCK + offset;
+    let falling = vec![(0.0, vdd), (edge - 0.5 * full, vdd), (edge + 0.5 * full, 0.0)];
+    let other = if pin == "ENA" { "SE" } else { "ENA" };
+    let inputs = [("CLK", clock), (pin, falling), (other, vec![(0.0, 0.0)])];
+    let stop = GATE_CLOCK + GATE_WIDE + 200e-12;
+    let deck = format!(
+        "{}{}x1 {} {cell}\ncload gclk 0 {load:e}\n.tran 1p {stop:e} 0 5p\n\
+         .meas tran up when v(gclk)={} rise=1 td=100p\n.meas tran peak max v(gclk) from=100p to={:e}\n.end\n",
+        header(corner, &netlist),
+        sources(&ports, &inputs, "GCLK").unwrap(),
+        nodes.join(" "),
+        0.5 * vdd,
+        GATE_CLOCK + GATE_HIGH + full
+    );
+    let log = ngspice(&out, &deck);
+    let up = value(&log, "up").filter(|up| *up < GATE_CLOCK + GATE_HIGH).map(|up| up - GATE_CLOCK);
+    (up, value(&log, "peak").expect("peak"))
+}
+
+/// ICGx2's `pin` hold_rising fall_constraint at `corner_name`, 20 ps on both pins, from lib/:
+/// at the written value + 2 ps CLK to GCLK must be at most 10 % over its value at a wide offset.
+fn gate_hold_row(corner_name: &str, pin: &str) {
+    let corner = corner(corner_name);
+    let library = written(corner_name);
+    let cell = "ICGx2_ASAP7_75t_R";
+    let table = timing(&library, cell, pin, "CLK", model::TimingType::HoldRising).table("fall_constraint").unwrap().clone();
+    let (i, j) = (2, 2);
+    assert!((table.index_1[i] - 20e-12).abs() < 1e-15 && (table.index_2[j] - 20e-12).abs() < 1e-15);
+    let hold = table.values[i][j];
+    let load = timing(&library, cell, "GCLK", "CLK", model::TimingType::Combinational).table("cell_rise").unwrap().index_2[0];
+    let label = format!("gate-hold-{corner_name}-{pin}");
+    let ((wide, wide_peak), (at, peak)) = rayon::join(
+        || gate_hold_cycle(&format!("{label}-wide"), &corner, pin, GATE_WIDE, load),
+        || gate_hold_cycle(&format!("{label}-at"), &corner, pin, hold + 2e-12, load),
+    );
+    let wide = wide.unwrap_or_else(|| panic!("GCLK pulses at {corner_name} with {pin} falling {GATE_WIDE:e} s after CLK (peak {wide_peak:.3} V)"));
+    eprintln!(
+        "ICGx2 {corner_name} {pin} hold_rising fall_constraint {:.2} ps: CLK to GCLK {} at {:.2} ps (peak {peak:.3} V), {:.2} ps wide",
+        hold * 1e12,
+        at.map_or("none".to_string(), |delay| format!("{:.2} ps ({:+.1} %)", delay * 1e12, 100.0 * (delay / wide - 1.0))),
+        (hold + 2e-12) * 1e12,
+        wide * 1e12
+    );
+    assert!(at.is_some_and(|delay| delay <= 1.1 * wide), "GCLK more than 10 % late at the written hold + 2 ps");
+}
+
+#[test]
+fn enable_hold_fall_at_tt_plus_2_ps_keeps_clock_to_gclk_within_10_percent() {
+    gate_hold_row("tt", "ENA");
+}
+
+#[test]
+fn enable_hold_fall_at_ss_plus_2_ps_keeps_clock_to_gclk_within_10_percent() {
+    gate_hold_row("ss", "ENA");
+}
+
+#[test]
+fn enable_hold_fall_at_ff_plus_2_ps_keeps_clock_to_gclk_within_10_percent() {
+    gate_hold_row("ff", "ENA");
+}
+
+#[test]
+fn scan_enable_hold_fall_at_tt_plus_2_ps_keeps_clock_to_gclk_within_10_percent() {
+    gate_hold_row("tt", "SE");
+}
+
+#[test]
+fn scan_enable_hold_fall_at_ss_plus_2_ps_keeps_clock_to_gclk_within_10_percent() {
+    gate_hold_row("ss", "SE");
+}
+
+#[test]
+fn scan_enable_hold_fall_at_ff_plus_2_ps_keeps_clock_to_gclk_within_10_percent() {
+    gate_hold_row("ff", "SE");
+}
+
 #[test]
 fn every_gate_constraint_table_between_grid_points_against_a_fresh_search() {
     let library = written(TT);
