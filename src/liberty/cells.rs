@@ -47,8 +47,9 @@ pub enum Criterion {
     Switch,
     /// the output stays low through the clock pulse, within 10 % of the swing
     StayLow,
-    /// the output keeps its whole pulse, within 10 % of the swing
-    StayHigh,
+    /// the output keeps its whole pulse, within 10 % of the swing, and its delay from the clock
+    /// edge grows by at most 10 %
+    WholePulse,
     /// a flip-flop's output takes the level captured at the clock edge and ends there, within
     /// 10 % of the swing, and its delay grows by at most 10 %: from the later input edge for a
     /// setup, from the clock edge for a hold
@@ -250,7 +251,7 @@ pub const ICGX2: Definition = Definition {
             timing_type: TimingType::HoldRising,
             when: Some("!SE"),
             sides: &[&[("SE", false)]],
-            criteria: [Criterion::StayLow, Criterion::StayHigh],
+            criteria: [Criterion::StayLow, Criterion::WholePulse],
         },
         Check {
             pin: "SE",
@@ -266,7 +267,7 @@ pub const ICGX2: Definition = Definition {
             timing_type: TimingType::HoldRising,
             when: Some("!ENA"),
             sides: &[&[("ENA", false)]],
-            criteria: [Criterion::StayLow, Criterion::StayHigh],
+            criteria: [Criterion::StayLow, Criterion::WholePulse],
         },
     ],
     pulse_width: Some(PulseWidth { pin: "CLK", data: "ENA", when: Some("ENA * !SE"), side: &[("ENA", true), ("SE", false)], low: true }),

@@ -78,6 +78,12 @@ impl Cycle {
         crossing.filter(|time| *time < self.close && *time > self.launch).map(|time| time - self.launch)
     }
 
+    /// Delay of the output's 50 % rising crossing from the clock edge, where it rises between
+    /// that edge and the close.
+    pub fn delay_from_clock(&self) -> Option<f64> {
+        self.up.filter(|up| *up > self.clock && *up < self.close).map(|up| up - self.clock)
+    }
+
     /// The output ends the window within 10 % of the swing from the rail of `high`.
     pub fn settled_at(&self, high: bool, vdd: f64) -> bool {
         self.last.is_some_and(|last| if high { last >= (1.0 - GLITCH) * vdd } else { last <= GLITCH * vdd })
@@ -92,11 +98,18 @@ pub fn passes(criterion: Criterion, cycle: &Cycle, reference: &Cycle, vdd: f64, 
             _ => false,
         },
         Criterion::StayLow => cycle.highest.is_some_and(|highest| highest < GLITCH * vdd),
-        Criterion::StayHigh => match (cycle.up_90, cycle.down_90) {
-            (Some(up), Some(down)) => up < cycle.close && down >= cycle.close - 0.5 * close_ramp,
-            (Some(up), None) => up < cycle.close,
-            _ => false,
-        },
+        Criterion::WholePulse => {
+            let whole = match (cycle.up_90, cycle.down_90) {
+                (Some(up), Some(down)) => up < cycle.close && down >= cycle.close - 0.5 * close_ramp,
+                (Some(up), None) => up < cycle.close,
+                _ => false,
+            };
+            whole
+                && match (cycle.delay_from_clock(), reference.delay_from_clock()) {
+                    (Some(delay), Some(wide)) => delay <= (1.0 + PUSH_OUT) * wide,
+                    _ => false,
+                }
+        }
         Criterion::Capture | Criterion::Follow => {
             let Some(high) = cycle.expect else { return false };
             match (cycle.delay_toward(high), reference.delay_toward(high)) {
@@ -805,13 +818,57 @@ mod tests {
 
     #[test]
     fn a_pulse_kept_whole_and_one_cut_short() {
-        let reference = cycle(100e-12);
-        let whole = Cycle { up_90: Some(30e-12), down_90: Some(205e-12), ..cycle(10e-12) };
-        let cut = Cycle { up_90: Some(30e-12), down_90: Some(60e-12), ..cycle(10e-12) };
+        // GCLK rises 20 ps after CLK at a wide offset; CLK falls at 200 ps with a 20 ps ramp
+        let reference = Cycle { up: Some(20e-12), up_90: Some(25e-12), ..cycle(100e-12) };
+        let whole = Cycle { up: Some(20e-12), up_90: Some(30e-12), down_90: Some(205e-12), ..cycle(10e-12) };
+        let cut = Cycle { down_90: Some(60e-12), ..whole };
         let none = cycle(10e-12);
-        assert!(passes(Criterion::StayHigh, &whole, &reference, VDD, 20e-12));
-        assert!(!passes(Criterion::StayHigh, &cut, &reference, VDD, 20e-12));
-        assert!(!passes(Criterion::StayHigh, &none, &reference, VDD, 20e-12));
+        assert!(passes(Criterion::WholePulse, &whole, &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::WholePulse, &cut, &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::WholePulse, &none, &reference, VDD, 20e-12));
+        // falling back through 90 % from the start of CLK's falling ramp on is still whole
+        assert!(passes(Criterion::WholePulse, &Cycle { down_90: Some(190.01e-12), ..whole }, &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::WholePulse, &Cycle { down_90: Some(189.99e-12), ..whole }, &reference, VDD, 20e-12));
+    }
+
+    #[test]
+    fn a_whole_pulse_just_past_ten_percent_late_from_the_clock_edge_fails() {
+        let reference = Cycle { up: Some(20e-12), up_90: Some(25e-12), ..cycle(300e-12) };
+        let late = |up: f64, edge: f64| Cycle { up: Some(up), up_90: Some(up + 5e-12), ..cycle(edge) };
+        assert!(passes(Criterion::WholePulse, &late(21.99e-12, -30e-12), &reference, VDD, 20e-12));
+        assert!(!passes(Criterion::WholePulse, &late(22.01e-12, -30e-12), &reference, VDD, 20e-12));
+        // the enable falling 10 ps after CLK: 22.01 ps from CLK is 12.01 ps from the enable's
+        // edge, and the delay runs from CLK
+        assert!(!passes(Criterion::WholePulse, &late(22.01e-12, 10e-12), &reference, VDD, 20e-12));
+        assert!(passes(Criterion::WholePulse, &late(21.99e-12, 10e-12), &reference, VDD, 20e-12));
+        // a reference without a rise decides nothing, and a rise after CLK falls is no pulse
+        assert!(!passes(Criterion::WholePulse, &late(20e-12, -30e-12), &Cycle { up: None, ..reference }, VDD, 20e-12));
+        assert!(!passes(Criterion::WholePulse, &Cycle { up: Some(201e-12), ..late(20e-12, -30e-12) }, &reference, VDD, 20e-12));
+    }
+
+    // made up after lib/'s ICGx2 at TT before the delay bound: with ENA falling `offset` after
+    // CLK, GCLK keeps a whole pulse down to -34.31 ps, while CLK to GCLK grows from 19.21 ps at
+    // -20 ps and more to 21.131 ps (10 % over) at -25.58 ps and 66.9 ps at -34.31 ps
+    fn falling_enable(offset: f64) -> Cycle {
+        let wide = 19.21e-12;
+        let delay = if offset >= -20e-12 {
+            wide
+        } else if offset >= -25.58e-12 {
+            wide * (1.0 + 0.1 * (-20e-12 - offset) / 5.58e-12)
+        } else {
+            1.1 * wide + (66.9e-12 - 1.1 * wide) * (-25.58e-12 - offset) / 8.73e-12
+        };
+        let whole = offset >= -34.31e-12;
+        Cycle { up: Some(delay), up_90: whole.then_some(delay + 4e-12), ..cycle(offset) }
+    }
+
+    #[test]
+    fn a_falling_enable_hold_is_searched_by_the_delay_from_clk_and_not_by_the_whole_pulse_alone() {
+        assert!(falling_enable(-34e-12).up_90.is_some() && falling_enable(-34.5e-12).up_90.is_none());
+        for guess in [-45e-12, -30e-12, -10e-12] {
+            let found = search(Criterion::WholePulse, falling_enable, guess);
+            assert!(found >= -25.58e-12 - 1e-16 && found <= -25.58e-12 + RESOLUTION, "{found}");
+        }
     }
 
     fn capture(launch: f64, up: Option<f64>, down: Option<f64>, last: f64, expect: bool) -> Cycle {
