@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, a review of the release 3 plan (R4 rows), a review of the Liberty steps and the budget (R5 rows), and a review of the path sessions' run record and two decks, which the CI time work of issue 28 added (R7 rows). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
+The plan went through a design review before design work, by reviewers who had no part in it, then through a second review of the plan, a review of the sweep and gating changes, a review of the release 3 plan (R4 rows), a review of the Liberty steps and the budget (R5 rows), a review of the path sessions' run record and two decks, which the CI time work of issue 28 added (R7 rows), and a lone-cycle run of ICGx2 at its written holds of a falling enable (R8 row). Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. A finding whose part does not exist yet is marked not built yet, with the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,11 @@ The plan went through a design review before design work, by reviewers who had n
      - low
      - The record also holds a hash of the whole --version text, the ngspice binary on PATH, its share folder's spinit and the SPICE_SCRIPTS, SPICE_LIB_DIR and SPICE_ASCIIRAWFILE settings.
      - Unit test the_same_deck_in_another_folder_has_the_same_inputs reads both lines; a change of any of these changes the line by construction, which no test varies.
+   * - R8-1
+     - ICGx2's ENA and SE hold_rising fall_constraint asked only for a whole GCLK pulse, so the search landed where the latch stops resolving: at lib/'s value + 2 ps CLK to GCLK came 79 to 189 % late at TT, SS and FF.
+     - high
+     - The criterion also holds CLK to GCLK, from the CLK edge, to 10 % over its value at a wide offset; ICGx2 was characterised again at three corners, and only those two tables changed (Liberty datasheet, sections 4 and 7).
+     - Tests enable_hold_fall_at_tt_plus_2_ps_keeps_clock_to_gclk_within_10_percent and its five companions run ENA and SE at TT, SS and FF in the test's own lone-cycle deck at lib/'s value + 2 ps: 2.3 % (FF) to 5.1 % (SS) late. Unit tests a_whole_pulse_just_past_ten_percent_late_from_the_clock_edge_fails and a_falling_enable_hold_is_searched_by_the_delay_from_clk_and_not_by_the_whole_pulse_alone.
 
 2 Review of the technology readers and builder
 ==============================================

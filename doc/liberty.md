@@ -60,11 +60,11 @@ Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 p
 | ENA or SE setup_rising, rise_constraint | rising ahead of CLK | pulse | the least offset at which CLK to GCLK, from the later of the two input edges, is at most 10 % slower than at a wide offset |
 | ENA or SE setup_rising, fall_constraint | falling ahead of CLK | stay low | the least offset at which GCLK stays below 10 % of the supply through the clock pulse |
 | ENA or SE hold_rising, rise_constraint | rising after CLK | stay low | as above, the offset after the clock edge |
-| ENA or SE hold_rising, fall_constraint | falling after CLK | keep its whole pulse | the least offset at which GCLK crosses 90 % rising before CLK falls and does not fall back through 90 % before CLK's falling ramp |
+| ENA or SE hold_rising, fall_constraint | falling after CLK | keep its whole pulse | the least offset at which CLK to GCLK, from the CLK edge, is at most 10 % slower than at a wide offset, and GCLK crosses 90 % rising before CLK falls and does not fall back through 90 % before CLK's falling ramp |
 | CLK min_pulse_width, rise_constraint | high pulse | pulse | the least high pulse at which GCLK reaches 90 % of the supply |
 | CLK min_pulse_width, fall_constraint | low pulse after ENA changed while CLK was high | follow the new ENA | the least low pulse after which GCLK reaches 90 % of the supply on the next high phase (ENA rising) or stays below 10 % through it (ENA falling), the larger of the two |
 
-ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The high pulse width is taken with ENA high and SE low, and the low one with SE low. The low pulse was first searched as the least pulse at which GCLK returned low with ENA held high, and signoff's arcs check found the cell still failing 2 ps above that value at all three corners, starting from CLK high, ENA high and GCLK low. It now asks, as signoff does, that the latch take the new level during the low pulse.
+ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The delay of a hold of a falling enable runs from the CLK edge, because GCLK follows CLK whichever edge comes later. The high pulse width is taken with ENA high and SE low, and the low one with SE low. The low pulse was first searched as the least pulse at which GCLK returned low with ENA held high, and signoff's arcs check found the cell still failing 2 ps above that value at all three corners, starting from CLK high, ENA high and GCLK low. It now asks, as signoff does, that the latch take the new level during the low pulse.
 
 The flip-flops' D tables and pulse widths take the criteria below, drawn here for DFFHQNx2. DFFLQNx3 runs the same cycles with the clock turned over.
 
@@ -103,7 +103,7 @@ The planted fault long_clock_inverter (tests/faults/long_clock_inverter.patch) d
 
 ## 7 Results
 
-lib/ holds four runs. BUFx24, BUFx4, INVx1, NAND2xp5 and ICGx2 were written by `abric liberty` on the tree of commit 3be3e2b, whose file headers say that the tree had changes not committed when they were written; those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. DFFHQNx2 and DFFLQNx3 were written by `abric liberty --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQNx3_ASAP7_75t_R` at commit eecd955, the run that section 8 times, and every other cell was taken unchanged from lib/. In that run one hold search of DFFHQNx2 at SS stopped on "Timestep too small" under KLU (D falling at 40 ps, CLK at 20 ps), so DFFHQNx2 at SS was left out and listed, as section 5 says. A run that stops so is now run once more on ngspice's own sparse solver (section 2), and `abric liberty --cell DFFHQNx2_ASAP7_75t_R --corner ss` at commit b461a37 characterised it again into lib/held/. The held signoff run passed it (worst arcs error -0.87 %), so it returned to lib/abric_asap7_ss.lib, lib/left_out.toml lists no cell, and lib/held/ was removed. In that run the same search point stopped under KLU again and ran through on the sparse solver. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps. DHLx1_ASAP7_75t_L was written by `abric liberty --cell DHLx1_ASAP7_75t_L` at commit 8d1cf1b (1,803 ngspice runs in 1,135 s of wall time on eight cores), and SDFHx1_ASAP7_75t_SL by `abric liberty --cell SDFHx1_ASAP7_75t_SL` at commit fba95aa (5,568 runs in 5,259 s), each taking every other cell unchanged from the file it replaced. The code of the two commits differs only in the rule that picks a check's side state (section 4), which the latch, with one side state a check, does not use. Both ran while other jobs shared the eight cores, so their times are long. Neither left a cell out, and no table of either gained points.
+lib/ holds five runs. BUFx24, BUFx4, INVx1 and NAND2xp5 were written by `abric liberty` on the tree of commit 3be3e2b, whose file headers say that the tree had changes not committed when they were written; those were this datasheet and a rewrite of the deck writer's repeated lines that leaves every deck as it was, made while the run went on. DFFHQNx2 and DFFLQNx3 were written by `abric liberty --cell DFFHQNx2_ASAP7_75t_R --cell DFFLQNx3_ASAP7_75t_R` at commit eecd955, the run that section 8 times, and every other cell was taken unchanged from lib/. In that run one hold search of DFFHQNx2 at SS stopped on "Timestep too small" under KLU (D falling at 40 ps, CLK at 20 ps), so DFFHQNx2 at SS was left out and listed, as section 5 says. A run that stops so is now run once more on ngspice's own sparse solver (section 2), and `abric liberty --cell DFFHQNx2_ASAP7_75t_R --corner ss` at commit b461a37 characterised it again into lib/held/. The held signoff run passed it (worst arcs error -0.87 %), so it returned to lib/abric_asap7_ss.lib, lib/left_out.toml lists no cell, and lib/held/ was removed. In that run the same search point stopped under KLU again and ran through on the sparse solver. No arc table gained points except those of INVx1 and NAND2xp5, where the mid-points of the smallest loads and fastest inputs missed by more than 2 % and 0.8 ps. DHLx1_ASAP7_75t_L was written by `abric liberty --cell DHLx1_ASAP7_75t_L` at commit 8d1cf1b (1,803 ngspice runs in 1,135 s of wall time on eight cores), and SDFHx1_ASAP7_75t_SL by `abric liberty --cell SDFHx1_ASAP7_75t_SL` at commit fba95aa (5,568 runs in 5,259 s), each taking every other cell unchanged from the file it replaced. The code of the two commits differs only in the rule that picks a check's side state (section 4), which the latch, with one side state a check, does not use. Both ran while other jobs shared the eight cores, so their times are long. Neither left a cell out, and no table of either gained points. ICGx2_ASAP7_75t_R was written by `abric liberty --cell ICGx2_ASAP7_75t_R` at commit f4e9701 (3,404 ngspice runs in 951 s of wall time on eight cores), taking every other cell unchanged from the file it replaced. Against the files it replaced, its ENA and SE hold_rising fall_constraint tables changed at the three corners, and every other table of the cell came out the same to every printed digit.
 
 signoff's liberty, logic, arcs and reference checks judged the lib/ of commit e1424a1, which holds all nine cells, in `signoff run signoff/abric.toml --only liberty,logic,arcs,reference` in the worktree of the SDFHx1 run, and every item passed: 93 liberty, 27 logic, 438 arcs and 3 reference items. The table below gives, per cell and corner, the arcs items of delay and slew that it printed (a grid point and a point between grid points of each table), the worst of their errors (table against ngspice, signed, against the slowest side state that ngspice gave), and the median error of the delay and slew tables against the kit's tables of that corner, from signoff's models/reference.CORNER.csv. The ICG's median covers the 98 entries that signoff matched to the kit's unconditional arc. The rows of the seven cells of steps 1 and 2 are those of the run on commit e1149d8 to every printed digit.
 
@@ -139,7 +139,7 @@ signoff's liberty, logic, arcs and reference checks judged the lib/ of commit e1
 
 signoff's medians over every delay and slew of a corner were 2.98 % at TT, 4.23 % at SS and 2.15 % at FF, against the bound of 25 % for plain netlists. Its notes put the constraints 14.6 % (TT), 12.8 % (SS) and 16.6 % (FF) from the kit's at the median, which it does not judge, and say that it could not simulate ICGx2's high pulse width, because no allowed input sequence shows it. It simulated every setup, hold and pulse width of the two flip-flops, the latch and the scan flip-flop at one grid point, each scan check under its when, found the cell working at each and disturbed 30 % short of it, and measured their pin capacitances within its factor. The worst arcs error of any cell is -1.71 %, on NAND2xp5's A to Y delay between grid points at FF, and of the latch and scan flip-flop -1.65 %, on DHLx1's D to Q rise delay between grid points at FF.
 
-The ICG's constraints beside the kit's are given below at three points of the diagonal of each table (constrained and related pin transition equal), in ps. They are reported and not gated. Abric's holds come out 8 to 61 ps more negative than the kit's. Abric's setups lie within 3.5 ps of the kit's at 20 ps and grow faster with the transitions. The kit's pulse widths follow the transition above 40 ps, the width of the ramp itself, where Abric's search finds the pulse that the latch and GCLK need.
+The ICG's constraints beside the kit's are given below at three points of the diagonal of each table (constrained and related pin transition equal), in ps. They are reported and not gated. Abric's holds of a rising enable (rise_constraint) come out 12 to 61 ps more negative than the kit's, and its holds of a falling enable (fall_constraint), which GCLK's delay bounds, 2.3 to 8.6 ps more negative. Abric's setups lie within 3.5 ps of the kit's at 20 ps and grow faster with the transitions. The kit's pulse widths follow the transition above 40 ps, the width of the ramp itself, where Abric's search finds the pulse that the latch and GCLK need.
 
 Corner TT:
 
@@ -147,11 +147,11 @@ Corner TT:
 |---|---|---|---|---|---|---|
 | CLK min_pulse_width fall_constraint | 28.32 | 34.53 | 50.01 | 80.57 | 78.58 | 321.05 |
 | CLK min_pulse_width rise_constraint | 19.69 | 20.75 | 34.86 | 80.57 | 59.37 | 321.05 |
-| ENA hold_rising fall_constraint | -34.31 | -20.22 | -45.60 | -34.23 | -74.27 | -56.54 |
+| ENA hold_rising fall_constraint | -25.52 | -20.22 | -38.32 | -34.23 | -65.18 | -56.54 |
 | ENA hold_rising rise_constraint | -37.13 | -21.59 | -64.36 | -39.36 | -119.09 | -71.42 |
 | ENA setup_rising fall_constraint | 34.76 | 35.52 | 46.86 | 47.31 | 75.26 | 76.63 |
 | ENA setup_rising rise_constraint | 44.60 | 42.63 | 71.84 | 64.11 | 131.74 | 118.56 |
-| SE hold_rising fall_constraint | -34.60 | -23.23 | -43.73 | -29.64 | -67.63 | -49.90 |
+| SE hold_rising fall_constraint | -25.51 | -23.23 | -35.55 | -29.64 | -58.54 | -49.90 |
 | SE hold_rising rise_constraint | -37.66 | -21.57 | -65.86 | -43.59 | -122.94 | -74.23 |
 | SE setup_rising fall_constraint | 34.80 | 34.34 | 44.48 | 46.75 | 68.42 | 71.60 |
 | SE setup_rising rise_constraint | 45.39 | 46.14 | 73.46 | 65.74 | 135.57 | 122.39 |
@@ -162,11 +162,11 @@ Corner SS:
 |---|---|---|---|---|---|---|
 | CLK min_pulse_width fall_constraint | 39.07 | 48.62 | 63.14 | 80.57 | 92.55 | 321.05 |
 | CLK min_pulse_width rise_constraint | 26.07 | 23.19 | 46.98 | 80.57 | 87.31 | 321.05 |
-| ENA hold_rising fall_constraint | -50.96 | -33.23 | -62.00 | -40.64 | -88.29 | -65.11 |
+| ENA hold_rising fall_constraint | -35.81 | -33.23 | -48.37 | -40.64 | -73.74 | -65.11 |
 | ENA hold_rising rise_constraint | -51.88 | -25.97 | -81.80 | -51.34 | -152.23 | -91.16 |
 | ENA setup_rising fall_constraint | 51.60 | 49.03 | 62.60 | 62.15 | 89.42 | 89.87 |
 | ENA setup_rising rise_constraint | 66.12 | 62.64 | 93.16 | 85.43 | 168.73 | 153.73 |
-| SE hold_rising fall_constraint | -51.74 | -33.46 | -59.79 | -37.51 | -80.10 | -56.92 |
+| SE hold_rising fall_constraint | -36.65 | -33.46 | -46.15 | -37.51 | -65.56 | -56.92 |
 | SE hold_rising rise_constraint | -52.80 | -25.80 | -83.72 | -50.54 | -156.36 | -97.23 |
 | SE setup_rising fall_constraint | 52.27 | 50.60 | 60.70 | 59.34 | 81.15 | 83.42 |
 | SE setup_rising rise_constraint | 66.75 | 63.87 | 94.63 | 87.81 | 173.47 | 156.65 |
@@ -177,11 +177,11 @@ Corner FF:
 |---|---|---|---|---|---|---|
 | CLK min_pulse_width fall_constraint | 22.15 | 25.63 | 37.89 | 80.57 | 55.88 | 321.05 |
 | CLK min_pulse_width rise_constraint | 15.15 | 20.75 | 25.26 | 80.57 | 37.54 | 321.05 |
-| ENA hold_rising fall_constraint | -25.62 | -17.59 | -35.88 | -24.52 | -63.47 | -52.11 |
+| ENA hold_rising fall_constraint | -19.86 | -17.59 | -31.34 | -24.52 | -57.11 | -52.11 |
 | ENA hold_rising rise_constraint | -28.55 | -15.98 | -49.83 | -32.11 | -85.12 | -50.12 |
 | ENA setup_rising fall_constraint | 25.82 | 26.27 | 36.61 | 38.89 | 63.70 | 67.79 |
 | ENA setup_rising rise_constraint | 33.03 | 30.45 | 54.89 | 51.70 | 97.52 | 89.79 |
-| SE hold_rising fall_constraint | -25.21 | -13.85 | -32.94 | -22.48 | -55.98 | -43.71 |
+| SE hold_rising fall_constraint | -19.45 | -13.85 | -28.39 | -22.48 | -50.53 | -43.71 |
 | SE hold_rising rise_constraint | -29.19 | -17.52 | -51.71 | -31.26 | -88.86 | -55.67 |
 | SE setup_rising fall_constraint | 25.50 | 25.34 | 33.97 | 34.43 | 57.02 | 61.11 |
 | SE setup_rising rise_constraint | 33.73 | 34.49 | 56.91 | 53.73 | 101.88 | 94.15 |
@@ -415,6 +415,7 @@ Each kind of figure that signoff does not simulate again is held to a second sim
 | inverter_capacitance_against_a_current_integral | INVx1's A at TT, the charge over a 20 ps edge each way in the test's own deck | rise and fall capacitance within 2 % |
 | enable_setup_at_a_grid_point_holds_at_the_written_value_and_not_30_percent_short | ICGx2's ENA setup at TT, 20 ps and 20 ps, both edges, one cycle each in the test's own deck | ENA rising: a whole GCLK pulse at the written value, none or a late one 30 % short; ENA falling: GCLK under 10 % of the supply at it, and over 30 % short |
 | enable_setup_push_out_at_the_written_value_in_a_lone_cycle | the same point, ENA rising | GCLK's delay from the later edge within 10 % of a wide offset's at the written value |
+| enable_hold_fall_at_tt_plus_2_ps_keeps_clock_to_gclk_within_10_percent, the same at SS and FF, and scan_enable_hold_fall_at_tt_plus_2_ps_keeps_clock_to_gclk_within_10_percent, the same at SS and FF | ICGx2's ENA (SE low) and SE (ENA low) hold_rising fall_constraint at TT, SS and FF, 20 ps on both pins, 1.44 fF on GCLK, a lone cycle from the DC state in the test's own deck (the Liberty runs' options, gear at 5 ps), the pin falling at lib/'s value + 2 ps and at a wide offset | CLK to GCLK, 50 % to 50 % rising, within 10 % of its wide value |
 | every_gate_constraint_table_between_grid_points_against_a_fresh_search | the product's search at 60 ps and 30 ps of each of the eight ENA and SE tables at TT | the bilinear value within 5 % or 2 ps of the search |
 | step_at_the_inverter_table_extremes_at_ff, step_at_the_buffer_table_extremes_at_ss, step_at_the_gate_table_extremes_at_tt | the product's decks at the extreme points of each table, at the product's step and at 0.2 ps | every quantity within 0.25 ps or 0.1 % |
 | rising_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation, falling_flip_flop_clock_to_qn_at_a_grid_point_against_a_second_simulation | DFFHQNx2 at TT, 20 ps and 2.88 fF, rising CLK, and DFFLQNx3 at TT, 40 ps and 5.76 fF, falling CLK, each storing 1, 0 and 1 in the test's own deck | cell_rise and cell_fall within 0.5 ps of lib/, so a swapped clock edge or QN edge fails |
@@ -438,4 +439,4 @@ Each kind of figure that signoff does not simulate again is held to a second sim
 | a_written_library_reads_back_unchanged | each corner's lib/ written again from what was read | every cell unchanged |
 | a_sample_over_a_library_that_holds_a_cell_twice_fails_before_any_run | `abric liberty --sample --cell BUFx24_ASAP7_75t_R --corner tt` in a folder of the test's own whose TT library holds INVx1's cell group twice | exit 1 naming the cell and both lines, before any ngspice run, and nothing written into build/lib/ |
 
-The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a flip-flop's ff group and edge arc written and read back, an ff group without its clock or next state, a flip-flop capture just under and just over 10 % push-out, ending off its rail, crossing the wrong way or before its launch, the flip-flop timelines of setup, hold and both pulses with the clock turned over for the falling edge, the times of a flip-flop's arc point, a garbled Liberty, a library that holds a cell, a pin of a cell, a timing group of the same related pin, timing type and when, or a table of a timing group twice, which the reader refuses naming both lines and the writer refuses before writing, while two cells of different names and two timing groups that differ in when alone pass, the left-out list and the held report with a missing or stale entry, and a LEF area.
+The unit tests cover the added-point rule on a table whose corners all differ (a mid-point just under and just over 2 %, off the grid in both axes and in the last interval, and the 0.8 ps floor), bilinear interpolation off the grid in both axes and in the last interval, the slowest side state from unequal delays in both orders, both criteria on made-up curves among them the review's ICGx2 numbers, where the still-output search lands between 32 and 35 ps from three guesses and push-out would land below 26 ps, push-out just under and just over 10 %, the hold of a falling enable with a whole pulse just under and just past 10 % late from the CLK edge, one that would pass if its delay ran from the enable's edge, and its search on a made-up curve after lib/'s ICGx2 at TT that lands at the 10 % point (-25.58 ps) and not where the whole pulse is lost (-34.31 ps), a glitch just under and just over 10 % of the supply, the search widening from a far guess, a search where no offset passes, the timelines of every search, a log that is cut, aborted, at another temperature or with a value measured twice, the sample's merge of each part and a part with nothing to take it, the written Liberty read back with one template a grid shape, a flip-flop's ff group and edge arc written and read back, an ff group without its clock or next state, a flip-flop capture just under and just over 10 % push-out, ending off its rail, crossing the wrong way or before its launch, the flip-flop timelines of setup, hold and both pulses with the clock turned over for the falling edge, the times of a flip-flop's arc point, a garbled Liberty, a library that holds a cell, a pin of a cell, a timing group of the same related pin, timing type and when, or a table of a timing group twice, which the reader refuses naming both lines and the writer refuses before writing, while two cells of different names and two timing groups that differ in when alone pass, the left-out list and the held report with a missing or stale entry, and a LEF area.
