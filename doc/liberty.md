@@ -53,7 +53,7 @@ Pin capacitance is the charge that the input's source delivers over a 20 ps edge
 
 ## 4 Constraints and pulse widths
 
-Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 ps of constrained and related pin transition). The criterion follows what GCLK must do.
+Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 ps of constrained and related pin transition). The criterion follows what GCLK must do. Every search loads the cell's output with the smallest load of the kit's delay table of that output (1.44 fF on GCLK).
 
 | table | data edge | GCLK must | criterion |
 |---|---|---|---|
@@ -64,7 +64,7 @@ Setup, hold and pulse-width tables lie on the kit's seven-point axes (5 to 320 p
 | CLK min_pulse_width, rise_constraint | high pulse | pulse | the least high pulse at which GCLK reaches 90 % of the supply |
 | CLK min_pulse_width, fall_constraint | low pulse after ENA changed while CLK was high | follow the new ENA | the least low pulse after which GCLK reaches 90 % of the supply on the next high phase (ENA rising) or stays below 10 % through it (ENA falling), the larger of the two |
 
-ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The delay of a hold of a falling enable runs from the CLK edge, because GCLK follows CLK whichever edge comes later. The high pulse width is taken with ENA high and SE low, and the low one with SE low. The low pulse was first searched as the least pulse at which GCLK returned low with ENA held high, and signoff's arcs check found the cell still failing 2 ps above that value at all three corners, starting from CLK high, ENA high and GCLK low. It now asks, as signoff does, that the latch take the new level during the low pulse.
+ENA is characterised with SE low (when !SE) and SE with ENA low (when !ENA), the only states in which each decides GCLK. The delay of a hold of a falling enable runs from the CLK edge, because GCLK follows CLK whichever edge comes later. The high pulse width is taken with ENA high and SE low, and the low one with SE low. The low pulse was first searched as the least pulse at which GCLK returned low with ENA held high, and signoff's arcs check found the cell still failing 2 ps above that value at all three corners, starting from CLK high, ENA high and GCLK low. It now asks, as signoff does, that the latch take the new level during the low pulse. The high pulse width holds at that load alone. With 2.88 fF on GCLK it fails this criterion with 20 ps edges at every corner.
 
 The flip-flops' D tables and pulse widths take the criteria below, drawn here for DFFHQNx2. DFFLQNx3 runs the same cycles with the clock turned over.
 
