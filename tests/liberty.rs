@@ -247,11 +247,6 @@ const GATE_WIDE: f64 = 300e-12;
 /// 5 ps maximum step, GCLK on `load`; `pin` falls `offset` after CLK's 50 % point. Gives CLK to
 /// GCLK, 50 % to 50 % rising, where GCLK rises before CLK's 50 % fall, and GCLK's peak.
 fn gate_hold_cycle(label: &str, corner: &Corner, pin: &str, offset: f64, load: f64) -> (Option<f64>, f64) {
-    let cell = "ICGx2_ASAP7_75t_R";
-    let out = folder(label);
-    let netlist = netlist(cell, &out);
-    let ports = ports_of(&std::fs::read_to_string(&netlist).unwrap(), cell).unwrap();
-    let nodes: Vec<String> = ports.iter().map(|port| port.to_lowercase()).collect();
     let vdd = corner.vdd;
     let full = 20e-12 / 0.8;
     let clock = clock_edges(0.0, vdd, full, &[GATE_CLOCK, GATE_CLOCK + GATE_HIGH]);
@@ -260,16 +255,12 @@ fn gate_hold_cycle(label: &str, corner: &Corner, pin: &str, offset: f64, load: f
     let other = if pin == "ENA" { "SE" } else { "ENA" };
     let inputs = [("CLK", clock), (pin, falling), (other, vec![(0.0, 0.0)])];
     let stop = GATE_CLOCK + GATE_WIDE + 200e-12;
-    let deck = format!(
-        "{}{}x1 {} {cell}\ncload gclk 0 {load:e}\n.tran 1p {stop:e} 0 5p\n\
-         .meas tran up when v(gclk)={} rise=1 td=100p\n.meas tran peak max v(gclk) from=100p to={:e}\n.end\n",
-        header(corner, &netlist),
-        sources(&ports, &inputs, "GCLK").unwrap(),
-        nodes.join(" "),
+    let measures = format!(
+        ".meas tran up when v(gclk)={} rise=1 td=100p\n.meas tran peak max v(gclk) from=100p to={:e}\n",
         0.5 * vdd,
         GATE_CLOCK + GATE_HIGH + full
     );
-    let log = ngspice(&out, &deck);
+    let log = cell_run_at(label, corner, "ICGx2_ASAP7_75t_R", &inputs, "GCLK", load, &format!(".tran 1p {stop:e} 0 5p"), &measures);
     let up = value(&log, "up").filter(|up| *up < GATE_CLOCK + GATE_HIGH).map(|up| up - GATE_CLOCK);
     (up, value(&log, "peak").expect("peak"))
 }
@@ -280,7 +271,7 @@ fn gate_hold_row(corner_name: &str, pin: &str) {
     let corner = corner(corner_name);
     let library = written(corner_name);
     let cell = "ICGx2_ASAP7_75t_R";
-    let table = timing(&library, cell, pin, "CLK", model::TimingType::HoldRising).table("fall_constraint").unwrap().clone();
+    let table = timing(&library, cell, pin, "CLK", model::TimingType::HoldRising).table("fall_constraint").unwrap();
     let (i, j) = (2, 2);
     assert!((table.index_1[i] - 20e-12).abs() < 1e-15 && (table.index_2[j] - 20e-12).abs() < 1e-15);
     let hold = table.values[i][j];
@@ -671,10 +662,15 @@ fn flop_run(label: &str, cell: &str, clock: &[(f64, f64)], data: &[(f64, f64)], 
     cell_run(label, cell, &[("CLK", clock.to_vec()), ("D", data.to_vec())], "QN", load, stop, measures)
 }
 
-/// A cell at TT in the test's own deck: each input a PWL source of its points, or a DC source
-/// where it has one point, and `output` on `load`. Gives the log of `measures`.
+/// A cell at TT in the test's own deck, gear at 0.25 ps: each input a PWL source of its points,
+/// or a DC source where it has one point, and `output` on `load`. Gives the log of `measures`.
 fn cell_run(label: &str, cell: &str, inputs: &[(&str, Vec<(f64, f64)>)], output: &str, load: f64, stop: f64, measures: &str) -> String {
-    let corner = corner(TT);
+    cell_run_at(label, &corner(TT), cell, inputs, output, load, &format!(".tran 0.1p {stop:e} 0 0.25p"), measures)
+}
+
+/// The same at `corner`, with the transient of `tran`.
+#[allow(clippy::too_many_arguments)]
+fn cell_run_at(label: &str, corner: &Corner, cell: &str, inputs: &[(&str, Vec<(f64, f64)>)], output: &str, load: f64, tran: &str, measures: &str) -> String {
     let out = folder(label);
     let netlist = netlist(cell, &out);
     let ports = ports_of(&std::fs::read_to_string(&netlist).unwrap(), cell).unwrap();
@@ -682,10 +678,10 @@ fn cell_run(label: &str, cell: &str, inputs: &[(&str, Vec<(f64, f64)>)], output:
     let deck = format!(
         "{}{}x1 {} {cell}
 cload {} 0 {load:e}
-.tran 0.1p {stop:e} 0 0.25p
+{tran}
 {measures}.end
 ",
-        header(&corner, &netlist),
+        header(corner, &netlist),
         sources(&ports, inputs, output).unwrap(),
         nodes.join(" "),
         output.to_lowercase()

@@ -78,12 +78,6 @@ impl Cycle {
         crossing.filter(|time| *time < self.close && *time > self.launch).map(|time| time - self.launch)
     }
 
-    /// Delay of the output's 50 % rising crossing from the clock edge, where it rises between
-    /// that edge and the close.
-    pub fn delay_from_clock(&self) -> Option<f64> {
-        self.up.filter(|up| *up > self.clock && *up < self.close).map(|up| up - self.clock)
-    }
-
     /// The output ends the window within 10 % of the swing from the rail of `high`.
     pub fn settled_at(&self, high: bool, vdd: f64) -> bool {
         self.last.is_some_and(|last| if high { last >= (1.0 - GLITCH) * vdd } else { last <= GLITCH * vdd })
@@ -105,7 +99,7 @@ pub fn passes(criterion: Criterion, cycle: &Cycle, reference: &Cycle, vdd: f64, 
                 _ => false,
             };
             whole
-                && match (cycle.delay_from_clock(), reference.delay_from_clock()) {
+                && match (cycle.delay_toward(true), reference.delay_toward(true)) {
                     (Some(delay), Some(wide)) => delay <= (1.0 + PUSH_OUT) * wide,
                     _ => false,
                 }
@@ -243,6 +237,7 @@ fn ramp_at(points: &mut Vec<(f64, f64)>, middle: f64, full: f64, from: f64, to: 
 
 /// A setup or hold run. Offsets are after the clock edge for a hold and before it for a setup,
 /// so a larger offset is always the safer one. Each cycle is as long as its own offset needs.
+/// A hold's delay runs from the clock edge, a setup's from the later edge.
 pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64], data_ramp: f64, clock_ramp: f64, settle: f64, vdd: f64) -> Timeline {
     let hold = timing_type == TimingType::HoldRising;
     let widest = offsets.iter().copied().fold(0.0, f64::max);
@@ -268,7 +263,12 @@ pub fn check_timeline(timing_type: TimingType, data_rising: bool, offsets: &[f64
         ramp_at(&mut data, edge, data_ramp, before, after);
         let restore = (fall + 0.5 * clock_ramp + 0.5 * data_ramp + GAP).max(edge + data_ramp + GAP);
         ramp_at(&mut data, restore, data_ramp, after, before);
-        cycles.push(Cycle::new(edge, rise, fall));
+        // a hold's output follows the clock whichever edge comes later
+        let mut cycle = Cycle::new(edge, rise, fall);
+        if hold {
+            cycle.launch = rise;
+        }
+        cycles.push(cycle);
         windows.push((start, fall + 0.5 * clock_ramp + settle));
         start = restore + 0.5 * data_ramp + settle;
     }
@@ -754,6 +754,11 @@ mod tests {
         Cycle::new(edge, 0.0, 200e-12)
     }
 
+    /// A hold's cycle, its delay from the clock edge at 0, as check_timeline draws it.
+    fn hold_cycle(edge: f64) -> Cycle {
+        Cycle { launch: 0.0, ..cycle(edge) }
+    }
+
     // the review's ICGx2 probe at TT: GCLK stays at 0 V when ENA falls 35 ps or more ahead of
     // CLK and passes a whole pulse at 32 ps and less, while CLK to GCLK grows from 19.3 ps at a
     // wide offset to 21.2 ps at 25 ps
@@ -819,10 +824,10 @@ mod tests {
     #[test]
     fn a_pulse_kept_whole_and_one_cut_short() {
         // GCLK rises 20 ps after CLK at a wide offset; CLK falls at 200 ps with a 20 ps ramp
-        let reference = Cycle { up: Some(20e-12), up_90: Some(25e-12), ..cycle(100e-12) };
-        let whole = Cycle { up: Some(20e-12), up_90: Some(30e-12), down_90: Some(205e-12), ..cycle(10e-12) };
+        let reference = Cycle { up: Some(20e-12), up_90: Some(25e-12), ..hold_cycle(100e-12) };
+        let whole = Cycle { up: Some(20e-12), up_90: Some(30e-12), down_90: Some(205e-12), ..hold_cycle(10e-12) };
         let cut = Cycle { down_90: Some(60e-12), ..whole };
-        let none = cycle(10e-12);
+        let none = hold_cycle(10e-12);
         assert!(passes(Criterion::WholePulse, &whole, &reference, VDD, 20e-12));
         assert!(!passes(Criterion::WholePulse, &cut, &reference, VDD, 20e-12));
         assert!(!passes(Criterion::WholePulse, &none, &reference, VDD, 20e-12));
@@ -833,14 +838,16 @@ mod tests {
 
     #[test]
     fn a_whole_pulse_just_past_ten_percent_late_from_the_clock_edge_fails() {
-        let reference = Cycle { up: Some(20e-12), up_90: Some(25e-12), ..cycle(300e-12) };
-        let late = |up: f64, edge: f64| Cycle { up: Some(up), up_90: Some(up + 5e-12), ..cycle(edge) };
+        let reference = Cycle { up: Some(20e-12), up_90: Some(25e-12), ..hold_cycle(300e-12) };
+        let late = |up: f64, edge: f64| Cycle { up: Some(up), up_90: Some(up + 5e-12), ..hold_cycle(edge) };
         assert!(passes(Criterion::WholePulse, &late(21.99e-12, -30e-12), &reference, VDD, 20e-12));
         assert!(!passes(Criterion::WholePulse, &late(22.01e-12, -30e-12), &reference, VDD, 20e-12));
         // the enable falling 10 ps after CLK: 22.01 ps from CLK is 12.01 ps from the enable's
         // edge, and the delay runs from CLK
         assert!(!passes(Criterion::WholePulse, &late(22.01e-12, 10e-12), &reference, VDD, 20e-12));
         assert!(passes(Criterion::WholePulse, &late(21.99e-12, 10e-12), &reference, VDD, 20e-12));
+        // measured from the enable's edge, the same rise would pass
+        assert!(passes(Criterion::WholePulse, &Cycle { launch: 10e-12, ..late(22.01e-12, 10e-12) }, &Cycle { launch: 0.0, ..reference }, VDD, 20e-12));
         // a reference without a rise decides nothing, and a rise after CLK falls is no pulse
         assert!(!passes(Criterion::WholePulse, &late(20e-12, -30e-12), &Cycle { up: None, ..reference }, VDD, 20e-12));
         assert!(!passes(Criterion::WholePulse, &Cycle { up: Some(201e-12), ..late(20e-12, -30e-12) }, &reference, VDD, 20e-12));
@@ -859,7 +866,7 @@ mod tests {
             1.1 * wide + (66.9e-12 - 1.1 * wide) * (-25.58e-12 - offset) / 8.73e-12
         };
         let whole = offset >= -34.31e-12;
-        Cycle { up: Some(delay), up_90: whole.then_some(delay + 4e-12), ..cycle(offset) }
+        Cycle { up: Some(delay), up_90: whole.then_some(delay + 4e-12), ..hold_cycle(offset) }
     }
 
     #[test]
@@ -1090,6 +1097,9 @@ mod tests {
         let hold = check_timeline(TimingType::HoldRising, false, &[-10e-12, 5e-12], 25e-12, 25e-12, 100e-12, VDD);
         assert!((hold.cycles[1].edge - hold.cycles[1].clock + 10e-12).abs() < 1e-18);
         assert!((hold.cycles[2].edge - hold.cycles[2].clock - 5e-12).abs() < 1e-18);
+        // a hold's delay runs from the clock edge, whichever edge comes later; a setup's from the later
+        assert!(hold.cycles.iter().all(|cycle| cycle.launch == cycle.clock));
+        assert!(setup.cycles.iter().all(|cycle| cycle.launch == cycle.clock.max(cycle.edge)));
         // every source rises in time, and the data ends each cycle where it began
         for timeline in [&setup, &hold] {
             assert!(timeline.clock.windows(2).all(|pair| pair[1].0 >= pair[0].0));
